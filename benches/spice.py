@@ -1,0 +1,159 @@
+"""Corner headers, deck assembly and ngspice runs for every bench."""
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "analog"
+
+# Locked corners (signoff/lane.limits.toml), used when a deck runs outside signoff
+CORNERS = {
+    "tt": {"process": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "ss": {"process": "SS", "vdd": 0.665, "temp": 105, "rscale": 1.15, "cscale": 1.15},
+    "ff": {"process": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.85, "cscale": 0.85},
+}
+
+LEAVES = [
+    "clk_gate", "mux2_latch", "predriver", "cml_driver", "cm_loop", "ref_gen",
+    "rx_term", "preamp", "strongarm", "trim_dac", "cml2cmos", "clk_dist",
+    "deskew_line", "clk_buf", "dff_static",
+]
+LEVELS = ["tx_serializer", "lane_tx", "lane_rx"]
+
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                   r"unable to open|no such command|undefined parameter|too (few|many) parameters")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header(corner=None):
+    """Models, temperature and corner parameters, from signoff when it runs the bench."""
+    corner = corner or corner_name()
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and corner == os.environ.get("SIGNOFF_CORNER"):
+        text = Path(given).read_text()
+    else:
+        values = CORNERS[corner]
+        pdk = os.environ["PDK_ROOT"]
+        text = "\n".join([
+            f".include {pdk}/asap7/models/ngspice/7nm_{values['process']}.pm",
+            f".temp {values['temp']}",
+            f".param vdd={values['vdd']}",
+            f".param rscale={values['rscale']}",
+            f".param cscale={values['cscale']}",
+        ]) + "\n"
+    return text
+
+
+def vdd(corner=None):
+    corner = corner or corner_name()
+    if os.environ.get("SIGNOFF_VDD") and corner == os.environ.get("SIGNOFF_CORNER"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner]["vdd"]
+
+
+def cells(names=None):
+    """Leaf netlists (signoff's copy when it runs the bench) and the levels above them."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        text = Path(given).read_text()
+    else:
+        text = "".join((ANALOG / f"{name}.sp").read_text() + "\n" for name in LEAVES if (ANALOG / f"{name}.sp").exists())
+    for name in names if names is not None else LEVELS:
+        path = ANALOG / f"{name}.sp"
+        if path.exists():
+            text += path.read_text() + "\n"
+    return text
+
+
+def deck(body, corner=None, wire="0.15f", levels=None, title="deck"):
+    return "\n".join([f"* {title}", header(corner), f".param wire={wire}", cells(levels), body, ".end", ""])
+
+
+def init_dir():
+    """A start-up folder that loads the BSIM-CMG model, unless signoff gave one."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return os.environ["SPICE_USERINIT_DIR"]
+    folder = Path(tempfile.gettempdir()) / "gated-burst-lane-spiceinit"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n"
+        f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    return str(folder)
+
+
+def run(text, folder, name="run", timeout=3600):
+    """Run one deck in batch mode; raise on any error or an unfinished analysis."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=init_dir(), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{path}: {found.group(0) if found else 'exit ' + str(done.returncode)}")
+    # An aborted BSIM-CMG run can exit 0, so every analysis must have written its rows
+    asked = len(re.findall(r"(?im)^\s*\.?(tran|ac|dc|op|noise)\b", text))
+    if asked and log.count("No. of Data Rows") < asked:
+        raise SimulationError(f"{path}: {log.count('No. of Data Rows')} of {asked} analyses finished")
+    return log
+
+
+def measures(log):
+    """Values printed as 'name = number' by .meas or print."""
+    values = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?=\s*$|\s+(?:targ|trig|at|from|with)\b)", log):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary or ascii raw file as a dict of numpy arrays."""
+    import numpy as np
+
+    data = Path(path).read_bytes()
+    head_end = data.find(b"Binary:\n")
+    ascii_mode = head_end < 0
+    if ascii_mode:
+        head_end = data.find(b"Values:\n")
+        if head_end < 0:
+            raise SimulationError(f"{path}: not a raw file")
+    head = data[:head_end].decode()
+    count = int(re.search(r"No. Variables:\s*(\d+)", head).group(1))
+    points = int(re.search(r"No. Points:\s*(\d+)", head).group(1))
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", head.split("Variables:")[-1])[:count]
+    complex_data = "complex" in re.search(r"Flags:\s*(.*)", head).group(1)
+    if ascii_mode:
+        numbers = data[head_end + len("Values:\n"):].decode().split()
+        table = []
+        for index in range(points):
+            row = numbers[index * (count + 1) + 1:(index + 1) * (count + 1)]
+            table.append([float(value.split(",")[0]) for value in row])
+        array = np.array(table)
+    else:
+        dtype = np.complex128 if complex_data else np.float64
+        array = np.frombuffer(data[head_end + len("Binary:\n"):], dtype=dtype, count=points * count).reshape(points, count)
+        if not complex_data:
+            array = array.real
+    if array.shape[0] != points:
+        raise SimulationError(f"{path}: {array.shape[0]} of {points} points")
+    return {name.lower(): array[:, index] for index, name in enumerate(names)}
