@@ -1,0 +1,352 @@
+"""Waveform reductions for the lane bench: bits, alignment, eye, energy, droop and edges."""
+
+import numpy as np
+
+PRBS7_PERIOD = 127
+
+
+# Input checks
+
+def _array(name, values, ndim=1):
+    """Finite float array with the given dimensions (any when ndim is None)."""
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if ndim is not None and array.ndim != ndim:
+        raise ValueError(f"{name} must have {ndim} dimension(s), got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _scalar(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite: {number}")
+    return number
+
+
+def _bits(name, values):
+    array = _array(name, values)
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return array.astype(np.int8)
+
+
+def _same_length(**arrays):
+    lengths = {name: len(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError("lengths disagree: " + ", ".join(f"{name} {length}" for name, length in lengths.items()))
+
+
+def _waveform(times, values, name="values"):
+    times = _array("times", times)
+    values = _array(name, values)
+    _same_length(times=times, **{name: values})
+    if len(times) < 2:
+        raise ValueError("a waveform needs at least two time points")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("time is not monotonic")
+    if times[-1] <= times[0]:
+        raise ValueError("time does not advance")
+    return times, values
+
+
+def _window(times, values, t_start, t_stop):
+    """Samples inside [t_start, t_stop] with the end points interpolated in."""
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise ValueError(f"window is empty: {t_start:g} to {t_stop:g} s")
+    if t_start < times[0] or t_stop > times[-1]:
+        raise ValueError(f"window {t_start:g} to {t_stop:g} s lies outside the waveform "
+                         f"({times[0]:g} to {times[-1]:g} s)")
+    inside = (times > t_start) & (times < t_stop)
+    grid = np.concatenate(([t_start], times[inside], [t_stop]))
+    level = np.concatenate(([np.interp(t_start, times, values)], values[inside],
+                            [np.interp(t_stop, times, values)]))
+    return grid, level
+
+
+def _integral(times, values, t_start, t_stop):
+    grid, level = _window(times, values, t_start, t_stop)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid))), grid[-1] - grid[0]
+
+
+# Bits
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) bits. The first seven bits are the seed, most significant bit first."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+        raise ValueError(f"count must be a non-negative integer, got {count!r}")
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or not 1 <= seed <= 0x7F:
+        raise ValueError(f"seed must be an integer from 1 to 127, got {seed!r}")
+    bits = np.empty(count, dtype=np.int8)
+    state = int(seed)
+    for index in range(count):
+        bits[index] = (state >> 6) & 1
+        feedback = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+def sample(times, values, at):
+    """Values linearly interpolated at the instants `at`."""
+    times, values = _waveform(times, values)
+    if at is None:
+        raise ValueError("sampling instants are missing")
+    instants = np.asarray(at, dtype=float)
+    if instants.size == 0:
+        raise ValueError("no sampling instants")
+    if not np.all(np.isfinite(instants)):
+        raise ValueError("sampling instants hold NaN or infinite values")
+    outside = (instants < times[0]) | (instants > times[-1])
+    if np.any(outside):
+        first = instants[outside].flat[0]
+        raise ValueError(f"{np.count_nonzero(outside)} sampling instant(s) outside the waveform, "
+                         f"first at {first:g} s ({times[0]:g} to {times[-1]:g} s)")
+    return np.interp(instants, times, values)
+
+
+def words_to_bits(words, order=None):
+    """Flat bit stream from rows of q0..q7, taking the columns in `order` (q0 first by default)."""
+    words = _array("words", words, ndim=2)
+    if not np.all((words == 0) | (words == 1)):
+        raise ValueError("words must hold only 0 and 1")
+    columns = words.shape[1]
+    if order is None:
+        order = range(columns)
+    order = list(order)
+    if sorted(order) != list(range(columns)):
+        raise ValueError(f"order {order} is not a permutation of the {columns} columns")
+    return words[:, order].astype(np.int8).reshape(-1)
+
+
+def digitise(levels, vdd):
+    """Logic bits from voltages. Anything from 30% to 70% of vdd is undecided and raises."""
+    levels = _array("levels", levels)
+    vdd = _scalar("vdd", vdd)
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd:g}")
+    low = levels < 0.3 * vdd
+    high = levels > 0.7 * vdd
+    undecided = ~(low | high)
+    if np.any(undecided):
+        index = int(np.flatnonzero(undecided)[0])
+        raise ValueError(f"{np.count_nonzero(undecided)} level(s) undecided, first at index {index} "
+                         f"({levels[index]:.4g} V with vdd {vdd:g} V)")
+    return high.astype(np.int8)
+
+
+def align(received, sent, max_lag):
+    """Lag (0..max_lag) at which received[i] best matches sent[i + lag], and the errors there.
+
+    Every received bit with a partner in sent is compared, so the overlap is the whole received
+    array whenever sent reaches len(received) + max_lag bits.
+    """
+    received = _bits("received", received)
+    sent = _bits("sent", sent)
+    if isinstance(max_lag, bool) or not isinstance(max_lag, (int, np.integer)) or max_lag < 0:
+        raise ValueError(f"max_lag must be a non-negative integer, got {max_lag!r}")
+    overlaps = np.minimum(len(received), len(sent) - np.arange(max_lag + 1))
+    if overlaps.min() < PRBS7_PERIOD:
+        raise ValueError(f"overlap at lag {int(np.argmin(overlaps))} is {max(int(overlaps.min()), 0)} bits, "
+                         f"shorter than the PRBS7 period of {PRBS7_PERIOD}")
+
+    errors = np.array([np.count_nonzero(received[:count] != sent[lag:lag + count])
+                       for lag, count in enumerate(overlaps)])
+    rates = errors / overlaps
+    ranked = np.argsort(rates, kind="stable")
+    best = int(ranked[0])
+
+    # A wrong lag of a PRBS leaves about half the bits in error. A runner-up within a quarter of
+    # the bits means the stream is too garbled, or the lag range spans a whole period, to place it.
+    if max_lag > 0:
+        runner = int(ranked[1])
+        if rates[runner] - rates[best] <= 0.25:
+            raise ValueError(f"alignment is not unique: lag {best} has {errors[best]} errors in "
+                             f"{overlaps[best]} bits and lag {runner} has {errors[runner]} in {overlaps[runner]}")
+    return best, int(errors[best])
+
+
+def first_good_bit(enable_time, bit_times, correct, ui):
+    """UI from enable to the sampling instant of the first bit after which every bit is correct."""
+    enable_time = _scalar("enable_time", enable_time)
+    ui = _scalar("ui", ui)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui:g}")
+    bit_times = _array("bit_times", bit_times)
+    correct = _bits("correct", correct).astype(bool)
+    _same_length(bit_times=bit_times, correct=correct)
+    if np.any(np.diff(bit_times) <= 0):
+        raise ValueError("bit_times must increase")
+    if not correct[-1]:
+        raise ValueError("the last compared bit is wrong, so there is no good run")
+
+    wrong = np.flatnonzero(~correct)
+    first = int(wrong[-1]) + 1 if len(wrong) else 0
+    if bit_times[first] < enable_time:
+        raise ValueError(f"first good bit at {bit_times[first]:g} s precedes enable at {enable_time:g} s")
+    return float((bit_times[first] - enable_time) / ui)
+
+
+# Eye
+
+def eye_height(samples, bits):
+    """Inner opening min(ones) - max(zeros), negative when the eye is closed."""
+    samples = _array("samples", samples)
+    bits = _bits("bits", bits)
+    _same_length(samples=samples, bits=bits)
+    ones = samples[bits == 1]
+    zeros = samples[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise ValueError(f"eye needs both classes: {ones.size} ones and {zeros.size} zeros")
+    return float(ones.min() - zeros.max())
+
+
+def eye_scan(times, diff, bit_times, bits, offsets):
+    """Eye height with each timing offset added to bit_times."""
+    times, diff = _waveform(times, diff, "diff")
+    bit_times = _array("bit_times", bit_times)
+    bits = _bits("bits", bits)
+    _same_length(bit_times=bit_times, bits=bits)
+    offsets = _array("offsets", offsets)
+    return np.array([eye_height(sample(times, diff, bit_times + offset), bits) for offset in offsets])
+
+
+def best_phase(offsets, heights):
+    """Centre of the widest run of offsets whose eye height is within 1% of the best.
+
+    A closed eye gives the phase where it is least closed.
+    """
+    offsets = _array("offsets", offsets)
+    heights = _array("heights", heights)
+    _same_length(offsets=offsets, heights=heights)
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must increase")
+    top = heights.max()
+
+    near = heights >= top - 0.01 * abs(top)
+    edges = np.diff(np.concatenate(([0], near.astype(np.int8), [0])))
+    starts = np.flatnonzero(edges == 1)
+    stops = np.flatnonzero(edges == -1) - 1
+    runs = sorted(zip(starts, stops), key=lambda run: (offsets[run[1]] - offsets[run[0]],
+                                                       heights[run[0]:run[1] + 1].max()))
+    start, stop = runs[-1]
+    return float(0.5 * (offsets[start] + offsets[stop]))
+
+
+# Supply
+
+def energy_per_bit(times, currents, volts, t_start, t_stop, bit_rate):
+    """Joules a bit from the sum over supplies of v*i (i positive out of the supply)."""
+    times = _array("times", times)
+    currents = np.atleast_2d(_array("currents", currents, ndim=2 if np.ndim(currents) == 2 else 1))
+    supplies, points = currents.shape
+    if points != len(times):
+        raise ValueError(f"currents have {points} points, times {len(times)}")
+
+    # Volts per supply, either constants or waveforms on the same grid
+    volts = _array("volts", volts, ndim=None)
+    if volts.ndim == 0:
+        volts = np.full((supplies, 1), float(volts))
+    elif volts.ndim == 1 and len(volts) == supplies:
+        volts = volts[:, np.newaxis]
+    elif volts.ndim == 1 and supplies == 1 and len(volts) == points:
+        volts = volts[np.newaxis, :]
+    elif volts.shape != currents.shape:
+        raise ValueError(f"volts of shape {volts.shape} do not match {supplies} supply current(s) "
+                         f"of {points} points")
+    bit_rate = _scalar("bit_rate", bit_rate)
+    if bit_rate <= 0:
+        raise ValueError(f"bit_rate must be positive, got {bit_rate:g}")
+
+    times, power = _waveform(times, np.sum(volts * currents, axis=0), "power")
+    energy, span = _integral(times, power, t_start, t_stop)
+    if energy <= 0:
+        raise ValueError(f"supplies delivered {energy:.4g} J in the window. ngspice reports source "
+                         "current into the positive node, which must be negated here.")
+    return energy / (span * bit_rate)
+
+
+def average(times, values, t_start, t_stop):
+    """Time average over [t_start, t_stop] on a non-uniform grid."""
+    times, values = _waveform(times, values)
+    total, span = _integral(times, values, t_start, t_stop)
+    return total / span
+
+
+def droop(times, v, t_start, t_stop, reference):
+    """Reference minus the lowest voltage in the window."""
+    times, v = _waveform(times, v, "v")
+    reference = _scalar("reference", reference)
+    _, level = _window(times, v, t_start, t_stop)
+    return float(reference - level.min())
+
+
+def idle_percent(idle_current, active_current):
+    """Idle current as a percentage of active current."""
+    idle_current = _scalar("idle_current", idle_current)
+    active_current = _scalar("active_current", active_current)
+    if active_current <= 0:
+        raise ValueError(f"active current must be positive, got {active_current:g} A")
+    if idle_current <= 0:
+        raise ValueError(f"idle current must be positive, got {idle_current:g} A")
+    return 100.0 * idle_current / active_current
+
+
+# Edges
+
+def _states(times, v, threshold, t_start, t_stop):
+    """Window and a per-sample logic state (+1 high, -1 low) with 10% hysteresis."""
+    times, v = _waveform(times, v, "v")
+    threshold = _scalar("threshold", threshold)
+    if threshold == 0:
+        raise ValueError("threshold must be non-zero, because the hysteresis is a share of it")
+    grid, level = _window(times, v, t_start, t_stop)
+    band = 0.05 * abs(threshold)
+    state = np.where(level >= threshold + band, 1, np.where(level <= threshold - band, -1, 0))
+    if state[0] == 0:
+        state[0] = 1 if level[0] >= threshold else -1
+
+    # Hold the last decided state through the band
+    decided = np.where(state != 0, np.arange(len(state)), 0)
+    state = state[np.maximum.accumulate(decided)]
+    return grid, level, threshold, state
+
+
+def count_edges(times, v, threshold, t_start, t_stop):
+    """Rising and falling crossings of threshold in the window, trip points 5% of it either side."""
+    _, _, _, state = _states(times, v, threshold, t_start, t_stop)
+    step = np.diff(state)
+    return int(np.count_nonzero(step > 0)), int(np.count_nonzero(step < 0))
+
+
+def edge_times(times, v, threshold, direction, t_start, t_stop):
+    """Interpolated threshold crossings in one direction ('rising' or 'falling')."""
+    if direction not in ("rising", "falling"):
+        raise ValueError(f"direction must be 'rising' or 'falling', got {direction!r}")
+    grid, level, threshold, state = _states(times, v, threshold, t_start, t_stop)
+    sign = 1 if direction == "rising" else -1
+    confirmed = np.flatnonzero(sign * np.diff(state) > 0)
+
+    # The instant is the last threshold crossing before the signal left the band, not the band exit
+    above = level >= threshold
+    if sign > 0:
+        crossing = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        crossing = np.flatnonzero(above[:-1] & ~above[1:])
+    index = crossing[np.searchsorted(crossing, confirmed, side="right") - 1]
+    before, after = level[index], level[index + 1]
+    fraction = (threshold - before) / (after - before)
+    return grid[index] + fraction * (grid[index + 1] - grid[index])

@@ -1,0 +1,474 @@
+"""Known-answer and bad-input tests of benches/measure.py."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+UI = 62.5e-12
+
+
+def non_uniform_grid(start, stop, count=400, seed=1):
+    inner = np.sort(np.random.default_rng(seed).uniform(start, stop, count))
+    return np.concatenate(([start], inner, [stop]))
+
+
+# prbs7
+
+def test_prbs7_first_bits_and_period():
+    bits = measure.prbs7(381)
+    assert "".join(map(str, bits[:14])) == "11111110000001"
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert np.array_equal(bits[:127], bits[254:381])
+    assert np.count_nonzero(bits[:127]) == 64
+
+
+def test_prbs7_seed_sets_first_bits():
+    assert list(measure.prbs7(8, seed=0x01)) == [0, 0, 0, 0, 0, 0, 1, 0]
+    assert list(measure.prbs7(7, seed=0x40)) == [1, 0, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("count, seed", [(10, 0), (10, 0x80), (-1, 0x7F), (None, 0x7F), (2.5, 0x7F)])
+def test_prbs7_rejects(count, seed):
+    with pytest.raises(ValueError):
+        measure.prbs7(count, seed)
+
+
+# sample
+
+def test_sample_interpolates_on_non_uniform_grid():
+    times = non_uniform_grid(0, 1e-9)
+    values = 0.2 + 3e8 * times
+    at = np.array([0.0, 0.25e-9, 0.6e-9, 1e-9])
+    assert measure.sample(times, values, at) == pytest.approx(0.2 + 3e8 * at, abs=1e-12)
+
+
+@pytest.mark.parametrize("times, values, at", [
+    ([0, 1, 2], [0, 1, 2], [2.5]),
+    ([0, 1, 2], [0, 1, 2], [-0.1]),
+    ([0, 1, 2], [0, 1, 2], [np.nan]),
+    ([0, 1, 2], [0, 1, 2], []),
+    ([0, 1, 2], [0, 1, 2], None),
+    ([0, 2, 1], [0, 1, 2], [0.5]),
+    ([0, 1, 2], [0, np.nan, 2], [0.5]),
+    ([0, 1, 2], [0, 1], [0.5]),
+    (None, [0, 1, 2], [0.5]),
+    ([], [], [0.5]),
+])
+def test_sample_rejects(times, values, at):
+    with pytest.raises(ValueError):
+        measure.sample(times, values, at)
+
+
+# words_to_bits
+
+def test_words_to_bits_order():
+    words = np.array([[1, 1, 0, 0, 0, 0, 0, 0],
+                      [0, 0, 0, 0, 0, 0, 1, 0]])
+    assert list(measure.words_to_bits(words)) == [1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0]
+    assert list(measure.words_to_bits(words, order=range(7, -1, -1))) == \
+        [0, 0, 0, 0, 0, 0, 1, 1, 0, 1, 0, 0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("words, order", [
+    ([[1, 0, 2, 0]], None),
+    ([1, 0, 1, 0], None),
+    ([[1, 0, 1, 0]], [0, 1, 2]),
+    ([[1, 0, 1, 0]], [0, 1, 1, 3]),
+    ([[1, 0, np.nan, 0]], None),
+    (None, None),
+])
+def test_words_to_bits_rejects(words, order):
+    with pytest.raises(ValueError):
+        measure.words_to_bits(words, order)
+
+
+# digitise
+
+def test_digitise_thresholds():
+    levels = [0.0, 0.2, 0.5, 0.7, 0.05]
+    assert list(measure.digitise(levels, 0.7)) == [0, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("levels, vdd", [
+    ([0.0, 0.35, 0.7], 0.7),
+    ([0.0, 0.22], 0.7),
+    ([0.48, 0.7], 0.7),
+    ([0.0, 0.7], 0.0),
+    ([0.0, np.nan], 0.7),
+    ([], 0.7),
+    (None, 0.7),
+    ([0.0, 0.7], None),
+])
+def test_digitise_rejects(levels, vdd):
+    with pytest.raises(ValueError):
+        measure.digitise(levels, vdd)
+
+
+# align
+
+def received_bits(lag, count=254, errors=(), sent_count=400):
+    sent = measure.prbs7(sent_count)
+    received = sent[lag:lag + count].copy()
+    received[list(errors)] ^= 1
+    return received, sent
+
+
+@pytest.mark.parametrize("lag", [0, 7, 20])
+def test_align_known_lag_and_errors(lag):
+    received, sent = received_bits(lag, errors=(3, 100, 250))
+    assert measure.align(received, sent, 20) == (lag, 3)
+
+
+def test_align_counts_every_received_bit():
+    received, sent = received_bits(5, count=300, errors=(0, 299))
+    assert measure.align(received, sent, 10) == (5, 2)
+
+
+def test_align_rejects_tied_lags_in_either_order():
+    # Lags 3 and 130 are a whole period apart, so they match equally well
+    received, sent = received_bits(3)
+    with pytest.raises(ValueError, match="not unique"):
+        measure.align(received, sent, 130)
+    received, sent = received_bits(130)
+    with pytest.raises(ValueError, match="not unique"):
+        measure.align(received, sent, 130)
+
+
+def test_align_counts_errors_over_overlap_only():
+    received = measure.prbs7(400)[5:259].copy()
+    received[[10, 250]] ^= 1
+    assert measure.align(received, measure.prbs7(250), 5) == (5, 1)
+
+
+def test_align_rejects_short_overlap_at_last_lag():
+    with pytest.raises(ValueError, match="shorter than the PRBS7 period"):
+        measure.align(measure.prbs7(254), measure.prbs7(200), 80)
+
+
+def test_align_rejects_garbled_streams():
+    received, sent = received_bits(4)
+    with pytest.raises(ValueError, match="not unique"):
+        measure.align(1 - received, sent, 20)
+    with pytest.raises(ValueError, match="not unique"):
+        measure.align(np.zeros(254, dtype=int), sent, 20)
+    noisy, sent = received_bits(4, errors=range(0, 254, 3))
+    with pytest.raises(ValueError, match="not unique"):
+        measure.align(noisy, sent, 20)
+
+
+@pytest.mark.parametrize("received, sent, max_lag", [
+    (measure.prbs7(126), measure.prbs7(300), 5),
+    (measure.prbs7(254), measure.prbs7(300), -1),
+    (None, measure.prbs7(300), 5),
+    (np.where(measure.prbs7(254) == 1, 0.7, 0.0), measure.prbs7(300), 5),
+    ([], measure.prbs7(300), 5),
+])
+def test_align_rejects(received, sent, max_lag):
+    with pytest.raises(ValueError):
+        measure.align(received, sent, max_lag)
+
+
+# first_good_bit
+
+def test_first_good_bit_known_position():
+    enable = 1e-9
+    bit_times = enable + (np.arange(100) + 0.5) * UI
+    correct = np.ones(100, dtype=bool)
+    correct[[2, 20, 3]] = False
+    assert measure.first_good_bit(enable, bit_times, correct, UI) == pytest.approx(21.5)
+    assert measure.first_good_bit(enable, bit_times, np.ones(100, dtype=bool), UI) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("bit_times, correct", [
+    ([1e-9, 2e-9, 3e-9], [True, True, False]),
+    ([1e-9, 2e-9, 3e-9], [True, True]),
+    ([1e-9, 3e-9, 2e-9], [True, True, True]),
+    ([1e-9, np.nan, 3e-9], [True, True, True]),
+    ([], []),
+    (None, [True]),
+    ([0.1e-9, 2e-9, 3e-9], [True, True, True]),
+])
+def test_first_good_bit_rejects(bit_times, correct):
+    with pytest.raises(ValueError):
+        measure.first_good_bit(0.5e-9, bit_times, correct, UI)
+
+
+# eye_height
+
+@pytest.mark.parametrize("samples, bits, height", [
+    ([0.10, 0.12, -0.08, -0.10], [1, 1, 0, 0], 0.18),
+    ([0.12, 0.10, -0.10, -0.08], [1, 1, 0, 0], 0.18),
+    ([-0.08, 0.12, -0.10, 0.10], [0, 1, 0, 1], 0.18),
+    ([0.01, 0.05, 0.03, -0.02], [1, 1, 0, 0], -0.02),
+    ([0.03, 0.05, -0.02, 0.01], [0, 1, 0, 1], -0.02),
+])
+def test_eye_height_known_levels(samples, bits, height):
+    assert measure.eye_height(samples, bits) == pytest.approx(height)
+
+
+@pytest.mark.parametrize("samples, bits", [
+    ([0.1, 0.1], [1, 1]),
+    ([-0.1, -0.1], [0, 0]),
+    ([0.1, -0.1, 0.1], [1, 0]),
+    ([0.1, np.nan], [1, 0]),
+    ([0.1, -0.1], [1, 2]),
+    (None, [1, 0]),
+])
+def test_eye_height_rejects(samples, bits):
+    with pytest.raises(ValueError):
+        measure.eye_height(samples, bits)
+
+
+# eye_scan and best_phase
+
+def triangle_eye(bits, amplitude=0.1):
+    """Each bit peaks at its centre and falls to zero at its boundaries."""
+    times = np.arange(2 * len(bits) + 1) * UI / 2
+    values = np.zeros(len(times))
+    values[1::2] = np.where(np.asarray(bits) == 1, amplitude, -amplitude)
+    return times, values
+
+
+def test_eye_scan_finds_centre():
+    bits = measure.prbs7(64)
+    times, diff = triangle_eye(bits)
+    late = 10e-12
+    bit_times = (np.arange(64) + 0.5) * UI - late
+    offsets = np.arange(-20e-12, 21e-12, 1e-12)
+    heights = measure.eye_scan(times, diff, bit_times, bits, offsets)
+    expected = 0.2 * (1 - 2 * np.abs(offsets - late) / UI)
+    assert heights == pytest.approx(expected, abs=1e-9)
+    assert measure.best_phase(offsets, heights) == pytest.approx(late, abs=1e-15)
+
+
+def test_eye_scan_reports_closed_eye_negative():
+    bits = measure.prbs7(64)
+    times, diff = triangle_eye(bits)
+    diff[1] = -0.05
+    diff[15] = 0.03
+    assert (bits[0], bits[7]) == (1, 0)
+    heights = measure.eye_scan(times, diff, (np.arange(64) + 0.5) * UI, bits, [0.0])
+    assert heights == pytest.approx([-0.08])
+
+
+def test_eye_scan_rejects_offsets_outside_waveform():
+    bits = measure.prbs7(16)
+    times, diff = triangle_eye(bits)
+    with pytest.raises(ValueError):
+        measure.eye_scan(times, diff, (np.arange(16) + 0.5) * UI, bits, [0.0, 40e-12])
+
+
+@pytest.mark.parametrize("heights, centre", [
+    ([0.1, 0.5, 1.0, 0.995, 1.0, 0.999, 0.5, 0.2, 0.1, 0.0, 0.0], 3.5),
+    ([0.0, 0.2, 1.0, 0.3, 0.996, 0.995, 0.998, 0.3, 0.1, 0.0, 0.0], 5.0),
+    ([0.0, 0.3, 0.996, 0.995, 0.998, 0.3, 0.1, 1.0, 0.2, 0.0, 0.0], 3.0),
+    ([0.0, 0.3, 0.985, 0.985, 1.0, 0.995, 0.3, 0.0, 0.0, 0.0, 0.0], 4.5),
+    ([-0.5, -0.3, -0.1, -0.1005, -0.2, -0.104, -0.5, -0.6, -0.7, -0.8, -0.9], 2.5),
+])
+def test_best_phase_widest_run(heights, centre):
+    assert measure.best_phase(np.arange(11.0), heights) == pytest.approx(centre)
+
+
+@pytest.mark.parametrize("offsets, heights", [
+    ([0, 2, 1], [0.1, 0.2, 0.1]),
+    ([0, 1, 2], [0.1, 0.2]),
+    ([0, 1, 2], [0.1, np.nan, 0.1]),
+])
+def test_best_phase_rejects(offsets, heights):
+    with pytest.raises(ValueError):
+        measure.best_phase(offsets, heights)
+
+
+# energy_per_bit and average
+
+def test_energy_per_bit_constant_current():
+    times = non_uniform_grid(0, 20e-9)
+    current = np.where(times < 1e-9, 0.05, 0.01)
+    energy = measure.energy_per_bit(times, current, 0.7, 2e-9, 12e-9, 16e9)
+    assert energy * 1e12 == pytest.approx(0.4375, rel=1e-9)
+
+
+def test_energy_per_bit_ramp_two_supplies():
+    times = non_uniform_grid(0, 10e-9, count=37)
+    ramp = 1e-3 + 1e-3 * times / 1e-9
+    currents = np.vstack([ramp, np.full(len(times), 2e-3)])
+    energy = measure.energy_per_bit(times, currents, [0.7, 0.45], 2e-9, 6e-9, 16e9)
+    assert energy * 1e12 == pytest.approx((0.7 * 20 + 0.45 * 2 * 4) / 64, rel=1e-9)
+
+
+def test_energy_per_bit_voltage_waveform():
+    times = non_uniform_grid(0, 10e-9, count=50)
+    volts = 0.7 - 0.01 * times / 10e-9
+    energy = measure.energy_per_bit(times, np.full(len(times), 0.01), volts, 0.0, 10e-9, 16e9)
+    assert energy * 1e12 == pytest.approx(0.695 * 0.01 * 10e3 / 160, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop, bit_rate, sign", [
+    (2e-9, 12e-9, 16e9, -1),
+    (-1e-9, 12e-9, 16e9, 1),
+    (2e-9, 21e-9, 16e9, 1),
+    (5e-9, 5e-9, 16e9, 1),
+    (6e-9, 5e-9, 16e9, 1),
+    (2e-9, 12e-9, 0.0, 1),
+    (np.nan, 12e-9, 16e9, 1),
+])
+def test_energy_per_bit_rejects(start, stop, bit_rate, sign):
+    times = non_uniform_grid(0, 20e-9)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(times, sign * np.full(len(times), 0.01), 0.7, start, stop, bit_rate)
+
+
+def test_energy_per_bit_rejects_mismatched_supplies():
+    times = non_uniform_grid(0, 20e-9)
+    current = np.full(len(times), 0.01)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(times, current[:-1], 0.7, 2e-9, 12e-9, 16e9)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(times, np.vstack([current, current]), [0.7, 0.7, 0.7], 2e-9, 12e-9, 16e9)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(times, current, None, 2e-9, 12e-9, 16e9)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(times, None, 0.7, 2e-9, 12e-9, 16e9)
+
+
+def test_average_weights_by_time():
+    times = np.concatenate((np.linspace(0, 1e-9, 11), [1.001e-9, 10e-9]))
+    values = np.concatenate((np.ones(11), [0.0, 0.0]))
+    assert measure.average(times, values, 0, 10e-9) == pytest.approx((1e-9 + 0.5e-12) / 10e-9)
+    assert measure.average(times, values, 0.5e-9, 1e-9) == pytest.approx(1.0)
+
+
+def test_average_ramp_on_non_uniform_grid():
+    times = non_uniform_grid(0, 4e-9, count=23)
+    assert measure.average(times, 0.1 * times / 1e-9, 1e-9, 3e-9) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("times, values, start, stop", [
+    ([0, 1, 2], [1, 1, 1], 0.5, 2.5),
+    ([0, 1, 2], [1, 1, 1], 1.0, 1.0),
+    ([0, 1, 2], [1, np.nan, 1], 0.0, 2.0),
+    ([0, 2, 1], [1, 1, 1], 0.0, 1.0),
+    ([0, 1, 2], [1, 1], 0.0, 1.0),
+    ([0, 1, 2], None, 0.0, 1.0),
+])
+def test_average_rejects(times, values, start, stop):
+    with pytest.raises(ValueError):
+        measure.average(times, values, start, stop)
+
+
+# droop
+
+def supply_with_dips(early, late):
+    times = np.arange(0, 101) * 1e-9
+    v = np.full(len(times), 0.7)
+    v[5] = 0.6
+    v[20] = early
+    v[80] = late
+    return times, v
+
+
+@pytest.mark.parametrize("early, late", [(0.675, 0.68), (0.68, 0.675)])
+def test_droop_finds_deepest_dip_in_window(early, late):
+    times, v = supply_with_dips(early, late)
+    assert measure.droop(times, v, 10e-9, 100e-9, 0.7) == pytest.approx(0.025)
+
+
+def test_droop_interpolates_window_ends():
+    times = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.7, 0.6, 0.7])
+    assert measure.droop(times, v, 1.5e-9, 2e-9, 0.7) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("start, stop, reference", [
+    (10e-9, 110e-9, 0.7),
+    (50e-9, 40e-9, 0.7),
+    (10e-9, 100e-9, None),
+    (10e-9, 100e-9, np.nan),
+])
+def test_droop_rejects(start, stop, reference):
+    times, v = supply_with_dips(0.68, 0.68)
+    with pytest.raises(ValueError):
+        measure.droop(times, v, start, stop, reference)
+
+
+# idle_percent
+
+def test_idle_percent():
+    assert measure.idle_percent(0.1e-3, 10e-3) == pytest.approx(1.0)
+    assert measure.idle_percent(0.3e-3, 10e-3) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("idle, active", [
+    (0.1e-3, 0.0), (0.1e-3, -10e-3), (-0.1e-3, 10e-3), (None, 10e-3), (0.1e-3, np.nan), ("x", 1.0),
+])
+def test_idle_percent_rejects(idle, active):
+    with pytest.raises(ValueError):
+        measure.idle_percent(idle, active)
+
+
+# count_edges and edge_times
+
+def pulses(corners):
+    """Piecewise-linear waveform through (time in ps, volts) corners."""
+    times, values = zip(*corners)
+    return np.array(times) * 1e-12, np.array(values, dtype=float)
+
+
+# Low start, three rises and two falls, with a noisy rise and a runt that stays inside the band
+TRAIN = pulses([
+    (0, 0.0), (100, 0.0), (110, 0.5), (120, 0.7), (300, 0.7), (310, 0.2), (320, 0.0),
+    (400, 0.0), (405, 0.34), (406, 0.36), (407, 0.345), (408, 0.36), (415, 0.7),
+    (600, 0.7), (610, 0.0), (700, 0.0), (705, 0.36), (710, 0.0),
+    (800, 0.0), (810, 0.7), (1000, 0.7),
+])
+
+
+def test_count_edges_separates_directions():
+    times, v = TRAIN
+    assert measure.count_edges(times, v, 0.35, 0, 1000e-12) == (3, 2)
+    assert measure.count_edges(times, 0.7 - v, 0.35, 0, 1000e-12) == (2, 3)
+    assert measure.count_edges(times, v, 0.35, 200e-12, 1000e-12) == (2, 2)
+
+
+def test_count_edges_starting_inside_band():
+    times, v = pulses([(0, 0.36), (10, 0.0), (20, 0.0), (30, 0.7)])
+    assert measure.count_edges(times, v, 0.35, 0, 30e-12) == (1, 1)
+    times, v = pulses([(0, 0.34), (10, 0.0), (20, 0.0), (30, 0.7)])
+    assert measure.count_edges(times, v, 0.35, 0, 30e-12) == (1, 0)
+
+
+def test_edge_times_interpolates():
+    times, v = TRAIN
+    rising = measure.edge_times(times, v, 0.35, "rising", 0, 1000e-12)
+    falling = measure.edge_times(times, v, 0.35, "falling", 0, 1000e-12)
+    assert rising * 1e12 == pytest.approx([107, 407 + 1 / 3, 805], abs=1e-6)
+    assert falling * 1e12 == pytest.approx([307, 605], abs=1e-6)
+
+
+@pytest.mark.parametrize("threshold, direction, start, stop", [
+    (0.35, "up", 0, 1000e-12),
+    (0.0, "rising", 0, 1000e-12),
+    (0.35, "rising", 0, 1100e-12),
+    (0.35, "rising", 500e-12, 500e-12),
+    (None, "rising", 0, 1000e-12),
+])
+def test_edge_times_rejects(threshold, direction, start, stop):
+    times, v = TRAIN
+    with pytest.raises(ValueError):
+        measure.edge_times(times, v, threshold, direction, start, stop)
+
+
+@pytest.mark.parametrize("times, v", [
+    ([0, 2e-12, 1e-12], [0, 0.7, 0]),
+    ([0, 1e-12, 2e-12], [0, np.nan, 0]),
+    ([0, 1e-12, 2e-12], [0, 0.7]),
+    ([], []),
+])
+def test_count_edges_rejects(times, v):
+    with pytest.raises(ValueError):
+        measure.count_edges(times, v, 0.35, 0, 1e-12)
