@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +22,7 @@ LEAVES = [
     "rx_term", "preamp", "strongarm", "trim_dac", "cml2cmos", "clk_dist",
     "deskew_line", "clk_buf", "dff_static",
 ]
-LEVELS = ["tx_serializer", "lane_tx", "lane_rx"]
+LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx"]
 
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|no such command|undefined parameter|too (few|many) parameters")
@@ -157,3 +158,88 @@ def read_raw(path):
     if array.shape[0] != points:
         raise SimulationError(f"{path}: {array.shape[0]} of {points} points")
     return {name.lower(): array[:, index] for index, name in enumerate(names)}
+
+
+def run_timed(text, folder, name, marks, timeout=3 * 3600):
+    """Run a transient deck in the shared ngspice library and note the CPU seconds spent up to each simulated mark.
+
+    The batch program reports only its total, and the lane's segments differ a hundredfold in cost.
+    """
+    import ctypes
+    import threading
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+
+    class Value(ctypes.Structure):
+        _fields_ = [("name", ctypes.c_char_p), ("creal", ctypes.c_double), ("cimag", ctypes.c_double),
+                    ("is_scale", ctypes.c_bool), ("is_complex", ctypes.c_bool)]
+
+    class Values(ctypes.Structure):
+        _fields_ = [("veccount", ctypes.c_int), ("vecindex", ctypes.c_int), ("vecsa", ctypes.POINTER(ctypes.POINTER(Value)))]
+
+    send_char = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+    send_stat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+    controlled_exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    send_data = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(Values), ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+    send_init = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+    background = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+    log, crossed, pending = [], [], sorted(marks)
+    finished = threading.Event()
+    running = {"flag": False}
+    scale = {"index": None}
+    start_cpu = time.process_time()
+
+    def on_char(line, ident, user):
+        log.append(line.decode(errors="replace").split(" ", 1)[-1])
+        return 0
+
+    def on_data(values, count, ident, user):
+        vectors = values.contents
+        if scale["index"] is None:
+            scale["index"] = next((index for index in range(vectors.veccount) if vectors.vecsa[index].contents.is_scale), -1)
+        if scale["index"] < 0:
+            return 0
+        moment = vectors.vecsa[scale["index"]].contents.creal
+        while pending and moment >= pending[0]:
+            crossed.append((pending.pop(0), time.process_time() - start_cpu))
+        return 0
+
+    def on_exit(status, unload, quit_request, ident, user):
+        log.append(f"ngspice exit {status}")
+        finished.set()
+        return 0
+
+    def on_background(is_running, ident, user):
+        running["flag"] = not is_running
+        if is_running:
+            finished.set()
+        return 0
+
+    callbacks = [send_char(on_char), send_stat(lambda text, ident, user: 0), controlled_exit(on_exit),
+                 send_data(on_data), send_init(lambda data, ident, user: 0), background(on_background)]
+    library = ctypes.CDLL("libngspice.so.0")
+    library.ngSpice_Init(*callbacks, None)
+    library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+    cwd = os.getcwd()
+    os.chdir(folder)
+    try:
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            library.ngSpice_Command(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi".encode())
+        library.ngSpice_Command(b"set num_threads=1")
+        library.ngSpice_Command(f"source {path.name}".encode())
+    finally:
+        os.chdir(cwd)
+    total = time.process_time() - start_cpu
+    text_log = "\n".join(log)
+    (folder / f"{name}.log").write_text(text_log)
+    found = ERROR.search(text_log)
+    if found:
+        raise SimulationError(f"{path}: {found.group(0)}")
+    if "No. of Data Rows" not in text_log:
+        raise SimulationError(f"{path}: the transient did not finish")
+    del callbacks
+    return text_log, crossed, total

@@ -1,0 +1,33 @@
+# gated-burst-lane
+PYTHON ?= .venv/bin/python
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+.PHONY: all venv test lane lane-short channel signoff clean
+
+all: test lane
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+lane: venv
+	$(PYTHON) benches/lane.py --channel long --corner $(CORNER)
+
+lane-short: venv
+	$(PYTHON) benches/lane.py --channel short --corner $(CORNER)
+
+channel: venv
+	$(PYTHON) channel/stripline.py --plot
+
+signoff: venv
+	signoff run signoff/lane.toml -j $(JOBS)
+
+clean:
+	rm -rf build

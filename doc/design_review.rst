@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was read against the specification before design work, by reviewers who had no part in it,
+and again later for the cases in the second table. Each row is a case that was worked through the
+plan and failed. The plan was corrected, and no limit was eased. The last column names the run or
+test that covers the row, or says plainly that it does not exist yet and which part brings it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The held tail bias leaks through the filter isolation switch. At ss 105 C, 1 nA on 1 pF droops
+       50 mV over a 50 us hold, a 200 ns refresh removes less than half of it, and the tail gate
+       starts a wake 90 to 130 mV low.
+     - high
+     - Guarded isolation switch with near zero volts across it in hold, filter sized for 5 mV droop
+       over the hold limit at ss 105 C, refresh with a fast-settle loop bias until settled.
+     - ``benches/blocks/cm_loop_hold.sp`` (three hold and refresh cycles, tail-gate error at each
+       wake) at tt. The ss and ff runs and the lane wake after the last hold are still to come with
+       the corners.
+   * - R2
+     - The receiver is enabled one flight after transmit enable, about 150 ps before the parked
+       clock level arrives. With the clock path's offset of the wrong sign, ck toggles once before the
+       first true edge and every later word shifts by 2 UI.
+     - high
+     - cml2cmos keeps its outputs parked for a fixed interval after enable that covers the arrival
+       of the parked level. The transmit clock is released 8 UI after enable.
+     - ``benches/blocks/cml2cmos.sp`` counts ck and ckb edges before the first forwarded edge with
+       the input offset forced to +3 and -3 sigma. The lane bench prints ``alignment_kept`` over
+       its two wakes.
+   * - R3
+     - The trim range was set from the slicer pair alone. Calibration runs with zero input at the
+       pads, so the trim must also cancel the preamp offset times its gain, about 78 mV at 3 sigma
+       against a +-60 mV range.
+     - high
+     - The trim covers 4 sigma of every offset ahead of the slicer, about +-105 mV at ss, with a step
+       of at most 4 mV at ff.
+     - ``benches/blocks/trim_dac.sp`` (range and step of preamp and slicer against code at tt, ss
+       and ff). The eight-seed slicer bench and the model Monte Carlo of the calibration fault rate
+       come with the slicer bench and the model.
+   * - R4
+     - The agreement rows compared the model's statistical eye with the noiseless transistor eye,
+       so a perfect model differed by about 19%. The 2 dB run had no bit count.
+     - high
+     - Agreement compares the noiseless model eye on the same bits, window and deskew code.
+       Row ``prbs_short_bits`` was added.
+     - The lane bench prints ``bits`` for both channels. The test that feeds the model a pulse
+       response from a transistor run comes with the model.
+   * - R5
+     - ngspice caps its step at the output step unless a maximum is given, so 1 us of idle at 1 ps
+       is a million points, one to two hours a corner. The idle with running phases also came
+       before the parked idle.
+     - high
+     - The lane deck paces its steps with breakpoints while the lane runs and lets the parked idle
+       take coarse steps. The running-phase idle sits just before enable. CPU is logged per segment.
+     - The lane bench prints time points and CPU seconds per segment. The comparison of the first
+       50 bits with a 0.5 ps run is ``make lane-pace``.
+   * - R6
+     - REFRESH ran the forwarded clock with the receiver off, and a burst request during REFRESH
+       either waited or woke the receiver into a running clock.
+     - medium
+     - REFRESH runs the drivers with the clock gates parked and the receiver off, and a request
+       takes the normal wake from the clock release.
+     - Logic bench cases, still to come with the logic.
+   * - R7
+     - One calibration engine serves sixteen lanes, and a lane that never settles held it until
+       its own time-out, so every lane behind it timed out.
+     - medium
+     - Fixed budget per lane counted from when the engine takes the lane up. An overrunning lane
+       is faulted and the engine moves on. Training alike.
+     - Logic bench cases, still to come with the logic.
+   * - R8
+     - The forwarded clock reaches cml2cmos as a sinusoid of about 146 mV peak, so 15 mV of offset
+       sigma moves the duty cycle 12 ps at 3 sigma. One lane's deskew line also fed the others.
+     - medium
+     - Duty-cycle trim in cml2cmos, shared distribution buffer at its output, one deskew setting
+       per lane after it.
+     - ``benches/blocks/cml2cmos.sp`` (duty cycle against the dcc code). The eight-seed run before
+       and after trim is still to come with the slicer bench.
+   * - R9
+     - With vref at 0.78 vdd the 300 mV swing left 4 mV for the header. Tail current then follows
+       the resistor spread.
+     - medium
+     - vref at 0.75 vdd, header drop budgeted at 25 mV, droop and idle taken from the tail current
+       that the loop sets at each corner.
+     - The lane bench prints ``tail_ma``, ``header_drop_mv`` and ``swing_mv`` at each corner.
+   * - R10
+     - A predriver crossing at mid-rail is 0.33 V at ss, so the common source falls and the tail
+       leaves saturation at every transition.
+     - medium
+     - The predriver crossing is set high enough that the tail stays in saturation.
+     - ``benches/blocks/cml_driver_dip.sp`` prints the tail current dip at ss (at most 10%).
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification, with no simulation. Cases 1 to 4
+concern the logic, which is not built yet. Their rules are written into the logic's description in
+``doc/logic.rst`` and each case stands in ``signoff/pending`` until the logic bench covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Sixteen per-lane sequencers share one clock lane. Lane 1 going IDLE or REFRESH gates the
+       forwarded clock, cml2cmos and clk_dist while lane 0 is still ACTIVE, so lane 0 loses its
+       sampling clock in mid-burst.
+     - high
+     - One mode sequencer for the group. All sixteen data lanes and the clock lane sleep, refresh
+       and wake together, and only calibration, training and fault status stay per lane.
+     - Not built yet (logic). Pending as ``case_group_sequencer``.
+   * - S2
+     - A burst request in REFRESH starts the clock at once, while the receiver enabled by the
+       sideband at the same moment needs 200 ps and cml2cmos holds its outputs parked. One or two
+       8 GHz cycles are swallowed and the words shift by 2 to 4 bits.
+     - high
+     - On a request in REFRESH the receiver is enabled at once and the clock gates are still
+       released 8 UI later.
+     - Not built yet (logic). Pending as ``case_refresh_wake``.
+   * - S3
+     - Bursts of 20 ns separated by idles just under the hold limit restart the hold timer each
+       time, so REFRESH never comes and the held bias walks away by tens of millivolts.
+     - high
+     - The hold timer is cleared only after the loop has been closed long enough to settle, and
+       otherwise continues from its count.
+     - Not built yet (logic). Pending as ``case_short_bursts``.
+   * - S4
+     - Training sweeps the duty-cycle trim of the shared cml2cmos per lane. A lane that times out
+       leaves the shared code anywhere, and every lane trained earlier loses margin.
+     - medium
+     - dcc is trained once for the group and frozen before any deskew sweep. Per-lane training,
+       retraining and time-outs change only that lane's deskew code.
+     - Not built yet (logic). Pending as ``case_shared_dcc``.
+   * - S5
+     - The hold limit was set from ss at 105 C, but a fast die at 105 C and 0.735 V leaks several
+       times more, so the filter droops about 17 mV before REFRESH.
+     - high
+     - The hold default is set from a cm_loop leakage run at ff, 0.735 V and 105 C with the
+       smallest filter capacitor.
+     - Pending as ``case_hold_ff_hot`` until that run is made with the corners.
