@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test lane lane-short channel signoff clean
+.PHONY: all venv test lane lane-short lane-pace channel signoff clean
 
 all: test lane
 
@@ -31,3 +31,6 @@ signoff: venv
 
 clean:
 	rm -rf build
+
+lane-pace: venv
+	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) --pace-check --out build/lane/pace.$(CORNER)

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import time
 from dataclasses import dataclass, field
@@ -37,6 +38,7 @@ class Plan:
     pace: float = 2e-12
     coarse: float = 100e-12
     data_seed: int = 0x7F
+    first_only: bool = False
     times: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -51,6 +53,9 @@ class Plan:
         t["release2"] = t["wake"] + 8 * UI
         t["end"] = t["release2"] + (self.wake_bits + 64) * UI
         self.windows = [(0.0, t["park"]), (t["unpark"], t["end"])]
+        if self.first_only:
+            t["end"] = t["gate"] + 2 * T2
+            self.windows = [(0.0, t["end"])]
 
     def running(self, moment):
         return any(start <= moment <= stop for start, stop in self.windows)
@@ -121,7 +126,13 @@ def pace_points(plan):
 
 
 # Serialiser timing: bench phase delays and the serial order of the eight 2 GHz lines
-TX_TIMING = {"ck2": 0.0, "ck4": 0.0, "ck8": 0.0, "launch": 30e-12, "order": list(range(8))}
+TX_TIMING = {"ck2": 0.0, "ck4": 30e-12, "ck8": 50e-12, "launch": 20e-12, "order": list(range(8))}
+
+# The receiver starts disabled so the operating point finds cml2cmos parked
+RX_START = 100e-12
+
+# The sequencer's clock-gate enable leaves its flop this long after the 2 GHz rising edge
+EN_DELAY = 20e-12
 
 SOURCE_OHMS = {"phase": 100, "data": 500, "control": 200, "code": 1000, "neighbour": 50}
 NEIGHBOUR_SEEDS = (0x15, 0x2A, 0x33, 0x4C)
@@ -192,8 +203,8 @@ def lane_deck(plan, channel, codes, vdd, stream, saved):
     controls = {
         "tx_en": [(0.0, 1), (t["off"], 0), (t["wake"], 1)],
         "tx_en_b": [(0.0, 0), (t["off"], 1), (t["wake"], 0)],
-        "ck_en": [(0.0, 0), (t["release1"] - T2 / 2, 1), (t["gate"] - T2 / 2, 0), (t["release2"] - T2 / 2, 1)],
-        "rx_en": [(0.0, 1), (t["off"], 0), (t["rx_on"], 1)],
+        "ck_en": [(0.0, 0), (t["release1"] + EN_DELAY, 1), (t["gate"] + EN_DELAY, 0), (t["release2"] + EN_DELAY, 1)],
+        "rx_en": [(0.0, 0), (RX_START, 1), (t["off"], 0), (t["rx_on"], 1)],
     }
     for name, levels in controls.items():
         lines += [f"v{name}_s {name}_s 0 {pwl(step_points(levels, vdd))}",
@@ -227,7 +238,8 @@ def lane_deck(plan, channel, codes, vdd, stream, saved):
     # step pacing: breakpoints while running, coarse steps through the parked idle
     lines += [f"vpace pace 0 {pwl(pace_points(plan))}", "rpace pace 0 1meg"]
 
-    lines += [".options method=gear reltol=1e-3",
+    # ASAP7 nodes hold far less charge than ngspice's default charge tolerance
+    lines += [".options method=gear reltol=1e-3 chgtol=1e-18",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
               "write lane.raw", "rusage all", ".endc"]
@@ -425,9 +437,11 @@ vdd vdd 0 {{vdd}}
 xref vdd vref vbias vdd 0 ref_gen
 vinp inp 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 0)
 vinn inn 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 180)
-xpre inp inn vdd cp cn vbias vdd 0 preamp
+ven en_s 0 pwl(0 0 100p 0 120p {{vdd}})
+ren en_s en 200
+xpre inp inn en cp cn vbias vdd 0 preamp
 {ties}
-xc2c cp cn vdd dcc0 dcc1 dcc2 dcc3 ck ckb vdd 0 cml2cmos
+xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd 0 cml2cmos
 xdist ck ckb ck16 ck16b vdd 0 clk_dist
 cload16 ck16 0 {{{DIST_LOAD}*cscale}}
 cload16b ck16b 0 {{{DIST_LOAD}*cscale}}
@@ -437,33 +451,78 @@ xbuf ckd ckdb ck_e ck_o ck_div vdd 0 clk_buf
 xse cp cn ck_e 0 0 ep en vdd 0 strongarm
 xso cp cn ck_o 0 0 op on vdd 0 strongarm
 cdiv ck_div 0 5f
-.tran 0.5p 3n
-.meas tran cross when v(cp)=v(cn) cross=14
-.meas tran edge when v(ck_e)={{vdd/2}} rise=1 td=cross
+.tran 0.5p 2.4n
+.control
+run
+write skew.raw v(cp) v(cn) v(ck_e)
+quit
+.endc
 """
-    log = spice.run(spice.deck(body, corner, levels=[], title="deskew search"), folder / "skew", f"skew_{code}")
-    values = spice.measures(log)
-    return values["edge"] - values["cross"]
+    run_folder = folder / "skew" / f"code_{code}"
+    spice.run(spice.deck(body, corner, levels=[], title="deskew search"), run_folder, "skew")
+    wave = spice.read_raw(run_folder / "skew.raw")
+    vdd = spice.vdd(corner)
+    crossings = measure.edge_times(wave["time"], wave["v(cp)"] - wave["v(cn)"] + vdd / 2, vdd / 2, "rising", 1.0e-9, 2.4e-9)
+    edges = measure.edge_times(wave["time"], wave["v(ck_e)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
+    if len(crossings) < 4 or len(edges) < 4:
+        raise ValueError(f"deskew search: no clock at code {code}")
+    return crossings, edges
+
+
+def folded_delay(crossings, edges):
+    """Delay from the latest crossing before each edge, folded into one UI."""
+    delays = [edge - crossings[crossings < edge][-1] for edge in edges if np.any(crossings < edge)]
+    return float(np.median(np.mod(delays, UI)))
 
 
 def search_skew(corner, folder):
-    """Deskew code that puts the slicer's sampling instant half a UI after the data transitions."""
-    first, last = skew_delay(corner, folder, 0), skew_delay(corner, folder, 63)
-    slope = (last - first) / 63
-    if slope <= 0:
-        raise ValueError(f"deskew search: delay does not grow with code ({first:.3e} to {last:.3e})")
-    # the crossing may be either edge, so any delay that is UI/2 past a UI boundary will do
-    targets = [UI / 2 + APERTURE + turn * UI for turn in range(-2, 4)]
-    candidates = [round((target - first) / slope) for target in targets]
-    candidates = [code for code in candidates if 0 <= code <= 63] or [0]
-    best = min(candidates, key=lambda code: abs(code - 31.5))
-    return int(best)
+    """Deskew code that puts the slicer's sampling instant half a UI (plus the aperture) after a crossing."""
+    crossings, first = skew_delay(corner, folder, 0)
+    _, last = skew_delay(corner, folder, 63)
+    count = min(len(first), len(last))
+    span = float(np.median(last[:count] - first[:count]))
+    if span <= 0:
+        raise ValueError(f"deskew search: delay does not grow with code ({span:.3e})")
+
+    # any extra delay that is a whole UI away from the wanted one will do, so take the one nearest mid-range
+    wanted = np.mod(UI / 2 + APERTURE - folded_delay(crossings, first), UI)
+    options = [shift for shift in wanted + UI * np.arange(0, 3) if shift <= span] or [wanted]
+    shift = min(options, key=lambda value: abs(value - span / 2))
+    estimate = int(np.clip(round(shift / span * 63), 0, 63))
+    error = {}
+    for code in sorted({estimate, max(estimate - 1, 0), min(estimate + 1, 63)}):
+        crossings_code, edges = skew_delay(corner, folder, code)
+        error[code] = abs(np.mod(folded_delay(crossings_code, edges) - UI / 2 - APERTURE + UI / 2, UI) - UI / 2)
+    return int(min(error, key=error.get))
 
 
 def search_codes(corner, folder, skew=None):
     trim = search_trim(corner, folder)
     return {"trim_even": trim, "trim_odd": trim, "dcc": DCC_MIDDLE,
             "skew": search_skew(corner, folder) if skew is None else skew}
+
+
+def pace_check(args, folder, vdd):
+    """The first burst at the bench's pace against a 0.5 ps pace: same decisions, eye within 1 mV."""
+    codes = search_codes(args.corner, folder, args.skew)
+    eyes = {}
+    for pace in (0.5e-12, Plan(0).pace):
+        plan = Plan(CHANNELS[args.channel]["flight"], pace=pace, first_only=True)
+        stream = Stream(0x7F, int(plan.times["end"] / T2) + 8)
+        body = lane_deck(plan, args.channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE)
+        name = f"pace_{pace * 1e12:g}ps"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        spice.run(spice.deck(body, args.corner, title=name), folder / name, name, timeout=3 * 3600)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        wave = spice.read_raw(folder / name / "lane.raw")
+        figures = burst_figures(wave, plan, stream, vdd, plan.times["release1"], 0.0, plan.times["gate"])
+        eyes[pace] = figures["eye_mv"]
+        print(f"pace_{pace * 1e12:g}ps_eye_mv = {figures['eye_mv']:.4g}")
+        print(f"pace_{pace * 1e12:g}ps_errors = {figures['errors']}")
+        print(f"pace_{pace * 1e12:g}ps_points = {len(wave['time'])}")
+        print(f"pace_{pace * 1e12:g}ps_cpu_s = {cpu:.4g}")
+    paces = sorted(eyes)
+    print(f"pace_eye_difference_mv = {abs(eyes[paces[0]] - eyes[paces[1]]):.4g}")
 
 
 def main():
@@ -475,6 +534,7 @@ def main():
     parser.add_argument("--idle", type=float, default=None, help="parked idle, seconds")
     parser.add_argument("--skew", type=int, default=None, help="deskew code instead of the search")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
+    parser.add_argument("--pace-check", action="store_true", help="first burst at 0.5 ps against the bench pace")
     parser.add_argument("--reuse", action="store_true", help="judge the waveforms of the last run again")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
@@ -492,6 +552,10 @@ def main():
     if args.idle:
         plan.idle = args.idle
     plan.__post_init__()
+
+    if args.pace_check:
+        pace_check(args, folder, vdd)
+        return
 
     started = time.time()
     stream = Stream(0x7F, int(plan.times["end"] / T2) + 8)

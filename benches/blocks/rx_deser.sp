@@ -1,6 +1,5 @@
 * rx_deser: PRBS7 words at ck_word, with the clock parked high for 100 ns in the middle
 
-* The runner adds leaf blocks only, and runs the deck in build/blocks/rx_deser.CORNER.
 
 .subckt clk_inv a y vdd vss fins=4
 Np y a vdd vdd pmos_lvt nfin={fins} l=20n
