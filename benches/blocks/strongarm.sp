@@ -1,0 +1,98 @@
+* strongarm: resolve time, offset search, kickback and current at 8 GHz behind the preamp
+
+* supplies, the even slicer on its own
+vdd vdd 0 {vdd}
+vsa vdd_sa 0 {vdd}
+
+* 8 GHz clocks through bench inverters, ck_e rises at 110 ps
+vcke cke_b 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
+vcko cko_b 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
+Nce_p ck_e cke_b vdd vdd pmos_lvt nfin=4 l=20n
+Nce_n ck_e cke_b 0 0 nmos_lvt nfin=4 l=20n
+Nco_p ck_o cko_b vdd vdd pmos_lvt nfin=4 l=20n
+Nco_n ck_o cko_b 0 0 nmos_lvt nfin=4 l=20n
+
+* preamp in front, pads at 0.75 vdd from 50 ohm
+xref vdd vref vbias vdd 0 ref_gen
+vcm cm 0 {0.75*vdd}
+vdiff d1 0 pulse(-0.5m 0.5m 172p 10p 10p 115p 250p)
+vsearch d d1 dc 0
+ep sp cm d 0 0.5
+en sn cm d 0 -0.5
+rsp sp padp 50
+rsn sn padn 50
+xterm padp padn ct vdd 0 rx_term
+xpre padp padn vdd inp inn vbias vdd 0 preamp
+croutp inp 0 1f $ route estimate, preamp to slicers
+croutn inn 0 1f
+
+* even slicer under test, odd slicer as the second preamp load, trims at code +0
+xtde 0 0 0 0 0 0 0 tep ten vdd 0 trim_dac
+xtdo 0 0 0 0 0 0 0 top ton vdd 0 trim_dac
+xse inp inn ck_e tep ten outp outn vdd_sa 0 strongarm
+xso inp inn ck_o top ton oddp oddn vdd 0 strongarm
+
+* deserialiser inputs as loads
+Nlp_p lp outp vdd vdd pmos_lvt nfin=2 l=20n
+Nlp_n lp outp 0 0 nmos_lvt nfin=2 l=20n
+Nln_p ln outn vdd vdd pmos_lvt nfin=2 l=20n
+Nln_n ln outn 0 0 nmos_lvt nfin=2 l=20n
+Nlop lop oddp vdd vdd pmos_lvt nfin=2 l=20n
+Nlon lon oddn vdd vdd pmos_lvt nfin=2 l=20n
+
+.control
+* alternating +-0.5 mV at the pads, so a few mV at the slicer, decided at 735 ps and 860 ps
+tran 0.2p 1000p 0 1p
+let half = 0.5*v(vdd)[0]
+let vslice = v(inp) - v(inn)
+let vslice_cm = (v(inp) + v(inn))/2
+meas tran slicer_in_pos find vslice at=730p
+meas tran slicer_in_neg find vslice at=855p
+meas tran resolve_outp_rise trig v(ck_e) val=$&half rise=6 targ v(outp) val=$&half td=730p rise=1
+meas tran resolve_outn_fall trig v(ck_e) val=$&half rise=6 targ v(outn) val=$&half td=730p fall=1
+meas tran resolve_outp_fall trig v(ck_e) val=$&half rise=7 targ v(outp) val=$&half td=855p fall=1
+meas tran resolve_outn_rise trig v(ck_e) val=$&half rise=7 targ v(outn) val=$&half td=855p rise=1
+compose resolve_all values $&resolve_outp_rise $&resolve_outn_fall $&resolve_outp_fall $&resolve_outn_rise
+let resolve_time = vecmax(resolve_all)
+print resolve_time
+
+* kickback on the preamp outputs over one evaluation
+meas tran slice_max max vslice from=731p to=855p
+meas tran slice_min min vslice from=731p to=855p
+compose kick_all values $&slice_max $&slice_min
+let kick_diff = vecmax(abs(kick_all - slicer_in_pos))
+meas tran cm_before find vslice_cm at=730p
+meas tran cm_min min vslice_cm from=731p to=855p
+let kick_cm = cm_before - cm_min
+print kick_diff kick_cm
+
+* slicer supply current, four cycles
+meas tran i_slicer avg i(vsa) from=360p to=860p
+let slicer_current = -i_slicer
+print slicer_current
+
+* offset search, binary on a DC pad input, decision of the third edge read in reset
+* loop variables live in the const plot, so every new run sees them
+alter @vdiff[pulse] = [ 0 0 172p 10p 10p 115p 250p ]
+set threshold = "$&half"
+setplot const
+let low = -40m
+let high = 40m
+let step = 0
+while step < 13
+  let middle = (low + high)/2
+  alter vsearch dc = middle
+  tran 0.2p 480p 0 1p
+  meas tran decision find v(outp) at=470p
+  if decision > $threshold
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let vpad = v(padp) - v(padn)
+let vslice = v(inp) - v(inn)
+meas tran offset_pad find vpad at=355p
+meas tran offset_slicer find vslice at=355p
+.endc
