@@ -32,7 +32,10 @@ class Plan:
     flight: float
     idle: float = 1e-6
     running_idle: float = 10e-9
-    first_release: float = 2e-9
+    # The lane starts as it leaves SETTLE, clocks running, so the serialiser is flushed from the
+    # operating point. Parked from the operating point, its latches held q = qb = 1 and the
+    # driver pair was off.
+    first_release: float = 0.0
     first_bits: int = 200
     wake_bits: int = 300
     pace: float = 2e-12
@@ -75,14 +78,18 @@ def pwl(points):
 
 def clock_points(plan, period, delay, vdd, edge=12e-12):
     """A bench phase that runs inside the plan's windows and is parked low between them."""
-    points = [(0.0, 0.0)]
+    # A phase that runs from the start begins high, so the latches are open at the operating
+    # point and the serialiser's outputs come up complementary.
+    points = [(0.0, vdd if plan.windows[0][0] == 0.0 else 0.0)]
     for start, stop in plan.windows:
         first = int(np.ceil((start - delay) / period))
         last = int(np.floor((stop - delay) / period))
         for cycle in range(max(first, 0), last):
             rise = delay + cycle * period
             fall = rise + period / 2
-            points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+            if points[-1][1] == 0.0:
+                points += [(rise, 0.0), (rise + edge, vdd)]
+            points += [(fall, vdd), (fall + edge, 0.0)]
     return points
 
 
@@ -203,7 +210,7 @@ def lane_deck(plan, channel, codes, vdd, stream, saved):
     controls = {
         "tx_en": [(0.0, 1), (t["off"], 0), (t["wake"], 1)],
         "tx_en_b": [(0.0, 0), (t["off"], 1), (t["wake"], 0)],
-        "ck_en": [(0.0, 0), (t["release1"] + EN_DELAY, 1), (t["gate"] + EN_DELAY, 0), (t["release2"] + EN_DELAY, 1)],
+        "ck_en": [(0.0, 1), (t["gate"] + EN_DELAY, 0), (t["release2"] + EN_DELAY, 1)],
         "rx_en": [(0.0, 0), (RX_START, 1), (t["off"], 0), (t["rx_on"], 1)],
     }
     for name, levels in controls.items():

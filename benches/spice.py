@@ -24,7 +24,7 @@ LEAVES = [
 ]
 LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx"]
 
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient solution failed|"
                    r"unable to open|no such command|undefined parameter|too (few|many) parameters")
 
 
@@ -191,6 +191,7 @@ def run_timed(text, folder, name, marks, timeout=3 * 3600):
     finished = threading.Event()
     running = {"flag": False}
     scale = {"index": None}
+    progress = {"next": 0.0}
     start_cpu = time.process_time()
 
     def on_char(line, ident, user):
@@ -206,6 +207,10 @@ def run_timed(text, folder, name, marks, timeout=3 * 3600):
         moment = vectors.vecsa[scale["index"]].contents.creal
         while pending and moment >= pending[0]:
             crossed.append((pending.pop(0), time.process_time() - start_cpu))
+        if moment >= progress["next"]:
+            with open(folder / f"{name}.progress", "a") as handle:
+                handle.write(f"{moment:.4e} s simulated, {time.process_time() - start_cpu:.1f} CPU s\n")
+            progress["next"] = moment + 1e-9
         return 0
 
     def on_exit(status, unload, quit_request, ident, user):

@@ -1,0 +1,118 @@
+Design notes
+============
+
+Each entry is a design failure met while building the lane: what failed, why, and what fixed it.
+
+Channel
+-------
+
+Dielectric fit above 30 GHz
+   The skin and dielectric branches of the ladder were first fitted from 0.1 to 30 GHz. The
+   dielectric loss was then 10 to 35% off between 30 and 50 GHz, which left a 1.5% floor and about
+   1 ps of error in the pulse and 0.06 dB of loss at 8 GHz. The fit now runs to 100 GHz with extra
+   weight at 8 GHz and four dielectric branches, and the floor is 0.25%.
+
+Peak of the short channel's pulse
+   The 2 dB pulse has a flat top, so the ladder's slightly slower edge moved its peak by 2.5 ps even
+   with 20 sections. The generator now picks the fewest sections that keep the pulse within 3.5%
+   and the peak within 1.25 ps of the distributed line (34 sections for 2 dB, 45 for 7 dB).
+
+Transmit driver
+---------------
+
+Tail out of saturation at ss
+   With a 300-fin pair and a 360-fin tail the common source sat at 0.20 V, below the tail's 0.23 V
+   knee at ss, and the tail current dipped 12% at each transition. A 480-fin pair and a 540-fin tail
+   give 0.275 V against a 0.177 V knee, and the dip is 2.6%.
+
+Predriver crossing too high
+   Skewing all three predriver stages put the gate crossing at 0.97 vdd, so both pair devices were
+   on for about 10 ps at each transition and the common source spiked. Only the last stage is
+   skewed now, which puts the crossing near 0.85 vdd.
+
+Common-mode loop
+----------------
+
+OTA feeding the parked tail gate
+   With the OTA source-gated off, its input pair still fed the pulled-down tail gate from the
+   mirror (13.5 uA, tailg stuck at 38 mV). A PMOS header on the load side and a park device on that
+   node cut the path.
+
+Leaky isolation switch
+   An NMOS isolation switch on the held node leaks about 1 pA per fin through GIDL with its gate at
+   0 V. The hold side is now a PMOS switch guarded by a follower, so it sees almost no voltage.
+
+Refresh left the hold low
+   The fast-settle mode settled to a different systematic offset than the slow mode, so every
+   refresh left the hold 9 to 10 mV low at ss. The fast mode now switches in loads five times
+   larger with its five-times tail, which keeps the current density and the offset the same.
+
+Pull-up capacitor precharged to vdd
+   A pull-up capacitor precharged to vdd can't track the corners, and the restore step alone was
+   -35 mV at ss. A 1 pF reservoir on the guard node, held at the filter voltage by the buffer and
+   joined through a low-resistance switch, brings the error 50 ps after wake under 6 mV at every
+   corner. Note that its 19 fF pull-up capacitor is tuned to the 540-fin tail of the driver and
+   must be retuned with it.
+
+Floating load nodes in idle
+   ngspice stopped with "timestep too small" because the OTA's load nodes floated in idle and were
+   kicked below ground by the enable edges. They are parked now, and the one-shot that sets the
+   fast bias holds still through idle.
+
+Serialiser
+----------
+
+Gated clock duty cycle
+   The gated 8 GHz clock ran 60.3 ps low and 64.7 ps high at tt, because the series pull-down of
+   the gating NAND made ck fall about 2 ps late. A 5-fin pull-down and a 2-fin pass gate in the phase
+   splitter fixed it, and the ck/ckb skew fell from 2.3 ps to under 1 ps.
+
+Receiver front end
+------------------
+
+Slicer memory offset
+   With a NAND SR latch driven straight from the StrongARM's output nodes, the slicer showed 10 to
+   20 mV of offset that followed its last decision, because the latch gates loaded the two nodes
+   differently in each state. Inverter buffers between them and a NOR latch bring the offset under
+   0.6 mV.
+
+One-sided trim
+   Raising one gate of the auxiliary trim pair from a fixed base gave a square-law trim, with
+   6.8 mV steps near the top of the range at ff. The pair is now driven differentially around a
+   fixed common mode from two complementary ladders.
+
+Preamp gain at ss
+   The first preamp (48-fin pair at 0.53 mA) reached a gain of only 1.82 at ss. The gain is gm/Id
+   times the 0.2 V load drop, so the pair was doubled to 96 fins at the same current. Note that this
+   is more than the 16 fins of the plan's offset budget, and its offset at the slicer (about 14 mV
+   sigma after the gain) replaces the budget's 21 mV.
+
+Trim range and step at ss
+   With 1-fin leg drivers and a divider scale of 0.5, the range at ss was only +-108 mV and the
+   ladder's middle step shrank to 0.27 LSB. Two-fin drivers and a scale of 0.55 give +-121 mV at
+   ss and a smallest step of 0.64 LSB.
+
+Deserialiser and flip-flop
+--------------------------
+
+Step control at clock edges
+   Any transient with a maximum step above about 1 ps stopped at the first clock edge with
+   "Timestep too small". ngspice's default charge tolerance (1e-14 C) is far above the charge on
+   ASAP7 nodes, so its step control failed at edges. Every deck that takes long steps sets
+   ``chgtol=1e-18``, which allows 50 ps steps through long parks.
+
+Word clock racing the even register
+   With each slicer's shift register on its own clock, the word clock edge raced the even
+   register. The even decision is now taken on ck_e and every later shift runs on ck_o, half a
+   period away from the word clock edge.
+
+Bench tools
+-----------
+
+Steps stuck at PWL corners
+   The driver deck stopped with "Timestep too small" at PWL corners. Taking the complement from the
+   same PWL and a step grid that every corner falls on made every run pass.
+
+Batch decks with only a .tran line
+   An ngspice batch deck with a .tran line and no .meas or .control block ran no analysis. Every
+   deck now has a .meas line or a .control block that writes its vectors.
