@@ -32,9 +32,8 @@ class Plan:
     flight: float
     idle: float = 1e-6
     running_idle: float = 10e-9
-    # The lane starts as it leaves SETTLE, clocks running, so the serialiser is flushed from the
-    # operating point. Parked from the operating point, its latches held q = qb = 1 and the
-    # driver pair was off.
+    # The phases run from the start, so the serialiser's latches are flushed within the first
+    # nanosecond. The loop still starts from an operating point whose tail gate is railed.
     first_release: float = 0.0
     first_bits: int = 200
     wake_bits: int = 300
@@ -78,18 +77,14 @@ def pwl(points):
 
 def clock_points(plan, period, delay, vdd, edge=12e-12):
     """A bench phase that runs inside the plan's windows and is parked low between them."""
-    # A phase that runs from the start begins high, so the latches are open at the operating
-    # point and the serialiser's outputs come up complementary.
-    points = [(0.0, vdd if plan.windows[0][0] == 0.0 else 0.0)]
+    points = [(0.0, 0.0)]
     for start, stop in plan.windows:
         first = int(np.ceil((start - delay) / period))
         last = int(np.floor((stop - delay) / period))
         for cycle in range(max(first, 0), last):
             rise = delay + cycle * period
             fall = rise + period / 2
-            if points[-1][1] == 0.0:
-                points += [(rise, 0.0), (rise + edge, vdd)]
-            points += [(fall, vdd), (fall + edge, 0.0)]
+            points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return points
 
 
