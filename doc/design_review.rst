@@ -25,9 +25,10 @@ First review
      - high
      - Guarded isolation switch with near zero volts across it in hold, filter sized for 5 mV droop
        over the hold limit at ss 105 C, refresh with a fast-settle loop bias until settled.
-     - ``benches/blocks/cm_loop_hold.sp`` (three hold and refresh cycles, tail-gate error at each
-       wake) at tt. The ss and ff runs and the lane wake after the last hold are still to come with
-       the corners.
+     - ``benches/blocks/cm_loop_hold.sp`` (four 50 us holds with refreshes, tail-gate error at each
+       wake) at tt, ss and ff: -1.35, -2.72 and -1.37 mV 1 ns after the fourth wake. The ss figure
+       misses the 2 mV target and stands in ``signoff/pending``. The lane wake after the last hold
+       is still to come.
    * - R2
      - The receiver is enabled one flight after transmit enable, about 150 ps before the parked
        clock level arrives. With the clock path's offset of the wrong sign, ck toggles once before the
@@ -36,8 +37,8 @@ First review
      - cml2cmos keeps its outputs parked for a fixed interval after enable that covers the arrival
        of the parked level. The transmit clock is released 8 UI after enable.
      - ``benches/blocks/cml2cmos.sp`` counts ck and ckb edges before the first forwarded edge with
-       the input offset forced to +3 and -3 sigma. The lane bench prints ``alignment_kept`` over
-       its two wakes.
+       the input offset forced to +3 and -3 sigma. The lane bench compares the word boundary of its
+       two bursts (``alignment_kept``), but it has not finished a run yet.
    * - R3
      - The trim range was set from the slicer pair alone. Calibration runs with zero input at the
        pads, so the trim must also cancel the preamp offset times its gain, about 78 mV at 3 sigma
@@ -54,8 +55,8 @@ First review
      - high
      - Agreement compares the noiseless model eye on the same bits, window and deskew code.
        Row ``prbs_short_bits`` was added.
-     - The lane bench prints ``bits`` for both channels. The test that feeds the model a pulse
-       response from a transistor run comes with the model.
+     - The lane bench counts ``bits`` for both channels, but it has not finished a run yet. The
+       test that feeds the model a pulse response from a transistor run comes with the model.
    * - R5
      - ngspice caps its step at the output step unless a maximum is given, so 1 us of idle at 1 ps
        is a million points, one to two hours a corner. The idle with running phases also came
@@ -63,8 +64,9 @@ First review
      - high
      - The lane deck paces its steps with breakpoints while the lane runs and lets the parked idle
        take coarse steps. The running-phase idle sits just before enable. CPU is logged per segment.
-     - The lane bench prints time points and CPU seconds per segment. The comparison of the first
-       50 bits with a 0.5 ps run is ``make lane-pace``.
+     - The lane bench logs time points and CPU seconds per segment, and ``make lane-pace`` compares
+       the first burst with a 0.5 ps run. Neither has finished yet: the lane costs about 14 CPU s a
+       bit at 2 ps pacing (``doc/attempts/prbs_typical.rst``).
    * - R6
      - REFRESH ran the forwarded clock with the receiver off, and a burst request during REFRESH
        either waited or woke the receiver into a running clock.
@@ -93,7 +95,9 @@ First review
      - medium
      - vref at 0.75 vdd, header drop budgeted at 25 mV, droop and idle taken from the tail current
        that the loop sets at each corner.
-     - The lane bench prints ``tail_ma``, ``header_drop_mv`` and ``swing_mv`` at each corner.
+     - ``benches/blocks/cml_driver.sp`` prints tail current, header drop and swing at each corner.
+       The lane bench computes the same figures with the loop closed, but it has not finished a
+       run yet.
    * - R10
      - A predriver crossing at mid-rail is 0.33 V at ss, so the common source falls and the tail
        leaves saturation at every transition.
@@ -153,4 +157,8 @@ concern the logic, which is not built yet. Their rules are written into the logi
      - high
      - The hold default is set from a cm_loop leakage run at ff, 0.735 V and 105 C with the
        smallest filter capacitor.
-     - Pending as ``case_hold_ff_hot`` until that run is made with the corners.
+     - ``python3 benches/run_block.py benches/blocks/cm_loop_hold.sp --corner ff --temp 105``
+       droops 0.21 uV/us, three times the tt figure but only 10 uV over a 50 us hold, because the
+       guarded switch sees almost no voltage. The hold default is not bound by leakage. The
+       tail-gate error 1 ns after the fourth wake is -2.07 mV there against the 2 mV target of R1,
+       which stands in ``signoff/pending``.
