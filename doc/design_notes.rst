@@ -106,6 +106,22 @@ Word clock racing the even register
    register. The even decision is now taken on ck_e and every later shift runs on ck_o, half a
    period away from the word clock edge.
 
+Lane bench
+----------
+
+Serialiser parked from the operating point
+   With the clock gates closed at the operating point, the serialiser's latches came up with
+   q = qb = 1, so both pair devices of the driver were off, the pads sat at the header voltage and
+   the common-mode loop railed its tail gate at 0.64 V. An ``.ic`` on q and qb did not survive the
+   first clock edges. The bench now runs its phases from the start, which flushes the tree, but the
+   loop still starts railed. A parked SETTLE stage with the driver on is the fix still to be run.
+
+Cost of the whole lane
+   Breakpoints every 2 ps made ngspice cut its step to a tenth after each one, so the lane took
+   three time points a picosecond at about 25 ms a Newton iteration, or about 14 CPU s a bit. The
+   lane bench can't finish in its 30-minute limit at that rate. The record is in
+   ``doc/attempts/prbs_typical.rst``.
+
 Bench tools
 -----------
 
@@ -116,3 +132,7 @@ Steps stuck at PWL corners
 Batch decks with only a .tran line
    An ngspice batch deck with a .tran line and no .meas or .control block ran no analysis. Every
    deck now has a .meas line or a .control block that writes its vectors.
+
+A failed transient that exits 0
+   A lane deck whose transient failed ("Transient solution failed", with NaN on the supply) still
+   exited 0 and printed only its operating point. The bench runner now fails on that message.
