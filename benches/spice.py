@@ -232,8 +232,9 @@ def run_timed(text, folder, name, marks, timeout=3 * 3600):
     cwd = os.getcwd()
     os.chdir(folder)
     try:
-        if not os.environ.get("SPICE_USERINIT_DIR"):
-            library.ngSpice_Command(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi".encode())
+        # The shared library does not read the start-up file that the batch program reads, so the
+        # model is loaded here whoever runs the bench.
+        library.ngSpice_Command(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi".encode())
         library.ngSpice_Command(b"set num_threads=1")
         library.ngSpice_Command(f"source {path.name}".encode())
     finally:
