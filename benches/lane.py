@@ -431,7 +431,7 @@ def search_trim(corner, folder):
 
 
 def skew_delay(corner, folder, code):
-    """Delay from the clock preamp's output crossing to the next rising edge of ck_e, modulo one UI."""
+    """Crossings of the clock preamp's output and rising edges of ck_e at one deskew code."""
     levels = code_levels(0, 0, DCC_MIDDLE, code)
     ties = "\n".join(f"r{name} {name} {'vdd' if levels[name] else '0'} 1k" for name in [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4))])
     body = f"""
