@@ -479,16 +479,22 @@ def folded_delay(crossings, edges):
 
 def search_skew(corner, folder):
     """Deskew code that puts the slicer's sampling instant half a UI (plus the aperture) after a crossing."""
+    # The line spans more than one clock period at tt and ss, so edges are paired over two half
+    # spans, each shorter than a period, and the shifts added.
     crossings, first = skew_delay(corner, folder, 0)
+    _, middle = skew_delay(corner, folder, 32)
     _, last = skew_delay(corner, folder, 63)
-    count = min(len(first), len(last))
-    span = float(np.median(last[:count] - first[:count]))
-    if span <= 0:
-        raise ValueError(f"deskew search: delay does not grow with code ({span:.3e})")
+    shifts = []
+    for early, late in ((first, middle), (middle, last)):
+        pairs = [late[late >= edge][0] - edge for edge in early if np.any(late >= edge)]
+        shifts.append(float(np.median(pairs)))
+    span = sum(shifts)
+    if min(shifts) < 0 or span <= 0:
+        raise ValueError(f"deskew search: delay does not grow with code ({shifts})")
 
     # any extra delay that is a whole UI away from the wanted one will do, so take the one nearest mid-range
     wanted = np.mod(UI / 2 + APERTURE - folded_delay(crossings, first), UI)
-    options = [shift for shift in wanted + UI * np.arange(0, 3) if shift <= span] or [wanted]
+    options = [shift for shift in wanted + UI * np.arange(0, 5) if shift <= span] or [wanted]
     shift = min(options, key=lambda value: abs(value - span / 2))
     estimate = int(np.clip(round(shift / span * 63), 0, 63))
     error = {}

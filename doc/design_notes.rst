@@ -106,6 +106,40 @@ Word clock racing the even register
    register. The even decision is now taken on ck_e and every later shift runs on ck_o, half a
    period away from the word clock edge.
 
+Receive clock path
+------------------
+
+Too few deskew stages
+   With 16 loaded nodes the clock vanished at ss above code 31, because each stage (about 25 ps)
+   was too slow for the 62.5 ps half period. The line now has 32 loaded nodes.
+
+Shared double cells in the deskew line
+   A double cell with one switch and one bottom net came out 2.5 times a unit, because the wire on
+   the bottom net does not double, and the step at code 31 to 32 was 14 ps. Every weight is now
+   made of separate unit cells.
+
+Load on the deskew output node
+   A unit on the output node added only about 60% of the delay of an internal one. The last two
+   stages are left unloaded.
+
+cml2cmos idle current
+   Pulling one amplifier output low in idle left a 34 uA path through the input pair. Every
+   amplifier node is now pulled high in idle and the cross-coupled pair is gated by a NAND on en,
+   so the two never fight.
+
+Starved duty-trim bit
+   With 1-fin steering switches the most significant trim bit was starved, and code 7 to 8 was not
+   monotonic at ss. The switches now scale with the bit (1, 1, 2 and 4 fins).
+
+Park timer too long
+   Ten slow stages gave a 469 ps park after enable. Seven stages with a NOR release give 260 to
+   448 ps across the corners, which still covers the arrival of the parked level.
+
+Deskew search folded by a period
+   The lane bench took the deskew line's span as the shift of ck_e between codes 0 and 63 within a
+   window, which folds it by the 125 ps clock period (137 ps read as 15 ps at tt). It now pairs
+   edges over two half spans, each shorter than a period.
+
 Lane bench
 ----------
 

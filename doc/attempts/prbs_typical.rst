@@ -11,10 +11,12 @@ Attempt 1
 Run: ``.venv/bin/python benches/lane.py --idle 20e-9 --bits 160`` at tt (a shortened idle), and
 cut-down copies of its deck run by ngspice in batch mode for 1.2 to 1.5 ns.
 
-The bench's searches worked. The trim search found the even slicer's decisions turning over
-between codes -1 and 0 with both pads held at vref. The deskew search measured 6.6 ps at code 0
-and 21.7 ps at code 63 from the clock preamp's crossing to the rising edge of ck_e, so the line
-spans only about 15 ps at tt, and it picked code 63 against the wanted 36 ps.
+The trim search worked. It found the even slicer's decisions turning over between codes -1 and
+0 with both pads held at vref. The deskew search did not. It measured 6.6 ps at code 0 and
+21.7 ps at code 63 from the clock preamp's crossing to the rising edge of ck_e, and took the
+difference as the line's span. The line spans 137 ps at tt (``benches/blocks/deskew_line.sp``),
+more than one 125 ps clock period, so the search had folded the span by a period and picked
+code 63. It now pairs edges over two half spans, each shorter than a period.
 
 The lane run itself did not finish in 60 CPU minutes and was stopped. The copies of its deck
 showed why:

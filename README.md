@@ -49,6 +49,11 @@ schematic netlists with 0.15 fF of wire on every local net.
 | Slicer resolve time, 0.8 mV input | 37 ps | 50 ps | 30 ps | `strongarm` |
 | Trim range at the slicer input | +-138 mV | +-121 mV | +-160 mV | `trim_dac` |
 | Largest trim step (limit 4 mV at ff) | 2.77 mV | 2.39 mV | 3.18 mV | `trim_dac` |
+| cml2cmos delay, 146 mV input, code 8 | 29.9 ps | 39.5 ps | 24.3 ps | `cml2cmos` |
+| cml2cmos park after enable | 320 ps | 448 ps | 260 ps | `cml2cmos` |
+| Edges before the first forwarded edge, +-45 mV offset | 0 | 0 | 0 | `cml2cmos` |
+| Deskew range (at least 78 ps at ff) | 137.2 ps | 213.1 ps | 82.9 ps | `deskew_line` |
+| Deskew largest step (at most 4 ps at ss) | 2.72 ps | 3.81 ps | 1.68 ps | `deskew_line` |
 | Flip-flop clock to q | 23.8 ps | 32.6 ps | 18.7 ps | `dff_static` |
 | Deserialiser bit errors, 168 bits with a 100 ns park | 0 | 0 | 0 | `rx_deser` |
 
