@@ -53,3 +53,8 @@ tree, then the phases parked with the driver on for about 2 us of coarse steps w
 settles), step control by a maximum step inside the bursts instead of breakpoints, and a cheaper
 lane (the two trim DACs and the deserialiser's 520 devices are the largest static and clocked
 loads).
+
+In the sign-off run (``signoff run signoff/lane.toml``, all three corners) the bench at tt and ff
+reached the lane deck and ran into the 30-minute limit. At ss the deskew search stopped before the
+lane deck, because the receive clock path loses the clock at code 63 (``benches/blocks/clk_path.sp``
+shows the same at ss).

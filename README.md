@@ -24,7 +24,7 @@ schematic netlists with 0.15 fF of wire on every local net.
 
 | Row of the specification | Limit | Status |
 |---|---|---|
-| PRBS7 errors, 7 dB channel, every corner (transistors) | 0 over at least 254 bits | pending: the lane bench does not finish |
+| PRBS7 errors, 7 dB channel, every corner (transistors) | 0 over at least 254 bits | pending: the lane bench does not finish (at ss its deskew search finds no clock at code 63) |
 | First correct bit after 1 us idle (transistors) | 32 UI | pending: the lane bench does not finish |
 | Idle current against active (transistors) | 3% | pending: the lane bench does not finish |
 | Supply droop, sixteen lanes waking (transistors) | 35 mV | pending: the lane bench does not finish |
