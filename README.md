@@ -61,7 +61,7 @@ The channel figures come from `python channel/stripline.py --report`. The 7 dB c
 27.9 mm long with 178.5 ps of flight and 7.00 dB of loss at 8 GHz in the scikit-rf model (7.06 dB
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
-CI on a clean clone took about CI_MINUTES minutes on 8 cores, most of it the lane benches running
+CI on a clean clone took about 31 minutes on 8 cores, most of it the lane benches running
 to their 30-minute limit.
 
 ## Set-up
