@@ -176,6 +176,11 @@ def neighbour_line(plan, seed, vcm, swing, name, node):
             f"r{name} {name}_s {node} {SOURCE_OHMS['neighbour']}\n")
 
 
+def code_ties(levels, names, supply):
+    """Static code inputs, each tied high or low through the code source resistance."""
+    return [f"r{name} {name} {supply if levels[name] else '0'} {SOURCE_OHMS['code']}" for name in names]
+
+
 def lane_deck(plan, channel, codes, vdd, stream, saved):
     t = plan.times
     lines = [f".include {spice.ROOT}/channel/{CHANNELS[channel]['subckt']}.sp",
@@ -211,8 +216,7 @@ def lane_deck(plan, channel, codes, vdd, stream, saved):
     for name, levels in controls.items():
         lines += [f"v{name}_s {name}_s 0 {pwl(step_points(levels, vdd))}",
                   f"r{name} {name}_s {name} {SOURCE_OHMS['control']}"]
-    for name, level in codes.items():
-        lines.append(f"r{name} {name} {'vdd_rxd' if level else '0'} {SOURCE_OHMS['code']}")
+    lines += code_ties(codes, list(codes), "vdd_rxd")
 
     # transmitter
     data_in = " ".join(f"d{line}" for line in range(8)) + " " + " ".join(f"d{line}b" for line in range(8))
@@ -387,7 +391,7 @@ CLOCK_AMPLITUDE = 0.035
 def trim_fraction(corner, folder, code, cycles=12):
     """Share of ones from the even slicer, behind its preamp, with both pads held at vref."""
     levels = code_levels(code, 0, DCC_MIDDLE, 0)
-    ties = "\n".join(f"r{name} {name} {'vdd' if levels[name] else '0'} 1k" for name in (f"te{bit}" for bit in range(7)))
+    ties = "\n".join(code_ties(levels, [f"te{bit}" for bit in range(7)], "vdd"))
     reads = [(cycle + 1) * T8 + 0.8 * T8 for cycle in range(cycles)]
     body = f"""
 vdd vdd 0 {{vdd}}
@@ -433,7 +437,7 @@ def search_trim(corner, folder):
 def skew_delay(corner, folder, code):
     """Crossings of the clock preamp's output and rising edges of ck_e at one deskew code."""
     levels = code_levels(0, 0, DCC_MIDDLE, code)
-    ties = "\n".join(f"r{name} {name} {'vdd' if levels[name] else '0'} 1k" for name in [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4))])
+    ties = "\n".join(code_ties(levels, [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4))], "vdd"))
     body = f"""
 vdd vdd 0 {{vdd}}
 xref vdd vref vbias vdd 0 ref_gen
