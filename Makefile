@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test lane lane-short lane-pace channel signoff clean
+.PHONY: all venv test lane lane-short lane-step channel signoff clean
 
 all: test lane
 
@@ -32,5 +32,5 @@ signoff: venv
 clean:
 	rm -rf build
 
-lane-pace: venv
-	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) --pace-check --out build/lane/pace.$(CORNER)
+lane-step: venv
+	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) --step-check --out build/lane/step.$(CORNER)

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Transistor lane bench: PRBS7 through serialiser, driver, channel, receiver and deserialiser across a burst, an idle and a wake."""
+"""Transistor lane bench: PRBS7 through serialiser, driver, channel, receiver and deserialiser across an idle and a wake."""
 
 import argparse
 import os
-import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
+from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
@@ -24,43 +25,71 @@ CHANNELS = {
     "short": {"subckt": "channel_2db", "flight": 50e-12},
 }
 
+# Bits after enable that the first-bit row allows, and UI after the last judged bit for the
+# deserialiser to hand it out
+JUDGE_FROM = 32
+TAIL = 24
+
+# A bit sent at UI index i reaches its slicer about this many UI after i*UI (one word in the
+# serialiser, driver, flight, preamp), which places each run's judged bits in the PRBS
+LATENCY_UI = 12
+
 
 @dataclass
 class Plan:
-    """Bench time line, all in seconds, on the 2 GHz grid of the bench phases."""
+    """One lane run's time line in seconds, on the 2 GHz grid of the bench phases.
+
+    The loop settles from an operating point with the driver on and the phases parked. One run
+    also carries a first burst, so the word boundary is compared across the wake.
+    """
 
     flight: float
+    settle: float = 100e-9
+    first_bits: int = 0
     idle: float = 1e-6
-    running_idle: float = 10e-9
-    # The phases run from the start, so the serialiser's latches are flushed within the first
-    # nanosecond. The loop still starts from an operating point whose tail gate is railed.
-    first_release: float = 0.0
-    first_bits: int = 200
-    wake_bits: int = 300
-    pace: float = 2e-12
-    coarse: float = 100e-12
-    data_seed: int = 0x7F
+    lead: float = 0.5e-9
+    bits: int = 64
+    shift: int = 0
+    clamp: float = 2e-12
+    coarse: float = 1e-9
     first_only: bool = False
     times: dict = field(default_factory=dict)
 
     def __post_init__(self):
+        if self.first_bits % 8 or abs(round(self.settle / T2) * T2 - self.settle) > 1e-15:
+            raise ValueError("the settle and the first burst must end on the 2 GHz grid")
         t = self.times
-        t["release1"] = self.first_release
-        t["gate"] = t["release1"] + self.first_bits * UI
-        t["off"] = t["gate"] + 2 * T2
-        t["park"] = t["off"] + 2 * T2
-        t["wake"] = t["off"] + self.idle
-        t["unpark"] = t["wake"] - self.running_idle
+        t["release1"] = self.settle
+        if self.first_bits:
+            t["gate"] = t["release1"] + self.first_bits * UI
+            t["off"] = t["gate"] + 2 * T2
+            t["park"] = t["off"] + 2 * T2
+        else:
+            t["gate"] = t["off"] = t["park"] = self.settle
+        t["wake"] = t["off"] + round(self.idle / T2) * T2
+        t["unpark"] = t["wake"] - self.lead
         t["rx_on"] = t["wake"] + self.flight
         t["release2"] = t["wake"] + 8 * UI
-        t["end"] = t["release2"] + (self.wake_bits + 64) * UI
-        self.windows = [(0.0, t["park"]), (t["unpark"], t["end"])]
+        t["end"] = t["wake"] + (JUDGE_FROM + self.bits + TAIL) * UI
+        self.windows = [(t["release1"] - self.lead, t["park"])] if self.first_bits else []
+        self.windows.append((t["unpark"], t["end"]))
         if self.first_only:
-            t["end"] = t["gate"] + 2 * T2
-            self.windows = [(0.0, t["end"])]
+            t["end"] = t["park"]
+            self.windows = self.windows[:1]
 
     def running(self, moment):
         return any(start <= moment <= stop for start, stop in self.windows)
+
+    def segments(self):
+        t = self.times
+        parts = {"settle": (0.0, t["release1"] - self.lead if self.first_bits else t["off"])}
+        if self.first_bits:
+            parts["first_burst"] = (t["release1"] - self.lead, t["park"])
+        if self.first_only:
+            return parts
+        parts.update({"parked_idle": (t["park"], t["unpark"]), "running_idle": (t["unpark"], t["wake"]),
+                      "wake": (t["wake"], t["end"])})
+        return parts
 
 
 # Bench waveforms
@@ -96,7 +125,7 @@ def step_points(levels, vdd, edge=20e-12):
     return points
 
 
-def data_points(plan, bits_of_slot, line, launch, vdd, invert=False, edge=15e-12):
+def data_points(plan, bits_of_slot, line, launch, vdd, edge=15e-12):
     """One line of the 16:8 logic: a new bit at each running 2 GHz rising edge plus the launch delay."""
     points = []
     value = None
@@ -106,24 +135,13 @@ def data_points(plan, bits_of_slot, line, launch, vdd, invert=False, edge=15e-12
         if moment > plan.times["end"]:
             break
         if plan.running(slot * T2):
-            bit = bits_of_slot(slot)[line] ^ invert
-            level = bit * vdd
+            level = bits_of_slot(slot)[line] * vdd
             if value is None:
                 points.append((0.0, level))
             elif level != value:
                 points += [(moment, value), (moment + edge, level)]
             value = level
         slot += 1
-    return points
-
-
-def pace_points(plan):
-    """Breakpoints every plan.pace while the lane runs, none while it idles, so the idle takes coarse steps."""
-    points, level = [], 0.0
-    for start, stop in plan.windows:
-        for moment in np.arange(start, stop, plan.pace):
-            points.append((moment, level))
-            level = 1e-3 - level
     return points
 
 
@@ -140,19 +158,20 @@ SOURCE_OHMS = {"phase": 100, "data": 500, "control": 200, "code": 1000, "neighbo
 NEIGHBOUR_SEEDS = (0x15, 0x2A, 0x33, 0x4C)
 SAVED = [
     "v(die_tx)", "v(die_rx)", "i(vs_txd)", "i(vs_txc)", "i(vs_rxd)", "i(vs_rxc)",
-    "v(padp)", "v(padn)", "v(ckpadp)", "v(ckpadn)", "v(rxp)", "v(rxn)",
+    "v(padp)", "v(padn)", "v(rxp)", "v(rxn)",
     "v(xrx.dp)", "v(xrx.dn)", "v(xrx.ep)", "v(xrx.op)", "v(xrx.ck_e)", "v(xrx.ck_o)",
-    "v(tx_en)", "v(ck_en)", "v(vdd_txd)",
-    *[f"v(q{bit})" for bit in range(8)], "v(ck_word)",
+    "v(vdd_txd)", *[f"v(q{bit})" for bit in range(8)], "v(ck_word)",
 ]
-SAVED_INSIDE = ["v(xtx.tailg)", "v(xtx.ctailg)", "v(xtx.xdrv.hdr)"]
+SAVED_INSIDE = ["v(xtx.tailg)", "v(xtx.xdrv.hdr)"]
 
 
 class Stream:
-    """The PRBS7 bit stream as the 16:8 logic presents it, one 8-bit word per 2 GHz slot."""
+    """PRBS7 as the 16:8 logic presents it: bit i of the lane's UI grid is PRBS bit (i + shift) mod 127."""
 
-    def __init__(self, seed, slots):
-        self.bits = measure.prbs7(8 * slots, seed)
+    def __init__(self, seed, count, shift=0):
+        base = measure.prbs7(measure.PRBS7_PERIOD, seed)
+        self.pattern = (np.arange(count) + shift) % measure.PRBS7_PERIOD
+        self.bits = base[self.pattern]
 
     def word(self, slot):
         bits = self.bits[8 * slot:8 * slot + 8]
@@ -163,11 +182,12 @@ def neighbour_line(plan, seed, vcm, swing, name, node):
     """A neighbour pair's nearest line: 16 Gb/s PRBS7 of its own seed, idling and waking with the group."""
     bits = measure.prbs7(int(plan.times["end"] / UI) + 2, seed)
     points, level = [(0.0, vcm)], vcm
+    t = plan.times
     for index, bit in enumerate(bits):
         moment = index * UI
-        if moment > plan.times["end"]:
+        if moment > t["end"]:
             break
-        active = plan.times["release1"] <= moment <= plan.times["gate"] or moment >= plan.times["release2"]
+        active = (plan.first_bits and t["release1"] <= moment <= t["gate"]) or moment >= t["release2"]
         target = vcm + (swing if bit else -swing) if active else vcm
         if target != level:
             points += [(moment, level), (moment + 15e-12, target)]
@@ -181,7 +201,22 @@ def code_ties(levels, names, supply):
     return [f"r{name} {name} {supply if levels[name] else '0'} {SOURCE_OHMS['code']}" for name in names]
 
 
-def lane_deck(plan, channel, codes, vdd, stream, saved):
+# Load of the fifteen other lanes' deskew-line inputs and the group wire on the distribution output
+DIST_LOAD = "15*0.5f+20f"
+
+
+def controls(plan):
+    t = plan.times
+    release = [(t["release1"] + EN_DELAY, 1), (t["gate"] + EN_DELAY, 0)] if plan.first_bits else []
+    return {
+        "tx_en": [(0.0, 1), (t["off"], 0), (t["wake"], 1)],
+        "tx_en_b": [(0.0, 0), (t["off"], 1), (t["wake"], 0)],
+        "ck_en": [(0.0, 0), *release, (t["release2"] + EN_DELAY, 1)],
+        "rx_en": [(0.0, 0), (RX_START, 1), (t["off"], 0), (t["rx_on"], 1)],
+    }
+
+
+def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="klu"):
     t = plan.times
     lines = [f".include {spice.ROOT}/channel/{CHANNELS[channel]['subckt']}.sp",
              f".include {spice.ROOT}/channel/supply.sp"]
@@ -199,27 +234,19 @@ def lane_deck(plan, channel, codes, vdd, stream, saved):
         points = clock_points(plan, period, TX_TIMING[name], vdd)
         lines += [f"v{name} {name}_s 0 {pwl(points)}", f"r{name} {name}_s {name}_in {SOURCE_OHMS['phase']}"]
 
-    # 16:8 logic outputs, both polarities
+    # 16:8 logic outputs
     for line in range(8):
-        for invert, suffix in ((False, ""), (True, "b")):
-            points = data_points(plan, stream.word, line, TX_TIMING["launch"], vdd, invert)
-            lines += [f"vd{line}{suffix} d{line}{suffix}_s 0 {pwl(points)}",
-                      f"rd{line}{suffix} d{line}{suffix}_s d{line}{suffix} {SOURCE_OHMS['data']}"]
+        points = data_points(plan, stream.word, line, TX_TIMING["launch"], vdd)
+        lines += [f"vd{line} d{line}_s 0 {pwl(points)}", f"rd{line} d{line}_s d{line} {SOURCE_OHMS['data']}"]
 
     # wake sequencer outputs
-    controls = {
-        "tx_en": [(0.0, 1), (t["off"], 0), (t["wake"], 1)],
-        "tx_en_b": [(0.0, 0), (t["off"], 1), (t["wake"], 0)],
-        "ck_en": [(0.0, 1), (t["gate"] + EN_DELAY, 0), (t["release2"] + EN_DELAY, 1)],
-        "rx_en": [(0.0, 0), (RX_START, 1), (t["off"], 0), (t["rx_on"], 1)],
-    }
-    for name, levels in controls.items():
+    for name, levels in controls(plan).items():
         lines += [f"v{name}_s {name}_s 0 {pwl(step_points(levels, vdd))}",
                   f"r{name} {name}_s {name} {SOURCE_OHMS['control']}"]
     lines += code_ties(codes, list(codes), "vdd_rxd")
 
     # transmitter
-    data_in = " ".join(f"d{line}" for line in range(8)) + " " + " ".join(f"d{line}b" for line in range(8))
+    data_in = " ".join(f"d{line}" for line in range(8))
     lines.append(f"xtx {data_in} ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckpadp ckpadn vdd_txd vdd_txc 0 lane_tx")
 
     # channels: data lane and clock lane each between two neighbour pairs
@@ -233,45 +260,44 @@ def lane_deck(plan, channel, codes, vdd, stream, saved):
 
     # receiver, with the fifteen other lanes' deskew inputs and the group wire on the distribution
     trims = " ".join(f"te{bit}" for bit in range(7)) + " " + " ".join(f"to{bit}" for bit in range(7))
-    rest = " ".join(f"dcc{bit}" for bit in range(4)) + " " + " ".join(f"sk{bit}" for bit in range(6))
+    rest = (" ".join(f"dcc{bit}" for bit in range(4)) + " " + " ".join(f"sk{bit}" for bit in range(6)) + " "
+            + " ".join(f"dcl{bit}" for bit in range(5)))
     words = " ".join(f"q{bit}" for bit in range(8))
-    lines.append(f"xrx rxp rxn rxcp rxcn rx_en {trims} {rest} {words} ck_word ck16 ck16b vdd_rxd vdd_rxc 0 lane_rx")
-    lines += [f"cload16 ck16 0 {{{DIST_LOAD}*cscale}}", f"cload16b ck16b 0 {{{DIST_LOAD}*cscale}}"]
+    lines.append(f"xrx rxp rxn rxcp rxcn rx_en {trims} {rest} {words} ck_word ck16 vdd_rxd vdd_rxc 0 lane_rx")
+    lines.append(f"cload16 ck16 0 {{{DIST_LOAD}*cscale}}")
     for bit in range(8):
         lines.append(f"cq{bit} q{bit} 0 1f")
     lines.append("cckw ck_word 0 1f")
 
-    # step pacing: breakpoints while running, coarse steps through the parked idle
-    lines += [f"vpace pace 0 {pwl(pace_points(plan))}", "rpace pace 0 1meg"]
-
-    # ASAP7 nodes hold far less charge than ngspice's default charge tolerance
-    lines += [".options method=gear reltol=1e-3 chgtol=1e-18",
+    # Steps come from error control, clamped inside the running windows by the runner. ASAP7
+    # nodes hold far less charge than ngspice's default charge tolerance.
+    lines += [f".options method={method} reltol=1e-3 chgtol=1e-18 {solver}",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
               "write lane.raw", "rusage all", ".endc"]
     return "\n".join(lines)
 
 
-# Load of fifteen lanes' two deskew-line inputs and the group wire on each distribution output
-DIST_LOAD = "30*0.5f+20f"
-
+# A run judges about 64 bits, and a PRBS7 window that long is already unique within +-96 bits
+MIN_OVERLAP = 40
 
 # Deserialiser: q0..q7 are read this long after each rising edge of ck_word
 WORD_READ_DELAY = 100e-12
 
 
 def slicer_bits(wave, vdd, start, stop):
-    """Each slicer decision with its sampling instant (the rising edge of its clock)."""
-    instants, values = [], []
-    for clock, decision in (("v(xrx.ck_e)", "v(xrx.ep)"), ("v(xrx.ck_o)", "v(xrx.op)")):
+    """Each slicer decision with its sampling instant (the rising edge of its clock) and its slicer (0 even, 1 odd)."""
+    instants, values, slicers = [], [], []
+    for slicer, (clock, decision) in enumerate((("v(xrx.ck_e)", "v(xrx.ep)"), ("v(xrx.ck_o)", "v(xrx.op)"))):
         edges = measure.edge_times(wave["time"], wave[clock], vdd / 2, "rising", start, stop)
         # the SR latch holds the decision until the next evaluation, so read it just before then
         reads = edges + T8 * 0.9
         keep = reads < wave["time"][-1]
         instants.append(edges[keep])
         values.append(measure.digitise(measure.sample(wave["time"], wave[decision], reads[keep]), vdd))
-    order = np.argsort(np.concatenate(instants))
-    return np.concatenate(instants)[order], np.concatenate(values)[order]
+        slicers.append(np.full(int(np.sum(keep)), slicer, dtype=np.int8))
+    order = np.argsort(np.concatenate(instants), kind="stable")
+    return np.concatenate(instants)[order], np.concatenate(values)[order], np.concatenate(slicers)[order]
 
 
 def word_bits(wave, vdd, start, stop):
@@ -282,16 +308,16 @@ def word_bits(wave, vdd, start, stop):
     return measure.words_to_bits(words, list(range(8)))
 
 
-def burst_figures(wave, plan, stream, vdd, release, enable, stop, words=True):
-    """Alignment, errors, first good bit and eye of one burst."""
-    instants, bits = slicer_bits(wave, vdd, enable, stop)
-    sent = stream.bits
+def burst_figures(wave, stream, vdd, release, enable, stop, words=True):
+    """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst."""
+    instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
     first_slot_bit = max(int(round(release / UI)) - 64, 0)
-    window = sent[first_slot_bit:]
+    window = stream.bits[first_slot_bit:]
     # the bits after the first-bit limit fix the lag, then every bit of the burst is judged against it
-    half = int(np.searchsorted(instants, enable + 32 * UI))
-    lag, _ = measure.align(bits[half:], window[half:], 96)
+    half = int(np.searchsorted(instants, enable + JUDGE_FROM * UI))
+    lag, _ = measure.align(bits[half:], window[half:], 96, MIN_OVERLAP)
     expected = window[lag:lag + len(bits)]
+    patterns = stream.pattern[first_slot_bit + lag:first_slot_bit + lag + len(bits)]
     correct = bits == expected
     figures = {"slicer_lag": lag + first_slot_bit}
     if enable > 0:
@@ -302,37 +328,55 @@ def burst_figures(wave, plan, stream, vdd, release, enable, stop, words=True):
     diff = wave["v(xrx.dp)"] - wave["v(xrx.dn)"]
     figures["eye_mv"] = 1e3 * measure.eye_height(measure.sample(wave["time"], diff, instants[settled]), expected[settled])
     offsets = np.linspace(-UI / 2, UI / 2, 41)
-    inside = instants[settled][(instants[settled] + offsets[0] > wave["time"][0]) & (instants[settled] + offsets[-1] < wave["time"][-1])]
-    inside_bits = expected[settled][(instants[settled] + offsets[0] > wave["time"][0]) & (instants[settled] + offsets[-1] < wave["time"][-1])]
-    heights = measure.eye_scan(wave["time"], diff, inside, inside_bits, offsets)
+    inside = (instants + offsets[0] > wave["time"][0]) & (instants + offsets[-1] < wave["time"][-1]) & settled
+    heights = measure.eye_scan(wave["time"], diff, instants[inside], expected[inside], offsets)
     figures["best_phase_ps"] = 1e12 * measure.best_phase(offsets, heights)
     figures["best_eye_mv"] = 1e3 * float(np.max(heights))
     if not words:
-        return figures
+        return figures, {}
 
     # deserialiser words against the slicer decisions: word bit j is slicer decision j + word_lag
     received = word_bits(wave, vdd, enable, stop)
-    middle = len(received) // 2
-    found, _ = measure.align(received[middle:], bits[middle - 32:], 96)
+    found, _ = measure.align(received[32:], bits, 64, MIN_OVERLAP)
     word_lag = found - 32
     index = np.arange(len(received)) + word_lag
     valid = (index >= 0) & (index < len(bits))
-    judged = instants[index[valid]] >= enable + 32 * UI
-    figures["errors"] = int(np.sum(received[valid][judged] != expected[index[valid]][judged]))
-    figures["bits"] = int(np.sum(judged))
+    judged = index[valid][instants[index[valid]] >= enable + JUDGE_FROM * UI]
+    figures["errors"] = int(np.sum(received[valid][instants[index[valid]] >= enable + JUDGE_FROM * UI] != expected[judged]))
+    figures["bits"] = int(len(judged))
     figures["word_phase"] = int((first_slot_bit + lag + word_lag) % 8)
-
-    return figures
+    seen = {slicer: set(patterns[judged][slicers[judged] == slicer].tolist()) for slicer in (0, 1)}
+    return figures, seen
 
 
 SUPPLIES = (("v(die_tx)", "i(vs_txd)"), ("v(die_tx)", "i(vs_txc)"), ("v(die_rx)", "i(vs_rxd)"), ("v(die_rx)", "i(vs_rxc)"))
+HEADER_NODE = "v(xtx.xdrv.hdr)"
+
+
+def driver_figures(wave, window, rscale):
+    """Tail current, header drop, pad common mode and swing of the data driver over a window.
+
+    The loads carry the tail current and the loop holds the pads' common mode at vref.
+    """
+    time_axis = wave["time"]
+    header = measure.average(time_axis, wave[HEADER_NODE], *window)
+    pads = measure.average(time_axis, wave["v(padp)"] + wave["v(padn)"], *window)
+    inside = (time_axis >= window[0]) & (time_axis <= window[1])
+    diff = (wave["v(padp)"] - wave["v(padn)"])[inside]
+    return {
+        "header_drop_mv": (measure.average(time_axis, wave["v(vdd_txd)"], *window) - header) * 1e3,
+        "tail_ma": (2 * header - pads) / (50 * rscale) * 1e3,
+        "pad_cm_mv": pads / 2 * 1e3,
+        "swing_mv": (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) * 1e3,
+        "tailg_mv": measure.average(time_axis, wave["v(xtx.tailg)"], *window) * 1e3,
+    }
 
 
 def supply_figures(wave, plan, vdd):
     t = plan.times
     time_axis = wave["time"]
     active = (t["release2"] + 64 * UI, t["end"])
-    running_idle = (t["unpark"] + 1e-9, t["wake"] - 0.1e-9)
+    running_idle = (t["unpark"] + 0.1e-9, t["wake"] - 0.05e-9)
     parked_idle = (t["park"] + 100e-9, t["unpark"] - 1e-9)
     total = sum(wave[current] for _, current in SUPPLIES)
     figures = {}
@@ -343,31 +387,17 @@ def supply_figures(wave, plan, vdd):
     figures["active_ma"] = active_current * 1e3
     figures["idle_ua"] = measure.average(time_axis, total, *running_idle) * 1e6
     figures["idle_parked_ua"] = measure.average(time_axis, total, *parked_idle) * 1e6
-    figures["idle_pct"] = measure.idle_percent(figures["idle_ua"] * 1e-6, active_current)
+    figures["idle_pct"] = measure.idle_percent(max(figures["idle_ua"], figures["idle_parked_ua"]) * 1e-6, active_current)
     droops = []
     for die in ("v(die_tx)", "v(die_rx)"):
         reference = measure.average(time_axis, wave[die], t["wake"] - 2e-9, t["wake"])
         droops.append(measure.droop(time_axis, wave[die], t["wake"], t["end"], reference))
     figures["droop_tx_mv"], figures["droop_rx_mv"] = droops[0] * 1e3, droops[1] * 1e3
     figures["droop_mv"] = max(droops) * 1e3
-
-    # driver: the loads carry the tail current, the loop holds the pad CM at vref
-    header = measure.average(time_axis, wave[HEADER_NODE], *active)
-    pads = measure.average(time_axis, wave["v(padp)"] + wave["v(padn)"], *active)
-    figures["header_drop_mv"] = (measure.average(time_axis, wave["v(vdd_txd)"], *active) - header) * 1e3
-    figures["tail_ma"] = (2 * header - pads) / (50 * spice.CORNERS[spice.corner_name()]["rscale"]) * 1e3
-    figures["pad_cm_mv"] = pads / 2 * 1e3
-    window = (time_axis >= active[0]) & (time_axis <= active[1])
-    diff = (wave["v(padp)"] - wave["v(padn)"])[window]
-    figures["swing_mv"] = (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) * 1e3
-    figures["tailg_mv"] = measure.average(time_axis, wave["v(xtx.tailg)"], *active) * 1e3
     return figures
 
 
-HEADER_NODE = "v(xtx.xdrv.hdr)"
-
-
-def code_levels(trim_even, trim_odd, dcc, skew):
+def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
     """Static logic levels of the receiver's codes: trims are sign and magnitude, the others binary."""
     levels = {}
     for prefix, code in (("te", trim_even), ("to", trim_odd)):
@@ -379,11 +409,14 @@ def code_levels(trim_even, trim_odd, dcc, skew):
         levels[f"dcc{bit}"] = (dcc >> bit) & 1
     for bit in range(6):
         levels[f"sk{bit}"] = (skew >> bit) & 1
+    for bit in range(5):
+        levels[f"dcl{bit}"] = (duty >> bit) & 1
     return levels
 
 
 # Codes set by the bench until the logic's calibration and training engines supply them
 DCC_MIDDLE = 8
+DCL_MIDDLE = 16
 APERTURE = 5e-12
 CLOCK_AMPLITUDE = 0.035
 
@@ -417,16 +450,16 @@ nn y a vss vss nmos_lvt nfin=4 l=20n
     return float(np.mean(measure.digitise(np.array(samples), spice.vdd(corner))))
 
 
-def search_trim(corner, folder):
+def search_trim(corner, folder, fraction=trim_fraction):
     """Binary search of the signed trim code at which the slicer's decisions turn over."""
     low, high = -63, 63
-    low_share, high_share = trim_fraction(corner, folder, low), trim_fraction(corner, folder, high)
-    if low_share == high_share:
+    low_share, high_share = fraction(corner, folder, low), fraction(corner, folder, high)
+    if not (0 <= low_share <= 1 and 0 <= high_share <= 1) or low_share == high_share:
         raise ValueError(f"trim search: the decisions do not move between codes -63 and 63 ({low_share})")
     rising = high_share > low_share
     while high - low > 1:
         middle = (low + high) // 2
-        share = trim_fraction(corner, folder, middle)
+        share = fraction(corner, folder, middle)
         if (share > 0.5) == rising:
             high = middle
         else:
@@ -436,8 +469,9 @@ def search_trim(corner, folder):
 
 def skew_delay(corner, folder, code):
     """Crossings of the clock preamp's output and rising edges of ck_e at one deskew code."""
-    levels = code_levels(0, 0, DCC_MIDDLE, code)
-    ties = "\n".join(code_ties(levels, [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4))], "vdd"))
+    levels = code_levels(0, 0, DCC_MIDDLE, code, DCL_MIDDLE)
+    names = [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4)), *(f"dcl{bit}" for bit in range(5))]
+    ties = "\n".join(code_ties(levels, names, "vdd"))
     body = f"""
 vdd vdd 0 {{vdd}}
 xref vdd vref vbias vdd 0 ref_gen
@@ -448,12 +482,10 @@ ren en_s en 200
 xpre inp inn en cp cn vbias vdd 0 preamp
 {ties}
 xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd 0 cml2cmos
-xdist ck ckb ck16 ck16b vdd 0 clk_dist
+xdist ck ckb ck16 vdd 0 clk_dist
 cload16 ck16 0 {{{DIST_LOAD}*cscale}}
-cload16b ck16b 0 {{{DIST_LOAD}*cscale}}
 xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd 0 deskew_line
-xdskb ck16b sk0 sk1 sk2 sk3 sk4 sk5 ckdb vdd 0 deskew_line
-xbuf ckd ckdb ck_e ck_o ck_div vdd 0 clk_buf
+xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd 0 clk_buf
 xse cp cn ck_e 0 0 ep en vdd 0 strongarm
 xso cp cn ck_o 0 0 op on vdd 0 strongarm
 cdiv ck_div 0 5f
@@ -478,16 +510,17 @@ quit
 def folded_delay(crossings, edges):
     """Delay from the latest crossing before each edge, folded into one UI."""
     delays = [edge - crossings[crossings < edge][-1] for edge in edges if np.any(crossings < edge)]
+    if not delays:
+        raise ValueError("folded delay: no edge follows a crossing")
     return float(np.median(np.mod(delays, UI)))
 
 
-def search_skew(corner, folder):
+def search_skew(corner, folder, delay=skew_delay):
     """Deskew code that puts the slicer's sampling instant half a UI (plus the aperture) after a crossing."""
-    # The line spans more than one clock period at tt and ss, so edges are paired over two half
-    # spans, each shorter than a period, and the shifts added.
-    crossings, first = skew_delay(corner, folder, 0)
-    _, middle = skew_delay(corner, folder, 32)
-    _, last = skew_delay(corner, folder, 63)
+    # The line may span more than one clock period, so edges are paired over two half spans, each
+    # shorter than a period, and the shifts added.
+    with ThreadPoolExecutor(3) as pool:
+        (crossings, first), (_, middle), (_, last) = pool.map(lambda code: delay(corner, folder, code), (0, 32, 63))
     shifts = []
     for early, late in ((first, middle), (middle, last)):
         pairs = [late[late >= edge][0] - edge for edge in early if np.any(late >= edge)]
@@ -501,53 +534,166 @@ def search_skew(corner, folder):
     options = [shift for shift in wanted + UI * np.arange(0, 5) if shift <= span] or [wanted]
     shift = min(options, key=lambda value: abs(value - span / 2))
     estimate = int(np.clip(round(shift / span * 63), 0, 63))
-    error = {}
-    for code in sorted({estimate, max(estimate - 1, 0), min(estimate + 1, 63)}):
-        crossings_code, edges = skew_delay(corner, folder, code)
-        error[code] = abs(np.mod(folded_delay(crossings_code, edges) - UI / 2 - APERTURE + UI / 2, UI) - UI / 2)
+    codes = sorted({estimate, max(estimate - 1, 0), min(estimate + 1, 63)})
+    with ThreadPoolExecutor(3) as pool:
+        found = list(pool.map(lambda code: delay(corner, folder, code), codes))
+    # edges are periodic, so a line that shortens with code would otherwise read as one that grows
+    if np.mod(folded_delay(*found[-1]) - folded_delay(*found[0]), UI) > UI / 2:
+        raise ValueError("deskew search: delay falls with code")
+    error = {code: abs(np.mod(folded_delay(*pair) - UI / 2 - APERTURE + UI / 2, UI) - UI / 2) for code, pair in zip(codes, found)}
     return int(min(error, key=error.get))
 
 
 def search_codes(corner, folder, skew=None):
-    trim = search_trim(corner, folder)
-    return {"trim_even": trim, "trim_odd": trim, "dcc": DCC_MIDDLE,
-            "skew": search_skew(corner, folder) if skew is None else skew}
+    with ThreadPoolExecutor(2) as pool:
+        trim = pool.submit(search_trim, corner, folder)
+        found = pool.submit(search_skew, corner, folder) if skew is None else None
+        trim = trim.result()
+        skew = found.result() if found else skew
+    return {"trim_even": trim, "trim_odd": trim, "dcc": DCC_MIDDLE, "skew": skew, "duty": DCL_MIDDLE}
 
 
-def pace_check(args, folder, vdd):
-    """The first burst at the bench's pace against a 0.5 ps pace: same decisions, eye within 1 mV."""
-    codes = search_codes(args.corner, folder, args.skew)
-    eyes = {}
-    for pace in (0.5e-12, Plan(0).pace):
-        plan = Plan(CHANNELS[args.channel]["flight"], pace=pace, first_only=True)
-        stream = Stream(0x7F, int(plan.times["end"] / T2) + 8)
-        body = lane_deck(plan, args.channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE)
-        name = f"pace_{pace * 1e12:g}ps"
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        spice.run(spice.deck(body, args.corner, title=name), folder / name, name, timeout=3 * 3600)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        wave = spice.read_raw(folder / name / "lane.raw")
-        figures = burst_figures(wave, plan, stream, vdd, plan.times["release1"], 0.0, plan.times["gate"])
-        eyes[pace] = figures["eye_mv"]
-        print(f"pace_{pace * 1e12:g}ps_eye_mv = {figures['eye_mv']:.4g}")
-        print(f"pace_{pace * 1e12:g}ps_errors = {figures['errors']}")
-        print(f"pace_{pace * 1e12:g}ps_points = {len(wave['time'])}")
-        print(f"pace_{pace * 1e12:g}ps_cpu_s = {cpu:.4g}")
-    paces = sorted(eyes)
-    print(f"pace_eye_difference_mv = {abs(eyes[paces[0]] - eyes[paces[1]]):.4g}")
+# Runs side by side
+
+def run_plans(count, flight, bits, idle, first_bits=48):
+    """Plans of the runs that together judge the bits: the first carries a first burst, and their
+    PRBS phases continue one another so that the runs together cover consecutive PRBS bits."""
+    share = int(np.ceil(bits / count))
+    plans = []
+    for index in range(count):
+        plan = Plan(flight, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share)
+        first_judged = int(round(plan.times["wake"] / UI)) + JUDGE_FROM - LATENCY_UI
+        plan.shift = (index * share - first_judged) % measure.PRBS7_PERIOD
+        plans.append(plan)
+    return plans
+
+
+def one_run(job):
+    """One lane transient, judged. Runs in its own process, because ngspice's shared library is one circuit a process."""
+    index, plan, channel, corner, codes, folder, method, wire = job
+    os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
+    vdd = spice.vdd(corner)
+    folder = Path(folder) / f"run{index}"
+    stream = Stream(0x7F, int(plan.times["end"] / UI) + 64, plan.shift)
+    body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, method)
+    text = spice.deck(body, corner, wire=wire, title=f"lane {channel} {corner} run {index}")
+    segments = plan.segments()
+    started = time.time()
+    log, crossed, cpu = spice.run_timed(text, folder, "lane", [stop for _, stop in segments.values()][:-1],
+                                        windows=plan.windows, clamp=plan.clamp)
+    wave = spice.read_raw(folder / "lane.raw")
+    t = plan.times
+
+    figures = {"devices": spice.device_count(text), "points": len(wave["time"])}
+    spent = dict(zip(segments, np.diff([0.0, *[seconds for _, seconds in crossed], cpu])))
+    for name, (start, stop) in segments.items():
+        figures[f"points_{name}"] = int(np.sum((wave["time"] >= start) & (wave["time"] < stop)))
+        figures[f"cpu_{name}_s"] = float(spent.get(name, float("nan")))
+    running_ui = sum(stop - start for start, stop in plan.windows) / UI
+    figures["cpu_s"] = cpu
+    figures["cpu_per_ui_s"] = (figures["cpu_wake_s"] + figures.get("cpu_first_burst_s", 0.0)) / running_ui
+    figures["wall_s"] = time.time() - started
+
+    wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"])
+    figures.update(wake)
+    if plan.first_bits:
+        first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"])
+        figures["first_burst_errors"] = first["errors"]
+        figures["first_burst_bits"] = first["bits"]
+        figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
+        for key, value in driver_figures(wave, (t["release1"] + 24 * UI, t["gate"]), spice.CORNERS[corner]["rscale"]).items():
+            figures[f"first_{key}"] = value
+    for key, value in driver_figures(wave, (t["release2"] + 24 * UI, t["end"]), spice.CORNERS[corner]["rscale"]).items():
+        figures[f"wake_{key}"] = value
+    figures.update(supply_figures(wave, plan, vdd))
+    figures["settle_tailg_drift_mv"] = 1e3 * (measure.average(wave["time"], wave["v(xtx.tailg)"], t["release1"] - 20e-9, t["release1"] - plan.lead)
+                                              - measure.average(wave["time"], wave["v(xtx.tailg)"], 10e-9, 30e-9))
+    return index, figures, seen
+
+
+def combine(results):
+    """Lane figures from the runs: bits and errors summed, the worst of every limit taken."""
+    figures = {}
+    runs = [figures_of_run for _, figures_of_run, _ in sorted(results, key=lambda item: item[0])]
+    worst = ("first_bit_ui", "idle_pct", "droop_mv", "droop_tx_mv", "droop_rx_mv", "energy_pj", "eye_mv")
+    if not all(np.isfinite(run[key]) for run in runs for key in worst):
+        raise ValueError("combine: a run figure is not finite")
+    figures["errors"] = sum(run["errors"] for run in runs)
+    figures["bits"] = sum(run["bits"] for run in runs)
+    figures["first_bit_ui"] = max(run["first_bit_ui"] for run in runs)
+    for key in ("idle_pct", "droop_mv", "droop_tx_mv", "droop_rx_mv", "energy_pj"):
+        figures[key] = max(run[key] for run in runs)
+    figures["eye_mv"] = min(run["eye_mv"] for run in runs)
+    for slicer, name in ((0, "even"), (1, "odd")):
+        figures[f"patterns_{name}"] = len(set().union(*(seen[slicer] for _, _, seen in results)))
+    return figures, runs
+
+
+def step_check(args, folder):
+    """A whole first burst at the bench's step control against a 0.5 ps clamp: same decisions, eye within 1 mV."""
+    corner, vdd = args.corner, spice.vdd(args.corner)
+    codes = search_codes(corner, folder, args.skew)
+    cases = {"reference": ("gear", 0.5e-12), "trap": ("trap", Plan(0).clamp), "gear": ("gear", Plan(0).clamp)}
+    jobs = []
+    for name, (method, clamp) in cases.items():
+        plan = Plan(CHANNELS[args.channel]["flight"], first_bits=64, clamp=clamp, first_only=True)
+        jobs.append((name, plan, args.channel, corner, codes, str(folder / "step"), method, args.wire))
+    with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
+        results = dict(zip(cases, pool.map(first_burst_run, jobs)))
+    reference = results["reference"]
+    for name, (decisions, eye, points, cpu) in results.items():
+        print(f"step_{name}_eye_mv = {eye:.4g}")
+        print(f"step_{name}_points = {points}")
+        print(f"step_{name}_cpu_s = {cpu:.4g}")
+        if name != "reference":
+            count = min(len(decisions), len(reference[0]))
+            print(f"step_{name}_decisions_differing = {int(np.sum(decisions[:count] != reference[0][:count]))}")
+            print(f"step_{name}_eye_difference_mv = {abs(eye - reference[1]):.4g}")
+
+
+def first_burst_run(job):
+    index, plan, channel, corner, codes, folder, method, wire = job
+    os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
+    vdd = spice.vdd(corner)
+    stream = Stream(0x7F, int(plan.times["end"] / UI) + 64)
+    body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, method)
+    text = spice.deck(body, corner, wire=wire, title=f"lane first burst {index}")
+    _, _, cpu = spice.run_timed(text, Path(folder) / index, "lane", [], windows=plan.windows, clamp=plan.clamp)
+    wave = spice.read_raw(Path(folder) / index / "lane.raw")
+    t = plan.times
+    instants, decisions, _ = slicer_bits(wave, vdd, t["release1"], t["gate"])
+    figures, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], words=False)
+    return decisions, figures["eye_mv"], len(wave["time"]), cpu
+
+
+def behavioural(args, folder):
+    """The reference deck of ideal blocks over the same bench, judged on its slicer decisions."""
+    vdd = spice.vdd(args.corner)
+    plan = Plan(CHANNELS[args.channel]["flight"], first_bits=64, idle=args.idle, bits=args.bits)
+    stream = Stream(0x7F, int(plan.times["end"] / UI) + 64)
+    codes = code_levels(0, 0, DCC_MIDDLE, 0, DCL_MIDDLE)
+    body = f".include {spice.ROOT}/benches/behavioural/lane_behavioural.sp\n" + lane_deck(plan, args.channel, codes, vdd, stream, SAVED, solver="sparse")
+    text = spice.deck(body, args.corner, levels=[], title=f"behavioural lane {args.channel} {args.corner}")
+    spice.run_timed(text, folder, "lane", [], windows=plan.windows, clamp=plan.clamp)
+    wave = spice.read_raw(folder / "lane.raw")
+    t = plan.times
+    figures, _ = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"], words=False)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
-    parser.add_argument("--pace", type=float, default=None, help="largest step while running, seconds")
-    parser.add_argument("--bits", type=int, default=None, help="bits after the wake")
-    parser.add_argument("--idle", type=float, default=None, help="parked idle, seconds")
+    parser.add_argument("--bits", type=int, default=256, help="bits judged after the wakes, over all runs")
+    parser.add_argument("--runs", type=int, default=4, help="lane runs side by side")
+    parser.add_argument("--idle", type=float, default=1e-6, help="parked idle, seconds")
     parser.add_argument("--skew", type=int, default=None, help="deskew code instead of the search")
+    parser.add_argument("--method", choices=("trap", "gear"), default="trap")
+    parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
-    parser.add_argument("--pace-check", action="store_true", help="first burst at 0.5 ps against the bench pace")
-    parser.add_argument("--reuse", action="store_true", help="judge the waveforms of the last run again")
+    parser.add_argument("--step-check", action="store_true", help="first burst at the bench's step control against 0.5 ps")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
@@ -555,57 +701,28 @@ def main():
     corner = args.corner
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / f"{args.channel}.{corner}")
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = spice.vdd(corner)
-    plan = Plan(CHANNELS[args.channel]["flight"])
-    if args.pace:
-        plan.pace = args.pace
-    if args.bits:
-        plan.wake_bits = args.bits
-    if args.idle:
-        plan.idle = args.idle
-    plan.__post_init__()
 
-    if args.pace_check:
-        pace_check(args, folder, vdd)
+    if args.behavioural:
+        behavioural(args, folder)
+        return
+    if args.step_check:
+        step_check(args, folder)
         return
 
     started = time.time()
-    stream = Stream(0x7F, int(plan.times["end"] / T2) + 8)
-    if args.behavioural:
-        codes = {"trim_even": 0, "trim_odd": 0, "dcc": DCC_MIDDLE, "skew": 0}
-        body = f".include {spice.ROOT}/benches/behavioural/lane_behavioural.sp\n" + lane_deck(plan, args.channel, code_levels(**codes), vdd, stream, SAVED)
-        text = spice.deck(body, corner, levels=[], title=f"behavioural lane {args.channel} {corner}")
-    else:
-        codes = search_codes(corner, folder, args.skew)
-        text = spice.deck(lane_deck(plan, args.channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE), corner, title=f"lane {args.channel} {corner}")
-    t = plan.times
-    segments = {"first_burst": (0.0, t["park"]), "parked_idle": (t["park"], t["unpark"]),
-                "running_idle": (t["unpark"], t["wake"]), "wake": (t["wake"], t["end"] + 1e-12)}
-    if args.reuse:
-        crossed, cpu = [], float("nan")
-    else:
-        _, crossed, cpu = spice.run_timed(text, folder, "lane", [stop for _, stop in segments.values()][:-1])
-    spent = dict(zip(segments, np.diff([0.0, *[seconds for _, seconds in crossed], cpu])))
-    wave = spice.read_raw(folder / "lane.raw")
+    codes = search_codes(corner, folder, args.skew)
+    print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
+    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle)
+    jobs = [(index, plan, args.channel, corner, codes, str(folder), args.method, args.wire) for index, plan in enumerate(plans)]
+    with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
+        results = list(pool.map(one_run, jobs))
 
-    figures = {f"code_{name}": value for name, value in codes.items()}
-    words = not args.behavioural
-    # the first burst is judged up to the clock gating, after which its last word is cut short
-    first = burst_figures(wave, plan, stream, vdd, t["release1"], 0.0, t["gate"], words)
-    second = burst_figures(wave, plan, stream, vdd, t["release2"], t["wake"], t["end"], words)
-    figures.update(second)
-    if words:
-        figures["first_burst_errors"] = first["errors"]
-        figures["alignment_kept"] = int(first["word_phase"] == second["word_phase"])
-        figures.update(supply_figures(wave, plan, vdd))
-
-    # time points and CPU by segment
-    for name, (start, stop) in segments.items():
-        figures[f"points_{name}"] = int(np.sum((wave["time"] >= start) & (wave["time"] < stop)))
-        figures[f"cpu_{name}_s"] = float(spent.get(name, float("nan")))
-    figures["cpu_s"] = cpu
+    figures, runs = combine(results)
+    figures.update({f"code_{name}": value for name, value in codes.items()})
+    for index, run in enumerate(runs):
+        for key, value in run.items():
+            figures[f"run{index}_{key}"] = value
     figures["wall_s"] = time.time() - started
-
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -148,20 +148,23 @@ def digitise(levels, vdd):
     return high.astype(np.int8)
 
 
-def align(received, sent, max_lag):
+def align(received, sent, max_lag, min_overlap=PRBS7_PERIOD):
     """Lag (0..max_lag) at which received[i] best matches sent[i + lag], and the errors there.
 
     Every received bit with a partner in sent is compared, so the overlap is the whole received
-    array whenever sent reaches len(received) + max_lag bits.
+    array whenever sent reaches len(received) + max_lag bits. Every lag must overlap by at least
+    min_overlap bits.
     """
     received = _bits("received", received)
     sent = _bits("sent", sent)
     if isinstance(max_lag, bool) or not isinstance(max_lag, (int, np.integer)) or max_lag < 0:
         raise ValueError(f"max_lag must be a non-negative integer, got {max_lag!r}")
+    if max_lag >= PRBS7_PERIOD:
+        raise ValueError(f"max_lag {max_lag} reaches a whole PRBS7 period, so the lag is not unique")
     overlaps = np.minimum(len(received), len(sent) - np.arange(max_lag + 1))
-    if overlaps.min() < PRBS7_PERIOD:
+    if overlaps.min() < min_overlap:
         raise ValueError(f"overlap at lag {int(np.argmin(overlaps))} is {max(int(overlaps.min()), 0)} bits, "
-                         f"shorter than the PRBS7 period of {PRBS7_PERIOD}")
+                         f"shorter than the {min_overlap}-bit minimum")
 
     errors = np.array([np.count_nonzero(received[:count] != sent[lag:lag + count])
                        for lag, count in enumerate(overlaps)])

@@ -160,10 +160,22 @@ def read_raw(path):
     return {name.lower(): array[:, index] for index, name in enumerate(names)}
 
 
-def run_timed(text, folder, name, marks, timeout=3 * 3600):
+def clamp_step(now, proposed, windows, clamp):
+    """Next step: at most clamp inside a window, and never past the start of the next window."""
+    for start, stop in windows:
+        if start <= now < stop:
+            return min(proposed, clamp)
+        if now < start < now + proposed:
+            return max(start - now, 1e-15)
+    return proposed
+
+
+def run_timed(text, folder, name, marks, windows=(), clamp=None):
     """Run a transient deck in the shared ngspice library and note the CPU seconds spent up to each simulated mark.
 
     The batch program reports only its total, and the lane's segments differ a hundredfold in cost.
+    Inside each window the step is clamped to `clamp` by ngspice's synchronisation callback, while
+    outside them error control alone sets it up to the deck's maximum step.
     """
     import ctypes
     import threading
@@ -186,6 +198,8 @@ def run_timed(text, folder, name, marks, timeout=3 * 3600):
     send_data = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(Values), ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
     send_init = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
     background = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    sync = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
+                            ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
 
     log, crossed, pending = [], [], sorted(marks)
     finished = threading.Event()
@@ -224,10 +238,20 @@ def run_timed(text, folder, name, marks, timeout=3 * 3600):
             finished.set()
         return 0
 
+    windows = sorted(windows)
+
+    def on_sync(now, delta, old_delta, redo, ident, location, user):
+        delta[0] = clamp_step(now, delta[0], windows, clamp)
+        return 0
+
     callbacks = [send_char(on_char), send_stat(lambda text, ident, user: 0), controlled_exit(on_exit),
                  send_data(on_data), send_init(lambda data, ident, user: 0), background(on_background)]
     library = ctypes.CDLL("libngspice.so.0")
     library.ngSpice_Init(*callbacks, None)
+    if clamp:
+        callbacks.append(sync(on_sync))
+        ident = ctypes.c_int(0)
+        library.ngSpice_Init_Sync(None, None, callbacks[-1], ctypes.byref(ident), None)
     library.ngSpice_Command.argtypes = [ctypes.c_char_p]
     cwd = os.getcwd()
     os.chdir(folder)
@@ -249,3 +273,37 @@ def run_timed(text, folder, name, marks, timeout=3 * 3600):
         raise SimulationError(f"{path}: the transient did not finish")
     del callbacks
     return text_log, crossed, total
+
+
+def device_count(text):
+    """BSIM-CMG devices in a flat count of a deck: N instances, expanded through every subcircuit call."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    bodies, top, current = {}, [], None
+    for line in joined:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            current = line.split()[1].lower()
+            bodies[current] = []
+        elif word == ".ends":
+            current = None
+        else:
+            (bodies[current] if current else top).append(line)
+
+    def count(lines):
+        total = 0
+        for line in lines:
+            kind = line[0].lower()
+            if kind == "n":
+                total += 1
+            elif kind == "x":
+                words = [word for word in line.split() if "=" not in word]
+                total += count(bodies.get(words[-1].lower(), []))
+        return total
+
+    return count(top)

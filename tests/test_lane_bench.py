@@ -19,34 +19,42 @@ def test_trim_codes_are_sign_and_magnitude():
 
 
 def test_phase_runs_only_inside_windows():
-    plan = lane.Plan(180e-12, idle=40e-9)
+    plan = lane.Plan(180e-12, first_bits=48, idle=40e-9)
     points = lane.clock_points(plan, lane.T8, 50e-12, 0.7)
     times = np.array([moment for moment, _ in points])
     parked = (times > plan.times["park"]) & (times < plan.times["unpark"])
     assert not parked.any()
+    assert not (times[1:] < plan.times["release1"] - plan.lead).any()
     first_rise = next(moment for moment, volts in points[1:] if volts == 0.7)
-    assert first_rise == pytest.approx(50e-12 + 12e-12)
+    assert first_rise == pytest.approx(plan.times["release1"] - plan.lead + 50e-12 + 12e-12)
 
 
 def test_data_line_carries_its_bit_after_launch():
-    plan = lane.Plan(180e-12, idle=40e-9)
-    stream = lane.Stream(0x7F, int(plan.times["end"] / lane.T2) + 8)
+    plan = lane.Plan(180e-12, first_bits=48, idle=40e-9)
+    stream = lane.Stream(0x7F, int(plan.times["end"] / lane.UI) + 64, shift=5)
     points = lane.data_points(plan, stream.word, 3, 20e-12, 0.7)
     times = np.array([moment for moment, _ in points])
     volts = np.array([level for _, level in points])
-    for slot in (1, 2, 5):
+    first = int(plan.times["release1"] / lane.T2)
+    for slot in (first, first + 1, first + 4):
         level = np.interp(slot * lane.T2 + 100e-12, times, volts)
         assert level == pytest.approx(0.7 * stream.bits[8 * slot + 3])
-    inverted = lane.data_points(plan, stream.word, 3, 20e-12, 0.7, invert=True)
-    assert np.interp(lane.T2 + 100e-12, *zip(*inverted)) == pytest.approx(0.7 * (1 - stream.bits[11]))
+
+
+def test_stream_is_prbs7_from_its_shift():
+    stream = lane.Stream(0x7F, 300, shift=10)
+    assert list(stream.bits[:200]) == list(lane.measure.prbs7(210)[10:])
+    assert stream.pattern[0] == 10 and stream.pattern[117] == 0
 
 
 def test_pwl_drops_repeated_instants():
     assert lane.pwl([(0.0, 0.0), (0.0, 0.7), (1e-12, 0.7)]) == "pwl(0.000000e+00 0 1.000000e-12 0.7)"
 
 
-def test_step_control_is_coarse_only_while_parked():
-    plan = lane.Plan(180e-12, idle=40e-9)
-    times = np.array([moment for moment, _ in lane.pace_points(plan)])
-    assert np.all(np.diff(times)[np.diff(times) < 1e-9] == pytest.approx(plan.pace))
-    assert not ((times > plan.times["park"]) & (times < plan.times["unpark"])).any()
+def test_step_is_clamped_only_while_running():
+    plan = lane.Plan(180e-12, first_bits=48, idle=40e-9)
+    middle_of_idle = 0.5 * (plan.times["park"] + plan.times["unpark"])
+    assert lane.spice.clamp_step(middle_of_idle, 1e-9, plan.windows, plan.clamp) == 1e-9
+    before = plan.times["unpark"] - 0.3e-9
+    assert lane.spice.clamp_step(before, 1e-9, plan.windows, plan.clamp) == pytest.approx(0.3e-9)
+    assert lane.spice.clamp_step(plan.times["wake"], 1e-9, plan.windows, plan.clamp) == plan.clamp

@@ -146,8 +146,16 @@ def test_align_counts_errors_over_overlap_only():
 
 
 def test_align_rejects_short_overlap_at_last_lag():
-    with pytest.raises(ValueError, match="shorter than the PRBS7 period"):
+    with pytest.raises(ValueError, match="shorter than the 127-bit minimum"):
         measure.align(measure.prbs7(254), measure.prbs7(200), 80)
+
+
+@pytest.mark.parametrize("lag", [2, 31])
+def test_align_short_run_with_lower_minimum(lag):
+    received, sent = received_bits(lag, count=60, errors=(7,), sent_count=200)
+    assert measure.align(received, sent, 40, min_overlap=40) == (lag, 1)
+    with pytest.raises(ValueError, match="shorter than the 40-bit minimum"):
+        measure.align(received[:30], sent, 40, min_overlap=40)
 
 
 def test_align_rejects_garbled_streams():

@@ -10,7 +10,7 @@ rs s1 q 1k
 cs q vss 1f
 .ends beh_flop
 
-.subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
+.subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7
 + ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckpadp ckpadn vdd vdd_clk vss
 * gated phases park high
 bg2 g2 vss v = v(ck_en) > v(vdd)/2 ? v(ck2_in) : v(vdd)
@@ -48,7 +48,7 @@ rcn cno ckpadn 50
 
 .subckt lane_rx padp padn ckpadp ckpadn rx_en
 + te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 dcc0 dcc1 dcc2 dcc3
-+ sk0 sk1 sk2 sk3 sk4 sk5 q0 q1 q2 q3 q4 q5 q6 q7 ck_word ck16 ck16b vdd vdd_clk vss
++ sk0 sk1 sk2 sk3 sk4 sk5 dcl0 dcl1 dcl2 dcl3 dcl4 q0 q1 q2 q3 q4 q5 q6 q7 ck_word ck16 vdd vdd_clk vss
 rtp padp ct 50
 rtn padn ct 50
 cct ct vss 2p

@@ -1,0 +1,481 @@
+"""Known-answer and bad-input tests of the lane bench's figures on synthetic waveforms."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+import spice  # noqa: E402
+
+UI = lane.UI
+VDD = 0.7
+
+
+def without(wave, key):
+    return {name: values for name, values in wave.items() if name != key}
+
+
+def nan_after(wave, key, moment):
+    return dict(wave, **{key: np.where(wave["time"] > moment, np.nan, wave[key])})
+
+
+def check_rejects(measurement, cases):
+    for error, arguments in cases:
+        with pytest.raises(error):
+            measurement(*arguments)
+
+
+def grid_between(start, stop, step=1e-12):
+    return start + np.arange(int(round((stop - start) / step)) + 1) * step
+
+
+def wave_from(grid, first, changes, edge=10e-12):
+    """Levels that step at each (time, level) change, every edge linear and centred on its time."""
+    points, level = [(grid[0], first)], first
+    for moment, new in changes:
+        points += [(moment - edge / 2, level), (moment + edge / 2, new)]
+        level = new
+    points.append((grid[-1], level))
+    times, values = zip(*points)
+    return np.interp(grid, times, values)
+
+
+def clock(grid, rises, high):
+    return wave_from(grid, 0.0, [change for rise in rises for change in ((rise, VDD), (rise + high, 0.0))])
+
+
+def latch(grid, rises, bits, stale, settle=30e-12):
+    """A decision that the latch holds from just after its evaluation until the next one."""
+    return wave_from(grid, stale * VDD, [(rise + settle, bit * VDD) for rise, bit in zip(rises, bits)])
+
+
+# slicer_bits
+
+def slicer_wave():
+    start = 1e-9
+    base = start + 40e-12
+    even_rises = base + np.arange(-2, 8) * lane.T8
+    odd_rises = even_rises + UI
+    even = [1, 1, 1, 0, 0, 1, 1, 0, 1, 0]
+    odd = [0, 1, 0, 0, 1, 1, 0, 1, 0, 0]
+    grid = grid_between(0.0, base + 8 * lane.T8 + 200e-12)
+    wave = {"time": grid,
+            "v(xrx.ck_e)": clock(grid, even_rises, lane.T8 / 2), "v(xrx.ck_o)": clock(grid, odd_rises, lane.T8 / 2),
+            "v(xrx.ep)": latch(grid, even_rises, even, 0), "v(xrx.op)": latch(grid, odd_rises, odd, 1)}
+    stop = base + 5 * lane.T8 + UI + 30e-12
+    return wave, start, stop, even_rises[2:8], odd_rises[2:8], even[2:8], odd[2:8]
+
+
+def test_slicer_bits_rising_edges_and_latched_values():
+    wave, start, stop, even_rises, odd_rises, even, odd = slicer_wave()
+    instants, values, slicers = lane.slicer_bits(wave, VDD, start, stop)
+    assert instants == pytest.approx(np.ravel(np.column_stack([even_rises, odd_rises])), abs=1e-15)
+    assert list(values) == [bit for pair in zip(even, odd) for bit in pair]
+    assert list(slicers) == [0, 1] * 6
+
+    # bad inputs
+    undecided = dict(wave, **{"v(xrx.ep)": np.full(len(wave["time"]), VDD / 2)})
+    check_rejects(lane.slicer_bits, [(ValueError, (wave, VDD, start, start)),
+                                     (KeyError, (without(wave, "v(xrx.op)"), VDD, start, stop)),
+                                     (ValueError, (nan_after(wave, "v(xrx.ep)", 1.5e-9), VDD, start, stop)),
+                                     (ValueError, (undecided, VDD, start, stop))])
+
+
+# word_bits
+
+def word_wave(words, rises, grid):
+    """ck_word rising at each of rises, and q0..q7 changing to the next word 40 ps later."""
+    wave = {"time": grid, "v(ck_word)": clock(grid, rises, lane.T2 / 2)}
+    for bit in range(8):
+        wave[f"v(q{bit})"] = latch(grid, rises, [word[bit] for word in words], 0, settle=40e-12)
+    return wave
+
+
+def test_word_bits_after_rising_edges_q0_first():
+    rises = 2e-9 + np.arange(-1, 4) * lane.T2
+    words = [[1, 1, 1, 1, 0, 0, 0, 0], [1, 0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 1, 1],
+             [1, 0, 1, 1, 0, 0, 1, 0], [0, 1, 1, 0, 1, 0, 0, 1]]
+    wave = word_wave(words, rises, grid_between(0.0, rises[-1] + 600e-12))
+
+    # the window opens while ck_word is high, so a falling-edge read would pick up an extra word
+    bits = lane.word_bits(wave, VDD, rises[0] + 100e-12, rises[-1] + 50e-12)
+    assert list(bits) == [bit for word in words[1:] for bit in word]
+
+    # bad inputs
+    check_rejects(lane.word_bits, [(KeyError, (without(wave, "v(q5)"), VDD, 1e-9, 4e-9)),
+                                   (ValueError, (nan_after(wave, "v(q0)", 0.0), VDD, 1e-9, 4e-9)),
+                                   (ValueError, (wave, VDD, 3e-9, 2e-9))])
+
+
+# burst_figures
+
+ENABLE = 10e-9
+OFFSET = 10e-12
+LAG = 20
+WORD_LAG = -5
+DECISIONS = 144
+WORDS = 17
+SLICER_WRONG = (3, 17)
+WORD_WRONG = (10, 31, 32, 50, 100)
+PEAK_SHIFT = 12.5e-12
+
+
+def burst(late_wrong=False):
+    """A wake burst whose decision j is sampled at enable + 10 ps + j UI and should be stream bit 124 + j.
+
+    The words carry the wrong slicer decisions and five more wrong bits, three of them judged.
+    """
+    stream = lane.Stream(0x7F, 600, shift=7)
+    release = ENABLE + 8 * UI
+    first_slot_bit = int(round(release / UI)) - 64
+    sent = stream.bits[first_slot_bit + LAG:first_slot_bit + LAG + DECISIONS]
+    decisions = sent.copy()
+    decisions[list(SLICER_WRONG) + ([80] if late_wrong else [])] ^= 1
+    instants = ENABLE + OFFSET + np.arange(DECISIONS) * UI
+    # a half-picosecond grid holds every triangle peak exactly
+    grid = grid_between(ENABLE - 0.5e-9, ENABLE + (DECISIONS + 8) * UI, 0.5e-12)
+    wave = {"time": grid}
+
+    # slicer clocks and latches
+    for name, parity in (("e", 0), ("o", 1)):
+        wave[f"v(xrx.ck_{name})"] = clock(grid, instants[parity::2], UI)
+        wave[f"v(xrx.{name}p)"] = latch(grid, instants[parity::2], decisions[parity::2], 1 - decisions[parity])
+
+    # slicer input, a triangle peaking 12.5 ps after each instant: 60 mV ones and -40 mV zeros,
+    # with one weak one and one weak zero in the settled bits and a weaker one before them
+    peaks = np.where(sent == 1, 0.060, -0.040)
+    weak_one = 70 + int(np.argmax(sent[70:] == 1))
+    weak_zero = 90 + int(np.argmax(sent[90:] == 0))
+    unsettled = 40 + int(np.argmax(sent[40:] == 1))
+    peaks[[weak_one, weak_zero, unsettled]] = 0.045, -0.025, 0.005
+    times = np.ravel(np.column_stack([instants + PEAK_SHIFT - UI / 2, instants + PEAK_SHIFT]))
+    diff = np.interp(grid, times, np.ravel(np.column_stack([np.zeros(DECISIONS), peaks])), right=0.0)
+    wave["v(xrx.dp)"], wave["v(xrx.dn)"] = 0.45 + diff / 2, 0.45 - diff / 2
+
+    # deserialiser words
+    received = np.zeros(8 * WORDS, dtype=np.int8)
+    index = np.arange(8 * WORDS) + WORD_LAG
+    valid = (index >= 0) & (index < DECISIONS)
+    received[valid] = decisions[index[valid]]
+    received[[wrong - WORD_LAG for wrong in WORD_WRONG]] ^= 1
+    rises = ENABLE + (8 * np.arange(WORDS) + 4) * UI + 20e-12
+    wave.update(word_wave(received.reshape(WORDS, 8), rises, grid))
+    return wave, stream, release, ENABLE + DECISIONS * UI
+
+
+@pytest.mark.parametrize("late_wrong, first_good, errors", [(False, 18, 3), (True, 81, 4)])
+def test_burst_figures_errors_bits_and_patterns(late_wrong, first_good, errors):
+    wave, stream, release, stop = burst(late_wrong)
+    figures, seen = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    assert figures["slicer_lag"] == 124
+    assert figures["first_bit_ui"] == pytest.approx(first_good + OFFSET / UI)
+    assert figures["errors"] == errors
+    assert figures["bits"] == 99
+    assert figures["word_phase"] == (124 + WORD_LAG) % 8
+
+    # patterns of each slicer
+    judged = range(lane.JUDGE_FROM, 8 * WORDS + WORD_LAG)
+    assert seen[0] == {(124 + 7 + bit) % 127 for bit in judged if bit % 2 == 0}
+    assert seen[1] == {(124 + 7 + bit) % 127 for bit in judged if bit % 2 == 1}
+
+
+@pytest.mark.parametrize("late_wrong", [False, True])
+def test_burst_figures_eye_and_best_phase(late_wrong):
+    # the eye sorts the samples by the sent bits, whatever the slicer decided
+    wave, stream, release, stop = burst(late_wrong)
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    opening = 1e3 * (0.045 + 0.025)
+    assert figures["eye_mv"] == pytest.approx(opening * (1 - PEAK_SHIFT / (UI / 2)))
+    assert figures["best_phase_ps"] == pytest.approx(1e12 * PEAK_SHIFT)
+    assert figures["best_eye_mv"] == pytest.approx(opening)
+
+
+def test_burst_figures_rejects():
+    wave, stream, release, stop = burst()
+    silent = dict(wave, **{f"v(q{bit})": np.zeros(len(wave["time"])) for bit in range(8)})
+    garbled = nan_after(wave, "v(xrx.dn)", stop - 1e-9)
+    check_rejects(lane.burst_figures, [(KeyError, (without(wave, "v(q3)"), stream, VDD, release, ENABLE, stop)),
+                                       (ValueError, (garbled, stream, VDD, release, ENABLE, stop)),
+                                       (ValueError, (wave, stream, VDD, release, ENABLE, ENABLE)),
+                                       (ValueError, (silent, stream, VDD, release, ENABLE, stop))])
+
+
+# driver_figures
+
+def driver_wave():
+    """Pads off outside 9.5-20.5 ns, and inside it 520 mV common mode with +250 and -150 mV data."""
+    grid = grid_between(0.0, 25e-9, 2e-12)
+    running = wave_from(grid, 0.0, [(9.5e-9, 1.0), (20.5e-9, 0.0)])
+    bits = lane.Stream(0x7F, 390).bits
+    data = wave_from(grid, 0.0, [((index + 1) * UI, 0.25 if bit else -0.15) for index, bit in enumerate(bits)])
+    diff = running * data + (1 - running) * 0.7
+    common = running * 0.52 + (1 - running) * 0.35
+    return {"time": grid, "v(padp)": common + diff / 2, "v(padn)": common - diff / 2,
+            lane.HEADER_NODE: 0.70 - 0.04 * running, "v(vdd_txd)": np.full(len(grid), 0.70),
+            "v(xtx.tailg)": 0.30 * running + 0.1 * (1 - running)}
+
+
+@pytest.mark.parametrize("rscale", [1.0, 1.15])
+def test_driver_figures_known_pads(rscale):
+    figures = lane.driver_figures(driver_wave(), (10e-9, 20e-9), rscale)
+
+    # each 50 ohm load carries header minus pad
+    assert figures["tail_ma"] == pytest.approx((2 * 0.66 - 1.04) / (50 * rscale) * 1e3)
+    assert figures["header_drop_mv"] == pytest.approx(40.0)
+    assert figures["pad_cm_mv"] == pytest.approx(520.0)
+    assert figures["swing_mv"] == pytest.approx(400.0)
+    assert figures["tailg_mv"] == pytest.approx(300.0)
+
+
+def test_driver_figures_rejects():
+    wave = driver_wave()
+    check_rejects(lane.driver_figures, [(KeyError, (without(wave, lane.HEADER_NODE), (10e-9, 20e-9), 1.0)),
+                                        (ValueError, (nan_after(wave, "v(padn)", 15e-9), (10e-9, 20e-9), 1.0)),
+                                        (ValueError, (wave, (15e-9, 15e-9), 1.0))])
+
+
+# supply_figures
+
+ACTIVE_MA = {"i(vs_txd)": 4.0, "i(vs_txc)": 1.0, "i(vs_rxd)": 2.0, "i(vs_rxc)": 1.5}
+
+
+def supply_plan(bits=48):
+    # the parked-idle window opens 100 ns after park, so the idle must be longer than that
+    return lane.Plan(180e-12, settle=20e-9, idle=120e-9, bits=bits)
+
+
+def supply_wave(plan, running_ua, parked_ua, tx_dip, rx_dip):
+    """Active currents before park and after the wake surge, with idle currents shared by the two data supplies."""
+    t = plan.times
+    grid = np.unique(np.concatenate((grid_between(0.0, t["wake"] - 1e-9, 0.1e-9),
+                                     grid_between(t["wake"] - 1e-9, t["end"] + 0.5e-9))))
+    wave = {"time": grid}
+    for name, active in ACTIVE_MA.items():
+        share = 0.5 if name in ("i(vs_txd)", "i(vs_rxd)") else 0.0
+        wave[name] = 1e-3 * wave_from(grid, active, [
+            (t["park"] + 1e-9, share * parked_ua * 1e-3), (t["unpark"] - 0.25e-9, share * running_ua * 1e-3),
+            (t["wake"] + 0.3e-9, 5.0), (t["wake"] + 1.5e-9, active)])
+    wake = t["wake"]
+    for die, idle, active, dip in (("v(die_tx)", 0.698, 0.69, tx_dip), ("v(die_rx)", 0.695, 0.68, rx_dip)):
+        wave[die] = np.interp(grid, [0.0, wake + 0.5e-9, wake + 1e-9, wake + 2e-9, grid[-1]],
+                              [idle, idle, idle - dip, active, active])
+    return wave
+
+
+@pytest.mark.parametrize("running_ua, parked_ua, tx_dip, rx_dip", [(60.0, 40.0, 0.03, 0.02), (40.0, 60.0, 0.02, 0.03)])
+def test_supply_figures_worst_of_each_pair(running_ua, parked_ua, tx_dip, rx_dip):
+    plan = supply_plan()
+    figures = lane.supply_figures(supply_wave(plan, running_ua, parked_ua, tx_dip, rx_dip), plan, VDD)
+    assert figures["droop_tx_mv"] == pytest.approx(1e3 * tx_dip)
+    assert figures["droop_rx_mv"] == pytest.approx(1e3 * rx_dip)
+    assert figures["droop_mv"] == pytest.approx(30.0)
+    watts = 1e-3 * (0.69 * (4.0 + 1.0) + 0.68 * (2.0 + 1.5))
+    assert figures["energy_pj"] == pytest.approx(1e12 * watts / lane.RATE)
+    assert figures["active_ma"] == pytest.approx(8.5)
+    assert figures["idle_ua"] == pytest.approx(running_ua)
+    assert figures["idle_parked_ua"] == pytest.approx(parked_ua)
+    assert figures["idle_pct"] == pytest.approx(100 * 60e-6 / 8.5e-3)
+
+
+def test_supply_figures_rejects():
+    plan = supply_plan()
+    wave = supply_wave(plan, 60.0, 40.0, 0.03, 0.02)
+
+    # with 16 bits the active window, which opens 64 UI after the release, is empty
+    short = supply_plan(bits=16)
+    garbled = nan_after(wave, "v(die_rx)", plan.times["wake"] + 1e-9)
+    check_rejects(lane.supply_figures, [(KeyError, (without(wave, "i(vs_rxc)"), plan, VDD)),
+                                        (ValueError, (garbled, plan, VDD)),
+                                        (ValueError, (supply_wave(short, 60.0, 40.0, 0.03, 0.02), short, VDD))])
+
+
+# combine
+
+RUN_A = {"errors": 1, "bits": 60, "first_bit_ui": 18.2, "idle_pct": 0.7, "droop_mv": 30.0, "droop_tx_mv": 30.0,
+         "droop_rx_mv": 12.0, "energy_pj": 0.36, "eye_mv": 42.0}
+RUN_B = {"errors": 2, "bits": 64, "first_bit_ui": 21.5, "idle_pct": 0.5, "droop_mv": 25.0, "droop_tx_mv": 10.0,
+         "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0}
+SEEN_A = {0: {1, 2, 3}, 1: {10, 11}}
+SEEN_B = {0: {3, 4}, 1: {12}}
+
+
+@pytest.mark.parametrize("first, second", [((RUN_A, SEEN_A), (RUN_B, SEEN_B)), ((RUN_B, SEEN_B), (RUN_A, SEEN_A))])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_combine_sums_and_worst(first, second, reverse):
+    results = [(0, first[0], first[1]), (1, second[0], second[1])]
+    figures, runs = lane.combine(results[::-1] if reverse else results)
+    assert runs == [first[0], second[0]]
+    assert figures == {"errors": 3, "bits": 124, "first_bit_ui": 21.5, "idle_pct": 0.7, "droop_mv": 30.0,
+                       "droop_tx_mv": 30.0, "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0,
+                       "patterns_even": 4, "patterns_odd": 3}
+
+
+def test_combine_rejects():
+    check_rejects(lane.combine, [(ValueError, ([],)),
+                                 (KeyError, ([(0, RUN_A, SEEN_A), (1, without(RUN_B, "eye_mv"), SEEN_B)],))])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_combine_rejects_nan_figure(order):
+    runs = [dict(RUN_A, droop_mv=np.nan), RUN_B][::order]
+    with pytest.raises(ValueError):
+        lane.combine([(index, run, SEEN_A) for index, run in enumerate(runs)])
+
+
+# folded_delay and search_skew
+
+CROSSINGS = np.arange(8, 20) * lane.T8
+
+
+def skew_line(start, slope):
+    """ck_e edges trailing the input crossings by start + slope * code, seen from 1.5 ns as the deck sees them."""
+    def delay(corner, folder, code):
+        edges = CROSSINGS + start + slope * code
+        return CROSSINGS, edges[(edges >= 1.5e-9) & (edges <= 2.4e-9)]
+    return delay
+
+
+def test_folded_delay_from_latest_crossing():
+    edges = np.concatenate(([CROSSINGS[0] - 20e-12], CROSSINGS[:5] + 80e-12, [CROSSINGS[5] + 140e-12]))
+    assert lane.folded_delay(CROSSINGS, edges) == pytest.approx(80e-12 - UI)
+
+    # drifting input period, one late edge
+    drifting = CROSSINGS + np.arange(len(CROSSINGS)) * 2e-12
+    edges = np.concatenate((drifting[1:6] + 20e-12, [drifting[6] + 50e-12]))
+    assert lane.folded_delay(drifting, edges) == pytest.approx(20e-12)
+
+    # no edge after a crossing
+    check_rejects(lane.folded_delay, [(ValueError, (CROSSINGS, CROSSINGS[:3] - 1e-9)),
+                                      (ValueError, (CROSSINGS, np.array([])))])
+
+
+@pytest.mark.parametrize("start, slope, code", [(31e-12, 2.5e-12, 27), (50e-12, 2.2e-12, 22)])
+def test_search_skew_known_line(start, slope, code):
+    # the line spans more than one 8 GHz period, and codes a whole UI apart are equally good, so
+    # the one nearest mid-range is wanted
+    assert slope * 63 > lane.T8
+    target = UI / 2 + lane.APERTURE
+
+    def miss(candidate):
+        return round(1e15 * abs(np.mod(start + slope * candidate - target + UI / 2, UI) - UI / 2))
+
+    assert code == min(range(64), key=lambda candidate: (miss(candidate), abs(candidate - 31.5)))
+    assert lane.search_skew("tt", None, delay=skew_line(start, slope)) == code
+
+
+def test_search_skew_rejects_flat_line():
+    with pytest.raises(ValueError):
+        lane.search_skew("tt", None, delay=skew_line(40e-12, 0.0))
+
+
+@pytest.mark.parametrize("start, slope", [(150e-12, -2e-12), (100e-12, -0.5e-12)])
+def test_search_skew_rejects_falling_line(start, slope):
+    with pytest.raises(ValueError):
+        lane.search_skew("tt", None, delay=skew_line(start, slope))
+
+
+# search_trim
+
+@pytest.mark.parametrize("turn", [-62, -1, 0, 1, 17, 63])
+@pytest.mark.parametrize("graded", [False, True])
+def test_search_trim_turnover(turn, graded):
+    def rising(corner, folder, code):
+        share = 0.5 + (code - turn + 0.5) / 20 if graded else float(code >= turn)
+        return float(np.clip(share, 0.0, 1.0))
+
+    assert lane.search_trim("tt", None, fraction=rising) == turn
+
+    # mirrored slicer
+    assert lane.search_trim("tt", None, fraction=lambda corner, folder, code: rising(corner, folder, -code)) == -turn
+
+
+@pytest.mark.parametrize("share", [0.0, 0.5, 1.0])
+def test_search_trim_rejects_flat_share(share):
+    with pytest.raises(ValueError):
+        lane.search_trim("tt", None, fraction=lambda corner, folder, code: share)
+
+
+def test_search_trim_rejects_nan_share():
+    def fraction(corner, folder, code):
+        return np.nan if code == -63 else float(code >= 5)
+
+    with pytest.raises(ValueError):
+        lane.search_trim("tt", None, fraction=fraction)
+
+
+# clamp_step
+
+WINDOWS = [(1e-9, 2e-9), (5e-9, 6e-9)]
+
+
+@pytest.mark.parametrize("now, proposed, step", [
+    (1.5e-9, 1e-10, 2e-12), (1.5e-9, 1e-12, 1e-12), (1e-9, 1e-9, 2e-12), (5.9e-9, 1e-9, 2e-12),
+    (0.0, 5e-10, 5e-10), (3e-9, 1e-10, 1e-10), (2e-9, 1e-10, 1e-10), (7e-9, 5e-9, 5e-9),
+    (0.5e-9, 1e-9, 0.5e-9), (3e-9, 3e-9, 2e-9), (2e-9, 10e-9, 3e-9),
+])
+def test_clamp_step(now, proposed, step):
+    assert spice.clamp_step(now, proposed, WINDOWS, 2e-12) == pytest.approx(step, rel=1e-9)
+
+
+# device_count
+
+DECK = """* count
+.subckt inv a y vdd vss
+nn y a vss vss nmos_lvt nfin=2 l=20n $ pull-down
+np y a vdd vdd pmos_lvt nfin=2 l=20n $ pull-up
+.ends inv
+.SUBCKT buf a y vdd vss w=1
+xfirst a m vdd vss inv $ first stage
+xsecond m y vdd vss
++ inv
+cw m vss 1f
+.ends buf
+.subckt cell a b y vdd vss
+xbuf a m vdd vss buf w=2
+* nx m b y vss nmos_lvt nfin=1 l=20n
+ntap m b y vss nmos_lvt nfin=1
++ l=20n $ tap
+.ends cell
+xone in1 in2 out vdd 0 cell
+XTWO in1 in2 out2 vdd 0 CELL
+nkeep out 0 0 0 nmos_lvt nfin=1 l=20n
+vdd vdd 0 0.7
+.end
+"""
+
+
+def test_device_count_flattens_nested_subcircuits():
+    assert spice.device_count(DECK) == 11
+
+
+# run_plans
+
+def test_plan_grid_check():
+    # 200 * T2 differs from 100e-9 in the last bit, and the default settle must still pass
+    assert lane.Plan(180e-12).times["release1"] == pytest.approx(100e-9)
+    with pytest.raises(ValueError):
+        lane.Plan(180e-12, settle=20.1e-9)
+    with pytest.raises(ValueError):
+        lane.Plan(180e-12, settle=20e-9, first_bits=44)
+
+
+@pytest.mark.parametrize("count, bits, idle", [(4, 256, 1e-6), (3, 200, 1.03e-6)])
+def test_run_plans_continue_the_prbs(count, bits, idle):
+    plans = lane.run_plans(count, 180e-12, bits, idle)
+    share = int(np.ceil(bits / count))
+    assert [plan.first_bits for plan in plans] == [48] + [0] * (count - 1)
+    assert [len(plan.windows) for plan in plans] == [2] + [1] * (count - 1)
+    assert [plan.bits for plan in plans] == [share] * count
+    for index, plan in enumerate(plans):
+        first_judged = int(round(plan.times["wake"] / UI)) + lane.JUDGE_FROM - lane.LATENCY_UI
+        pattern = lane.Stream(0x7F, first_judged + 1, plan.shift).pattern[first_judged]
+        distance = (pattern - index * share) % 127
+        assert min(distance, 127 - distance) <= 2
+
+        # control changes on the 2 GHz grid
+        for name in ("release1", "gate", "off", "park", "wake", "release2"):
+            cycles = plan.times[name] / lane.T2
+            assert cycles == pytest.approx(round(cycles), abs=1e-6), name
