@@ -1,9 +1,7 @@
 * Transmit lane: serialiser, data driver and forwarded clock driver
-.subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
-+ ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckpadp ckpadn vdd vdd_clk vss
+.subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckpadp ckpadn vdd vdd_clk vss
 
-xser d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b ck2_in ck4_in ck8_in ck_en
-+ q qb ckq ckqb vdd vss tx_serializer
+xser d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck4_in ck8_in ck_en q qb ckq ckqb vdd vss tx_serializer
 
 * data
 xpre q qb gp gn vdd vss predriver
@@ -17,4 +15,17 @@ xcmc ckpadp ckpadn tx_en tx_en_b vref ctailg vdd_clk vss cm_loop
 
 * references stay on through idle
 xref vdd_clk vref vbias vdd_clk vss ref_gen
+
+Cw_q q vss {wire*cscale}
+Cw_qb qb vss {wire*cscale}
+Cw_ckq ckq vss {wire*cscale}
+Cw_ckqb ckqb vss {wire*cscale}
+Cw_gp gp vss {wire*cscale}
+Cw_gn gn vss {wire*cscale}
+Cw_cgp cgp vss {wire*cscale}
+Cw_cgn cgn vss {wire*cscale}
+Cw_tailg tailg vss {wire*cscale}
+Cw_ctailg ctailg vss {wire*cscale}
+Cw_vref vref vss {wire*cscale}
+Cw_vbias vbias vss {wire*cscale}
 .ends lane_tx

@@ -1,5 +1,5 @@
-* Static 2:1 latch multiplexer, both inputs taken on the falling clock edge
-.subckt mux2_latch d0 d1 ck ckb q vdd vss size=1
+* Static 2:1 latch multiplexer with complementary outputs, both inputs taken on the falling clock edge
+.subckt mux2_latch d0 d1 ck ckb q qb vdd vss size=1
 * size scales the signal path, the keepers stay at one fin
 
 * d0 latch, open while ck is high
@@ -7,7 +7,7 @@ Na0p1 a0p d0 vdd vdd pmos_lvt nfin={size} l=20n $ input stage, d-to-q well insid
 Na0p2 x0 ckb a0p vdd pmos_lvt nfin={size} l=20n $ input stage
 Na0n2 x0 ck a0n vss nmos_lvt nfin={size} l=20n $ input stage
 Na0n1 a0n d0 vss vss nmos_lvt nfin={size} l=20n $ input stage
-Ny0p y0 x0 vdd vdd pmos_lvt nfin={size} l=20n $ drives the mux stack and the keeper
+Ny0p y0 x0 vdd vdd pmos_lvt nfin={size} l=20n $ drives the qb stack and the keeper
 Ny0n y0 x0 vss vss nmos_lvt nfin={size} l=20n $ matched to the pull-up
 Nf0p1 f0p y0 vdd vdd pmos_lvt nfin=1 l=20n $ keeper, clocked so it never fights the input
 Nf0p2 x0 ck f0p vdd pmos_lvt nfin=1 l=20n $ keeper
@@ -31,24 +31,34 @@ Na2p1 a2p y1 vdd vdd pmos_lvt nfin={size} l=20n $ input stage, d-to-q well insid
 Na2p2 x2 ck a2p vdd pmos_lvt nfin={size} l=20n $ input stage
 Na2n2 x2 ckb a2n vss nmos_lvt nfin={size} l=20n $ input stage
 Na2n1 a2n y1 vss vss nmos_lvt nfin={size} l=20n $ input stage
-Ny2p y2 x2 vdd vdd pmos_lvt nfin={size} l=20n $ drives the mux stack and the keeper
+Ny2p y2 x2 vdd vdd pmos_lvt nfin={size} l=20n $ drives the qb stack and the keeper
 Ny2n y2 x2 vss vss nmos_lvt nfin={size} l=20n $ matched to the pull-up
 Nf2p1 f2p y2 vdd vdd pmos_lvt nfin=1 l=20n $ keeper, clocked so it never fights the input
 Nf2p2 x2 ckb f2p vdd pmos_lvt nfin=1 l=20n $ keeper
 Nf2n2 x2 ck f2n vss nmos_lvt nfin=1 l=20n $ keeper
 Nf2n1 f2n y2 vss vss nmos_lvt nfin=1 l=20n $ keeper
 
-* output mux, d0 while ck is low and d1 while ck is high
-Nm0p1 m0p y0 vdd vdd pmos_lvt nfin={2*size} l=20n $ output stack, twice the latch so q edges stay near 4 ps
-Nm0p2 mux ck m0p vdd pmos_lvt nfin={2*size} l=20n $ output stack
-Nm0n2 mux ckb m0n vss nmos_lvt nfin={2*size} l=20n $ output stack
-Nm0n1 m0n y0 vss vss nmos_lvt nfin={2*size} l=20n $ output stack
-Nm1p1 m1p y2 vdd vdd pmos_lvt nfin={2*size} l=20n $ output stack, twice the latch so q edges stay near 4 ps
-Nm1p2 mux ckb m1p vdd pmos_lvt nfin={2*size} l=20n $ output stack
-Nm1n2 mux ck m1n vss nmos_lvt nfin={2*size} l=20n $ output stack
-Nm1n1 m1n y2 vss vss nmos_lvt nfin={2*size} l=20n $ output stack
-Nqp q mux vdd vdd pmos_lvt nfin={2*size} l=20n $ about 1.5 fF of predriver input at size 2
-Nqn q mux vss vss nmos_lvt nfin={2*size} l=20n $ matched to the pull-up
+* output muxes, d0 while ck is low and d1 while ck is high
+* Both muxes switch on the clock edge from levels that settled half a period
+* earlier, so q and qb stay complementary and their skew is the mux mismatch.
+* q is driven from x0 and x2, which only the keepers hold while selected.
+* They must drive gates only, because a pass gate would share their charge.
+Nq0p1 q0p x0 vdd vdd pmos_lvt nfin={3*size} l=20n $ output stack, 3:2 so the stacked pull-up matches the pull-down
+Nq0p2 q ck q0p vdd pmos_lvt nfin={3*size} l=20n $ output stack
+Nq0n2 q ckb q0n vss nmos_lvt nfin={2*size} l=20n $ output stack
+Nq0n1 q0n x0 vss vss nmos_lvt nfin={2*size} l=20n $ output stack, q edges near 6 ps into the predriver at size 2
+Nq1p1 q1p x2 vdd vdd pmos_lvt nfin={3*size} l=20n $ output stack
+Nq1p2 q ckb q1p vdd pmos_lvt nfin={3*size} l=20n $ output stack
+Nq1n2 q ck q1n vss nmos_lvt nfin={2*size} l=20n $ output stack
+Nq1n1 q1n x2 vss vss nmos_lvt nfin={2*size} l=20n $ output stack
+Nb0p1 b0p y0 vdd vdd pmos_lvt nfin={3*size} l=20n $ same stack as q, so the loads and edges match
+Nb0p2 qb ck b0p vdd pmos_lvt nfin={3*size} l=20n $ same as q
+Nb0n2 qb ckb b0n vss nmos_lvt nfin={2*size} l=20n $ same as q
+Nb0n1 b0n y0 vss vss nmos_lvt nfin={2*size} l=20n $ same as q
+Nb1p1 b1p y2 vdd vdd pmos_lvt nfin={3*size} l=20n $ same as q
+Nb1p2 qb ckb b1p vdd pmos_lvt nfin={3*size} l=20n $ same as q
+Nb1n2 qb ck b1n vss nmos_lvt nfin={2*size} l=20n $ same as q
+Nb1n1 b1n y2 vss vss nmos_lvt nfin={2*size} l=20n $ same as q
 
 Cw_a0p a0p vss {wire*cscale}
 Cw_a0n a0n vss {wire*cscale}
@@ -68,9 +78,12 @@ Cw_x2 x2 vss {wire*cscale}
 Cw_y2 y2 vss {wire*cscale}
 Cw_f2p f2p vss {wire*cscale}
 Cw_f2n f2n vss {wire*cscale}
-Cw_m0p m0p vss {wire*cscale}
-Cw_m0n m0n vss {wire*cscale}
-Cw_m1p m1p vss {wire*cscale}
-Cw_m1n m1n vss {wire*cscale}
-Cw_mux mux vss {wire*cscale}
+Cw_q0p q0p vss {wire*cscale}
+Cw_q0n q0n vss {wire*cscale}
+Cw_q1p q1p vss {wire*cscale}
+Cw_q1n q1n vss {wire*cscale}
+Cw_b0p b0p vss {wire*cscale}
+Cw_b0n b0n vss {wire*cscale}
+Cw_b1p b1p vss {wire*cscale}
+Cw_b1n b1n vss {wire*cscale}
 .ends mux2_latch

@@ -1,6 +1,5 @@
 * 8:1 transmit serialiser with its forwarded-clock replica
-.subckt tx_serializer d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
-+ ck2_in ck4_in ck8_in en q qb ckq ckqb vdd vss
+.subckt tx_serializer d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck4_in ck8_in en q qb ckq ckqb vdd vss
 
 * clock gates
 Xgate2 ck2_in en ck2 ck2b vdd vss clk_gate
@@ -9,30 +8,23 @@ Xgate8 ck8_in en ck8 ck8b vdd vss clk_gate
 
 * 8:4 on ck2
 * Inputs are paired bit-reversed so the serial order at q is d0 first, d7 last.
-Xa0 d0 d4 ck2 ck2b a0 vdd vss mux2_latch size=1
-Xa1 d2 d6 ck2 ck2b a1 vdd vss mux2_latch size=1
-Xa2 d1 d5 ck2 ck2b a2 vdd vss mux2_latch size=1
-Xa3 d3 d7 ck2 ck2b a3 vdd vss mux2_latch size=1
-Xa0b d0b d4b ck2 ck2b a0b vdd vss mux2_latch size=1
-Xa1b d2b d6b ck2 ck2b a1b vdd vss mux2_latch size=1
-Xa2b d1b d5b ck2 ck2b a2b vdd vss mux2_latch size=1
-Xa3b d3b d7b ck2 ck2b a3b vdd vss mux2_latch size=1
+* The inner stages leave their qb outputs unused.
+Xa0 d0 d4 ck2 ck2b a0 a0b vdd vss mux2_latch size=1
+Xa1 d2 d6 ck2 ck2b a1 a1b vdd vss mux2_latch size=1
+Xa2 d1 d5 ck2 ck2b a2 a2b vdd vss mux2_latch size=1
+Xa3 d3 d7 ck2 ck2b a3 a3b vdd vss mux2_latch size=1
 
 * 4:2 on ck4
-Xb0 a0 a1 ck4 ck4b b0 vdd vss mux2_latch size=1
-Xb1 a2 a3 ck4 ck4b b1 vdd vss mux2_latch size=1
-Xb0b a0b a1b ck4 ck4b b0b vdd vss mux2_latch size=1
-Xb1b a2b a3b ck4 ck4b b1b vdd vss mux2_latch size=1
+Xb0 a0 a1 ck4 ck4b b0 b0b vdd vss mux2_latch size=1
+Xb1 a2 a3 ck4 ck4b b1 b1b vdd vss mux2_latch size=1
 
 * 2:1 on ck8
-Xc b0 b1 ck8 ck8b q vdd vss mux2_latch size=2
-Xcb b0b b1b ck8 ck8b qb vdd vss mux2_latch size=2
+Xc b0 b1 ck8 ck8b q qb vdd vss mux2_latch size=2
 
 * forwarded clock replica
 * ckq is low while ck8 is low and high while ck8 is high, so it parks high
 * and its first edge after release is falling, like the gated clocks.
-Xckq vss vdd ck8 ck8b ckq vdd vss mux2_latch size=2
-Xckqb vdd vss ck8 ck8b ckqb vdd vss mux2_latch size=2
+Xck vss vdd ck8 ck8b ckq ckqb vdd vss mux2_latch size=2
 
 Cw_ck2 ck2 vss {wire*cscale}
 Cw_ck2b ck2b vss {wire*cscale}

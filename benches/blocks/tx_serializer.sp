@@ -31,97 +31,51 @@ Vd0 src_d0 0 PWL(
 + 0p {vdd} 1370p {vdd} 1385p 0 2370p 0 2385p {vdd} 2870p {vdd} 2885p 0 4370p 0
 + 4385p {vdd} 4870p {vdd} 4885p 0 5370p 0 5385p {vdd} 6370p {vdd} 6385p 0 7370p 0
 + 7385p {vdd} 8870p {vdd} 8885p 0)
-Vd0b src_d0b 0 PWL(
-+ 0p 0 1370p 0 1385p {vdd} 2370p {vdd} 2385p 0 2870p 0 2885p {vdd} 4370p {vdd} 4385p 0
-+ 4870p 0 4885p {vdd} 5370p {vdd} 5385p 0 6370p 0 6385p {vdd} 7370p {vdd} 7385p 0
-+ 8870p 0 8885p {vdd})
 Vd1 src_d1 0 PWL(
 + 0p {vdd} 870p {vdd} 885p 0 1370p 0 1385p {vdd} 1870p {vdd} 1885p 0 2370p 0 2385p {vdd}
 + 2870p {vdd} 2885p 0 3870p 0 3885p {vdd} 6370p {vdd} 6385p 0 6870p 0 6885p {vdd}
 + 7370p {vdd} 7385p 0)
-Vd1b src_d1b 0 PWL(
-+ 0p 0 870p 0 885p {vdd} 1370p {vdd} 1385p 0 1870p 0 1885p {vdd} 2370p {vdd} 2385p 0
-+ 2870p 0 2885p {vdd} 3870p {vdd} 3885p 0 6370p 0 6385p {vdd} 6870p {vdd} 6885p 0
-+ 7370p 0 7385p {vdd})
 Vd2 src_d2 0 PWL(
 + 0p 0 1370p 0 1385p {vdd} 2870p {vdd} 2885p 0 4370p 0 4385p {vdd} 4870p {vdd} 4885p 0
 + 5870p 0 5885p {vdd} 6370p {vdd} 6385p 0 7370p 0 7385p {vdd} 8370p {vdd} 8385p 0
 + 8870p 0 8885p {vdd})
-Vd2b src_d2b 0 PWL(
-+ 0p {vdd} 1370p {vdd} 1385p 0 2870p 0 2885p {vdd} 4370p {vdd} 4385p 0 4870p 0
-+ 4885p {vdd} 5870p {vdd} 5885p 0 6370p 0 6385p {vdd} 7370p {vdd} 7385p 0 8370p 0
-+ 8385p {vdd} 8870p {vdd} 8885p 0)
 Vd3 src_d3 0 PWL(
 + 0p {vdd} 370p {vdd} 385p 0 870p 0 885p {vdd} 1870p {vdd} 1885p 0 2370p 0 2385p {vdd}
 + 2870p {vdd} 2885p 0 3370p 0 3385p {vdd} 4370p {vdd} 4385p 0 4870p 0 4885p {vdd}
 + 6870p {vdd} 6885p 0 7370p 0 7385p {vdd} 8370p {vdd} 8385p 0)
-Vd3b src_d3b 0 PWL(
-+ 0p 0 370p 0 385p {vdd} 870p {vdd} 885p 0 1870p 0 1885p {vdd} 2370p {vdd} 2385p 0
-+ 2870p 0 2885p {vdd} 3370p {vdd} 3385p 0 4370p 0 4385p {vdd} 4870p {vdd} 4885p 0
-+ 6870p 0 6885p {vdd} 7370p {vdd} 7385p 0 8370p 0 8385p {vdd})
 Vd4 src_d4 0 PWL(
 + 0p {vdd} 370p {vdd} 385p 0 1870p 0 1885p {vdd} 2870p {vdd} 2885p 0 3370p 0 3385p {vdd}
 + 3870p {vdd} 3885p 0 4870p 0 4885p {vdd} 5370p {vdd} 5385p 0 5870p 0 5885p {vdd}
 + 7370p {vdd} 7385p 0 7870p 0 7885p {vdd})
-Vd4b src_d4b 0 PWL(
-+ 0p 0 370p 0 385p {vdd} 1870p {vdd} 1885p 0 2870p 0 2885p {vdd} 3370p {vdd} 3385p 0
-+ 3870p 0 3885p {vdd} 4870p {vdd} 4885p 0 5370p 0 5385p {vdd} 5870p {vdd} 5885p 0
-+ 7370p 0 7385p {vdd} 7870p {vdd} 7885p 0)
 Vd5 src_d5 0 PWL(
 + 0p {vdd} 1370p {vdd} 1385p 0 2370p 0 2385p {vdd} 3370p {vdd} 3385p 0 4370p 0
 + 4385p {vdd} 4870p {vdd} 4885p 0 5370p 0 5385p {vdd} 5870p {vdd} 5885p 0 6370p 0
 + 6385p {vdd} 6870p {vdd} 6885p 0 7370p 0 7385p {vdd})
-Vd5b src_d5b 0 PWL(
-+ 0p 0 1370p 0 1385p {vdd} 2370p {vdd} 2385p 0 3370p 0 3385p {vdd} 4370p {vdd} 4385p 0
-+ 4870p 0 4885p {vdd} 5370p {vdd} 5385p 0 5870p 0 5885p {vdd} 6370p {vdd} 6385p 0
-+ 6870p 0 6885p {vdd} 7370p {vdd} 7385p 0)
 Vd6 src_d6 0 PWL(
 + 0p {vdd} 2870p {vdd} 2885p 0 5870p 0 5885p {vdd} 6370p {vdd} 6385p 0 8870p 0
 + 8885p {vdd})
-Vd6b src_d6b 0 PWL(
-+ 0p 0 2870p 0 2885p {vdd} 5870p {vdd} 5885p 0 6370p 0 6385p {vdd} 8870p {vdd} 8885p 0)
 Vd7 src_d7 0 PWL(
 + 0p 0 870p 0 885p {vdd} 1870p {vdd} 1885p 0 3870p 0 3885p {vdd} 4370p {vdd} 4385p 0
 + 4870p 0 4885p {vdd} 5370p {vdd} 5385p 0 6870p 0 6885p {vdd} 8870p {vdd} 8885p 0)
-Vd7b src_d7b 0 PWL(
-+ 0p {vdd} 870p {vdd} 885p 0 1870p 0 1885p {vdd} 3870p {vdd} 3885p 0 4370p 0 4385p {vdd}
-+ 4870p {vdd} 4885p 0 5370p 0 5385p {vdd} 6870p {vdd} 6885p 0 8870p 0 8885p {vdd})
 Rd0 src_d0 d0 {1k*rscale}
 Cd0 d0 0 {1f*cscale}
-Rd0b src_d0b d0b {1k*rscale}
-Cd0b d0b 0 {1f*cscale}
 Rd1 src_d1 d1 {1k*rscale}
 Cd1 d1 0 {1f*cscale}
-Rd1b src_d1b d1b {1k*rscale}
-Cd1b d1b 0 {1f*cscale}
 Rd2 src_d2 d2 {1k*rscale}
 Cd2 d2 0 {1f*cscale}
-Rd2b src_d2b d2b {1k*rscale}
-Cd2b d2b 0 {1f*cscale}
 Rd3 src_d3 d3 {1k*rscale}
 Cd3 d3 0 {1f*cscale}
-Rd3b src_d3b d3b {1k*rscale}
-Cd3b d3b 0 {1f*cscale}
 Rd4 src_d4 d4 {1k*rscale}
 Cd4 d4 0 {1f*cscale}
-Rd4b src_d4b d4b {1k*rscale}
-Cd4b d4b 0 {1f*cscale}
 Rd5 src_d5 d5 {1k*rscale}
 Cd5 d5 0 {1f*cscale}
-Rd5b src_d5b d5b {1k*rscale}
-Cd5b d5b 0 {1f*cscale}
 Rd6 src_d6 d6 {1k*rscale}
 Cd6 d6 0 {1f*cscale}
-Rd6b src_d6b d6b {1k*rscale}
-Cd6b d6b 0 {1f*cscale}
 Rd7 src_d7 d7 {1k*rscale}
 Cd7 d7 0 {1f*cscale}
-Rd7b src_d7b d7b {1k*rscale}
-Cd7b d7b 0 {1f*cscale}
 
 * serialiser
-Xtx d0 d1 d2 d3 d4 d5 d6 d7 d0b d1b d2b d3b d4b d5b d6b d7b
-+ ck2_in ck4_in ck8_in en q qb ckq ckqb vdd_tree 0 tx_serializer
+Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck4_in ck8_in en q qb ckq ckqb vdd_tree 0 tx_serializer
 
 * predriver loads, each output on one driver pair gate
 Xpre_data q qb data_p data_n vdd_load 0 predriver
@@ -156,6 +110,13 @@ let high = 0.8 * vdd
 let vq = v(q)
 let vqb = v(qb)
 let vckq = v(ckq)
+let vckqb = v(ckqb)
+
+* q against qb and ckq against ckqb at the operating point
+let op_q_qb_diff_mv = 1000 * abs(vq[0] - vqb[0])
+let op_ckq_ckqb_diff_mv = 1000 * abs(vckq[0] - vckqb[0])
+let op_diff_min_mv = 800 * vdd
+print op_q_qb_diff_mv op_ckq_ckqb_diff_mv op_diff_min_mv
 
 * clock edges, counted with hysteresis so that a runt shows as a mid-rail crossing only
 let clock = v(xtx.ck8)
@@ -284,9 +245,11 @@ let tree_b0 = v(xtx.b0)
 let tq = vector(400)
 let tqb = vector(400)
 let tckq = vector(400)
+let tckqb = vector(400)
 let nq = 0
 let nqb = 0
 let nckq = 0
+let nckqb = 0
 let rise20 = -1
 let fall80 = -1
 let q_rise_max = 0
@@ -358,18 +321,31 @@ while t[i] < window_stop
       let q_falls = q_falls + 1
       let q_fall_max = max(q_fall_max, edge)
     end
-    let a = vqb[i-1]
-    let b = vqb[i]
-    if (b - half) * (a - half) < 0
-      let tqb[nqb] = t[i-1] + step * (half - a) / (b - a)
-      let nqb = nqb + 1
-    end
     let a = vckq[i-1]
     let b = vckq[i]
     if (b - half) * (a - half) < 0
       let tckq[nckq] = t[i-1] + step * (half - a) / (b - a)
       let nckq = nckq + 1
     end
+  end
+  let i = i + 1
+end
+
+* qb and ckqb crossings, from half a UI before the window to half a UI after it
+* so that every q and ckq edge in the window finds its partner.
+let i = floor((window_start - 31.25p) / step)
+while t[i] < window_stop + 31.25p
+  let a = vqb[i-1]
+  let b = vqb[i]
+  if (b - half) * (a - half) < 0
+    let tqb[nqb] = t[i-1] + step * (half - a) / (b - a)
+    let nqb = nqb + 1
+  end
+  let a = vckqb[i-1]
+  let b = vckqb[i]
+  if (b - half) * (a - half) < 0
+    let tckqb[nckqb] = t[i-1] + step * (half - a) / (b - a)
+    let nckqb = nckqb + 1
   end
   let i = i + 1
 end
@@ -383,7 +359,9 @@ let b_sample_ps = 1e12 * b_sample_sum / b_samples
 let c_sample_ps = 1e12 * c_sample_sum / c_samples
 print a_samples a_sample_ps b_samples b_sample_ps c_samples c_sample_ps
 
-* q against qb, and q against the nearest ckq edge
+* q against the nearest qb edge and the nearest ckq edge
+* Edges are paired by distance, because the window may open between the two
+* crossings of one pair.
 let q_edges = nq
 let qb_edges = nqb
 let q_qb_skew_max = 0
@@ -392,9 +370,13 @@ let q_ckq_min = 1
 let q_ckq_max = -1
 let q_ckq_sum = 0
 let j = 0
+let jb = 0
 let k = 0
 while k < nq
-  let skew = tq[k] - tqb[k]
+  while (jb < nqb - 1) & (abs(tqb[jb+1] - tq[k]) < abs(tqb[jb] - tq[k]))
+    let jb = jb + 1
+  end
+  let skew = tq[k] - tqb[jb]
   let q_qb_skew_sum = q_qb_skew_sum + skew
   let q_qb_skew_max = max(q_qb_skew_max, abs(skew))
   while (j < nckq - 1) & (abs(tckq[j+1] - tq[k]) < abs(tckq[j] - tq[k]))
@@ -409,6 +391,25 @@ end
 let q_qb_skew_mean = q_qb_skew_sum / nq
 let q_ckq_mean = q_ckq_sum / nq
 print q_edges qb_edges q_qb_skew_mean q_qb_skew_max q_ckq_mean q_ckq_min q_ckq_max
+
+* ckq against the nearest ckqb edge
+let ckq_edges = nckq
+let ckqb_edges = nckqb
+let ckq_ckqb_skew_max = 0
+let ckq_ckqb_skew_sum = 0
+let jb = 0
+let k = 0
+while k < nckq
+  while (jb < nckqb - 1) & (abs(tckqb[jb+1] - tckq[k]) < abs(tckqb[jb] - tckq[k]))
+    let jb = jb + 1
+  end
+  let skew = tckq[k] - tckqb[jb]
+  let ckq_ckqb_skew_sum = ckq_ckqb_skew_sum + skew
+  let ckq_ckqb_skew_max = max(ckq_ckqb_skew_max, abs(skew))
+  let k = k + 1
+end
+let ckq_ckqb_skew_mean = ckq_ckqb_skew_sum / nckq
+print ckq_edges ckqb_edges ckq_ckqb_skew_mean ckq_ckqb_skew_max
 
 * serialiser supply current, running and parked
 meas tran idd_run avg vdd_tree#branch from=2462.5p to=6462.5p
