@@ -1,25 +1,101 @@
-* Per-lane slicer and divider clock buffers
-.subckt clk_buf ck ckb ck_e ck_o ck_div vdd vss
+* Per-lane phase splitter with a duty trim on the odd clock
+.subckt clk_buf ck dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd vss
 
-* The two paths are kept apart (no cross-coupling) because only their rising edges
-* carry timing, and the deskew lines move the falling edges by a little more.
+* cross-coupled phase splitter
+Nsa_p sa ck vdd vdd pmos_lvt nfin=2 l=20n $ one line stage of input load
+Nsa_n sa ck vss vss nmos_lvt nfin=2 l=20n $ one line stage of input load
+Nsb_n ck vdd sb vss nmos_lvt nfin=2 l=20n $ pass gate, about one inverter delay
+Nsb_p ck vss sb vdd pmos_lvt nfin=2 l=20n $ pass gate, about one inverter delay
+Nxa_p sa sb vdd vdd pmos_lvt nfin=1 l=20n $ half the splitter, pulls the crossings together
+Nxa_n sa sb vss vss nmos_lvt nfin=1 l=20n $ half the splitter, pulls the crossings together
+Nxb_p sb sa vdd vdd pmos_lvt nfin=1 l=20n $ half the splitter, pulls the crossings together
+Nxb_n sb sa vss vss nmos_lvt nfin=1 l=20n $ half the splitter, pulls the crossings together
 
-* input stage
-Np1 x ck vdd vdd pmos_lvt nfin=2 l=20n $ same load as one deskew stage
-Nn1 x ck vss vss nmos_lvt nfin=2 l=20n
-Np1b xb ckb vdd vdd pmos_lvt nfin=2 l=20n
-Nn1b xb ckb vss vss nmos_lvt nfin=2 l=20n
+* even chain
+* Its four loads match the odd chain at code 16 (half the trim range), so code 16 leaves
+* the even-to-odd spacing at the deskewed clock's high time.
+Ne1_p e1 sa vdd vdd pmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Ne1_n e1 sa vss vss nmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Ne2_p e2 e1 vdd vdd pmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Ne2_n e2 e1 vss vss nmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Ne3_p e3 e2 vdd vdd pmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Ne3_n e3 e2 vss vss nmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Ne4_p e4 e3 vdd vdd pmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Ne4_n e4 e3 vss vss nmos_slvt nfin=3 l=20n $ same stage as the odd chain
+Nde_p ck_e e4 vdd vdd pmos_slvt nfin=6 l=20n $ even slicer and one flip-flop, fan-out near 4
+Nde_n ck_e e4 vss vss nmos_slvt nfin=6 l=20n $ even slicer and one flip-flop, fan-out near 4
+Ndd_p ck_div e4 vdd vdd pmos_slvt nfin=3 l=20n $ three static flip-flop clocks
+Ndd_n ck_div e4 vss vss nmos_slvt nfin=3 l=20n $ three static flip-flop clocks
+Ce1 e1 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
+Ce2 e2 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
+Ce3 e3 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
+Ce4 e4 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
 
-* even slicer and divider clocks
-Npe ck_e x vdd vdd pmos_lvt nfin=4 l=20n $ slicer clock and one shift stage
-Nne ck_e x vss vss nmos_lvt nfin=4 l=20n
-Npd ck_div x vdd vdd pmos_lvt nfin=2 l=20n $ two divider flip-flops
-Nnd ck_div x vss vss nmos_lvt nfin=2 l=20n
+* odd chain, trimmed on o1 to o5
+No1_p o1 sb vdd vdd pmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No1_n o1 sb vss vss nmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No2_p o2 o1 vdd vdd pmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No2_n o2 o1 vss vss nmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No3_p o3 o2 vdd vdd pmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No3_n o3 o2 vss vss nmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No4_p o4 o3 vdd vdd pmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No4_n o4 o3 vss vss nmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No5_p o5 o4 vdd vdd pmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No5_n o5 o4 vss vss nmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
+No6_p o6 o5 vdd vdd pmos_slvt nfin=4 l=20n $ untrimmed, drives the odd clock driver
+No6_n o6 o5 vss vss nmos_slvt nfin=4 l=20n $ untrimmed, drives the odd clock driver
+Ndo_p ck_o o6 vdd vdd pmos_slvt nfin=12 l=20n $ odd slicer and eight flip-flops, fan-out near 5
+Ndo_n ck_o o6 vss vss nmos_slvt nfin=12 l=20n $ odd slicer and eight flip-flops, fan-out near 5
 
-* odd slicer clock, also the deserialiser shift clock
-Npo ck_o xb vdd vdd pmos_lvt nfin=8 l=20n $ slicer clock and eight shift stages
-Nno ck_o xb vss vss nmos_lvt nfin=8 l=20n
+* trim
+* Each node of o1 to o5 carries at most about 6 units. The bottom plate of a piece switches to
+* the rail its node rests at while the clock is parked high, so an off piece is never pumped
+* below vss or above vdd on the first edge after a park. Only bit 4 sits on o2 and o4 (high
+* while parked), so it alone needs a complement. Bits 0 to 2 sit last, on o5, where the loads
+* upstream change their weight least. Sizes are trimmed for binary steps at ss, where the
+* off plate's wire and switch junction take part of each piece.
+Nb4_p dcl4_b dcl4 vdd vdd pmos_lvt nfin=1 l=20n $ static, drives two switch gates
+Nb4_n dcl4_b dcl4 vss vss nmos_lvt nfin=1 l=20n $ static, drives two switch gates
+Ct4_o1 o1 t4_o1 {0.777f*cscale} $ bit 4, 2 of its 16 units
+Nt4_o1 t4_o1 dcl4 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit keeps the plate's RC equal
+Ct3_o1 o1 t3_o1 {1.354f*cscale} $ bit 3, 4 of its 8 units
+Nt3_o1 t3_o1 dcl3 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit keeps the plate's RC equal
+Ct4_o2 o2 t4_o2 {2.311f*cscale} $ bit 4, 6 of its 16 units
+Nt4_o2 t4_o2 dcl4_b vdd vdd pmos_lvt nfin=6 l=20n $ one fin a unit keeps the plate's RC equal
+Ct4_o3 o3 t4_o3 {0.777f*cscale} $ bit 4, 2 of its 16 units
+Nt4_o3 t4_o3 dcl4 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit keeps the plate's RC equal
+Ct3_o3 o3 t3_o3 {1.354f*cscale} $ bit 3, 4 of its 8 units
+Nt3_o3 t3_o3 dcl3 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit keeps the plate's RC equal
+Ct4_o4 o4 t4_o4 {2.311f*cscale} $ bit 4, 6 of its 16 units
+Nt4_o4 t4_o4 dcl4_b vdd vdd pmos_lvt nfin=6 l=20n $ one fin a unit keeps the plate's RC equal
+Ct2_o5 o5 t2_o5 {1.282f*cscale} $ bit 2, all 4 units
+Nt2_o5 t2_o5 dcl2 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit keeps the plate's RC equal
+Ct1_o5 o5 t1_o5 {0.722f*cscale} $ bit 1, both units
+Nt1_o5 t1_o5 dcl1 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit keeps the plate's RC equal
+Ct0_o5 o5 t0_o5 {0.451f*cscale} $ bit 0, the unit step
+Nt0_o5 t0_o5 dcl0 vss vss nmos_lvt nfin=1 l=20n $ one fin a unit keeps the plate's RC equal
 
-Cw_x x vss {wire*cscale}
-Cw_xb xb vss {wire*cscale}
+* wire load
+Cw_sa sa vss {wire*cscale}
+Cw_sb sb vss {wire*cscale}
+Cw_e1 e1 vss {wire*cscale}
+Cw_e2 e2 vss {wire*cscale}
+Cw_e3 e3 vss {wire*cscale}
+Cw_e4 e4 vss {wire*cscale}
+Cw_o1 o1 vss {wire*cscale}
+Cw_o2 o2 vss {wire*cscale}
+Cw_o3 o3 vss {wire*cscale}
+Cw_o4 o4 vss {wire*cscale}
+Cw_o5 o5 vss {wire*cscale}
+Cw_o6 o6 vss {wire*cscale}
+Cw_dcl4_b dcl4_b vss {wire*cscale}
+Cw_t4_o1 t4_o1 vss {wire*cscale}
+Cw_t3_o1 t3_o1 vss {wire*cscale}
+Cw_t4_o2 t4_o2 vss {wire*cscale}
+Cw_t4_o3 t4_o3 vss {wire*cscale}
+Cw_t3_o3 t3_o3 vss {wire*cscale}
+Cw_t4_o4 t4_o4 vss {wire*cscale}
+Cw_t2_o5 t2_o5 vss {wire*cscale}
+Cw_t1_o5 t1_o5 vss {wire*cscale}
+Cw_t0_o5 t0_o5 vss {wire*cscale}
 .ends clk_buf

@@ -1,7 +1,7 @@
 * Receive lane: terminations, preamps, slicers, clock path and deserialiser
 .subckt lane_rx padp padn ckpadp ckpadn rx_en
 + te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 dcc0 dcc1 dcc2 dcc3
-+ sk0 sk1 sk2 sk3 sk4 sk5 q0 q1 q2 q3 q4 q5 q6 q7 ck_word ck16 ck16b vdd vdd_clk vss
++ sk0 sk1 sk2 sk3 sk4 sk5 dcl0 dcl1 dcl2 dcl3 dcl4 q0 q1 q2 q3 q4 q5 q6 q7 ck_word ck16 vdd vdd_clk vss
 
 * terminations and bias
 xterm padp padn ct vdd vss rx_term
@@ -15,15 +15,44 @@ xtdo to0 to1 to2 to3 to4 to5 to6 top ton vdd vss trim_dac
 xse dp dn ck_e tep ten ep en vdd vss strongarm
 xso dp dn ck_o top ton op on vdd vss strongarm
 
+* filtered clock supply
+* The whole clock path hangs off one RC filter, because its delay moves about 2e-3 per mV
+* times D with supply and the die droops at wake just while the first bits are judged.
+Rflt vdd_clk vdd_ckf {10*rscale} $ 10 mV drop at the path current, wake shift 4.4 ps at ss and code 63
+Cflt vdd_ckf vss {200p*cscale} $ 2 ns with Rflt, filters the 460 MHz package ring
+
 * clock path, shared part
 xprec ckpadp ckpadn rx_en cp cn vbias vdd_clk vss preamp
-xc2c cp cn rx_en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_clk vss cml2cmos
-xdist ck ckb ck16 ck16b vdd_clk vss clk_dist
+xc2c cp cn rx_en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_ckf vss cml2cmos
+xdist ck ckb ck16 vdd_ckf vss clk_dist
 
 * clock path, this lane
-xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd vss deskew_line
-xdskb ck16b sk0 sk1 sk2 sk3 sk4 sk5 ckdb vdd vss deskew_line
-xbuf ckd ckdb ck_e ck_o ck_div vdd vss clk_buf
+xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf vss deskew_line
+xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf vss clk_buf
 
 xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd vss rx_deser
+
+* wire, with route estimates from the preamp to both slicers and on the slicer clocks
+Crt_dp dp vss {1f*cscale}
+Crt_dn dn vss {1f*cscale}
+Crt_ck_e ck_e vss {1f*cscale}
+Crt_ck_o ck_o vss {1f*cscale}
+Cw_ct ct vss {wire*cscale}
+Cw_cct cct vss {wire*cscale}
+Cw_vref vref vss {wire*cscale}
+Cw_vbias vbias vss {wire*cscale}
+Cw_tep tep vss {wire*cscale}
+Cw_ten ten vss {wire*cscale}
+Cw_top top vss {wire*cscale}
+Cw_ton ton vss {wire*cscale}
+Cw_ep ep vss {wire*cscale}
+Cw_en en vss {wire*cscale}
+Cw_op op vss {wire*cscale}
+Cw_on on vss {wire*cscale}
+Cw_cp cp vss {wire*cscale}
+Cw_cn cn vss {wire*cscale}
+Cw_ck ck vss {wire*cscale}
+Cw_ckb ckb vss {wire*cscale}
+Cw_ckd ckd vss {wire*cscale}
+Cw_ck_div ck_div vss {wire*cscale}
 .ends lane_rx

@@ -44,7 +44,7 @@ class Plan:
     """
 
     flight: float
-    settle: float = 100e-9
+    settle: float = 200e-9
     first_bits: int = 0
     idle: float = 1e-6
     lead: float = 0.5e-9
@@ -216,7 +216,7 @@ def controls(plan):
     }
 
 
-def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="klu"):
+def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="sparse"):
     t = plan.times
     lines = [f".include {spice.ROOT}/channel/{CHANNELS[channel]['subckt']}.sp",
              f".include {spice.ROOT}/channel/supply.sp"]
@@ -270,8 +270,12 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="k
     lines.append("cckw ck_word 0 1f")
 
     # Steps come from error control, clamped inside the running windows by the runner. ASAP7
-    # nodes hold far less charge than ngspice's default charge tolerance.
-    lines += [f".options method={method} reltol=1e-3 chgtol=1e-18 {solver}",
+    # nodes hold far less charge than ngspice's default charge tolerance. KLU can't find this
+    # lane's operating point (singular matrix, also with rshunt), so Sparse 1.3 solves it.
+    # Switched-capacitor plates and dynamic flip-flop nodes have no DC path, and the OSDI model
+    # adds no gmin, so the operating point fails without rshunt. At 1 Gohm it moves the held tail
+    # gate by under 1 mV, where 100 Mohm moved it by 7 mV.
+    lines += [f".options method={method} reltol=1e-3 chgtol=1e-18 {solver} rshunt=1e9",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
               "write lane.raw", "rusage all", ".endc"]
@@ -442,6 +446,7 @@ xsa dp dn ck tp tn outp outn vdd 0 strongarm
 np y a vdd vdd pmos_lvt nfin=4 l=20n
 nn y a vss vss nmos_lvt nfin=4 l=20n
 .ends ckinv
+.options rshunt=1e9
 .tran 0.5p {reads[-1] + 10e-12:.4e}
 """ + "\n".join(f".meas tran s{index} find v(outp) at={moment:.5e}" for index, moment in enumerate(reads))
     log = spice.run(spice.deck(body, corner, levels=[], title="trim search"), folder / "trim", f"trim_{code + 64}")
@@ -489,6 +494,7 @@ xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd 0 clk_buf
 xse cp cn ck_e 0 0 ep en vdd 0 strongarm
 xso cp cn ck_o 0 0 op on vdd 0 strongarm
 cdiv ck_div 0 5f
+.options rshunt=1e9
 .tran 0.5p 2.4n
 .control
 run
@@ -555,16 +561,26 @@ def search_codes(corner, folder, skew=None):
 
 # Runs side by side
 
-def run_plans(count, flight, bits, idle, first_bits=48):
+def run_plans(count, flight, bits, idle, settle, first_bits=48):
     """Plans of the runs that together judge the bits: the first carries a first burst, and their
-    PRBS phases continue one another so that the runs together cover consecutive PRBS bits."""
-    share = int(np.ceil(bits / count))
-    plans = []
-    for index in range(count):
-        plan = Plan(flight, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share)
+    PRBS phases continue one another so that the runs together cover consecutive PRBS bits.
+
+    The first burst costs about as much as 40 bits after the wake, so the first run judges that
+    many fewer and the others share them.
+    """
+    even = int(np.ceil(bits / count))
+    shares = [even] * count
+    if count > 1:
+        shares[0] -= 40
+        for index in range(1, count):
+            shares[index] += int(np.ceil(40 / (count - 1)))
+    plans, start = [], 0
+    for index, share in enumerate(shares):
+        plan = Plan(flight, settle=settle, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share)
         first_judged = int(round(plan.times["wake"] / UI)) + JUDGE_FROM - LATENCY_UI
-        plan.shift = (index * share - first_judged) % measure.PRBS7_PERIOD
+        plan.shift = (start - first_judged) % measure.PRBS7_PERIOD
         plans.append(plan)
+        start += share
     return plans
 
 
@@ -606,8 +622,11 @@ def one_run(job):
     for key, value in driver_figures(wave, (t["release2"] + 24 * UI, t["end"]), spice.CORNERS[corner]["rscale"]).items():
         figures[f"wake_{key}"] = value
     figures.update(supply_figures(wave, plan, vdd))
-    figures["settle_tailg_drift_mv"] = 1e3 * (measure.average(wave["time"], wave["v(xtx.tailg)"], t["release1"] - 20e-9, t["release1"] - plan.lead)
-                                              - measure.average(wave["time"], wave["v(xtx.tailg)"], 10e-9, 30e-9))
+    # the loop must have settled before the first release or the gating
+    settled = t["release1"] - plan.lead if plan.first_bits else t["off"]
+    figures["settle_tailg_mv"] = 1e3 * measure.average(wave["time"], wave["v(xtx.tailg)"], settled - 20e-9, settled)
+    figures["settle_tailg_drift_mv"] = figures["settle_tailg_mv"] - 1e3 * measure.average(
+        wave["time"], wave["v(xtx.tailg)"], settled - 220e-9, settled - 200e-9)
     return index, figures, seen
 
 
@@ -687,8 +706,9 @@ def main():
     parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
     parser.add_argument("--bits", type=int, default=256, help="bits judged after the wakes, over all runs")
-    parser.add_argument("--runs", type=int, default=4, help="lane runs side by side")
+    parser.add_argument("--runs", type=int, default=2, help="lane runs side by side")
     parser.add_argument("--idle", type=float, default=1e-6, help="parked idle, seconds")
+    parser.add_argument("--settle", type=float, default=Plan(0).settle, help="settling with the phases parked, seconds")
     parser.add_argument("--skew", type=int, default=None, help="deskew code instead of the search")
     parser.add_argument("--method", choices=("trap", "gear"), default="trap")
     parser.add_argument("--wire", default="0.15f")
@@ -712,7 +732,7 @@ def main():
     started = time.time()
     codes = search_codes(corner, folder, args.skew)
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
-    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle)
+    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle)
     jobs = [(index, plan, args.channel, corner, codes, str(folder), args.method, args.wire) for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
         results = list(pool.map(one_run, jobs))

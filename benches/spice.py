@@ -20,7 +20,7 @@ CORNERS = {
 LEAVES = [
     "clk_gate", "mux2_latch", "predriver", "cml_driver", "cm_loop", "ref_gen",
     "rx_term", "preamp", "strongarm", "trim_dac", "cml2cmos", "clk_dist",
-    "deskew_line", "clk_buf", "dff_static",
+    "deskew_line", "clk_buf", "dff_static", "dff_tspc",
 ]
 LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx"]
 
@@ -86,9 +86,13 @@ def init_dir():
         return os.environ["SPICE_USERINIT_DIR"]
     folder = Path(tempfile.gettempdir()) / "gated-burst-lane-spiceinit"
     folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nosdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
+    path = folder / ".spiceinit"
+    # Runs side by side read this file, so it is replaced whole and never rewritten in place
+    if not path.exists() or path.read_text() != text:
+        partial = folder / f".spiceinit.{os.getpid()}"
+        partial.write_text(text)
+        os.replace(partial, path)
     return str(folder)
 
 

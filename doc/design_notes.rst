@@ -62,6 +62,17 @@ Floating load nodes in idle
 Serialiser
 ----------
 
+Both trees parked high
+   With two full trees, one for q and one for qb, the operating point came up with q = qb = 1,
+   so both pair devices of the driver were off and the loop railed its tail gate. One tree now
+   carries the data and only its last 2:1 stage gives q and qb, from the same latch nodes, so the
+   two differ in every state. The lane lost 272 devices with it.
+
+Output stack ratio
+   With equal-fin output stacks in the last stage, q rose in 8.7 ps and fell in 5.9 ps at tt and
+   the q/qb skew reached 2.27 ps, because the stacked pull-up is the weaker side. Stacks of 3:2
+   P:N fins give 6.1 and 6.6 ps edges and at most 1.25 ps of skew.
+
 Gated clock duty cycle
    The gated 8 GHz clock ran 60.3 ps low and 64.7 ps high at tt, because the series pull-down of
    the gating NAND made ck fall about 2 ps late. A 5-fin pull-down and a 2-fin pass gate in the phase
@@ -145,16 +156,27 @@ Lane bench
 
 Serialiser parked from the operating point
    With the clock gates closed at the operating point, the serialiser's latches came up with
-   q = qb = 1, so both pair devices of the driver were off, the pads sat at the header voltage and
-   the common-mode loop railed its tail gate at 0.64 V. An ``.ic`` on q and qb did not survive the
-   first clock edges. The bench now runs its phases from the start, which flushes the tree, but the
-   loop still starts railed. A parked SETTLE stage with the driver on is the fix still to be run.
+   q = qb = 1 and the loop railed its tail gate at 0.64 V. An ``.ic`` on q and qb did not survive
+   the first clock edges. The one-tree serialiser fixed it in the circuit.
 
 Cost of the whole lane
    Breakpoints every 2 ps made ngspice cut its step to a tenth after each one, so the lane took
-   three time points a picosecond at about 25 ms a Newton iteration, or about 14 CPU s a bit. The
-   lane bench can't finish in its 30-minute limit at that rate. The record is in
-   ``doc/attempts/prbs_typical.rst``.
+   three time points a picosecond, about 14 CPU s a bit. The pacing source is gone. Steps now come
+   from error control, clamped to 2 ps inside the running windows by the shared library's
+   synchronisation callback. The record is in ``doc/attempts/prbs_typical.rst``.
+
+No operating point for the whole lane
+   The lane's operating point failed (gmin and source stepping both failed), and starting from
+   zero instead stopped a few nanoseconds later with "timestep too small" at the package node.
+   The cause was nodes with no DC path, the plates of switched capacitors whose switch is off and
+   the inner nodes of the dynamic flip-flops, where the OSDI model adds no conductance. Every lane
+   deck sets ``rshunt=1e9``. A 100 Mohm shunt also converged but moved the held tail gate by 7 mV,
+   and 10 Gohm did not converge.
+
+KLU
+   With ``.options klu`` the lane's operating point fails with a singular matrix, also with a
+   1 Tohm shunt, and in the first lane the transient stalled at the first gating edge. The lane
+   runs on Sparse 1.3.
 
 Bench tools
 -----------
@@ -166,6 +188,12 @@ Steps stuck at PWL corners
 Batch decks with only a .tran line
    An ngspice batch deck with a .tran line and no .meas or .control block ran no analysis. Every
    deck now has a .meas line or a .control block that writes its vectors.
+
+Start-up file rewritten under a running deck
+   The trim search, the deskew search and the block decks all wrote the shared start-up file
+   each time they started, so a deck starting at that moment read it empty and stopped with
+   "Unable to find definition of model pmos_lvt". The file is now replaced whole, and only when
+   its text differs.
 
 A failed transient that exits 0
    A lane deck whose transient failed ("Transient solution failed", with NaN on the supply) still

@@ -454,8 +454,8 @@ def test_device_count_flattens_nested_subcircuits():
 # run_plans
 
 def test_plan_grid_check():
-    # 200 * T2 differs from 100e-9 in the last bit, and the default settle must still pass
-    assert lane.Plan(180e-12).times["release1"] == pytest.approx(100e-9)
+    # 200 * T2 differs from 100e-9 in the last bit, and such a settle must still pass
+    assert lane.Plan(180e-12, settle=100e-9).times["release1"] == pytest.approx(100e-9)
     with pytest.raises(ValueError):
         lane.Plan(180e-12, settle=20.1e-9)
     with pytest.raises(ValueError):
@@ -464,15 +464,18 @@ def test_plan_grid_check():
 
 @pytest.mark.parametrize("count, bits, idle", [(4, 256, 1e-6), (3, 200, 1.03e-6)])
 def test_run_plans_continue_the_prbs(count, bits, idle):
-    plans = lane.run_plans(count, 180e-12, bits, idle)
+    plans = lane.run_plans(count, 180e-12, bits, idle, 2e-6)
     share = int(np.ceil(bits / count))
     assert [plan.first_bits for plan in plans] == [48] + [0] * (count - 1)
     assert [len(plan.windows) for plan in plans] == [2] + [1] * (count - 1)
-    assert [plan.bits for plan in plans] == [share] * count
+    shares = [plan.bits for plan in plans]
+    assert sum(shares) >= bits and shares[0] == share - 40
+    assert all(later == shares[1] for later in shares[1:])
+    starts = np.cumsum([0] + shares[:-1])
     for index, plan in enumerate(plans):
         first_judged = int(round(plan.times["wake"] / UI)) + lane.JUDGE_FROM - lane.LATENCY_UI
         pattern = lane.Stream(0x7F, first_judged + 1, plan.shift).pattern[first_judged]
-        distance = (pattern - index * share) % 127
+        distance = (pattern - starts[index]) % 127
         assert min(distance, 127 - distance) <= 2
 
         # control changes on the 2 GHz grid

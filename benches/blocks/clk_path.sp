@@ -1,134 +1,291 @@
-* clk_path: cml2cmos, clk_dist with fifteen lanes of load, two deskew lines and clk_buf
+* clk_path: cml2cmos, clk_dist with fifteen lanes of load, one deskew line and clk_buf on an RC-filtered supply
 
-.param amp=0.146 k0=0 k1=0 k2=0 k3=0 k4=0 k5=0
+.param amp=0.146 code=0 dcl=16 vdie=vdd dip=0 wake=0 filter_r=10 filter_c=200p
+.param t_en=50p t_clk=650p
 
-* supplies, one per block for the current split
+
+* Floating nodes (switched-capacitor plates with their switch off, dynamic flip-flop
+* stages) have no DC path, and the operating point fails on them at ff and tt, so every
+* node gets a 100 Mohm leak. It moves no edge by a measurable amount.
+.options rshunt=1e8
+
+* supplies
+* The die supply takes the wake dip, a 460 MHz ring from the package inductance and the
+* on-die capacitor whose first trough is 35 mV deep.
 Vdd vdd 0 {vdd}
-Vc2c vdd_c2c 0 {vdd}
-Vdist vdd_dist 0 {vdd}
-Vdsk vdd_dsk 0 {vdd}
-Vbuf vdd_buf 0 {vdd}
+Vdie vdie 0 sin({vdie} {dip} 460meg {t_en} 375meg 180)
+Rflt vdie vdd_ckf {(wake*filter_r + (1 - wake)*1m)*rscale}
+Cflt vdd_ckf 0 {filter_c*cscale}
+Iprobe 0 r_probe 1
+Rprobe r_probe 0 {filter_r*rscale}
+Vs_c2c vdd_ckf vdd_c2c 0
+Vs_dist vdd_ckf vdd_dist 0
+Vs_dsk vdd_ckf vdd_dsk 0
+Vs_buf vdd_ckf vdd_buf 0
 
-* clock preamp output: 8 GHz, 0.5 V common mode, 200 ohm per side
-* The clock is held at its parked level until 600 ps, so the first falling edge through
-* the path gives the whole delay, not just its remainder modulo the period.
-Vck_p sp 0 sin(0.5 {amp} 8g 600p 0 90)
-Vck_n sn 0 sin(0.5 {-amp} 8g 600p 0 90)
+* clock preamp output: 8 GHz, 146 mV differential peak on a 0.5 V common mode, 200 ohm per side
+* The clock is held at its parked level until t_clk, so the first edges through the path give
+* the whole delay, not just its remainder modulo the period.
+Vck_p sp 0 sin(0.5 {amp/2} 8g {t_clk} 0 90)
+Vck_n sn 0 sin(0.5 {-amp/2} 8g {t_clk} 0 90)
 Rsp sp inp {200*rscale}
 Rsn sn inn {200*rscale}
 
-* enable early, so the park has ended before the clock starts
-Ven en_src 0 pwl(0 0 20p 0 35p {vdd})
+* enable through an inverter pair, long enough before the clock for the park to end
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+15p} {vdd})
 Nep1 en_m en_src vdd vdd pmos_lvt nfin=1 l=20n
 Nen1 en_m en_src 0 0 nmos_lvt nfin=1 l=20n
 Nep2 en en_m vdd vdd pmos_lvt nfin=1 l=20n
 Nen2 en en_m 0 0 nmos_lvt nfin=1 l=20n
 
-* duty-cycle trim at code 8, deskew code from the parameters
+* static codes: duty-cycle trim at 8, deskew and splitter trim from the parameters
 Vdcc_hi dcc_hi 0 {vdd}
 Vdcc_lo dcc_lo 0 0
-Vk0 k0_s 0 {k0*vdd}
-Vk1 k1_s 0 {k1*vdd}
-Vk2 k2_s 0 {k2*vdd}
-Vk3 k3_s 0 {k3*vdd}
-Vk4 k4_s 0 {k4*vdd}
-Vk5 k5_s 0 {k5*vdd}
+Vk0 k0_s 0 {vdd*(code-2*floor(code/2))}
+Vk1 k1_s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vk2 k2_s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vk3 k3_s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vk4 k4_s 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vk5 k5_s 0 {vdd*floor(code/32)}
 Rk0 k0_s sk0 {1k*rscale}
 Rk1 k1_s sk1 {1k*rscale}
 Rk2 k2_s sk2 {1k*rscale}
 Rk3 k3_s sk3 {1k*rscale}
 Rk4 k4_s sk4 {1k*rscale}
 Rk5 k5_s sk5 {1k*rscale}
+Vl0 l0_s 0 {vdd*(dcl-2*floor(dcl/2))}
+Vl1 l1_s 0 {vdd*(floor(dcl/2)-2*floor(dcl/4))}
+Vl2 l2_s 0 {vdd*(floor(dcl/4)-2*floor(dcl/8))}
+Vl3 l3_s 0 {vdd*(floor(dcl/8)-2*floor(dcl/16))}
+Vl4 l4_s 0 {vdd*floor(dcl/16)}
+Rl0 l0_s dcl0 {1k*rscale}
+Rl1 l1_s dcl1 {1k*rscale}
+Rl2 l2_s dcl2 {1k*rscale}
+Rl3 l3_s dcl3 {1k*rscale}
+Rl4 l4_s dcl4 {1k*rscale}
 
 * shared part
 Xc2c inp inn en dcc_lo dcc_lo dcc_lo dcc_hi ck ckb vdd_c2c 0 cml2cmos
-Xdist ck ckb ck16 ck16b vdd_dist 0 clk_dist
+Xdist ck ckb ck16 vdd_dist 0 clk_dist
 
-* the other fifteen lanes: their two line inputs lumped into 30-fin inverters, each driving
-* fifteen times the first node of a line, and the group wire
-Nfp ck16_far ck16 vdd vdd pmos_lvt nfin=30 l=20n
-Nfn ck16_far ck16 0 0 nmos_lvt nfin=30 l=20n
-Nfbp ck16b_far ck16b vdd vdd pmos_lvt nfin=30 l=20n
-Nfbn ck16b_far ck16b 0 0 nmos_lvt nfin=30 l=20n
-Cfar ck16_far 0 {15f*cscale}
-Cfarb ck16b_far 0 {15f*cscale}
+* the other fifteen lanes: their line inputs lumped into one 60-fin inverter loaded with fifteen
+* first line nodes, on their own supply, and the group wire
+Nfp ck16_far ck16 vdd vdd pmos_slvt nfin=60 l=20n
+Nfn ck16_far ck16 0 0 nmos_slvt nfin=60 l=20n
+Cfar ck16_far 0 {22f*cscale}
 Cwire16 ck16 0 {20f*cscale}
-Cwire16b ck16b 0 {20f*cscale}
 
 * this lane
 Xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_dsk 0 deskew_line
-Xdskb ck16b sk0 sk1 sk2 sk3 sk4 sk5 ckdb vdd_dsk 0 deskew_line
-Xbuf ckd ckdb ck_e ck_o ck_div vdd_buf 0 clk_buf
+Xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_buf 0 clk_buf
+Cw_ckd ckd 0 {wire*cscale}
 
-* loads: both slicers and the deserialiser with its dividers
+* loads on the quiet supply: both slicers and the deserialiser, with the clock route estimates
 Vdp dp 0 0.51
 Vdn dn 0 0.49
 Vtrim vtrim 0 0.45
 Xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm
 Xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm
 Xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser
-Cwe ck_e 0 {wire*cscale}
-Cwo ck_o 0 {wire*cscale}
-Cwd ck_div 0 {wire*cscale}
+Crt_ck_e ck_e 0 {1f*cscale}
+Crt_ck_o ck_o 0 {1f*cscale}
+Cw_ck_div ck_div 0 {wire*cscale}
 
-.tran 0.5p 1.9n
+.options chgtol=1e-18
+.tran 0.5p 1.75n
 .control
-let half = 0
-compose codes values 0 63
-let idx = 0
-while idx < 2
-  let code = codes[idx]
-  let x = code/63
-  alterparam k0=$&x
-  alterparam k1=$&x
-  alterparam k2=$&x
-  alterparam k3=$&x
-  alterparam k4=$&x
-  alterparam k5=$&x
+let t_en = 50p
+let t_clk = 650p
+let edges = 16
+let wake_e = vector(edges)*0
+let wake_o = vector(edges)*0
+let i_path = 0
+let vdd_now = 0
+let r_filter = 0
+let settled = 0
+let ref0_e = 0
+let ref0_o = 0
+let ref63_e = 0
+let ref63_o = 0
+let spacing16 = 0
+let trim_down = 0
+let trim_up = 0
+
+* runs: 0 and 1 quiet at codes 0 and 63, 2 and 3 with the path supply 35 mV low, 4 and 5 at
+* the splitter trim ends, 6 the settled filter level and 7 the wake through the filter, both
+* at code 63
+let run = 0
+while run < 8
+  let code_now = 0
+  let dcl_now = 16
+  let vdie_now = vdd_now
+  let dip_now = 0
+  let wake_now = 0
+  let stop = 1.75n
+  if run = 1
+    let code_now = 63
+  end
+  if run = 2
+    let vdie_now = vdd_now - 0.035
+  end
+  if run = 3
+    let code_now = 63
+    let vdie_now = vdd_now - 0.035
+  end
+  if run = 4
+    let dcl_now = 0
+  end
+  if run = 5
+    let dcl_now = 31
+  end
+  if run = 6
+    let code_now = 63
+    let vdie_now = settled
+    let stop = 3.15n
+  end
+  if run = 7
+    let code_now = 63
+    let dip_now = 0.0425
+    let wake_now = 1
+    let stop = 3.15n
+  end
+  alterparam code=$&code_now
+  alterparam dcl=$&dcl_now
+  alterparam dip=$&dip_now
+  alterparam wake=$&wake_now
+  if run > 1
+    alterparam vdie=$&vdie_now
+  end
   reset
-  tran 0.5p 1.9n
+  tran 0.5p $&stop
   let half = v(vdd)[0]/2
   let vdiff = v(inp) - v(inn)
-  * first falling edge through the parked path
-  meas tran t_first when vdiff=0 fall=1 td=600p
-  meas tran t_first_e when v(ck_e)=$&half fall=1 td=600p
-  * settled edges: a rising input crossing after 1.1 ns and the first ck_e rise after it
-  meas tran t_in when vdiff=0 rise=1 td=1.1n
-  meas tran t_in_fall when vdiff=0 fall=1 td=$&t_in
-  meas tran t_e when v(ck_e)=$&half rise=1 td=$&t_in
-  meas tran t_e_fall when v(ck_e)=$&half fall=1 td=$&t_e
-  meas tran t_e2 when v(ck_e)=$&half rise=1 td=$&t_e_fall
-  meas tran t_o when v(ck_o)=$&half rise=1 td=$&t_e
-  meas tran i_c2c avg i(vc2c) from=1.1n to=1.6n
-  meas tran i_dist avg i(vdist) from=1.1n to=1.6n
-  meas tran i_dsk avg i(vdsk) from=1.1n to=1.6n
-  meas tran i_buf avg i(vbuf) from=1.1n to=1.6n
-  let period = t_e2 - t_e
-  * whole periods from the first edge, remainder from the settled one
-  let turns = floor((t_first_e - t_first - (t_e - t_in))/period + 0.5)
-  let delay_e = t_e - t_in + turns*period
-  let delay_o = t_o - t_in_fall + turns*period
-  let duty_e = (t_e_fall - t_e)/period
-  let spacing = (t_o - t_e)/period
-  let i_path = -(i_c2c + i_dist + i_dsk + i_buf)
-  let i_lines = -i_dsk
-  let c = code
-  echo "delay_ck_e_code$&c = $&delay_e"
-  echo "delay_ck_o_code$&c = $&delay_o"
-  echo "duty_ck_e_code$&c = $&duty_e"
-  echo "rise_spacing_code$&c = $&spacing"
-  echo "current_path_code$&c = $&i_path"
-  echo "current_deskew_lines_code$&c = $&i_lines"
-  if idx = 0
-    let ic = -i_c2c
-    let id = -i_dist
-    let ib = -i_buf
-    echo "current_cml2cmos = $&ic"
-    echo "current_clk_dist = $&id"
-    echo "current_clk_buf = $&ib"
+
+  * Edges pair up by count: the first ck_e fall answers the first falling input crossing
+  * after the park, so the delay is the whole one, not its remainder modulo the period.
+  meas tran t_in_f1 when vdiff=0 fall=1 td=$&t_clk
+  meas tran t_e_f1 when v(ck_e)=$&half fall=1 td=$&t_clk
+  meas tran t_in_r4 when vdiff=0 rise=4 td=$&t_clk
+  meas tran t_e_r4 when v(ck_e)=$&half rise=4 td=$&t_e_f1
+  meas tran t_e_r5 when v(ck_e)=$&half rise=1 td=$&t_e_r4
+  meas tran t_o_r4 when v(ck_o)=$&half rise=1 td=$&t_e_r4
+  meas tran t_c_r4 when v(ck)=$&half rise=1 td=$&t_in_r4
+  meas tran t_16_r4 when v(ck16)=$&half rise=1 td=$&t_c_r4
+  meas tran t_d_r4 when v(ckd)=$&half rise=1 td=$&t_16_r4
+  meas tran t_d_f4 when v(ckd)=$&half fall=1 td=$&t_d_r4
+  meas tran i_c2c avg i(vs_c2c) from=1.2n to=1.575n
+  meas tran i_dist avg i(vs_dist) from=1.2n to=1.575n
+  meas tran i_dsk avg i(vs_dsk) from=1.2n to=1.575n
+  meas tran i_buf avg i(vs_buf) from=1.2n to=1.575n
+  let delay_e = t_e_r4 - t_in_r4
+  let delay_first_fall = t_e_f1 - t_in_f1
+  let spacing = t_o_r4 - t_e_r4
+  let high = t_d_f4 - t_d_r4
+  let period = t_e_r5 - t_e_r4
+
+  if run = 0
+    let vdd_now = v(vdd)[0]
+    let r_filter = v(r_probe)[0]
+    let ref0_e = t_e_r4
+    let ref0_o = t_o_r4
+    let spacing16 = spacing
+    let spacing_error = spacing - high
+    let current = i_c2c + i_dist + i_dsk + i_buf
+    echo "delay_code0 = $&delay_e"
+    echo "delay_first_fall_code0 = $&delay_first_fall"
+    echo "period_ck_e = $&period"
+    echo "spacing_dcl16 = $&spacing"
+    echo "high_time_ckd = $&high"
+    echo "spacing_error_dcl16 = $&spacing_error"
+    echo "current_path_code0 = $&current"
+    echo "current_cml2cmos = $&i_c2c"
+    echo "current_clk_dist = $&i_dist"
+    echo "current_deskew_line_code0 = $&i_dsk"
+    echo "current_clk_buf = $&i_buf"
+    let part_c2c = t_c_r4 - t_in_r4
+    let part_dist = t_16_r4 - t_c_r4
+    let part_dsk = t_d_r4 - t_16_r4
+    let part_buf = t_e_r4 - t_d_r4
+    echo "delay_part_cml2cmos = $&part_c2c"
+    echo "delay_part_clk_dist = $&part_dist"
+    echo "delay_part_deskew_line_code0 = $&part_dsk"
+    echo "delay_part_clk_buf = $&part_buf"
+  end
+  if run = 1
+    let ref63_e = t_e_r4
+    let ref63_o = t_o_r4
+    let i_path = i_c2c + i_dist + i_dsk + i_buf
+    let settled = vdd_now - r_filter*i_path
+    echo "delay_code63 = $&delay_e"
+    echo "delay_first_fall_code63 = $&delay_first_fall"
+    echo "current_path_code63 = $&i_path"
+  end
+  if run = 2
+    let shift_e = t_e_r4 - ref0_e
+    let shift_o = t_o_r4 - ref0_o
+    echo "shift_35mv_low_ck_e_code0 = $&shift_e"
+    echo "shift_35mv_low_ck_o_code0 = $&shift_o"
+  end
+  if run = 3
+    let shift_e = t_e_r4 - ref63_e
+    let shift_o = t_o_r4 - ref63_o
+    echo "shift_35mv_low_ck_e_code63 = $&shift_e"
+    echo "shift_35mv_low_ck_o_code63 = $&shift_o"
+  end
+  if run = 4
+    let trim_down = spacing - spacing16
+    echo "spacing_dcl0 = $&spacing"
+    echo "trim_dcl0 = $&trim_down"
+  end
+  if run = 5
+    let trim_up = spacing - spacing16
+    echo "spacing_dcl31 = $&spacing"
+    echo "trim_dcl31 = $&trim_up"
+  end
+
+  * first sixteen rising edges of both slicer clocks, the settled reference taken away from
+  * the wake run
+  if run > 5
+    let sign = 1
+    if run = 6
+      let sign = -1
+    end
+    let k = 0
+    while k < edges
+      let kk = k + 1
+      meas tran t_e_k when v(ck_e)=$&half rise=$&kk td=$&t_e_f1
+      meas tran t_o_k when v(ck_o)=$&half rise=$&kk td=$&t_clk
+      let wake_e[k] = wake_e[k] + sign*t_e_k
+      let wake_o[k] = wake_o[k] + sign*t_o_k
+      let k = k + 1
+    end
+  end
+  if run = 6
+    echo "filter_settled_supply = $&settled"
+  end
+  if run = 7
+    meas tran v_die_min min v(vdie) from=$&t_en to=$&stop
+    meas tran v_ckf_min min v(vdd_ckf) from=$&t_en to=$&stop
+    meas tran v_ckf_max max v(vdd_ckf) from=$&t_clk to=$&stop
+    echo "die_supply_min = $&v_die_min"
+    echo "filter_supply_min = $&v_ckf_min"
+    echo "filter_supply_max_after_clock = $&v_ckf_max"
   end
   setplot const
-  let idx = idx + 1
   destroy all
+  let run = run + 1
 end
+
+let trim_step_mean = (trim_up - trim_down)/31
+echo "trim_step_mean = $&trim_step_mean"
+let wake_shift_ck_e = maximum(abs(wake_e))
+let wake_shift_ck_o = maximum(abs(wake_o))
+let wake_shift = maximum(abs(wake_e))
+if wake_shift_ck_o > wake_shift_ck_e
+  let wake_shift = wake_shift_ck_o
+end
+echo "wake_shift_ck_e_code63 = $&wake_shift_ck_e"
+echo "wake_shift_ck_o_code63 = $&wake_shift_ck_o"
+echo "wake_shift_code63 = $&wake_shift"
+echo "filter_r = $&r_filter"
 .endc

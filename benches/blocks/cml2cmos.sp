@@ -1,4 +1,4 @@
-* cml2cmos: duty cycle versus trim code, delay, current and wake park
+* cml2cmos: duty cycle versus trim code, trim range as input offset, delay, current and wake park
 
 .param amp=0.146 vos=0 b0=0 b1=0 b2=1 b3=0
 .param ten=20p tpark=10p tclk=10p cm_gated=0
@@ -6,14 +6,14 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* preamp output model: 0.5 V common mode, 200 ohm per side
+* preamp output model: amp is the differential peak, on a 0.5 V common mode, 200 ohm per side
 * The parked level arrives at tpark and the clock starts at tclk from that level,
 * so its first edge is a falling one.
 Vcm cm 0 pwl(0 {0.5+cm_gated*(vdd-0.5)} {ten} {0.5+cm_gated*(vdd-0.5)} {ten+50p} 0.5)
-Vpk_p pk_p cm pwl(0 {-amp} {tpark} {-amp} {tpark+40p} 0)
-Vpk_n pk_n cm pwl(0 {amp} {tpark} {amp} {tpark+40p} 0)
-Vck_p ck_p pk_p sin(0 {amp} 8g {tclk} 0 90)
-Vck_n ck_n pk_n sin(0 {-amp} 8g {tclk} 0 90)
+Vpk_p pk_p cm pwl(0 {-amp/2} {tpark} {-amp/2} {tpark+40p} 0)
+Vpk_n pk_n cm pwl(0 {amp/2} {tpark} {amp/2} {tpark+40p} 0)
+Vck_p ck_p pk_p sin(0 {amp/2} 8g {tclk} 0 90)
+Vck_n ck_n pk_n sin(0 {-amp/2} 8g {tclk} 0 90)
 Vos_p sp ck_p {vos/2}
 Vos_n sn ck_n {-vos/2}
 Rsp sp inp {200*rscale}
@@ -39,71 +39,119 @@ Rd3 dcc3_s dcc3 {1k*rscale}
 Vc2c vdd_c2c 0 {vdd}
 Xc2c inp inn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_c2c 0 cml2cmos
 
-* load: the distribution buffer
-Xdist ck ckb ck16 ck16b vdd 0 clk_dist
-Cl16 ck16 0 {25f*cscale}
-Cl16b ck16b 0 {25f*cscale}
+* load: the distribution buffer with sixteen line inputs and the group wire
+Xdist ck ckb ck16 vdd 0 clk_dist
+Cl16 ck16 0 {30f*cscale}
 
 .tran 0.5p 1.05n
 .control
 let half = 0
-* duty cycle and delay versus code, 146 mV and 85 mV peak
-compose amps values 0.146 0.085
-let ia = 0
-while ia < 2
-  let amp_now = amps[ia]
-  alterparam amp=$&amp_now
-  let code = 0
-  while code < 16
-    let x0 = code - 2*floor(code/2)
-    let x1 = floor(code/2) - 2*floor(code/4)
-    let x2 = floor(code/4) - 2*floor(code/8)
-    let x3 = floor(code/8)
-    alterparam b0=$&x0
-    alterparam b1=$&x1
-    alterparam b2=$&x2
-    alterparam b3=$&x3
-    reset
-    tran 0.5p 1.05n
-    let half = v(vdd)[0]/2
-    let vdiff = v(inp) - v(inn)
-    meas tran tin when vdiff=0 rise=1 td=700p
-    meas tran tr when v(ck)=$&half rise=1 td=$&tin
-    meas tran tf when v(ck)=$&half fall=1 td=$&tr
-    meas tran tbr when v(ckb)=$&half rise=1 td=$&tr
-    meas tran tr2 when v(ck)=$&half rise=1 td=$&tf
-    meas tran iq avg i(vc2c) from=700p to=950p
-    let duty = (tf - tr)/(tr2 - tr)
-    let spacing = (tbr - tr)/(tr2 - tr)
-    let delay = tr - tin
-    let current = -iq
-    let c = code
-    if ia = 0
-      echo "duty_146mv_code$&c = $&duty"
-      echo "rise_spacing_146mv_code$&c = $&spacing"
-      if code = 8
-        echo "delay_146mv_code8 = $&delay"
-      end
-      echo "current_146mv_code$&c = $&current"
-    else
-      echo "duty_85mv_code$&c = $&duty"
-      echo "rise_spacing_85mv_code$&c = $&spacing"
-      if code = 8
-        echo "delay_85mv_code8 = $&delay"
-      end
-      echo "current_85mv_code$&c = $&current"
-    end
-    setplot const
-    let code = code + 1
-    destroy all
+let settled = 700p
+
+* duty cycle and delay versus code at 146 mV
+alterparam amp=0.146
+let code = 0
+while code < 16
+  let x0 = code - 2*floor(code/2)
+  let x1 = floor(code/2) - 2*floor(code/4)
+  let x2 = floor(code/4) - 2*floor(code/8)
+  let x3 = floor(code/8)
+  alterparam b0=$&x0
+  alterparam b1=$&x1
+  alterparam b2=$&x2
+  alterparam b3=$&x3
+  reset
+  tran 0.5p 1.05n
+  let half = v(vdd)[0]/2
+  let vdiff = v(inp) - v(inn)
+  meas tran tin when vdiff=0 rise=1 td=$&settled
+  meas tran tr when v(ck)=$&half rise=1 td=$&tin
+  meas tran tf when v(ck)=$&half fall=1 td=$&tr
+  meas tran tbr when v(ckb)=$&half rise=1 td=$&tr
+  meas tran tr2 when v(ck)=$&half rise=1 td=$&tf
+  meas tran iq avg i(vc2c) from=700p to=950p
+  let duty = (tf - tr)/(tr2 - tr)
+  let spacing = (tbr - tr)/(tr2 - tr)
+  let delay = tr - tin
+  let current = -iq
+  let c = code
+  echo "duty_146mv_code$&c = $&duty"
+  echo "rise_spacing_146mv_code$&c = $&spacing"
+  echo "current_146mv_code$&c = $&current"
+  if code = 8
+    echo "delay_146mv_code8 = $&delay"
   end
   setplot const
+  let code = code + 1
+  destroy all
+end
+
+* trim range as input offset covered
+* Code 0 is run against a positive input offset and code 15 against a negative one, at 45 and
+* 75 mV. sin(pi*(duty - 0.5)) is linear in the offset for a sine input, so the offset that brings
+* the duty back to 50% follows by interpolation.
+compose range_amps values 0.146 0.085
+let range_min = 1
+let ia = 0
+while ia < 2
+  let amp_now = range_amps[ia]
+  alterparam amp=$&amp_now
+  let side = 0
+  while side < 2
+    let x = side
+    alterparam b0=$&x
+    alterparam b1=$&x
+    alterparam b2=$&x
+    alterparam b3=$&x
+    let level = 0
+    let s45 = 0
+    let s75 = 0
+    while level < 2
+      let vos_now = (0.045 + 0.03*level)*(1 - 2*side)
+      alterparam vos=$&vos_now
+      reset
+      tran 0.5p 1.05n
+      let half = v(vdd)[0]/2
+      let vdiff = v(inp) - v(inn)
+      meas tran tin when vdiff=0 rise=1 td=$&settled
+      meas tran tr when v(ck)=$&half rise=1 td=$&tin
+      meas tran tf when v(ck)=$&half fall=1 td=$&tr
+      meas tran tr2 when v(ck)=$&half rise=1 td=$&tf
+      let duty = (tf - tr)/(tr2 - tr)
+      let s_now = sin(pi*(duty - 0.5))
+      if level = 0
+        let s45 = s_now
+      else
+        let s75 = s_now
+      end
+      setplot const
+      destroy all
+      let level = level + 1
+    end
+    let covered = 1000*(0.045 + 0.03*s45/(s45 - s75))
+    if covered < range_min*1000
+      let range_min = covered/1000
+    end
+    let amv = floor(amp_now*1000 + 0.5)
+    if side = 0
+      echo "dcc_range_mv_pos_amp$&amv = $&covered"
+    else
+      echo "dcc_range_mv_neg_amp$&amv = $&covered"
+    end
+    let side = side + 1
+  end
   let ia = ia + 1
 end
+let range_min_mv = range_min*1000
+echo "dcc_range_min_mv = $&range_min_mv"
+alterparam vos=0
+
 * wake with a forced input offset of +-45 mV: en at 200 ps, parked level from 350 ps,
 * clock from 700 ps (first falling crossing at 731 ps). Common mode starts at vdd as
 * from a gated preamp. Edges are counted up to 10 ps after the first crossing, and
-* the count over the next 250 ps (four edges expected) checks the counter itself.
+* the count over the next 250 ps (four edges expected) checks the counter itself. These runs
+* keep 85 and 146 mV a side, because at 85 mV differential and ss an untrimmed 45 mV offset
+* leaves no clock at all.
 alterparam ten=200p
 alterparam tpark=350p
 alterparam tclk=700p
@@ -112,7 +160,7 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=0
 alterparam b3=1
-compose wake_amps values 0.085 0.085 0.146 0.146
+compose wake_amps values 0.17 0.17 0.292 0.292
 let iw = 0
 while iw < 4
   let vos_now = 0.045*(1 - 2*(iw - 2*floor(iw/2)))
