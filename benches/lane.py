@@ -282,8 +282,10 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="s
     return "\n".join(lines)
 
 
-# A run judges about 64 bits, and a PRBS7 window that long is already unique within +-96 bits
+# A run judges about 64 bits, and a PRBS7 window that long is already unique within +-96 bits.
+# The 48 UI first burst gives about 40 decisions, so it is aligned on 24.
 MIN_OVERLAP = 40
+FIRST_BURST_OVERLAP = 24
 
 # Deserialiser: q0..q7 are read this long after each rising edge of ck_word
 WORD_READ_DELAY = 100e-12
@@ -312,14 +314,15 @@ def word_bits(wave, vdd, start, stop):
     return measure.words_to_bits(words, list(range(8)))
 
 
-def burst_figures(wave, stream, vdd, release, enable, stop, words=True):
+def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None):
     """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst."""
     instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
     first_slot_bit = max(int(round(release / UI)) - 64, 0)
     window = stream.bits[first_slot_bit:]
     # the bits after the first-bit limit fix the lag, then every bit of the burst is judged against it
     half = int(np.searchsorted(instants, enable + JUDGE_FROM * UI))
-    lag, _ = measure.align(bits[half:], window[half:], 96, MIN_OVERLAP)
+    min_overlap = min_overlap or MIN_OVERLAP
+    lag, _ = measure.align(bits[half:], window[half:], 96, min_overlap)
     expected = window[lag:lag + len(bits)]
     patterns = stream.pattern[first_slot_bit + lag:first_slot_bit + lag + len(bits)]
     correct = bits == expected
@@ -341,7 +344,7 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True):
 
     # deserialiser words against the slicer decisions: word bit j is slicer decision j + word_lag
     received = word_bits(wave, vdd, enable, stop)
-    found, _ = measure.align(received[32:], bits, 64, MIN_OVERLAP)
+    found, _ = measure.align(received[32:], bits, 64, min_overlap)
     word_lag = found - 32
     index = np.arange(len(received)) + word_lag
     valid = (index >= 0) & (index < len(bits))
@@ -586,7 +589,7 @@ def run_plans(count, flight, bits, idle, settle, first_bits=48):
 
 def one_run(job):
     """One lane transient, judged. Runs in its own process, because ngspice's shared library is one circuit a process."""
-    index, plan, channel, corner, codes, folder, method, wire = job
+    index, plan, channel, corner, codes, folder, method, wire, reuse = job
     os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
     vdd = spice.vdd(corner)
     folder = Path(folder) / f"run{index}"
@@ -595,10 +598,16 @@ def one_run(job):
     text = spice.deck(body, corner, wire=wire, title=f"lane {channel} {corner} run {index}")
     segments = plan.segments()
     started = time.time()
-    log, crossed, cpu = spice.run_timed(text, folder, "lane", [stop for _, stop in segments.values()][:-1],
-                                        windows=plan.windows, clamp=plan.clamp)
+    if reuse:
+        crossed, cpu = [], float("nan")
+    else:
+        _, crossed, cpu = spice.run_timed(text, folder, "lane", [stop for _, stop in segments.values()][:-1],
+                                          windows=plan.windows, clamp=plan.clamp)
     wave = spice.read_raw(folder / "lane.raw")
-    t = plan.times
+    t = dict(plan.times)
+    # ngspice stops a hair short of the final time, so every window closes at the last point
+    t["end"] = min(t["end"], float(wave["time"][-1]))
+    plan.times["end"] = t["end"]
 
     figures = {"devices": spice.device_count(text), "points": len(wave["time"])}
     spent = dict(zip(segments, np.diff([0.0, *[seconds for _, seconds in crossed], cpu])))
@@ -613,10 +622,19 @@ def one_run(job):
     wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"])
     figures.update(wake)
     if plan.first_bits:
-        first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"])
-        figures["first_burst_errors"] = first["errors"]
-        figures["first_burst_bits"] = first["bits"]
-        figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
+        # A first burst too short for the word search is judged on its slicer decisions alone,
+        # and then no word boundary is compared across the wake
+        try:
+            first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], min_overlap=FIRST_BURST_OVERLAP)
+            figures["first_burst_errors"] = first["errors"]
+            figures["first_burst_bits"] = first["bits"]
+            figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
+        except ValueError as error:
+            first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], words=False,
+                                     min_overlap=FIRST_BURST_OVERLAP)
+            figures["first_burst_bits"] = 0
+            print(f"run {index}: first burst words not judged ({error})", file=sys.stderr)
+        figures["first_burst_eye_mv"] = first["eye_mv"]
         for key, value in driver_figures(wave, (t["release1"] + 24 * UI, t["gate"]), spice.CORNERS[corner]["rscale"]).items():
             figures[f"first_{key}"] = value
     for key, value in driver_figures(wave, (t["release2"] + 24 * UI, t["end"]), spice.CORNERS[corner]["rscale"]).items():
@@ -626,7 +644,7 @@ def one_run(job):
     settled = t["release1"] - plan.lead if plan.first_bits else t["off"]
     figures["settle_tailg_mv"] = 1e3 * measure.average(wave["time"], wave["v(xtx.tailg)"], settled - 20e-9, settled)
     figures["settle_tailg_drift_mv"] = figures["settle_tailg_mv"] - 1e3 * measure.average(
-        wave["time"], wave["v(xtx.tailg)"], settled - 220e-9, settled - 200e-9)
+        wave["time"], wave["v(xtx.tailg)"], 10e-9, 30e-9)
     return index, figures, seen
 
 
@@ -714,6 +732,8 @@ def main():
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
     parser.add_argument("--step-check", action="store_true", help="first burst at the bench's step control against 0.5 ps")
+    parser.add_argument("--reuse", action="store_true", help="judge the waveforms of the last runs again, with the codes of --codes")
+    parser.add_argument("--codes", default=None, help="trim_even,trim_odd,dcc,skew,duty instead of the searches")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
@@ -730,10 +750,14 @@ def main():
         return
 
     started = time.time()
-    codes = search_codes(corner, folder, args.skew)
+    if args.codes:
+        codes = dict(zip(("trim_even", "trim_odd", "dcc", "skew", "duty"), (int(value) for value in args.codes.split(","))))
+    else:
+        codes = search_codes(corner, folder, args.skew)
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle)
-    jobs = [(index, plan, args.channel, corner, codes, str(folder), args.method, args.wire) for index, plan in enumerate(plans)]
+    jobs = [(index, plan, args.channel, corner, codes, str(folder), args.method, args.wire, args.reuse)
+            for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
         results = list(pool.map(one_run, jobs))
 

@@ -98,6 +98,16 @@ Preamp gain at ss
    is more than the 16 fins of the plan's offset budget, and its offset at the slicer (about 14 mV
    sigma after the gain) replaces the budget's 21 mV.
 
+Trim step across zero
+   With 2-fin leg drivers in the smaller trim DAC, the step across zero was 1.16 to 1.22 times the
+   mean, because the fixed MSB legs and the ladder terminations see no driver resistance. 4-fin
+   drivers keep every step within 0.91 to 1.11 times the mean.
+
+Slicer deck stuck at the threshold
+   The slicer deck's 0.8 mV input sat at the threshold at tt and ff, because code +0 puts the trim
+   half a step (0.9 to 1.1 mV at the slicer) above zero, so the decisions never toggled. The deck
+   now finds the threshold first and centres its input on it.
+
 Trim range and step at ss
    With 1-fin leg drivers and a divider scale of 0.5, the range at ss was only +-108 mV and the
    ladder's middle step shrank to 0.27 LSB. Two-fin drivers and a scale of 0.55 give +-121 mV at
@@ -146,6 +156,22 @@ Park timer too long
    Ten slow stages gave a 469 ps park after enable. Seven stages with a NOR release give 260 to
    448 ps across the corners, which still covers the arrival of the parked level.
 
+Trim plates pumped on the first edge
+   An off trim capacitor of clk_buf whose plate rested at vss, on a node parked high, was pulled
+   below vss on the first falling edge after a park. Its switch then conducted and the first odd
+   edge came 3 to 5 ps late. Each plate now switches to the rail its node rests at while parked.
+
+Single-node duty trim
+   One slow edge on one node could not carry 54 ps of trim inside a 56 ps half period. Either the
+   reset came too late or it ate the odd clock's pulse. The trim is spread over five equal nodes of
+   about 10 ps each at ss.
+
+Duty trim range read from the wrong amplitude
+   The cml2cmos deck drove +-amp on each side, 292 mV differential, but turned duty into offset as
+   if the differential peak were 146 mV, so the trim seemed to cover only +-34 to 41 mV. Measured
+   against a forced input offset, it covers at least +-58 mV at every corner, with no circuit
+   change.
+
 Deskew search folded by a period
    The lane bench took the deskew line's span as the shift of ck_e between codes 0 and 63 within a
    window, which folds it by the 125 ps clock period (137 ps read as 15 ps at tt). It now pairs
@@ -172,6 +198,11 @@ No operating point for the whole lane
    the inner nodes of the dynamic flip-flops, where the OSDI model adds no conductance. Every lane
    deck sets ``rshunt=1e9``. A 100 Mohm shunt also converged but moved the held tail gate by 7 mV,
    and 10 Gohm did not converge.
+
+Judging stopped at the last point
+   ngspice ends a transient a hair short of its final time, so every window that closed at the
+   plan's end lay outside the waveform and the tt lane's judging stopped after both runs had
+   finished. Every window now closes at the last time point.
 
 KLU
    With ``.options klu`` the lane's operating point fails with a singular matrix, also with a

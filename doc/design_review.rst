@@ -162,3 +162,95 @@ concern the logic, which is not built yet. Their rules are written into the logi
        guarded switch sees almost no voltage. The hold default is not bound by leakage. The
        tail-gate error 1 ns after the fourth wake is -2.07 mV there against the 2 mV target of R1,
        which stands in ``signoff/pending``.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as netlists and run as block decks and short lane transients.
+These cases changed the plan. The lane was then rebuilt, and the last column says what covers each
+case in the rebuilt lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane (2 008 devices) cost 18.5 to 29 CPU s a simulated UI, and its time line took 3.5 to
+       7 hours a corner.
+     - high
+     - Fewer devices, no pacing breakpoints, a step clamp inside the running windows, a lean time
+       line split over runs side by side.
+     - Each lane run prints ``devices``, ``points``, CPU seconds per segment and ``cpu_per_ui_s``.
+       ``doc/attempts/prbs_typical.rst`` keeps the measured costs. The first burst against a 0.5 ps
+       clamp (``make lane-step``) is not run yet.
+   * - L2
+     - Both serialiser trees parked with q = qb = 1, so the driver was off and the loop railed.
+     - high
+     - One tree whose last stage gives q and qb.
+     - ``benches/blocks/tx_serializer.sp`` prints ``op_q_qb_diff_mv`` (700 mV at tt). The lane prints
+       tail current and swing in the first burst and after the wake (``run0_first_tail_ma``,
+       ``run0_wake_tail_ma``). Their comparison with the driver deck at the same tail gate voltage is
+       not automated yet.
+   * - L3
+     - The receive clock crossed about 42 stages, D was 250 to 390 ps at tt and moved 0.44 to
+       0.83 ps per mV of supply.
+     - high
+     - One deskew line and one splitter on an RC-filtered supply.
+     - ``benches/blocks/clk_path.sp``: D at code 0 is 171 ps at tt (plan 150, pending as
+       ``clk_path_delay``), 237 ps at ss and 133 ps at ff.
+   * - L4
+     - At ss the deskew line lost the clock at code 63.
+     - high
+     - Short line in which every code passes a 45 to 55% clock.
+     - ``benches/blocks/deskew_line.sp`` fed from cml2cmos and clk_dist at 45% and 55% duty.
+   * - L5
+     - Two separate lines for ck_e and ck_o gave 3.4 to 7.2 ps sigma of even-to-odd spacing.
+     - high
+     - One line a lane, then a cross-coupled splitter.
+     - The eight-seed clock path run is still to come (pending as ``review_r8_seeds``).
+   * - L6
+     - The wake budget left out D.
+     - medium
+     - D and the transmit latency are in the budget.
+     - The lane prints ``first_bit_ui`` at every corner beside D from ``clk_path.sp``.
+   * - L7
+     - About 65 level nets carried no wire.
+     - medium
+     - A wire capacitor on every level net, route estimates on dp/dn and the slicer clocks.
+     - ``analog/lane_tx.sp``, ``analog/lane_rx.sp`` and ``analog/rx_deser.sp``.
+   * - L8
+     - Ten deskew stages need 20 to 25 ps each at ss, with slews longer than a 45% clock's high time.
+     - high
+     - At most about 10 ps a loaded stage, or bypassed binary sections.
+     - ``benches/blocks/deskew_line.sp`` prints the output duty at codes 0, 31, 32 and 63.
+   * - L9
+     - With the splitter, the even-to-odd spacing is the line's high time, which varies lane by
+       lane and code by code.
+     - high
+     - A per-lane duty trim in clk_buf, about +-25 ps at ss in steps of at most 2 ps.
+     - ``benches/blocks/clk_path.sp`` prints the trim span (-26.2 to +29.6 ps at ss).
+       ``benches/blocks/clk_buf.sp`` checks every step but has not been run (pending as
+       ``clk_buf_steps``). Training by the logic is still to come.
+   * - L10
+     - The device count alone brings the lane to about 12 CPU s a UI, so two runs of 227 UI take
+       about 49 minutes.
+     - high
+     - No flush, a first burst in one run only, bits split over runs.
+     - The lane runs' CPU seconds a UI (12 to 13 at tt) are recorded in ``doc/attempts/prbs_typical.rst``.
+   * - L11
+     - Runs whose PRBS phases differ by an even number of bits put every pattern on the same slicer.
+     - medium
+     - Phases that continue one another, so every pattern reaches both slicers. One run has a
+       first burst of at least 40 UI.
+     - The lane prints ``patterns_even`` and ``patterns_odd``. Run 0 has a 48 UI first burst.
+   * - L12
+     - The sampling instant moves 0.26 to 0.9 ps per mV of receive droop.
+     - medium
+     - An RC-filtered supply for the whole receive clock path.
+     - ``benches/blocks/clk_path.sp`` prints the wake shift at code 63 through the filter: 2.4, 4.4 and
+       1.4 ps at tt, ss and ff against 6 ps. The lane's own shift figure is still to come.

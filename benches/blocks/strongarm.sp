@@ -41,13 +41,50 @@ Nlop lop oddp vdd vdd pmos_lvt nfin=2 l=20n
 Nlon lon oddn vdd vdd pmos_lvt nfin=2 l=20n
 
 .control
-* alternating +-0.5 mV at the pads, so a few mV at the slicer, decided at 735 ps and 860 ps
+* offset search, binary on a DC pad input, decision of the third edge read in reset
+* loop variables live in the const plot, so every new run sees them
+alter @vdiff[pulse] = [ 0 0 172p 10p 10p 115p 250p ]
+setplot const
+let offset_found = 0
+let low = -40m
+let high = 40m
+let step = 0
+while step < 13
+  let middle = (low + high)/2
+  alter vsearch dc = middle
+  tran 0.2p 480p 0 1p
+  let half = 0.5*v(vdd)[0]
+  meas tran decision find v(outp) at=470p
+  if decision > half
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let vpad = v(padp) - v(padn)
+let vslice = v(inp) - v(inn)
+meas tran offset_pad find vpad at=355p
+meas tran offset_slicer find vslice at=355p
+let offset_found = offset_slicer
+
+* At code +0 the trim sits half a step above zero, about as far as the 0.8 mV test input at
+* the slicer, so the alternating input is centred on the threshold just found.
+setplot const
+let threshold = (low + high)/2
+alter vsearch dc = threshold
+alter @vdiff[pulse] = [ -0.5m 0.5m 172p 10p 10p 115p 250p ]
+
+* alternating +-0.25 mV at the pads about the threshold, decided at 735 ps and 860 ps
 tran 0.2p 1000p 0 1p
 let half = 0.5*v(vdd)[0]
 let vslice = v(inp) - v(inn)
 let vslice_cm = (v(inp) + v(inn))/2
 meas tran slicer_in_pos find vslice at=730p
 meas tran slicer_in_neg find vslice at=855p
+let overdrive_pos = slicer_in_pos - offset_found
+let overdrive_neg = slicer_in_neg - offset_found
+print overdrive_pos overdrive_neg
 meas tran resolve_outp_rise trig v(ck_e) val=$&half rise=6 targ v(outp) val=$&half td=730p rise=1
 meas tran resolve_outn_fall trig v(ck_e) val=$&half rise=6 targ v(outn) val=$&half td=730p fall=1
 meas tran resolve_outp_fall trig v(ck_e) val=$&half rise=7 targ v(outp) val=$&half td=855p fall=1
@@ -70,29 +107,4 @@ print kick_diff kick_cm
 meas tran i_slicer avg i(vsa) from=360p to=860p
 let slicer_current = -i_slicer
 print slicer_current
-
-* offset search, binary on a DC pad input, decision of the third edge read in reset
-* loop variables live in the const plot, so every new run sees them
-alter @vdiff[pulse] = [ 0 0 172p 10p 10p 115p 250p ]
-set threshold = "$&half"
-setplot const
-let low = -40m
-let high = 40m
-let step = 0
-while step < 13
-  let middle = (low + high)/2
-  alter vsearch dc = middle
-  tran 0.2p 480p 0 1p
-  meas tran decision find v(outp) at=470p
-  if decision > $threshold
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-let vpad = v(padp) - v(padn)
-let vslice = v(inp) - v(inn)
-meas tran offset_pad find vpad at=355p
-meas tran offset_slicer find vslice at=355p
 .endc

@@ -58,3 +58,110 @@ In the sign-off run (``signoff run signoff/lane.toml``, all three corners) the b
 reached the lane deck and ran into the 30-minute limit. At ss the deskew search stopped before the
 lane deck, because the receive clock path loses the clock at code 63 (``benches/blocks/clk_path.sp``
 shows the same at ss).
+
+Attempt 2
+---------
+
+The lane was made cheaper and its bench was rebuilt around error-controlled steps.
+
+Lane. One serialiser tree (q and qb from its last stage), one deskew line a lane followed by a
+phase splitter, light flip-flops for the deserialiser's data stages and a smaller trim DAC bring
+the lane from 2 008 to about 1 250 BSIM-CMG devices (``spice.device_count`` on the lane deck).
+
+Step control. The pacing source is gone. The maximum step is 1 ns, and inside the running
+windows the shared library's synchronisation callback clamps the step to 2 ps and lands it on
+each window's start. Cost was measured on the bench's own lane deck, run through ``spice.run_timed`` at tt with trap
+and Sparse 1.3 for 24 to 88 UI after a 20 ns idle and a wake:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane
+     - Devices
+     - CPU s a simulated UI after the wake
+     - Median step
+   * - first lane, no pacing breakpoints
+     - 2 008
+     - 15.2
+     - 0.40 ps
+   * - rebuilt lane
+     - 1 215 to 1 250
+     - 12 to 13 (the first burst 9.4 to 11.8)
+     - about 0.4 ps
+   * - rebuilt lane, ``trtol=15``
+     - 1 215
+     - about 9.5
+     - not kept
+
+The cost fell less than the device count, because the step is still held near 0.4 ps by the
+many independent edges in flight. A larger ``trtol`` saved about 25%, but it was not adopted,
+because the comparison of a whole first burst against a 0.5 ps clamp (``make lane-step``) has
+not been run yet.
+
+KLU. With ``.options klu`` the lane's operating point fails with a singular matrix (also with
+``rshunt`` at 1 Gohm and 1 Tohm), so the lane runs on Sparse 1.3.
+
+Operating point. The rebuilt lane's operating point failed outright, and ngspice's transient
+operating point or a start from zero stopped a few nanoseconds in with "timestep too small" at the
+package node. The cause was nodes with no DC path (switched-capacitor plates and dynamic
+flip-flop nodes). ``rshunt=1e9`` fixes it and moves the held tail gate by under 1 mV. The
+operating point is then the settled loop, so the settle before the first burst is 200 ns.
+
+Time line. Each run settles for 200 ns with the phases parked and the driver on, idles 1 us
+parked, runs the phases 0.5 ns before enable, wakes and judges its share of the bits from 32 UI
+after enable. Run 0 also carries a 48 UI first burst before its idle and compares the word
+boundary across the wake. Two runs side by side judge 256 bits a corner, and their PRBS phases
+continue one another so that every PRBS7 pattern reaches both slicers (printed as
+``patterns_even`` and ``patterns_odd``).
+
+Result. ``signoff run signoff/lane.toml`` on a clean clone (``.ci/run``, 8 cores, 70 minutes)
+ran both tt runs to their end. Its judging then stopped on the last window, because ngspice ends
+the transient a hair short of the final time. That was fixed in the bench, and the two runs'
+waveforms were judged again with ``benches/lane.py --reuse --codes=-1,-1,8,31,16`` (no new
+simulation):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt, 7 dB channel)
+     - Run 0
+     - Run 1
+   * - errors / bits judged
+     - 0 / 104
+     - 0 / 184
+   * - first correct bit after enable
+     - 17.5 UI
+     - 20.3 UI
+   * - slicer-input eye, settled bits
+     - 359 mV
+     - 355 mV
+   * - tail current after the wake (first burst)
+     - 6.06 mA (6.08 mA)
+     - 6.06 mA
+   * - idle current against active
+     - 0.78%
+     - 0.81%
+   * - droop, transmit and receive die
+     - 10.9 and 1.0 mV
+     - 10.8 and 1.0 mV
+   * - energy
+     - 0.648 pJ/bit
+     - 0.649 pJ/bit
+   * - time points / CPU s (process time, from the progress log)
+     - 33 187 / about 2 450
+     - 35 284 / about 2 900
+
+So ``prbs_typical`` is met: no error in 288 bits at tt. The first burst is too short for the word
+search (about 40 decisions), so its word boundary was not compared across the wake.
+
+The other corners gave no figure:
+
+- ss: the operating point fails with ``rshunt=1e9`` (it converges with 3e8 in a batch check). A
+  deserialiser deck showed the cause: the light data flip-flop's qb has no DC path while its clock
+  is low, and 1 Gohm shunts still left some parked states without a solution at ss. A 3-device
+  keeper on qb, clocked off while the stage writes, made every parked state converge there. It is
+  not in the lane yet.
+- ff, and the 2 dB lane at tt: run 0 stops with "timestep too small" at the transmit package node
+  about 120 ns into its parked idle, once the step has grown towards 1 ns. Run 1, which parks
+  from its settle and not from a burst, passes the same idle. A smaller step limit through the idle
+  or gear through the parked stretches are the next things to try.
