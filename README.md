@@ -41,8 +41,8 @@ so those corners give no lane figure yet and stand in `signoff/pending`.
 | Wake within 16 UI (stretch) | 16 UI | 20.3 UI, not met | | | transistors |
 
 The tt lane figures are from two runs side by side of 1 248 BSIM-CMG devices each (run 0 with a
-48 UI first burst, then 104 bits judged after its wake, run 1 with 184). Both runs found the
-same codes by search (trim -1, deskew 31), and both saw the data driver at 6.06 mA of tail
+48 UI first burst, then 104 bits judged after its wake, run 1 with 184). Both runs used the
+codes of one bench search (trim -1, deskew 31), and both saw the data driver at 6.06 mA of tail
 current after the wake (6.08 mA in the first burst), against 6.00 mA in the driver deck. The
 slicer-input eye of the settled bits is 355 mV with no noise or jitter, and the receive die
 droops 1.0 mV at the wake. Every one of the 127 PRBS7 patterns was judged by both slicers. The lane costs 12 to 13 CPU s a
