@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test lane lane-short lane-step channel signoff clean
+.PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer
 
 all: test lane
 
@@ -22,6 +22,15 @@ lane: venv
 
 lane-short: venv
 	$(PYTHON) benches/lane.py --channel short --corner $(CORNER)
+
+logic: venv
+	$(PYTHON) benches/logic.py
+
+blocks: venv
+	$(PYTHON) benches/blocks.py --corner $(CORNER)
+
+slicer: venv
+	$(PYTHON) benches/slicer.py --corner $(CORNER)
 
 channel: venv
 	$(PYTHON) channel/stripline.py --plot

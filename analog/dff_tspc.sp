@@ -1,4 +1,4 @@
-* True single-phase clocked flip-flop, rising edge, dynamic (holds no state with the clock parked)
+* True single-phase clocked flip-flop, rising edge, with a keeper on the output stage
 .subckt dff_tspc d ck q vdd vss
 
 * input stage, x follows d inverted while ck is low
@@ -11,10 +11,17 @@ Npre_p y ck vdd vdd pmos_lvt nfin=1 l=20n $ precharge has the whole 62.5 ps low 
 Npre_n1 y x yn vss nmos_lvt nfin=2 l=20n $ fast discharge keeps the qb dip short
 Npre_n2 yn ck vss vss nmos_lvt nfin=2 l=20n $ fast discharge keeps the qb dip short
 
-* output stage, qb driven on ck high and floating on ck low
+* output stage, qb driven while ck is high
 Nout_p qb y vdd vdd pmos_lvt nfin=2 l=20n $ restores qb after the dip at ck rise
 Nout_n1 qb ck qn vss nmos_lvt nfin=1 l=20n $ weak stack, so y wins the race at ck rise
 Nout_n2 qn y vss vss nmos_lvt nfin=1 l=20n $ weak stack, so y wins the race at ck rise
+
+* qb keeper for the low clock phase
+* Without it qb has no DC path while ck is low, and with the lane's 1 Gohm shunts the
+* deserialiser's operating point still failed in some parked clock states.
+Nkeep_n qb q qn vss nmos_lvt nfin=1 l=20n $ minimum, off through qn whenever the stage writes qb high
+Nkeep_p1 qk q vdd vdd pmos_lvt nfin=1 l=20n $ minimum, clocked off while the stage writes
+Nkeep_p2 qb ck qk vdd pmos_lvt nfin=1 l=20n $ minimum, clocked off while the stage writes
 
 * output inverter
 Nq_p q qb vdd vdd pmos_lvt nfin=2 l=20n $ next flop, one word register input and wire
@@ -27,4 +34,5 @@ Cw_y y vss {wire*cscale}
 Cw_yn yn vss {wire*cscale}
 Cw_qb qb vss {wire*cscale}
 Cw_qn qn vss {wire*cscale}
+Cw_qk qk vss {wire*cscale}
 .ends dff_tspc

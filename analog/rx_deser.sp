@@ -1,4 +1,4 @@
-* 1:8 deserialiser, dynamic data flops and static word clock dividers
+* 1:8 deserialiser, light data flip-flops and static word clock dividers
 .subckt rx_deser e o ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd vss
 
 * Dividers by 2 and 4 keep the word boundary through any idle with no clock, so they stay static
@@ -7,12 +7,13 @@ xdiv2 div2_n ck_div div2 div2_n vdd vss dff_static
 xdiv4 div4_n div2 div4 div4_n vdd vss dff_static
 
 * The ripple /4 lags ck_div by two clock-to-q delays. Retiming it on ck_div brings the word
-* clock edge back to one clock-to-q, midway between two ck_o shifts of the data below.
+* clock edge back to one clock-to-q, between two ck_o shifts of the data below.
 xword_ck div4 ck_div ck_word word_ck_n vdd vss dff_static
 
 * even decisions
 * The even decision is taken on ck_e first because the slicer changes it just after that edge,
-* and every later shift runs on ck_o, half a period away from the word clock edge.
+* and every later shift runs on ck_o, away from the word clock edge. The data flip-flops hold
+* nothing through a clock parked high, so the first word after an idle may carry stale bits.
 xe0 e ck_e e0 vdd vss dff_tspc
 xe1 e0 ck_o e1 vdd vss dff_tspc
 xe2 e1 ck_o e2 vdd vss dff_tspc
@@ -36,12 +37,8 @@ xq6 e1 ck_word q6 vdd vss dff_tspc
 xq7 o0 ck_word q7 vdd vss dff_tspc
 
 * wire loads
-* The inputs, clocks and outputs are routed across the flop array, so they carry one here too.
-Cw_e e vss {wire*cscale}
-Cw_o o vss {wire*cscale}
-Cw_ck_e ck_e vss {wire*cscale}
-Cw_ck_o ck_o vss {wire*cscale}
-Cw_ck_div ck_div vss {wire*cscale}
+* The inputs and clocks carry theirs at the level above. The word clock and the outputs are
+* driven here, so theirs are counted here.
 Cw_ck_word ck_word vss {wire*cscale}
 Cw_div2 div2 vss {wire*cscale}
 Cw_div2_n div2_n vss {wire*cscale}

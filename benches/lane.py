@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -13,8 +14,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+from model import eye  # noqa: E402
 
 UI = 62.5e-12
 T8, T4, T2 = 2 * UI, 4 * UI, 8 * UI
@@ -158,7 +162,7 @@ SOURCE_OHMS = {"phase": 100, "data": 500, "control": 200, "code": 1000, "neighbo
 NEIGHBOUR_SEEDS = (0x15, 0x2A, 0x33, 0x4C)
 SAVED = [
     "v(die_tx)", "v(die_rx)", "i(vs_txd)", "i(vs_txc)", "i(vs_rxd)", "i(vs_rxc)",
-    "v(padp)", "v(padn)", "v(rxp)", "v(rxn)",
+    "v(padp)", "v(padn)", "v(rxp)", "v(rxn)", "v(rxcp)", "v(rxcn)",
     "v(xrx.dp)", "v(xrx.dn)", "v(xrx.ep)", "v(xrx.op)", "v(xrx.ck_e)", "v(xrx.ck_o)",
     "v(vdd_txd)", *[f"v(q{bit})" for bit in range(8)], "v(ck_word)",
 ]
@@ -314,8 +318,27 @@ def word_bits(wave, vdd, start, stop):
     return measure.words_to_bits(words, list(range(8)))
 
 
-def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None):
-    """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst."""
+# Receive clock path delay at a middle deskew code (benches/blocks/clk_path.sp). The pad clock's
+# timing moves slowly, so a pad edge this far before each instant stands for the edge that made it.
+CLOCK_PATH_DELAY = 250e-12
+PAD_CLOCK_BIAS = 0.5
+
+
+def pad_clock(wave, start, stop):
+    """Rising crossings of the forwarded clock at the receive pads and their deviation from a 2 UI grid."""
+    diff = wave["v(rxcp)"] - wave["v(rxcn)"] + PAD_CLOCK_BIAS
+    edges = measure.edge_times(wave["time"], diff, PAD_CLOCK_BIAS, "rising", start, stop)
+    if len(edges) < 8:
+        raise ValueError(f"pad clock: {len(edges)} rising crossings between {start:.4g} and {stop:.4g} s")
+    deviation = np.unwrap(np.angle(np.exp(2j * np.pi * edges / T8))) * T8 / (2 * np.pi)
+    return edges, deviation
+
+
+def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None):
+    """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst.
+
+    A record dict, when given, receives the settled bits' indices in the stream and their slicer-input samples.
+    """
     instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
     first_slot_bit = max(int(round(release / UI)) - 64, 0)
     window = stream.bits[first_slot_bit:]
@@ -329,11 +352,23 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     figures = {"slicer_lag": lag + first_slot_bit}
     if enable > 0:
         figures["first_bit_ui"] = measure.first_good_bit(enable, instants, correct, UI)
+        # sampling instants of the first bits against the settled ones, each slicer on its own phase,
+        # taken from the forwarded clock at the receive pads one clock path delay earlier
+        early = (instants >= enable) & (instants < enable + JUDGE_FROM * UI)
+        late = instants >= enable + 64 * UI
+        edges, deviation = pad_clock(wave, max(enable - 1e-9, float(wave["time"][0])), stop)
+        launched = instants - np.interp(instants - CLOCK_PATH_DELAY, edges, deviation)
+        figures["sampling_shift_ui"] = measure.sampling_shift(launched, slicers, T8, early, late) / UI
+        figures["sampling_shift_grid_ui"] = measure.sampling_shift(instants, slicers, T8, early, late) / UI
 
     # eye at the slicer input on the settled bits, and how far the sampling instant is from the best phase
     settled = instants >= enable + 64 * UI
     diff = wave["v(xrx.dp)"] - wave["v(xrx.dn)"]
-    figures["eye_mv"] = 1e3 * measure.eye_height(measure.sample(wave["time"], diff, instants[settled]), expected[settled])
+    settled_samples = measure.sample(wave["time"], diff, instants[settled])
+    figures["eye_mv"] = 1e3 * measure.eye_height(settled_samples, expected[settled])
+    if record is not None:
+        record["decided"] = first_slot_bit + lag + np.flatnonzero(settled)
+        record["samples"] = settled_samples
     offsets = np.linspace(-UI / 2, UI / 2, 41)
     inside = (instants + offsets[0] > wave["time"][0]) & (instants + offsets[-1] < wave["time"][-1]) & settled
     heights = measure.eye_scan(wave["time"], diff, instants[inside], expected[inside], offsets)
@@ -363,7 +398,8 @@ HEADER_NODE = "v(xtx.xdrv.hdr)"
 def driver_figures(wave, window, rscale):
     """Tail current, header drop, pad common mode and swing of the data driver over a window.
 
-    The loads carry the tail current and the loop holds the pads' common mode at vref.
+    The loads carry the tail current and the loop holds the pads' common mode at vref. The swing
+    is the distance between the medians of the high and the low pad levels.
     """
     time_axis = wave["time"]
     header = measure.average(time_axis, wave[HEADER_NODE], *window)
@@ -374,9 +410,57 @@ def driver_figures(wave, window, rscale):
         "header_drop_mv": (measure.average(time_axis, wave["v(vdd_txd)"], *window) - header) * 1e3,
         "tail_ma": (2 * header - pads) / (50 * rscale) * 1e3,
         "pad_cm_mv": pads / 2 * 1e3,
-        "swing_mv": (np.percentile(diff, 99.5) - np.percentile(diff, 0.5)) * 1e3,
+        # settled levels, so edge overshoot from the pads' load does not count as swing
+        "swing_mv": (np.median(diff[diff > 0]) - np.median(diff[diff < 0])) * 1e3,
         "tailg_mv": measure.average(time_axis, wave["v(xtx.tailg)"], *window) * 1e3,
     }
+
+
+# The driver deck's PRBS stretch, clear of the tail turning on and of its later tailg steps
+DRIVER_DECK_WINDOW = (3e-9, 10.4e-9)
+DRIVER_DECK_NAMES = {"v(xdrv.hdr)": HEADER_NODE, "v(vdd_drv)": "v(vdd_txd)", "v(tailg)": "v(xtx.tailg)"}
+
+
+def driver_reference(corner, folder, tailg_volts, channel, wire="0.15f"):
+    """Tail current and pad swing of the driver deck with its tail gate held where the lane held it.
+
+    The deck's lumped far end is replaced by the lane's channel and termination, because the
+    channel's impedance does not follow rscale and sets the pad levels between reflections.
+    """
+    body = (spice.ROOT / "benches" / "blocks" / "cml_driver.sp").read_text()
+    body = re.sub(r"(?m)^\.param vtg=.*$", f".param vtg={tailg_volts:.5f}", body)
+    body = re.sub(r"(?m)^(Cpad_[pn]|Cfar_[pn]) .*$\n", "", body)
+    body = re.sub(r"(?m)^Rterm_p padp ct ", "Rterm_p farp ct ", body)
+    body = re.sub(r"(?m)^Rterm_n padn ct ", "Rterm_n farn ct ", body)
+    subckt = CHANNELS[channel]["subckt"]
+    body += "\n".join([
+        f".include {spice.ROOT}/channel/{subckt}.sp",
+        f"xchannel na1 padp padn na2 fa1 farp farn fa2 0 {subckt}",
+        *[f"r{near} {near} vref {SOURCE_OHMS['neighbour']}" for near in ("na1", "na2")],
+        *[f"r{far} {far} c{far} 50\nc{far} c{far} 0 2p" for far in ("fa1", "fa2")],
+    ]) + "\n"
+    body = re.sub(r"(?m)^\.tran .*$", ".tran 0.25p 10.6n", body)
+    body = re.sub(r"(?ms)^\.meas .*?$\n", "", body)
+    body = re.sub(r"(?ms)^\.control.*?^\.endc", "\n".join([
+        ".control", "save " + " ".join(["time", "v(padp)", "v(padn)", *DRIVER_DECK_NAMES]), "run", "write driver.raw", ".endc"]), body)
+    name = f"driver_{1e3 * tailg_volts:.1f}mv"
+    spice.run(spice.deck(body, corner, wire=wire, title=name), Path(folder) / name, "driver")
+    wave = spice.read_raw(Path(folder) / name / "driver.raw")
+    for deck_name, lane_name in DRIVER_DECK_NAMES.items():
+        wave[lane_name] = wave[deck_name]
+    return driver_figures(wave, DRIVER_DECK_WINDOW, spice.CORNERS[corner]["rscale"])
+
+
+def driver_match(lane_figures, reference):
+    """Largest difference of tail current and swing from the driver deck, in percent, signed."""
+    worst = 0.0
+    for key in ("tail_ma", "swing_mv"):
+        if not reference[key] > 0:
+            raise ValueError(f"driver deck {key} is not positive: {reference[key]}")
+        difference = 100 * (lane_figures[key] - reference[key]) / reference[key]
+        if abs(difference) > abs(worst):
+            worst = difference
+    return worst
 
 
 def supply_figures(wave, plan, vdd):
@@ -619,7 +703,8 @@ def one_run(job):
     figures["cpu_per_ui_s"] = (figures["cpu_wake_s"] + figures.get("cpu_first_burst_s", 0.0)) / running_ui
     figures["wall_s"] = time.time() - started
 
-    wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"])
+    record = {"bits": stream.bits}
+    wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"], record=record)
     figures.update(wake)
     if plan.first_bits:
         # A first burst too short for the word search is judged on its slicer decisions alone,
@@ -645,14 +730,22 @@ def one_run(job):
     figures["settle_tailg_mv"] = 1e3 * measure.average(wave["time"], wave["v(xtx.tailg)"], settled - 20e-9, settled)
     figures["settle_tailg_drift_mv"] = figures["settle_tailg_mv"] - 1e3 * measure.average(
         wave["time"], wave["v(xtx.tailg)"], 10e-9, 30e-9)
-    return index, figures, seen
+    return index, figures, seen, record
+
+
+def model_pulses(channel, corner, folder, wire):
+    """The corner's pulse responses and preamp fit for the bit-by-bit model (the blocks bench's own pulse run)."""
+    os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
+    pulses, _, _ = blocks.pulse_run(channel, corner, folder, wire)
+    return pulses
 
 
 def combine(results):
     """Lane figures from the runs: bits and errors summed, the worst of every limit taken."""
     figures = {}
-    runs = [figures_of_run for _, figures_of_run, _ in sorted(results, key=lambda item: item[0])]
-    worst = ("first_bit_ui", "idle_pct", "droop_mv", "droop_tx_mv", "droop_rx_mv", "energy_pj", "eye_mv")
+    runs = [result[1] for result in sorted(results, key=lambda item: item[0])]
+    worst = ("first_bit_ui", "idle_pct", "droop_mv", "droop_tx_mv", "droop_rx_mv", "energy_pj", "eye_mv",
+             "sampling_shift_ui")
     if not all(np.isfinite(run[key]) for run in runs for key in worst):
         raise ValueError("combine: a run figure is not finite")
     figures["errors"] = sum(run["errors"] for run in runs)
@@ -661,8 +754,9 @@ def combine(results):
     for key in ("idle_pct", "droop_mv", "droop_tx_mv", "droop_rx_mv", "energy_pj"):
         figures[key] = max(run[key] for run in runs)
     figures["eye_mv"] = min(run["eye_mv"] for run in runs)
+    figures["sampling_shift_ui"] = max((run["sampling_shift_ui"] for run in runs), key=abs)
     for slicer, name in ((0, "even"), (1, "odd")):
-        figures[f"patterns_{name}"] = len(set().union(*(seen[slicer] for _, _, seen in results)))
+        figures[f"patterns_{name}"] = len(set().union(*(result[2][slicer] for result in results)))
     return figures, runs
 
 
@@ -758,11 +852,40 @@ def main():
     plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle)
     jobs = [(index, plan, args.channel, corner, codes, str(folder), args.method, args.wire, args.reuse)
             for index, plan in enumerate(plans)]
-    with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
+    with ProcessPoolExecutor(len(jobs) + 1, mp_context=get_context("spawn")) as pool:
+        pulses = pool.submit(model_pulses, args.channel, corner, str(folder / "model"), args.wire)
         results = list(pool.map(one_run, jobs))
+        pulses = pulses.result()
 
     figures, runs = combine(results)
     figures.update({f"code_{name}": value for name, value in codes.items()})
+
+    # tail current and swing of every burst against the driver deck at the burst's tail gate voltage
+    # bursts whose tail gates lie within 0.5 mV share one deck run
+    bursts = [(f"run{index}_{part}", run, part) for index, run in enumerate(runs) for part in ("first", "wake")
+              if f"{part}_tailg_mv" in run]
+    levels = sorted({round(run[f"{part}_tailg_mv"] * 2) / 2 for _, run, part in bursts})
+    with ThreadPoolExecutor(min(len(levels), 2)) as pool:
+        decks = dict(zip(levels, pool.map(lambda level: driver_reference(corner, folder / "driver", level / 1e3, args.channel,
+                                                                          args.wire), levels)))
+    references = [decks[round(run[f"{part}_tailg_mv"] * 2) / 2] for _, run, part in bursts]
+    matches = []
+    for (label, run, part), reference in zip(bursts, references):
+        mine = {key: run[f"{part}_{key}"] for key in ("tail_ma", "swing_mv")}
+        matches.append(driver_match(mine, reference))
+        figures[f"{label}_deck_tail_ma"] = reference["tail_ma"]
+        figures[f"{label}_deck_swing_mv"] = reference["swing_mv"]
+    figures["driver_match_pct"] = max(matches, key=abs)
+
+    # noiseless model eye on each run's own bits and sampling instants
+    agreements = []
+    for index, _, _, record in sorted(results, key=lambda item: item[0]):
+        agreement = eye.eye_error_pct(pulses["victim"], record["bits"], record["decided"], record["samples"],
+                                      preamp=pulses["preamp"])
+        agreements.append(agreement["eye_error_pct"])
+        for key in ("model_eye_mv", "transistor_eye_mv", "model_phase_ps", "model_rms_error_mv"):
+            figures[f"run{index}_{key}"] = agreement[key]
+    figures["eye_error_pct"] = max(agreements)
     for index, run in enumerate(runs):
         for key, value in run.items():
             figures[f"run{index}_{key}"] = value

@@ -353,3 +353,35 @@ def edge_times(times, v, threshold, direction, t_start, t_stop):
     before, after = level[index], level[index + 1]
     fraction = (threshold - before) / (after - before)
     return grid[index] + fraction * (grid[index + 1] - grid[index])
+
+
+def sampling_shift(instants, slicers, period, early, settled):
+    """Largest shift of an early sampling instant from its slicer's settled phase, signed, in seconds.
+
+    Each slicer keeps its own phase on the clock period, so the even-to-odd spacing does not count.
+    """
+    instants = _array("instants", instants)
+    slicers = _array("slicers", slicers)
+    period = _scalar("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    early = np.asarray(early)
+    settled = np.asarray(settled)
+    if early.dtype != bool or settled.dtype != bool:
+        raise ValueError("early and settled must be boolean masks")
+    _same_length(instants=instants, slicers=slicers, early=early, settled=settled)
+    if np.any(early & settled):
+        raise ValueError("an instant is both early and settled")
+
+    worst = 0.0
+    for slicer in np.unique(slicers):
+        mine = slicers == slicer
+        if not np.any(mine & early) or np.count_nonzero(mine & settled) < 4:
+            raise ValueError(f"slicer {slicer:g} needs early instants and at least four settled ones")
+        angle = 2 * np.pi * instants / period
+        reference = np.angle(np.mean(np.exp(1j * angle[mine & settled])))
+        shift = (np.mod(angle[mine & early] - reference + np.pi, 2 * np.pi) - np.pi) * period / (2 * np.pi)
+        largest = shift[np.argmax(np.abs(shift))]
+        if abs(largest) > abs(worst):
+            worst = float(largest)
+    return worst

@@ -59,6 +59,14 @@ Floating load nodes in idle
    kicked below ground by the enable edges. They are parked now, and the one-shot that sets the
    fast bias holds still through idle.
 
+Two bias modes with two offsets
+   Scaling the loads with the fast tail still left each mode with its own offset, and no refresh
+   was long enough for the slow burst mode to remove what the fast refresh mode left. At ss the
+   tail gate was still 2.72 mV low 1 ns after the fourth wake. The loop now has one 12 uA bias for
+   bursts and refreshes, sized for five time constants within a 400 ns refresh at ss, and the
+   one-shot is gone. The hold switch went from 8 to 24 fins, so the reservoir joins faster. The
+   error 1 ns after the fourth wake is now about -0.6 mV at tt and ff and -1.05 mV at ss.
+
 Serialiser
 ----------
 
@@ -113,6 +121,24 @@ Trim range and step at ss
    ladder's middle step shrank to 0.27 LSB. Two-fin drivers and a scale of 0.55 give +-121 mV at
    ss and a smallest step of 0.64 LSB.
 
+Trim range short at ss for a large seed
+   In the eight-seed slicer bench at ss (``benches/slicer.py --corner ss``), seed s3 has an
+   untrimmed offset of -84.7 mV at the slicer input and needs trim word 127, the end of the range.
+   Its residual there is -0.24 mV, but the calibration engine treats the code as saturated and
+   faults the lane. Two causes add up. The draw is large: with mismatch on one part at a time at
+   tt, the preamp pair alone gives -43.5 mV (about 3.3 sigma of the pair) and the strongarm alone
+   -45.4 mV, of which -31.3 mV comes from the regeneration pair that the offset budget did not
+   count. The trim also falls short of the planned +-105 mV at ss, because its step shrinks toward
+   the ends, from about 1.57 mV near mid-scale to about 1.34 mV on average up to word 127, so the
+   last word reaches about 85 mV. Not fixed yet. A larger trim pair, a wider ladder swing or less
+   compression at the ends would restore the cover, and the offset budget must count the latch pair.
+
+Slicer bench stopped at the threshold
+   With a 2 ps maximum step the eight-seed slicer bench stopped with "timestep too small" at ff
+   with trap and at tt and ff with gear, each time as the latch flipped for an input a fraction
+   of a millivolt from its threshold. ``rshunt=1e9`` did not help. Gear with a 1 ps maximum step
+   ran every deck at all three corners, at about 1.7 times the cost.
+
 Deserialiser and flip-flop
 --------------------------
 
@@ -126,6 +152,13 @@ Word clock racing the even register
    With each slicer's shift register on its own clock, the word clock edge raced the even
    register. The even decision is now taken on ck_e and every later shift runs on ck_o, half a
    period away from the word clock edge.
+
+Floating output of the light flip-flop
+   The TSPC flip-flop's qb has no DC path while its clock is low. With the lane's 1 Gohm shunts
+   the lane's operating point failed at ss, and at ff the lane stopped with "timestep too small"
+   about 120 ns into the parked idle. A three-device keeper now holds qb while the clock is low,
+   and it is clocked off while the stage writes. With it the ss operating point converges and the
+   ff run passed 300 ns into the parked idle, so the floating node was the likely cause of both.
 
 Receive clock path
 ------------------
@@ -208,6 +241,58 @@ KLU
    With ``.options klu`` the lane's operating point fails with a singular matrix, also with a
    1 Tohm shunt, and in the first lane the transient stalled at the first gating edge. The lane
    runs on Sparse 1.3.
+
+Model
+-----
+
+Preamp compression in the superposed pulse
+   Superposing the slicer-input pulse directly missed the 7 dB transistor eye by 5.6% at tt and
+   6.6% at ss at the eye centre, and by up to 25% 10 ps off it. The preamp compresses, with its
+   knee at about 110 mV at the pads against pad levels of about 143 mV. Pulses are now superposed
+   at the receiver pads and the sum passes through a tanh curve and a pole fitted from the same
+   run, which brings the error under 1%.
+
+Ill-posed wake fit
+   The first wake fit started when the tail current reached half its settled value and fitted a
+   swing step after a release that came long after the tail had settled. The fit returned a step
+   of -3e9 and a first good bit of 31 UI. Fitting the tail from 90% of its settled value captures
+   the overshoot and its decay and gives a 64 ps time constant at tt.
+
+Jitter grid cut short
+   The jitter grid first stopped at 6.5 sigma, which dropped the 1e-12 tail (7.1 sigma two-sided)
+   and read the eye high. It now reaches 8 sigma, and a known-answer test covers it.
+
+Pulse deck step
+   At a 1 ps maximum step the 7 dB eye read 1.2% below a 0.25 ps run at tt. At 0.5 ps it is within
+   0.3%, so the pulse decks use 0.5 ps.
+
+Logic
+-----
+
+Engine writes on the wrong lane
+   The calibration engine registered its code and result writes on the same edge that moved its
+   lane index on, so each lane's final trim and status were stored in the next lane. Every lane
+   kept its last check code, three steps above its result (about -4 mV of residual offset), and
+   lane 0 took lane 15's code. Both engines now register the lane with each write.
+
+Last words held in the receive pipeline
+   The forwarded word clock stops when the gates park, so the last words of a burst sat in the
+   receive gearbox and the FIFO write stage until the next burst. The receivers were also switched
+   off in the same cycle as the gates, so the last byte came in as zeros. Every way into IDLE from
+   a mode with open gates now sends two flush words with the gates open, parks the gates for one
+   cycle, and only then turns drivers and receivers off.
+
+Error counter armed on leftover words
+   The error counter armed after any four words in ACTIVE. At the first burst those were idle
+   words still leaving the pipeline, so it counted flags while the checker locked onto the PRBS.
+   It now arms only after four words in a row without a flag, and a status bit shows whether it
+   has locked, so a lane that never locks can't pass as error-free.
+
+Word-clock domain never reset in simulation
+   The receive gearbox and the FIFO write side run on the word clock, which does not run during
+   reset, so they rely on reset being asserted asynchronously. The harness started the reset at 0
+   with no edge, and those flip-flops stayed unknown. The harness now starts the reset unknown, and
+   the reset test asserts it from unknown, as at power-up.
 
 Bench tools
 -----------

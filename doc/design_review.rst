@@ -26,9 +26,9 @@ First review
      - Guarded isolation switch with near zero volts across it in hold, filter sized for 5 mV droop
        over the hold limit at ss 105 C, refresh with a fast-settle loop bias until settled.
      - ``benches/blocks/cm_loop_hold.sp`` (four 50 us holds with refreshes, tail-gate error at each
-       wake) at tt, ss and ff: -1.35, -2.72 and -1.37 mV 1 ns after the fourth wake. The ss figure
-       misses the 2 mV target and stands in ``signoff/pending``. The lane wake after the last hold
-       is still to come.
+       wake) at tt, ss and ff: -0.57, -1.05 and -0.59 mV 1 ns after the fourth wake, with one loop
+       bias for bursts and refreshes. The lane wake after the last hold is still to come
+       (``review_r1_lane_wake``).
    * - R2
      - The receiver is enabled one flight after transmit enable, about 150 ps before the parked
        clock level arrives. With the clock path's offset of the wrong sign, ck toggles once before the
@@ -160,8 +160,8 @@ concern the logic, which is not built yet. Their rules are written into the logi
      - ``python3 benches/run_block.py benches/blocks/cm_loop_hold.sp --corner ff --temp 105``
        droops 0.21 uV/us, three times the tt figure but only 10 uV over a 50 us hold, because the
        guarded switch sees almost no voltage. The hold default is not bound by leakage. The
-       tail-gate error 1 ns after the fourth wake is -2.07 mV there against the 2 mV target of R1,
-       which stands in ``signoff/pending``.
+       tail-gate error 1 ns after the fourth wake was -2.07 mV there with the earlier two-bias
+       loop and -0.58 mV with the single bias (run before it was committed, not rerun).
 
 Review of the first lane
 ------------------------
@@ -193,9 +193,9 @@ case in the rebuilt lane.
      - high
      - One tree whose last stage gives q and qb.
      - ``benches/blocks/tx_serializer.sp`` prints ``op_q_qb_diff_mv`` (700 mV at tt). The lane prints
-       tail current and swing in the first burst and after the wake (``run0_first_tail_ma``,
-       ``run0_wake_tail_ma``). Their comparison with the driver deck at the same tail gate voltage is
-       not automated yet.
+       tail current and swing in the first burst and after the wake, runs the driver deck at each
+       burst's tail gate voltage into the lane's channel, and prints the largest difference as
+       ``driver_match_pct``.
    * - L3
      - The receive clock crossed about 42 stages, D was 250 to 390 ps at tt and moved 0.44 to
        0.83 ps per mV of supply.
@@ -234,8 +234,9 @@ case in the rebuilt lane.
      - high
      - A per-lane duty trim in clk_buf, about +-25 ps at ss in steps of at most 2 ps.
      - ``benches/blocks/clk_path.sp`` prints the trim span (-26.2 to +29.6 ps at ss).
-       ``benches/blocks/clk_buf.sp`` checks every step but has not been run (pending as
-       ``clk_buf_steps``). Training by the logic is still to come.
+       ``benches/blocks/clk_buf.sp`` at tt gives a largest step of 3.15 ps against 2 ps, so the
+       trim misses its step (pending as ``clk_buf_steps``). The deskew engine in ``rtl/`` sets
+       each lane's deskew code and then its duty trim on its own plant.
    * - L10
      - The device count alone brings the lane to about 12 CPU s a UI, so two runs of 227 UI take
        about 49 minutes.
@@ -253,4 +254,6 @@ case in the rebuilt lane.
      - medium
      - An RC-filtered supply for the whole receive clock path.
      - ``benches/blocks/clk_path.sp`` prints the wake shift at code 63 through the filter: 2.4, 4.4 and
-       1.4 ps at tt, ss and ff against 6 ps. The lane's own shift figure is still to come.
+       1.4 ps at tt, ss and ff against 6 ps. The lane prints ``sampling_shift_ui``, each slicer's
+       sampling instants in the first 32 UI against its settled phase, taken from the forwarded
+       clock at the receive pads one clock path delay earlier.

@@ -1,31 +1,439 @@
 Lane logic
 ==========
 
-The logic runs at 1 GHz with sixteen bits a lane for sixteen lanes. It is not built yet. This page
-holds the rules that it must follow, so the logic bench can check each one when it is written.
+The logic runs at 1 GHz with sixteen bits a lane for sixteen lanes. Its top level is
+``rtl/lane_group.sv``, which holds the sixteen lanes, one mode sequencer for the group, one
+offset-calibration engine and one deskew engine shared by the lanes, and the registers. Everything
+runs on the core clock except three small islands: the transmit gearboxes and the gate flop run on
+ck2 (2 GHz, rising edges on the core edges), and each lane's receive gearbox and FIFO write side run
+on that lane's forwarded word clock, which stops whenever the forwarded clock is parked.
+
+Data path
+---------
+
+On the transmit side each core cycle picks one word per lane from the idle word (``0f0f``), the
+PRBS, the alignment word (``0f35``) or the port's payload. The 16:8 gearbox launches the low byte on
+the first ck2 rising edge after the core edge and the high byte one ck2 cycle later, and the mux
+tree takes each byte on ck2 falling. The PRBS (7, 15 or 31) moves on only for words that go out
+through open clock gates, so the far checker sees one unbroken sequence across bursts.
+
+On the receive side the 8:16 gearbox pairs the deserialiser's bytes (``q0`` earliest) into words on
+the word clock. A gray-pointer FIFO with two-flop synchronisers carries them to the core clock, and
+the bit slip then picks the word boundary out of the current and previous word. The pairing flop
+keeps its state while the word clock is stopped, as the analog dividers do, so word alignment holds
+across bursts.
+
+Two self-synchronising checkers look at the unslipped word, one at the even bits (even slicer) and
+one at the odd bits (odd slicer). This works because every other bit of a PRBS obeys the same
+recurrence as the whole sequence. Each wrong bit raises three flags (the bit and its two taps), and
+the flags are charged to the slicer that made the error, which is what the engines need. The error
+counter saturates at 65 535 and starts counting once four words in a row have passed the checkers in
+ACTIVE. From then on it stays armed through idles, so a bit lost at a wake shows up as flags in the
+next burst. A lane whose checker never arms is reported as not locked.
 
 Sequencing
 ----------
 
 One mode sequencer serves the group. All sixteen data lanes and the clock lane sleep, refresh and
 wake together, because they share one forwarded clock driver, one cml2cmos and one clk_dist. Only
-calibration, training and fault status are kept per lane.
+calibration, training and fault status are kept per lane. The enables in each mode follow the
+architecture's mode table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tx_en
+     - clock_tx_en
+     - rx_en
+     - gate_en
+     - loop_en
+     - fast_settle
+   * - OFF (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - SETTLE (1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - CAL (2)
+     - 0
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+   * - TRAIN (3)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+   * - IDLE (4)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ACTIVE (5)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+   * - REFRESH (6)
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+
+A set ``run`` bit takes the group from OFF to SETTLE, then to CAL, TRAIN and IDLE as each step
+finishes. Each of CAL and TRAIN can be skipped by its register bit, which leaves the codes at their
+reset values.
 
 Wake from IDLE turns the header and tail on, enables the receiver through the sideband one flight
-time later, and releases the clock gates at the 2 GHz boundary 8 UI after enable. A burst request
-in REFRESH enables the receiver at once and still waits the full 8 UI before the clock gates are
-released, because the receiver needs that time to settle.
+time later, and releases the clock gates at the 2 GHz boundary 8 UI after enable. In the logic the
+enables and the gate request leave through one register stage on the same core edge, and the gate
+flop on ck2 passes the request on the next ck2 edge, 500 ps later. ``data_valid`` follows two cycles
+after the enables. A burst request in REFRESH enables the receiver at once and still waits the full
+8 UI before the clock gates are released, because the receiver needs that time to settle. The
+driver is already on in REFRESH, so only the receiver enable and the gates change.
 
-The hold timer is cleared only after the loop has been closed for long enough to settle (five time
-constants). After a shorter burst it continues from its previous count, so short bursts can't hold
-off REFRESH. The hold default is set from a cm_loop leakage run at ff, 0.735 V and 105 C with the
-smallest filter capacitor.
+Every way into IDLE from a mode with open gates runs in reverse. Two flush words go out with the gates still open, so the last
+data reaches the FIFO before the word clock stops (the flush words carry the PRBS in PRBS mode and
+the idle word otherwise). The gates then park for one cycle, and only after that are the drivers and
+receivers turned off. A new request during the flush keeps the group in ACTIVE.
+
+The hold timer counts every cycle that the loop is open (IDLE and CAL) and sends the group from
+IDLE to REFRESH when it reaches ``HOLD_LIMIT``. It is cleared only after the loop has been closed
+for ``REFRESH_LIMIT`` cycles in a row, which is long enough to settle (five time constants). After a
+shorter burst it continues from its previous count, so short bursts can't hold off REFRESH. REFRESH
+ends when that settle count is reached. The hold default is set from a cm_loop leakage run at ff,
+0.735 V and 105 C with the smallest filter capacitor. That run droops 10 uV over 50 us, so the
+default is the architecture's 50 us and leakage does not bind it.
+
+The refresh default of 2 us is five time constants of the loop at ss, where the cm_loop deck settles
+from a grounded tail gate to 2 mV in 2.06 us (about 5.3 time constants). The settle default of 2 us
+is the architecture's and sits 3% below that ss settling time.
+
+Calibration
+-----------
+
+CAL trims both slicers of a lane with the pads at vref, so a decision of one means that the offset
+lies above the trim. The engine takes the enabled lanes in turn. For each lane it runs a seven-step
+successive approximation on the even and odd codes together, judging each trial on 32 decisions per
+slicer after an 8-cycle wait, and keeps a bit when at least 16 of the 32 decisions are one. It then
+checks that at least 24 decisions are one two codes below the result and at most 8 are one three
+codes above it, which gives two steps of margin on each side. A lane that fails the check is
+searched again within its budget.
+
+The trim codes are sign and magnitude as ``trim_dac`` takes them (bit 6 set is negative), and code
+``m`` trims ``(m + 0.5)`` steps. Internally the search runs in offset binary, where code ``u``
+trims ``(u - 63.5)`` steps.
+
+Each lane gets a fixed budget (``CAL_BUDGET``, 3 us) counted from when the engine takes it up. A
+lane ends in FAULT, with its cause in ``LANE_STATUS``, when its code saturates (the check fails on a
+code clamped at either end of the range), when its decisions never turn over within the budget, or
+when it is disabled while the engine holds it. In each case the engine moves on to the next lane, so
+one bad lane costs the others nothing.
 
 Training
 --------
 
-The duty-cycle trim of the shared cml2cmos is trained once for the group and frozen before any
-lane's deskew sweep. Per-lane training, retraining and time-outs change only that lane's deskew
-code. The calibration and deskew engines take the lanes in turn with a fixed budget per lane,
-counted from when the engine takes the lane up. A lane that overruns is faulted and the engine
-moves on.
+The duty-cycle trim of the shared cml2cmos (dcc) is trained once for the group and frozen before any
+lane's deskew sweep. The group pass visits each calibrated lane, finds its even eye with a deskew
+sweep on every other code, sets the deskew code at that eye's centre and sweeps dcc over its 16
+codes to find the centre of the odd eye. dcc is then set to the rounded mean of those centres and
+frozen until the next start. A lane with no eye in the group pass is only left out of the mean. The group pass moves a lane's deskew code only to find its eye, and the lane pass starts
+that lane over once dcc is frozen.
+
+The lane pass takes each lane in turn. It sweeps the deskew code (sk) over 64 codes and sets it at
+the centre of the even eye, then sweeps the lane's own duty trim (dcl) over 32 codes and sets it at
+the centre of the odd eye, then steps the bit slip until four words in a row show the alignment
+word. An eye is the longest run of codes where 32 bits per slicer raise no checker flag. Per-lane
+training, retraining and time-outs change only that lane's deskew code, duty trim and slip.
+Training always runs on PRBS7 whatever the register asks, because its checker trusts a word one word
+after a code change and the engines wait only 8 cycles.
+
+The deskew engine has the same budget rule as the calibration engine (``TRAIN_BUDGET``, 3 us per
+visit, counted from when the engine takes the lane up). A lane that overruns in either pass ends in
+FAULT, and so does a lane that shows no even or odd eye or never shows the alignment word in the
+lane pass. In each case the engine moves on.
+
+Registers
+---------
+
+The register port is synchronous to the core clock. A write takes effect on the edge where
+``reg_write`` is high, and ``reg_read_data`` shows the register at ``reg_address`` one cycle later.
+Addresses are word addresses. Lane ``n`` has its four registers at ``0x40 + 4n`` onwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 8 66
+
+   * - Address
+     - Name
+     - Access
+     - Fields (reset value)
+   * - 0x00
+     - CONTROL
+     - RW
+     - [0] run (0), [1] burst request, ORed with the ``burst_request`` pin (0), [3:2] PRBS
+       7/15/31 as 0/1/2 (0), [4] calibrate (1), [5] train (1), [6] PRBS as payload (0), [7] count
+       checker flags (0)
+   * - 0x01
+     - LANE_ENABLE
+     - RW
+     - [15:0] one bit a lane (ffff)
+   * - 0x02
+     - STATUS
+     - RO
+     - [2:0] mode, [3] data valid, [4] calibration busy, [5] training busy, [6] dcc frozen, [11:8]
+       dcc, [15:12] lane held by the busy engine, [16] a FIFO has overflowed
+   * - 0x03
+     - COMMAND
+     - WO
+     - [0] clear every error counter
+   * - 0x04
+     - SETTLE_LIMIT
+     - RW
+     - [19:0] cycles in SETTLE (2000)
+   * - 0x05
+     - CAL_BUDGET
+     - RW
+     - [19:0] calibration cycles per lane (3000)
+   * - 0x06
+     - TRAIN_BUDGET
+     - RW
+     - [19:0] training cycles per lane and visit (3000)
+   * - 0x07
+     - HOLD_LIMIT
+     - RW
+     - [19:0] open-loop cycles before REFRESH (50000)
+   * - 0x08
+     - REFRESH_LIMIT
+     - RW
+     - [19:0] closed-loop cycles that count as settled (2000)
+   * - 0x09
+     - WAKE_LIMIT
+     - RW
+     - [19:0] cycles from ACTIVE to data valid (2)
+   * - 0x0a
+     - HOLD_COUNT
+     - RO
+     - [19:0] hold timer
+   * - 0x40 + 4n
+     - LANE_STATUS
+     - RO
+     - [2:0] state (0 off, 1 waiting, 2 calibrated, 3 ready, 4 fault), [7:4] cause, [11:8] slip,
+       [12] FIFO overflow, [13] checker locked
+   * - 0x41 + 4n
+     - LANE_TRIM
+     - RO
+     - [6:0] even trim te (0), [14:8] odd trim to (0)
+   * - 0x42 + 4n
+     - LANE_SKEW
+     - RO
+     - [5:0] deskew code sk (32), [12:8] duty trim dcl (16)
+   * - 0x43 + 4n
+     - LANE_ERRORS
+     - RO
+     - [15:0] checker flags, saturating
+
+.. list-table:: Fault causes in LANE_STATUS
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Cause
+     - Meaning
+   * - 1
+     - even slicer trim saturated (offset beyond the trim range)
+   * - 2
+     - odd slicer trim saturated
+   * - 3
+     - calibration did not settle within its budget
+   * - 4
+     - lane disabled while an engine held it
+   * - 5
+     - no even eye in the deskew sweep
+   * - 6
+     - no odd eye in the duty sweep
+   * - 7
+     - no word boundary found
+   * - 8
+     - training budget overrun
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``, ``ck2``, ``rst_n``
+     - in
+     - core clock, 2 GHz transmit clock, asynchronous reset (released per domain by two flops)
+   * - ``ck_word[15:0]``
+     - in
+     - forwarded word clock of each lane (``ck_word`` of ``lane_rx``)
+   * - ``burst_request``
+     - in
+     - burst request from the port logic
+   * - ``tx_payload[255:0]``, ``tx_accept``
+     - in, out
+     - sixteen bits a lane, taken in each cycle where ``tx_accept`` is high
+   * - ``rx_payload[255:0]``, ``rx_valid[15:0]``
+     - out
+     - received words after the bit slip
+   * - ``tx_byte[127:0]``
+     - out
+     - serialiser bytes on ck2
+   * - ``rx_byte[127:0]``
+     - in
+     - deserialiser bytes ``q7..q0`` on each lane's word clock
+   * - ``te``, ``to`` (7 bits a lane), ``sk`` (6), ``dcl`` (5), ``dcc[3:0]``
+     - out
+     - analog codes as ``analog/lane_rx.sp`` takes them
+   * - ``tx_en[15:0]``, ``rx_en[15:0]``
+     - out
+     - driver and receiver enables, off for a disabled or faulted lane
+   * - ``clock_tx_en``, ``gate_en``, ``loop_en``, ``fast_settle``
+     - out
+     - clock driver, clock gates (ck2 domain), cm_loop closed, cm_loop fast-settle bias
+   * - ``mode[2:0]``, ``data_valid``
+     - out
+     - group mode and data valid
+   * - ``reg_address[7:0]``, ``reg_write``, ``reg_write_data[31:0]``, ``reg_read_data[31:0]``
+     - in, out
+     - register port
+
+Logic bench
+-----------
+
+``benches/logic.py`` runs the reset test and seven cases and prints ``failures`` (failed checks over
+every case) and ``unknown_outputs``. The cases are cocotb tests (``tb/test_lane_group.py``) in
+Icarus, closed around the lane plant of ``tb/plant.py``. The plant keeps its parameters in one dict
+per corner, taken from the block decks and the architecture's offset budget. Each lane gets slicer
+offsets (26 mV sigma at the slicer input), a clock-to-data skew, a lane duty error, a bit delay
+and, for the group, a cml2cmos duty error, all drawn from fixed seeds. A slicer decides one with
+probability ``Phi((offset - trim) / 1.5 mV)`` while the driver is off, and a data bit is wrong with
+the probability that 1 ps rms jitter takes the sampling instant outside an eye of 16 ps half width.
+The bench draws those bits every cycle from a fixed seed, and the harness (``tb/plant_harness.sv``)
+carries the transmitted bytes to the receive side with each lane's bit delay. A clock release less than 8 UI
+after the receivers were enabled swallows two bits in every enabled lane, as the divider would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Case
+     - What happens
+     - Checks
+   * - ``case_normal``
+     - sixteen lanes with seeded offsets go through CAL and TRAIN, then carry one PRBS burst
+     - every lane READY, residual offset within two trim steps, both samples within a quarter of
+       the eye of its centre, dcc within two codes of the plant's group optimum, burst free of
+       flags with every word aligned
+   * - ``case_saturated``
+     - lane 5's even offset is 1.4 times the trim range
+     - lane 5 alone in FAULT with cause 1 and its receiver off, the others READY
+   * - ``case_unsettled``
+     - lane 9 decides at random
+     - lane 9 alone in FAULT with cause 3, CAL lasting one budget and a short search per other lane
+   * - ``case_disabled``
+     - lane 3 is disabled in the middle of CAL and lane 11 in the middle of its lane pass
+     - both in FAULT with cause 4, the others READY
+   * - ``case_refresh_wake``
+     - burst requests at the first, middle and last cycle of REFRESH, each followed by a burst from
+       IDLE
+     - ACTIVE within one cycle, gates released exactly 500 ps after the receiver enable, the bit
+       alignment of every lane unchanged, no checker flag
+   * - ``case_short_bursts``
+     - six 20-cycle bursts 300 cycles apart against a 400-cycle hold, then one burst longer than the
+       refresh
+     - REFRESH comes during the short bursts and never later than the hold, the long burst clears
+       the hold timer, and the next REFRESH waits a full hold
+   * - ``case_shared_dcc``
+     - lane 7 has no eye and the group duty error is three dcc steps
+     - dcc frozen once before the first lane-pass deskew write and never moved after, near the group
+       optimum, lane 7 in FAULT with cause 5, the others READY
+
+The reset test (``tb/reset_tb.sv``) holds reset with the clocks running, releases it, and runs the
+group through every mode with short limits. It counts the output ports that show an unknown bit at
+any of about 3 000 checks.
+
+Results
+-------
+
+The figures below are from ``.venv/bin/python benches/logic.py`` (plant at tt), which printed
+``failures = 0`` and ``unknown_outputs = 0``. It ran in 12 min 55 s of wall time and 11 min 46 s of
+CPU on one core of a shared machine. Each case with CAL and TRAIN took 141 to 159 s, because Icarus
+runs the sixteen lanes at about 300 core cycles a second while data flows, and each sequencer case
+took 6 to 7 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Failed
+     - Notes
+   * - ``case_normal``
+     - 9
+     - 0
+     - dcc 6 against a plant optimum of 6.19
+   * - ``case_saturated``
+     - 6
+     - 0
+     -
+   * - ``case_unsettled``
+     - 6
+     - 0
+     - CAL took 4 909 cycles, one 3 000-cycle budget and about 130 cycles per other lane
+   * - ``case_disabled``
+     - 6
+     - 0
+     -
+   * - ``case_refresh_wake``
+     - 14
+     - 0
+     - gates released 500 ps after the receiver enable in all three positions
+   * - ``case_short_bursts``
+     - 7
+     - 0
+     - REFRESH entered at 401 to 402 open cycles against a 400-cycle hold
+   * - ``case_shared_dcc``
+     - 9
+     - 0
+     - dcc 4 against a plant optimum of 3.42
+   * - reset test
+     - 3 028
+     - 0
+     - no output port unknown at any check
+
+Only the tt plant has been run. The ss and ff dicts in ``tb/plant.py`` (``--corner ss`` or ``ff``)
+are there for the model to feed, and their cases have not been run.
+
+Every module synthesises on its own with Yosys (``read_slang`` and ``synth``). The sixteen-lane top
+``lane_group`` comes to 26 945 generic cells, 7 216 of them flip-flops, and one lane to 1 392. The
+OpenROAD flow has not been run on it yet.
+
+The logic's planted fault, ``tests/faults/cal_timeout_from_entry.patch``, counts the calibration
+time-out from entry to CAL instead of from when the engine takes the lane up. Applied to a copy of
+the project, the bench printed ``failures = 1``, because in ``case_unsettled`` lane 9 used up the
+budget and lanes 10 to 15 ended in FAULT with cause 3 as soon as the engine took them up.

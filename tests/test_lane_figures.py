@@ -123,7 +123,7 @@ WORD_WRONG = (10, 31, 32, 50, 100)
 PEAK_SHIFT = 12.5e-12
 
 
-def burst(late_wrong=False):
+def burst(late_wrong=False, early_shift=0.0, moved=0.0, pad_moved=0.0):
     """A wake burst whose decision j is sampled at enable + 10 ps + j UI and should be stream bit 124 + j.
 
     The words carry the wrong slicer decisions and five more wrong bits, three of them judged.
@@ -135,9 +135,19 @@ def burst(late_wrong=False):
     decisions = sent.copy()
     decisions[list(SLICER_WRONG) + ([80] if late_wrong else [])] ^= 1
     instants = ENABLE + OFFSET + np.arange(DECISIONS) * UI
+    # the odd slicer's third decision comes early_shift late, inside the first 32 UI, and the
+    # first 40 decisions and the pad clock edges that launch them come moved and pad_moved late
+    instants[5] += early_shift
+    instants[:40] += moved
+    pad_rises = ENABLE + OFFSET - lane.CLOCK_PATH_DELAY + np.arange(-8, DECISIONS // 2 + 4) * lane.T8
+    pad_rises[pad_rises < ENABLE + OFFSET + 40 * UI - lane.CLOCK_PATH_DELAY] += pad_moved
     # a half-picosecond grid holds every triangle peak exactly
     grid = grid_between(ENABLE - 0.5e-9, ENABLE + (DECISIONS + 8) * UI, 0.5e-12)
     wave = {"time": grid}
+
+    # forwarded clock at the receive pads
+    wave["v(rxcp)"] = clock(grid, pad_rises, UI)
+    wave["v(rxcn)"] = VDD - wave["v(rxcp)"]
 
     # slicer clocks and latches
     for name, parity in (("e", 0), ("o", 1)):
@@ -175,11 +185,39 @@ def test_burst_figures_errors_bits_and_patterns(late_wrong, first_good, errors):
     assert figures["errors"] == errors
     assert figures["bits"] == 99
     assert figures["word_phase"] == (124 + WORD_LAG) % 8
+    assert figures["sampling_shift_ui"] == pytest.approx(0.0, abs=1e-3)
+
 
     # patterns of each slicer
     judged = range(lane.JUDGE_FROM, 8 * WORDS + WORD_LAG)
     assert seen[0] == {(124 + 7 + bit) % 127 for bit in judged if bit % 2 == 0}
     assert seen[1] == {(124 + 7 + bit) % 127 for bit in judged if bit % 2 == 1}
+
+
+@pytest.mark.parametrize("shift", [5e-12, -5e-12])
+def test_burst_figures_sampling_shift(shift):
+    wave, stream, release, stop = burst(early_shift=shift)
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    assert figures["sampling_shift_ui"] == pytest.approx(shift / UI, abs=2e-3)
+    assert figures["sampling_shift_grid_ui"] == pytest.approx(shift / UI, abs=2e-3)
+
+
+@pytest.mark.parametrize("moved, pad_moved, shift", [(6e-12, 6e-12, 0.0), (0.0, 6e-12, -6e-12), (6e-12, 0.0, 6e-12),
+                                                     (-4e-12, 3e-12, -7e-12)])
+def test_burst_figures_sampling_shift_against_pad_clock(moved, pad_moved, shift):
+    # the shift is taken against the pad clock edge one clock path delay before each instant
+    wave, stream, release, stop = burst(moved=moved, pad_moved=pad_moved)
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    assert figures["sampling_shift_ui"] == pytest.approx(shift / UI, abs=2e-3)
+    assert figures["sampling_shift_grid_ui"] == pytest.approx(moved / UI, abs=2e-3)
+
+
+def test_pad_clock_rejects_a_silent_clock():
+    wave, stream, release, stop = burst()
+    wave["v(rxcp)"] = np.full_like(wave["time"], VDD / 2)
+    wave["v(rxcn)"] = np.full_like(wave["time"], VDD / 2)
+    with pytest.raises(ValueError):
+        lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
 
 
 @pytest.mark.parametrize("late_wrong", [False, True])
@@ -228,6 +266,19 @@ def test_driver_figures_known_pads(rscale):
     assert figures["pad_cm_mv"] == pytest.approx(520.0)
     assert figures["swing_mv"] == pytest.approx(400.0)
     assert figures["tailg_mv"] == pytest.approx(300.0)
+
+
+def test_driver_figures_swing_ignores_overshoot():
+    # 60 mV spikes for 6 ps after every edge take 5% of the samples but leave the levels
+    wave = driver_wave()
+    diff = wave["v(padp)"] - wave["v(padn)"]
+    common = (wave["v(padp)"] + wave["v(padn)"]) / 2
+    edges = np.flatnonzero(np.diff(np.sign(diff)) != 0)
+    spiked = diff.copy()
+    for edge in edges:
+        spiked[edge + 1:edge + 4] += 0.06 * np.sign(diff[edge + 1])
+    wave["v(padp)"], wave["v(padn)"] = common + spiked / 2, common - spiked / 2
+    assert lane.driver_figures(wave, (10e-9, 20e-9), 1.0)["swing_mv"] == pytest.approx(400.0)
 
 
 def test_driver_figures_rejects():
@@ -295,9 +346,9 @@ def test_supply_figures_rejects():
 # combine
 
 RUN_A = {"errors": 1, "bits": 60, "first_bit_ui": 18.2, "idle_pct": 0.7, "droop_mv": 30.0, "droop_tx_mv": 30.0,
-         "droop_rx_mv": 12.0, "energy_pj": 0.36, "eye_mv": 42.0}
+         "droop_rx_mv": 12.0, "energy_pj": 0.36, "eye_mv": 42.0, "sampling_shift_ui": -0.06}
 RUN_B = {"errors": 2, "bits": 64, "first_bit_ui": 21.5, "idle_pct": 0.5, "droop_mv": 25.0, "droop_tx_mv": 10.0,
-         "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0}
+         "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0, "sampling_shift_ui": 0.04}
 SEEN_A = {0: {1, 2, 3}, 1: {10, 11}}
 SEEN_B = {0: {3, 4}, 1: {12}}
 
@@ -310,7 +361,7 @@ def test_combine_sums_and_worst(first, second, reverse):
     assert runs == [first[0], second[0]]
     assert figures == {"errors": 3, "bits": 124, "first_bit_ui": 21.5, "idle_pct": 0.7, "droop_mv": 30.0,
                        "droop_tx_mv": 30.0, "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0,
-                       "patterns_even": 4, "patterns_odd": 3}
+                       "sampling_shift_ui": -0.06, "patterns_even": 4, "patterns_odd": 3}
 
 
 def test_combine_rejects():
@@ -482,3 +533,39 @@ def test_run_plans_continue_the_prbs(count, bits, idle):
         for name in ("release1", "gate", "off", "park", "wake", "release2"):
             cycles = plan.times[name] / lane.T2
             assert cycles == pytest.approx(round(cycles), abs=1e-6), name
+
+
+# driver_match
+
+@pytest.mark.parametrize("lane_figures, answer", [({"tail_ma": 6.3, "swing_mv": 297.0}, 5.0),
+                                                  ({"tail_ma": 5.7, "swing_mv": 321.0}, 7.0),
+                                                  ({"tail_ma": 6.0, "swing_mv": 300.0}, 0.0)])
+def test_driver_match_signed_worst(lane_figures, answer):
+    assert lane.driver_match(lane_figures, {"tail_ma": 6.0, "swing_mv": 300.0}) == pytest.approx(answer, abs=1e-9)
+
+
+def test_driver_match_either_key_worst():
+    reference = {"tail_ma": 6.0, "swing_mv": 300.0}
+    assert lane.driver_match({"tail_ma": 6.6, "swing_mv": 306.0}, reference) == pytest.approx(10.0)
+    assert lane.driver_match({"tail_ma": 6.12, "swing_mv": 270.0}, reference) == pytest.approx(-10.0)
+
+
+def test_driver_match_rejects():
+    check_rejects(lane.driver_match, [(KeyError, ({"tail_ma": 6.0}, {"tail_ma": 6.0, "swing_mv": 300.0})),
+                                      (ValueError, ({"tail_ma": 6.0, "swing_mv": 300.0}, {"tail_ma": 0.0, "swing_mv": 300.0})),
+                                      (ValueError, ({"tail_ma": 6.0, "swing_mv": 300.0}, {"tail_ma": 6.0, "swing_mv": np.nan}))])
+
+
+def test_burst_figures_record_for_the_model():
+    # the record names each settled decision's bit in the stream and its slicer-input sample
+    wave, stream, release, stop = burst()
+    record = {}
+    lane.burst_figures(wave, stream, VDD, release, ENABLE, stop, record=record)
+    first_slot_bit = int(round(release / UI)) - 64
+    settled = np.arange(DECISIONS)[ENABLE + OFFSET + np.arange(DECISIONS) * UI >= ENABLE + 64 * UI]
+    assert list(record["decided"]) == list(first_slot_bit + LAG + settled)
+    sent = stream.bits[record["decided"]]
+    # sampled 12.5 ps before each triangle's peak, so at 0.6 of it
+    typical = (np.abs(record["samples"] - 0.036) < 1e-6) | (np.abs(record["samples"] + 0.024) < 1e-6)
+    assert np.all(np.where(sent == 1, record["samples"] > 0, record["samples"] < 0))
+    assert np.count_nonzero(~typical) == 2

@@ -480,3 +480,61 @@ def test_edge_times_rejects(threshold, direction, start, stop):
 def test_count_edges_rejects(times, v):
     with pytest.raises(ValueError):
         measure.count_edges(times, v, 0.35, 0, 1e-12)
+
+
+def _sampling_record(period, early_shifts, settled_count=16, odd_offset=0.4):
+    """Even and odd instants on a clock of the given period, the first ones shifted as given."""
+    instants, slicers, early = [], [], []
+    for cycle, shift in enumerate(list(early_shifts) + [0.0] * settled_count):
+        for slicer, offset in ((0, 0.0), (1, odd_offset)):
+            instants.append((cycle + offset) * period + 3e-9 + (shift if slicer == 0 else 0.0))
+            slicers.append(slicer)
+            early.append(cycle < len(early_shifts))
+    early = np.array(early)
+    return np.array(instants), np.array(slicers), early, ~early
+
+
+def test_sampling_shift_known_late_and_early():
+    period = 125e-12
+    instants, slicers, early, settled = _sampling_record(period, [6e-12, 2e-12, 1e-12])
+    assert measure.sampling_shift(instants, slicers, period, early, settled) == pytest.approx(6e-12, abs=1e-15)
+    instants, slicers, early, settled = _sampling_record(period, [-3e-12, -7e-12])
+    assert measure.sampling_shift(instants, slicers, period, early, settled) == pytest.approx(-7e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("shifts, answer", [([5e-12, -9e-12], -9e-12), ([-9e-12, 5e-12], -9e-12),
+                                            ([9e-12, -5e-12], 9e-12), ([-5e-12, 9e-12], 9e-12)])
+def test_sampling_shift_picks_largest_in_either_order(shifts, answer):
+    period = 125e-12
+    instants, slicers, early, settled = _sampling_record(period, shifts)
+    assert measure.sampling_shift(instants, slicers, period, early, settled) == pytest.approx(answer, abs=1e-15)
+
+
+def test_sampling_shift_ignores_even_to_odd_spacing_and_wraps():
+    # odd slicer at 0.45 of the period and the even phase near the period's end, so it wraps
+    period = 125e-12
+    instants, slicers, early, settled = _sampling_record(period, [4e-12], odd_offset=0.45)
+    instants = instants + 0.97 * period
+    assert measure.sampling_shift(instants, slicers, period, early, settled) == pytest.approx(4e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("change", ["no_early", "few_settled", "overlap", "mask_type", "length", "period", "nan"])
+def test_sampling_shift_rejects(change):
+    period = 125e-12
+    instants, slicers, early, settled = _sampling_record(period, [2e-12])
+    if change == "no_early":
+        early = np.zeros_like(early)
+    elif change == "few_settled":
+        settled = settled & (np.arange(len(settled)) < len(settled) - 28)
+    elif change == "overlap":
+        settled = np.ones_like(settled)
+    elif change == "mask_type":
+        early = early.astype(int)
+    elif change == "length":
+        instants = instants[:-1]
+    elif change == "period":
+        period = 0.0
+    else:
+        instants[0] = np.nan
+    with pytest.raises(ValueError):
+        measure.sampling_shift(instants, slicers, period, early, settled)

@@ -100,7 +100,7 @@ print cm_error_50p cm_error_80p cm_error_200p cm_error_1n
 print tail_error_50p tail_error_80p tail_error_200p tail_error_1n
 write cm_loop_wake.raw v(tailg) v(padp) v(padn) v(en) v(vref) i(vss_drv) v(xloop.hold) v(xloop.boost) v(xloop.guard)
 
-* start-up from zero state, en rising at 10 ns, with Gear and a small maximum step because trapezoidal stalls at the enable edge and as the one-shot ends
+* start-up from zero state, en rising at 10 ns, with Gear and a small maximum step because trapezoidal stalls at the enable edge
 option method=gear
 alter @vsrc_en[pwl] = [ 0 0 10n 0 10.015n $high ]
 alter @vsrc_data[pwl] = [ 0 0 1n 0 ]

@@ -65,6 +65,18 @@ meas tran hold_start find v(xloop.hold) at=10n
 meas tran hold_end find v(xloop.hold) at=50u
 let droop_rate = (hold_start - hold_end) / (50u - 10n) * 1e-3
 print droop_rate
+meas tran loop_idle find i(vdd_loop) at=50u
+let loop_current_idle = -loop_idle
+print loop_current_idle
+
+* refresh supply charge, averaged over one hold and refresh cycle
+let supply_current = -i(vdd_drv) - i(vdd_loop)
+meas tran t_refresh when v(en)=$half_value rise=1
+meas tran t_hold when v(en)=$half_value fall=2
+meas tran t_cycle when v(en)=$half_value rise=2
+meas tran refresh_charge integ supply_current from=$&t_refresh to=$&t_hold
+let refresh_current_average = refresh_charge / (t_cycle - t_refresh)
+print refresh_current_average
 
 * held value before each wake and the tailg error 1 ns after it (the restore step itself is resolved in the cm_loop deck)
 meas tran t_wake when v(en)=$half_value rise=1

@@ -48,7 +48,8 @@ vcke cke_src vss pwl(0 {vdd}
 + 110.6925n {vdd} 110.7075n 0 110.755n 0 110.77n {vdd} 110.8175n {vdd} 110.8325n 0 110.88n 0 110.895n {vdd} 110.9425n {vdd} 110.9575n 0 111.005n 0 111.02n {vdd}
 + 111.0675n {vdd} 111.0825n 0 111.13n 0 111.145n {vdd} 111.1925n {vdd} 111.2075n 0 111.255n 0 111.27n {vdd} 111.3175n {vdd} 111.3325n 0 111.38n 0 111.395n {vdd}
 + 111.4425n {vdd} 111.4575n 0 111.505n 0 111.52n {vdd} 111.5675n {vdd} 111.5825n 0 111.63n 0 111.645n {vdd} 111.6925n {vdd} 111.7075n 0 111.755n 0 111.77n {vdd}
-+ 111.8175n {vdd} 111.8325n 0 111.88n 0 111.895n {vdd} 111.9425n {vdd} 111.9575n 0 112.005n 0 112.02n {vdd} 112.0675n {vdd} 112.0825n 0 112.13n 0 112.145n {vdd})
++ 111.8175n {vdd} 111.8325n 0 111.88n 0 111.895n {vdd} 111.9425n {vdd} 111.9575n 0 112.005n 0 112.02n {vdd} 112.0675n {vdd} 112.0825n 0 112.13n 0 112.145n {vdd}
++ 112.1925n {vdd} 112.2075n 0 112.255n 0 112.27n {vdd} 112.3175n {vdd} 112.3325n 0 112.38n 0 112.395n {vdd} 112.4425n {vdd} 112.4575n 0 112.505n 0 112.52n {vdd} 112.5675n {vdd} 112.5825n 0 112.63n 0 112.645n {vdd})
 vcko cko_src vss pwl(0 0
 + 192.5p 0 207.5p {vdd} 255p {vdd} 270p 0 317.5p 0 332.5p {vdd} 380p {vdd} 395p 0 442.5p 0 457.5p {vdd} 505p {vdd} 520p 0
 + 567.5p 0 582.5p {vdd} 630p {vdd} 645p 0 692.5p 0 707.5p {vdd} 755p {vdd} 770p 0 817.5p 0 832.5p {vdd} 880p {vdd} 895p 0
@@ -81,7 +82,8 @@ vcko cko_src vss pwl(0 0
 + 110.6925n 0 110.7075n {vdd} 110.755n {vdd} 110.77n 0 110.8175n 0 110.8325n {vdd} 110.88n {vdd} 110.895n 0 110.9425n 0 110.9575n {vdd} 111.005n {vdd} 111.02n 0
 + 111.0675n 0 111.0825n {vdd} 111.13n {vdd} 111.145n 0 111.1925n 0 111.2075n {vdd} 111.255n {vdd} 111.27n 0 111.3175n 0 111.3325n {vdd} 111.38n {vdd} 111.395n 0
 + 111.4425n 0 111.4575n {vdd} 111.505n {vdd} 111.52n 0 111.5675n 0 111.5825n {vdd} 111.63n {vdd} 111.645n 0 111.6925n 0 111.7075n {vdd} 111.755n {vdd} 111.77n 0
-+ 111.8175n 0 111.8325n {vdd} 111.88n {vdd} 111.895n 0 111.9425n 0 111.9575n {vdd} 112.005n {vdd} 112.02n 0 112.0675n 0 112.0825n {vdd} 112.13n {vdd} 112.145n 0)
++ 111.8175n 0 111.8325n {vdd} 111.88n {vdd} 111.895n 0 111.9425n 0 111.9575n {vdd} 112.005n {vdd} 112.02n 0 112.0675n 0 112.0825n {vdd} 112.13n {vdd} 112.145n 0
++ 112.1925n 0 112.2075n {vdd} 112.255n {vdd} 112.27n 0 112.3175n 0 112.3325n {vdd} 112.38n {vdd} 112.395n 0 112.4425n 0 112.4575n {vdd} 112.505n {vdd} 112.52n 0 112.5675n 0 112.5825n {vdd} 112.63n {vdd} 112.645n 0)
 xcke cke_src ck_e vdd vss clk_inv fins=4
 xckdiv cke_src ck_div vdd vss clk_inv fins=4
 xcko cko_src ck_o vdd vss clk_inv fins=8
@@ -97,7 +99,7 @@ ve e_src vss pwl(0 0
 + 108.95n 0 108.965n {vdd} 109.075n {vdd} 109.09n 0 109.325n 0 109.34n {vdd} 109.45n {vdd} 109.465n 0 109.7n 0 109.715n {vdd}
 + 109.95n {vdd} 109.965n 0 110.075n 0 110.09n {vdd} 110.325n {vdd} 110.34n 0 110.45n 0 110.465n {vdd} 110.575n {vdd} 110.59n 0
 + 110.7n 0 110.715n {vdd} 110.95n {vdd} 110.965n 0 111.075n 0 111.09n {vdd} 111.575n {vdd} 111.59n 0 111.7n 0 111.715n {vdd}
-+ 111.95n {vdd} 111.965n 0) td={tdec}
++ 111.95n {vdd} 111.965n 0 112.325n 0 112.34n {vdd} 112.575n {vdd} 112.59n 0) td={tdec}
 vo o_src vss pwl(0 0
 + 262.5p 0 277.5p {vdd} 637.5p {vdd} 652.5p 0 1012.5p 0 1027.5p {vdd} 1137.5p {vdd} 1152.5p 0 1387.5p 0 1402.5p {vdd}
 + 1512.5p {vdd} 1527.5p 0 1762.5p 0 1777.5p {vdd} 2012.5p {vdd} 2027.5p 0 2137.5p 0 2152.5p {vdd} 2387.5p {vdd} 2402.5p 0
@@ -108,7 +110,8 @@ vo o_src vss pwl(0 0
 + 107.0125n 0 107.0275n {vdd} 107.1375n {vdd} 107.1525n 0 107.2625n 0 107.2775n {vdd} 107.3875n {vdd} 107.4025n 0 107.5125n 0 107.5275n {vdd}
 + 107.6375n {vdd} 107.6525n 0 107.7625n 0 107.7775n {vdd} 108.6375n {vdd} 108.6525n 0 109.3875n 0 109.4025n {vdd} 109.5125n {vdd} 109.5275n 0
 + 110.1375n 0 110.1525n {vdd} 110.3875n {vdd} 110.4025n 0 110.8875n 0 110.9025n {vdd} 111.0125n {vdd} 111.0275n 0 111.1375n 0 111.1525n {vdd}
-+ 111.2625n {vdd} 111.2775n 0 111.6375n 0 111.6525n {vdd} 112.1375n {vdd} 112.1525n 0) td={tdec}
++ 111.2625n {vdd} 111.2775n 0 111.6375n 0 111.6525n {vdd} 112.1375n {vdd} 112.1525n 0 112.3875n 0 112.4025n {vdd}
++ 112.5125n {vdd} 112.5275n 0) td={tdec}
 re e_src e {1k*rscale}
 ro o_src o {1k*rscale}
 
@@ -126,11 +129,13 @@ cq7 q7 vss {1f*cscale}
 cword ck_word vss {1f*cscale}
 
 * The default charge tolerance (1e-14 C) stops the run at a clock edge with a too small time step.
-.options chgtol=1e-18
+* The dynamic flip-flop nodes have no DC path and the OSDI model adds no gmin, so the operating
+* point needs the lane's 1 Gohm shunts.
+.options chgtol=1e-18 rshunt=1e9
 
 .control
 set noaskquit
-tran 0.5p 112.325n 0 10p
+tran 0.5p 112.825n 0 10p
 let half = v(vdd)[0] / 2
 meas tran i_des avg i(vdes) from=1.7n to=6.5n > /dev/null
 let current_ua = -1e6 * i_des
@@ -139,16 +144,19 @@ let current_ua = -1e6 * i_des
 compose prbs values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0
 
 * One ck_word rise is expected in each window of four ck_e periods. Windows 3 to 12 come
-* before the park and 13 to 23 after it. The word after ck_e edge k starts at bit 2k - 10,
+* before the park and 13 to 24 after it. The word after ck_e edge k starts at bit 2k - 10,
 * and every later word must start 8 bits after the one before it.
+* Window 13 holds five bits decided before the park, and the data flip-flops hold nothing
+* through a parked clock, so that word is checked for alignment only.
 let errors = 0
 let words = 0
+let bits = 0
 let slips = 0
 let first = 0
 let phase_before = -1
 let phase_after = -1
 let w = 3
-repeat 21
+repeat 22
   let offset = (w gt 12) * 100n
   let window_start = 200p + 500p * w + offset
   let window_end = window_start + 500p
@@ -166,18 +174,32 @@ repeat 21
     let phase_after = k - 4 * floor(k / 4)
   end
   let sample = tw + 100p
-  foreach bit 0 1 2 3 4 5 6 7
-    meas tran level find v(q$bit) at=$&sample > /dev/null
-    let index = n + $bit
-    let index = index - 127 * floor(index / 127)
-    let errors = errors + ((level gt half) ne prbs[index])
+  if w ne 13
+    foreach bit 0 1 2 3 4 5 6 7
+      meas tran level find v(q$bit) at=$&sample > /dev/null
+      let index = n + $bit
+      let index = index - 127 * floor(index / 127)
+      let errors = errors + ((level gt half) ne prbs[index])
+    end
+    let bits = bits + 8
   end
   let words = words + 1
   let w = w + 1
 end
-let bits = 8 * words
+
+* Clock-to-q of the odd shift register, and how long the word register inputs stand still on
+* each side of the word clock edge, which falls between two ck_o shifts.
+meas tran t_shift when v(xdut.o0)=$&half rise=1 from=1n > /dev/null
+let shift_from = t_shift - 100p
+meas tran t_shift_clock when v(ck_o)=$&half rise=1 from=$&shift_from > /dev/null
+let shift_tcq = t_shift - t_shift_clock
+meas tran t_word when v(ck_word)=$&half rise=1 from=$&t_shift > /dev/null
+let word_from = t_word - 125p
+meas tran t_shift_before when v(ck_o)=$&half rise=1 from=$&word_from > /dev/null
+let word_setup = t_word - t_shift_before - shift_tcq
+let word_hold = t_shift_before + 125p + shift_tcq - t_word
 
 echo
 echo rx_deser results
-print words bits errors slips phase_before phase_after current_ua
+print words bits errors slips phase_before phase_after current_ua shift_tcq word_setup word_hold
 .endc

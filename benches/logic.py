@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Logic bench: the self-checking cases around the lane plant, and the Icarus reset test.
+
+Prints `failures = N` (failed checks over every case) and `unknown_outputs = N` (output ports of
+lane_group unknown at any check after reset). Exits non-zero when a simulation can't run or a case
+gives no report.
+"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+
+CASES = [
+    "case_normal", "case_saturated", "case_unsettled", "case_disabled",
+    "case_refresh_wake", "case_short_bursts", "case_shared_dcc",
+]
+
+SOURCES = [
+    "sync2.sv", "reset_sync.sv", "prbs_gen.sv", "prbs_check.sv", "tx_gearbox.sv",
+    "rx_gearbox.sv", "async_fifo.sv", "bit_slip.sv", "lane.sv", "mode_sequencer.sv",
+    "cal_engine.sv", "deskew_engine.sv", "lane_group.sv",
+]
+
+
+class BenchError(Exception):
+    """A simulation that could not run or a result that could not be read."""
+
+
+def parse_case(text, case):
+    """Failed checks of one case from its JSON report."""
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{case}: report is not JSON ({error})") from None
+    if not isinstance(report, dict) or report.get("case") != case:
+        raise BenchError(f"{case}: report names another case")
+    checks = report.get("checks")
+    if not isinstance(checks, list) or not checks:
+        raise BenchError(f"{case}: report holds no checks")
+    failed = 0
+    for check in checks:
+        if not isinstance(check, dict) or not isinstance(check.get("passed"), bool) \
+                or not isinstance(check.get("name"), str):
+            raise BenchError(f"{case}: garbled check {check!r}")
+        failed += not check["passed"]
+    if report.get("failures") != failed:
+        raise BenchError(f"{case}: failure count {report.get('failures')!r} disagrees with its checks")
+    return failed
+
+
+def parse_reset(text):
+    """Unknown output ports from the reset test's log."""
+    unknown = re.findall(r"(?m)^unknown_outputs = (\d+)$", text)
+    checks = re.findall(r"(?m)^reset_checks = (\d+)$", text)
+    if len(unknown) != 1 or len(checks) != 1:
+        raise BenchError("reset test: no single unknown_outputs and reset_checks line")
+    if int(checks[0]) == 0:
+        raise BenchError("reset test: no output was checked")
+    return int(unknown[0])
+
+
+def run_reset(work):
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "reset_tb.vvp"
+    compile_ = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(RTL), "-o", str(image), "-s", "reset_tb",
+         *[str(RTL / s) for s in SOURCES], str(TB / "reset_tb.sv")],
+        capture_output=True, text=True)
+    if compile_.returncode != 0:
+        raise BenchError(f"reset test does not compile:\n{compile_.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
+    (work / "reset.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"reset test stopped with code {run.returncode}")
+    return parse_reset(run.stdout)
+
+
+def run_cases(work, cases, corner):
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed ({error})") from None
+    sys.path.insert(0, str(TB))
+    results = work / "results"
+    shutil.rmtree(results, ignore_errors=True)
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[RTL],
+                     hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
+                     build_args=["-g2012"], always=True, log_file=work / "build.log")
+    except Exception as error:  # the runner raises its own error types on a failed compile
+        raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
+    failures = 0
+    for case in cases:
+        start = time.process_time(), time.time()
+        runner.test(test_module="test_lane_group", hdl_toplevel="plant_harness", testcase=case,
+                    build_dir=work / "sim", test_dir=work, results_xml=str(work / f"{case}.xml"),
+                    extra_env={"LOGIC_RESULTS": str(results), "PLANT_CORNER": corner},
+                    log_file=work / f"{case}.log")
+        report = results / f"{case}.json"
+        if not report.exists():
+            raise BenchError(f"{case} gave no report; see {work / (case + '.log')}")
+        failed = parse_case(report.read_text(), case)
+        failures += failed
+        print(f"{case}: {failed} failed checks, {time.time() - start[1]:.0f} s", file=sys.stderr)
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"],
+                        help="plant parameters (the sign-off row uses tt)")
+    args = parser.parse_args()
+
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"logic bench: {tool} is not on PATH", file=sys.stderr)
+            return 2
+    try:
+        unknown = run_reset(work / "reset")
+        failures = run_cases(work / "cases", args.case or CASES, args.corner)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

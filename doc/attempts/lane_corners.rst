@@ -1,0 +1,81 @@
+Transistor lane at every corner
+===============================
+
+The rows ``prbs``, ``prbs_bits``, ``first_bit``, ``idle_current`` and ``droop`` need the lane's
+figures at tt, ss and ff, and ``prbs_short_typical`` and ``prbs_short_bits`` the 2 dB lane's at tt.
+The tt lane met ``prbs_typical`` first (``doc/attempts/prbs_typical.rst``). This page keeps the
+attempts at the other corners and the 2 dB channel.
+
+Attempt 1
+---------
+
+Run: ``.ci/run`` on a clean clone, the lane benches at every corner beside each other.
+
+At ss the lane's operating point failed with the 1 Gohm shunts (it converged with 300 Mohm in a
+batch run, but the bench keeps 1 Gohm because lower shunts move the held tail gate). At ff run 0, and on the 2 dB channel run 0 as well, stopped
+with "timestep too small" at the transmit package node about 120 ns into the parked idle. Run 1
+of both passed its idle. No figure came from these benches.
+
+Cause. The TSPC flip-flops of the deserialiser leave qb floating while their clock is low, so
+parked states of the deserialiser had no DC solution, and a floating node could move during a
+parked stretch taken in 1 ns steps. A three-device clocked keeper now holds qb. With it the ss
+operating point converges, and the ff run 0 passed 300 ns into its parked idle in a cut-down run
+(the lane deck ended 300 ns after the park).
+
+Attempt 2
+---------
+
+Runs: ``signoff sim signoff/lane.toml lane --corner ss`` and the same at ff, each two runs side
+by side on a machine shared with other simulations. The netlists had the flip-flop keeper and the
+single-bias common-mode loop. The agreement figures come from the same waveforms judged again
+with ``benches/lane.py --reuse --codes=-1,-1,8,42,16`` (ss) and ``--codes=-1,-1,8,25,16`` (ff),
+because the bench that ran did not yet print ``eye_error_pct``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (7 dB channel)
+     - ss
+     - ff
+   * - errors / bits judged
+     - 0 / 282
+     - 0 / 286
+   * - first correct bit after enable (worse run)
+     - 21.8 UI
+     - 20.3 UI
+   * - idle current against active
+     - 0.95%
+     - 0.80%
+   * - droop, transmit and receive die
+     - 8.8 and 0.7 mV
+     - 13.6 and 1.3 mV
+   * - energy
+     - 0.50 pJ/bit
+     - 0.86 pJ/bit
+   * - slicer-input eye, settled bits
+     - 229 mV
+     - 418 mV
+   * - model against transistors on eye height
+     - 8.7%
+     - 2.0%
+   * - PRBS7 patterns judged by each slicer
+     - 127 and 127
+     - 127 and 127
+   * - codes (trim even, trim odd, deskew)
+     - -1, -1, 42
+     - -1, -1, 25
+   * - CPU s a simulated UI (run 0, run 1)
+     - 7.8, 8.9
+     - 15.8, 17.6
+   * - wall time of the bench
+     - 48 min
+     - 99 min
+
+Every row is met at ss and ff. The lane's tail current matched the driver deck's at the same tail
+gate voltage within 0.3% at ss and 0.4% at ff. Its swing did not at ff (9.5%) while the driver
+deck loaded its pads with a lumped termination, because the channel's impedance does not follow
+``rscale``. With the lane's channel behind the driver deck the ff first burst matched within
+0.8% (``driver_reference`` in ``benches/lane.py``, run by hand at 0.4105 V).
+
+The first burst's words are not judged (``first_burst_bits = 0``): the 48 UI burst gives too few
+words for the word search, so the word boundary is not yet compared across the wake.

@@ -1,0 +1,1 @@
+"""Bit-by-bit model of the lane: channels, pulse responses, wake envelope and eyes."""

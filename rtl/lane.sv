@@ -1,0 +1,133 @@
+// One data lane: transmit word and gearbox, receive gearbox, FIFO, bit slip, checkers, error count
+//
+// The transmit word is chosen each core cycle from the idle word, the PRBS, the alignment word and
+// the port's payload, and the PRBS moves on only for words that go out through open clock gates,
+// so the far checker sees one unbroken sequence across bursts. On the receive side the even and
+// odd slicers are checked apart, because the engines judge each slicer's eye on its own.
+module lane #(
+  parameter logic [15:0] ALIGN_WORD = 16'h0f35,
+  parameter logic [15:0] IDLE_WORD = 16'h0f0f
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ck2,
+  input  logic        ck2_rst_n,
+  input  logic        ck_word,
+  input  logic        ck_word_rst_n,
+
+  // transmit
+  input  logic        send,           // this word goes out through open gates
+  input  logic [1:0]  tx_select,      // 0 idle, 1 PRBS, 2 alignment word, 3 payload
+  input  logic [1:0]  prbs_mode,
+  input  logic [15:0] payload,
+  output logic [15:0] tx_word,
+  output logic [7:0]  tx_byte,        // ck2 domain
+
+  // receive
+  input  logic [7:0]  rx_byte,        // ck_word domain
+  input  logic [3:0]  slip,
+  input  logic        check_enable,   // register bit, PRBS payload expected
+  input  logic        check_window,   // group ACTIVE
+  input  logic        clear_errors,
+  output logic        raw_valid,      // unslipped word, even slicer on even bits
+  output logic [15:0] raw_word,
+  output logic        rx_valid,
+  output logic [15:0] rx_word,
+  output logic        flag_valid,
+  output logic [7:0]  even_flags,
+  output logic [7:0]  odd_flags,
+  output logic [15:0] error_count,
+  output logic        armed,
+  output logic        overflow
+);
+  // transmit word
+  logic [15:0] prbs_word;
+  logic        word_toggle;
+
+  prbs_gen u_gen (
+    .clk(clk), .rst_n(rst_n), .mode(prbs_mode),
+    .advance(send && tx_select == 2'd1), .word(prbs_word));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tx_word     <= IDLE_WORD;
+      word_toggle <= 1'b0;
+    end else begin
+      word_toggle <= !word_toggle;
+      case (tx_select)
+        2'd1:    tx_word <= prbs_word;
+        2'd2:    tx_word <= ALIGN_WORD;
+        2'd3:    tx_word <= payload;
+        default: tx_word <= IDLE_WORD;
+      endcase
+    end
+
+  tx_gearbox u_tx_gearbox (
+    .ck2(ck2), .rst_n(ck2_rst_n), .word(tx_word), .word_toggle(word_toggle), .byte_out(tx_byte));
+
+  // receive path
+  logic [15:0] paired_word;
+  logic        paired_write;
+
+  rx_gearbox u_rx_gearbox (
+    .ck_word(ck_word), .rst_n(ck_word_rst_n), .byte_in(rx_byte),
+    .word(paired_word), .word_write(paired_write));
+
+  async_fifo #(.WIDTH(16), .DEPTH_LOG2(3)) u_fifo (
+    .write_clk(ck_word), .write_rst_n(ck_word_rst_n), .write_en(paired_write),
+    .write_data(paired_word), .overflow(overflow),
+    .read_clk(clk), .read_rst_n(rst_n), .read_valid(raw_valid), .read_data(raw_word));
+
+  bit_slip u_slip (
+    .clk(clk), .rst_n(rst_n), .slip(slip), .in_valid(raw_valid), .in_word(raw_word),
+    .out_valid(rx_valid), .out_word(rx_word));
+
+  // checkers
+  logic [7:0] even_bits, odd_bits;
+
+  always_comb
+    for (int i = 0; i < 8; i++) begin
+      even_bits[i] = raw_word[2*i];
+      odd_bits[i]  = raw_word[2*i+1];
+    end
+
+  prbs_check u_check_even (
+    .clk(clk), .rst_n(rst_n), .mode(prbs_mode), .valid(raw_valid), .bits(even_bits),
+    .flag_valid(flag_valid), .flags(even_flags));
+
+  prbs_check u_check_odd (
+    .clk(clk), .rst_n(rst_n), .mode(prbs_mode), .valid(raw_valid), .bits(odd_bits),
+    .flag_valid(), .flags(odd_flags));
+
+  // saturating error count
+  // Counting starts once four words in a row pass the checkers in ACTIVE, because the words that
+  // lead the first burst (idle, training and flushed words) are not one PRBS. Once armed the count
+  // stays armed through idles and bursts, so a bit lost at a wake shows as flags in the next burst.
+  // A lane that never arms is reported as not locked.
+  logic [4:0] flag_count;
+  logic [2:0] arm_count;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      arm_count <= '0;
+    else if (clear_errors || !check_enable)
+      arm_count <= '0;
+    else if (check_window && flag_valid && !armed)
+      arm_count <= (|even_flags || |odd_flags) ? 3'd0 : arm_count + 1'b1;
+
+  assign armed = arm_count == 3'd4;
+
+  always_comb begin
+    flag_count = '0;
+    for (int i = 0; i < 8; i++)
+      flag_count = flag_count + even_flags[i] + odd_flags[i];
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      error_count <= '0;
+    else if (clear_errors)
+      error_count <= '0;
+    else if (armed && flag_valid)
+      error_count <= (error_count > 16'hffff - flag_count) ? 16'hffff : error_count + flag_count;
+endmodule

@@ -1,0 +1,164 @@
+// Group mode sequencer: one for the sixteen data lanes and the clock lane
+//
+// The lanes share one forwarded clock driver, one cml2cmos and one clk_dist, so they sleep,
+// refresh and wake together. A wake turns drivers, receivers and the gate request on in one cycle,
+// and the ck2 gate flop in lane_group opens the gates 8 UI later. The hold timer is cleared only
+// once the loop has stayed closed for refresh_limit cycles, so short bursts can't hold REFRESH off.
+// Every way into IDLE runs in reverse: two flush words with the gates open, the gates parked for
+// one cycle, then drivers and receivers off.
+module mode_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        run,
+  input  logic        burst,
+  input  logic        cal_enable,
+  input  logic        train_enable,
+  input  logic [19:0] settle_limit,
+  input  logic [19:0] hold_limit,
+  input  logic [19:0] refresh_limit,
+  input  logic [19:0] wake_limit,
+  input  logic        cal_done,
+  input  logic        train_done,
+
+  output logic [2:0]  mode,
+  output logic        tx_on,          // data drivers, header and tail
+  output logic        clock_tx_on,    // forwarded clock driver
+  output logic        rx_on,          // receivers, through the sideband
+  output logic        gate_open,      // clock gates, released on the next ck2 edge
+  output logic        loop_closed,    // cm_loop sensing, filter connected
+  output logic        fast_settle,    // cm_loop fast-settle bias
+  output logic        data_valid,
+  output logic        flushing,       // words after the burst, gates still open
+  output logic        settle_start,
+  output logic        cal_start,
+  output logic        train_start,
+  output logic [19:0] hold_count
+);
+  localparam logic [2:0] OFF = 3'd0, SETTLE = 3'd1, CAL = 3'd2, TRAIN = 3'd3,
+                         IDLE = 3'd4, ACTIVE = 3'd5, REFRESH = 3'd6;
+
+  localparam logic [1:0] FLUSH_WORDS = 2'd2;
+
+  logic [19:0] mode_count;        // cycles in this mode
+  logic [19:0] closed_count;      // cycles the loop has stayed closed, saturating
+  logic        stopping;          // on the way to IDLE
+  logic [1:0]  stop_count;
+  logic        settled;
+  logic [2:0]  next_mode;
+  logic        next_stopping;
+  logic        to_idle;
+
+  assign settled = closed_count >= refresh_limit;
+
+  // next mode
+  always_comb begin
+    next_mode = mode;
+    to_idle   = 1'b0;
+    if (!run)
+      next_mode = OFF;
+    else
+      case (mode)
+        OFF:     next_mode = SETTLE;
+        SETTLE:  if (mode_count + 1'b1 >= settle_limit) begin
+                   if (cal_enable)
+                     next_mode = CAL;
+                   else if (train_enable)
+                     next_mode = TRAIN;
+                   else
+                     to_idle = 1'b1;
+                 end
+        CAL:     if (cal_done) begin
+                   if (train_enable)
+                     next_mode = TRAIN;
+                   else
+                     to_idle = 1'b1;
+                 end
+        TRAIN:   to_idle = train_done;
+        IDLE:    if (burst)
+                   next_mode = ACTIVE;
+                 else if (hold_count >= hold_limit)
+                   next_mode = REFRESH;
+        ACTIVE:  to_idle = !burst;
+        REFRESH: if (burst)
+                   next_mode = ACTIVE;
+                 else if (settled)
+                   next_mode = IDLE;
+        default: next_mode = OFF;
+      endcase
+
+    // the way into IDLE; a new request in ACTIVE takes the lane back before the drivers go off
+    next_stopping = 1'b0;
+    if (run && (stopping || to_idle) && !(mode == ACTIVE && burst)) begin
+      next_stopping = 1'b1;
+      if (stopping && stop_count == FLUSH_WORDS + 2'd1) begin
+        next_mode     = IDLE;
+        next_stopping = 1'b0;
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      mode        <= OFF;
+      mode_count  <= '0;
+      stopping    <= 1'b0;
+      stop_count  <= '0;
+      settle_start <= 1'b0;
+      cal_start   <= 1'b0;
+      train_start <= 1'b0;
+    end else begin
+      mode        <= next_mode;
+      stopping    <= next_stopping;
+      stop_count  <= next_stopping && stopping ? stop_count + 1'b1 : '0;
+      mode_count  <= (next_mode != mode) ? '0 : (mode_count == 20'hfffff ? mode_count : mode_count + 1'b1);
+      settle_start <= next_mode == SETTLE && mode != SETTLE;
+      cal_start   <= next_mode == CAL && mode != CAL;
+      train_start <= next_mode == TRAIN && mode != TRAIN;
+    end
+
+  // enables, registered from the next mode so that they change with it
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tx_on       <= 1'b0;
+      clock_tx_on <= 1'b0;
+      rx_on       <= 1'b0;
+      gate_open   <= 1'b0;
+      loop_closed <= 1'b0;
+      fast_settle <= 1'b0;
+      flushing    <= 1'b0;
+    end else begin
+      tx_on       <= next_mode == SETTLE || next_mode == TRAIN || next_mode == ACTIVE || next_mode == REFRESH;
+      clock_tx_on <= next_mode != OFF && next_mode != IDLE;
+      rx_on       <= next_mode == SETTLE || next_mode == CAL || next_mode == TRAIN || next_mode == ACTIVE;
+      gate_open   <= (next_mode == SETTLE || next_mode == CAL || next_mode == TRAIN
+                      || next_mode == ACTIVE)
+                     && !(next_stopping && stopping && stop_count >= FLUSH_WORDS - 2'd1);
+      flushing    <= next_stopping;
+      loop_closed <= next_mode == SETTLE || next_mode == TRAIN || next_mode == ACTIVE || next_mode == REFRESH;
+      fast_settle <= next_mode == SETTLE || next_mode == REFRESH;
+    end
+
+  // loop timers
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      closed_count <= '0;
+      hold_count   <= '0;
+    end else begin
+      if (!loop_closed)
+        closed_count <= '0;
+      else if (!settled)
+        closed_count <= closed_count + 1'b1;
+
+      if (settled)
+        hold_count <= '0;
+      else if (!loop_closed && mode != OFF && hold_count != 20'hfffff)
+        hold_count <= hold_count + 1'b1;
+    end
+
+  // wake
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      data_valid <= 1'b0;
+    else
+      data_valid <= mode == ACTIVE && !next_stopping && mode_count + 1'b1 >= wake_limit;
+endmodule

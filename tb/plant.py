@@ -1,0 +1,150 @@
+"""Lane plant for the logic bench: slicer offsets, deskew delays and duty errors per lane."""
+
+import math
+
+import numpy as np
+
+# One dict per corner. Trim and clock-path figures are the block decks' (README block table):
+# trim range and the cml2cmos and clk_buf trim spans per corner, deskew step from the clock path
+# delay at codes 0 and 63. The offset sigma is the architecture's 26 mV at the slicer input, and
+# the noise is the 1.5 mV rms the eye row assumes.
+CORNERS = {
+    "tt": {
+        "trim_range_mv": 107.0,
+        "offset_sigma_mv": 26.0,
+        "slicer_noise_mv": 1.5,
+        "ui_ps": 62.5,
+        "skew_step_ps": (292.0 - 171.0) / 63,
+        "eye_half_width_ps": 16.0,
+        "jitter_ps": 1.0,
+        "dcc_step_ps": 2.3,
+        "group_duty_sigma_ps": 4.2,
+        "dcl_step_ps": (18.1 + 17.6) / 31,
+        "lane_duty_sigma_ps": 5.0,
+        "max_bit_delay": 15,
+    },
+    "ss": {
+        "trim_range_mv": 95.0,
+        "offset_sigma_mv": 26.0,
+        "slicer_noise_mv": 1.5,
+        "ui_ps": 62.5,
+        "skew_step_ps": (417.0 - 237.0) / 63,
+        "eye_half_width_ps": 14.0,
+        "jitter_ps": 1.0,
+        "dcc_step_ps": 2.6,
+        "group_duty_sigma_ps": 4.2,
+        "dcl_step_ps": (29.6 + 26.2) / 31,
+        "lane_duty_sigma_ps": 7.0,
+        "max_bit_delay": 15,
+    },
+    "ff": {
+        "trim_range_mv": 125.0,
+        "offset_sigma_mv": 26.0,
+        "slicer_noise_mv": 1.5,
+        "ui_ps": 62.5,
+        "skew_step_ps": (216.0 - 133.0) / 63,
+        "eye_half_width_ps": 17.0,
+        "jitter_ps": 1.0,
+        "dcc_step_ps": 2.1,
+        "group_duty_sigma_ps": 4.2,
+        "dcl_step_ps": (11.4 + 11.0) / 31,
+        "lane_duty_sigma_ps": 4.0,
+        "max_bit_delay": 15,
+    },
+}
+
+LANES = 16
+
+
+def trim_mv(code, trim_range_mv):
+    """Trim at the slicer input for a sign-and-magnitude code (bit 6 set is negative)."""
+    magnitude = code & 0x3F
+    sign = -1.0 if code & 0x40 else 1.0
+    return sign * (magnitude + 0.5) * trim_range_mv / 63.5
+
+
+def trim_code(level_mv, trim_range_mv):
+    """The code whose trim lies nearest level_mv, clamped to the range."""
+    steps = int(round(level_mv * 63.5 / trim_range_mv - 0.5))
+    steps = max(-64, min(63, steps))
+    return steps if steps >= 0 else 0x40 | (-steps - 1)
+
+
+def wrap(phase_ps, ui_ps):
+    """Distance from the nearest bit centre, in [-UI/2, UI/2)."""
+    return (phase_ps + ui_ps / 2) % ui_ps - ui_ps / 2
+
+
+class LanePlant:
+    """Sixteen lanes drawn from one seed, with optional faults per lane."""
+
+    def __init__(self, corner="tt", seed=1):
+        self.corner = corner
+        self.p = dict(CORNERS[corner])
+        rng = np.random.default_rng(seed)
+        p = self.p
+        self.offset_even = rng.normal(0.0, p["offset_sigma_mv"], LANES)
+        self.offset_odd = rng.normal(0.0, p["offset_sigma_mv"], LANES)
+        self.skew_ps = rng.uniform(0.0, p["ui_ps"], LANES)
+        self.lane_duty_ps = rng.normal(0.0, p["lane_duty_sigma_ps"], LANES)
+        self.group_duty_ps = float(rng.normal(0.0, p["group_duty_sigma_ps"]))
+        self.bit_delay = rng.integers(0, p["max_bit_delay"] + 1, LANES)
+        self.random_decisions = np.zeros(LANES, bool)
+        self.no_eye = np.zeros(LANES, bool)
+
+    # calibration
+    def p_one(self, lane, even_code, odd_code):
+        """Probability that each slicer decides one with zero input."""
+        p = self.p
+        if self.random_decisions[lane]:
+            return 0.5, 0.5
+        result = []
+        for offset, code in ((self.offset_even[lane], even_code), (self.offset_odd[lane], odd_code)):
+            margin = offset - trim_mv(code, p["trim_range_mv"])
+            result.append(0.5 * math.erfc(-margin / (p["slicer_noise_mv"] * math.sqrt(2))))
+        return tuple(result)
+
+    def residual_mv(self, lane, even_code, odd_code):
+        p = self.p
+        return (self.offset_even[lane] - trim_mv(even_code, p["trim_range_mv"]),
+                self.offset_odd[lane] - trim_mv(odd_code, p["trim_range_mv"]))
+
+    # timing
+    def phase_errors(self, lane, skew_code, duty_code, dcc_code):
+        """Even and odd sampling instants against the nearest bit centre, in ps."""
+        p = self.p
+        even = self.skew_ps[lane] + skew_code * p["skew_step_ps"]
+        odd = (even + p["ui_ps"] + self.group_duty_ps + (dcc_code - 7.5) * p["dcc_step_ps"]
+               + self.lane_duty_ps[lane] + (duty_code - 16) * p["dcl_step_ps"])
+        return wrap(even, p["ui_ps"]), wrap(odd, p["ui_ps"])
+
+    def p_error(self, lane, skew_code, duty_code, dcc_code):
+        """Probability of a wrong bit at each slicer."""
+        p = self.p
+        if self.no_eye[lane]:
+            return 0.5, 0.5
+        result = []
+        for error in self.phase_errors(lane, skew_code, duty_code, dcc_code):
+            margin = p["eye_half_width_ps"] - abs(error)
+            result.append(min(0.5, 0.5 * math.erfc(margin / (p["jitter_ps"] * math.sqrt(2)))))
+        return tuple(result)
+
+    def best_dcc(self):
+        """dcc that centres the odd samples on average over the lanes, with dcl at mid-code."""
+        p = self.p
+        ideal = -(self.group_duty_ps + float(np.mean(self.lane_duty_ps))) / p["dcc_step_ps"] + 7.5
+        return ideal
+
+
+def unpack_codes(value):
+    """Split the harness's codes vector {dcc, dcl, sk, to, te} into per-lane lists."""
+    def field(offset, width):
+        return [(value >> (offset + width * lane)) & ((1 << width) - 1) for lane in range(LANES)]
+    te = field(0, 7)
+    to = field(112, 7)
+    sk = field(224, 6)
+    dcl = field(320, 5)
+    dcc = (value >> 400) & 0xF
+    return te, to, sk, dcl, dcc
+
+

@@ -1,0 +1,103 @@
+// Reset test: every output of lane_group must be known from reset on
+`timescale 1ps/1ps
+module reset_tb;
+  logic clk = 1'b0, ck2 = 1'b0, word_clock = 1'b0;
+  logic rst_n;
+  logic [7:0]  reg_address = '0;
+  logic        reg_write = 1'b0;
+  logic [31:0] reg_write_data = '0;
+
+  logic         tx_accept, clock_tx_en, gate_en, loop_en, fast_settle, data_valid;
+  logic [255:0] rx_payload;
+  logic [15:0]  rx_valid, tx_en, rx_en;
+  logic [127:0] tx_byte;
+  logic [111:0] te, to;
+  logic [95:0]  sk;
+  logic [79:0]  dcl;
+  logic [3:0]   dcc;
+  logic [2:0]   mode;
+  logic [31:0]  reg_read_data;
+
+  lane_group dut (
+    .clk(clk), .ck2(ck2), .rst_n(rst_n), .ck_word({16{word_clock}}),
+    .burst_request(1'b0), .tx_payload('0), .tx_accept(tx_accept),
+    .rx_payload(rx_payload), .rx_valid(rx_valid), .tx_byte(tx_byte), .rx_byte(tx_byte),
+    .te(te), .to(to), .sk(sk), .dcl(dcl), .dcc(dcc), .tx_en(tx_en), .rx_en(rx_en),
+    .clock_tx_en(clock_tx_en), .gate_en(gate_en), .loop_en(loop_en), .fast_settle(fast_settle),
+    .mode(mode), .data_valid(data_valid), .reg_address(reg_address), .reg_write(reg_write),
+    .reg_write_data(reg_write_data), .reg_read_data(reg_read_data));
+
+  // clocks
+  always begin
+    clk = 1'b1; ck2 = 1'b1; #250;
+    ck2 = 1'b0;             #250;
+    clk = 1'b0; ck2 = 1'b1; #250;
+    ck2 = 1'b0;             #250;
+  end
+
+  // The forwarded word clock runs only while the gates are open, as on the lane.
+  always @(negedge ck2)
+    if (gate_en) begin
+      word_clock <= #180 1'b1;
+      word_clock <= #430 1'b0;
+    end
+
+  // unknown bits, counted per output port
+  integer unknown_outputs = 0;
+  integer checks = 0;
+  logic [15:0] seen;
+
+  task automatic check_outputs(input string when);
+    logic [15:0] now;
+    now = {$isunknown(tx_accept), $isunknown(rx_payload), $isunknown(rx_valid),
+           $isunknown(tx_byte), $isunknown(te), $isunknown(to), $isunknown(sk),
+           $isunknown(dcl), $isunknown(dcc), $isunknown({tx_en, rx_en}),
+           $isunknown(clock_tx_en), $isunknown(gate_en), $isunknown({loop_en, fast_settle}),
+           $isunknown(mode), $isunknown(data_valid), $isunknown(reg_read_data)};
+    checks = checks + 1;
+    if (now & ~seen)
+      $display("unknown output after reset (%s, %0t ps): port mask %b", when, $time, now & ~seen);
+    seen = seen | now;
+  endtask
+
+  initial begin
+    seen = '0;
+    // the first reset level follows an unknown, as at power-up
+    #100 rst_n = 1'b0;
+    repeat (4) @(negedge clk);
+    repeat (8) begin
+      @(negedge clk);
+      check_outputs("in reset");
+    end
+    rst_n = 1'b1;
+
+    // idle after reset, then a start with every step short, every output checked each cycle
+    repeat (20) begin
+      @(negedge clk);
+      check_outputs("after reset");
+    end
+    for (int address = 4; address <= 9; address++) begin
+      @(negedge clk);
+      reg_address = 8'(address);
+      reg_write_data = address == 7 ? 32'd40 : 32'd20;
+      reg_write = 1'b1;
+    end
+    @(negedge clk);
+    reg_address = 8'h00;
+    reg_write_data = 32'h31;
+    @(negedge clk);
+    reg_write = 1'b0;
+    for (int cycle = 0; cycle < 3000; cycle++) begin
+      @(negedge clk);
+      reg_address = 8'(cycle % 128);
+      check_outputs("running");
+    end
+
+    for (int i = 0; i < 16; i++)
+      if (seen[i])
+        unknown_outputs = unknown_outputs + 1;
+    $display("reset_checks = %0d", checks);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+endmodule

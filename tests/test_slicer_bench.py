@@ -1,0 +1,284 @@
+"""Known-answer and bad-input tests of the slicer bench's offset extraction, worst pick, trim search and mismatch."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import slicer  # noqa: E402
+
+MV = 1e-3
+
+
+def ramp(start, stop, step, threshold):
+    """A noiseless ramp record whose decision is one above the threshold."""
+    count = int(round(abs(stop - start) / step)) + 1
+    inputs = np.linspace(start, stop, count)
+    return inputs, (inputs > threshold).astype(int)
+
+
+# flip points and offset
+
+def test_offset_is_the_mean_of_unequal_flips():
+    # rising flips at +7.25 mV, falling at +3.2 mV, on grids of their own
+    rising = ramp(-20 * MV, 20 * MV, 0.5 * MV, 7.25 * MV)
+    falling = ramp(15 * MV, -25 * MV, 0.4 * MV, 3.2 * MV)
+    offset, hysteresis = slicer.offset_from_ramps(rising, falling)
+    assert offset == pytest.approx(5.225 * MV, abs=1e-9)
+    assert hysteresis == pytest.approx(4.05 * MV, abs=1e-9)
+
+
+def test_negative_offset_keeps_its_sign():
+    rising = ramp(-60 * MV, 10 * MV, 1.0 * MV, -30.5 * MV)
+    falling = ramp(10 * MV, -60 * MV, 0.25 * MV, -33.125 * MV)
+    offset, hysteresis = slicer.offset_from_ramps(rising, falling)
+    assert offset == pytest.approx(-31.8125 * MV, abs=1e-9)
+    offset, _ = slicer.offset_from_ramps(rising, falling, zero=-40 * MV)
+    assert offset == pytest.approx(8.1875 * MV, abs=1e-9)
+    assert hysteresis == pytest.approx(2.625 * MV, abs=1e-9)
+
+
+def test_chatter_takes_the_middle_of_the_changes():
+    inputs = np.arange(8) * 1.0
+    decisions = [0, 0, 1, 0, 1, 0, 1, 1]
+    assert slicer.flip_point(inputs, decisions) == pytest.approx(3.5)
+
+
+def test_records_passed_the_wrong_way_round_fail():
+    rising = ramp(-20 * MV, 20 * MV, 0.5 * MV, 7.25 * MV)
+    falling = ramp(15 * MV, -25 * MV, 0.4 * MV, 3.2 * MV)
+    with pytest.raises(ValueError):
+        slicer.offset_from_ramps(falling, rising)
+    with pytest.raises(ValueError):
+        slicer.offset_from_ramps(rising, falling, zero=float("nan"))
+
+
+@pytest.mark.parametrize("inputs, decisions", [
+    (np.arange(6.0), [0, 0, 0, 0, 0, 0]),              # no flip inside the ramp
+    (np.arange(6.0), [1, 1, 1, 1, 1, 1]),
+    (np.arange(6.0), [1, 1, 1, 0, 0, 0]),              # falling decisions on a rising ramp
+    (np.arange(6.0)[::-1], [0, 0, 0, 1, 1, 1]),        # rising decisions on a falling ramp
+    (np.arange(6.0), [0, 0, 1, 1, 1]),                 # one decision short
+    (np.arange(6.0), [0, 0, 0.5, 1, 1, 1]),            # undecided level
+    ([0, 1, 2, np.nan, 4, 5], [0, 0, 0, 1, 1, 1]),
+    ([0, 1, 3, 2, 4, 5], [0, 0, 0, 1, 1, 1]),          # input not monotone
+    ([0, 1, 1, 2, 4, 5], [0, 0, 0, 1, 1, 1]),
+    ([0.0], [0]),
+    (None, [0, 1]),
+    (np.arange(3.0), None),
+])
+def test_bad_records_fail(inputs, decisions):
+    with pytest.raises(ValueError):
+        slicer.flip_point(inputs, decisions)
+
+
+def test_only_a_missing_flip_is_told_apart():
+    with pytest.raises(slicer.NoFlip):
+        slicer.flip_point(np.arange(6.0), [0, 0, 0, 0, 0, 0])
+    with pytest.raises(ValueError) as caught:
+        slicer.flip_point([0, 1, 3, 2, 4, 5], [0, 0, 0, 1, 1, 1])
+    assert not isinstance(caught.value, slicer.NoFlip)
+
+
+# waveform to records
+
+def synthetic_wave(threshold, lag, zero=2.5 * MV, vdd=0.7, gain=1.5):
+    """Clock, source ramp, a lagging slicer input and a decision held for the cycle, sampled at 0.5 ps."""
+    points, windows, stop = slicer.ramp_plan((-0.01, 0.01), (0.012, -0.008))
+    times = np.arange(0.0, stop + 1e-12, 0.5e-12)
+    moments = np.array([moment for moment, _ in points])
+    levels = np.array([level for _, level in points])
+    source = np.interp(times, moments, levels)
+    slicer_in = zero + gain * np.interp(times - lag, moments, levels)
+    phase = np.mod(times - slicer.FIRST_EDGE, slicer.T8)
+    clock = np.where(phase < slicer.T8 / 2, vdd, 0.0)
+    clock[times < slicer.FIRST_EDGE] = 0.0
+    outp = np.zeros_like(times)
+    for index in range(int((stop - slicer.FIRST_EDGE) / slicer.T8) + 1):
+        moment = slicer.edge(index)
+        level = np.interp(moment - 5e-12, times, slicer_in)
+        outp[times >= moment + 20e-12] = vdd if level > threshold else 0.0
+    wave = {"time": times, "v(ck_e)": clock, "v(d)": source, "v(inp)": 0.45 + slicer_in / 2,
+            "v(inn)": 0.45 - slicer_in / 2, "v(outp)": outp}
+    return wave, windows
+
+
+def test_records_from_a_waveform_give_the_offset_from_zero():
+    # The slicer flips at -1.6 mV, and its input sits at +2.5 mV with the source at zero
+    wave, windows = synthetic_wave(threshold=-1.6 * MV, lag=15e-12)
+    zero = slicer.read_edges(wave, windows["zero"], 1, 0.7)[0][0]
+    up_slicer, _, up_decisions = slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
+    down_slicer, _, down_decisions = slicer.read_edges(wave, windows["falling"], slicer.DECISIONS, 0.7)
+    assert zero == pytest.approx(2.5 * MV, abs=1e-6)
+    offset, hysteresis = slicer.offset_from_ramps((up_slicer, up_decisions), (down_slicer, down_decisions), zero)
+    step = np.max(np.abs(np.diff(up_slicer)))
+    assert offset == pytest.approx(-4.1 * MV, abs=step / 2)
+
+    # Both ramps read the input that each decision saw, so a noiseless slicer shows no hysteresis
+    assert abs(hysteresis) < step / 2
+
+
+def test_records_with_a_stuck_decision_fail():
+    wave, windows = synthetic_wave(threshold=0.0, lag=0.0)
+    wave["v(outp)"][:] = 0.0
+    inputs, _, decisions = slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
+    with pytest.raises(ValueError):
+        slicer.flip_point(inputs, decisions)
+
+
+def test_records_with_missing_edges_fail():
+    wave, windows = synthetic_wave(threshold=0.0, lag=0.0)
+    wave["v(ck_e)"][wave["time"] > windows["rising"][0] + 3 * slicer.T8] = 0.0
+    with pytest.raises(ValueError):
+        slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
+
+
+def test_records_with_undecided_outputs_fail():
+    wave, windows = synthetic_wave(threshold=0.0, lag=0.0)
+    wave["v(outp)"][:] = 0.35
+    with pytest.raises(ValueError):
+        slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
+
+
+# worst seed
+
+@pytest.mark.parametrize("values, expected", [
+    ({"s1": -9.1, "s2": 5.0}, ("s1", -9.1)),
+    ({"s2": 5.0, "s1": -9.1}, ("s1", -9.1)),
+    ({"s1": 9.1, "s2": -5.0}, ("s1", 9.1)),
+    ({"s2": -5.0, "s1": 9.1}, ("s1", 9.1)),
+    ({"s1": 2.0, "s2": -3.0, "s3": 1.0}, ("s2", -3.0)),
+])
+def test_worst_is_the_largest_magnitude(values, expected):
+    assert slicer.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [{}, None, {"s1": 1.0, "s2": float("nan")}, {"s1": None}])
+def test_worst_of_bad_values_fails(values):
+    with pytest.raises(ValueError):
+        slicer.worst(values)
+
+
+# trim search
+
+LSB = 1.6 * MV
+
+
+def monotone(offset):
+    """Threshold against word for an ideal DAC: word 64 is half a step above zero."""
+    return lambda word: offset + (word - 63.5) * LSB
+
+
+def swapped(offset):
+    """The same DAC with the weights of bits 4 and 5 exchanged."""
+    def threshold(word):
+        bit4, bit5 = (word >> 4) & 1, (word >> 5) & 1
+        level = (word & ~0x30) | (bit4 << 5) | (bit5 << 4)
+        return offset + (level - 63.5) * LSB
+    return threshold
+
+
+def decides_one(threshold):
+    return lambda word: threshold(word) < 0
+
+
+@pytest.mark.parametrize("offset, expected", [(-20.3 * MV, 76), (20.3 * MV, 50), (0.5 * MV, 63)])
+def test_trim_code_on_a_monotone_dac(offset, expected):
+    word = slicer.trim_code(decides_one(monotone(offset)))
+    assert word == expected
+    assert -LSB < monotone(offset)(word) < 0
+
+
+def test_trim_code_leaves_less_than_a_step_everywhere_in_range():
+    for offset in np.linspace(-100 * MV, 100 * MV, 401):
+        word = slicer.trim_code(decides_one(monotone(offset)))
+        assert -LSB * (1 + 1e-9) < monotone(offset)(word) < 0
+
+
+def test_trim_code_saturates_beyond_range():
+    assert slicer.trim_code(decides_one(monotone(150 * MV))) == 0
+    assert slicer.trim_code(decides_one(monotone(-150 * MV))) == 127
+
+
+def test_trim_code_on_a_swapped_bit_dac_leaves_a_residual():
+    # The offset needs 39 or 40 steps above mid-scale. Bit 5 then adds only 16 steps and is kept, bit 4
+    # adds 32 and overshoots, and the lower bits reach 31, so about 9 steps are left over.
+    threshold = swapped(-40.2 * LSB)
+    word = slicer.trim_code(decides_one(threshold))
+    assert word == 64 + 32 + 15
+    assert threshold(word) == pytest.approx(-8.7 * LSB)
+    word = slicer.trim_code(decides_one(monotone(-40.2 * LSB)))
+    assert word == 64 + 39
+    assert monotone(-40.2 * LSB)(word) == pytest.approx(-0.7 * LSB)
+
+
+@pytest.mark.parametrize("word, levels", [
+    (64, [0, 0, 0, 0, 0, 0, 0]),
+    (63, [0, 0, 0, 0, 0, 0, 1]),
+    (127, [1, 1, 1, 1, 1, 1, 0]),
+    (0, [1, 1, 1, 1, 1, 1, 1]),
+    (69, [1, 0, 1, 0, 0, 0, 0]),
+    (58, [1, 0, 1, 0, 0, 0, 1]),
+])
+def test_words_are_sign_and_magnitude(word, levels):
+    assert slicer.code_levels(word) == levels
+
+
+@pytest.mark.parametrize("word", [-1, 128])
+def test_words_outside_the_dac_fail(word):
+    with pytest.raises(ValueError):
+        slicer.code_levels(word)
+
+
+# mismatch
+
+CELL = """* a test cell
+.subckt pair a b vdd vss
+Nin_p x a s vss nmos_lvt nfin=8 l=20n $ input
+Nin_n y b s vss nmos_lvt nfin=96 l=20n
+Nlong z a vdd vdd pmos_lvt nfin=2 l=40n
+R1 x vdd {1k*rscale}
+.ends pair
+.subckt other a vss
+Nx a a vss vss nmos_lvt nfin=1 l=20n
+.ends other
+"""
+
+
+class SigmaOnly:
+    """Stands in for a generator: every draw is its own sigma."""
+
+    def normal(self, mean, sigma):
+        return mean + sigma
+
+
+def test_mismatch_sigma_follows_fins_and_length():
+    text, draws = slicer.with_mismatch(CELL, "pair", "pair_x", SigmaOnly())
+    assert draws["Nin_p"] == pytest.approx(30e-3 / np.sqrt(8), rel=1e-9)
+    assert draws["Nin_n"] == pytest.approx(30e-3 / np.sqrt(96), rel=1e-9)
+    assert draws["Nlong"] == pytest.approx(15e-3, rel=1e-9)
+    assert ".subckt pair_x a b vdd vss" in text
+    assert "Nx" not in text and "R1 x vdd {1k*rscale}" in text
+    assert "nfin=8 l=20n delvtrand=1.060660e-02 $ input" in text
+
+
+def test_mismatch_draws_repeat_with_the_seed():
+    first = slicer.with_mismatch(CELL, "pair", "pair_x", np.random.default_rng(3))[1]
+    again = slicer.with_mismatch(CELL, "pair", "pair_x", np.random.default_rng(3))[1]
+    other = slicer.with_mismatch(CELL, "pair", "pair_x", np.random.default_rng(4))[1]
+    assert first == again
+    assert first != other
+
+
+@pytest.mark.parametrize("text, name", [
+    (CELL, "missing"),
+    (CELL.replace("nfin=96 ", ""), "pair"),
+    (CELL.replace("nfin=8 l=20n", "nfin=8 l=20n delvtrand=0.01"), "pair"),
+    (".subckt empty a\nR1 a 0 1k\n.ends empty\n", "empty"),
+    (CELL.replace("R1 x vdd {1k*rscale}", "X1 x vss other"), "pair"),
+])
+def test_bad_cells_fail(text, name):
+    with pytest.raises(ValueError):
+        slicer.with_mismatch(text, name, "copy", SigmaOnly())

@@ -17,36 +17,57 @@ bench 2/4/8 GHz -> clock gates --^  (q, qb)       cm_loop (hold, restore)       
 
 ## Results
 
-The lane figures come from the lane bench as `signoff run signoff/lane.toml` runs it
-(`benches/lane.py --channel long` at each corner, two runs side by side). It is transistor-level
-throughout, on schematic netlists with 0.15 fF of wire on every local net and route estimates on the
-level nets. Trim and deskew codes still come from a bench search, not from the logic.
+Four benches make the figures, and `signoff run signoff/lane.toml` runs each of them at the three
+locked corners (the logic bench once). The lane bench (`benches/lane.py --channel long` or `--channel short`, two runs side
+by side) is transistor-level throughout, on schematic netlists with 0.15 fF of wire on every local
+net and route estimates on the level nets. The blocks bench (`benches/blocks.py`) runs pulse and
+wake decks of the blocks and fits the bit-by-bit model in `model/`. The slicer bench
+(`benches/slicer.py`) measures the slicer's offset on transistors over eight fixed mismatch seeds,
+and the logic bench (`benches/logic.py`) runs the lane logic in `rtl/` under Icarus. Trim and
+deskew codes in the lane still come from a bench search, not from the logic.
 
-At tt the transistor lane carried PRBS7 over the 7 dB channel with no error in 288 bits judged
-after a 1 us parked idle and a wake, so `prbs_typical` is met. At ss the lane's operating point
-fails, at ff one of the two runs stops in its parked idle, and the 2 dB lane stops the same way,
-so those corners give no lane figure yet and stand in `signoff/pending`.
+The lane carried PRBS7 over the 7 dB channel with no error at every corner, and over the 2 dB
+channel at tt, each time after a 1 us parked idle and a wake. The rows below were all met in the
+runs named under the table. The 16 UI wake stretch goal is not met.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, 7 dB channel | 0 | 0 in 288 bits | no figure | no figure | transistors |
-| PRBS7 errors, 2 dB channel (tt) | 0 | no figure | | | transistors |
-| First correct bit after 1 us idle | 32 UI | 20.3 UI | no figure | no figure | transistors |
-| Idle current against active | 3% | 0.81% | no figure | no figure | transistors |
-| Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | no figure | no figure | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.649 pJ/bit | | | transistors |
-| Slicer residual offset after trim | 8 mV | pending: the eight-seed slicer bench is not built | | | transistors |
-| Eye height at 1e-12, both channels | 40 mV | pending: the model is not built | | | model |
-| Model against transistors on eye height | 20% | pending: the model is not built | | | model |
-| Wake within 16 UI (stretch) | 16 UI | 20.3 UI, not met | | | transistors |
+| PRBS7 errors, 7 dB channel | 0 | 0 in 288 bits | 0 in 282 bits | 0 in 286 bits | transistors |
+| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 284 bits | | | transistors |
+| First correct bit after 1 us idle | 32 UI | 20.3 UI | 21.8 UI | 20.3 UI | transistors |
+| Idle current against active | 3% | 0.81% | 0.95% | 0.80% | transistors |
+| Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | 8.8 mV | 13.6 mV | transistors |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.651 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 3.5% | 8.7% | 2.0% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 0.40% | | | model and transistors |
+| Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 303 mV | 214 mV | 350 mV | model |
+| Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 564 mV | 443 mV | 613 mV | model |
+| Slicer residual offset after trim, worst of 8 seeds | 8 mV | 1.39 mV | 1.25 mV | 1.74 mV | transistors |
+| Slicer offset before trim, worst of 8 seeds (reported) | | 90.2 mV | 84.7 mV | 92.9 mV | transistors |
+| Failed checks in the logic bench | 0 | 0 | | | logic |
+| Unknown outputs after reset | 0 | 0 | | | logic |
+| Wake within 16 UI (stretch) | 16 UI | 20.3 UI, not met | 21.8 UI, not met | 20.3 UI, not met | transistors |
 
-The tt lane figures are from two runs side by side of 1 248 BSIM-CMG devices each (run 0 with a
-48 UI first burst, then 104 bits judged after its wake, run 1 with 184). Both runs used the
-codes of one bench search (trim -1, deskew 31), and both saw the data driver at 6.06 mA of tail
-current after the wake (6.08 mA in the first burst), against 6.00 mA in the driver deck. The
-slicer-input eye of the settled bits is 355 mV with no noise or jitter, and the receive die
-droops 1.0 mV at the wake. Every one of the 127 PRBS7 patterns was judged by both slicers. The lane costs 12 to 13 CPU s a
-simulated UI after the wake.
+The ss and ff lane figures are from `signoff sim signoff/lane.toml lane --corner ss` (and ff) on
+the committed netlists, and the agreement figures at ss and ff from the same runs' waveforms judged
+again with `benches/lane.py --reuse`. The tt figures are from `signoff sim` of `lane` and
+`lane_short` at tt. Each run simulates 1 275 BSIM-CMG devices. Run 0 has a 48 UI first burst
+before its idle, and the two runs' PRBS phases continue one another, so every one of the 127
+PRBS7 patterns reached both slicers at every corner. The lane costs 12.2 to 12.9 CPU s a simulated UI
+at tt, 7.8 to 8.9 at ss and 15.8 to 17.6 at ff, where the steps are shortest. On a shared
+machine the ss bench took 48 minutes and the ff bench 99. Driving the lane's channel at each
+burst's tail gate voltage, the driver deck's tail current and swing match the lane's within 0.53%
+at tt (the tt runs judged again with `benches/lane.py --reuse`).
+
+The noiseless model eye is taken on each run's own bits and sampling instants. The model has no
+clock path, so its sampling phase and offset are fitted to the run's slicer-input samples (two
+parameters), and that stands in for the deskew code and the trim. The statistical eyes are
+estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both
+neighbour lines (`benches/blocks.py --corner CORNER`).
+
+Seed s3 of the slicer bench needs trim word 127 at ss, the end of the trim range, with an
+untrimmed offset of -84.7 mV. Its residual is -0.24 mV, but the calibration engine would fault
+that lane, so the trim range stands in `signoff/pending` (`review_r3_seeds`).
 
 The block figures come from the block decks, run as
 `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`.
@@ -60,9 +81,9 @@ The block figures come from the block decks, run as
 | Driver header drop | 24.5 mV | 30.0 mV | 23.1 mV | `cml_driver` |
 | Driver differential swing, peak to peak | 298 mV | 270 mV | 329 mV | `cml_driver` |
 | Tail current dip during transitions (limit 10%) | 2.96% | 2.61% | 2.87% | `cml_driver_dip` |
-| Loop tail gate at the operating point | 0.414 V | 0.420 V | 0.410 V | `cm_loop` |
-| Loop settling from a grounded tail gate, to 2 mV | 1.05 us | 2.06 us | 0.53 us | `cm_loop` |
-| Tail gate error 1 ns after the fourth wake (target 2 mV) | -1.35 mV | -2.72 mV | -1.37 mV | `cm_loop_hold` |
+| Loop tail gate at the operating point | 0.414 V | 0.418 V | 0.410 V | `cm_loop` |
+| Loop settling from a grounded tail gate, to 2 mV | 0.23 us | 0.39 us | 0.13 us | `cm_loop` |
+| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.57 mV | -1.05 mV | -0.59 mV | `cm_loop_hold` |
 | Preamp DC gain | 3.18 | 2.48 | 3.56 | `preamp` |
 | Preamp current | 0.547 mA | 0.411 mA | 0.731 mA | `preamp` |
 | cml2cmos delay, code 8 | 32.7 ps | 43.0 ps | 26.6 ps | `cml2cmos` |
@@ -77,26 +98,72 @@ The block figures come from the block decks, run as
 | Trim range at the slicer input (at least 85 mV at ss) | +-107 mV | +-95 mV | +-125 mV | `trim_dac` |
 | Largest trim step (limit 4 mV at ff) | 1.95 mV | 1.62 mV | 2.28 mV | `trim_dac` |
 | Flip-flop clock to q | 23.8 ps | 32.6 ps | 18.7 ps | `dff_static` |
+| Light flip-flop clock to q | 13.8 ps | 19.3 ps | 10.9 ps | `dff_tspc` |
+| Deserialiser bit errors, 168 bits | 0 | 0 | 0 | `rx_deser` |
+| Deserialiser shift clock to q | 16.0 ps | 21.6 ps | 12.8 ps | `rx_deser` |
+| Largest duty-trim step of clk_buf (target 2 ps) | 3.15 ps, not met | | | `clk_buf` |
 
-The decks of `deskew_line` (fed through `clk_dist`), `rx_deser` and its `dff_tspc` flip-flop
-were not rerun on the committed netlists, so their figures are left out here and stand in
-`signoff/pending`.
+The `clk_path` rows were made before the deserialiser's flip-flops gained their keeper, which
+adds clock load, and have not been rerun. The `deskew_line` deck (fed through `clk_dist`) has not
+been run on the committed netlists. Both stand in `signoff/pending`. At ff, 0.735 V and 105 C the
+`cm_loop_hold` deck gives -0.58 mV (`--corner ff --temp 105`).
 
 The channel figures come from `python channel/stripline.py --report`. The 7 dB channel is
 27.9 mm long with 178.5 ps of flight and 7.00 dB of loss at 8 GHz in the scikit-rf model (7.06 dB
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
-CI on a clean clone took 70 minutes on 8 cores, almost all of it the two tt lane runs, while
-other simulations shared the machine. The ss lane bench stops at its operating point at once, and
-the ff and 2 dB benches stop about 15 minutes in, so today the tt lane sets the CI time.
+CI on a clean clone runs the four lane benches beside the block, slicer and logic benches on
+8 cores. The ff lane is the longest, at about 100 minutes on a shared machine.
+
+## Logic
+
+The lane logic in `rtl/` is synthesisable SystemVerilog for sixteen lanes at a 1 GHz core clock:
+16:8 and 8:16 gearboxes with bit slip, PRBS7/15/31 generators and self-synchronising checkers
+with saturating error counters, an asynchronous FIFO from each forwarded word clock, one group
+mode sequencer (OFF, SETTLE, CAL, TRAIN, IDLE, ACTIVE, REFRESH), and one offset-calibration
+engine and one deskew engine shared by the lanes with a fixed budget per lane. `doc/logic.rst`
+gives the design, the mode table, every register field and the bench cases. Yosys maps the
+sixteen-lane group to 26 945 generic cells, 7 216 of them flip-flops.
+
+The register port is synchronous to the core clock. Lane `n` has its four registers at
+`0x40 + 4n` onwards.
+
+| Address | Register | Access | Contents |
+|---|---|---|---|
+| 0x00 | CONTROL | RW | run, burst request, PRBS order, calibrate, train, PRBS payload, count flags |
+| 0x01 | LANE_ENABLE | RW | one bit a lane |
+| 0x02 | STATUS | RO | mode, data valid, engines busy, dcc and its freeze, lane held by the engine, FIFO overflow |
+| 0x03 | COMMAND | WO | clear the error counters |
+| 0x04 | SETTLE_LIMIT | RW | cycles in SETTLE (2000) |
+| 0x05 | CAL_BUDGET | RW | calibration cycles a lane (3000) |
+| 0x06 | TRAIN_BUDGET | RW | training cycles a lane (3000) |
+| 0x07 | HOLD_LIMIT | RW | open-loop cycles before REFRESH (50000) |
+| 0x08 | REFRESH_LIMIT | RW | closed-loop cycles that count as settled (2000) |
+| 0x09 | WAKE_LIMIT | RW | cycles from ACTIVE to data valid (2) |
+| 0x0a | HOLD_COUNT | RO | hold timer |
+| 0x40 + 4n | LANE_STATUS | RO | lane state, fault cause, slip, checker lock |
+| 0x41 + 4n | LANE_TRIM | RO | even and odd slicer trim codes |
+| 0x42 + 4n | LANE_SKEW | RO | deskew code and duty trim |
+| 0x43 + 4n | LANE_ERRORS | RO | checker flags, saturating |
+
+The logic bench closes the calibration and training loops around a lane plant in `tb/plant.py`
+whose figures are typed from the block decks at tt. Its seven cocotb cases cover normal
+calibration and training of sixteen lanes, a lane beyond the trim range, a lane that never
+settles, a lane disabled during CAL and during TRAIN, a burst request at the first, middle and
+last cycle of REFRESH, short bursts against the hold timer, and the shared dcc trained once for the
+group. A plain Icarus reset test fails on any unknown output. `signoff sim signoff/lane.toml logic`
+printed `failures = 0` and `unknown_outputs = 0` in 16 minutes on a shared machine. The logic's
+fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration time-out counted from CAL entry)
+is caught by the same bench when applied to a copy (`failures = 1`). The plant is not fed from the model yet, and the flow has not been
+run on this logic.
 
 ## Set-up
 
-The project needs ngspice 45 with its shared library, the ASAP7 kit under `$PDK_ROOT/asap7`, GNU
-make, Python 3 with venv, and the sign-off command `signoff`. Two commands set up and check it:
+The project needs ngspice 45 with its shared library, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus
+Verilog 13, GNU make, Python 3 with venv, and the sign-off command `signoff`. Two commands set up and check it:
 
 ```
-make venv        # Python environment with numpy, scipy, scikit-rf, matplotlib and pytest
+make venv        # Python environment with numpy, scipy, scikit-rf, matplotlib, pytest and cocotb
 make test        # the project's own tests
 ```
 
@@ -104,8 +171,9 @@ make test        # the project's own tests
 its table of figures, and `make lane-short` does the same over the 2 dB channel. `make lane-step`
 compares a first burst at the lane's step control with a 0.5 ps clamp. Each block deck in
 `benches/blocks/` runs on its own with `python3 benches/run_block.py benches/blocks/NAME.sp --corner tt`.
+`make blocks`, `make slicer` (each at `CORNER`) and `make logic` run the other three benches.
 
-`signoff run signoff/lane.toml` is the project's sign-off. It runs the lane benches at the three
+`signoff run signoff/lane.toml` is the project's sign-off. It runs the benches at the three
 locked corners and holds each figure to the specification's limits. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in `signoff/pending` with its reason. CI (`.ci/run`) installs what it uses, runs `make test` and
@@ -117,7 +185,10 @@ then the whole sign-off.
 |---|---|
 | `analog/` | one SPICE subcircuit a leaf block, and the levels `tx_serializer`, `rx_deser`, `lane_tx`, `lane_rx` |
 | `channel/` | stripline generator and decks, pads, package supply (bench models) |
-| `benches/` | block decks, the lane bench `lane.py`, its measurements and the behavioural reference deck |
+| `benches/` | block decks, the lane, blocks, slicer and logic benches, their measurements and the behavioural reference deck |
+| `model/` | the bit-by-bit model: channel networks, pulses, preamp curve, wake envelope, statistical eye |
+| `rtl/` | the lane logic in SystemVerilog |
+| `tb/` | the logic bench (cocotb) with its lane plant, and the Icarus reset test |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | short tests of the channel and of the lane bench's measurements |
+| `tests/` | short tests of the channel, the model and the benches' measurements, their cases, and the planted faults |
 | `doc/` | design review, design notes, logic rules, attempts and plots |
