@@ -79,3 +79,45 @@ deck loaded its pads with a lumped termination, because the channel's impedance 
 
 The first burst's words are not judged (``first_burst_bits = 0``): the 48 UI burst gives too few
 words for the word search, so the word boundary is not yet compared across the wake.
+
+The same netlists at tt, from ``signoff sim signoff/lane.toml lane --corner tt`` and
+``lane_short --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - 7 dB channel
+     - 2 dB channel
+   * - errors / bits judged
+     - 0 / 288
+     - 0 / 284
+   * - first correct bit after enable (worse run)
+     - 20.3 UI
+     - 18.2 UI
+   * - idle current against active
+     - 0.81%
+     - 0.81%
+   * - droop
+     - 10.9 mV
+     - 10.8 mV
+   * - energy
+     - 0.651 pJ/bit
+     - 0.650 pJ/bit
+   * - model against transistors on eye height
+     - 3.5%
+     - 0.40%
+   * - sampling shift of the first 32 UI, against the pad clock
+     - +0.196 UI
+     - -0.037 UI
+   * - CPU s a simulated UI (run 0, run 1)
+     - 12.2, 12.9
+     - 11.2, 12.3
+   * - wall time of the bench
+     - 68 min
+     - 64 min
+
+On the 7 dB channel the first sampling instants after a wake come late against the settled ones
+by 0.196 UI measured from the pad clock, more than the 0.1 UI target, while on the 2 dB channel
+they are within 0.04 UI. The cause is not yet known; a first clock of smaller amplitude at the
+far end of the lossy channel, which cml2cmos resolves more slowly, would act this way.

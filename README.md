@@ -65,6 +65,11 @@ parameters), and that stands in for the deskew code and the trim. The statistica
 estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both
 neighbour lines (`benches/blocks.py --corner CORNER`).
 
+The lane also prints the sampling instants of the first 32 UI after a wake against the settled
+ones, taken from the forwarded clock at the receive pads. At tt they come 0.196 UI late on the
+7 dB channel, against a 0.1 UI target, and 0.037 UI early on the 2 dB channel. That row stands in
+`signoff/pending` (`lane_sampling_shift`).
+
 Seed s3 of the slicer bench needs trim word 127 at ss, the end of the trim range, with an
 untrimmed offset of -84.7 mV. Its residual is -0.24 mV, but the calibration engine would fault
 that lane, so the trim range stands in `signoff/pending` (`review_r3_seeds`).
