@@ -56,8 +56,9 @@ before its idle, and the two runs' PRBS phases continue one another, so every on
 PRBS7 patterns reached both slicers at every corner. The lane costs 12.2 to 12.9 CPU s a simulated UI
 at tt, 7.8 to 8.9 at ss and 15.8 to 17.6 at ff, where the steps are shortest. On a shared
 machine the ss bench took 48 minutes and the ff bench 99. Driving the lane's channel at each
-burst's tail gate voltage, the driver deck's tail current and swing match the lane's within 0.53%
-at tt (the tt runs judged again with `benches/lane.py --reuse`).
+burst's tail gate voltage, the driver deck's tail current and swing match the lane's within 0.53,
+0.79 and 0.97% at tt, ss and ff, and 0.49% on the 2 dB channel. A clean-clone `.ci/run` of
+this commit's netlists and benches reproduced every lane figure above and printed these matches.
 
 The noiseless model eye is taken on each run's own bits and sampling instants. The model has no
 clock path, so its sampling phase and offset are fitted to the run's slicer-input samples (two
@@ -66,8 +67,9 @@ estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and rand
 neighbour lines (`benches/blocks.py --corner CORNER`).
 
 The lane also prints the sampling instants of the first 32 UI after a wake against the settled
-ones, taken from the forwarded clock at the receive pads. At tt they come 0.196 UI late on the
-7 dB channel, against a 0.1 UI target, and 0.037 UI early on the 2 dB channel. That row stands in
+ones, taken from the forwarded clock at the receive pads. On the 7 dB channel they come 0.196 UI
+late at tt, 0.139 UI early at ss and 0.173 UI late at ff, against a 0.1 UI target, and 0.037 UI
+early on the 2 dB channel at tt. That row stands in
 `signoff/pending` (`lane_sampling_shift`).
 
 Seed s3 of the slicer bench needs trim word 127 at ss, the end of the trim range, with an
