@@ -47,15 +47,6 @@ SAVED = ["v(dp)", "v(dn)", "v(rxp)", "v(rxn)", "v(padp)", "v(padn)"]
 
 # Bench sources
 
-def pwl(points):
-    kept = []
-    for moment, volts in points:
-        if kept and moment <= kept[-1][0] + 1e-15:
-            continue
-        kept.append((moment, volts))
-    return "pwl(" + " ".join(f"{moment:.6e} {volts:.5g}" for moment, volts in kept) + ")"
-
-
 def level_points(levels, start, low, high):
     """A line that holds the first level, then takes one level a UI from `start` (linear edges)."""
     value = high if levels[0] else low
@@ -73,7 +64,7 @@ def victim_sources(bits, vdd):
     """The serialiser's last stage as inverters behind a source resistance, so the predriver sees real edges."""
     lines = []
     for name, levels in (("in", [1 - bit for bit in bits]), ("inb", list(bits))):
-        lines += [f"vsrc_{name} src_{name} 0 {pwl(level_points(levels, 0.0, 0.0, vdd))}",
+        lines += [f"vsrc_{name} src_{name} 0 {spice.pwl(level_points(levels, 0.0, 0.0, vdd))}",
                   f"rsrc_{name} src_{name} drv_{name} {{200*rscale}}",
                   f"nser_{name}_p {name} drv_{name} vdd_tx vdd_tx pmos_lvt nfin=3 l=20n",
                   f"nser_{name}_n {name} drv_{name} 0 0 nmos_lvt nfin=3 l=20n",
@@ -84,7 +75,7 @@ def victim_sources(bits, vdd):
 def neighbour_source(name, node, far, bits, vcm):
     """A neighbour pair's nearest line from its own driver resistance, ending in its own termination."""
     points = level_points(bits or [0], 0.0, vcm - NEIGHBOUR_SWING, vcm + NEIGHBOUR_SWING)
-    return [f"v{name} {name}_s 0 {pwl(points)}",
+    return [f"v{name} {name}_s 0 {spice.pwl(points)}",
             f"r{name} {name}_s {node} {{50*rscale}}",
             f"rt{name} {far} ct_{name} {{50*rscale}}",
             f"ct{name} ct_{name} 0 {{2p*cscale}}"]
@@ -169,7 +160,7 @@ def wake_deck(vdd):
     bits = [0] * int(round(release / UI)) + pattern
 
     def enable(on_level, off_level):
-        return pwl([(0.0, on_level), (GATE, on_level), (GATE + 20e-12, off_level),
+        return spice.pwl([(0.0, on_level), (GATE, on_level), (GATE + 20e-12, off_level),
                     (wake_time, off_level), (wake_time + 20e-12, on_level)])
 
     lines = [f".include {ROOT}/channel/supply.sp",

@@ -98,16 +98,6 @@ class Plan:
 
 # Bench waveforms
 
-def pwl(points):
-    """PWL text from (time, volts) pairs, dropping repeats so ngspice gets no zero-length steps."""
-    kept = []
-    for moment, volts in points:
-        if kept and moment <= kept[-1][0] + 1e-15:
-            continue
-        kept.append((moment, volts))
-    return "pwl(" + " ".join(f"{moment:.6e} {volts:.5g}" for moment, volts in kept) + ")"
-
-
 def clock_points(plan, period, delay, vdd, edge=12e-12):
     """A bench phase that runs inside the plan's windows and is parked low between them."""
     points = [(0.0, 0.0)]
@@ -196,7 +186,7 @@ def neighbour_line(plan, seed, vcm, swing, name, node):
         if target != level:
             points += [(moment, level), (moment + 15e-12, target)]
             level = target
-    return (f"v{name} {name}_s 0 {pwl(points)}\n"
+    return (f"v{name} {name}_s 0 {spice.pwl(points)}\n"
             f"r{name} {name}_s {node} {SOURCE_OHMS['neighbour']}\n")
 
 
@@ -236,16 +226,16 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="s
     # bench phases
     for name, period in (("ck2", T2), ("ck4", T4), ("ck8", T8)):
         points = clock_points(plan, period, TX_TIMING[name], vdd)
-        lines += [f"v{name} {name}_s 0 {pwl(points)}", f"r{name} {name}_s {name}_in {SOURCE_OHMS['phase']}"]
+        lines += [f"v{name} {name}_s 0 {spice.pwl(points)}", f"r{name} {name}_s {name}_in {SOURCE_OHMS['phase']}"]
 
     # 16:8 logic outputs
     for line in range(8):
         points = data_points(plan, stream.word, line, TX_TIMING["launch"], vdd)
-        lines += [f"vd{line} d{line}_s 0 {pwl(points)}", f"rd{line} d{line}_s d{line} {SOURCE_OHMS['data']}"]
+        lines += [f"vd{line} d{line}_s 0 {spice.pwl(points)}", f"rd{line} d{line}_s d{line} {SOURCE_OHMS['data']}"]
 
     # wake sequencer outputs
     for name, levels in controls(plan).items():
-        lines += [f"v{name}_s {name}_s 0 {pwl(step_points(levels, vdd))}",
+        lines += [f"v{name}_s {name}_s 0 {spice.pwl(step_points(levels, vdd))}",
                   f"r{name} {name}_s {name} {SOURCE_OHMS['control']}"]
     lines += code_ties(codes, list(codes), "vdd_rxd")
 
@@ -421,6 +411,14 @@ DRIVER_DECK_WINDOW = (3e-9, 10.4e-9)
 DRIVER_DECK_NAMES = {"v(xdrv.hdr)": HEADER_NODE, "v(vdd_drv)": "v(vdd_txd)", "v(tailg)": "v(xtx.tailg)"}
 
 
+def edit(text, pattern, replacement, count):
+    """re.sub that fails unless the pattern matched exactly count times, so a changed deck can't slip through."""
+    text, made = re.subn(pattern, replacement, text)
+    if made != count:
+        raise ValueError(f"driver deck: {pattern!r} matched {made} times, expected {count}")
+    return text
+
+
 def driver_reference(corner, folder, tailg_volts, channel, wire="0.15f"):
     """Tail current and pad swing of the driver deck with its tail gate held where the lane held it.
 
@@ -428,10 +426,10 @@ def driver_reference(corner, folder, tailg_volts, channel, wire="0.15f"):
     channel's impedance does not follow rscale and sets the pad levels between reflections.
     """
     body = (spice.ROOT / "benches" / "blocks" / "cml_driver.sp").read_text()
-    body = re.sub(r"(?m)^\.param vtg=.*$", f".param vtg={tailg_volts:.5f}", body)
-    body = re.sub(r"(?m)^(Cpad_[pn]|Cfar_[pn]) .*$\n", "", body)
-    body = re.sub(r"(?m)^Rterm_p padp ct ", "Rterm_p farp ct ", body)
-    body = re.sub(r"(?m)^Rterm_n padn ct ", "Rterm_n farn ct ", body)
+    body = edit(body, r"(?m)^\.param vtg=.*$", f".param vtg={tailg_volts:.5f}", 1)
+    body = edit(body, r"(?m)^(Cpad_[pn]|Cfar_[pn]) .*$\n", "", 4)
+    body = edit(body, r"(?m)^Rterm_p padp ct ", "Rterm_p farp ct ", 1)
+    body = edit(body, r"(?m)^Rterm_n padn ct ", "Rterm_n farn ct ", 1)
     subckt = CHANNELS[channel]["subckt"]
     body += "\n".join([
         f".include {spice.ROOT}/channel/{subckt}.sp",
@@ -439,10 +437,10 @@ def driver_reference(corner, folder, tailg_volts, channel, wire="0.15f"):
         *[f"r{near} {near} vref {SOURCE_OHMS['neighbour']}" for near in ("na1", "na2")],
         *[f"r{far} {far} c{far} 50\nc{far} c{far} 0 2p" for far in ("fa1", "fa2")],
     ]) + "\n"
-    body = re.sub(r"(?m)^\.tran .*$", ".tran 0.25p 10.6n", body)
+    body = edit(body, r"(?m)^\.tran .*$", ".tran 0.25p 10.6n", 1)
     body = re.sub(r"(?ms)^\.meas .*?$\n", "", body)
-    body = re.sub(r"(?ms)^\.control.*?^\.endc", "\n".join([
-        ".control", "save " + " ".join(["time", "v(padp)", "v(padn)", *DRIVER_DECK_NAMES]), "run", "write driver.raw", ".endc"]), body)
+    body = edit(body, r"(?ms)^\.control.*?^\.endc", "\n".join([
+        ".control", "save " + " ".join(["time", "v(padp)", "v(padn)", *DRIVER_DECK_NAMES]), "run", "write driver.raw", ".endc"]), 1)
     name = f"driver_{1e3 * tailg_volts:.1f}mv"
     spice.run(spice.deck(body, corner, wire=wire, title=name), Path(folder) / name, "driver")
     wave = spice.read_raw(Path(folder) / name / "driver.raw")

@@ -164,6 +164,16 @@ def read_raw(path):
     return {name.lower(): array[:, index] for index, name in enumerate(names)}
 
 
+def pwl(points):
+    """PWL text from (time, volts) pairs, dropping repeats so ngspice gets no zero-length steps."""
+    kept = []
+    for moment, volts in points:
+        if kept and moment <= kept[-1][0] + 1e-15:
+            continue
+        kept.append((moment, volts))
+    return "pwl(" + " ".join(f"{moment:.6e} {volts:.5g}" for moment, volts in kept) + ")"
+
+
 def clamp_step(now, proposed, windows, clamp):
     """Next step: at most clamp inside a window, and never past the start of the next window."""
     for start, stop in windows:

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import spice  # noqa: E402
 
 
 def test_trim_codes_are_sign_and_magnitude():
@@ -48,7 +49,7 @@ def test_stream_is_prbs7_from_its_shift():
 
 
 def test_pwl_drops_repeated_instants():
-    assert lane.pwl([(0.0, 0.0), (0.0, 0.7), (1e-12, 0.7)]) == "pwl(0.000000e+00 0 1.000000e-12 0.7)"
+    assert spice.pwl([(0.0, 0.0), (0.0, 0.7), (1e-12, 0.7)]) == "pwl(0.000000e+00 0 1.000000e-12 0.7)"
 
 
 def test_step_is_clamped_only_while_running():
@@ -58,3 +59,11 @@ def test_step_is_clamped_only_while_running():
     before = plan.times["unpark"] - 0.3e-9
     assert lane.spice.clamp_step(before, 1e-9, plan.windows, plan.clamp) == pytest.approx(0.3e-9)
     assert lane.spice.clamp_step(plan.times["wake"], 1e-9, plan.windows, plan.clamp) == plan.clamp
+
+
+def test_deck_edit_fails_unless_each_pattern_takes():
+    assert lane.edit("Rterm_p padp ct 50\n", r"(?m)^Rterm_p padp ct ", "Rterm_p farp ct ", 1) == "Rterm_p farp ct 50\n"
+    with pytest.raises(ValueError):
+        lane.edit("Rterm padp ct 50\n", r"(?m)^Rterm_p padp ct ", "Rterm_p farp ct ", 1)
+    with pytest.raises(ValueError):
+        lane.edit("Cpad_p a 0 1f\n", r"(?m)^(Cpad_[pn]|Cfar_[pn]) .*$\n", "", 4)
