@@ -13,7 +13,7 @@ Nxb_n sb sa vss vss nmos_lvt nfin=1 l=20n $ half the splitter, pulls the crossin
 
 * even chain
 * Its four loads match the odd chain at code 16 (half the trim range), so code 16 leaves
-* the even-to-odd spacing at the deskewed clock's high time.
+* the even-to-odd spacing near the deskewed clock's high time at every corner.
 Ne1_p e1 sa vdd vdd pmos_slvt nfin=3 l=20n $ same stage as the odd chain
 Ne1_n e1 sa vss vss nmos_slvt nfin=3 l=20n $ same stage as the odd chain
 Ne2_p e2 e1 vdd vdd pmos_slvt nfin=3 l=20n $ same stage as the odd chain
@@ -26,10 +26,10 @@ Nde_p ck_e e4 vdd vdd pmos_slvt nfin=6 l=20n $ even slicer and one flip-flop, fa
 Nde_n ck_e e4 vss vss nmos_slvt nfin=6 l=20n $ even slicer and one flip-flop, fan-out near 4
 Ndd_p ck_div e4 vdd vdd pmos_slvt nfin=3 l=20n $ three static flip-flop clocks
 Ndd_n ck_div e4 vss vss nmos_slvt nfin=3 l=20n $ three static flip-flop clocks
-Ce1 e1 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
-Ce2 e2 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
-Ce3 e3 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
-Ce4 e4 vss {1.65f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
+Ce1 e1 vss {1.75f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
+Ce2 e2 vss {1.75f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
+Ce3 e3 vss {1.75f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
+Ce4 e4 vss {1.75f*cscale} $ a quarter of code 16 plus the odd chain's two extra stages
 
 * odd chain, trimmed on o1 to o5
 No1_p o1 sb vdd vdd pmos_slvt nfin=3 l=20n $ about 10 ps of trim a node at ss keeps whole swings
@@ -48,32 +48,42 @@ Ndo_p ck_o o6 vdd vdd pmos_slvt nfin=12 l=20n $ odd slicer and eight flip-flops,
 Ndo_n ck_o o6 vss vss nmos_slvt nfin=12 l=20n $ odd slicer and eight flip-flops, fan-out near 5
 
 * trim
-* Each node of o1 to o5 carries at most about 6 units. The bottom plate of a piece switches to
-* the rail its node rests at while the clock is parked high, so an off piece is never pumped
-* below vss or above vdd on the first edge after a park. Only bit 4 sits on o2 and o4 (high
-* while parked), so it alone needs a complement. Bits 0 to 2 sit last, on o5, where the loads
-* upstream change their weight least. Sizes are trimmed for binary steps at ss, where the
-* off plate's wire and switch junction take part of each piece.
+* A piece's weight follows the driver that moves its node on the measured edge. Against the
+* pieces on o1, o3 and o5 (pulled up), those on o2 and o4 (pulled down) weigh about 20% more
+* at tt than at ss, so bits 2 to 4 each keep three eighths to a half of their units on o2 and
+* o4, or the carries into them open up at tt. The bottom plate of a piece switches to the rail
+* its node rests at while the clock is parked high, so an off plate is never pumped past a rail
+* on the first edge after a park, and the pieces on o2 and o4 need the complements. Three fins
+* a unit keep the switch resistance from hiding part of a piece on fast edges, because that
+* share changes with the other bits and opened the carries at ss. Sizes give binary steps at ss.
+Nb2_p dcl2_b dcl2 vdd vdd pmos_lvt nfin=1 l=20n $ static, drives one switch gate
+Nb2_n dcl2_b dcl2 vss vss nmos_lvt nfin=1 l=20n $ static, drives one switch gate
+Nb3_p dcl3_b dcl3 vdd vdd pmos_lvt nfin=1 l=20n $ static, drives one switch gate
+Nb3_n dcl3_b dcl3 vss vss nmos_lvt nfin=1 l=20n $ static, drives one switch gate
 Nb4_p dcl4_b dcl4 vdd vdd pmos_lvt nfin=1 l=20n $ static, drives two switch gates
 Nb4_n dcl4_b dcl4 vss vss nmos_lvt nfin=1 l=20n $ static, drives two switch gates
-Ct4_o1 o1 t4_o1 {0.777f*cscale} $ bit 4, 2 of its 16 units
-Nt4_o1 t4_o1 dcl4 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit keeps the plate's RC equal
-Ct3_o1 o1 t3_o1 {1.354f*cscale} $ bit 3, 4 of its 8 units
-Nt3_o1 t3_o1 dcl3 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit keeps the plate's RC equal
-Ct4_o2 o2 t4_o2 {2.311f*cscale} $ bit 4, 6 of its 16 units
-Nt4_o2 t4_o2 dcl4_b vdd vdd pmos_lvt nfin=6 l=20n $ one fin a unit keeps the plate's RC equal
-Ct4_o3 o3 t4_o3 {0.777f*cscale} $ bit 4, 2 of its 16 units
-Nt4_o3 t4_o3 dcl4 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit keeps the plate's RC equal
-Ct3_o3 o3 t3_o3 {1.354f*cscale} $ bit 3, 4 of its 8 units
-Nt3_o3 t3_o3 dcl3 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit keeps the plate's RC equal
-Ct4_o4 o4 t4_o4 {2.311f*cscale} $ bit 4, 6 of its 16 units
-Nt4_o4 t4_o4 dcl4_b vdd vdd pmos_lvt nfin=6 l=20n $ one fin a unit keeps the plate's RC equal
-Ct2_o5 o5 t2_o5 {1.282f*cscale} $ bit 2, all 4 units
-Nt2_o5 t2_o5 dcl2 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit keeps the plate's RC equal
-Ct1_o5 o5 t1_o5 {0.722f*cscale} $ bit 1, both units
-Nt1_o5 t1_o5 dcl1 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit keeps the plate's RC equal
-Ct0_o5 o5 t0_o5 {0.451f*cscale} $ bit 0, the unit step
-Nt0_o5 t0_o5 dcl0 vss vss nmos_lvt nfin=1 l=20n $ one fin a unit keeps the plate's RC equal
+Ct4_o1 o1 t4_o1 {1.862f*cscale} $ bit 4, 6 of its 16 units
+Nt4_o1 t4_o1 dcl4 vss vss nmos_lvt nfin=18 l=20n $ three fins a unit
+Ct4_o2 o2 t4_o2 {0.935f*cscale} $ bit 4, 3 of its 16 units
+Nt4_o2 t4_o2 dcl4_b vdd vdd pmos_lvt nfin=9 l=20n $ three fins a unit
+Ct4_o3 o3 t4_o3 {1.241f*cscale} $ bit 4, 4 of its 16 units
+Nt4_o3 t4_o3 dcl4 vss vss nmos_lvt nfin=12 l=20n $ three fins a unit
+Ct4_o4 o4 t4_o4 {0.935f*cscale} $ bit 4, 3 of its 16 units
+Nt4_o4 t4_o4 dcl4_b vdd vdd pmos_lvt nfin=9 l=20n $ three fins a unit
+Ct3_o3 o3 t3_o3 {0.988f*cscale} $ bit 3, 3 of its 8 units
+Nt3_o3 t3_o3 dcl3 vss vss nmos_lvt nfin=9 l=20n $ three fins a unit
+Ct3_o4 o4 t3_o4 {0.988f*cscale} $ bit 3, 3 of its 8 units
+Nt3_o4 t3_o4 dcl3_b vdd vdd pmos_lvt nfin=9 l=20n $ three fins a unit
+Ct3_o5 o5 t3_o5 {0.656f*cscale} $ bit 3, 2 of its 8 units
+Nt3_o5 t3_o5 dcl3 vss vss nmos_lvt nfin=6 l=20n $ three fins a unit
+Ct2_o2 o2 t2_o2 {0.717f*cscale} $ bit 2, 2 of its 4 units
+Nt2_o2 t2_o2 dcl2_b vdd vdd pmos_lvt nfin=6 l=20n $ three fins a unit
+Ct2_o5 o5 t2_o5 {0.717f*cscale} $ bit 2, 2 of its 4 units
+Nt2_o5 t2_o5 dcl2 vss vss nmos_lvt nfin=6 l=20n $ three fins a unit
+Ct1_o5 o5 t1_o5 {0.727f*cscale} $ bit 1, both units
+Nt1_o5 t1_o5 dcl1 vss vss nmos_lvt nfin=6 l=20n $ three fins a unit
+Ct0_o5 o5 t0_o5 {0.410f*cscale} $ bit 0, the unit step
+Nt0_o5 t0_o5 dcl0 vss vss nmos_lvt nfin=3 l=20n $ three fins a unit
 
 * wire load
 Cw_sa sa vss {wire*cscale}
@@ -88,13 +98,17 @@ Cw_o3 o3 vss {wire*cscale}
 Cw_o4 o4 vss {wire*cscale}
 Cw_o5 o5 vss {wire*cscale}
 Cw_o6 o6 vss {wire*cscale}
+Cw_dcl2_b dcl2_b vss {wire*cscale}
+Cw_dcl3_b dcl3_b vss {wire*cscale}
 Cw_dcl4_b dcl4_b vss {wire*cscale}
 Cw_t4_o1 t4_o1 vss {wire*cscale}
-Cw_t3_o1 t3_o1 vss {wire*cscale}
 Cw_t4_o2 t4_o2 vss {wire*cscale}
 Cw_t4_o3 t4_o3 vss {wire*cscale}
-Cw_t3_o3 t3_o3 vss {wire*cscale}
 Cw_t4_o4 t4_o4 vss {wire*cscale}
+Cw_t3_o3 t3_o3 vss {wire*cscale}
+Cw_t3_o4 t3_o4 vss {wire*cscale}
+Cw_t3_o5 t3_o5 vss {wire*cscale}
+Cw_t2_o2 t2_o2 vss {wire*cscale}
 Cw_t2_o5 t2_o5 vss {wire*cscale}
 Cw_t1_o5 t1_o5 vss {wire*cscale}
 Cw_t0_o5 t0_o5 vss {wire*cscale}

@@ -48,7 +48,7 @@ Nsw_lp_p trimp signb lo vdd pmos_lvt nfin=1 l=20n $ DC only, small for low leaka
 Nsw_hn_n trimn code6 hi vss nmos_lvt nfin=1 l=20n $ DC only, small for low leakage
 Nsw_hn_p trimn signb hi vdd pmos_lvt nfin=1 l=20n $ DC only, small for low leakage
 
-* high ladder, scaled by 0.45 around 0.64 vdd by Ru and Rd
+* high ladder, scaled by 0.56 around 0.64 vdd by Ru and Rd
 Rth ah0 vss {400k*rscale}
 Rlh0 ah0 codet0 {400k*rscale}
 Rlh1 ah1 codet1 {400k*rscale}
@@ -63,8 +63,8 @@ Rsh2 ah2 ah3 {200k*rscale}
 Rsh3 ah3 ah4 {200k*rscale}
 Rsh4 ah4 ah5 {200k*rscale}
 Rsh5 ah5 hi {200k*rscale}
-Ruh hi vdd {216k*rscale}
-Rdh hi vss {676k*rscale}
+Ruh hi vdd {312k*rscale} $ range near 120 mV at ss, above 4 sigma of slicer offset with the DAC's own mismatch
+Rdh hi vss {1.47meg*rscale}
 
 * low ladder, the same with the MSB leg to vss
 Rtl al0 vss {400k*rscale}
@@ -81,8 +81,8 @@ Rsl2 al2 al3 {200k*rscale}
 Rsl3 al3 al4 {200k*rscale}
 Rsl4 al4 al5 {200k*rscale}
 Rsl5 al5 lo {200k*rscale}
-Rul lo vdd {216k*rscale}
-Rdl lo vss {676k*rscale}
+Rul lo vdd {312k*rscale}
+Rdl lo vss {1.47meg*rscale}
 
 * the ladders settle slowly, so the caps only hold the outputs against slicer kickback
 Cop trimp vss {50f*cscale}

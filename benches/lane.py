@@ -16,7 +16,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
+from codes import logic_codes  # noqa: E402
 import measure  # noqa: E402
+import slicer as slicer_bench  # noqa: E402
 import spice  # noqa: E402
 from model import eye  # noqa: E402
 
@@ -33,6 +35,10 @@ CHANNELS = {
 # deserialiser to hand it out
 JUDGE_FROM = 32
 TAIL = 24
+
+# The first burst is long enough for the word search, which skips the deserialiser's first 32
+# bits, so the word boundary is compared across the wake
+FIRST_BITS = 96
 
 # A bit sent at UI index i reaches its slicer about this many UI after i*UI (one word in the
 # serialiser, driver, flight, preamp), which places each run's judged bits in the PRBS
@@ -155,6 +161,7 @@ SAVED = [
     "v(padp)", "v(padn)", "v(rxp)", "v(rxn)", "v(rxcp)", "v(rxcn)",
     "v(xrx.dp)", "v(xrx.dn)", "v(xrx.ep)", "v(xrx.op)", "v(xrx.ck_e)", "v(xrx.ck_o)",
     "v(vdd_txd)", *[f"v(q{bit})" for bit in range(8)], "v(ck_word)",
+    "v(xrx.vdd_ckf)", "v(xrx.cp)", "v(xrx.cn)", "v(xrx.ck)", "v(xrx.ck16)", "v(xrx.ckd)",
 ]
 SAVED_INSIDE = ["v(xtx.tailg)", "v(xtx.xdrv.hdr)"]
 
@@ -277,9 +284,14 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="s
 
 
 # A run judges about 64 bits, and a PRBS7 window that long is already unique within +-96 bits.
-# The 48 UI first burst gives about 40 decisions, so it is aligned on 24.
+# The run that carries the first burst judges fewer bits after its wake, and its word search over
+# 64 lags then keeps about 32 at the furthest lag, so its bursts are aligned on 24.
 MIN_OVERLAP = 40
-FIRST_BURST_OVERLAP = 24
+SHORT_BURST_OVERLAP = 24
+
+# The first burst leaves too few decisions for a word search over four words either side, and two
+# words either side still show any shift of the word boundary across the wake
+FIRST_WORD_SPAN = 16
 
 # Deserialiser: q0..q7 are read this long after each rising edge of ck_word
 WORD_READ_DELAY = 100e-12
@@ -324,10 +336,11 @@ def pad_clock(wave, start, stop):
     return edges, deviation
 
 
-def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None):
+def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None, word_span=32):
     """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst.
 
     A record dict, when given, receives the settled bits' indices in the stream and their slicer-input samples.
+    The deserialiser's words are searched within word_span bits either side of the slicer decisions.
     """
     instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
     first_slot_bit = max(int(round(release / UI)) - 64, 0)
@@ -359,6 +372,7 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     if record is not None:
         record["decided"] = first_slot_bit + lag + np.flatnonzero(settled)
         record["samples"] = settled_samples
+        record["slicers"] = slicers[settled]
     offsets = np.linspace(-UI / 2, UI / 2, 41)
     inside = (instants + offsets[0] > wave["time"][0]) & (instants + offsets[-1] < wave["time"][-1]) & settled
     heights = measure.eye_scan(wave["time"], diff, instants[inside], expected[inside], offsets)
@@ -369,8 +383,8 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
 
     # deserialiser words against the slicer decisions: word bit j is slicer decision j + word_lag
     received = word_bits(wave, vdd, enable, stop)
-    found, _ = measure.align(received[32:], bits, 64, min_overlap)
-    word_lag = found - 32
+    found, _ = measure.align(received[word_span:], bits, 2 * word_span, min_overlap)
+    word_lag = found - word_span
     index = np.arange(len(received)) + word_lag
     valid = (index >= 0) & (index < len(bits))
     judged = index[valid][instants[index[valid]] >= enable + JUDGE_FROM * UI]
@@ -487,13 +501,14 @@ def supply_figures(wave, plan, vdd):
 
 
 def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
-    """Static logic levels of the receiver's codes: trims are sign and magnitude, the others binary."""
+    """Static logic levels of the receiver's codes: trims are the 7-bit sign-and-magnitude register
+    words (bit 6 set is negative), the others binary."""
     levels = {}
-    for prefix, code in (("te", trim_even), ("to", trim_odd)):
-        magnitude = abs(code)
-        for bit in range(6):
-            levels[f"{prefix}{bit}"] = (magnitude >> bit) & 1
-        levels[f"{prefix}6"] = int(code < 0)
+    for prefix, word in (("te", trim_even), ("to", trim_odd)):
+        if not 0 <= word < 128:
+            raise ValueError(f"trim word {word} is outside 0 to 127")
+        for bit in range(7):
+            levels[f"{prefix}{bit}"] = (word >> bit) & 1
     for bit in range(4):
         levels[f"dcc{bit}"] = (dcc >> bit) & 1
     for bit in range(6):
@@ -503,63 +518,19 @@ def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
     return levels
 
 
-# Codes set by the bench until the logic's calibration and training engines supply them
+# Codes of the clock-path decks that measure the plant
 DCC_MIDDLE = 8
 DCL_MIDDLE = 16
 APERTURE = 5e-12
 CLOCK_AMPLITUDE = 0.035
+SKEW_CODES = (0, 16, 32, 48, 63)
+DCC_TRIAL = 12
+DCL_TRIAL = 24
 
 
-def trim_fraction(corner, folder, code, cycles=12):
-    """Share of ones from the even slicer, behind its preamp, with both pads held at vref."""
-    levels = code_levels(code, 0, DCC_MIDDLE, 0)
-    ties = "\n".join(code_ties(levels, [f"te{bit}" for bit in range(7)], "vdd"))
-    reads = [(cycle + 1) * T8 + 0.8 * T8 for cycle in range(cycles)]
-    body = f"""
-vdd vdd 0 {{vdd}}
-xref vdd vref vbias vdd 0 ref_gen
-rpadp vref padp 50
-rpadn vref padn 50
-xpre padp padn vdd dp dn vbias vdd 0 preamp
-{ties}
-xtd te0 te1 te2 te3 te4 te5 te6 tp tn vdd 0 trim_dac
-vck cks 0 pulse(0 {{vdd}} 50p 12p 12p {T8 / 2 - 12e-12:.4e} {T8:.4e})
-xck0 cks ckm vdd 0 ckinv
-xck1 ckm ck vdd 0 ckinv
-xsa dp dn ck tp tn outp outn vdd 0 strongarm
-.subckt ckinv a y vdd vss
-np y a vdd vdd pmos_lvt nfin=4 l=20n
-nn y a vss vss nmos_lvt nfin=4 l=20n
-.ends ckinv
-.options rshunt=1e9
-.tran 0.5p {reads[-1] + 10e-12:.4e}
-""" + "\n".join(f".meas tran s{index} find v(outp) at={moment:.5e}" for index, moment in enumerate(reads))
-    log = spice.run(spice.deck(body, corner, levels=[], title="trim search"), folder / "trim", f"trim_{code + 64}")
-    values = spice.measures(log)
-    samples = [values[f"s{index}"] for index in range(cycles)]
-    return float(np.mean(measure.digitise(np.array(samples), spice.vdd(corner))))
-
-
-def search_trim(corner, folder, fraction=trim_fraction):
-    """Binary search of the signed trim code at which the slicer's decisions turn over."""
-    low, high = -63, 63
-    low_share, high_share = fraction(corner, folder, low), fraction(corner, folder, high)
-    if not (0 <= low_share <= 1 and 0 <= high_share <= 1) or low_share == high_share:
-        raise ValueError(f"trim search: the decisions do not move between codes -63 and 63 ({low_share})")
-    rising = high_share > low_share
-    while high - low > 1:
-        middle = (low + high) // 2
-        share = fraction(corner, folder, middle)
-        if (share > 0.5) == rising:
-            high = middle
-        else:
-            low = middle
-    return high if rising else low
-
-
-def skew_delay(corner, folder, code):
-    """Crossings of the clock preamp's output and rising edges of ck_e at one deskew code."""
-    levels = code_levels(0, 0, DCC_MIDDLE, code, DCL_MIDDLE)
+def skew_delay(corner, folder, code, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
+    """Crossings of the clock preamp's output and rising edges of ck_e and ck_o at one set of clock codes."""
+    levels = code_levels(0, 0, dcc, code, duty)
     names = [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4)), *(f"dcl{bit}" for bit in range(5))]
     ties = "\n".join(code_ties(levels, names, "vdd"))
     body = f"""
@@ -583,19 +554,20 @@ cdiv ck_div 0 5f
 .tran 0.5p 2.4n
 .control
 run
-write skew.raw v(cp) v(cn) v(ck_e)
+write skew.raw v(cp) v(cn) v(ck_e) v(ck_o)
 quit
 .endc
 """
-    run_folder = folder / "skew" / f"code_{code}"
-    spice.run(spice.deck(body, corner, levels=[], title="deskew search"), run_folder, "skew")
+    run_folder = folder / "skew" / f"code_{code}_dcc_{dcc}_dcl_{duty}"
+    spice.run(spice.deck(body, corner, levels=[], title="clock path at one code"), run_folder, "skew")
     wave = spice.read_raw(run_folder / "skew.raw")
     vdd = spice.vdd(corner)
     crossings = measure.edge_times(wave["time"], wave["v(cp)"] - wave["v(cn)"] + vdd / 2, vdd / 2, "rising", 1.0e-9, 2.4e-9)
-    edges = measure.edge_times(wave["time"], wave["v(ck_e)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
-    if len(crossings) < 4 or len(edges) < 4:
-        raise ValueError(f"deskew search: no clock at code {code}")
-    return crossings, edges
+    even = measure.edge_times(wave["time"], wave["v(ck_e)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
+    odd = measure.edge_times(wave["time"], wave["v(ck_o)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
+    if len(crossings) < 4 or len(even) < 4 or len(odd) < 4:
+        raise ValueError(f"clock path: no clock at code {code}, dcc {dcc}, dcl {duty}")
+    return crossings, even, odd
 
 
 def folded_delay(crossings, edges):
@@ -606,59 +578,181 @@ def folded_delay(crossings, edges):
     return float(np.median(np.mod(delays, UI)))
 
 
-def search_skew(corner, folder, delay=skew_delay):
-    """Deskew code that puts the slicer's sampling instant half a UI (plus the aperture) after a crossing."""
-    # The line may span more than one clock period, so edges are paired over two half spans, each
-    # shorter than a period, and the shifts added.
-    with ThreadPoolExecutor(3) as pool:
-        (crossings, first), (_, middle), (_, last) = pool.map(lambda code: delay(corner, folder, code), (0, 32, 63))
-    shifts = []
-    for early, late in ((first, middle), (middle, last)):
-        pairs = [late[late >= edge][0] - edge for edge in early if np.any(late >= edge)]
-        shifts.append(float(np.median(pairs)))
-    span = sum(shifts)
-    if min(shifts) < 0 or span <= 0:
-        raise ValueError(f"deskew search: delay does not grow with code ({shifts})")
-
-    # any extra delay that is a whole UI away from the wanted one will do, so take the one nearest mid-range
-    wanted = np.mod(UI / 2 + APERTURE - folded_delay(crossings, first), UI)
-    options = [shift for shift in wanted + UI * np.arange(0, 5) if shift <= span] or [wanted]
-    shift = min(options, key=lambda value: abs(value - span / 2))
-    estimate = int(np.clip(round(shift / span * 63), 0, 63))
-    codes = sorted({estimate, max(estimate - 1, 0), min(estimate + 1, 63)})
-    with ThreadPoolExecutor(3) as pool:
-        found = list(pool.map(lambda code: delay(corner, folder, code), codes))
-    # edges are periodic, so a line that shortens with code would otherwise read as one that grows
-    if np.mod(folded_delay(*found[-1]) - folded_delay(*found[0]), UI) > UI / 2:
-        raise ValueError("deskew search: delay falls with code")
-    error = {code: abs(np.mod(folded_delay(*pair) - UI / 2 - APERTURE + UI / 2, UI) - UI / 2) for code, pair in zip(codes, found)}
-    return int(min(error, key=error.get))
+def spacing(even, odd):
+    """Median delay from each ck_e rising edge to the next ck_o rising edge."""
+    pairs = [odd[odd > edge][0] - edge for edge in even if np.any(odd > edge)]
+    if not pairs:
+        raise ValueError("spacing: no ck_o edge follows a ck_e edge")
+    return float(np.median(pairs))
 
 
-def search_codes(corner, folder, skew=None):
+def timing_figures(runs):
+    """The logic plant's timing from the clock-path runs, keyed (skew, dcc, dcl) to (crossings, ck_e, ck_o).
+
+    Each skew code's even instant is taken against the wanted one, half a UI (plus the aperture)
+    after a crossing, and unwrapped along the codes. The line may span more than one clock period,
+    so edges are paired code to code. Each step must stay under half a period, because a line that
+    shortens with code would otherwise read as one that grows.
+    """
+    base = (SKEW_CODES[0], DCC_MIDDLE, DCL_MIDDLE)
+    needed = [(code, DCC_MIDDLE, DCL_MIDDLE) for code in SKEW_CODES] + [(0, DCC_TRIAL, DCL_MIDDLE), (0, DCC_MIDDLE, DCL_TRIAL)]
+    missing = [key for key in needed if key not in runs]
+    if missing:
+        raise ValueError(f"timing figures: no clock-path run at {missing}")
+    crossings, first, _ = runs[base]
+    delays = [folded_delay(crossings, first)]
+    for early, late in zip(SKEW_CODES, SKEW_CODES[1:]):
+        early_edges = runs[(early, DCC_MIDDLE, DCL_MIDDLE)][1]
+        late_edges = runs[(late, DCC_MIDDLE, DCL_MIDDLE)][1]
+        pairs = [late_edges[late_edges >= edge][0] - edge for edge in early_edges if np.any(late_edges >= edge)]
+        if not pairs:
+            raise ValueError(f"timing figures: no ck_e edge at code {late} follows one at code {early}")
+        shift = float(np.median(pairs))
+        if not 0 < shift < T8 / 2:
+            raise ValueError(f"timing figures: the delay from code {early} to {late} moves {1e12 * shift:.1f} ps, "
+                             "outside 0 to half a period")
+        delays.append(delays[-1] + shift)
+    middle = spacing(*runs[base][1:])
+    return {
+        "skew_codes": list(SKEW_CODES),
+        "skew_ps": [1e12 * (delay - UI / 2 - APERTURE) for delay in delays],
+        "spacing_ps": 1e12 * middle,
+        "dcc_step_ps": 1e12 * (spacing(*runs[(0, DCC_TRIAL, DCL_MIDDLE)][1:]) - middle) / (DCC_TRIAL - DCC_MIDDLE),
+        "dcl_step_ps": 1e12 * (spacing(*runs[(0, DCC_MIDDLE, DCL_TRIAL)][1:]) - middle) / (DCL_TRIAL - DCL_MIDDLE),
+    }
+
+
+def clock_runs(corner, folder, workers=3):
+    keys = [(code, DCC_MIDDLE, DCL_MIDDLE) for code in SKEW_CODES] + [(0, DCC_TRIAL, DCL_MIDDLE), (0, DCC_MIDDLE, DCL_TRIAL)]
+    with ThreadPoolExecutor(workers) as pool:
+        return dict(zip(keys, pool.map(lambda key: skew_delay(corner, folder, *key), keys)))
+
+
+def eye_half_width_ps(pulses):
+    """Half the width at 1e-12 of the model's statistical eye at the slicer input."""
+    neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
+    # a whole UI either side, because a short channel keeps the eye open past half a UI
+    statistical = eye.statistical_eye(pulses["victim"], neighbours, preamp=pulses["preamp"], span=UI)
+    return 0.5e12 * eye.open_width(statistical)
+
+
+def lane_plant(corner, slicer_figures, timing, half_width_ps):
+    """Plant figures of sixteen lanes alike, every one the transistor lane at this corner."""
+    lane_figures = {"offset_even_mv": slicer_figures["offset_mv"], "offset_odd_mv": slicer_figures["offset_mv"],
+                    "skew_codes": timing["skew_codes"], "skew_ps": timing["skew_ps"], "spacing_ps": timing["spacing_ps"]}
+    return {
+        "corner": corner, "ui_ps": 1e12 * UI, "trim_range_mv": slicer_figures["trim_range_mv"],
+        "threshold_mv": slicer_figures["threshold_mv"],
+        "slicer_noise_mv": 1e3 * eye.NOISE_RMS, "jitter_ps": 1e12 * eye.JITTER_RMS, "eye_half_width_ps": half_width_ps,
+        "dcc_step_ps": timing["dcc_step_ps"], "dcl_step_ps": timing["dcl_step_ps"],
+        "lanes": [dict(lane_figures) for _ in range(16)],
+    }
+
+
+def trim_steps(word):
+    """Trim steps of a sign-and-magnitude word from the lowest positive one: +m is m, -m is -m - 1."""
+    magnitude = word & 0x3F
+    return -magnitude - 1 if word & 0x40 else magnitude
+
+
+def lane_codes(result):
+    """The transistor lane's codes from the logic's result: lane 0's, with every lane ready.
+
+    The sixteen lanes share the plant's figures and differ only in its noise draws, so the spread
+    of each code over them is returned as well.
+    """
+    lanes = result["lanes"]
+    if not lanes or not all(lane["ready"] for lane in lanes):
+        raise ValueError(f"logic codes: a lane did not train ({[lane['state'] for lane in lanes]})")
+    codes = {"trim_even": lanes[0]["trim_even"], "trim_odd": lanes[0]["trim_odd"], "dcc": result["dcc"],
+             "skew": lanes[0]["skew"], "duty": lanes[0]["duty"]}
+    spread = {}
+    for key in ("trim_even", "trim_odd", "skew", "duty"):
+        values = [trim_steps(lane[key]) if key.startswith("trim") else lane[key] for lane in lanes]
+        spread[key] = max(values) - min(values)
+    return codes, spread
+
+
+def slicer_figures(corner, wire, folder):
+    """Trim range and offset of the lane's slicer in the plant's terms, from the slicer bench's ramps
+    on the nominal slice (no mismatch) at words 0, 127 and 64 (code +0)."""
+    nominal = slicer_bench.Slice("nominal", None, spice.cells([]), corner, wire, folder)
+    jobs = [(nominal, 0, "low", slicer_bench.END_RANGE, slicer_bench.STAGES),
+            (nominal, slicer_bench.WORDS - 1, "high", slicer_bench.END_RANGE, slicer_bench.STAGES),
+            (nominal, slicer_bench.MID_WORD, "untrimmed", slicer_bench.FULL_RANGE, slicer_bench.STAGES)]
+    (low, _), (high, _), (middle, _) = slicer_bench.run_pool(slicer_bench.offset_job, jobs)
+    return plant_slicer(1e3 * low, 1e3 * high, 1e3 * middle)
+
+
+def plant_slicer(low_mv, high_mv, threshold_mv):
+    """The plant decides one when its offset lies above the trim, the slicer when its threshold lies
+    below zero, and code +0 trims half a step, so the offset is that half step less the threshold."""
+    trim_range_mv = (high_mv - low_mv) / 2
+    if not trim_range_mv > 0 or not np.isfinite(threshold_mv):
+        raise ValueError(f"slicer figures: trim range {trim_range_mv!r} mV, threshold {threshold_mv!r} mV")
+    return {"trim_range_mv": trim_range_mv, "threshold_mv": threshold_mv,
+            "offset_mv": slicer_bench.trim_mv(0, trim_range_mv) - threshold_mv}
+
+
+def measure_plant(corner, folder, wire):
+    """Slicer and clock-path figures of the logic's plant, on transistors at the corner."""
     with ThreadPoolExecutor(2) as pool:
-        trim = pool.submit(search_trim, corner, folder)
-        found = pool.submit(search_skew, corner, folder) if skew is None else None
-        trim = trim.result()
-        skew = found.result() if found else skew
-    return {"trim_even": trim, "trim_odd": trim, "dcc": DCC_MIDDLE, "skew": skew, "duty": DCL_MIDDLE}
+        slicer_job = pool.submit(slicer_figures, corner, wire, folder / "slicer")
+        timing_job = pool.submit(clock_runs, corner, folder)
+        return slicer_job.result(), timing_figures(timing_job.result())
+
+
+def find_codes(corner, folder, channel, wire, measured=None, pulses=None):
+    """The logic's calibration and deskew engines set the codes, closing their loops around a plant
+    of the slicer and clock-path figures and the model's eye width at the corner."""
+    slicer_figures, timing = measured or measure_plant(corner, folder, wire)
+    pulses = pulses or model_pulses(channel, corner, str(folder / "model"), wire)
+    plant = lane_plant(corner, slicer_figures, timing, eye_half_width_ps(pulses))
+    codes, spread = lane_codes(logic_codes(plant, folder / "logic"))
+    plant["code_spread"] = spread
+    return codes, plant
+
+
+def plant_lines(plant):
+    lane = plant["lanes"][0]
+    lines = {"plant_trim_range_mv": plant["trim_range_mv"], "plant_offset_mv": lane["offset_even_mv"],
+             "slicer_threshold_mv": plant.get("threshold_mv", float("nan")),
+             "plant_spacing_ps": lane["spacing_ps"], "plant_dcc_step_ps": plant["dcc_step_ps"],
+             "plant_dcl_step_ps": plant["dcl_step_ps"], "plant_eye_half_width_ps": plant["eye_half_width_ps"]}
+    for code, value in zip(lane["skew_codes"], lane["skew_ps"]):
+        lines[f"plant_skew_ps_code{code}"] = value
+    for key, value in plant.get("code_spread", {}).items():
+        lines[f"code_spread_{key}"] = value
+    return lines
+
+
+CODE_NAMES = ("trim_even", "trim_odd", "dcc", "skew", "duty")
+
+
+def given_codes(text):
+    values = [int(value) for value in text.split(",")]
+    if len(values) != len(CODE_NAMES):
+        raise ValueError(f"--codes needs {len(CODE_NAMES)} values ({','.join(CODE_NAMES)})")
+    return dict(zip(CODE_NAMES, values))
 
 
 # Runs side by side
 
-def run_plans(count, flight, bits, idle, settle, first_bits=48):
+def run_plans(count, flight, bits, idle, settle, first_bits=None):
     """Plans of the runs that together judge the bits: the first carries a first burst, and their
     PRBS phases continue one another so that the runs together cover consecutive PRBS bits.
 
-    The first burst costs about as much as 40 bits after the wake, so the first run judges that
-    many fewer and the others share them.
+    The first run judges fewer bits after the wake, by half its first burst and the park after it,
+    and the others share them, so the runs take about the same time.
     """
+    first_bits = FIRST_BITS if first_bits is None else first_bits
     even = int(np.ceil(bits / count))
     shares = [even] * count
     if count > 1:
-        shares[0] -= 40
+        moved = (first_bits + 40) // 2 if first_bits else 0
+        shares[0] -= moved
         for index in range(1, count):
-            shares[index] += int(np.ceil(40 / (count - 1)))
+            shares[index] += int(np.ceil(moved / (count - 1)))
     plans, start = [], 0
     for index, share in enumerate(shares):
         plan = Plan(flight, settle=settle, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share)
@@ -702,19 +796,21 @@ def one_run(job):
     figures["wall_s"] = time.time() - started
 
     record = {"bits": stream.bits}
-    wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"], record=record)
+    wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"], record=record,
+                               min_overlap=SHORT_BURST_OVERLAP if plan.first_bits else None)
     figures.update(wake)
     if plan.first_bits:
         # A first burst too short for the word search is judged on its slicer decisions alone,
         # and then no word boundary is compared across the wake
         try:
-            first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], min_overlap=FIRST_BURST_OVERLAP)
+            first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], min_overlap=SHORT_BURST_OVERLAP,
+                                     word_span=FIRST_WORD_SPAN)
             figures["first_burst_errors"] = first["errors"]
             figures["first_burst_bits"] = first["bits"]
             figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
         except ValueError as error:
             first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], words=False,
-                                     min_overlap=FIRST_BURST_OVERLAP)
+                                     min_overlap=SHORT_BURST_OVERLAP)
             figures["first_burst_bits"] = 0
             print(f"run {index}: first burst words not judged ({error})", file=sys.stderr)
         figures["first_burst_eye_mv"] = first["eye_mv"]
@@ -760,8 +856,8 @@ def combine(results):
 
 def step_check(args, folder):
     """A whole first burst at the bench's step control against a 0.5 ps clamp: same decisions, eye within 1 mV."""
-    corner, vdd = args.corner, spice.vdd(args.corner)
-    codes = search_codes(corner, folder, args.skew)
+    corner = args.corner
+    codes = given_codes(args.codes) if args.codes else find_codes(corner, folder, args.channel, args.wire)[0]
     cases = {"reference": ("gear", 0.5e-12), "trap": ("trap", Plan(0).clamp), "gear": ("gear", Plan(0).clamp)}
     jobs = []
     for name, (method, clamp) in cases.items():
@@ -819,13 +915,13 @@ def main():
     parser.add_argument("--runs", type=int, default=2, help="lane runs side by side")
     parser.add_argument("--idle", type=float, default=1e-6, help="parked idle, seconds")
     parser.add_argument("--settle", type=float, default=Plan(0).settle, help="settling with the phases parked, seconds")
-    parser.add_argument("--skew", type=int, default=None, help="deskew code instead of the search")
+    parser.add_argument("--first-bits", type=int, default=FIRST_BITS, help="first burst of the first run, UI")
     parser.add_argument("--method", choices=("trap", "gear"), default="trap")
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
     parser.add_argument("--step-check", action="store_true", help="first burst at the bench's step control against 0.5 ps")
     parser.add_argument("--reuse", action="store_true", help="judge the waveforms of the last runs again, with the codes of --codes")
-    parser.add_argument("--codes", default=None, help="trim_even,trim_odd,dcc,skew,duty instead of the searches")
+    parser.add_argument("--codes", default=None, help="trim_even,trim_odd,dcc,skew,duty instead of the logic's (trims as register words)")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
@@ -842,21 +938,28 @@ def main():
         return
 
     started = time.time()
+    plant = None
+    with ProcessPoolExecutor(1, mp_context=get_context("spawn")) as pool:
+        pulses = pool.submit(model_pulses, args.channel, corner, str(folder / "model"), args.wire)
+        measured = None if args.codes else measure_plant(corner, folder, args.wire)
+        pulses = pulses.result()
     if args.codes:
-        codes = dict(zip(("trim_even", "trim_odd", "dcc", "skew", "duty"), (int(value) for value in args.codes.split(","))))
+        codes = given_codes(args.codes)
     else:
-        codes = search_codes(corner, folder, args.skew)
+        codes, plant = find_codes(corner, folder, args.channel, args.wire, measured, pulses)
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
-    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle)
+    codes_s = time.time() - started
+    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits)
     jobs = [(index, plan, args.channel, corner, codes, str(folder), args.method, args.wire, args.reuse)
             for index, plan in enumerate(plans)]
-    with ProcessPoolExecutor(len(jobs) + 1, mp_context=get_context("spawn")) as pool:
-        pulses = pool.submit(model_pulses, args.channel, corner, str(folder / "model"), args.wire)
+    with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
         results = list(pool.map(one_run, jobs))
-        pulses = pulses.result()
 
     figures, runs = combine(results)
     figures.update({f"code_{name}": value for name, value in codes.items()})
+    if plant:
+        figures.update(plant_lines(plant))
+    figures["codes_wall_s"] = codes_s
 
     # tail current and swing of every burst against the driver deck at the burst's tail gate voltage
     # bursts whose tail gates lie within 0.5 mV share one deck run
@@ -879,9 +982,9 @@ def main():
     agreements = []
     for index, _, _, record in sorted(results, key=lambda item: item[0]):
         agreement = eye.eye_error_pct(pulses["victim"], record["bits"], record["decided"], record["samples"],
-                                      preamp=pulses["preamp"])
+                                      preamp=pulses["preamp"], slicers=record["slicers"])
         agreements.append(agreement["eye_error_pct"])
-        for key in ("model_eye_mv", "transistor_eye_mv", "model_phase_ps", "model_rms_error_mv"):
+        for key in ("model_eye_mv", "transistor_eye_mv", "model_phase_ps", "model_phase_spread_ps", "model_rms_error_mv"):
             figures[f"run{index}_{key}"] = agreement[key]
     figures["eye_error_pct"] = max(agreements)
     for index, run in enumerate(runs):

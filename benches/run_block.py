@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run one block deck at one corner: python3 benches/run_block.py benches/blocks/NAME.sp [--corner tt] [--wire 0.15f]"""
+"""Run one block deck at one corner: python3 benches/run_block.py benches/blocks/NAME.sp [--corner tt | --case ss_cold]"""
 
 import argparse
 import re
@@ -9,23 +9,67 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
+# Crossed corners inside the specification's supply, temperature and RC ranges
+CASES = {
+    "ss_cold": {"corner": "ss", "vdd": 0.665, "temp": 0, "rscale": 1.15, "cscale": 1.15},
+    "ff_hot_low": {"corner": "ff", "vdd": 0.665, "temp": 105, "rscale": 0.85, "cscale": 0.85},
+    "ss_rc_low": {"corner": "ss", "vdd": 0.665, "temp": 105, "rscale": 0.85, "cscale": 0.85},
+    "ff_rc_high": {"corner": "ff", "vdd": 0.735, "temp": 0, "rscale": 1.15, "cscale": 1.15},
+}
+
+OVERRIDES = [("vdd", r"\.param vdd=", ".param vdd={:g}", "{:g}V"),
+             ("temp", r"\.temp ", ".temp {:g}", "{:g}C"),
+             ("rscale", r"\.param rscale=", ".param rscale={:g}", "r{:g}"),
+             ("cscale", r"\.param cscale=", ".param cscale={:g}", "c{:g}")]
+
+
+def settings(args):
+    """Corner, header values and folder label from --case and the single options."""
+    case = CASES[args.case] if args.case else {}
+    if args.case and args.corner and args.corner != case["corner"]:
+        raise SystemExit(f"--case {args.case} runs at {case['corner']}, not --corner {args.corner}")
+    corner = case.get("corner") or args.corner or spice.corner_name()
+    values, label = {}, [args.case or corner]
+    for name, _, _, tag in OVERRIDES:
+        given = getattr(args, name)
+        if given is not None:
+            values[name] = given
+            if not args.case or given != case[name]:
+                label.append(tag.format(given))
+        elif name in case:
+            values[name] = case[name]
+    return corner, values, "_".join(label)
+
+
+def override(text, values):
+    """Replace the header's line for each given value, and refuse a header that lacks one."""
+    for name, pattern, line, _ in OVERRIDES:
+        if name not in values:
+            continue
+        text, count = re.subn(rf"(?m)^{pattern}.*$", line.format(values[name]), text)
+        if count != 1:
+            raise spice.SimulationError(f"{count} header lines for {name} in the deck, expected one")
+    return text
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
-    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default=None, choices=sorted(spice.CORNERS))
+    parser.add_argument("--case", default=None, choices=sorted(CASES), help="crossed corner from the table above")
     parser.add_argument("--wire", default="0.15f")
-    parser.add_argument("--temp", type=float, default=None, help="temperature instead of the corner's, for crossed corners")
+    parser.add_argument("--vdd", type=float, default=None, help="supply instead of the corner's")
+    parser.add_argument("--temp", type=float, default=None, help="temperature instead of the corner's")
+    parser.add_argument("--rscale", type=float, default=None, help="resistor scale instead of the corner's")
+    parser.add_argument("--cscale", type=float, default=None, help="capacitor scale instead of the corner's")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
+    corner, values, label = settings(args)
     body = Path(args.deck).read_text()
     name = Path(args.deck).stem
-    label = args.corner if args.temp is None else f"{args.corner}_{args.temp:g}C"
     folder = Path(args.out or spice.ROOT / "build" / "blocks" / f"{name}.{label}")
-    text = spice.deck(body, args.corner, args.wire, title=name)
-    if args.temp is not None:
-        text = re.sub(r"(?m)^\.temp .*$", f".temp {args.temp:g}", text)
+    text = override(spice.deck(body, corner, args.wire, title=name), values)
     log = spice.run(text, folder, name)
     for key, value in spice.measures(log).items():
         print(f"{key} = {value:.6g}")

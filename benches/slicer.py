@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Slicer offset over eight mismatch seeds: preamp, strongarm and trim_dac as in lane_rx, before and after trim."""
+"""Slicer offset over eight mismatch seeds: preamp, strongarm and trim_dac as in lane_rx, before and after
+the logic's calibration."""
 
 import argparse
 import os
@@ -15,6 +16,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from codes import logic_codes  # noqa: E402
+from logic import BenchError  # noqa: E402
+from plant import LANES, trim_mv  # noqa: E402
 
 T8 = 125e-12
 FIRST_EDGE = 110e-12
@@ -47,8 +51,17 @@ WARM_UP = 2
 RESIDUAL_RANGE = 0.02
 RESIDUAL_STAGES = 2
 
-# Zero-input decisions read for one trim step, after one warm-up edge
-TRIM_READS = 3
+# The ends of the trim range lie beyond the ramps above, so they take wider ones
+END_RANGE = 0.3
+
+# Timing for the logic run. This bench judges offsets only, so any timing that trains will do.
+TIMING = {"ui_ps": 62.5, "slicer_noise_mv": 1.5, "jitter_ps": 1.0, "eye_half_width_ps": 16.0,
+          "dcc_step_ps": 2.3, "dcl_step_ps": 1.15}
+SKEW = {"skew_codes": [0, 32, 63], "skew_ps": [-20.0, 40.0, 100.0], "spacing_ps": 62.5}
+LANE_READY = 3
+
+# Logic runs after the first for seeds left more than a trim step off
+REFINE_RUNS = 2
 
 # At a 2 ps maximum step both trap and gear stopped with "timestep too small" as the latch
 # flipped near the threshold (tt and ff), so the step is held to 1 ps
@@ -117,22 +130,7 @@ def worst(values):
     return name, values[name]
 
 
-# Calibration stand-in
-
-def trim_code(decides_one, bits=7):
-    """Successive approximation of the trim word on the decision sign at zero input.
-
-    This stands in for the logic's calibration engine, which replaces it once it runs on the model.
-    The trim raises the threshold as the word grows, so a one at zero input (threshold still below
-    zero) keeps the trial bit. The result is the highest word whose threshold stays below zero.
-    """
-    word = 0
-    for bit in reversed(range(bits)):
-        trial = word | (1 << bit)
-        if decides_one(trial):
-            word = trial
-    return word
-
+# Trim words
 
 def code_levels(word):
     """Pin levels code0..code6 of a ladder word: 64 + m is +m, 63 - m is -m (code6 the sign)."""
@@ -141,6 +139,14 @@ def code_levels(word):
     negative = word < MID_WORD
     magnitude = MID_WORD - 1 - word if negative else word - MID_WORD
     return [(magnitude >> bit) & 1 for bit in range(6)] + [int(negative)]
+
+
+def ladder_word(code):
+    """Ladder word of a sign-and-magnitude register word (bit 6 set is negative)."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < WORDS:
+        raise ValueError(f"trim code {code!r} is outside 0 to {WORDS - 1}")
+    magnitude = code & 0x3F
+    return MID_WORD - 1 - magnitude if code & 0x40 else MID_WORD + magnitude
 
 
 # Mismatch
@@ -161,10 +167,13 @@ def value_of(word):
 
 
 def with_mismatch(text, name, new_name, rng):
-    """A renamed copy of one subcircuit with delvtrand on every device; returns the text and the draws."""
+    """A renamed copy of one subcircuit with delvtrand on every device; returns the text and the draws.
+
+    Without a generator (rng None) the copy keeps its devices as drawn and the draws are empty.
+    """
     body = subcircuit(text, name)
     lines = re.sub(r"\n\+", " ", body).splitlines()
-    out, draws = [], {}
+    out, draws, devices = [], {}, 0
     for line in lines:
         words = line.split("$")[0].split()
         if words and words[0].lower() == ".subckt":
@@ -177,19 +186,24 @@ def with_mismatch(text, name, new_name, rng):
                 raise ValueError(f"{name}: device {words[0]} has no nfin or l")
             if "delvtrand" in parameters:
                 raise ValueError(f"{name}: device {words[0]} already carries delvtrand")
+            devices += 1
+            if rng is None:
+                out.append(line)
+                continue
             sigma = SIGMA_UNIT / np.sqrt(value_of(parameters["nfin"]) * value_of(parameters["l"]) / L_UNIT)
             shift = float(rng.normal(0.0, sigma))
             draws[words[0]] = shift
             code, _, comment = line.partition("$")
             line = f"{code.rstrip()} delvtrand={shift:.6e}" + (f" ${comment}" if comment else "")
         out.append(line)
-    if not draws:
+    if not devices:
         raise ValueError(f"subcircuit {name} has no devices")
     return "\n".join(out) + "\n", draws
 
 
 def mismatched_cells(netlist, seed):
-    rng = np.random.default_rng(seed)
+    """The slice's subcircuit copies drawn from seed, or free of mismatch when seed is None."""
+    rng = None if seed is None else np.random.default_rng(seed)
     text, count = "", 0
     for name, label in INSTANCES:
         copy, draws = with_mismatch(netlist, name, f"{name}_{label}", rng)
@@ -304,7 +318,7 @@ def read_edges(wave, window, count, vdd):
 
 
 class Slice:
-    """One seed's slice: its mismatched cells, corner and run folder."""
+    """One seed's slice (seed None for the nominal slice): its cells, corner and run folder."""
 
     def __init__(self, name, seed, netlist, corner, wire, folder):
         self.name = name
@@ -346,27 +360,49 @@ class Slice:
             falling = (down_flip - margin, down_flip + margin)
         return offset, hysteresis
 
-    def decides_one(self, word):
-        """Majority of the even slicer's decisions at zero differential input."""
-        stop = edge(TRIM_READS) + 0.9 * T8
-        wave = self.simulate(word, [(0.0, 0.0)], stop, f"trim{word}")
-        times = wave["time"]
-        reads = np.array([edge(index) + 0.8 * T8 for index in range(1, 1 + TRIM_READS)])
-        decisions = measure.digitise(measure.sample(times, wave["v(outp)"], reads), self.vdd)
-        return 2 * int(np.sum(decisions)) > TRIM_READS
+
+def offset_job(job):
+    part, word, label, full_range, stages = job
+    return part.offset(word, label, full_range, stages)
 
 
-def one_seed(job):
-    name, seed, netlist, corner, wire, folder = job
-    part = Slice(name, seed, netlist, corner, wire, folder)
-    untrimmed, hysteresis = part.offset(MID_WORD, "untrimmed")
-    word = trim_code(part.decides_one)
+def residual_job(job):
+    part, word = job
     try:
-        residual, _ = part.offset(word, "trimmed", RESIDUAL_RANGE, RESIDUAL_STAGES)
+        return part.offset(word, f"trimmed{word}_", RESIDUAL_RANGE, RESIDUAL_STAGES)[0]
     except NoFlip:
-        residual, _ = part.offset(word, "trimmed_full")
-    return {"name": name, "untrimmed": untrimmed, "trimmed": residual, "word": word,
-            "hysteresis": hysteresis, "devices": part.devices}
+        return part.offset(word, f"trimmed{word}_full", FULL_RANGE, STAGES)[0]
+
+
+def plant_figures(corner, trim_range_mv, thresholds_mv):
+    """Figures for the logic run, one lane a threshold at word 64 (mV at the slicer input).
+
+    The plant decides one when its offset lies above the trim, and the slicer decides one at zero
+    input when its threshold lies below zero. Word 64 trims half a step in the plant, so the
+    plant's offset is that half step less the threshold.
+    """
+    if len(thresholds_mv) != LANES:
+        raise ValueError(f"{len(thresholds_mv)} thresholds for {LANES} lanes")
+    zero = trim_mv(0, trim_range_mv)
+    lanes = [{"offset_even_mv": zero - level, "offset_odd_mv": zero - level, **SKEW} for level in thresholds_mv]
+    return {"corner": corner, "trim_range_mv": trim_range_mv, **TIMING, "lanes": lanes}
+
+
+def secant_threshold(points, trim_range_mv):
+    """Threshold at word 64 for the plant from a seed's last two measured (code, threshold in mV) points.
+
+    The plant trims in equal steps, while the slice's threshold moves by more or less per code where
+    the ladder bends and with the seed's own trim gain. A plant with this threshold reaches zero at
+    the code where the line through the two points does. None when the points don't rise with trim.
+    """
+    (code_a, level_a), (code_b, level_b) = points[-2:]
+    span = trim_mv(code_b, trim_range_mv) - trim_mv(code_a, trim_range_mv)
+    if span == 0:
+        return None
+    gain = (level_b - level_a) / span
+    if not np.isfinite(gain) or gain <= 0:
+        return None
+    return trim_mv(0, trim_range_mv) - (trim_mv(code_a, trim_range_mv) - level_a / gain)
 
 
 def main():
@@ -384,34 +420,87 @@ def main():
     netlist = spice.cells([])
 
     started = time.time()
-    jobs = [(name, seed, netlist, corner, args.wire, folder) for name, seed in SEEDS[:args.seeds]]
-    pool = ThreadPoolExecutor(2)
-    try:
-        results = list(pool.map(one_seed, jobs))
-    finally:
-        # A failed seed ends the bench, so the seeds still waiting are not started
-        pool.shutdown(wait=True, cancel_futures=True)
+    nominal = Slice("nominal", None, netlist, corner, args.wire, folder)
+    parts = [Slice(name, seed, netlist, corner, args.wire, folder) for name, seed in SEEDS[:args.seeds]]
 
-    untrimmed = {result["name"]: 1e3 * result["untrimmed"] for result in results}
-    trimmed = {result["name"]: 1e3 * result["trimmed"] for result in results}
+    # untrimmed offsets, and the nominal slice at both ends and mid-scale
+    jobs = [(nominal, 0, "low", END_RANGE, STAGES), (nominal, WORDS - 1, "high", END_RANGE, STAGES),
+            (nominal, MID_WORD, "untrimmed", FULL_RANGE, STAGES)]
+    jobs += [(part, MID_WORD, "untrimmed", FULL_RANGE, STAGES) for part in parts]
+    offsets = run_pool(offset_job, jobs)
+    low, high, middle = (offset for offset, _ in offsets[:3])
+    untrimmed = {part.name: 1e3 * offset for part, (offset, _) in zip(parts, offsets[3:])}
+    hysteresis = {part.name: 1e3 * width for part, (_, width) in zip(parts, offsets[3:])}
+    trim_range_mv = 1e3 * (high - low) / 2
+    if not trim_range_mv > 0:
+        raise ValueError(f"the nominal trim range is {trim_range_mv:.4g} mV")
+
+    # The first logic run takes the seeds' thresholds at word 64. A seed whose residual stays over a
+    # trim step is run again on the secant through its last two measured codes, because the plant's
+    # equal steps can miss the ladder's bend and the seed's own trim gain by a sixth at large codes.
+    step_mv = trim_range_mv / 63.5
+    thresholds = dict(untrimmed)
+    measured = {name: {0: level} for name, level in untrimmed.items()}
+    for run in range(1 + REFINE_RUNS):
+        # seeds on lanes 0 to 7, the nominal slicer on the rest
+        levels = list(thresholds.values()) + [1e3 * middle] * (LANES - len(parts))
+        logic = logic_codes(plant_figures(corner, trim_range_mv, levels), folder / f"logic{run}")
+        lanes = dict(zip(untrimmed, logic["lanes"]))
+        new = [part for part in parts if lanes[part.name]["trim_even"] not in measured[part.name]]
+        residuals = run_pool(residual_job, [(part, ladder_word(lanes[part.name]["trim_even"])) for part in new])
+        for part, residual in zip(new, residuals):
+            measured[part.name][lanes[part.name]["trim_even"]] = 1e3 * residual
+        trimmed = {name: measured[name][lane["trim_even"]] for name, lane in lanes.items()}
+        if run == 0:
+            first = dict(trimmed)
+        again = {}
+        for name in trimmed:
+            if abs(trimmed[name]) > step_mv and len(measured[name]) >= 2 and run < REFINE_RUNS:
+                level = secant_threshold(list(measured[name].items()), trim_range_mv)
+                if level is not None:
+                    again[name] = level
+        if not again:
+            break
+        thresholds.update(again)
+
     print("seed names: " + ", ".join(f"{name} ({seed})" for name, seed in SEEDS[:args.seeds]))
-    print(f"seeds = {len(results)}")
+    print(f"seeds = {len(parts)}")
     print(f"offset_untrimmed_mv = {abs(worst(untrimmed)[1]):.4g}")
     print(f"offset_trimmed_mv = {abs(worst(trimmed)[1]):.4g}")
-    for result in results:
-        name = result["name"]
+    print(f"offset_trimmed_first_mv = {abs(worst(first)[1]):.4g}")
+    print(f"logic_runs = {run + 1}")
+    print(f"trim_range_mv = {trim_range_mv:.4g}")
+    print(f"offset_nominal_mv = {1e3 * middle:.4g}")
+    for name in untrimmed:
+        lane = lanes[name]
         print(f"offset_untrimmed_mv_{name} = {untrimmed[name]:.4g}")
         print(f"offset_trimmed_mv_{name} = {trimmed[name]:.4g}")
-        print(f"code_{name} = {result['word']}")
-        print(f"hysteresis_mv_{name} = {1e3 * result['hysteresis']:.4g}")
-    print(f"saturated_codes = {sum(result['word'] in (0, WORDS - 1) for result in results)}")
-    print(f"devices_mismatched = {results[0]['devices']}")
+        print(f"code_{name} = {lane['trim_even']}")
+        print(f"ladder_word_{name} = {ladder_word(lane['trim_even'])}")
+        print(f"lane_state_{name} = {lane['state']}")
+        print(f"lane_cause_{name} = {lane['cause']}")
+        print(f"hysteresis_mv_{name} = {hysteresis[name]:.4g}")
+    saturated = [name for name, lane in lanes.items()
+                 if lane["trim_even"] & 0x3F == 0x3F or lane["state"] != LANE_READY]
+    print(f"saturated_codes = {len(saturated)}")
+    print(f"lanes_ready = {sum(lane['ready'] for lane in logic['lanes'])}")
+    print(f"devices_mismatched = {parts[0].devices}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+def run_pool(work, jobs):
+    """work over jobs on two threads, in order."""
+    pool = ThreadPoolExecutor(2)
+    try:
+        return list(pool.map(work, jobs))
+    finally:
+        # A failed job ends the bench, so the jobs still waiting are not started
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, BenchError, ValueError) as error:
         sys.exit(f"slicer bench failed: {error}")

@@ -130,8 +130,21 @@ Trim range short at ss for a large seed
    -45.4 mV, of which -31.3 mV comes from the regeneration pair that the offset budget did not
    count. The trim also falls short of the planned +-105 mV at ss, because its step shrinks toward
    the ends, from about 1.57 mV near mid-scale to about 1.34 mV on average up to word 127, so the
-   last word reaches about 85 mV. Not fixed yet. A larger trim pair, a wider ladder swing or less
-   compression at the ends would restore the cover, and the offset budget must count the latch pair.
+   last word reaches about 85 mV. The ladders' divider scale went from 0.45 to 0.56 around the same
+   0.64 vdd, so the trim deck now gives +-123 mV at ss and a largest step of 3.26 mV at ff, within
+   the 4 mV limit (``benches/run_block.py benches/blocks/trim_dac.sp`` at tt, ss and ff). The
+   offset budget must still count the latch pair.
+
+Slicer residual from the plant's equal trim steps
+   With the trim codes taken from the logic on a plant fed with each seed's threshold at word 64,
+   seed s3 was left at -15.7 mV at tt, -12.5 mV at ss and -16.5 mV at ff, against the 8 mV limit.
+   The plant trims in equal steps of the nominal range, while the widened trim_dac moves the
+   threshold in steps of 1.8 to 2.9 mV at tt, and s3's own trim gain is lower again: its threshold
+   moved 74.3 mV over 40 codes where the plant assumed 89.8 mV. The slicer bench now measures each
+   seed's residual at the logic's code, and a seed more than one step off is run through the logic
+   again with its threshold set on the line through its last two measured codes (at most two more
+   logic runs). s3 then ends within 1.8 mV at every corner. A plant that follows the measured trim
+   law would need no second run.
 
 Slicer bench stopped at the threshold
    With a 2 ps maximum step the eight-seed slicer bench stopped with "timestep too small" at ff
@@ -210,6 +223,24 @@ Deskew search folded by a period
    window, which folds it by the 125 ps clock period (137 ps read as 15 ps at tt). It now pairs
    edges over two half spans, each shorter than a period.
 
+Duty-trim carry into bit 4 at tt
+   The 32-code sweep at tt gave a 3.15 ps step from code 15 to 16 against a 1.15 ps mean. A rerun
+   of that pair with a 0.1 ps maximum step gave 3.18 ps, so the error was in the circuit. Twelve of
+   bit 4's sixteen units sat on o2 and o4, which are pulled down on the measured edge, while every
+   other bit sat on pulled-up nodes, and a pulled-down piece weighs about 20% more at tt than at ss
+   against a pulled-up one. Sizes that were binary at ss were therefore heavy at tt. Bits 2 to 4
+   now keep three eighths to a half of their units on o2 and o4, with complements for dcl2 and dcl3
+   as well as dcl4.
+
+Duty-trim pieces that moved with the other bits
+   At ss the step from code 23 to 24 was 4.5 ps while the step from 7 to 8 was 1.5 ps. With one fin
+   a unit, the plate switch hid part of each piece on fast edges, and that share fell whenever
+   other pieces on the same node slowed the edge, so bit 3 weighed 32% more with bit 4 on. Three
+   fins a unit cut that gain from 38% to 11% at ss. The sizes were then fitted to the ss and tt
+   sweeps together, and the even-chain loads went from 1.65 to 1.75 fF to keep code 16 near the
+   high time. The ss step still varies from 1.6 to 1.9 ps, because the heaviest nodes stop short of
+   the rails at high codes, which leaves about 0.1 ps of margin on the 2 ps step.
+
 Lane bench
 ----------
 
@@ -236,6 +267,36 @@ Judging stopped at the last point
    ngspice ends a transient a hair short of its final time, so every window that closed at the
    plan's end lay outside the waveform and the tt lane's judging stopped after both runs had
    finished. Every window now closes at the last time point.
+
+Driver deck with a lumped load
+   At ff the lane's pad swing missed the driver deck's at the same tail gate voltage by 9.5%,
+   while the tail currents matched within 0.4%. The deck loaded its pads with a lumped termination,
+   whose impedance follows ``rscale`` while the channel's does not. The driver deck now drives the
+   lane's own channel and termination, and the ff first burst then matched within 0.8%.
+
+Slicer bench beside the lane benches
+   In a whole CI run the slicer bench hit its 20-minute limit at all three corners, although it
+   takes about 12 minutes alone. CI runs it beside the eight lane processes on eight cores, so it
+   got about a third of a core a thread. Its limit is now 60 minutes.
+
+Word search in short bursts
+   With a 96 UI first burst the lane still printed no word boundary for it, because the word search
+   took four words either side of the slicer decisions and kept only 20 bits at its furthest lag.
+   The run that carries the first burst also judges about 60 bits after its wake, and there the
+   same search kept 32 to 35 bits against the 40 it asked for, so every corner's bench stopped after
+   its runs had finished. The first burst is now searched two words either side, and both bursts of
+   that run are aligned on 24 bits. Every run's waveforms were judged again with ``--reuse``.
+
+Eye width open past half a UI
+   The model's eye width at 1e-12, which feeds the logic's plant, scanned half a UI either side of
+   the cursor. On the 2 dB channel the eye was still open there, so the lane_short bench stopped
+   before its runs. The scan now reaches a whole UI either side, where the next bit closes it.
+
+One model phase for two slicers
+   With the codes from the logic the ss lane's odd slicer sampled about 7 ps early against the even
+   one, and the model, which fitted one sampling phase to both slicers' samples, missed the
+   transistor eye by 36%. Each slicer now gets its own phase and offset, as each has its own clock
+   phase and trim in the lane, and the error at ss fell to 19.4%.
 
 KLU
    With ``.options klu`` the lane's operating point fails with a singular matrix, also with a

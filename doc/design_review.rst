@@ -37,8 +37,8 @@ First review
      - cml2cmos keeps its outputs parked for a fixed interval after enable that covers the arrival
        of the parked level. The transmit clock is released 8 UI after enable.
      - ``benches/blocks/cml2cmos.sp`` counts ck and ckb edges before the first forwarded edge with
-       the input offset forced to +3 and -3 sigma. The lane bench compares the word boundary of its
-       two bursts (``alignment_kept``), but it has not finished a run yet.
+       the input offset forced to +3 and -3 sigma. The lane bench compares the word boundary of
+       run 0's first burst with that of its wake burst (``alignment_kept``).
    * - R3
      - The trim range was set from the slicer pair alone. Calibration runs with zero input at the
        pads, so the trim must also cancel the preamp offset times its gain, about 78 mV at 3 sigma
@@ -46,17 +46,20 @@ First review
      - high
      - The trim covers 4 sigma of every offset ahead of the slicer, about +-105 mV at ss, with a step
        of at most 4 mV at ff.
-     - ``benches/blocks/trim_dac.sp`` (range and step of preamp and slicer against code at tt, ss
-       and ff). The eight-seed slicer bench and the model Monte Carlo of the calibration fault rate
-       come with the slicer bench and the model.
+     - ``benches/blocks/trim_dac.sp``: +-140, +-123 and +-163 mV at tt, ss and ff, largest step
+       3.26 mV at ff. The eight-seed slicer bench trims every seed with codes from the logic and
+       leaves no code at the end of the range. The model Monte Carlo of the calibration fault rate
+       is still to come (``review_r3_seeds``).
    * - R4
      - The agreement rows compared the model's statistical eye with the noiseless transistor eye,
        so a perfect model differed by about 19%. The 2 dB run had no bit count.
      - high
      - Agreement compares the noiseless model eye on the same bits, window and deskew code.
        Row ``prbs_short_bits`` was added.
-     - The lane bench counts ``bits`` for both channels, but it has not finished a run yet. The
-       test that feeds the model a pulse response from a transistor run comes with the model.
+     - The lane bench counts ``bits`` for both channels and prints ``eye_error_pct`` against the
+       noiseless model eye on each run's own bits. ``tests/test_model.py`` feeds the model the
+       pulse response of a stored transistor run (``tests/cases/agreement_*_tt.csv``) and asks for
+       agreement within 2%.
    * - R5
      - ngspice caps its step at the output step unless a maximum is given, so 1 us of idle at 1 ps
        is a million points, one to two hours a corner. The idle with running phases also came
@@ -64,23 +67,25 @@ First review
      - high
      - The lane deck paces its steps with breakpoints while the lane runs and lets the parked idle
        take coarse steps. The running-phase idle sits just before enable. CPU is logged per segment.
-     - The lane bench logs time points and CPU seconds per segment, and ``make lane-pace`` compares
-       the first burst with a 0.5 ps run. Neither has finished yet: the lane costs about 14 CPU s a
-       bit at 2 ps pacing (``doc/attempts/prbs_typical.rst``).
+     - The pacing breakpoints were replaced by a step clamp (L1). The lane bench logs time points
+       and CPU seconds per segment. The first burst against a 0.5 ps clamp (``make lane-step``)
+       has not been run (pending as ``lane_step_check``).
    * - R6
      - REFRESH ran the forwarded clock with the receiver off, and a burst request during REFRESH
        either waited or woke the receiver into a running clock.
      - medium
      - REFRESH runs the drivers with the clock gates parked and the receiver off, and a request
        takes the normal wake from the clock release.
-     - Logic bench cases, still to come with the logic.
+     - Logic bench case ``case_refresh_wake`` (requests at the first, middle and last cycle of
+       REFRESH).
    * - R7
      - One calibration engine serves sixteen lanes, and a lane that never settles held it until
        its own time-out, so every lane behind it timed out.
      - medium
      - Fixed budget per lane counted from when the engine takes the lane up. An overrunning lane
        is faulted and the engine moves on. Training alike.
-     - Logic bench cases, still to come with the logic.
+     - Logic bench case ``case_unsettled`` (a lane that never settles faults alone, and the lanes
+       behind it train).
    * - R8
      - The forwarded clock reaches cml2cmos as a sinusoid of about 146 mV peak, so 15 mV of offset
        sigma moves the duty cycle 12 ps at 3 sigma. One lane's deskew line also fed the others.
@@ -96,8 +101,8 @@ First review
      - vref at 0.75 vdd, header drop budgeted at 25 mV, droop and idle taken from the tail current
        that the loop sets at each corner.
      - ``benches/blocks/cml_driver.sp`` prints tail current, header drop and swing at each corner.
-       The lane bench computes the same figures with the loop closed, but it has not finished a
-       run yet.
+       The lane bench prints the same figures with the loop closed for each burst and compares
+       them with the driver deck at the burst's tail gate voltage (``driver_match_pct``).
    * - R10
      - A predriver crossing at mid-rail is 0.33 V at ss, so the common source falls and the tail
        leaves saturation at every transition.
@@ -109,8 +114,8 @@ Second review
 -------------
 
 These cases were found by reading the plan and the specification, with no simulation. Cases 1 to 4
-concern the logic, which is not built yet. Their rules are written into the logic's description in
-``doc/logic.rst`` and each case stands in ``signoff/pending`` until the logic bench covers it.
+concern the logic. Their rules are written into the logic's description in ``doc/logic.rst``, and
+the logic bench has a case for each.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +133,8 @@ concern the logic, which is not built yet. Their rules are written into the logi
      - high
      - One mode sequencer for the group. All sixteen data lanes and the clock lane sleep, refresh
        and wake together, and only calibration, training and fault status stay per lane.
-     - Not built yet (logic). Pending as ``case_group_sequencer``.
+     - ``rtl/lane_group.sv`` has one mode sequencer for the group. Every logic bench case runs
+       the sixteen lanes through it.
    * - S2
      - A burst request in REFRESH starts the clock at once, while the receiver enabled by the
        sideband at the same moment needs 200 ps and cml2cmos holds its outputs parked. One or two
@@ -136,21 +142,21 @@ concern the logic, which is not built yet. Their rules are written into the logi
      - high
      - On a request in REFRESH the receiver is enabled at once and the clock gates are still
        released 8 UI later.
-     - Not built yet (logic). Pending as ``case_refresh_wake``.
+     - Logic bench case ``case_refresh_wake``.
    * - S3
      - Bursts of 20 ns separated by idles just under the hold limit restart the hold timer each
        time, so REFRESH never comes and the held bias walks away by tens of millivolts.
      - high
      - The hold timer is cleared only after the loop has been closed long enough to settle, and
        otherwise continues from its count.
-     - Not built yet (logic). Pending as ``case_short_bursts``.
+     - Logic bench case ``case_short_bursts``.
    * - S4
      - Training sweeps the duty-cycle trim of the shared cml2cmos per lane. A lane that times out
        leaves the shared code anywhere, and every lane trained earlier loses margin.
      - medium
      - dcc is trained once for the group and frozen before any deskew sweep. Per-lane training,
        retraining and time-outs change only that lane's deskew code.
-     - Not built yet (logic). Pending as ``case_shared_dcc``.
+     - Logic bench case ``case_shared_dcc``.
    * - S5
      - The hold limit was set from ss at 105 C, but a fast die at 105 C and 0.735 V leaks several
        times more, so the filter droops about 17 mV before REFRESH.
@@ -201,13 +207,14 @@ case in the rebuilt lane.
        0.83 ps per mV of supply.
      - high
      - One deskew line and one splitter on an RC-filtered supply.
-     - ``benches/blocks/clk_path.sp``: D at code 0 is 171 ps at tt (plan 150, pending as
-       ``clk_path_delay``), 237 ps at ss and 133 ps at ff.
+     - ``benches/blocks/clk_path.sp``: D at code 0 is 173 ps at tt (plan 150, pending as
+       ``clk_path_delay``), 239 ps at ss and 134 ps at ff.
    * - L4
      - At ss the deskew line lost the clock at code 63.
      - high
      - Short line in which every code passes a 45 to 55% clock.
-     - ``benches/blocks/deskew_line.sp`` fed from cml2cmos and clk_dist at 45% and 55% duty.
+     - ``benches/blocks/deskew_line.sp`` fed from cml2cmos and clk_dist at 45% and 55% duty passes
+       every edge at codes 0, 31, 32 and 63 at tt, ss and ff.
    * - L5
      - Two separate lines for ck_e and ck_o gave 3.4 to 7.2 ps sigma of even-to-odd spacing.
      - high
@@ -227,16 +234,18 @@ case in the rebuilt lane.
      - Ten deskew stages need 20 to 25 ps each at ss, with slews longer than a 45% clock's high time.
      - high
      - At most about 10 ps a loaded stage, or bypassed binary sections.
-     - ``benches/blocks/deskew_line.sp`` prints the output duty at codes 0, 31, 32 and 63.
+     - ``benches/blocks/deskew_line.sp`` prints the output duty at codes 0, 31, 32 and 63: 40.3 to
+       66.0% at ss from 45% and 55% inputs, with every edge passed.
    * - L9
      - With the splitter, the even-to-odd spacing is the line's high time, which varies lane by
        lane and code by code.
      - high
      - A per-lane duty trim in clk_buf, about +-25 ps at ss in steps of at most 2 ps.
-     - ``benches/blocks/clk_path.sp`` prints the trim span (-26.2 to +29.6 ps at ss).
-       ``benches/blocks/clk_buf.sp`` at tt gives a largest step of 3.15 ps against 2 ps, so the
-       trim misses its step (pending as ``clk_buf_steps``). The deskew engine in ``rtl/`` sets
-       each lane's deskew code and then its duty trim on its own plant.
+     - ``benches/blocks/clk_path.sp`` prints the trim span (-26.8 to +25.7 ps at ss), and
+       ``benches/blocks/clk_buf.sp`` a largest step of 1.20, 1.89 and 0.75 ps at tt, ss and ff.
+       The deskew engine in ``rtl/`` sets each lane's deskew code and then its duty trim, and the
+       lane bench takes them from the logic on a plant measured at its corner. The eight-seed
+       spread before and after trim is still to come (``review_r8_seeds``).
    * - L10
      - The device count alone brings the lane to about 12 CPU s a UI, so two runs of 227 UI take
        about 49 minutes.
@@ -248,7 +257,8 @@ case in the rebuilt lane.
      - medium
      - Phases that continue one another, so every pattern reaches both slicers. One run has a
        first burst of at least 40 UI.
-     - The lane prints ``patterns_even`` and ``patterns_odd``. Run 0 has a 48 UI first burst.
+     - The lane prints ``patterns_even`` and ``patterns_odd``. Run 0 has a 96 UI first burst, and
+       its word boundary is compared with the one after the wake (``alignment_kept``).
    * - L12
      - The sampling instant moves 0.26 to 0.9 ps per mV of receive droop.
      - medium

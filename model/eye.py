@@ -249,6 +249,28 @@ def statistical_eye(victim, neighbours=(), noise=NOISE_RMS, jitter=JITTER_RMS, b
     return StatisticalEye(float(upper[best] - lower[best]), float(phases[best]), noise, jitter, ber, phases, upper, lower)
 
 
+def open_width(statistical):
+    """Width of the opening around the best phase, where the ones' lower edge stays above the zeros' upper edge."""
+    phases, opening = np.asarray(statistical.phases), np.asarray(statistical.ones) - np.asarray(statistical.zeros)
+    if phases.size < 2 or phases.size != opening.size or not np.all(np.isfinite(opening)):
+        raise ValueError("open width needs a finite edge at every phase scanned")
+    best = int(np.argmin(np.abs(phases - statistical.phase)))
+    if opening[best] <= 0:
+        return 0.0
+    closed = np.flatnonzero(opening <= 0)
+    left = closed[closed < best]
+    right = closed[closed > best]
+    if left.size == 0 or right.size == 0:
+        raise ValueError("open width: the eye is still open at the end of the phases scanned")
+
+    # each edge interpolated between the last open and the first closed phase
+    def crossing(open_index, closed_index):
+        a, b = opening[open_index], opening[closed_index]
+        return phases[open_index] + (phases[closed_index] - phases[open_index]) * a / (a - b)
+
+    return float(crossing(right[0] - 1, right[0]) - crossing(left[-1] + 1, left[-1]))
+
+
 # Agreement with a transistor run
 
 def eye_height(samples, bits):
@@ -271,14 +293,16 @@ def fit_phase(time, output, decided, samples, ui, start, stop, step=PHASE_STEP):
     return best[1], best[2], best[0]
 
 
-def eye_error_pct(pulse, bits, decided, samples, preamp=None):
+def eye_error_pct(pulse, bits, decided, samples, preamp=None, slicers=None):
     """Noiseless model eye on a transistor run's own bits against that run's eye at the slicer input.
 
     pulse is the victim Pulse at the run's corner (at the pads when a preamp is given, else at the
     slicer input), bits every bit sent (0/1, UI order), decided the index in bits of the bit each
     sample decides, samples the transistor slicer input (V) at its sampling instants. The model's
     sampling phase and offset are those that fit the transistor samples best, which stands in for
-    the run's deskew code and trim, because the model holds no clock path.
+    the run's deskew code and trim, because the model holds no clock path. With slicers (the
+    slicer of each sample) each slicer gets its own phase and offset, as each has its own clock
+    phase and trim in the lane.
     """
     pulse = _pulse("pulse", pulse)
     bits = _bits("bits", bits)
@@ -298,15 +322,31 @@ def eye_error_pct(pulse, bits, decided, samples, preamp=None):
     if transistor <= 0:
         raise ValueError(f"the transistor eye is closed ({transistor * 1e3:.3g} mV), so no relative error exists")
 
+    if slicers is None:
+        slicers = np.zeros(decided.size, dtype=int)
+    slicers = np.asarray(slicers)
+    if slicers.shape != decided.shape:
+        raise ValueError(f"slicers must name the slicer of each of the {decided.size} samples")
+
     time, pads = waveform(pulse, bits)
     output = (preamp or linear()).apply(pads, time[1] - time[0])
-    phase, offset, rms = fit_phase(time, output, decided, samples, pulse.ui, pulse.time[0], pulse.time[-1] - pulse.ui)
-    model = np.interp(decided * pulse.ui + phase, time, output) + offset
+    model = np.empty_like(samples)
+    phases, squares = [], 0.0
+    for slicer in np.unique(slicers):
+        mine = slicers == slicer
+        if np.count_nonzero(mine) < 8:
+            raise ValueError(f"slicer {slicer} has fewer than eight samples")
+        phase, offset, rms = fit_phase(time, output, decided[mine], samples[mine], pulse.ui, pulse.time[0],
+                                       pulse.time[-1] - pulse.ui)
+        model[mine] = np.interp(decided[mine] * pulse.ui + phase, time, output) + offset
+        phases.append(phase)
+        squares += rms ** 2 * np.count_nonzero(mine)
     height = eye_height(model, bits[decided])
     return {
         "eye_error_pct": 100 * abs(height - transistor) / transistor,
         "model_eye_mv": 1e3 * height,
         "transistor_eye_mv": 1e3 * transistor,
-        "model_phase_ps": 1e12 * phase,
-        "model_rms_error_mv": 1e3 * rms,
+        "model_phase_ps": 1e12 * phases[0],
+        "model_phase_spread_ps": 1e12 * (max(phases) - min(phases)),
+        "model_rms_error_mv": 1e3 * np.sqrt(squares / decided.size),
     }

@@ -10,7 +10,7 @@ import numpy as np
 # the noise is the 1.5 mV rms the eye row assumes.
 CORNERS = {
     "tt": {
-        "trim_range_mv": 107.0,
+        "trim_range_mv": 140.0,
         "offset_sigma_mv": 26.0,
         "slicer_noise_mv": 1.5,
         "ui_ps": 62.5,
@@ -24,7 +24,7 @@ CORNERS = {
         "max_bit_delay": 15,
     },
     "ss": {
-        "trim_range_mv": 95.0,
+        "trim_range_mv": 123.0,
         "offset_sigma_mv": 26.0,
         "slicer_noise_mv": 1.5,
         "ui_ps": 62.5,
@@ -38,7 +38,7 @@ CORNERS = {
         "max_bit_delay": 15,
     },
     "ff": {
-        "trim_range_mv": 125.0,
+        "trim_range_mv": 163.0,
         "offset_sigma_mv": 26.0,
         "slicer_noise_mv": 1.5,
         "ui_ps": 62.5,
@@ -54,6 +54,12 @@ CORNERS = {
 }
 
 LANES = 16
+
+# keys of a figures dict for LanePlant.from_figures ("bit_delay" is optional)
+FIGURE_KEYS = ("corner", "ui_ps", "trim_range_mv", "slicer_noise_mv", "jitter_ps", "eye_half_width_ps",
+               "dcc_step_ps", "dcl_step_ps", "lanes")
+LANE_KEYS = ("offset_even_mv", "offset_odd_mv", "skew_codes", "skew_ps", "spacing_ps")
+SKEW_CODES = 64
 
 
 def trim_mv(code, trim_range_mv):
@@ -75,8 +81,35 @@ def wrap(phase_ps, ui_ps):
     return (phase_ps + ui_ps / 2) % ui_ps - ui_ps / 2
 
 
+def finite(value, name, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} is not a finite number: {value!r}")
+    if positive and value <= 0:
+        raise ValueError(f"{name} must be above zero: {value!r}")
+    return float(value)
+
+
+def skew_table(lane, figures):
+    """Deskew codes and even phases of one lane, checked to cover codes 0 to 63 and never to fall."""
+    codes, phases = figures["skew_codes"], figures["skew_ps"]
+    if not isinstance(codes, list) or not isinstance(phases, list) or len(codes) != len(phases) or len(codes) < 2:
+        raise ValueError(f"lane {lane}: skew_codes and skew_ps must be lists of one length, two at least")
+    for code in codes:
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise ValueError(f"lane {lane}: skew code {code!r} is not an integer")
+    if codes[0] != 0 or codes[-1] != SKEW_CODES - 1 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError(f"lane {lane}: skew codes {codes} must rise from 0 to {SKEW_CODES - 1}")
+    phases = [finite(value, f"lane {lane} skew_ps") for value in phases]
+    if any(b < a for a, b in zip(phases, phases[1:])):
+        raise ValueError(f"lane {lane}: skew_ps {phases} falls with code")
+    return np.array(codes, float), np.array(phases)
+
+
 class LanePlant:
     """Sixteen lanes drawn from one seed, with optional faults per lane."""
+
+    # set only on a plant built from figures
+    skew_tables = None
 
     def __init__(self, corner="tt", seed=1):
         self.corner = corner
@@ -91,6 +124,45 @@ class LanePlant:
         self.bit_delay = rng.integers(0, p["max_bit_delay"] + 1, LANES)
         self.random_decisions = np.zeros(LANES, bool)
         self.no_eye = np.zeros(LANES, bool)
+
+    @classmethod
+    def from_figures(cls, figures):
+        """A plant from figures measured at one corner, with no random draw and no fault."""
+        if not isinstance(figures, dict):
+            raise ValueError("the figures are not a dict")
+        missing = [key for key in FIGURE_KEYS if key not in figures]
+        if missing:
+            raise ValueError(f"the figures lack {', '.join(missing)}")
+        if not isinstance(figures["corner"], str):
+            raise ValueError(f"corner {figures['corner']!r} is not a name")
+        lanes = figures["lanes"]
+        if not isinstance(lanes, list) or len(lanes) != LANES:
+            raise ValueError(f"the figures need exactly {LANES} lanes")
+
+        plant = cls.__new__(cls)
+        plant.corner = figures["corner"]
+        plant.p = {key: finite(figures[key], key, positive=True) for key in FIGURE_KEYS[1:-1]}
+        for lane, entry in enumerate(lanes):
+            if not isinstance(entry, dict):
+                raise ValueError(f"lane {lane} is not a dict")
+            missing = [key for key in LANE_KEYS if key not in entry]
+            if missing:
+                raise ValueError(f"lane {lane} lacks {', '.join(missing)}")
+        plant.offset_even = np.array([finite(e["offset_even_mv"], f"lane {n} offset_even_mv")
+                                      for n, e in enumerate(lanes)])
+        plant.offset_odd = np.array([finite(e["offset_odd_mv"], f"lane {n} offset_odd_mv")
+                                     for n, e in enumerate(lanes)])
+        plant.spacing_ps = np.array([finite(e["spacing_ps"], f"lane {n} spacing_ps") for n, e in enumerate(lanes)])
+        plant.skew_tables = [skew_table(n, e) for n, e in enumerate(lanes)]
+
+        delays = figures.get("bit_delay", [0] * LANES)
+        if not isinstance(delays, list) or len(delays) != LANES or \
+                any(isinstance(d, bool) or not isinstance(d, int) or not 0 <= d <= 15 for d in delays):
+            raise ValueError(f"bit_delay must be {LANES} integers from 0 to 15")
+        plant.bit_delay = np.array(delays, int)
+        plant.random_decisions = np.zeros(LANES, bool)
+        plant.no_eye = np.zeros(LANES, bool)
+        return plant
 
     # calibration
     def p_one(self, lane, even_code, odd_code):
@@ -113,6 +185,12 @@ class LanePlant:
     def phase_errors(self, lane, skew_code, duty_code, dcc_code):
         """Even and odd sampling instants against the nearest bit centre, in ps."""
         p = self.p
+        if self.skew_tables is not None:
+            codes, phases = self.skew_tables[lane]
+            even = float(np.interp(skew_code, codes, phases))
+            odd = (even + self.spacing_ps[lane] + (dcc_code - 8) * p["dcc_step_ps"]
+                   + (duty_code - 16) * p["dcl_step_ps"])
+            return wrap(even, p["ui_ps"]), wrap(odd, p["ui_ps"])
         even = self.skew_ps[lane] + skew_code * p["skew_step_ps"]
         odd = (even + p["ui_ps"] + self.group_duty_ps + (dcc_code - 7.5) * p["dcc_step_ps"]
                + self.lane_duty_ps[lane] + (duty_code - 16) * p["dcl_step_ps"])
@@ -132,6 +210,9 @@ class LanePlant:
     def best_dcc(self):
         """dcc that centres the odd samples on average over the lanes, with dcl at mid-code."""
         p = self.p
+        if self.skew_tables is not None:
+            spacing = np.mean([wrap(s, p["ui_ps"]) for s in self.spacing_ps])
+            return 8 - float(spacing) / p["dcc_step_ps"]
         ideal = -(self.group_duty_ps + float(np.mean(self.lane_duty_ps))) / p["dcc_step_ps"] + 7.5
         return ideal
 

@@ -194,6 +194,16 @@ def test_burst_figures_errors_bits_and_patterns(late_wrong, first_good, errors):
     assert seen[1] == {(124 + 7 + bit) % 127 for bit in judged if bit % 2 == 1}
 
 
+def test_burst_figures_narrow_word_span():
+    # the words lie 5 bits from the decisions, inside a span of 16 either side as of 32
+    wave, stream, release, stop = burst()
+    wide, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    narrow, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop, word_span=lane.FIRST_WORD_SPAN)
+    assert (narrow["errors"], narrow["bits"], narrow["word_phase"]) == (wide["errors"], wide["bits"], wide["word_phase"])
+    with pytest.raises(ValueError):
+        lane.burst_figures(wave, stream, VDD, release, ENABLE, stop, word_span=4)
+
+
 @pytest.mark.parametrize("shift", [5e-12, -5e-12])
 def test_burst_figures_sampling_shift(shift):
     wave, stream, release, stop = burst(early_shift=shift)
@@ -376,17 +386,9 @@ def test_combine_rejects_nan_figure(order):
         lane.combine([(index, run, SEEN_A) for index, run in enumerate(runs)])
 
 
-# folded_delay and search_skew
+# folded_delay and timing_figures
 
 CROSSINGS = np.arange(8, 20) * lane.T8
-
-
-def skew_line(start, slope):
-    """ck_e edges trailing the input crossings by start + slope * code, seen from 1.5 ns as the deck sees them."""
-    def delay(corner, folder, code):
-        edges = CROSSINGS + start + slope * code
-        return CROSSINGS, edges[(edges >= 1.5e-9) & (edges <= 2.4e-9)]
-    return delay
 
 
 def test_folded_delay_from_latest_crossing():
@@ -403,58 +405,113 @@ def test_folded_delay_from_latest_crossing():
                                       (ValueError, (CROSSINGS, np.array([])))])
 
 
-@pytest.mark.parametrize("start, slope, code", [(31e-12, 2.5e-12, 27), (50e-12, 2.2e-12, 22)])
-def test_search_skew_known_line(start, slope, code):
-    # the line spans more than one 8 GHz period, and codes a whole UI apart are equally good, so
-    # the one nearest mid-range is wanted
-    assert slope * 63 > lane.T8
-    target = UI / 2 + lane.APERTURE
-
-    def miss(candidate):
-        return round(1e15 * abs(np.mod(start + slope * candidate - target + UI / 2, UI) - UI / 2))
-
-    assert code == min(range(64), key=lambda candidate: (miss(candidate), abs(candidate - 31.5)))
-    assert lane.search_skew("tt", None, delay=skew_line(start, slope)) == code
+def clock_path(start, slope, spacing=63e-12, dcc_step=2.3e-12, dcl_step=-1.1e-12):
+    """ck_e edges trailing the crossings by start + slope * code, ck_o edges a spacing later, seen from 1.5 ns."""
+    def run(code, dcc, duty):
+        even = CROSSINGS + start + slope * code
+        odd = even + spacing + (dcc - lane.DCC_MIDDLE) * dcc_step + (duty - lane.DCL_MIDDLE) * dcl_step
+        inside = (even >= 1.5e-9) & (even <= 2.4e-9)
+        return CROSSINGS, even[inside], odd[(odd >= 1.5e-9) & (odd <= 2.4e-9)]
+    keys = [(code, lane.DCC_MIDDLE, lane.DCL_MIDDLE) for code in lane.SKEW_CODES]
+    keys += [(0, lane.DCC_TRIAL, lane.DCL_MIDDLE), (0, lane.DCC_MIDDLE, lane.DCL_TRIAL)]
+    return {key: run(*key) for key in keys}
 
 
-def test_search_skew_rejects_flat_line():
+@pytest.mark.parametrize("start, slope", [(31e-12, 2.5e-12), (150e-12, 1.9e-12)])
+def test_timing_figures_known_line(start, slope):
+    figures = lane.timing_figures(clock_path(start, slope))
+    first = 1e12 * (np.mod(start, UI) - UI / 2 - lane.APERTURE)
+    wanted = [first + 1e12 * slope * code for code in lane.SKEW_CODES]
+    assert figures["skew_codes"] == list(lane.SKEW_CODES)
+    assert figures["skew_ps"] == pytest.approx(wanted, abs=1e-6)
+    assert figures["spacing_ps"] == pytest.approx(63.0, abs=1e-6)
+    assert figures["dcc_step_ps"] == pytest.approx(2.3, abs=1e-6)
+    assert figures["dcl_step_ps"] == pytest.approx(-1.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [0.0, -0.8e-12, 4.5e-12])
+def test_timing_figures_reject_flat_falling_or_too_steep(slope):
     with pytest.raises(ValueError):
-        lane.search_skew("tt", None, delay=skew_line(40e-12, 0.0))
+        lane.timing_figures(clock_path(40e-12, slope))
 
 
-@pytest.mark.parametrize("start, slope", [(150e-12, -2e-12), (100e-12, -0.5e-12)])
-def test_search_skew_rejects_falling_line(start, slope):
+def test_timing_figures_reject_missing_run():
+    runs = clock_path(40e-12, 2e-12)
+    del runs[(0, lane.DCC_MIDDLE, lane.DCL_TRIAL)]
     with pytest.raises(ValueError):
-        lane.search_skew("tt", None, delay=skew_line(start, slope))
+        lane.timing_figures(runs)
 
 
-# search_trim
-
-@pytest.mark.parametrize("turn", [-62, -1, 0, 1, 17, 63])
-@pytest.mark.parametrize("graded", [False, True])
-def test_search_trim_turnover(turn, graded):
-    def rising(corner, folder, code):
-        share = 0.5 + (code - turn + 0.5) / 20 if graded else float(code >= turn)
-        return float(np.clip(share, 0.0, 1.0))
-
-    assert lane.search_trim("tt", None, fraction=rising) == turn
-
-    # mirrored slicer
-    assert lane.search_trim("tt", None, fraction=lambda corner, folder, code: rising(corner, folder, -code)) == -turn
-
-
-@pytest.mark.parametrize("share", [0.0, 0.5, 1.0])
-def test_search_trim_rejects_flat_share(share):
+def test_spacing_to_the_next_odd_edge():
+    even = np.array([0.0, 125e-12, 250e-12])
+    assert lane.spacing(even, even + 70e-12) == pytest.approx(70e-12)
+    assert lane.spacing(even, even - 70e-12) == pytest.approx(55e-12)
     with pytest.raises(ValueError):
-        lane.search_trim("tt", None, fraction=lambda corner, folder, code: share)
+        lane.spacing(even, np.array([-1e-12]))
 
 
-def test_search_trim_rejects_nan_share():
-    def fraction(corner, folder, code):
-        return np.nan if code == -63 else float(code >= 5)
+# the logic's plant and codes
+
+def timing_example():
+    return {"skew_codes": [0, 16, 32, 48, 63], "skew_ps": [-20.0, 10.0, 40.0, 70.0, 98.0], "spacing_ps": 62.0,
+            "dcc_step_ps": 2.3, "dcl_step_ps": 1.1}
+
+
+def test_plant_slicer_offset_against_threshold():
+    # 127 mV of range, so code +0 trims 1 mV; a threshold 4 mV below zero decides one at zero input
+    figures = lane.plant_slicer(-120.0, 134.0, -4.0)
+    assert figures["trim_range_mv"] == pytest.approx(127.0)
+    assert figures["offset_mv"] == pytest.approx(5.0)
+    assert lane.plant_slicer(-120.0, 134.0, 4.0)["offset_mv"] == pytest.approx(-3.0)
+    for bad in ((134.0, -120.0, 0.0), (-120.0, 134.0, float("nan"))):
+        with pytest.raises(ValueError):
+            lane.plant_slicer(*bad)
+
+
+def test_lane_plant_sixteen_lanes_alike():
+    plant = lane.lane_plant("ss", {"offset_mv": -3.5, "trim_range_mv": 118.0, "threshold_mv": 4.4}, timing_example(), 15.5)
+    assert plant["corner"] == "ss" and len(plant["lanes"]) == 16
+    assert plant["trim_range_mv"] == 118.0 and plant["eye_half_width_ps"] == 15.5
+    assert plant["slicer_noise_mv"] == pytest.approx(1.5) and plant["jitter_ps"] == pytest.approx(1.0)
+    assert all(entry["offset_even_mv"] == -3.5 and entry["offset_odd_mv"] == -3.5 for entry in plant["lanes"])
+    assert plant["lanes"][7]["skew_ps"] == [-20.0, 10.0, 40.0, 70.0, 98.0]
+    assert plant["lanes"][0] is not plant["lanes"][1]
+
+
+def logic_result(**changes):
+    lanes = [{"state": 3, "cause": 0, "ready": True, "trim_even": 65, "trim_odd": 2, "skew": 21, "duty": 15}
+             for _ in range(16)]
+    for lane_index, values in changes.items():
+        lanes[int(lane_index[1:])].update(values)
+    return {"dcc": 9, "lanes": lanes}
+
+
+def test_lane_codes_from_the_logic():
+    codes, spread = lane.lane_codes(logic_result())
+    assert codes == {"trim_even": 65, "trim_odd": 2, "dcc": 9, "skew": 21, "duty": 15}
+    assert spread == {"trim_even": 0, "trim_odd": 0, "skew": 0, "duty": 0}
+
+    # -0 and +0 are one step apart, and lanes differ by their noise draws alone
+    codes, spread = lane.lane_codes(logic_result(l3={"trim_even": 64, "skew": 19}, l9={"trim_odd": 66, "duty": 17}))
+    assert codes["skew"] == 21
+    assert spread == {"trim_even": 1, "trim_odd": 5, "skew": 2, "duty": 2}
 
     with pytest.raises(ValueError):
-        lane.search_trim("tt", None, fraction=fraction)
+        lane.lane_codes(logic_result(l5={"state": 4, "ready": False}))
+    with pytest.raises(ValueError):
+        lane.lane_codes({"dcc": 9, "lanes": []})
+
+
+def test_trim_steps_of_sign_and_magnitude_words():
+    assert [lane.trim_steps(word) for word in (0, 1, 63, 64, 65, 127)] == [0, 1, 63, -1, -2, -64]
+
+
+def test_given_codes():
+    assert lane.given_codes("65,2,9,21,15") == {"trim_even": 65, "trim_odd": 2, "dcc": 9, "skew": 21, "duty": 15}
+    with pytest.raises(ValueError):
+        lane.given_codes("65,2,9,21")
+    with pytest.raises(ValueError):
+        lane.given_codes("65,2,x,21,15")
 
 
 # clamp_step
@@ -517,10 +574,10 @@ def test_plan_grid_check():
 def test_run_plans_continue_the_prbs(count, bits, idle):
     plans = lane.run_plans(count, 180e-12, bits, idle, 2e-6)
     share = int(np.ceil(bits / count))
-    assert [plan.first_bits for plan in plans] == [48] + [0] * (count - 1)
+    assert [plan.first_bits for plan in plans] == [lane.FIRST_BITS] + [0] * (count - 1)
     assert [len(plan.windows) for plan in plans] == [2] + [1] * (count - 1)
     shares = [plan.bits for plan in plans]
-    assert sum(shares) >= bits and shares[0] == share - 40
+    assert sum(shares) >= bits and shares[0] == share - (lane.FIRST_BITS + 40) // 2
     assert all(later == shares[1] for later in shares[1:])
     starts = np.cumsum([0] + shares[:-1])
     for index, plan in enumerate(plans):
@@ -533,6 +590,14 @@ def test_run_plans_continue_the_prbs(count, bits, idle):
         for name in ("release1", "gate", "off", "park", "wake", "release2"):
             cycles = plan.times[name] / lane.T2
             assert cycles == pytest.approx(round(cycles), abs=1e-6), name
+
+
+def test_run_plans_balance_two_runs():
+    # the first burst and its park are half shared, so both runs simulate about as many UI
+    first, second = lane.run_plans(2, 180e-12, 256, 1e-6, 2e-6, first_bits=96)
+    assert (first.bits, second.bits) == (60, 196)
+    running = [sum(stop - start for start, stop in plan.windows) / UI for plan in (first, second)]
+    assert running[0] == pytest.approx(running[1], abs=2)
 
 
 # driver_match
@@ -569,3 +634,5 @@ def test_burst_figures_record_for_the_model():
     typical = (np.abs(record["samples"] - 0.036) < 1e-6) | (np.abs(record["samples"] + 0.024) < 1e-6)
     assert np.all(np.where(sent == 1, record["samples"] > 0, record["samples"] < 0))
     assert np.count_nonzero(~typical) == 2
+    # decision j falls to the even slicer when j is even
+    assert list(record["slicers"]) == list(settled % 2)

@@ -116,6 +116,32 @@ def test_statistical_eye_passes_the_preamp_curve():
     assert eye.worst_case_eye(pulse, [], result.phase, curve) == pytest.approx(2 * 0.3 * np.tanh(1.0), abs=1e-6)
 
 
+def synthetic_eye(phases, opening, best):
+    return eye.StatisticalEye(float(np.max(opening)), best, 0.0, 0.0, eye.BER, phases, opening / 2, -opening / 2)
+
+
+def test_open_width_between_the_closing_phases():
+    phases = np.arange(-30, 30.5, 0.5) * 1e-12
+    # opens 10 mV a ps either side of +3 ps and closes 12 ps left and 8 ps right of it
+    left, right = 12e-12, 8e-12
+    opening = np.where(phases < 3e-12, 0.12 - 0.01e12 * (3e-12 - phases), 0.08 - 0.01e12 * (phases - 3e-12))
+    assert eye.open_width(synthetic_eye(phases, opening, 3e-12)) == pytest.approx(left + right, abs=1e-14)
+    assert eye.open_width(synthetic_eye(phases, opening[::-1], -3e-12)) == pytest.approx(left + right, abs=1e-14)
+    assert eye.open_width(synthetic_eye(phases, -np.abs(opening), 3e-12)) == 0.0
+
+
+def test_open_width_rejects():
+    phases = np.arange(-10, 10.5, 0.5) * 1e-12
+    with pytest.raises(ValueError):
+        eye.open_width(synthetic_eye(phases, np.full(phases.size, 0.1), 0.0))
+    broken = 0.1 - 0.02e12 * np.abs(phases)
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        eye.open_width(synthetic_eye(phases, broken, 0.0))
+    with pytest.raises(ValueError):
+        eye.open_width(synthetic_eye(phases[:1], broken[:1], 0.0))
+
+
 # Preamp
 
 def test_preamp_fit_recovers_a_known_curve_and_pole():
@@ -323,6 +349,25 @@ def test_case_reader_refuses_a_missing_or_garbled_case(tmp_path):
     garbled.write_text("# ui_ps = 62.5\ntime_ps,pad_mv,slicer_mv\n1.0,2.0\n")
     with pytest.raises(ValueError):
         read_case(garbled)
+
+
+@pytest.mark.parametrize("odd_late", [8e-12, -8e-12])
+def test_eye_error_fits_each_slicer_its_own_phase(odd_late):
+    # even samples at 100 ps, odd ones 8 ps off: one phase for both misfits, one each fits exactly
+    pulse = ideal_pulse({-1: 0.05, 0: 0.4, 1: 0.12}, width=40e-12)
+    bits = measure.prbs7(120)
+    decided = np.arange(10, 120)
+    slicers = decided % 2
+    samples = np.where(slicers == 0, eye.superpose(pulse, bits, decided, 100e-12),
+                       eye.superpose(pulse, bits, decided, 100e-12 + odd_late))
+    each = eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers)
+    assert each["eye_error_pct"] == pytest.approx(0, abs=0.5)
+    assert each["model_phase_spread_ps"] == pytest.approx(8.0, abs=0.6)
+    assert each["model_phase_ps"] == pytest.approx(100.0, abs=0.6)
+    one = eye.eye_error_pct(pulse, bits, decided, samples)
+    assert one["model_rms_error_mv"] > 5 * each["model_rms_error_mv"] + 1
+    with pytest.raises(ValueError):
+        eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers[:-1])
 
 
 def test_eye_error_refuses_garbled_inputs():

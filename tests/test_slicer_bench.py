@@ -1,4 +1,4 @@
-"""Known-answer and bad-input tests of the slicer bench's offset extraction, worst pick, trim search and mismatch."""
+"""Known-answer and bad-input tests of the slicer bench's offset extraction, worst pick, trim words, figures and mismatch."""
 
 import sys
 from pathlib import Path
@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 import slicer  # noqa: E402
+import plant  # noqa: E402
 
 MV = 1e-3
 
@@ -161,58 +163,7 @@ def test_worst_of_bad_values_fails(values):
         slicer.worst(values)
 
 
-# trim search
-
-LSB = 1.6 * MV
-
-
-def monotone(offset):
-    """Threshold against word for an ideal DAC: word 64 is half a step above zero."""
-    return lambda word: offset + (word - 63.5) * LSB
-
-
-def swapped(offset):
-    """The same DAC with the weights of bits 4 and 5 exchanged."""
-    def threshold(word):
-        bit4, bit5 = (word >> 4) & 1, (word >> 5) & 1
-        level = (word & ~0x30) | (bit4 << 5) | (bit5 << 4)
-        return offset + (level - 63.5) * LSB
-    return threshold
-
-
-def decides_one(threshold):
-    return lambda word: threshold(word) < 0
-
-
-@pytest.mark.parametrize("offset, expected", [(-20.3 * MV, 76), (20.3 * MV, 50), (0.5 * MV, 63)])
-def test_trim_code_on_a_monotone_dac(offset, expected):
-    word = slicer.trim_code(decides_one(monotone(offset)))
-    assert word == expected
-    assert -LSB < monotone(offset)(word) < 0
-
-
-def test_trim_code_leaves_less_than_a_step_everywhere_in_range():
-    for offset in np.linspace(-100 * MV, 100 * MV, 401):
-        word = slicer.trim_code(decides_one(monotone(offset)))
-        assert -LSB * (1 + 1e-9) < monotone(offset)(word) < 0
-
-
-def test_trim_code_saturates_beyond_range():
-    assert slicer.trim_code(decides_one(monotone(150 * MV))) == 0
-    assert slicer.trim_code(decides_one(monotone(-150 * MV))) == 127
-
-
-def test_trim_code_on_a_swapped_bit_dac_leaves_a_residual():
-    # The offset needs 39 or 40 steps above mid-scale. Bit 5 then adds only 16 steps and is kept, bit 4
-    # adds 32 and overshoots, and the lower bits reach 31, so about 9 steps are left over.
-    threshold = swapped(-40.2 * LSB)
-    word = slicer.trim_code(decides_one(threshold))
-    assert word == 64 + 32 + 15
-    assert threshold(word) == pytest.approx(-8.7 * LSB)
-    word = slicer.trim_code(decides_one(monotone(-40.2 * LSB)))
-    assert word == 64 + 39
-    assert monotone(-40.2 * LSB)(word) == pytest.approx(-0.7 * LSB)
-
+# trim words
 
 @pytest.mark.parametrize("word, levels", [
     (64, [0, 0, 0, 0, 0, 0, 0]),
@@ -230,6 +181,70 @@ def test_words_are_sign_and_magnitude(word, levels):
 def test_words_outside_the_dac_fail(word):
     with pytest.raises(ValueError):
         slicer.code_levels(word)
+
+
+@pytest.mark.parametrize("code, word", [(0, 64), (5, 69), (63, 127), (0x40, 63), (0x45, 58), (0x7F, 0)])
+def test_register_words_map_to_ladder_words(code, word):
+    assert slicer.ladder_word(code) == word
+
+
+def test_ladder_word_drives_the_register_bits():
+    for code in range(128):
+        assert slicer.code_levels(slicer.ladder_word(code)) == [(code >> bit) & 1 for bit in range(7)]
+
+
+@pytest.mark.parametrize("code", [-1, 128, 5.0, None, True])
+def test_register_words_outside_the_range_fail(code):
+    with pytest.raises(ValueError):
+        slicer.ladder_word(code)
+
+
+# figures for the logic
+
+STEP_MV = 107.0 / 63.5
+
+
+def test_plant_decides_as_the_slicer_at_every_code():
+    # The threshold rises one step a code from -30.2 mV at word 64, so the slicer decides one at zero
+    # input up to the code whose threshold is still below zero
+    thresholds = [-30.2, 12.0] + [0.3] * 14
+    lanes = plant.LanePlant.from_figures(slicer.plant_figures("tt", 107.0, thresholds))
+    assert lanes.offset_even[0] == pytest.approx(0.5 * STEP_MV + 30.2)
+    assert lanes.offset_odd[1] == pytest.approx(0.5 * STEP_MV - 12.0)
+    for lane in (0, 1, 2):
+        for code in range(128):
+            threshold = thresholds[lane] + plant.trim_mv(code, 107.0) - plant.trim_mv(0, 107.0)
+            if abs(threshold) < 0.2:
+                continue
+            assert (lanes.p_one(lane, code, code)[0] > 0.5) == (threshold < 0), (lane, code)
+
+
+def test_secant_puts_the_plant_zero_on_the_slice_zero():
+    # A slice whose threshold moves 0.8 of the plant's step a code, from -90 mV at word 64
+    def threshold(code):
+        return -90.0 + 0.8 * (plant.trim_mv(code, 142.5) - plant.trim_mv(0, 142.5))
+
+    level = slicer.secant_threshold([(0, threshold(0)), (40, threshold(40))], 142.5)
+    lanes = plant.LanePlant.from_figures(slicer.plant_figures("tt", 142.5, [level] * 16))
+    for code in range(128):
+        if abs(threshold(code)) > 0.2:
+            assert (lanes.p_one(0, code, code)[0] > 0.5) == (threshold(code) < 0), code
+
+    # the later points count, in either order of codes
+    assert slicer.secant_threshold([(0, 5.0), (0x45, threshold(0x45)), (40, threshold(40))], 142.5) == \
+        pytest.approx(level)
+    assert slicer.secant_threshold([(40, threshold(40)), (50, threshold(50))], 142.5) == pytest.approx(level)
+
+
+@pytest.mark.parametrize("points", [[(0, -9.0), (40, -9.0)], [(0, -9.0), (40, -20.0)], [(3, -9.0), (3, -2.0)],
+                                    [(0, -9.0), (40, float("nan"))]])
+def test_secant_of_points_that_do_not_rise_is_none(points):
+    assert slicer.secant_threshold(points, 142.5) is None
+
+
+def test_plant_figures_need_every_lane():
+    with pytest.raises(ValueError):
+        slicer.plant_figures("tt", 107.0, [0.0] * 15)
 
 
 # mismatch
@@ -262,6 +277,15 @@ def test_mismatch_sigma_follows_fins_and_length():
     assert ".subckt pair_x a b vdd vss" in text
     assert "Nx" not in text and "R1 x vdd {1k*rscale}" in text
     assert "nfin=8 l=20n delvtrand=1.060660e-02 $ input" in text
+
+
+def test_nominal_copy_has_no_mismatch():
+    text, draws = slicer.with_mismatch(CELL, "pair", "pair_x", None)
+    assert draws == {}
+    assert ".subckt pair_x a b vdd vss" in text and "delvtrand" not in text
+    assert "Nin_n y b s vss nmos_lvt nfin=96 l=20n" in text
+    with pytest.raises(ValueError):
+        slicer.with_mismatch(".subckt empty a\nR1 a 0 1k\n.ends empty\n", "empty", "copy", None)
 
 
 def test_mismatch_draws_repeat_with_the_seed():

@@ -89,9 +89,34 @@ while code < 32
   let code = code + 1
 end
 
+* spacing at every code, then the largest and smallest step and the code each one reaches
+let code = 0
+while code < 32
+  let value = spacing[code]
+  if code < 10
+    echo "spacing_code0$&code = $&value"
+  else
+    echo "spacing_code$&code = $&value"
+  end
+  let code = code + 1
+end
 let steps = spacing[1,31] - spacing[0,30]
-let step_max = maximum(steps)
-let step_min = minimum(steps)
+let step_max = steps[0]
+let step_min = steps[0]
+let code_max = 1
+let code_min = 1
+let code = 1
+while code < 31
+  if steps[code] > step_max
+    let step_max = steps[code]
+    let code_max = code + 1
+  end
+  if steps[code] < step_min
+    let step_min = steps[code]
+    let code_min = code + 1
+  end
+  let code = code + 1
+end
 let trim_dcl0 = spacing[0] - spacing[16]
 let trim_dcl31 = spacing[31] - spacing[16]
 let spacing_dcl16 = spacing[16]
@@ -100,5 +125,7 @@ echo "trim_dcl0 = $&trim_dcl0"
 echo "trim_dcl31 = $&trim_dcl31"
 echo "trim_step_max = $&step_max"
 echo "trim_step_min = $&step_min"
+echo "trim_step_max_code = $&code_max"
+echo "trim_step_min_code = $&code_min"
 echo "first_edge_error_max = $&first_error"
 .endc

@@ -7,12 +7,12 @@ Vdd vdd 0 {vdd}
 Vfront vdd_front 0 {vdd}
 Vline vdd_line 0 {vdd}
 
-* clock preamp output: 8 GHz, 0.5 V common mode, 200 ohm per side
+* clock preamp output: 8 GHz, 146 mV differential peak on a 0.5 V common mode, 200 ohm per side
 * The clock is held at its parked level until 550 ps, after the cml2cmos park has ended,
 * so the first falling edge at the line input is a whole one and pairs with the first
 * falling edge at its output. vos is a differential input offset that sets the duty cycle.
-Vck_p sp 0 sin({0.5+vos/2} {amp} 8g 550p 0 90)
-Vck_n sn 0 sin({0.5-vos/2} {-amp} 8g 550p 0 90)
+Vck_p sp 0 sin({0.5+vos/2} {amp/2} 8g 550p 0 90)
+Vck_n sn 0 sin({0.5-vos/2} {-amp/2} 8g 550p 0 90)
 Rsp sp inp {200*rscale}
 Rsn sn inn {200*rscale}
 
@@ -126,7 +126,10 @@ destroy all
 * and edges are counted over eight periods from 400 ps into each.
 compose duty_targets values 0.45 0.55
 compose probe_codes values 0 31 32 63
-let swing = 2*0.146
+let swing = 0.146
+let lost = 0
+let duty_low = 1
+let duty_high = 0
 let it = 0
 while it < 2
   let target = duty_targets[it]
@@ -189,6 +192,15 @@ while it < 2
     meas tran ur2 when v(ck_out)=$&half rise=1 td=$&uf
     let duty_in = (tf - tr)/(tr2 - tr)
     let duty_out = (uf - ur)/(ur2 - ur)
+    if abs(edges_out - edges_in) > 0.5
+      let lost = lost + 1
+    end
+    if duty_out < duty_low
+      let duty_low = duty_out
+    end
+    if duty_out > duty_high
+      let duty_high = duty_out
+    end
     if it = 0
       echo "duty_in_45_code$&code = $&duty_in"
       echo "duty_out_45_code$&code = $&duty_out"
@@ -212,4 +224,9 @@ while it < 2
   alterparam s5=32
   let it = it + 1
 end
+
+* runs at 45% and 55% duty and codes 0, 31, 32 and 63 whose output lost or gained an edge
+echo "duty_runs_losing_edges = $&lost"
+echo "duty_out_min = $&duty_low"
+echo "duty_out_max = $&duty_high"
 .endc

@@ -121,3 +121,58 @@ On the 7 dB channel the first sampling instants after a wake come late against t
 by 0.196 UI measured from the pad clock, more than the 0.1 UI target, while on the 2 dB channel
 they are within 0.04 UI. The cause is not yet known; a first clock of smaller amplitude at the
 far end of the lossy channel, which cml2cmos resolves more slowly, would act this way.
+
+Codes from the logic
+--------------------
+
+The lane benches now take their trim, dcc, deskew and duty codes from the logic's calibration and
+deskew engines, run under Icarus on a plant measured at the bench's corner (``benches/codes.py``).
+The trim DAC's range was widened and clk_buf's duty trim resized before these runs. Each corner's
+bench ran under ``signoff sim`` on a loaded machine, and its waveforms were judged again with
+``benches/lane.py --reuse --codes ...`` after the word search was fixed for short bursts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - 2 dB, tt
+   * - codes (trim words, dcc, deskew, duty)
+     - 64, 64, 7, 31, 16
+     - 64, 64, 8, 21, 15
+     - 64, 64, 7, 25, 15
+     - 64, 64, 7, 32, 15
+   * - errors / bits
+     - 0 / 280
+     - 0 / 284
+     - 0 / 294
+     - 0 / 292
+   * - first correct bit after enable (worse run)
+     - 19.4 UI
+     - 19.4 UI
+     - 19.2 UI
+     - 17.2 UI
+   * - model against transistors on eye height
+     - 2.4%
+     - 19.4%
+     - 0.63%
+     - 0.23%
+   * - sampling shift of the first 32 UI
+     - +0.195 UI
+     - -0.328 UI
+     - +0.173 UI
+     - -0.033 UI
+   * - first burst: decisions judged, errors, word boundary kept
+     - 79, 1, yes
+     - 79, 0, yes
+     - 79, 2, yes
+     - 79, 1, yes
+
+The first burst's errors are counted from its very first decision, inside the 32 UI that the
+rows leave out after a wake, so they are reported and not judged. At ss the lane's sampling
+instants sit 9.4 ps late against the best phase of its own eye, and its odd slicer about 7 ps
+early against the even one, because the plant's clock-path figures come from decks on an ideal
+supply and clock while the lane's filtered clock supply sits about 9 mV low once the path runs.
+That is why the ss agreement came out at 19.4%, close to the 20% limit.
