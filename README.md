@@ -145,7 +145,10 @@ The channel figures come from `python channel/stripline.py --report`. The 7 dB c
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
 CI on a clean clone runs the four lane benches beside the block, slicer and logic benches on
-8 cores. The ff lane is the longest, at about 100 minutes on a shared machine.
+8 cores. A clean-clone `.ci/run` of commit 21a9662 with an empty HOME took 116 minutes and ended
+`SIGNOFF OPEN` (exit 0), with only the flow rows failing, all of them pending. Its lane benches
+printed every lane figure above again, the ff lane being the longest at 101 minutes, and the logic
+fault was caught.
 
 ## Logic
 
