@@ -3,62 +3,62 @@
 * size scales the signal path, the keepers stay at one fin
 
 * d0 latch, open while ck is high
-Na0p1 a0p d0 vdd vdd pmos_lvt nfin={size} l=20n $ input stage, d-to-q well inside a quarter bit
-Na0p2 x0 ckb a0p vdd pmos_lvt nfin={size} l=20n $ input stage
-Na0n2 x0 ck a0n vss nmos_lvt nfin={size} l=20n $ input stage
-Na0n1 a0n d0 vss vss nmos_lvt nfin={size} l=20n $ input stage
-Ny0p y0 x0 vdd vdd pmos_lvt nfin={size} l=20n $ drives the qb stack and the keeper
-Ny0n y0 x0 vss vss nmos_lvt nfin={size} l=20n $ matched to the pull-up
-Nf0p1 f0p y0 vdd vdd pmos_lvt nfin=1 l=20n $ keeper, clocked so it never fights the input
-Nf0p2 x0 ck f0p vdd pmos_lvt nfin=1 l=20n $ keeper
-Nf0n2 x0 ckb f0n vss nmos_lvt nfin=1 l=20n $ keeper
-Nf0n1 f0n y0 vss vss nmos_lvt nfin=1 l=20n $ keeper
+Xa0p1 a0p d0 vdd vdd plvt nfin={size} l=20n $ input stage, d-to-q well inside a quarter bit
+Xa0p2 x0 ckb a0p vdd plvt nfin={size} l=20n $ input stage
+Xa0n2 x0 ck a0n vss nlvt nfin={size} l=20n $ input stage
+Xa0n1 a0n d0 vss vss nlvt nfin={size} l=20n $ input stage
+Xy0p y0 x0 vdd vdd plvt nfin={size} l=20n $ drives the qb stack and the keeper
+Xy0n y0 x0 vss vss nlvt nfin={size} l=20n $ matched to the pull-up
+Xf0p1 f0p y0 vdd vdd plvt nfin=1 l=20n $ keeper, clocked so it never fights the input
+Xf0p2 x0 ck f0p vdd plvt nfin=1 l=20n $ keeper
+Xf0n2 x0 ckb f0n vss nlvt nfin=1 l=20n $ keeper
+Xf0n1 f0n y0 vss vss nlvt nfin=1 l=20n $ keeper
 
 * d1 latch, open while ck is high
-Na1p1 a1p d1 vdd vdd pmos_lvt nfin={size} l=20n $ input stage, d-to-q well inside a quarter bit
-Na1p2 x1 ckb a1p vdd pmos_lvt nfin={size} l=20n $ input stage
-Na1n2 x1 ck a1n vss nmos_lvt nfin={size} l=20n $ input stage
-Na1n1 a1n d1 vss vss nmos_lvt nfin={size} l=20n $ input stage
-Ny1p y1 x1 vdd vdd pmos_lvt nfin={size} l=20n $ drives the retiming latch and the keeper
-Ny1n y1 x1 vss vss nmos_lvt nfin={size} l=20n $ matched to the pull-up
-Nf1p1 f1p y1 vdd vdd pmos_lvt nfin=1 l=20n $ keeper, clocked so it never fights the input
-Nf1p2 x1 ck f1p vdd pmos_lvt nfin=1 l=20n $ keeper
-Nf1n2 x1 ckb f1n vss nmos_lvt nfin=1 l=20n $ keeper
-Nf1n1 f1n y1 vss vss nmos_lvt nfin=1 l=20n $ keeper
+Xa1p1 a1p d1 vdd vdd plvt nfin={size} l=20n $ input stage, d-to-q well inside a quarter bit
+Xa1p2 x1 ckb a1p vdd plvt nfin={size} l=20n $ input stage
+Xa1n2 x1 ck a1n vss nlvt nfin={size} l=20n $ input stage
+Xa1n1 a1n d1 vss vss nlvt nfin={size} l=20n $ input stage
+Xy1p y1 x1 vdd vdd plvt nfin={size} l=20n $ drives the retiming latch and the keeper
+Xy1n y1 x1 vss vss nlvt nfin={size} l=20n $ matched to the pull-up
+Xf1p1 f1p y1 vdd vdd plvt nfin=1 l=20n $ keeper, clocked so it never fights the input
+Xf1p2 x1 ck f1p vdd plvt nfin=1 l=20n $ keeper
+Xf1n2 x1 ckb f1n vss nlvt nfin=1 l=20n $ keeper
+Xf1n1 f1n y1 vss vss nlvt nfin=1 l=20n $ keeper
 
 * d1 retiming latch, open while ck is low
-Na2p1 a2p y1 vdd vdd pmos_lvt nfin={size} l=20n $ input stage, d-to-q well inside a quarter bit
-Na2p2 x2 ck a2p vdd pmos_lvt nfin={size} l=20n $ input stage
-Na2n2 x2 ckb a2n vss nmos_lvt nfin={size} l=20n $ input stage
-Na2n1 a2n y1 vss vss nmos_lvt nfin={size} l=20n $ input stage
-Ny2p y2 x2 vdd vdd pmos_lvt nfin={size} l=20n $ drives the qb stack and the keeper
-Ny2n y2 x2 vss vss nmos_lvt nfin={size} l=20n $ matched to the pull-up
-Nf2p1 f2p y2 vdd vdd pmos_lvt nfin=1 l=20n $ keeper, clocked so it never fights the input
-Nf2p2 x2 ckb f2p vdd pmos_lvt nfin=1 l=20n $ keeper
-Nf2n2 x2 ck f2n vss nmos_lvt nfin=1 l=20n $ keeper
-Nf2n1 f2n y2 vss vss nmos_lvt nfin=1 l=20n $ keeper
+Xa2p1 a2p y1 vdd vdd plvt nfin={size} l=20n $ input stage, d-to-q well inside a quarter bit
+Xa2p2 x2 ck a2p vdd plvt nfin={size} l=20n $ input stage
+Xa2n2 x2 ckb a2n vss nlvt nfin={size} l=20n $ input stage
+Xa2n1 a2n y1 vss vss nlvt nfin={size} l=20n $ input stage
+Xy2p y2 x2 vdd vdd plvt nfin={size} l=20n $ drives the qb stack and the keeper
+Xy2n y2 x2 vss vss nlvt nfin={size} l=20n $ matched to the pull-up
+Xf2p1 f2p y2 vdd vdd plvt nfin=1 l=20n $ keeper, clocked so it never fights the input
+Xf2p2 x2 ckb f2p vdd plvt nfin=1 l=20n $ keeper
+Xf2n2 x2 ck f2n vss nlvt nfin=1 l=20n $ keeper
+Xf2n1 f2n y2 vss vss nlvt nfin=1 l=20n $ keeper
 
 * output muxes, d0 while ck is low and d1 while ck is high
 * Both muxes switch on the clock edge from levels that settled half a period
 * earlier, so q and qb stay complementary and their skew is the mux mismatch.
 * q is driven from x0 and x2, which only the keepers hold while selected.
 * They must drive gates only, because a pass gate would share their charge.
-Nq0p1 q0p x0 vdd vdd pmos_lvt nfin={3*size} l=20n $ output stack, 3:2 so the stacked pull-up matches the pull-down
-Nq0p2 q ck q0p vdd pmos_lvt nfin={3*size} l=20n $ output stack
-Nq0n2 q ckb q0n vss nmos_lvt nfin={2*size} l=20n $ output stack
-Nq0n1 q0n x0 vss vss nmos_lvt nfin={2*size} l=20n $ output stack, q edges near 6 ps into the predriver at size 2
-Nq1p1 q1p x2 vdd vdd pmos_lvt nfin={3*size} l=20n $ output stack
-Nq1p2 q ckb q1p vdd pmos_lvt nfin={3*size} l=20n $ output stack
-Nq1n2 q ck q1n vss nmos_lvt nfin={2*size} l=20n $ output stack
-Nq1n1 q1n x2 vss vss nmos_lvt nfin={2*size} l=20n $ output stack
-Nb0p1 b0p y0 vdd vdd pmos_lvt nfin={3*size} l=20n $ same stack as q, so the loads and edges match
-Nb0p2 qb ck b0p vdd pmos_lvt nfin={3*size} l=20n $ same as q
-Nb0n2 qb ckb b0n vss nmos_lvt nfin={2*size} l=20n $ same as q
-Nb0n1 b0n y0 vss vss nmos_lvt nfin={2*size} l=20n $ same as q
-Nb1p1 b1p y2 vdd vdd pmos_lvt nfin={3*size} l=20n $ same as q
-Nb1p2 qb ckb b1p vdd pmos_lvt nfin={3*size} l=20n $ same as q
-Nb1n2 qb ck b1n vss nmos_lvt nfin={2*size} l=20n $ same as q
-Nb1n1 b1n y2 vss vss nmos_lvt nfin={2*size} l=20n $ same as q
+Xq0p1 q0p x0 vdd vdd plvt nfin={3*size} l=20n $ output stack, 3:2 so the stacked pull-up matches the pull-down
+Xq0p2 q ck q0p vdd plvt nfin={3*size} l=20n $ output stack
+Xq0n2 q ckb q0n vss nlvt nfin={2*size} l=20n $ output stack
+Xq0n1 q0n x0 vss vss nlvt nfin={2*size} l=20n $ output stack, q edges near 6 ps into the predriver at size 2
+Xq1p1 q1p x2 vdd vdd plvt nfin={3*size} l=20n $ output stack
+Xq1p2 q ckb q1p vdd plvt nfin={3*size} l=20n $ output stack
+Xq1n2 q ck q1n vss nlvt nfin={2*size} l=20n $ output stack
+Xq1n1 q1n x2 vss vss nlvt nfin={2*size} l=20n $ output stack
+Xb0p1 b0p y0 vdd vdd plvt nfin={3*size} l=20n $ same stack as q, so the loads and edges match
+Xb0p2 qb ck b0p vdd plvt nfin={3*size} l=20n $ same as q
+Xb0n2 qb ckb b0n vss nlvt nfin={2*size} l=20n $ same as q
+Xb0n1 b0n y0 vss vss nlvt nfin={2*size} l=20n $ same as q
+Xb1p1 b1p y2 vdd vdd plvt nfin={3*size} l=20n $ same as q
+Xb1p2 qb ckb b1p vdd plvt nfin={3*size} l=20n $ same as q
+Xb1n2 qb ck b1n vss nlvt nfin={2*size} l=20n $ same as q
+Xb1n1 b1n y2 vss vss nlvt nfin={2*size} l=20n $ same as q
 
 Cw_a0p a0p vss {wire*cscale}
 Cw_a0n a0n vss {wire*cscale}

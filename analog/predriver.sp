@@ -2,22 +2,22 @@
 .subckt predriver in inb outp outn vdd vss
 
 * outp chain from inb
-Nbuf1_pp mid_p1 inb vdd vdd pmos_lvt nfin=6 l=20n $ about 0.7 fF on the serialiser output
-Nbuf1_pn mid_p1 inb vss vss nmos_lvt nfin=6 l=20n
-Nbuf2_pp mid_p2 mid_p1 vdd vdd pmos_lvt nfin=14 l=20n
-Nbuf2_pn mid_p2 mid_p1 vss vss nmos_lvt nfin=14 l=20n
+Xbuf1_pp mid_p1 inb vdd vdd plvt nfin=6 l=20n $ about 0.7 fF on the serialiser output
+Xbuf1_pn mid_p1 inb vss vss nlvt nfin=6 l=20n
+Xbuf2_pp mid_p2 mid_p1 vdd vdd plvt nfin=14 l=20n
+Xbuf2_pn mid_p2 mid_p1 vss vss nlvt nfin=14 l=20n
 * A strong pull-up and a weak pull-down make the rising gate lead the falling one,
 * so both pair devices conduct through the crossing and the tail keeps its headroom.
-Nout_pp outp mid_p2 vdd vdd pmos_lvt nfin=56 l=20n $ rise about 5 ps into the pair gate
-Nout_pn outp mid_p2 vss vss nmos_lvt nfin=16 l=20n $ fall about 14 ps at ss, crossing near 0.85 vdd
+Xout_pp outp mid_p2 vdd vdd plvt nfin=56 l=20n $ rise about 5 ps into the pair gate
+Xout_pn outp mid_p2 vss vss nlvt nfin=16 l=20n $ fall about 14 ps at ss, crossing near 0.85 vdd
 
 * outn chain from in
-Nbuf1_np mid_n1 in vdd vdd pmos_lvt nfin=6 l=20n
-Nbuf1_nn mid_n1 in vss vss nmos_lvt nfin=6 l=20n
-Nbuf2_np mid_n2 mid_n1 vdd vdd pmos_lvt nfin=14 l=20n
-Nbuf2_nn mid_n2 mid_n1 vss vss nmos_lvt nfin=14 l=20n
-Nout_np outn mid_n2 vdd vdd pmos_lvt nfin=56 l=20n
-Nout_nn outn mid_n2 vss vss nmos_lvt nfin=16 l=20n
+Xbuf1_np mid_n1 in vdd vdd plvt nfin=6 l=20n
+Xbuf1_nn mid_n1 in vss vss nlvt nfin=6 l=20n
+Xbuf2_np mid_n2 mid_n1 vdd vdd plvt nfin=14 l=20n
+Xbuf2_nn mid_n2 mid_n1 vss vss nlvt nfin=14 l=20n
+Xout_np outn mid_n2 vdd vdd plvt nfin=56 l=20n
+Xout_nn outn mid_n2 vss vss nlvt nfin=16 l=20n
 
 Cw_mid_p1 mid_p1 vss {wire*cscale}
 Cw_mid_p2 mid_p2 vss {wire*cscale}

@@ -7,46 +7,46 @@
 * which gives the same 128 equal steps as offset binary without a gate per bit.
 
 * magnitude complement, drives the low ladder
-Nib_p0 codeb0 code0 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_n0 codeb0 code0 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_p1 codeb1 code1 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_n1 codeb1 code1 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_p2 codeb2 code2 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_n2 codeb2 code2 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_p3 codeb3 code3 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_n3 codeb3 code3 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_p4 codeb4 code4 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_n4 codeb4 code4 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_p5 codeb5 code5 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nib_n5 codeb5 code5 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_p0 codeb0 code0 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_n0 codeb0 code0 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_p1 codeb1 code1 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_n1 codeb1 code1 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_p2 codeb2 code2 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_n2 codeb2 code2 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_p3 codeb3 code3 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_n3 codeb3 code3 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_p4 codeb4 code4 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_n4 codeb4 code4 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_p5 codeb5 code5 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xib_n5 codeb5 code5 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
 
 * magnitude, drives the high ladder
-Nit_p0 codet0 codeb0 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_n0 codet0 codeb0 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_p1 codet1 codeb1 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_n1 codet1 codeb1 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_p2 codet2 codeb2 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_n2 codet2 codeb2 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_p3 codet3 codeb3 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_n3 codet3 codeb3 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_p4 codet4 codeb4 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_n4 codet4 codeb4 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_p5 codet5 codeb5 vdd vdd pmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
-Nit_n5 codet5 codeb5 vss vss nmos_lvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_p0 codet0 codeb0 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_n0 codet0 codeb0 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_p1 codet1 codeb1 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_n1 codet1 codeb1 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_p2 codet2 codeb2 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_n2 codet2 codeb2 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_p3 codet3 codeb3 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_n3 codet3 codeb3 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_p4 codet4 codeb4 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_n4 codet4 codeb4 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_p5 codet5 codeb5 vdd vdd plvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
+Xit_n5 codet5 codeb5 vss vss nlvt nfin=4 l=20n $ keeps the zero-crossing step within about 10% of the others
 
 * sign complement
-Nis_p signb code6 vdd vdd pmos_lvt nfin=1 l=20n $ static, four switch gates
-Nis_n signb code6 vss vss nmos_lvt nfin=1 l=20n $ static, four switch gates
+Xis_p signb code6 vdd vdd plvt nfin=1 l=20n $ static, four switch gates
+Xis_n signb code6 vss vss nlvt nfin=1 l=20n $ static, four switch gates
 
 * output swap, high ladder to trimp for positive codes (code6 low)
-Nsw_hp_n trimp signb hi vss nmos_lvt nfin=1 l=20n $ DC only, small for low leakage
-Nsw_hp_p trimp code6 hi vdd pmos_lvt nfin=1 l=20n $ DC only, small for low leakage
-Nsw_ln_n trimn signb lo vss nmos_lvt nfin=1 l=20n $ DC only, small for low leakage
-Nsw_ln_p trimn code6 lo vdd pmos_lvt nfin=1 l=20n $ DC only, small for low leakage
-Nsw_lp_n trimp code6 lo vss nmos_lvt nfin=1 l=20n $ DC only, small for low leakage
-Nsw_lp_p trimp signb lo vdd pmos_lvt nfin=1 l=20n $ DC only, small for low leakage
-Nsw_hn_n trimn code6 hi vss nmos_lvt nfin=1 l=20n $ DC only, small for low leakage
-Nsw_hn_p trimn signb hi vdd pmos_lvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_hp_n trimp signb hi vss nlvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_hp_p trimp code6 hi vdd plvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_ln_n trimn signb lo vss nlvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_ln_p trimn code6 lo vdd plvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_lp_n trimp code6 lo vss nlvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_lp_p trimp signb lo vdd plvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_hn_n trimn code6 hi vss nlvt nfin=1 l=20n $ DC only, small for low leakage
+Xsw_hn_p trimn signb hi vdd plvt nfin=1 l=20n $ DC only, small for low leakage
 
 * high ladder, scaled by 0.56 around 0.64 vdd by Ru and Rd
 Rth ah0 vss {400k*rscale}

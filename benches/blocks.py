@@ -66,8 +66,8 @@ def victim_sources(bits, vdd):
     for name, levels in (("in", [1 - bit for bit in bits]), ("inb", list(bits))):
         lines += [f"vsrc_{name} src_{name} 0 {spice.pwl(level_points(levels, 0.0, 0.0, vdd))}",
                   f"rsrc_{name} src_{name} drv_{name} {{200*rscale}}",
-                  f"nser_{name}_p {name} drv_{name} vdd_tx vdd_tx pmos_lvt nfin=3 l=20n",
-                  f"nser_{name}_n {name} drv_{name} 0 0 nmos_lvt nfin=3 l=20n",
+                  f"xser_{name}_p {name} drv_{name} vdd_tx vdd_tx plvt nfin=3 l=20n",
+                  f"xser_{name}_n {name} drv_{name} 0 0 nlvt nfin=3 l=20n",
                   f"cw_{name} {name} 0 {{wire*cscale}}"]
     return lines
 

@@ -166,6 +166,12 @@ def value_of(word):
     return float(found.group(1)) * scale.get(found.group(2), 1.0)
 
 
+def device_call(words):
+    """True for an instance of one of the kit's devices through its junction wrapper."""
+    called = [word for word in words if "=" not in word]
+    return words[0][0] in "xX" and called[-1].lower() in spice.WRAPPERS
+
+
 def with_mismatch(text, name, new_name, rng):
     """A renamed copy of one subcircuit with delvtrand on every device; returns the text and the draws.
 
@@ -178,9 +184,9 @@ def with_mismatch(text, name, new_name, rng):
         words = line.split("$")[0].split()
         if words and words[0].lower() == ".subckt":
             line = re.sub(rf"(?i)(\.subckt\s+){name}\b", rf"\g<1>{new_name}", line)
-        elif words and words[0][0] in "xX":
+        elif words and words[0][0] in "xX" and not device_call(words):
             raise ValueError(f"{name}: instance {words[0]} would keep its devices free of mismatch")
-        elif words and words[0][0] in "nN":
+        elif words and (words[0][0] in "nN" or device_call(words)):
             parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
             if "nfin" not in parameters or "l" not in parameters:
                 raise ValueError(f"{name}: device {words[0]} has no nfin or l")
@@ -226,10 +232,10 @@ vdd vdd 0 {{vdd}}
 * 8 GHz clocks through bench inverters, ck_e rises at 110 ps
 vcke cke_b 0 pulse({{vdd}} 0 100p 15p 15p 47.5p 125p)
 vcko cko_b 0 pulse(0 {{vdd}} 100p 15p 15p 47.5p 125p)
-Nce_p ck_e cke_b vdd vdd pmos_lvt nfin=4 l=20n
-Nce_n ck_e cke_b 0 0 nmos_lvt nfin=4 l=20n
-Nco_p ck_o cko_b vdd vdd pmos_lvt nfin=4 l=20n
-Nco_n ck_o cko_b 0 0 nmos_lvt nfin=4 l=20n
+Xce_p ck_e cke_b vdd vdd plvt nfin=4 l=20n
+Xce_n ck_e cke_b 0 0 nlvt nfin=4 l=20n
+Xco_p ck_o cko_b vdd vdd plvt nfin=4 l=20n
+Xco_n ck_o cko_b 0 0 nlvt nfin=4 l=20n
 
 * pads at 0.75 vdd from 50 ohm, differential ramp
 xref vdd vref vbias vdd 0 ref_gen
@@ -262,12 +268,12 @@ Cw_ep outp 0 {{wire*cscale}}
 Cw_en outn 0 {{wire*cscale}}
 Cw_op oddp 0 {{wire*cscale}}
 Cw_on oddn 0 {{wire*cscale}}
-Nlp_p lp outp vdd vdd pmos_lvt nfin=2 l=20n
-Nlp_n lp outp 0 0 nmos_lvt nfin=2 l=20n
-Nln_p ln outn vdd vdd pmos_lvt nfin=2 l=20n
-Nln_n ln outn 0 0 nmos_lvt nfin=2 l=20n
-Nlop lop oddp vdd vdd pmos_lvt nfin=2 l=20n
-Nlon lon oddn vdd vdd pmos_lvt nfin=2 l=20n
+Xlp_p lp outp vdd vdd plvt nfin=2 l=20n
+Xlp_n lp outp 0 0 nlvt nfin=2 l=20n
+Xln_p ln outn vdd vdd plvt nfin=2 l=20n
+Xln_n ln outn 0 0 nlvt nfin=2 l=20n
+Xlop lop oddp vdd vdd plvt nfin=2 l=20n
+Xlon lon oddn vdd vdd plvt nfin=2 l=20n
 
 .options method={METHOD}
 .control

@@ -24,6 +24,10 @@ LEAVES = [
 ]
 LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx"]
 
+# Device wrappers with junction geometry, which signoff's header includes by [spice] include
+DEVICES = ANALOG / "devices.sp"
+WRAPPERS = frozenset(re.findall(r"(?im)^\.subckt\s+(\S+)", DEVICES.read_text()))
+
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|transient solution failed|"
                    r"unable to open|no such command|undefined parameter|too (few|many) parameters")
 
@@ -51,6 +55,7 @@ def header(corner=None):
             f".param vdd={values['vdd']}",
             f".param rscale={values['rscale']}",
             f".param cscale={values['cscale']}",
+            f'.include "{DEVICES}"',
         ]) + "\n"
     return text
 
@@ -290,9 +295,10 @@ def run_timed(text, folder, name, marks, windows=(), clamp=None):
 
 
 def device_count(text):
-    """BSIM-CMG devices in a flat count of a deck: N instances, expanded through every subcircuit call."""
+    """BSIM-CMG devices in a flat count of a deck: N instances, expanded through every subcircuit call
+    and through the project's own included files."""
     joined = []
-    for raw in text.splitlines():
+    for raw in inlined(text).splitlines():
         line = raw.split("$")[0].strip()
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
@@ -321,3 +327,33 @@ def device_count(text):
         return total
 
     return count(top)
+
+
+JUNCTION_GEOMETRY = ("asej", "adej", "psej", "pdej")
+
+
+def missing_junctions(text):
+    """Kit devices (N lines) of a netlist that lack any of asej, adej, psej and pdej, by name."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    missing = []
+    for line in joined:
+        words = line.split()
+        if words[0][0] in "nN":
+            given = {word.split("=", 1)[0].lower() for word in words if "=" in word}
+            if not given.issuperset(JUNCTION_GEOMETRY):
+                missing.append(words[0])
+    return missing
+
+
+def inlined(text):
+    """The deck with every .include of a file inside the project replaced by the file's text."""
+    def read(match):
+        path = Path(match.group(1)).resolve()
+        return path.read_text() if ROOT in path.parents else match.group(0)
+    return re.sub(r'(?im)^\.include\s+"?([^"\s]+)"?\s*$', read, text)

@@ -11,10 +11,10 @@ Vbuf vdd_buf 0 {vdd}
 
 * deskewed clock: 8 GHz, 50% duty, parked high until 300 ps, from a line's output stage
 Vck ck_src 0 pwl(0 {vdd} 300p {vdd} 315p 0 362.5p 0 377.5p {vdd} 425p {vdd}) r=300p
-Nsp1 ck_mid ck_src vdd vdd pmos_lvt nfin=4 l=20n
-Nsn1 ck_mid ck_src 0 0 nmos_lvt nfin=4 l=20n
-Nsp2 ckd ck_mid vdd vdd pmos_slvt nfin=4 l=20n
-Nsn2 ckd ck_mid 0 0 nmos_slvt nfin=4 l=20n
+Xsp1 ck_mid ck_src vdd vdd plvt nfin=4 l=20n
+Xsn1 ck_mid ck_src 0 0 nlvt nfin=4 l=20n
+Xsp2 ckd ck_mid vdd vdd pslvt nfin=4 l=20n
+Xsn2 ckd ck_mid 0 0 nslvt nfin=4 l=20n
 Cw_ck_mid ck_mid 0 {wire*cscale}
 Cw_ckd ckd 0 {wire*cscale}
 

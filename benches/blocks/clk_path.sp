@@ -33,10 +33,10 @@ Rsn sn inn {200*rscale}
 
 * enable through an inverter pair, long enough before the clock for the park to end
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+15p} {vdd})
-Nep1 en_m en_src vdd vdd pmos_lvt nfin=1 l=20n
-Nen1 en_m en_src 0 0 nmos_lvt nfin=1 l=20n
-Nep2 en en_m vdd vdd pmos_lvt nfin=1 l=20n
-Nen2 en en_m 0 0 nmos_lvt nfin=1 l=20n
+Xep1 en_m en_src vdd vdd plvt nfin=1 l=20n
+Xen1 en_m en_src 0 0 nlvt nfin=1 l=20n
+Xep2 en en_m vdd vdd plvt nfin=1 l=20n
+Xen2 en en_m 0 0 nlvt nfin=1 l=20n
 
 * static codes: duty-cycle trim at 8, deskew and splitter trim from the parameters
 Vdcc_hi dcc_hi 0 {vdd}
@@ -70,8 +70,8 @@ Xdist ck ckb ck16 vdd_dist 0 clk_dist
 
 * the other fifteen lanes: their line inputs lumped into one 60-fin inverter loaded with fifteen
 * first line nodes, on their own supply, and the group wire
-Nfp ck16_far ck16 vdd vdd pmos_slvt nfin=60 l=20n
-Nfn ck16_far ck16 0 0 nmos_slvt nfin=60 l=20n
+Xfp ck16_far ck16 vdd vdd pslvt nfin=60 l=20n
+Xfn ck16_far ck16 0 0 nslvt nfin=60 l=20n
 Cfar ck16_far 0 {22f*cscale}
 Cwire16 ck16 0 {20f*cscale}
 

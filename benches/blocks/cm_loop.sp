@@ -9,20 +9,20 @@ Vss_drv vss_drv 0 0
 
 * enable through two inverters, gated from 3 ns to 103 ns
 Vsrc_en src_en 0 PWL(0 {vdd} 3n {vdd} 3.015n 0 103n 0 103.015n {vdd})
-Nen1_p en_b src_en vdd_bench vdd_bench pmos_lvt nfin=4 l=20n
-Nen1_n en_b src_en 0 0 nmos_lvt nfin=4 l=20n
-Nen2_p en en_b vdd_bench vdd_bench pmos_lvt nfin=4 l=20n
-Nen2_n en en_b 0 0 nmos_lvt nfin=4 l=20n
+Xen1_p en_b src_en vdd_bench vdd_bench plvt nfin=4 l=20n
+Xen1_n en_b src_en 0 0 nlvt nfin=4 l=20n
+Xen2_p en en_b vdd_bench vdd_bench plvt nfin=4 l=20n
+Xen2_n en en_b 0 0 nlvt nfin=4 l=20n
 Cw_en en 0 {wire*cscale}
 Cw_en_b en_b 0 {wire*cscale}
 
 * data, parked through idle and released 8 UI after enable
 Vsrc_data src_data 0 PWL(0 0 103.5n 0 103.515n {vdd} 103.5625n {vdd} 103.5775n 0 103.625n 0 103.64n {vdd} 103.6875n {vdd} 103.7025n 0)
 Vsrc_datab src_datab 0 PWL(0 {vdd} 103.5n {vdd} 103.515n 0 103.5625n 0 103.5775n {vdd} 103.625n {vdd} 103.64n 0 103.6875n 0 103.7025n {vdd})
-Nser_p in src_data vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nser_n in src_data 0 0 nmos_lvt nfin=3 l=20n
-Nserb_p inb src_datab vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nserb_n inb src_datab 0 0 nmos_lvt nfin=3 l=20n
+Xser_p in src_data vdd_bench vdd_bench plvt nfin=3 l=20n
+Xser_n in src_data 0 0 nlvt nfin=3 l=20n
+Xserb_p inb src_datab vdd_bench vdd_bench plvt nfin=3 l=20n
+Xserb_n inb src_datab 0 0 nlvt nfin=3 l=20n
 Cw_in in 0 {wire*cscale}
 Cw_inb inb 0 {wire*cscale}
 

@@ -17,20 +17,20 @@ Vsrc_en src_en 0 PWL(0 {vdd} 5n {vdd} 5.015n 0
 + {5n+3*hold_time+2*refresh_time} 0 {5.015n+3*hold_time+2*refresh_time} {vdd}
 + {5n+3*hold_time+3*refresh_time} {vdd} {5.015n+3*hold_time+3*refresh_time} 0
 + {5n+4*hold_time+3*refresh_time} 0 {5.015n+4*hold_time+3*refresh_time} {vdd})
-Nen1_p en_b src_en vdd_bench vdd_bench pmos_lvt nfin=4 l=20n
-Nen1_n en_b src_en 0 0 nmos_lvt nfin=4 l=20n
-Nen2_p en en_b vdd_bench vdd_bench pmos_lvt nfin=4 l=20n
-Nen2_n en en_b 0 0 nmos_lvt nfin=4 l=20n
+Xen1_p en_b src_en vdd_bench vdd_bench plvt nfin=4 l=20n
+Xen1_n en_b src_en 0 0 nlvt nfin=4 l=20n
+Xen2_p en en_b vdd_bench vdd_bench plvt nfin=4 l=20n
+Xen2_n en en_b 0 0 nlvt nfin=4 l=20n
 Cw_en en 0 {wire*cscale}
 Cw_en_b en_b 0 {wire*cscale}
 
 * data parked, as in REFRESH
 Vsrc_data src_data 0 0
 Vsrc_datab src_datab 0 {vdd}
-Nser_p in src_data vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nser_n in src_data 0 0 nmos_lvt nfin=3 l=20n
-Nserb_p inb src_datab vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nserb_n inb src_datab 0 0 nmos_lvt nfin=3 l=20n
+Xser_p in src_data vdd_bench vdd_bench plvt nfin=3 l=20n
+Xser_n in src_data 0 0 nlvt nfin=3 l=20n
+Xserb_p inb src_datab vdd_bench vdd_bench plvt nfin=3 l=20n
+Xserb_n inb src_datab 0 0 nlvt nfin=3 l=20n
 Cw_in in 0 {wire*cscale}
 Cw_inb inb 0 {wire*cscale}
 

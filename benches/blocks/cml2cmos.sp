@@ -21,10 +21,10 @@ Rsn sn inn {200*rscale}
 
 * enable through an inverter pair
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+15p} {vdd})
-Nep1 en_m en_src vdd vdd pmos_lvt nfin=1 l=20n
-Nen1 en_m en_src 0 0 nmos_lvt nfin=1 l=20n
-Nep2 en en_m vdd vdd pmos_lvt nfin=1 l=20n
-Nen2 en en_m 0 0 nmos_lvt nfin=1 l=20n
+Xep1 en_m en_src vdd vdd plvt nfin=1 l=20n
+Xen1 en_m en_src 0 0 nlvt nfin=1 l=20n
+Xep2 en en_m vdd vdd plvt nfin=1 l=20n
+Xen2 en en_m 0 0 nlvt nfin=1 l=20n
 
 * trim code
 Vd0 dcc0_s 0 {b0*vdd}

@@ -32,10 +32,10 @@ Vsrc_data src_data_ideal 0 PWL(
 Esrc_datab src_datab_ideal vdd_bench src_data_ideal 0 -1
 Rsrc_data src_data_ideal src_data 200
 Rsrc_datab src_datab_ideal src_datab 200
-Nser_p in src_data vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nser_n in src_data 0 0 nmos_lvt nfin=3 l=20n
-Nserb_p inb src_datab vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nserb_n inb src_datab 0 0 nmos_lvt nfin=3 l=20n
+Xser_p in src_data vdd_bench vdd_bench plvt nfin=3 l=20n
+Xser_n in src_data 0 0 nlvt nfin=3 l=20n
+Xserb_p inb src_datab vdd_bench vdd_bench plvt nfin=3 l=20n
+Xserb_n inb src_datab 0 0 nlvt nfin=3 l=20n
 Cw_in in 0 {wire*cscale}
 Cw_inb inb 0 {wire*cscale}
 

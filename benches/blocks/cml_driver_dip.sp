@@ -21,10 +21,10 @@ Vsrc_data src_data_ideal 0 PWL(
 Esrc_datab src_datab_ideal vdd_bench src_data_ideal 0 -1
 Rsrc_data src_data_ideal src_data 200
 Rsrc_datab src_datab_ideal src_datab 200
-Nser_p in src_data vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nser_n in src_data 0 0 nmos_lvt nfin=3 l=20n
-Nserb_p inb src_datab vdd_bench vdd_bench pmos_lvt nfin=3 l=20n
-Nserb_n inb src_datab 0 0 nmos_lvt nfin=3 l=20n
+Xser_p in src_data vdd_bench vdd_bench plvt nfin=3 l=20n
+Xser_n in src_data 0 0 nlvt nfin=3 l=20n
+Xserb_p inb src_datab vdd_bench vdd_bench plvt nfin=3 l=20n
+Xserb_n inb src_datab 0 0 nlvt nfin=3 l=20n
 Cw_in in 0 {wire*cscale}
 Cw_inb inb 0 {wire*cscale}
 Vhdr_en src_hdr_en 0 {vdd}
@@ -57,16 +57,16 @@ Rtailg loop_filter tailg 10k
 .tran 0.25p 4.6n
 
 .control
-save @n.xdrv.ntail[ids] @n.xdrv.ntail[vdssat] v(xdrv.cs) v(tailg) v(padp) v(padn) v(gate_p) v(gate_n)
+save @n.xdrv.xtail.nd[ids] @n.xdrv.xtail.nd[vdssat] v(xdrv.cs) v(tailg) v(padp) v(padn) v(gate_p) v(gate_n)
 run
 let cm = (v(padp)+v(padn))/2
 let diff = v(padp)-v(padn)
-meas tran itail_avg avg @n.xdrv.ntail[ids] from=625p to=4500p
-meas tran itail_min min @n.xdrv.ntail[ids] from=625p to=4500p
+meas tran itail_avg avg @n.xdrv.xtail.nd[ids] from=625p to=4500p
+meas tran itail_min min @n.xdrv.xtail.nd[ids] from=625p to=4500p
 let dip_pct = 100*(1-itail_min/itail_avg)
 meas tran cs_avg avg v(xdrv.cs) from=625p to=4500p
 meas tran cs_min min v(xdrv.cs) from=625p to=4500p
-meas tran vdsat_max max @n.xdrv.ntail[vdssat] from=625p to=4500p
+meas tran vdsat_max max @n.xdrv.xtail.nd[vdssat] from=625p to=4500p
 let cs_margin = cs_min-vdsat_max
 meas tran tailg_avg avg v(tailg) from=625p to=4500p
 meas tran pad_cm avg cm from=625p to=4500p

@@ -18,10 +18,10 @@ Rsn sn inn {200*rscale}
 
 * enable early, through an inverter pair
 Ven en_src 0 pwl(0 0 20p 0 35p {vdd})
-Nep1 en_m en_src vdd vdd pmos_lvt nfin=1 l=20n
-Nen1 en_m en_src 0 0 nmos_lvt nfin=1 l=20n
-Nep2 en en_m vdd vdd pmos_lvt nfin=1 l=20n
-Nen2 en en_m 0 0 nmos_lvt nfin=1 l=20n
+Xep1 en_m en_src vdd vdd plvt nfin=1 l=20n
+Xen1 en_m en_src 0 0 nlvt nfin=1 l=20n
+Xep2 en en_m vdd vdd plvt nfin=1 l=20n
+Xen2 en en_m 0 0 nlvt nfin=1 l=20n
 
 * duty-cycle trim at code 8
 * Each code bit is a square wave, so the deskew code counts up by one every segment from t0
@@ -47,8 +47,8 @@ Xdist ck ckb ck16 vdd_front 0 clk_dist
 
 * the other fifteen lanes: their line inputs lumped into one 60-fin inverter driving
 * fifteen times the first node of a line, and the group wire
-Nfp ck16_far ck16 vdd vdd pmos_slvt nfin=60 l=20n
-Nfn ck16_far ck16 0 0 nmos_slvt nfin=60 l=20n
+Xfp ck16_far ck16 vdd vdd pslvt nfin=60 l=20n
+Xfn ck16_far ck16 0 0 nslvt nfin=60 l=20n
 Cfar ck16_far 0 {15f*cscale}
 Cwire16 ck16 0 {20f*cscale}
 
@@ -56,10 +56,10 @@ Cwire16 ck16 0 {20f*cscale}
 Xline ck16 code0 code1 code2 code3 code4 code5 ck_out vdd_line 0 deskew_line
 
 * load: the two 2-fin inputs of the phase splitter, 3 fF behind each
-Nlp1 split_t ck_out vdd vdd pmos_lvt nfin=2 l=20n
-Nln1 split_t ck_out 0 0 nmos_lvt nfin=2 l=20n
-Nlp2 split_c ck_out vdd vdd pmos_lvt nfin=2 l=20n
-Nln2 split_c ck_out 0 0 nmos_lvt nfin=2 l=20n
+Xlp1 split_t ck_out vdd vdd plvt nfin=2 l=20n
+Xln1 split_t ck_out 0 0 nlvt nfin=2 l=20n
+Xlp2 split_c ck_out vdd vdd plvt nfin=2 l=20n
+Xln2 split_c ck_out 0 0 nlvt nfin=2 l=20n
 Clt split_t 0 {3f*cscale}
 Clc split_c 0 {3f*cscale}
 Cwo ck_out 0 {wire*cscale}
@@ -123,7 +123,9 @@ destroy all
 * input duty 45% and 55% at the line input
 * The offset is found at code 0 by three steps that treat the path as a comparator on the
 * sinusoid with an offset of its own. Codes 0, 31, 32 and 63 then follow in 1.5 ns segments,
-* and edges are counted over eight periods from 400 ps into each.
+* and edges are counted over eight periods from 400 ps into each. Duty is timed on the
+* seventh period, because at ss and code 63 the output high time is still settling 400 ps
+* after the code change (by about 2 ps).
 compose duty_targets values 0.45 0.55
 compose probe_codes values 0 31 32 63
 let swing = 0.146
@@ -181,13 +183,14 @@ while it < 2
     let code = probe_codes[ic]
     let t_from = 1.4e-9 + ic*1.5e-9
     let t_to = t_from + 8*125e-12
+    let t_late = t_from + 6*125e-12
     let win = (time[1,$&nm1] ge t_from)*(time[1,$&nm1] lt t_to)
     let edges_in = mean(in_flips*win)*nm1
     let edges_out = mean(out_flips*win)*nm1
-    meas tran tr when v(ck16)=$&half rise=1 td=$&t_from
+    meas tran tr when v(ck16)=$&half rise=1 td=$&t_late
     meas tran tf when v(ck16)=$&half fall=1 td=$&tr
     meas tran tr2 when v(ck16)=$&half rise=1 td=$&tf
-    meas tran ur when v(ck_out)=$&half rise=1 td=$&t_from
+    meas tran ur when v(ck_out)=$&half rise=1 td=$&t_late
     meas tran uf when v(ck_out)=$&half fall=1 td=$&ur
     meas tran ur2 when v(ck_out)=$&half rise=1 td=$&uf
     let duty_in = (tf - tr)/(tr2 - tr)

@@ -1,14 +1,14 @@
 * dff_static: clock-to-q, setup and hold, current at 8 GHz, state held with the clock parked
 
 .subckt bench_inv a y vdd vss
-Np y a vdd vdd pmos_lvt nfin=8 l=20n
-Nn y a vss vss nmos_lvt nfin=8 l=20n
+Xp y a vdd vdd plvt nfin=8 l=20n
+Xn y a vss vss nlvt nfin=8 l=20n
 .ends bench_inv
 
 * the data input of a following flop
 .subckt load_inv a vdd vss
-Np y a vdd vdd pmos_lvt nfin=2 l=20n
-Nn y a vss vss nmos_lvt nfin=2 l=20n
+Xp y a vdd vdd plvt nfin=2 l=20n
+Xn y a vss vss nlvt nfin=2 l=20n
 Cw_y y vss {wire*cscale}
 .ends load_inv
 

@@ -1,14 +1,14 @@
 * dff_tspc: clock-to-q, capture in a shift chain at 8 GHz, output dip, setup and hold, current
 
 .subckt bench_inv a y vdd vss
-Np y a vdd vdd pmos_lvt nfin=8 l=20n
-Nn y a vss vss nmos_lvt nfin=8 l=20n
+Xp y a vdd vdd plvt nfin=8 l=20n
+Xn y a vss vss nlvt nfin=8 l=20n
 .ends bench_inv
 
 * the data input of a word register flop
 .subckt load_in a vdd vss
-Np y a vdd vdd pmos_lvt nfin=2 l=20n
-Nn y a vss vss nmos_lvt nfin=1 l=20n
+Xp y a vdd vdd plvt nfin=2 l=20n
+Xn y a vss vss nlvt nfin=1 l=20n
 Cw_y y vss {wire*cscale}
 .ends load_in
 

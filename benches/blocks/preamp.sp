@@ -9,8 +9,8 @@ xref vdd vref vbias vdd 0 ref_gen
 
 * enable through a bench inverter
 ven en_b 0 0
-Nen_p en en_b vdd vdd pmos_lvt nfin=2 l=20n
-Nen_n en en_b 0 0 nmos_lvt nfin=2 l=20n
+Xen_p en en_b vdd vdd plvt nfin=2 l=20n
+Xen_n en en_b 0 0 nlvt nfin=2 l=20n
 
 * pads driven from 50 ohm at the pad common mode, 0.75 vdd
 vcm cm 0 {0.75*vdd}

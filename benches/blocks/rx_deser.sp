@@ -2,8 +2,8 @@
 
 
 .subckt clk_inv a y vdd vss fins=4
-Np y a vdd vdd pmos_lvt nfin={fins} l=20n
-Nn y a vss vss nmos_lvt nfin={fins} l=20n
+Xp y a vdd vdd plvt nfin={fins} l=20n
+Xn y a vss vss nlvt nfin={fins} l=20n
 .ends clk_inv
 
 * slicer decision delay after its clock edge

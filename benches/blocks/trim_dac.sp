@@ -7,10 +7,10 @@ vdac vdd_dac 0 {vdd}
 * 8 GHz clocks through bench inverters, ck_e rises at 110 ps
 vcke cke_b 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
 vcko cko_b 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
-Nce_p ck_e cke_b vdd vdd pmos_lvt nfin=4 l=20n
-Nce_n ck_e cke_b 0 0 nmos_lvt nfin=4 l=20n
-Nco_p ck_o cko_b vdd vdd pmos_lvt nfin=4 l=20n
-Nco_n ck_o cko_b 0 0 nmos_lvt nfin=4 l=20n
+Xce_p ck_e cke_b vdd vdd plvt nfin=4 l=20n
+Xce_n ck_e cke_b 0 0 nlvt nfin=4 l=20n
+Xco_p ck_o cko_b vdd vdd plvt nfin=4 l=20n
+Xco_n ck_o cko_b 0 0 nlvt nfin=4 l=20n
 
 * preamp in front, pads at 0.75 vdd from 50 ohm
 xref vdd vref vbias vdd 0 ref_gen
@@ -48,12 +48,12 @@ xse inp inn ck_e tep ten outp outn vdd 0 strongarm
 xso inp inn ck_o top ton oddp oddn vdd 0 strongarm
 
 * deserialiser inputs as loads
-Nlp_p lp outp vdd vdd pmos_lvt nfin=2 l=20n
-Nlp_n lp outp 0 0 nmos_lvt nfin=2 l=20n
-Nln_p ln outn vdd vdd pmos_lvt nfin=2 l=20n
-Nln_n ln outn 0 0 nmos_lvt nfin=2 l=20n
-Nlop lop oddp vdd vdd pmos_lvt nfin=2 l=20n
-Nlon lon oddn vdd vdd pmos_lvt nfin=2 l=20n
+Xlp_p lp outp vdd vdd plvt nfin=2 l=20n
+Xlp_n lp outp 0 0 nlvt nfin=2 l=20n
+Xln_p ln outn vdd vdd plvt nfin=2 l=20n
+Xln_n ln outn 0 0 nlvt nfin=2 l=20n
+Xlop lop oddp vdd vdd plvt nfin=2 l=20n
+Xlon lon oddn vdd vdd plvt nfin=2 l=20n
 
 .control
 op
