@@ -258,7 +258,7 @@ def _job(arguments):
     return function(*rest)
 
 
-def measure_corner(corner, folder, wire="0.15f", log=print, workers=2):
+def measure_corner(corner, folder, wire="0.15f", log=print, workers=6):
     """Every run the model needs at one corner, each in a process of its own so its CPU seconds are its own."""
     folder = Path(folder)
     jobs = {

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from logic import RTL, SOURCES, TB, BenchError  # noqa: E402
+import slots  # noqa: E402
 
 if str(TB) not in sys.path:
     sys.path.insert(0, str(TB))
@@ -102,19 +103,20 @@ def logic_codes(figures, work):
     started = time.time()
     runner = get_runner("icarus")
     # The runner leaves by sys.exit when a simulator fails, so that is caught and reported as ours.
-    try:
-        runner.build(sources=[RTL / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[RTL],
-                     hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
-                     build_args=["-g2012"], always=True, log_file=work / "build.log")
-    except (Exception, SystemExit) as error:
-        raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
-    try:
-        xml = runner.test(test_module="test_codes", hdl_toplevel="plant_harness", testcase=CASE,
-                          build_dir=work / "sim", test_dir=work, results_xml=str(work / f"{CASE}.xml"),
-                          extra_env={"LOGIC_RESULTS": str(results), "PLANT_FIGURES": str(figures_file)},
-                          log_file=work / f"{CASE}.log")
-    except (Exception, SystemExit) as error:
-        raise BenchError(f"{CASE} did not run ({error}); see {work / (CASE + '.log')}") from None
+    with slots.simulator():
+        try:
+            runner.build(sources=[RTL / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[RTL],
+                         hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
+                         build_args=["-g2012"], always=True, log_file=work / "build.log")
+        except (Exception, SystemExit) as error:
+            raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
+        try:
+            xml = runner.test(test_module="test_codes", hdl_toplevel="plant_harness", testcase=CASE,
+                              build_dir=work / "sim", test_dir=work, results_xml=str(work / f"{CASE}.xml"),
+                              extra_env={"LOGIC_RESULTS": str(results), "PLANT_FIGURES": str(figures_file)},
+                              log_file=work / f"{CASE}.log")
+        except (Exception, SystemExit) as error:
+            raise BenchError(f"{CASE} did not run ({error}); see {work / (CASE + '.log')}") from None
     print(f"logic codes: {CASE} ran in {time.time() - started:.0f} s of wall time", file=sys.stderr)
 
     codes = read_codes(report)

@@ -16,9 +16,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
-from codes import logic_codes  # noqa: E402
 import measure  # noqa: E402
-import slicer as slicer_bench  # noqa: E402
+from plant_figures import (DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties, find_codes,  # noqa: E402
+                           measure_plant, plant_lines)
+import slots  # noqa: E402
 import spice  # noqa: E402
 from model import eye  # noqa: E402
 
@@ -40,9 +41,31 @@ TAIL = 24
 # bits, so the word boundary is compared across the wake
 FIRST_BITS = 96
 
+# The clock gates release this many UI after the transmit enable, and the first burst after SETTLE
+# is judged as if its enable came as long before its release
+RELEASE_UI = 8
+
 # A bit sent at UI index i reaches its slicer about this many UI after i*UI (one word in the
 # serialiser, driver, flight, preamp), which places each run's judged bits in the PRBS
 LATENCY_UI = 12
+
+
+@dataclass(frozen=True)
+class StepControl:
+    """Integration method, tolerances and the step clamp inside the running windows."""
+
+    method: str = "trap"
+    clamp: float = 2e-12
+    reltol: float = 1e-3
+    chgtol: float = 1e-18
+
+    def options(self):
+        return f"method={self.method} reltol={self.reltol:g} chgtol={self.chgtol:g}"
+
+
+# The bench's step control, chosen by the step check (make lane-step) against REFERENCE_STEP
+STEP = StepControl()
+REFERENCE_STEP = StepControl(method="gear", clamp=0.5e-12)
 
 
 @dataclass
@@ -60,7 +83,7 @@ class Plan:
     lead: float = 0.5e-9
     bits: int = 64
     shift: int = 0
-    clamp: float = 2e-12
+    clamp: float = STEP.clamp
     coarse: float = 1e-9
     first_only: bool = False
     times: dict = field(default_factory=dict)
@@ -70,6 +93,7 @@ class Plan:
             raise ValueError("the settle and the first burst must end on the 2 GHz grid")
         t = self.times
         t["release1"] = self.settle
+        t["enable1"] = t["release1"] - RELEASE_UI * UI
         if self.first_bits:
             t["gate"] = t["release1"] + self.first_bits * UI
             t["off"] = t["gate"] + 2 * T2
@@ -79,7 +103,7 @@ class Plan:
         t["wake"] = t["off"] + round(self.idle / T2) * T2
         t["unpark"] = t["wake"] - self.lead
         t["rx_on"] = t["wake"] + self.flight
-        t["release2"] = t["wake"] + 8 * UI
+        t["release2"] = t["wake"] + RELEASE_UI * UI
         t["end"] = t["wake"] + (JUDGE_FROM + self.bits + TAIL) * UI
         self.windows = [(t["release1"] - self.lead, t["park"])] if self.first_bits else []
         self.windows.append((t["unpark"], t["end"]))
@@ -154,7 +178,7 @@ RX_START = 100e-12
 # The sequencer's clock-gate enable leaves its flop this long after the 2 GHz rising edge
 EN_DELAY = 20e-12
 
-SOURCE_OHMS = {"phase": 100, "data": 500, "control": 200, "code": 1000, "neighbour": 50}
+SOURCE_OHMS = {"phase": 100, "data": 500, "control": 200, "neighbour": 50}
 NEIGHBOUR_SEEDS = (0x15, 0x2A, 0x33, 0x4C)
 SAVED = [
     "v(die_tx)", "v(die_rx)", "i(vs_txd)", "i(vs_txc)", "i(vs_rxd)", "i(vs_rxc)",
@@ -197,15 +221,6 @@ def neighbour_line(plan, seed, vcm, swing, name, node):
             f"r{name} {name}_s {node} {SOURCE_OHMS['neighbour']}\n")
 
 
-def code_ties(levels, names, supply):
-    """Static code inputs, each tied high or low through the code source resistance."""
-    return [f"r{name} {name} {supply if levels[name] else '0'} {SOURCE_OHMS['code']}" for name in names]
-
-
-# Load of the fifteen other lanes' deskew-line inputs and the group wire on the distribution output
-DIST_LOAD = "15*0.5f+20f"
-
-
 def controls(plan):
     t = plan.times
     release = [(t["release1"] + EN_DELAY, 1), (t["gate"] + EN_DELAY, 0)] if plan.first_bits else []
@@ -217,7 +232,7 @@ def controls(plan):
     }
 
 
-def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="sparse"):
+def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP, solver="sparse"):
     t = plan.times
     lines = [f".include {spice.ROOT}/channel/{CHANNELS[channel]['subckt']}.sp",
              f".include {spice.ROOT}/channel/supply.sp"]
@@ -276,7 +291,7 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, method="trap", solver="s
     # Switched-capacitor plates and dynamic flip-flop nodes have no DC path, and the OSDI model
     # adds no gmin, so the operating point fails without rshunt. At 1 Gohm it moves the held tail
     # gate by under 1 mV, where 100 Mohm moved it by 7 mV.
-    lines += [f".options method={method} reltol=1e-3 chgtol=1e-18 {solver} rshunt=1e9",
+    lines += [f".options {step.options()} {solver} rshunt=1e9",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
               "write lane.raw", "rusage all", ".endc"]
@@ -320,27 +335,52 @@ def word_bits(wave, vdd, start, stop):
     return measure.words_to_bits(words, list(range(8)))
 
 
-# Receive clock path delay at a middle deskew code (benches/blocks/clk_path.sp). The pad clock's
-# timing moves slowly, so a pad edge this far before each instant stands for the edge that made it.
-CLOCK_PATH_DELAY = 250e-12
 PAD_CLOCK_BIAS = 0.5
 
 
 def pad_clock(wave, start, stop):
-    """Rising crossings of the forwarded clock at the receive pads and their deviation from a 2 UI grid."""
+    """Rising and falling crossings of the forwarded clock at the receive pads."""
     diff = wave["v(rxcp)"] - wave["v(rxcn)"] + PAD_CLOCK_BIAS
-    edges = measure.edge_times(wave["time"], diff, PAD_CLOCK_BIAS, "rising", start, stop)
-    if len(edges) < 8:
-        raise ValueError(f"pad clock: {len(edges)} rising crossings between {start:.4g} and {stop:.4g} s")
-    deviation = np.unwrap(np.angle(np.exp(2j * np.pi * edges / T8))) * T8 / (2 * np.pi)
-    return edges, deviation
+    edges = [measure.edge_times(wave["time"], diff, PAD_CLOCK_BIAS, direction, start, stop)
+             for direction in ("rising", "falling")]
+    if min(len(found) for found in edges) < 8:
+        raise ValueError(f"pad clock: {[len(found) for found in edges]} crossings between {start:.4g} and {stop:.4g} s")
+    return edges
 
 
-def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None, word_span=32):
+def clock_timing(wave, instants, slicers, enable, stop, early, settled):
+    """Each slicer's sampling instants against the forwarded clock edge that made them.
+
+    The even slicer samples on the pad clock's rising edges and the odd one on its falling edges.
+    A slicer's first instant comes from the first edge of the forwarded clock's train, which sets
+    the nominal delay that pairs every later instant with its edge. Returns the worst shift of an
+    early delay from the settled delay, the worst shift of an early pad edge from the settled pad
+    clock, and each slicer's settled delay, all in seconds.
+    """
+    pads = pad_clock(wave, max(enable - 1e-9, float(wave["time"][0])), stop)
+    shifts, pad_shifts, delays = [], [], []
+    for slicer, edges in enumerate(pads):
+        mine = slicers == slicer
+        train = measure.regular_train(edges, T8)
+        nominal = instants[mine][0] - train[0]
+        if not 0 < nominal < 1e-9:
+            raise ValueError(f"clock timing: slicer {slicer}'s first instant lies {1e12 * nominal:.0f} ps "
+                             "from the forwarded clock's first edge")
+        delay, taken = measure.edge_delays(instants[mine], train, nominal, T8)
+        shifts.append(measure.delay_shift(delay, early[mine], settled[mine]))
+        phase = taken - T8 * np.round((taken - taken[0]) / T8)
+        pad_shifts.append(measure.delay_shift(phase, early[mine], settled[mine]))
+        delays.append(float(np.median(delay[settled[mine]])))
+    return max(shifts, key=abs), max(pad_shifts, key=abs), delays
+
+
+def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None, word_span=32,
+                  settled_ui=64):
     """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst.
 
     A record dict, when given, receives the settled bits' indices in the stream and their slicer-input samples.
     The deserialiser's words are searched within word_span bits either side of the slicer decisions.
+    The eye is taken on the decisions from settled_ui after enable.
     """
     instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
     first_slot_bit = max(int(round(release / UI)) - 64, 0)
@@ -355,17 +395,18 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     figures = {"slicer_lag": lag + first_slot_bit}
     if enable > 0:
         figures["first_bit_ui"] = measure.first_good_bit(enable, instants, correct, UI)
-        # sampling instants of the first bits against the settled ones, each slicer on its own phase,
-        # taken from the forwarded clock at the receive pads one clock path delay earlier
+        # sampling instants of the first bits against the settled ones: each against the forwarded
+        # edge that made it, the forwarded edges themselves, and the instants on their own grid
         early = (instants >= enable) & (instants < enable + JUDGE_FROM * UI)
-        late = instants >= enable + 64 * UI
-        edges, deviation = pad_clock(wave, max(enable - 1e-9, float(wave["time"][0])), stop)
-        launched = instants - np.interp(instants - CLOCK_PATH_DELAY, edges, deviation)
-        figures["sampling_shift_ui"] = measure.sampling_shift(launched, slicers, T8, early, late) / UI
+        late = instants >= enable + settled_ui * UI
+        shift, pad_shift, delays = clock_timing(wave, instants, slicers, enable, stop, early, late)
+        figures["sampling_shift_ui"] = shift / UI
+        figures["pad_clock_shift_ui"] = pad_shift / UI
+        figures["clock_path_delay_even_ps"], figures["clock_path_delay_odd_ps"] = (1e12 * delay for delay in delays)
         figures["sampling_shift_grid_ui"] = measure.sampling_shift(instants, slicers, T8, early, late) / UI
 
     # eye at the slicer input on the settled bits, and how far the sampling instant is from the best phase
-    settled = instants >= enable + 64 * UI
+    settled = instants >= enable + settled_ui * UI
     diff = wave["v(xrx.dp)"] - wave["v(xrx.dn)"]
     settled_samples = measure.sample(wave["time"], diff, instants[settled])
     figures["eye_mv"] = 1e3 * measure.eye_height(settled_samples, expected[settled])
@@ -500,232 +541,6 @@ def supply_figures(wave, plan, vdd):
     return figures
 
 
-def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
-    """Static logic levels of the receiver's codes: trims are the 7-bit sign-and-magnitude register
-    words (bit 6 set is negative), the others binary."""
-    levels = {}
-    for prefix, word in (("te", trim_even), ("to", trim_odd)):
-        if not 0 <= word < 128:
-            raise ValueError(f"trim word {word} is outside 0 to 127")
-        for bit in range(7):
-            levels[f"{prefix}{bit}"] = (word >> bit) & 1
-    for bit in range(4):
-        levels[f"dcc{bit}"] = (dcc >> bit) & 1
-    for bit in range(6):
-        levels[f"sk{bit}"] = (skew >> bit) & 1
-    for bit in range(5):
-        levels[f"dcl{bit}"] = (duty >> bit) & 1
-    return levels
-
-
-# Codes of the clock-path decks that measure the plant
-DCC_MIDDLE = 8
-DCL_MIDDLE = 16
-APERTURE = 5e-12
-CLOCK_AMPLITUDE = 0.035
-SKEW_CODES = (0, 16, 32, 48, 63)
-DCC_TRIAL = 12
-DCL_TRIAL = 24
-
-
-def skew_delay(corner, folder, code, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
-    """Crossings of the clock preamp's output and rising edges of ck_e and ck_o at one set of clock codes."""
-    levels = code_levels(0, 0, dcc, code, duty)
-    names = [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4)), *(f"dcl{bit}" for bit in range(5))]
-    ties = "\n".join(code_ties(levels, names, "vdd"))
-    body = f"""
-vdd vdd 0 {{vdd}}
-xref vdd vref vbias vdd 0 ref_gen
-vinp inp 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 0)
-vinn inn 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 180)
-ven en_s 0 pwl(0 0 100p 0 120p {{vdd}})
-ren en_s en 200
-xpre inp inn en cp cn vbias vdd 0 preamp
-{ties}
-xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd 0 cml2cmos
-xdist ck ckb ck16 vdd 0 clk_dist
-cload16 ck16 0 {{{DIST_LOAD}*cscale}}
-xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd 0 deskew_line
-xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd 0 clk_buf
-xse cp cn ck_e 0 0 ep en vdd 0 strongarm
-xso cp cn ck_o 0 0 op on vdd 0 strongarm
-cdiv ck_div 0 5f
-.options rshunt=1e9
-.tran 0.5p 2.4n
-.control
-run
-write skew.raw v(cp) v(cn) v(ck_e) v(ck_o)
-quit
-.endc
-"""
-    run_folder = folder / "skew" / f"code_{code}_dcc_{dcc}_dcl_{duty}"
-    spice.run(spice.deck(body, corner, levels=[], title="clock path at one code"), run_folder, "skew")
-    wave = spice.read_raw(run_folder / "skew.raw")
-    vdd = spice.vdd(corner)
-    crossings = measure.edge_times(wave["time"], wave["v(cp)"] - wave["v(cn)"] + vdd / 2, vdd / 2, "rising", 1.0e-9, 2.4e-9)
-    even = measure.edge_times(wave["time"], wave["v(ck_e)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
-    odd = measure.edge_times(wave["time"], wave["v(ck_o)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
-    if len(crossings) < 4 or len(even) < 4 or len(odd) < 4:
-        raise ValueError(f"clock path: no clock at code {code}, dcc {dcc}, dcl {duty}")
-    return crossings, even, odd
-
-
-def folded_delay(crossings, edges):
-    """Delay from the latest crossing before each edge, folded into one UI."""
-    delays = [edge - crossings[crossings < edge][-1] for edge in edges if np.any(crossings < edge)]
-    if not delays:
-        raise ValueError("folded delay: no edge follows a crossing")
-    return float(np.median(np.mod(delays, UI)))
-
-
-def spacing(even, odd):
-    """Median delay from each ck_e rising edge to the next ck_o rising edge."""
-    pairs = [odd[odd > edge][0] - edge for edge in even if np.any(odd > edge)]
-    if not pairs:
-        raise ValueError("spacing: no ck_o edge follows a ck_e edge")
-    return float(np.median(pairs))
-
-
-def timing_figures(runs):
-    """The logic plant's timing from the clock-path runs, keyed (skew, dcc, dcl) to (crossings, ck_e, ck_o).
-
-    Each skew code's even instant is taken against the wanted one, half a UI (plus the aperture)
-    after a crossing, and unwrapped along the codes. The line may span more than one clock period,
-    so edges are paired code to code. Each step must stay under half a period, because a line that
-    shortens with code would otherwise read as one that grows.
-    """
-    base = (SKEW_CODES[0], DCC_MIDDLE, DCL_MIDDLE)
-    needed = [(code, DCC_MIDDLE, DCL_MIDDLE) for code in SKEW_CODES] + [(0, DCC_TRIAL, DCL_MIDDLE), (0, DCC_MIDDLE, DCL_TRIAL)]
-    missing = [key for key in needed if key not in runs]
-    if missing:
-        raise ValueError(f"timing figures: no clock-path run at {missing}")
-    crossings, first, _ = runs[base]
-    delays = [folded_delay(crossings, first)]
-    for early, late in zip(SKEW_CODES, SKEW_CODES[1:]):
-        early_edges = runs[(early, DCC_MIDDLE, DCL_MIDDLE)][1]
-        late_edges = runs[(late, DCC_MIDDLE, DCL_MIDDLE)][1]
-        pairs = [late_edges[late_edges >= edge][0] - edge for edge in early_edges if np.any(late_edges >= edge)]
-        if not pairs:
-            raise ValueError(f"timing figures: no ck_e edge at code {late} follows one at code {early}")
-        shift = float(np.median(pairs))
-        if not 0 < shift < T8 / 2:
-            raise ValueError(f"timing figures: the delay from code {early} to {late} moves {1e12 * shift:.1f} ps, "
-                             "outside 0 to half a period")
-        delays.append(delays[-1] + shift)
-    middle = spacing(*runs[base][1:])
-    return {
-        "skew_codes": list(SKEW_CODES),
-        "skew_ps": [1e12 * (delay - UI / 2 - APERTURE) for delay in delays],
-        "spacing_ps": 1e12 * middle,
-        "dcc_step_ps": 1e12 * (spacing(*runs[(0, DCC_TRIAL, DCL_MIDDLE)][1:]) - middle) / (DCC_TRIAL - DCC_MIDDLE),
-        "dcl_step_ps": 1e12 * (spacing(*runs[(0, DCC_MIDDLE, DCL_TRIAL)][1:]) - middle) / (DCL_TRIAL - DCL_MIDDLE),
-    }
-
-
-def clock_runs(corner, folder, workers=3):
-    keys = [(code, DCC_MIDDLE, DCL_MIDDLE) for code in SKEW_CODES] + [(0, DCC_TRIAL, DCL_MIDDLE), (0, DCC_MIDDLE, DCL_TRIAL)]
-    with ThreadPoolExecutor(workers) as pool:
-        return dict(zip(keys, pool.map(lambda key: skew_delay(corner, folder, *key), keys)))
-
-
-def eye_half_width_ps(pulses):
-    """Half the width at 1e-12 of the model's statistical eye at the slicer input."""
-    neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
-    # a whole UI either side, because a short channel keeps the eye open past half a UI
-    statistical = eye.statistical_eye(pulses["victim"], neighbours, preamp=pulses["preamp"], span=UI)
-    return 0.5e12 * eye.open_width(statistical)
-
-
-def lane_plant(corner, slicer_figures, timing, half_width_ps):
-    """Plant figures of sixteen lanes alike, every one the transistor lane at this corner."""
-    lane_figures = {"offset_even_mv": slicer_figures["offset_mv"], "offset_odd_mv": slicer_figures["offset_mv"],
-                    "skew_codes": timing["skew_codes"], "skew_ps": timing["skew_ps"], "spacing_ps": timing["spacing_ps"]}
-    return {
-        "corner": corner, "ui_ps": 1e12 * UI, "trim_range_mv": slicer_figures["trim_range_mv"],
-        "threshold_mv": slicer_figures["threshold_mv"],
-        "slicer_noise_mv": 1e3 * eye.NOISE_RMS, "jitter_ps": 1e12 * eye.JITTER_RMS, "eye_half_width_ps": half_width_ps,
-        "dcc_step_ps": timing["dcc_step_ps"], "dcl_step_ps": timing["dcl_step_ps"],
-        "lanes": [dict(lane_figures) for _ in range(16)],
-    }
-
-
-def trim_steps(word):
-    """Trim steps of a sign-and-magnitude word from the lowest positive one: +m is m, -m is -m - 1."""
-    magnitude = word & 0x3F
-    return -magnitude - 1 if word & 0x40 else magnitude
-
-
-def lane_codes(result):
-    """The transistor lane's codes from the logic's result: lane 0's, with every lane ready.
-
-    The sixteen lanes share the plant's figures and differ only in its noise draws, so the spread
-    of each code over them is returned as well.
-    """
-    lanes = result["lanes"]
-    if not lanes or not all(lane["ready"] for lane in lanes):
-        raise ValueError(f"logic codes: a lane did not train ({[lane['state'] for lane in lanes]})")
-    codes = {"trim_even": lanes[0]["trim_even"], "trim_odd": lanes[0]["trim_odd"], "dcc": result["dcc"],
-             "skew": lanes[0]["skew"], "duty": lanes[0]["duty"]}
-    spread = {}
-    for key in ("trim_even", "trim_odd", "skew", "duty"):
-        values = [trim_steps(lane[key]) if key.startswith("trim") else lane[key] for lane in lanes]
-        spread[key] = max(values) - min(values)
-    return codes, spread
-
-
-def slicer_figures(corner, wire, folder):
-    """Trim range and offset of the lane's slicer in the plant's terms, from the slicer bench's ramps
-    on the nominal slice (no mismatch) at words 0, 127 and 64 (code +0)."""
-    nominal = slicer_bench.Slice("nominal", None, spice.cells([]), corner, wire, folder)
-    jobs = [(nominal, 0, "low", slicer_bench.END_RANGE, slicer_bench.STAGES),
-            (nominal, slicer_bench.WORDS - 1, "high", slicer_bench.END_RANGE, slicer_bench.STAGES),
-            (nominal, slicer_bench.MID_WORD, "untrimmed", slicer_bench.FULL_RANGE, slicer_bench.STAGES)]
-    (low, _), (high, _), (middle, _) = slicer_bench.run_pool(slicer_bench.offset_job, jobs)
-    return plant_slicer(1e3 * low, 1e3 * high, 1e3 * middle)
-
-
-def plant_slicer(low_mv, high_mv, threshold_mv):
-    """The plant decides one when its offset lies above the trim, the slicer when its threshold lies
-    below zero, and code +0 trims half a step, so the offset is that half step less the threshold."""
-    trim_range_mv = (high_mv - low_mv) / 2
-    if not trim_range_mv > 0 or not np.isfinite(threshold_mv):
-        raise ValueError(f"slicer figures: trim range {trim_range_mv!r} mV, threshold {threshold_mv!r} mV")
-    return {"trim_range_mv": trim_range_mv, "threshold_mv": threshold_mv,
-            "offset_mv": slicer_bench.trim_mv(0, trim_range_mv) - threshold_mv}
-
-
-def measure_plant(corner, folder, wire):
-    """Slicer and clock-path figures of the logic's plant, on transistors at the corner."""
-    with ThreadPoolExecutor(2) as pool:
-        slicer_job = pool.submit(slicer_figures, corner, wire, folder / "slicer")
-        timing_job = pool.submit(clock_runs, corner, folder)
-        return slicer_job.result(), timing_figures(timing_job.result())
-
-
-def find_codes(corner, folder, channel, wire, measured=None, pulses=None):
-    """The logic's calibration and deskew engines set the codes, closing their loops around a plant
-    of the slicer and clock-path figures and the model's eye width at the corner."""
-    slicer_figures, timing = measured or measure_plant(corner, folder, wire)
-    pulses = pulses or model_pulses(channel, corner, str(folder / "model"), wire)
-    plant = lane_plant(corner, slicer_figures, timing, eye_half_width_ps(pulses))
-    codes, spread = lane_codes(logic_codes(plant, folder / "logic"))
-    plant["code_spread"] = spread
-    return codes, plant
-
-
-def plant_lines(plant):
-    lane = plant["lanes"][0]
-    lines = {"plant_trim_range_mv": plant["trim_range_mv"], "plant_offset_mv": lane["offset_even_mv"],
-             "slicer_threshold_mv": plant.get("threshold_mv", float("nan")),
-             "plant_spacing_ps": lane["spacing_ps"], "plant_dcc_step_ps": plant["dcc_step_ps"],
-             "plant_dcl_step_ps": plant["dcl_step_ps"], "plant_eye_half_width_ps": plant["eye_half_width_ps"]}
-    for code, value in zip(lane["skew_codes"], lane["skew_ps"]):
-        lines[f"plant_skew_ps_code{code}"] = value
-    for key, value in plant.get("code_spread", {}).items():
-        lines[f"code_spread_{key}"] = value
-    return lines
-
-
 CODE_NAMES = ("trim_even", "trim_odd", "dcc", "skew", "duty")
 
 
@@ -765,12 +580,13 @@ def run_plans(count, flight, bits, idle, settle, first_bits=None):
 
 def one_run(job):
     """One lane transient, judged. Runs in its own process, because ngspice's shared library is one circuit a process."""
-    index, plan, channel, corner, codes, folder, method, wire, reuse = job
+    index, plan, channel, corner, codes, folder, step, wire, reuse = job
     os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
+    os.environ["LANE_SIM_PRIORITY"] = str(slots.LANE_RUN)
     vdd = spice.vdd(corner)
     folder = Path(folder) / f"run{index}"
     stream = Stream(0x7F, int(plan.times["end"] / UI) + 64, plan.shift)
-    body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, method)
+    body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, step)
     text = spice.deck(body, corner, wire=wire, title=f"lane {channel} {corner} run {index}")
     segments = plan.segments()
     started = time.time()
@@ -803,17 +619,18 @@ def one_run(job):
         # A first burst too short for the word search is judged on its slicer decisions alone,
         # and then no word boundary is compared across the wake
         try:
-            first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], min_overlap=SHORT_BURST_OVERLAP,
-                                     word_span=FIRST_WORD_SPAN)
+            first, _ = burst_figures(wave, stream, vdd, t["release1"], t["enable1"], t["gate"],
+                                     min_overlap=SHORT_BURST_OVERLAP, word_span=FIRST_WORD_SPAN)
             figures["first_burst_errors"] = first["errors"]
             figures["first_burst_bits"] = first["bits"]
             figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
         except ValueError as error:
-            first, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], words=False,
+            first, _ = burst_figures(wave, stream, vdd, t["release1"], t["enable1"], t["gate"], words=False,
                                      min_overlap=SHORT_BURST_OVERLAP)
             figures["first_burst_bits"] = 0
             print(f"run {index}: first burst words not judged ({error})", file=sys.stderr)
         figures["first_burst_eye_mv"] = first["eye_mv"]
+        figures["first_burst_first_bit_ui"] = first["first_bit_ui"]
         for key, value in driver_figures(wave, (t["release1"] + 24 * UI, t["gate"]), spice.CORNERS[corner]["rscale"]).items():
             figures[f"first_{key}"] = value
     for key, value in driver_figures(wave, (t["release2"] + 24 * UI, t["end"]), spice.CORNERS[corner]["rscale"]).items():
@@ -854,41 +671,75 @@ def combine(results):
     return figures, runs
 
 
+# Step controls the step check tries against the reference, by name
+STEP_CANDIDATES = {
+    "bench": STEP,
+    "trap_chgtol18": StepControl(chgtol=1e-18),
+    "trap_chgtol17": StepControl(chgtol=1e-17),
+    "trap_reltol2m": StepControl(reltol=2e-3),
+}
+
+
 def step_check(args, folder):
-    """A whole first burst at the bench's step control against a 0.5 ps clamp: same decisions, eye within 1 mV."""
+    """A whole first burst at each candidate step control against the reference: same decisions,
+    slicer-input eye within 1 mV."""
     corner = args.corner
-    codes = given_codes(args.codes) if args.codes else find_codes(corner, folder, args.channel, args.wire)[0]
-    cases = {"reference": ("gear", 0.5e-12), "trap": ("trap", Plan(0).clamp), "gear": ("gear", Plan(0).clamp)}
+    if args.codes:
+        codes = given_codes(args.codes)
+    else:
+        codes = find_codes(corner, folder, args.wire, model_pulses(args.channel, corner, str(folder / "model"), args.wire))[0]
+    cases = {"reference": REFERENCE_STEP, **{name: step for name, step in STEP_CANDIDATES.items()
+                                               if name == "bench" or step != STEP}}
+    if args.step_cases:
+        cases = {name: cases[name] for name in ["reference", *args.step_cases.split(",")]}
     jobs = []
-    for name, (method, clamp) in cases.items():
-        plan = Plan(CHANNELS[args.channel]["flight"], first_bits=64, clamp=clamp, first_only=True)
-        jobs.append((name, plan, args.channel, corner, codes, str(folder / "step"), method, args.wire))
+    for name, step in cases.items():
+        plan = Plan(CHANNELS[args.channel]["flight"], first_bits=FIRST_BITS, clamp=step.clamp, first_only=True)
+        jobs.append((name, plan, args.channel, corner, codes, str(folder / "step"), step, args.wire))
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
         results = dict(zip(cases, pool.map(first_burst_run, jobs)))
     reference = results["reference"]
-    for name, (decisions, eye, points, cpu) in results.items():
-        print(f"step_{name}_eye_mv = {eye:.4g}")
-        print(f"step_{name}_points = {points}")
-        print(f"step_{name}_cpu_s = {cpu:.4g}")
+    for name, result in results.items():
+        print(f"step_{name} = {cases[name]}")
+        print(f"step_{name}_eye_mv = {result['eye_mv']:.4g}")
+        print(f"step_{name}_first_bit_ui = {result['first_bit_ui']:.4g}")
+        print(f"step_{name}_points = {result['points']}")
+        print(f"step_{name}_cpu_s = {result['cpu_s']:.4g}")
         if name != "reference":
-            count = min(len(decisions), len(reference[0]))
-            print(f"step_{name}_decisions_differing = {int(np.sum(decisions[:count] != reference[0][:count]))}")
-            print(f"step_{name}_eye_difference_mv = {abs(eye - reference[1]):.4g}")
+            for key, value in step_difference(result, reference).items():
+                print(f"step_{name}_{key} = {value:.4g}" if isinstance(value, float) else f"step_{name}_{key} = {value}")
+
+
+def step_difference(result, reference):
+    """Decisions that differ, on the bits both runs judged, and the eye's difference from the reference."""
+    count = min(len(result["decisions"]), len(reference["decisions"]))
+    if count == 0 or len(result["decisions"]) != len(reference["decisions"]):
+        raise ValueError(f"step check: {len(result['decisions'])} decisions against {len(reference['decisions'])} "
+                         "in the reference")
+    if np.max(np.abs(result["instants"] - reference["instants"])) > UI / 2:
+        raise ValueError("step check: the decisions are not at the reference's instants")
+    return {"decisions_compared": count,
+            "decisions_differing": int(np.sum(result["decisions"] != reference["decisions"])),
+            "eye_difference_mv": abs(result["eye_mv"] - reference["eye_mv"])}
 
 
 def first_burst_run(job):
-    index, plan, channel, corner, codes, folder, method, wire = job
+    index, plan, channel, corner, codes, folder, step, wire = job
     os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
+    os.environ["LANE_SIM_PRIORITY"] = str(slots.LANE_RUN)
     vdd = spice.vdd(corner)
     stream = Stream(0x7F, int(plan.times["end"] / UI) + 64)
-    body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, method)
+    body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, step)
     text = spice.deck(body, corner, wire=wire, title=f"lane first burst {index}")
     _, _, cpu = spice.run_timed(text, Path(folder) / index, "lane", [], windows=plan.windows, clamp=plan.clamp)
     wave = spice.read_raw(Path(folder) / index / "lane.raw")
     t = plan.times
-    instants, decisions, _ = slicer_bits(wave, vdd, t["release1"], t["gate"])
-    figures, _ = burst_figures(wave, stream, vdd, t["release1"], 0.0, t["gate"], words=False)
-    return decisions, figures["eye_mv"], len(wave["time"]), cpu
+    # judged from the first-bit limit on, as the lane bench judges a burst
+    figures, _ = burst_figures(wave, stream, vdd, t["release1"], t["enable1"], t["gate"], words=False,
+                               min_overlap=SHORT_BURST_OVERLAP, settled_ui=JUDGE_FROM)
+    instants, decisions, _ = slicer_bits(wave, vdd, t["enable1"] + JUDGE_FROM * UI, t["gate"])
+    return {"instants": instants, "decisions": decisions, "eye_mv": figures["eye_mv"],
+            "first_bit_ui": figures["first_bit_ui"], "points": len(wave["time"]), "cpu_s": cpu}
 
 
 def behavioural(args, folder):
@@ -897,7 +748,7 @@ def behavioural(args, folder):
     plan = Plan(CHANNELS[args.channel]["flight"], first_bits=64, idle=args.idle, bits=args.bits)
     stream = Stream(0x7F, int(plan.times["end"] / UI) + 64)
     codes = code_levels(0, 0, DCC_MIDDLE, 0, DCL_MIDDLE)
-    body = f".include {spice.ROOT}/benches/behavioural/lane_behavioural.sp\n" + lane_deck(plan, args.channel, codes, vdd, stream, SAVED, solver="sparse")
+    body = f".include {spice.ROOT}/benches/behavioural/lane_behavioural.sp\n" + lane_deck(plan, args.channel, codes, vdd, stream, SAVED)
     text = spice.deck(body, args.corner, levels=[], title=f"behavioural lane {args.channel} {args.corner}")
     spice.run_timed(text, folder, "lane", [], windows=plan.windows, clamp=plan.clamp)
     wave = spice.read_raw(folder / "lane.raw")
@@ -916,16 +767,17 @@ def main():
     parser.add_argument("--idle", type=float, default=1e-6, help="parked idle, seconds")
     parser.add_argument("--settle", type=float, default=Plan(0).settle, help="settling with the phases parked, seconds")
     parser.add_argument("--first-bits", type=int, default=FIRST_BITS, help="first burst of the first run, UI")
-    parser.add_argument("--method", choices=("trap", "gear"), default="trap")
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
-    parser.add_argument("--step-check", action="store_true", help="first burst at the bench's step control against 0.5 ps")
+    parser.add_argument("--step-check", action="store_true", help="first burst at each candidate step control against the reference")
+    parser.add_argument("--step-cases", default=None, help="with --step-check: candidates to run, comma-separated")
     parser.add_argument("--reuse", action="store_true", help="judge the waveforms of the last runs again, with the codes of --codes")
     parser.add_argument("--codes", default=None, help="trim_even,trim_odd,dcc,skew,duty instead of the logic's (trims as register words)")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
     os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", args.corner)
+    os.environ["LANE_SIM_PRIORITY"] = str(slots.LANE_SETUP)
     corner = args.corner
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "lane" / f"{args.channel}.{corner}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -946,11 +798,11 @@ def main():
     if args.codes:
         codes = given_codes(args.codes)
     else:
-        codes, plant = find_codes(corner, folder, args.channel, args.wire, measured, pulses)
+        codes, plant = find_codes(corner, folder, args.wire, pulses, measured)
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     codes_s = time.time() - started
     plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits)
-    jobs = [(index, plan, args.channel, corner, codes, str(folder), args.method, args.wire, args.reuse)
+    jobs = [(index, plan, args.channel, corner, codes, str(folder), STEP, args.wire, args.reuse)
             for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
         results = list(pool.map(one_run, jobs))

@@ -16,6 +16,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import slots  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
@@ -72,13 +75,14 @@ def parse_reset(text):
 def run_reset(work):
     work.mkdir(parents=True, exist_ok=True)
     image = work / "reset_tb.vvp"
-    compile_ = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(RTL), "-o", str(image), "-s", "reset_tb",
-         *[str(RTL / s) for s in SOURCES], str(TB / "reset_tb.sv")],
-        capture_output=True, text=True)
-    if compile_.returncode != 0:
-        raise BenchError(f"reset test does not compile:\n{compile_.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
+    with slots.simulator():
+        compile_ = subprocess.run(
+            ["iverilog", "-g2012", "-I", str(RTL), "-o", str(image), "-s", "reset_tb",
+             *[str(RTL / s) for s in SOURCES], str(TB / "reset_tb.sv")],
+            capture_output=True, text=True)
+        if compile_.returncode != 0:
+            raise BenchError(f"reset test does not compile:\n{compile_.stderr}")
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
     (work / "reset.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"reset test stopped with code {run.returncode}")
@@ -95,18 +99,20 @@ def run_cases(work, cases, corner):
     shutil.rmtree(results, ignore_errors=True)
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[RTL],
-                     hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
-                     build_args=["-g2012"], always=True, log_file=work / "build.log")
+        with slots.simulator():
+            runner.build(sources=[RTL / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[RTL],
+                         hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
+                         build_args=["-g2012"], always=True, log_file=work / "build.log")
     except Exception as error:  # the runner raises its own error types on a failed compile
         raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
     failures = 0
     for case in cases:
         start = time.process_time(), time.time()
-        runner.test(test_module="test_lane_group", hdl_toplevel="plant_harness", testcase=case,
-                    build_dir=work / "sim", test_dir=work, results_xml=str(work / f"{case}.xml"),
-                    extra_env={"LOGIC_RESULTS": str(results), "PLANT_CORNER": corner},
-                    log_file=work / f"{case}.log")
+        with slots.simulator():
+            runner.test(test_module="test_lane_group", hdl_toplevel="plant_harness", testcase=case,
+                        build_dir=work / "sim", test_dir=work, results_xml=str(work / f"{case}.xml"),
+                        extra_env={"LOGIC_RESULTS": str(results), "PLANT_CORNER": corner},
+                        log_file=work / f"{case}.log")
         report = results / f"{case}.json"
         if not report.exists():
             raise BenchError(f"{case} gave no report; see {work / (case + '.log')}")

@@ -385,3 +385,60 @@ def sampling_shift(instants, slicers, period, early, settled):
         if abs(largest) > abs(worst):
             worst = float(largest)
     return worst
+
+
+def edge_delays(instants, edges, nominal, period):
+    """Delay of each sampling instant of one slicer from the forwarded clock edge that made it, in seconds.
+
+    The edge of an instant is the one nearest to the instant less the nominal delay, and
+    consecutive instants must take consecutive edges, so a missing or extra edge on either side
+    fails instead of pairing the rest with the wrong edges. Returns the delays and the edges taken.
+    """
+    instants = _array("instants", instants)
+    edges = _array("edges", edges)
+    nominal = _scalar("nominal", nominal)
+    period = _scalar("period", period)
+    if period <= 0 or nominal <= 0:
+        raise ValueError(f"period and nominal delay must be positive, got {period} and {nominal}")
+    if np.any(np.diff(instants) <= 0) or np.any(np.diff(edges) <= 0):
+        raise ValueError("instants and edges must rise")
+    target = instants - nominal
+    after = np.clip(np.searchsorted(edges, target), 1, len(edges) - 1)
+    taken = np.where(np.abs(edges[after] - target) < np.abs(edges[after - 1] - target), after, after - 1)
+    if np.any(np.abs(edges[taken] - target) > period / 2):
+        raise ValueError("an instant has no forwarded edge within half a period of its nominal delay")
+    if np.any(np.diff(taken) != np.round(np.diff(instants) / period)):
+        raise ValueError("instants and forwarded edges do not pair one to one")
+    return instants - edges[taken], edges[taken]
+
+
+def delay_shift(delays, early, settled):
+    """Largest change of an early delay from the median settled delay, signed, in seconds."""
+    delays = _array("delays", delays)
+    early = np.asarray(early)
+    settled = np.asarray(settled)
+    if early.dtype != bool or settled.dtype != bool:
+        raise ValueError("early and settled must be boolean masks")
+    _same_length(delays=delays, early=early, settled=settled)
+    if np.any(early & settled):
+        raise ValueError("an instant is both early and settled")
+    if not np.any(early) or np.count_nonzero(settled) < 4:
+        raise ValueError("the shift needs early delays and at least four settled ones")
+    shift = delays[early] - np.median(delays[settled])
+    return float(shift[np.argmax(np.abs(shift))])
+
+
+def regular_train(edges, period, count=4):
+    """The edges from the first one that the next count edges follow at one period each, within a quarter period.
+
+    A lone crossing ahead of a clock's first edge, as a driver turning on can make, is dropped.
+    """
+    edges = _array("edges", edges)
+    period = _scalar("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    regular = np.abs(np.diff(edges) - period) < period / 4
+    for index in range(len(edges) - count):
+        if np.all(regular[index:index + count]):
+            return edges[index:]
+    raise ValueError(f"no {count + 1} edges in a row one period apart")

@@ -15,6 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import plant_figures  # noqa: E402
+import slots  # noqa: E402
 import spice  # noqa: E402
 from codes import logic_codes  # noqa: E402
 from logic import BenchError  # noqa: E402
@@ -54,10 +56,6 @@ RESIDUAL_STAGES = 2
 # The ends of the trim range lie beyond the ramps above, so they take wider ones
 END_RANGE = 0.3
 
-# Timing for the logic run. This bench judges offsets only, so any timing that trains will do.
-TIMING = {"ui_ps": 62.5, "slicer_noise_mv": 1.5, "jitter_ps": 1.0, "eye_half_width_ps": 16.0,
-          "dcc_step_ps": 2.3, "dcl_step_ps": 1.15}
-SKEW = {"skew_codes": [0, 32, 63], "skew_ps": [-20.0, 40.0, 100.0], "spacing_ps": 62.5}
 LANE_READY = 3
 
 # Logic runs after the first for seeds left more than a trim step off
@@ -380,20 +378,6 @@ def residual_job(job):
         return part.offset(word, f"trimmed{word}_full", FULL_RANGE, STAGES)[0]
 
 
-def plant_figures(corner, trim_range_mv, thresholds_mv):
-    """Figures for the logic run, one lane a threshold at word 64 (mV at the slicer input).
-
-    The plant decides one when its offset lies above the trim, and the slicer decides one at zero
-    input when its threshold lies below zero. Word 64 trims half a step in the plant, so the
-    plant's offset is that half step less the threshold.
-    """
-    if len(thresholds_mv) != LANES:
-        raise ValueError(f"{len(thresholds_mv)} thresholds for {LANES} lanes")
-    zero = trim_mv(0, trim_range_mv)
-    lanes = [{"offset_even_mv": zero - level, "offset_odd_mv": zero - level, **SKEW} for level in thresholds_mv]
-    return {"corner": corner, "trim_range_mv": trim_range_mv, **TIMING, "lanes": lanes}
-
-
 def secant_threshold(points, trim_range_mv):
     """Threshold at word 64 for the plant from a seed's last two measured (code, threshold in mV) points.
 
@@ -450,7 +434,7 @@ def main():
     for run in range(1 + REFINE_RUNS):
         # seeds on lanes 0 to 7, the nominal slicer on the rest
         levels = list(thresholds.values()) + [1e3 * middle] * (LANES - len(parts))
-        logic = logic_codes(plant_figures(corner, trim_range_mv, levels), folder / f"logic{run}")
+        logic = logic_codes(plant_figures.slicer_plant(corner, trim_range_mv, levels), folder / f"logic{run}")
         lanes = dict(zip(untrimmed, logic["lanes"]))
         new = [part for part in parts if lanes[part.name]["trim_even"] not in measured[part.name]]
         residuals = run_pool(residual_job, [(part, ladder_word(lanes[part.name]["trim_even"])) for part in new])
@@ -496,8 +480,8 @@ def main():
 
 
 def run_pool(work, jobs):
-    """work over jobs on two threads, in order."""
-    pool = ThreadPoolExecutor(2)
+    """work over jobs in order, on as many threads as there are simulator slots (benches/slots.py)."""
+    pool = ThreadPoolExecutor(slots.count())
     try:
         return list(pool.map(work, jobs))
     finally:

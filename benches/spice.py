@@ -7,6 +7,8 @@ import tempfile
 import time
 from pathlib import Path
 
+import slots
+
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 
@@ -109,8 +111,9 @@ def run(text, folder, name="run", timeout=3600):
     path.write_text(text)
     env = dict(os.environ, SPICE_USERINIT_DIR=init_dir(), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout)
+        with slots.simulator():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                                  text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{path}: ngspice ran past {timeout} s") from error
     log = done.stdout + done.stderr
@@ -139,6 +142,7 @@ def measures(log):
 def read_raw(path):
     """Vectors of an ngspice binary or ascii raw file as a dict of numpy arrays."""
     import numpy as np
+
 
     data = Path(path).read_bytes()
     head_end = data.find(b"Binary:\n")
@@ -199,7 +203,8 @@ def run_timed(text, folder, name, marks, windows=(), clamp=None):
     import ctypes
     import threading
 
-    folder = Path(folder)
+    # absolute, because the run changes into the folder and the callbacks write there
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -225,7 +230,6 @@ def run_timed(text, folder, name, marks, windows=(), clamp=None):
     running = {"flag": False}
     scale = {"index": None}
     progress = {"next": 0.0}
-    start_cpu = time.process_time()
 
     def on_char(line, ident, user):
         log.append(line.decode(errors="replace").split(" ", 1)[-1])
@@ -265,23 +269,25 @@ def run_timed(text, folder, name, marks, windows=(), clamp=None):
 
     callbacks = [send_char(on_char), send_stat(lambda text, ident, user: 0), controlled_exit(on_exit),
                  send_data(on_data), send_init(lambda data, ident, user: 0), background(on_background)]
-    library = ctypes.CDLL("libngspice.so.0")
-    library.ngSpice_Init(*callbacks, None)
-    if clamp:
-        callbacks.append(sync(on_sync))
-        ident = ctypes.c_int(0)
-        library.ngSpice_Init_Sync(None, None, callbacks[-1], ctypes.byref(ident), None)
-    library.ngSpice_Command.argtypes = [ctypes.c_char_p]
     cwd = os.getcwd()
-    os.chdir(folder)
-    try:
-        # The shared library does not read the start-up file that the batch program reads, so the
-        # model is loaded here whoever runs the bench.
-        library.ngSpice_Command(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi".encode())
-        library.ngSpice_Command(b"set num_threads=1")
-        library.ngSpice_Command(f"source {path.name}".encode())
-    finally:
-        os.chdir(cwd)
+    with slots.simulator():
+        start_cpu = time.process_time()
+        library = ctypes.CDLL("libngspice.so.0")
+        library.ngSpice_Init(*callbacks, None)
+        if clamp:
+            callbacks.append(sync(on_sync))
+            ident = ctypes.c_int(0)
+            library.ngSpice_Init_Sync(None, None, callbacks[-1], ctypes.byref(ident), None)
+        library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        os.chdir(folder)
+        try:
+            # The shared library does not read the start-up file that the batch program reads, so the
+            # model is loaded here whoever runs the bench.
+            library.ngSpice_Command(f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi".encode())
+            library.ngSpice_Command(b"set num_threads=1")
+            library.ngSpice_Command(f"source {path.name}".encode())
+        finally:
+            os.chdir(cwd)
     total = time.process_time() - start_cpu
     text_log = "\n".join(log)
     (folder / f"{name}.log").write_text(text_log)

@@ -8,11 +8,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import plant_figures  # noqa: E402
 import spice  # noqa: E402
 
 
 def test_trim_codes_are_sign_and_magnitude_words():
-    levels = lane.code_levels(0x45, 6, 9, 33, 20)
+    levels = plant_figures.code_levels(0x45, 6, 9, 33, 20)
     assert [levels[f"te{bit}"] for bit in range(7)] == [1, 0, 1, 0, 0, 0, 1]
     assert [levels[f"to{bit}"] for bit in range(7)] == [0, 1, 1, 0, 0, 0, 0]
     assert [levels[f"dcc{bit}"] for bit in range(4)] == [1, 0, 0, 1]
@@ -20,7 +21,7 @@ def test_trim_codes_are_sign_and_magnitude_words():
     assert [levels[f"dcl{bit}"] for bit in range(5)] == [0, 0, 1, 0, 1]
     for word in (-1, 128):
         with pytest.raises(ValueError):
-            lane.code_levels(word, 0, 8, 0)
+            plant_figures.code_levels(word, 0, 8, 0)
 
 
 def test_phase_runs_only_inside_windows():

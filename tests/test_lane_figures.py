@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import plant_figures  # noqa: E402
 import spice  # noqa: E402
 
 UI = lane.UI
@@ -121,6 +122,7 @@ WORDS = 17
 SLICER_WRONG = (3, 17)
 WORD_WRONG = (10, 31, 32, 50, 100)
 PEAK_SHIFT = 12.5e-12
+PATH_DELAY = 250e-12
 
 
 def burst(late_wrong=False, early_shift=0.0, moved=0.0, pad_moved=0.0):
@@ -139,14 +141,14 @@ def burst(late_wrong=False, early_shift=0.0, moved=0.0, pad_moved=0.0):
     # first 40 decisions and the pad clock edges that launch them come moved and pad_moved late
     instants[5] += early_shift
     instants[:40] += moved
-    pad_rises = ENABLE + OFFSET - lane.CLOCK_PATH_DELAY + np.arange(-8, DECISIONS // 2 + 4) * lane.T8
-    pad_rises[pad_rises < ENABLE + OFFSET + 40 * UI - lane.CLOCK_PATH_DELAY] += pad_moved
+    pad_rises = ENABLE + OFFSET - PATH_DELAY + np.arange(0, DECISIONS // 2 + 4) * lane.T8
+    pad_rises[pad_rises < ENABLE + OFFSET + 40 * UI - PATH_DELAY] += pad_moved
     # a half-picosecond grid holds every triangle peak exactly
     grid = grid_between(ENABLE - 0.5e-9, ENABLE + (DECISIONS + 8) * UI, 0.5e-12)
     wave = {"time": grid}
 
-    # forwarded clock at the receive pads
-    wave["v(rxcp)"] = clock(grid, pad_rises, UI)
+    # forwarded clock at the receive pads, with a lone pulse ahead of it as the driver turns on
+    wave["v(rxcp)"] = clock(grid, [ENABLE - 400e-12, *pad_rises], UI)
     wave["v(rxcn)"] = VDD - wave["v(rxcp)"]
 
     # slicer clocks and latches
@@ -220,6 +222,18 @@ def test_burst_figures_sampling_shift_against_pad_clock(moved, pad_moved, shift)
     figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
     assert figures["sampling_shift_ui"] == pytest.approx(shift / UI, abs=2e-3)
     assert figures["sampling_shift_grid_ui"] == pytest.approx(moved / UI, abs=2e-3)
+    assert figures["pad_clock_shift_ui"] == pytest.approx(pad_moved / UI, abs=2e-3)
+    for name in ("even", "odd"):
+        assert figures[f"clock_path_delay_{name}_ps"] == pytest.approx(1e12 * PATH_DELAY, abs=0.1)
+
+
+def test_burst_figures_reject_a_missing_pad_edge():
+    wave, stream, release, stop = burst()
+    pad_rises = ENABLE + OFFSET - PATH_DELAY + np.arange(0, DECISIONS // 2 + 4) * lane.T8
+    wave["v(rxcp)"] = clock(wave["time"], np.delete(pad_rises, 30), UI)
+    wave["v(rxcn)"] = VDD - wave["v(rxcp)"]
+    with pytest.raises(ValueError):
+        lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
 
 
 def test_pad_clock_rejects_a_silent_clock():
@@ -393,15 +407,15 @@ CROSSINGS = np.arange(8, 20) * lane.T8
 
 def test_folded_delay_from_latest_crossing():
     edges = np.concatenate(([CROSSINGS[0] - 20e-12], CROSSINGS[:5] + 80e-12, [CROSSINGS[5] + 140e-12]))
-    assert lane.folded_delay(CROSSINGS, edges) == pytest.approx(80e-12 - UI)
+    assert plant_figures.folded_delay(CROSSINGS, edges) == pytest.approx(80e-12 - UI)
 
     # drifting input period, one late edge
     drifting = CROSSINGS + np.arange(len(CROSSINGS)) * 2e-12
     edges = np.concatenate((drifting[1:6] + 20e-12, [drifting[6] + 50e-12]))
-    assert lane.folded_delay(drifting, edges) == pytest.approx(20e-12)
+    assert plant_figures.folded_delay(drifting, edges) == pytest.approx(20e-12)
 
     # no edge after a crossing
-    check_rejects(lane.folded_delay, [(ValueError, (CROSSINGS, CROSSINGS[:3] - 1e-9)),
+    check_rejects(plant_figures.folded_delay, [(ValueError, (CROSSINGS, CROSSINGS[:3] - 1e-9)),
                                       (ValueError, (CROSSINGS, np.array([])))])
 
 
@@ -409,20 +423,20 @@ def clock_path(start, slope, spacing=63e-12, dcc_step=2.3e-12, dcl_step=-1.1e-12
     """ck_e edges trailing the crossings by start + slope * code, ck_o edges a spacing later, seen from 1.5 ns."""
     def run(code, dcc, duty):
         even = CROSSINGS + start + slope * code
-        odd = even + spacing + (dcc - lane.DCC_MIDDLE) * dcc_step + (duty - lane.DCL_MIDDLE) * dcl_step
+        odd = even + spacing + (dcc - plant_figures.DCC_MIDDLE) * dcc_step + (duty - plant_figures.DCL_MIDDLE) * dcl_step
         inside = (even >= 1.5e-9) & (even <= 2.4e-9)
         return CROSSINGS, even[inside], odd[(odd >= 1.5e-9) & (odd <= 2.4e-9)]
-    keys = [(code, lane.DCC_MIDDLE, lane.DCL_MIDDLE) for code in lane.SKEW_CODES]
-    keys += [(0, lane.DCC_TRIAL, lane.DCL_MIDDLE), (0, lane.DCC_MIDDLE, lane.DCL_TRIAL)]
+    keys = [(code, plant_figures.DCC_MIDDLE, plant_figures.DCL_MIDDLE) for code in plant_figures.SKEW_CODES]
+    keys += [(0, plant_figures.DCC_TRIAL, plant_figures.DCL_MIDDLE), (0, plant_figures.DCC_MIDDLE, plant_figures.DCL_TRIAL)]
     return {key: run(*key) for key in keys}
 
 
 @pytest.mark.parametrize("start, slope", [(31e-12, 2.5e-12), (150e-12, 1.9e-12)])
 def test_timing_figures_known_line(start, slope):
-    figures = lane.timing_figures(clock_path(start, slope))
-    first = 1e12 * (np.mod(start, UI) - UI / 2 - lane.APERTURE)
-    wanted = [first + 1e12 * slope * code for code in lane.SKEW_CODES]
-    assert figures["skew_codes"] == list(lane.SKEW_CODES)
+    figures = plant_figures.timing_figures(clock_path(start, slope))
+    first = 1e12 * (np.mod(start, UI) - UI / 2 - plant_figures.APERTURE)
+    wanted = [first + 1e12 * slope * code for code in plant_figures.SKEW_CODES]
+    assert figures["skew_codes"] == list(plant_figures.SKEW_CODES)
     assert figures["skew_ps"] == pytest.approx(wanted, abs=1e-6)
     assert figures["spacing_ps"] == pytest.approx(63.0, abs=1e-6)
     assert figures["dcc_step_ps"] == pytest.approx(2.3, abs=1e-6)
@@ -432,22 +446,22 @@ def test_timing_figures_known_line(start, slope):
 @pytest.mark.parametrize("slope", [0.0, -0.8e-12, 4.5e-12])
 def test_timing_figures_reject_flat_falling_or_too_steep(slope):
     with pytest.raises(ValueError):
-        lane.timing_figures(clock_path(40e-12, slope))
+        plant_figures.timing_figures(clock_path(40e-12, slope))
 
 
 def test_timing_figures_reject_missing_run():
     runs = clock_path(40e-12, 2e-12)
-    del runs[(0, lane.DCC_MIDDLE, lane.DCL_TRIAL)]
+    del runs[(0, plant_figures.DCC_MIDDLE, plant_figures.DCL_TRIAL)]
     with pytest.raises(ValueError):
-        lane.timing_figures(runs)
+        plant_figures.timing_figures(runs)
 
 
 def test_spacing_to_the_next_odd_edge():
     even = np.array([0.0, 125e-12, 250e-12])
-    assert lane.spacing(even, even + 70e-12) == pytest.approx(70e-12)
-    assert lane.spacing(even, even - 70e-12) == pytest.approx(55e-12)
+    assert plant_figures.spacing(even, even + 70e-12) == pytest.approx(70e-12)
+    assert plant_figures.spacing(even, even - 70e-12) == pytest.approx(55e-12)
     with pytest.raises(ValueError):
-        lane.spacing(even, np.array([-1e-12]))
+        plant_figures.spacing(even, np.array([-1e-12]))
 
 
 # the logic's plant and codes
@@ -459,17 +473,17 @@ def timing_example():
 
 def test_plant_slicer_offset_against_threshold():
     # 127 mV of range, so code +0 trims 1 mV; a threshold 4 mV below zero decides one at zero input
-    figures = lane.plant_slicer(-120.0, 134.0, -4.0)
+    figures = plant_figures.plant_slicer(-120.0, 134.0, -4.0)
     assert figures["trim_range_mv"] == pytest.approx(127.0)
     assert figures["offset_mv"] == pytest.approx(5.0)
-    assert lane.plant_slicer(-120.0, 134.0, 4.0)["offset_mv"] == pytest.approx(-3.0)
+    assert plant_figures.plant_slicer(-120.0, 134.0, 4.0)["offset_mv"] == pytest.approx(-3.0)
     for bad in ((134.0, -120.0, 0.0), (-120.0, 134.0, float("nan"))):
         with pytest.raises(ValueError):
-            lane.plant_slicer(*bad)
+            plant_figures.plant_slicer(*bad)
 
 
 def test_lane_plant_sixteen_lanes_alike():
-    plant = lane.lane_plant("ss", {"offset_mv": -3.5, "trim_range_mv": 118.0, "threshold_mv": 4.4}, timing_example(), 15.5)
+    plant = plant_figures.lane_plant("ss", {"offset_mv": -3.5, "trim_range_mv": 118.0, "threshold_mv": 4.4}, timing_example(), 15.5)
     assert plant["corner"] == "ss" and len(plant["lanes"]) == 16
     assert plant["trim_range_mv"] == 118.0 and plant["eye_half_width_ps"] == 15.5
     assert plant["slicer_noise_mv"] == pytest.approx(1.5) and plant["jitter_ps"] == pytest.approx(1.0)
@@ -487,23 +501,23 @@ def logic_result(**changes):
 
 
 def test_lane_codes_from_the_logic():
-    codes, spread = lane.lane_codes(logic_result())
+    codes, spread = plant_figures.lane_codes(logic_result())
     assert codes == {"trim_even": 65, "trim_odd": 2, "dcc": 9, "skew": 21, "duty": 15}
     assert spread == {"trim_even": 0, "trim_odd": 0, "skew": 0, "duty": 0}
 
     # -0 and +0 are one step apart, and lanes differ by their noise draws alone
-    codes, spread = lane.lane_codes(logic_result(l3={"trim_even": 64, "skew": 19}, l9={"trim_odd": 66, "duty": 17}))
+    codes, spread = plant_figures.lane_codes(logic_result(l3={"trim_even": 64, "skew": 19}, l9={"trim_odd": 66, "duty": 17}))
     assert codes["skew"] == 21
     assert spread == {"trim_even": 1, "trim_odd": 5, "skew": 2, "duty": 2}
 
     with pytest.raises(ValueError):
-        lane.lane_codes(logic_result(l5={"state": 4, "ready": False}))
+        plant_figures.lane_codes(logic_result(l5={"state": 4, "ready": False}))
     with pytest.raises(ValueError):
-        lane.lane_codes({"dcc": 9, "lanes": []})
+        plant_figures.lane_codes({"dcc": 9, "lanes": []})
 
 
 def test_trim_steps_of_sign_and_magnitude_words():
-    assert [lane.trim_steps(word) for word in (0, 1, 63, 64, 65, 127)] == [0, 1, 63, -1, -2, -64]
+    assert [plant_figures.trim_steps(word) for word in (0, 1, 63, 64, 65, 127)] == [0, 1, 63, -1, -2, -64]
 
 
 def test_given_codes():

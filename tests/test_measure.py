@@ -538,3 +538,96 @@ def test_sampling_shift_rejects(change):
         instants[0] = np.nan
     with pytest.raises(ValueError):
         measure.sampling_shift(instants, slicers, period, early, settled)
+
+
+# edge_delays and delay_shift
+
+PERIOD = 125e-12
+
+
+def paired(count=40, delay=210e-12, first=1e-9):
+    edges = first + np.arange(count + 6) * PERIOD
+    instants = edges[:count] + delay
+    return instants, edges
+
+
+@pytest.mark.parametrize("nominal", [150e-12, 210e-12, 260e-12])
+def test_edge_delays_known_answer(nominal):
+    instants, edges = paired()
+    delays, taken = measure.edge_delays(instants, edges, nominal, PERIOD)
+    assert delays == pytest.approx(np.full(40, 210e-12), abs=1e-16)
+    assert taken == pytest.approx(edges[:40])
+
+
+def test_edge_delays_follow_each_edge():
+    # an early edge that came 6 ps late and an instant 4 ps early each show in their own pair
+    instants, edges = paired()
+    edges[3] += 6e-12
+    instants[5] -= 4e-12
+    delays, _ = measure.edge_delays(instants, edges, 250e-12, PERIOD)
+    assert delays[3] == pytest.approx(204e-12) and delays[5] == pytest.approx(206e-12)
+    assert np.delete(delays, [3, 5]) == pytest.approx(np.full(38, 210e-12))
+
+
+@pytest.mark.parametrize("change", ["missing_edge", "extra_edge", "missing_instant_gap_ok", "nan", "far", "empty"])
+def test_edge_delays_rejects(change):
+    instants, edges = paired()
+    if change == "missing_edge":
+        edges = np.delete(edges, 10)
+    elif change == "extra_edge":
+        edges = np.sort(np.append(edges, edges[10] + PERIOD / 2))
+    elif change == "missing_instant_gap_ok":
+        # a gap in the instants takes a gap in the edges, so this one pairs
+        delays, _ = measure.edge_delays(np.delete(instants, 10), edges, 250e-12, PERIOD)
+        assert delays == pytest.approx(np.full(39, 210e-12))
+        return
+    elif change == "nan":
+        instants[4] = np.nan
+    elif change == "far":
+        edges = edges[:2]
+    elif change == "empty":
+        instants = []
+    with pytest.raises(ValueError):
+        measure.edge_delays(instants, edges, 250e-12, PERIOD)
+
+
+@pytest.mark.parametrize("early_values, expected", [((3e-12, -5e-12), -5e-12), ((-5e-12, 3e-12), -5e-12),
+                                                     ((5e-12, -3e-12), 5e-12), ((-3e-12, 5e-12), 5e-12)])
+def test_delay_shift_picks_the_largest_signed(early_values, expected):
+    delays = np.full(20, 200e-12)
+    delays[:2] += early_values
+    delays[10:] += np.linspace(-1e-13, 1e-13, 10)
+    early = np.arange(20) < 2
+    settled = np.arange(20) >= 10
+    assert measure.delay_shift(delays, early, settled) == pytest.approx(expected, abs=1e-16)
+
+
+@pytest.mark.parametrize("case", ["overlap", "no_early", "few_settled", "not_bool", "length"])
+def test_delay_shift_rejects(case):
+    delays = np.full(20, 200e-12)
+    early = np.arange(20) < 2
+    settled = np.arange(20) >= 10
+    if case == "overlap":
+        early = np.arange(20) < 12
+    elif case == "no_early":
+        early = np.zeros(20, dtype=bool)
+    elif case == "few_settled":
+        settled = np.arange(20) >= 17
+    elif case == "not_bool":
+        early = early.astype(int)
+    elif case == "length":
+        settled = settled[:-1]
+    with pytest.raises(ValueError):
+        measure.delay_shift(delays, early, settled)
+
+
+def test_regular_train_drops_a_lone_crossing():
+    edges = np.concatenate([[0.2e-9], 1e-9 + np.arange(10) * PERIOD])
+    assert measure.regular_train(edges, PERIOD) == pytest.approx(edges[1:])
+    assert measure.regular_train(edges[1:], PERIOD) == pytest.approx(edges[1:])
+
+
+@pytest.mark.parametrize("edges", [np.arange(4) * 125e-12, np.arange(10) * 250e-12, [np.nan] * 8, []])
+def test_regular_train_rejects(edges):
+    with pytest.raises(ValueError):
+        measure.regular_train(edges, PERIOD)

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 import slicer  # noqa: E402
+import plant_figures  # noqa: E402
 import plant  # noqa: E402
 
 MV = 1e-3
@@ -208,7 +209,7 @@ def test_plant_decides_as_the_slicer_at_every_code():
     # The threshold rises one step a code from -30.2 mV at word 64, so the slicer decides one at zero
     # input up to the code whose threshold is still below zero
     thresholds = [-30.2, 12.0] + [0.3] * 14
-    lanes = plant.LanePlant.from_figures(slicer.plant_figures("tt", 107.0, thresholds))
+    lanes = plant.LanePlant.from_figures(plant_figures.slicer_plant("tt", 107.0, thresholds))
     assert lanes.offset_even[0] == pytest.approx(0.5 * STEP_MV + 30.2)
     assert lanes.offset_odd[1] == pytest.approx(0.5 * STEP_MV - 12.0)
     for lane in (0, 1, 2):
@@ -225,7 +226,7 @@ def test_secant_puts_the_plant_zero_on_the_slice_zero():
         return -90.0 + 0.8 * (plant.trim_mv(code, 142.5) - plant.trim_mv(0, 142.5))
 
     level = slicer.secant_threshold([(0, threshold(0)), (40, threshold(40))], 142.5)
-    lanes = plant.LanePlant.from_figures(slicer.plant_figures("tt", 142.5, [level] * 16))
+    lanes = plant.LanePlant.from_figures(plant_figures.slicer_plant("tt", 142.5, [level] * 16))
     for code in range(128):
         if abs(threshold(code)) > 0.2:
             assert (lanes.p_one(0, code, code)[0] > 0.5) == (threshold(code) < 0), code
@@ -244,7 +245,7 @@ def test_secant_of_points_that_do_not_rise_is_none(points):
 
 def test_plant_figures_need_every_lane():
     with pytest.raises(ValueError):
-        slicer.plant_figures("tt", 107.0, [0.0] * 15)
+        plant_figures.slicer_plant("tt", 107.0, [0.0] * 15)
 
 
 # mismatch

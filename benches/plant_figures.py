@@ -1,0 +1,274 @@
+"""The logic's plant on transistors: slicer and receive clock-path figures at a corner, and the codes that the logic finds on it."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure
+import slicer as slicer_bench
+import spice
+from codes import logic_codes
+from model import eye
+from plant import LANES, trim_mv
+
+UI = 62.5e-12
+T8 = 2 * UI
+# static code inputs are tied through this
+CODE_OHMS = 1000
+
+
+def code_ties(levels, names, supply):
+    """Static code inputs, each tied high or low through the code source resistance."""
+    return [f"r{name} {name} {supply if levels[name] else '0'} {CODE_OHMS}" for name in names]
+
+
+# Load of the fifteen other lanes' deskew-line inputs and the group wire on the distribution output
+DIST_LOAD = "15*0.5f+20f"
+
+
+def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
+    """Static logic levels of the receiver's codes: trims are the 7-bit sign-and-magnitude register
+    words (bit 6 set is negative), the others binary."""
+    levels = {}
+    for prefix, word in (("te", trim_even), ("to", trim_odd)):
+        if not 0 <= word < 128:
+            raise ValueError(f"trim word {word} is outside 0 to 127")
+        for bit in range(7):
+            levels[f"{prefix}{bit}"] = (word >> bit) & 1
+    for bit in range(4):
+        levels[f"dcc{bit}"] = (dcc >> bit) & 1
+    for bit in range(6):
+        levels[f"sk{bit}"] = (skew >> bit) & 1
+    for bit in range(5):
+        levels[f"dcl{bit}"] = (duty >> bit) & 1
+    return levels
+
+
+# Codes of the clock-path decks that measure the plant
+DCC_MIDDLE = 8
+DCL_MIDDLE = 16
+APERTURE = 5e-12
+CLOCK_AMPLITUDE = 0.035
+SKEW_CODES = (0, 16, 32, 48, 63)
+DCC_TRIAL = 12
+DCL_TRIAL = 24
+
+
+def skew_delay(corner, folder, code, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
+    """Crossings of the clock preamp's output and rising edges of ck_e and ck_o at one set of clock codes."""
+    levels = code_levels(0, 0, dcc, code, duty)
+    names = [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4)), *(f"dcl{bit}" for bit in range(5))]
+    ties = "\n".join(code_ties(levels, names, "vdd"))
+    body = f"""
+vdd vdd 0 {{vdd}}
+xref vdd vref vbias vdd 0 ref_gen
+vinp inp 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 0)
+vinn inn 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 180)
+ven en_s 0 pwl(0 0 100p 0 120p {{vdd}})
+ren en_s en 200
+xpre inp inn en cp cn vbias vdd 0 preamp
+{ties}
+xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd 0 cml2cmos
+xdist ck ckb ck16 vdd 0 clk_dist
+cload16 ck16 0 {{{DIST_LOAD}*cscale}}
+xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd 0 deskew_line
+xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd 0 clk_buf
+xse cp cn ck_e 0 0 ep en vdd 0 strongarm
+xso cp cn ck_o 0 0 op on vdd 0 strongarm
+cdiv ck_div 0 5f
+.options rshunt=1e9
+.tran 0.5p 2.4n
+.control
+run
+write skew.raw v(cp) v(cn) v(ck_e) v(ck_o)
+quit
+.endc
+"""
+    run_folder = folder / "skew" / f"code_{code}_dcc_{dcc}_dcl_{duty}"
+    spice.run(spice.deck(body, corner, levels=[], title="clock path at one code"), run_folder, "skew")
+    wave = spice.read_raw(run_folder / "skew.raw")
+    vdd = spice.vdd(corner)
+    crossings = measure.edge_times(wave["time"], wave["v(cp)"] - wave["v(cn)"] + vdd / 2, vdd / 2, "rising", 1.0e-9, 2.4e-9)
+    even = measure.edge_times(wave["time"], wave["v(ck_e)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
+    odd = measure.edge_times(wave["time"], wave["v(ck_o)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
+    if len(crossings) < 4 or len(even) < 4 or len(odd) < 4:
+        raise ValueError(f"clock path: no clock at code {code}, dcc {dcc}, dcl {duty}")
+    return crossings, even, odd
+
+
+def folded_delay(crossings, edges):
+    """Delay from the latest crossing before each edge, folded into one UI."""
+    delays = [edge - crossings[crossings < edge][-1] for edge in edges if np.any(crossings < edge)]
+    if not delays:
+        raise ValueError("folded delay: no edge follows a crossing")
+    return float(np.median(np.mod(delays, UI)))
+
+
+def spacing(even, odd):
+    """Median delay from each ck_e rising edge to the next ck_o rising edge."""
+    pairs = [odd[odd > edge][0] - edge for edge in even if np.any(odd > edge)]
+    if not pairs:
+        raise ValueError("spacing: no ck_o edge follows a ck_e edge")
+    return float(np.median(pairs))
+
+
+def timing_figures(runs):
+    """The logic plant's timing from the clock-path runs, keyed (skew, dcc, dcl) to (crossings, ck_e, ck_o).
+
+    Each skew code's even instant is taken against the wanted one, half a UI (plus the aperture)
+    after a crossing, and unwrapped along the codes. The line may span more than one clock period,
+    so edges are paired code to code. Each step must stay under half a period, because a line that
+    shortens with code would otherwise read as one that grows.
+    """
+    base = (SKEW_CODES[0], DCC_MIDDLE, DCL_MIDDLE)
+    needed = [(code, DCC_MIDDLE, DCL_MIDDLE) for code in SKEW_CODES] + [(0, DCC_TRIAL, DCL_MIDDLE), (0, DCC_MIDDLE, DCL_TRIAL)]
+    missing = [key for key in needed if key not in runs]
+    if missing:
+        raise ValueError(f"timing figures: no clock-path run at {missing}")
+    crossings, first, _ = runs[base]
+    delays = [folded_delay(crossings, first)]
+    for early, late in zip(SKEW_CODES, SKEW_CODES[1:]):
+        early_edges = runs[(early, DCC_MIDDLE, DCL_MIDDLE)][1]
+        late_edges = runs[(late, DCC_MIDDLE, DCL_MIDDLE)][1]
+        pairs = [late_edges[late_edges >= edge][0] - edge for edge in early_edges if np.any(late_edges >= edge)]
+        if not pairs:
+            raise ValueError(f"timing figures: no ck_e edge at code {late} follows one at code {early}")
+        shift = float(np.median(pairs))
+        if not 0 < shift < T8 / 2:
+            raise ValueError(f"timing figures: the delay from code {early} to {late} moves {1e12 * shift:.1f} ps, "
+                             "outside 0 to half a period")
+        delays.append(delays[-1] + shift)
+    middle = spacing(*runs[base][1:])
+    return {
+        "skew_codes": list(SKEW_CODES),
+        "skew_ps": [1e12 * (delay - UI / 2 - APERTURE) for delay in delays],
+        "spacing_ps": 1e12 * middle,
+        "dcc_step_ps": 1e12 * (spacing(*runs[(0, DCC_TRIAL, DCL_MIDDLE)][1:]) - middle) / (DCC_TRIAL - DCC_MIDDLE),
+        "dcl_step_ps": 1e12 * (spacing(*runs[(0, DCC_MIDDLE, DCL_TRIAL)][1:]) - middle) / (DCL_TRIAL - DCL_MIDDLE),
+    }
+
+
+def clock_runs(corner, folder):
+    keys = [(code, DCC_MIDDLE, DCL_MIDDLE) for code in SKEW_CODES] + [(0, DCC_TRIAL, DCL_MIDDLE), (0, DCC_MIDDLE, DCL_TRIAL)]
+    with ThreadPoolExecutor(len(keys)) as pool:
+        return dict(zip(keys, pool.map(lambda key: skew_delay(corner, folder, *key), keys)))
+
+
+def eye_half_width_ps(pulses):
+    """Half the width at 1e-12 of the model's statistical eye at the slicer input."""
+    neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
+    # a whole UI either side, because a short channel keeps the eye open past half a UI
+    statistical = eye.statistical_eye(pulses["victim"], neighbours, preamp=pulses["preamp"], span=UI)
+    return 0.5e12 * eye.open_width(statistical)
+
+
+def lane_plant(corner, slicer_figures, timing, half_width_ps):
+    """Plant figures of sixteen lanes alike, every one the transistor lane at this corner."""
+    lane_figures = {"offset_even_mv": slicer_figures["offset_mv"], "offset_odd_mv": slicer_figures["offset_mv"],
+                    "skew_codes": timing["skew_codes"], "skew_ps": timing["skew_ps"], "spacing_ps": timing["spacing_ps"]}
+    return {
+        "corner": corner, "ui_ps": 1e12 * UI, "trim_range_mv": slicer_figures["trim_range_mv"],
+        "threshold_mv": slicer_figures["threshold_mv"],
+        "slicer_noise_mv": 1e3 * eye.NOISE_RMS, "jitter_ps": 1e12 * eye.JITTER_RMS, "eye_half_width_ps": half_width_ps,
+        "dcc_step_ps": timing["dcc_step_ps"], "dcl_step_ps": timing["dcl_step_ps"],
+        "lanes": [dict(lane_figures) for _ in range(16)],
+    }
+
+
+def trim_steps(word):
+    """Trim steps of a sign-and-magnitude word from the lowest positive one: +m is m, -m is -m - 1."""
+    magnitude = word & 0x3F
+    return -magnitude - 1 if word & 0x40 else magnitude
+
+
+def lane_codes(result):
+    """The transistor lane's codes from the logic's result: lane 0's, with every lane ready.
+
+    The sixteen lanes share the plant's figures and differ only in its noise draws, so the spread
+    of each code over them is returned as well.
+    """
+    lanes = result["lanes"]
+    if not lanes or not all(lane["ready"] for lane in lanes):
+        raise ValueError(f"logic codes: a lane did not train ({[lane['state'] for lane in lanes]})")
+    codes = {"trim_even": lanes[0]["trim_even"], "trim_odd": lanes[0]["trim_odd"], "dcc": result["dcc"],
+             "skew": lanes[0]["skew"], "duty": lanes[0]["duty"]}
+    spread = {}
+    for key in ("trim_even", "trim_odd", "skew", "duty"):
+        values = [trim_steps(lane[key]) if key.startswith("trim") else lane[key] for lane in lanes]
+        spread[key] = max(values) - min(values)
+    return codes, spread
+
+
+def slicer_figures(corner, wire, folder):
+    """Trim range and offset of the lane's slicer in the plant's terms, from the slicer bench's ramps
+    on the nominal slice (no mismatch) at words 0, 127 and 64 (code +0)."""
+    nominal = slicer_bench.Slice("nominal", None, spice.cells([]), corner, wire, folder)
+    jobs = [(nominal, 0, "low", slicer_bench.END_RANGE, slicer_bench.STAGES),
+            (nominal, slicer_bench.WORDS - 1, "high", slicer_bench.END_RANGE, slicer_bench.STAGES),
+            (nominal, slicer_bench.MID_WORD, "untrimmed", slicer_bench.FULL_RANGE, slicer_bench.STAGES)]
+    (low, _), (high, _), (middle, _) = slicer_bench.run_pool(slicer_bench.offset_job, jobs)
+    return plant_slicer(1e3 * low, 1e3 * high, 1e3 * middle)
+
+
+def plant_slicer(low_mv, high_mv, threshold_mv):
+    """The plant decides one when its offset lies above the trim, the slicer when its threshold lies
+    below zero, and code +0 trims half a step, so the offset is that half step less the threshold."""
+    trim_range_mv = (high_mv - low_mv) / 2
+    if not trim_range_mv > 0 or not np.isfinite(threshold_mv):
+        raise ValueError(f"slicer figures: trim range {trim_range_mv!r} mV, threshold {threshold_mv!r} mV")
+    return {"trim_range_mv": trim_range_mv, "threshold_mv": threshold_mv,
+            "offset_mv": slicer_bench.trim_mv(0, trim_range_mv) - threshold_mv}
+
+
+def measure_plant(corner, folder, wire):
+    """Slicer and clock-path figures of the logic's plant, on transistors at the corner."""
+    with ThreadPoolExecutor(2) as pool:
+        slicer_job = pool.submit(slicer_figures, corner, wire, folder / "slicer")
+        timing_job = pool.submit(clock_runs, corner, folder)
+        return slicer_job.result(), timing_figures(timing_job.result())
+
+
+def find_codes(corner, folder, wire, pulses, measured=None):
+    """The logic's calibration and deskew engines set the codes, closing their loops around a plant
+    of the slicer and clock-path figures and the model's eye width at the corner."""
+    slicer_figures, timing = measured or measure_plant(corner, folder, wire)
+    plant = lane_plant(corner, slicer_figures, timing, eye_half_width_ps(pulses))
+    codes, spread = lane_codes(logic_codes(plant, folder / "logic"))
+    plant["code_spread"] = spread
+    return codes, plant
+
+
+def plant_lines(plant):
+    lane = plant["lanes"][0]
+    lines = {"plant_trim_range_mv": plant["trim_range_mv"], "plant_offset_mv": lane["offset_even_mv"],
+             "slicer_threshold_mv": plant.get("threshold_mv", float("nan")),
+             "plant_spacing_ps": lane["spacing_ps"], "plant_dcc_step_ps": plant["dcc_step_ps"],
+             "plant_dcl_step_ps": plant["dcl_step_ps"], "plant_eye_half_width_ps": plant["eye_half_width_ps"]}
+    for code, value in zip(lane["skew_codes"], lane["skew_ps"]):
+        lines[f"plant_skew_ps_code{code}"] = value
+    for key, value in plant.get("code_spread", {}).items():
+        lines[f"code_spread_{key}"] = value
+    return lines
+
+
+# Timing for the slicer bench's logic run. That bench judges offsets only, so any timing that trains will do.
+SLICER_TIMING = {"ui_ps": 62.5, "slicer_noise_mv": 1.5, "jitter_ps": 1.0, "eye_half_width_ps": 16.0,
+                 "dcc_step_ps": 2.3, "dcl_step_ps": 1.15}
+SLICER_SKEW = {"skew_codes": [0, 32, 63], "skew_ps": [-20.0, 40.0, 100.0], "spacing_ps": 62.5}
+
+
+def slicer_plant(corner, trim_range_mv, thresholds_mv):
+    """Plant of the slicer bench's logic run, one lane a threshold at word 64 (mV at the slicer input).
+
+    The plant decides one when its offset lies above the trim, and the slicer decides one at zero
+    input when its threshold lies below zero. Word 64 trims half a step in the plant, so the
+    plant's offset is that half step less the threshold.
+    """
+    if len(thresholds_mv) != LANES:
+        raise ValueError(f"{len(thresholds_mv)} thresholds for {LANES} lanes")
+    zero = trim_mv(0, trim_range_mv)
+    lanes = [{"offset_even_mv": zero - level, "offset_odd_mv": zero - level, **SLICER_SKEW} for level in thresholds_mv]
+    return {"corner": corner, "trim_range_mv": trim_range_mv, **SLICER_TIMING, "lanes": lanes}
