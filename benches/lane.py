@@ -108,7 +108,9 @@ class Plan:
         self.windows = [(t["release1"] - self.lead, t["park"])] if self.first_bits else []
         self.windows.append((t["unpark"], t["end"]))
         if self.first_only:
-            t["end"] = t["park"]
+            # ends a 2 GHz cycle after the park, because a stop time on the park's control edges
+            # left ngspice a step of 1e-24 s there
+            t["end"] = t["park"] + T2
             self.windows = self.windows[:1]
 
     def running(self, moment):
@@ -419,6 +421,12 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     heights = measure.eye_scan(wave["time"], diff, instants[inside], expected[inside], offsets)
     figures["best_phase_ps"] = 1e12 * measure.best_phase(offsets, heights)
     figures["best_eye_mv"] = 1e3 * float(np.max(heights))
+    # each slicer's settled instant against the best phase of its own eye
+    for slicer, name in ((0, "even"), (1, "odd")):
+        mine = inside & (slicers == slicer)
+        own = measure.eye_scan(wave["time"], diff, instants[mine], expected[mine], offsets)
+        figures[f"best_phase_{name}_ps"] = 1e12 * measure.best_phase(offsets, own)
+    figures["best_phase_worst_ps"] = max(figures["best_phase_even_ps"], figures["best_phase_odd_ps"], key=abs)
     if not words:
         return figures, {}
 
@@ -553,21 +561,22 @@ def given_codes(text):
 
 # Runs side by side
 
+# Bits that the run with the first burst judges after its wake at the least
+MIN_FIRST_SHARE = 40
+
+
 def run_plans(count, flight, bits, idle, settle, first_bits=None):
     """Plans of the runs that together judge the bits: the first carries a first burst, and their
     PRBS phases continue one another so that the runs together cover consecutive PRBS bits.
 
-    The first run judges fewer bits after the wake, by half its first burst and the park after it,
-    and the others share them, so the runs take about the same time.
+    The first run judges fewer bits after the wake, by its first burst and the park after it, so
+    the runs take about the same time, but never fewer than its word search needs.
     """
     first_bits = FIRST_BITS if first_bits is None else first_bits
-    even = int(np.ceil(bits / count))
-    shares = [even] * count
-    if count > 1:
-        moved = (first_bits + 40) // 2 if first_bits else 0
-        shares[0] -= moved
-        for index in range(1, count):
-            shares[index] += int(np.ceil(moved / (count - 1)))
+    extra = first_bits + 40 if first_bits and count > 1 else 0
+    first = max(int(np.ceil((bits - (count - 1) * extra) / count)), min(MIN_FIRST_SHARE, int(np.ceil(bits / count))))
+    rest = int(np.ceil((bits - first) / (count - 1))) if count > 1 else 0
+    shares = [first] + [rest] * (count - 1)
     plans, start = [], 0
     for index, share in enumerate(shares):
         plan = Plan(flight, settle=settle, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share)
@@ -695,7 +704,7 @@ def step_check(args, folder):
     jobs = []
     for name, step in cases.items():
         plan = Plan(CHANNELS[args.channel]["flight"], first_bits=FIRST_BITS, clamp=step.clamp, first_only=True)
-        jobs.append((name, plan, args.channel, corner, codes, str(folder / "step"), step, args.wire))
+        jobs.append((name, plan, args.channel, corner, codes, str(folder / "step"), step, args.wire, args.reuse))
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
         results = dict(zip(cases, pool.map(first_burst_run, jobs)))
     reference = results["reference"]
@@ -724,14 +733,16 @@ def step_difference(result, reference):
 
 
 def first_burst_run(job):
-    index, plan, channel, corner, codes, folder, step, wire = job
+    index, plan, channel, corner, codes, folder, step, wire, reuse = job
     os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
     os.environ["LANE_SIM_PRIORITY"] = str(slots.LANE_RUN)
     vdd = spice.vdd(corner)
     stream = Stream(0x7F, int(plan.times["end"] / UI) + 64)
     body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, step)
     text = spice.deck(body, corner, wire=wire, title=f"lane first burst {index}")
-    _, _, cpu = spice.run_timed(text, Path(folder) / index, "lane", [], windows=plan.windows, clamp=plan.clamp)
+    cpu = float("nan")
+    if not reuse:
+        _, _, cpu = spice.run_timed(text, Path(folder) / index, "lane", [], windows=plan.windows, clamp=plan.clamp)
     wave = spice.read_raw(Path(folder) / index / "lane.raw")
     t = plan.times
     # judged from the first-bit limit on, as the lane bench judges a burst
@@ -793,7 +804,7 @@ def main():
     plant = None
     with ProcessPoolExecutor(1, mp_context=get_context("spawn")) as pool:
         pulses = pool.submit(model_pulses, args.channel, corner, str(folder / "model"), args.wire)
-        measured = None if args.codes else measure_plant(corner, folder, args.wire)
+        measured = None if args.codes else measure_plant(corner, folder, args.wire, pulses)
         pulses = pulses.result()
     if args.codes:
         codes = given_codes(args.codes)

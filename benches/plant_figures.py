@@ -51,31 +51,51 @@ def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
 DCC_MIDDLE = 8
 DCL_MIDDLE = 16
 APERTURE = 5e-12
-CLOCK_AMPLITUDE = 0.035
 SKEW_CODES = (0, 16, 32, 48, 63)
 DCC_TRIAL = 12
 DCL_TRIAL = 24
 
 
-def skew_delay(corner, folder, code, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
-    """Crossings of the clock preamp's output and rising edges of ck_e and ck_o at one set of clock codes."""
+def clock_filter():
+    """The receive clock path's supply filter as lane_rx draws it, from vdd_clk to vdd_ckf."""
+    lines = [line.split("$")[0].strip() for line in (spice.ANALOG / "lane_rx.sp").read_text().splitlines()
+             if line.split()[:1] and line.split()[0].lower() in ("rflt", "cflt")]
+    if len(lines) != 2:
+        raise ValueError(f"lane_rx.sp: {len(lines)} lines of the clock supply filter (Rflt, Cflt), expected two")
+    return "\n".join(lines)
+
+
+def skew_delay(corner, folder, code, amplitude, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
+    """Crossings of the clock preamp's output and rising edges of ck_e and ck_o at one set of clock codes.
+
+    The forwarded clock comes as the lane's pads see it: a sinusoid of the given differential
+    amplitude at the pads, from 50 ohm a side into the pads and the termination, and the path
+    after the preamp runs on lane_rx's filtered supply.
+    """
     levels = code_levels(0, 0, dcc, code, duty)
     names = [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4)), *(f"dcl{bit}" for bit in range(5))]
     ties = "\n".join(code_ties(levels, names, "vdd"))
     body = f"""
 vdd vdd 0 {{vdd}}
-xref vdd vref vbias vdd 0 ref_gen
-vinp inp 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 0)
-vinn inn 0 sin({{0.75*vdd}} {CLOCK_AMPLITUDE} 8g 0 0 180)
+vdd_clk vdd_clk 0 {{vdd}}
+{clock_filter()}
+xref vdd_clk vref vbias vdd_clk 0 ref_gen
+vsp sp 0 sin({{0.75*vdd}} {amplitude:.6g} 8g 0 0 0)
+vsn sn 0 sin({{0.75*vdd}} {amplitude:.6g} 8g 0 0 180)
+rsp sp rxcp 50
+rsn sn rxcn 50
+cpadp rxcp 0 {{100f*cscale}}
+cpadn rxcn 0 {{100f*cscale}}
+xterm rxcp rxcn ct vdd_clk 0 rx_term
 ven en_s 0 pwl(0 0 100p 0 120p {{vdd}})
 ren en_s en 200
-xpre inp inn en cp cn vbias vdd 0 preamp
+xpre rxcp rxcn en cp cn vbias vdd_clk 0 preamp
 {ties}
-xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd 0 cml2cmos
-xdist ck ckb ck16 vdd 0 clk_dist
+xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_ckf 0 cml2cmos
+xdist ck ckb ck16 vdd_ckf 0 clk_dist
 cload16 ck16 0 {{{DIST_LOAD}*cscale}}
-xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd 0 deskew_line
-xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd 0 clk_buf
+xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf 0 deskew_line
+xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf 0 clk_buf
 xse cp cn ck_e 0 0 ep en vdd 0 strongarm
 xso cp cn ck_o 0 0 op on vdd 0 strongarm
 cdiv ck_div 0 5f
@@ -115,11 +135,11 @@ def spacing(even, odd):
     return float(np.median(pairs))
 
 
-def timing_figures(runs):
+def timing_figures(runs, eye_centre):
     """The logic plant's timing from the clock-path runs, keyed (skew, dcc, dcl) to (crossings, ck_e, ck_o).
 
-    Each skew code's even instant is taken against the wanted one, half a UI (plus the aperture)
-    after a crossing, and unwrapped along the codes. The line may span more than one clock period,
+    Each skew code's even instant is taken against the wanted one, the data eye's centre (plus
+    the aperture) after a clock crossing, and unwrapped along the codes. The line may span more than one clock period,
     so edges are paired code to code. Each step must stay under half a period, because a line that
     shortens with code would otherwise read as one that grows.
     """
@@ -144,17 +164,44 @@ def timing_figures(runs):
     middle = spacing(*runs[base][1:])
     return {
         "skew_codes": list(SKEW_CODES),
-        "skew_ps": [1e12 * (delay - UI / 2 - APERTURE) for delay in delays],
+        "skew_ps": [1e12 * (delay - eye_centre - APERTURE) for delay in delays],
         "spacing_ps": 1e12 * middle,
         "dcc_step_ps": 1e12 * (spacing(*runs[(0, DCC_TRIAL, DCL_MIDDLE)][1:]) - middle) / (DCC_TRIAL - DCC_MIDDLE),
         "dcl_step_ps": 1e12 * (spacing(*runs[(0, DCC_MIDDLE, DCL_TRIAL)][1:]) - middle) / (DCL_TRIAL - DCL_MIDDLE),
     }
 
 
-def clock_runs(corner, folder):
+def clock_runs(corner, folder, amplitude):
     keys = [(code, DCC_MIDDLE, DCL_MIDDLE) for code in SKEW_CODES] + [(0, DCC_TRIAL, DCL_MIDDLE), (0, DCC_MIDDLE, DCL_TRIAL)]
     with ThreadPoolExecutor(len(keys)) as pool:
-        return dict(zip(keys, pool.map(lambda key: skew_delay(corner, folder, *key), keys)))
+        return dict(zip(keys, pool.map(lambda key: skew_delay(corner, folder, key[0], amplitude, *key[1:]), keys)))
+
+
+def forwarded_clock(pulses):
+    """Differential amplitude of the forwarded clock at the pads (V) and the middle of the data eye's
+    opening at 1e-12 after the clock's rising crossing there (s, within a UI), from the model's pulse
+    of the channel.
+
+    The clock leaves the serialiser's last stage with the data, so each clock edge launches with
+    a data bit, and both cross the same channel.
+    """
+    victim = pulses["victim"]
+    bits = np.tile([0, 1], 64)
+    time, volts = eye.waveform(victim, bits)
+    settled = (time >= victim.time[-1]) & (time < len(bits) * UI)
+    if np.count_nonzero(settled) < 4 * UI / (time[1] - time[0]):
+        raise ValueError("forwarded clock: the pulse is too long for a settled clock in 128 UI")
+    middle = 0.5 * (np.max(volts[settled]) + np.min(volts[settled]))
+    amplitude = 0.5 * (np.max(volts[settled]) - np.min(volts[settled]))
+    rises = measure.edge_times(time, volts, middle, "rising", time[settled][0], time[settled][-1])
+    if len(rises) < 2 or not amplitude > 0:
+        raise ValueError("forwarded clock: no settled clock from the pulse")
+    # a rising crossing comes from a one launched at an odd UI
+    crossing = float(np.median(np.mod(rises - UI, T8)))
+    neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
+    # a whole UI either side, because a short channel keeps the eye open past half a UI
+    centre = eye.open_centre(eye.statistical_eye(victim, neighbours, preamp=pulses["preamp"], span=UI))
+    return amplitude, float(np.mod(centre - crossing, UI))
 
 
 def eye_half_width_ps(pulses):
@@ -223,19 +270,25 @@ def plant_slicer(low_mv, high_mv, threshold_mv):
             "offset_mv": slicer_bench.trim_mv(0, trim_range_mv) - threshold_mv}
 
 
-def measure_plant(corner, folder, wire):
-    """Slicer and clock-path figures of the logic's plant, on transistors at the corner."""
+def measure_plant(corner, folder, wire, pulses):
+    """Slicer and clock-path figures of the logic's plant, on transistors at the corner, with the
+    forwarded clock and the data eye's centre from the model's pulses (a future is waited for)."""
     with ThreadPoolExecutor(2) as pool:
         slicer_job = pool.submit(slicer_figures, corner, wire, folder / "slicer")
-        timing_job = pool.submit(clock_runs, corner, folder)
-        return slicer_job.result(), timing_figures(timing_job.result())
+        pulses = pulses.result() if hasattr(pulses, "result") else pulses
+        amplitude, centre = forwarded_clock(pulses)
+        timing = timing_figures(clock_runs(corner, folder, amplitude), centre)
+        timing.update({"clock_amplitude_mv": 1e3 * amplitude, "eye_centre_ps": 1e12 * centre})
+        return slicer_job.result(), timing
 
 
 def find_codes(corner, folder, wire, pulses, measured=None):
     """The logic's calibration and deskew engines set the codes, closing their loops around a plant
     of the slicer and clock-path figures and the model's eye width at the corner."""
-    slicer_figures, timing = measured or measure_plant(corner, folder, wire)
+    slicer_figures, timing = measured or measure_plant(corner, folder, wire, pulses)
     plant = lane_plant(corner, slicer_figures, timing, eye_half_width_ps(pulses))
+    plant["clock_amplitude_mv"] = timing["clock_amplitude_mv"]
+    plant["eye_centre_ps"] = timing["eye_centre_ps"]
     codes, spread = lane_codes(logic_codes(plant, folder / "logic"))
     plant["code_spread"] = spread
     return codes, plant
@@ -244,6 +297,7 @@ def find_codes(corner, folder, wire, pulses, measured=None):
 def plant_lines(plant):
     lane = plant["lanes"][0]
     lines = {"plant_trim_range_mv": plant["trim_range_mv"], "plant_offset_mv": lane["offset_even_mv"],
+             "plant_clock_amplitude_mv": plant["clock_amplitude_mv"], "plant_eye_centre_ps": plant["eye_centre_ps"],
              "slicer_threshold_mv": plant.get("threshold_mv", float("nan")),
              "plant_spacing_ps": lane["spacing_ps"], "plant_dcc_step_ps": plant["dcc_step_ps"],
              "plant_dcl_step_ps": plant["dcl_step_ps"], "plant_eye_half_width_ps": plant["eye_half_width_ps"]}

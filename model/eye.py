@@ -249,14 +249,15 @@ def statistical_eye(victim, neighbours=(), noise=NOISE_RMS, jitter=JITTER_RMS, b
     return StatisticalEye(float(upper[best] - lower[best]), float(phases[best]), noise, jitter, ber, phases, upper, lower)
 
 
-def open_width(statistical):
-    """Width of the opening around the best phase, where the ones' lower edge stays above the zeros' upper edge."""
+def open_interval(statistical):
+    """First and last phase of the opening around the best phase, where the ones' lower edge stays
+    above the zeros' upper edge, or None where the eye is closed at the best phase."""
     phases, opening = np.asarray(statistical.phases), np.asarray(statistical.ones) - np.asarray(statistical.zeros)
     if phases.size < 2 or phases.size != opening.size or not np.all(np.isfinite(opening)):
         raise ValueError("open width needs a finite edge at every phase scanned")
     best = int(np.argmin(np.abs(phases - statistical.phase)))
     if opening[best] <= 0:
-        return 0.0
+        return None
     closed = np.flatnonzero(opening <= 0)
     left = closed[closed < best]
     right = closed[closed > best]
@@ -268,7 +269,21 @@ def open_width(statistical):
         a, b = opening[open_index], opening[closed_index]
         return phases[open_index] + (phases[closed_index] - phases[open_index]) * a / (a - b)
 
-    return float(crossing(right[0] - 1, right[0]) - crossing(left[-1] + 1, left[-1]))
+    return float(crossing(left[-1] + 1, left[-1])), float(crossing(right[0] - 1, right[0]))
+
+
+def open_width(statistical):
+    """Width of the opening around the best phase, zero where it is closed there."""
+    interval = open_interval(statistical)
+    return 0.0 if interval is None else interval[1] - interval[0]
+
+
+def open_centre(statistical):
+    """Middle of the opening around the best phase."""
+    interval = open_interval(statistical)
+    if interval is None:
+        raise ValueError("open centre: the eye is closed at its best phase")
+    return 0.5 * (interval[0] + interval[1])
 
 
 # Agreement with a transistor run

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
 import plant_figures  # noqa: E402
 import spice  # noqa: E402
+from model import preamp as preamp_model  # noqa: E402
+from model.pulse import Pulse  # noqa: E402
 
 UI = lane.UI
 VDD = 0.7
@@ -125,7 +127,7 @@ PEAK_SHIFT = 12.5e-12
 PATH_DELAY = 250e-12
 
 
-def burst(late_wrong=False, early_shift=0.0, moved=0.0, pad_moved=0.0):
+def burst(late_wrong=False, early_shift=0.0, moved=0.0, pad_moved=0.0, odd_late=0.0):
     """A wake burst whose decision j is sampled at enable + 10 ps + j UI and should be stream bit 124 + j.
 
     The words carry the wrong slicer decisions and five more wrong bits, three of them judged.
@@ -151,9 +153,11 @@ def burst(late_wrong=False, early_shift=0.0, moved=0.0, pad_moved=0.0):
     wave["v(rxcp)"] = clock(grid, [ENABLE - 400e-12, *pad_rises], UI)
     wave["v(rxcn)"] = VDD - wave["v(rxcp)"]
 
-    # slicer clocks and latches
+    # slicer clocks and latches, the odd clock odd_late behind the data
+    clocked = instants.copy()
+    clocked[1::2] += odd_late
     for name, parity in (("e", 0), ("o", 1)):
-        wave[f"v(xrx.ck_{name})"] = clock(grid, instants[parity::2], UI)
+        wave[f"v(xrx.ck_{name})"] = clock(grid, clocked[parity::2], UI)
         wave[f"v(xrx.{name}p)"] = latch(grid, instants[parity::2], decisions[parity::2], 1 - decisions[parity])
 
     # slicer input, a triangle peaking 12.5 ps after each instant: 60 mV ones and -40 mV zeros,
@@ -252,7 +256,17 @@ def test_burst_figures_eye_and_best_phase(late_wrong):
     opening = 1e3 * (0.045 + 0.025)
     assert figures["eye_mv"] == pytest.approx(opening * (1 - PEAK_SHIFT / (UI / 2)))
     assert figures["best_phase_ps"] == pytest.approx(1e12 * PEAK_SHIFT)
+    assert figures["best_phase_even_ps"] == figures["best_phase_odd_ps"] == pytest.approx(1e12 * PEAK_SHIFT)
     assert figures["best_eye_mv"] == pytest.approx(opening)
+
+
+@pytest.mark.parametrize("odd_late", [3.125e-12, -3.125e-12])
+def test_burst_figures_best_phase_of_each_slicer(odd_late):
+    wave, stream, release, stop = burst(odd_late=odd_late)
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    assert figures["best_phase_even_ps"] == pytest.approx(1e12 * PEAK_SHIFT)
+    assert figures["best_phase_odd_ps"] == pytest.approx(1e12 * (PEAK_SHIFT - odd_late))
+    assert figures["best_phase_worst_ps"] == pytest.approx(1e12 * max(PEAK_SHIFT, PEAK_SHIFT - odd_late))
 
 
 def test_burst_figures_rejects():
@@ -431,10 +445,11 @@ def clock_path(start, slope, spacing=63e-12, dcc_step=2.3e-12, dcl_step=-1.1e-12
     return {key: run(*key) for key in keys}
 
 
-@pytest.mark.parametrize("start, slope", [(31e-12, 2.5e-12), (150e-12, 1.9e-12)])
-def test_timing_figures_known_line(start, slope):
-    figures = plant_figures.timing_figures(clock_path(start, slope))
-    first = 1e12 * (np.mod(start, UI) - UI / 2 - plant_figures.APERTURE)
+@pytest.mark.parametrize("start, slope, centre", [(31e-12, 2.5e-12, UI / 2), (150e-12, 1.9e-12, 27e-12),
+                                                   (150e-12, 1.9e-12, 36e-12)])
+def test_timing_figures_known_line(start, slope, centre):
+    figures = plant_figures.timing_figures(clock_path(start, slope), centre)
+    first = 1e12 * (np.mod(start, UI) - centre - plant_figures.APERTURE)
     wanted = [first + 1e12 * slope * code for code in plant_figures.SKEW_CODES]
     assert figures["skew_codes"] == list(plant_figures.SKEW_CODES)
     assert figures["skew_ps"] == pytest.approx(wanted, abs=1e-6)
@@ -446,14 +461,14 @@ def test_timing_figures_known_line(start, slope):
 @pytest.mark.parametrize("slope", [0.0, -0.8e-12, 4.5e-12])
 def test_timing_figures_reject_flat_falling_or_too_steep(slope):
     with pytest.raises(ValueError):
-        plant_figures.timing_figures(clock_path(40e-12, slope))
+        plant_figures.timing_figures(clock_path(40e-12, slope), UI / 2)
 
 
 def test_timing_figures_reject_missing_run():
     runs = clock_path(40e-12, 2e-12)
     del runs[(0, plant_figures.DCC_MIDDLE, plant_figures.DCL_TRIAL)]
     with pytest.raises(ValueError):
-        plant_figures.timing_figures(runs)
+        plant_figures.timing_figures(runs, UI / 2)
 
 
 def test_spacing_to_the_next_odd_edge():
@@ -591,7 +606,7 @@ def test_run_plans_continue_the_prbs(count, bits, idle):
     assert [plan.first_bits for plan in plans] == [lane.FIRST_BITS] + [0] * (count - 1)
     assert [len(plan.windows) for plan in plans] == [2] + [1] * (count - 1)
     shares = [plan.bits for plan in plans]
-    assert sum(shares) >= bits and shares[0] == share - (lane.FIRST_BITS + 40) // 2
+    assert sum(shares) >= bits and shares[0] == lane.MIN_FIRST_SHARE < share
     assert all(later == shares[1] for later in shares[1:])
     starts = np.cumsum([0] + shares[:-1])
     for index, plan in enumerate(plans):
@@ -612,6 +627,18 @@ def test_run_plans_balance_two_runs():
     assert (first.bits, second.bits) == (60, 196)
     running = [sum(stop - start for start, stop in plan.windows) / UI for plan in (first, second)]
     assert running[0] == pytest.approx(running[1], abs=2)
+
+
+def test_run_plans_balance_a_short_first_burst():
+    plans = lane.run_plans(3, 180e-12, 300, 1e-6, 2e-6, first_bits=16)
+    running = [sum(stop - start for start, stop in plan.windows) / UI for plan in plans]
+    assert [plan.bits for plan in plans] == [63, 119, 119]
+    assert max(running) - min(running) <= 2
+
+
+def test_run_plans_single_run_judges_every_bit():
+    (plan,) = lane.run_plans(1, 180e-12, 256, 1e-6, 2e-6)
+    assert plan.bits == 256 and plan.first_bits == lane.FIRST_BITS
 
 
 # driver_match
@@ -650,3 +677,27 @@ def test_burst_figures_record_for_the_model():
     assert np.count_nonzero(~typical) == 2
     # decision j falls to the even slicer when j is even
     assert list(record["slicers"]) == list(settled % 2)
+
+
+# forwarded_clock
+
+def square_pulse(delay, width=UI, rise=20e-12, span=40 * UI, step=0.25e-12):
+    """A one bit's pulse through a line of the given delay: a trapezoid of 200 mV."""
+    time = np.arange(0, span, step)
+    volts = 0.2 * np.clip(np.minimum((time - delay) / rise, (delay + width + rise - time) / rise), 0, 1)
+    return Pulse(time, volts, UI)
+
+
+@pytest.mark.parametrize("delay, scale", [(180e-12, 1.0), (50e-12, 1.0), (120e-12, 0.5)])
+def test_forwarded_clock_of_a_clean_line(delay, scale):
+    # a symmetric pulse centres the eye half a UI after the clock's crossing, whatever the delay
+    pulse = square_pulse(delay).scaled(scale)
+    amplitude, centre = plant_figures.forwarded_clock({"victim": pulse, "preamp": preamp_model.linear()})
+    assert amplitude == pytest.approx(0.1 * scale, rel=1e-3)
+    assert centre == pytest.approx(UI / 2, abs=0.3e-12)
+
+
+def test_forwarded_clock_rejects_a_silent_line():
+    silent = Pulse(np.arange(0, 40 * UI, 0.25e-12), np.zeros(int(round(40 * UI / 0.25e-12))), UI)
+    with pytest.raises(ValueError):
+        plant_figures.forwarded_clock({"victim": silent, "preamp": preamp_model.linear()})
