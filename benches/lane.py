@@ -108,9 +108,9 @@ class Plan:
         self.windows = [(t["release1"] - self.lead, t["park"])] if self.first_bits else []
         self.windows.append((t["unpark"], t["end"]))
         if self.first_only:
-            # ends a 2 GHz cycle after the park, because a stop time on the park's control edges
-            # left ngspice a step of 1e-24 s there
-            t["end"] = t["park"] + T2
+            # Stop half-way between 2 GHz edges, as the whole runs do. Stop times on the 2 GHz
+            # grid (the park, and a cycle after it at ss) ended in a last step of 1e-24 s.
+            t["end"] = t["park"] + 1.5 * T2
             self.windows = self.windows[:1]
 
     def running(self, moment):

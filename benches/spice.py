@@ -26,7 +26,7 @@ LEAVES = [
 ]
 LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx"]
 
-# Device wrappers with junction geometry, which signoff's header includes by [spice] include
+# Device wrappers with junction geometry, cells of their own in signoff/lane.toml
 DEVICES = ANALOG / "devices.sp"
 WRAPPERS = frozenset(re.findall(r"(?im)^\.subckt\s+(\S+)", DEVICES.read_text()))
 
@@ -57,7 +57,6 @@ def header(corner=None):
             f".param vdd={values['vdd']}",
             f".param rscale={values['rscale']}",
             f".param cscale={values['cscale']}",
-            f'.include "{DEVICES}"',
         ]) + "\n"
     return text
 
@@ -75,7 +74,8 @@ def cells(names=None):
     if given:
         text = Path(given).read_text()
     else:
-        text = "".join((ANALOG / f"{name}.sp").read_text() + "\n" for name in LEAVES if (ANALOG / f"{name}.sp").exists())
+        text = DEVICES.read_text() + "\n"
+        text += "".join((ANALOG / f"{name}.sp").read_text() + "\n" for name in LEAVES if (ANALOG / f"{name}.sp").exists())
     for name in names if names is not None else LEVELS:
         path = ANALOG / f"{name}.sp"
         if path.exists():

@@ -86,6 +86,14 @@ Gated clock duty cycle
    the gating NAND made ck fall about 2 ps late. A 5-fin pull-down and a 2-fin pass gate in the phase
    splitter fixed it, and the ck/ckb skew fell from 2.3 ps to under 1 ps.
 
+Serialiser deck stopped at the clock release
+   Once every device carried its junction geometry, the serialiser deck stopped with "timestep
+   too small" at 2.37 ns, where the clocks are released, at tt, ss and ff. The deck still ran with
+   ngspice's default charge tolerance of 1e-14 C. It now sets ``chgtol=1e-18`` like the lane and
+   the flip-flop decks. On the netlists without junctions that setting gives the same bits and
+   q/qb skew as before (1.25, 1.24 and 1.21 ps), so the 1.73, 1.82 and 1.62 ps the deck now
+   prints at tt, ss and ff come from the junctions.
+
 Receiver front end
 ------------------
 
@@ -302,6 +310,29 @@ KLU
    With ``.options klu`` the lane's operating point fails with a singular matrix, also with a
    1 Tohm shunt, and in the first lane the transient stalled at the first gating edge. The lane
    runs on Sparse 1.3.
+
+Step check on misaligned bits
+   The step check read an eye of about -115 mV at every step control, the 0.5 ps reference
+   included, on the same 55 decisions. It judged the first burst from time zero and aligned the
+   bits on every decision, the wake's unsettled ones too, so the search settled on a wrong lag.
+   A first burst is now judged from its own enable, 8 UI before its clock release as for a wake,
+   and aligned on the decisions after the first-bit limit. The same fix gave the first burst its
+   own first correct bit and its errors from that limit on.
+
+A stop time on the 2 GHz grid
+   Every first-burst run of the step check stopped at its last time point with "timestep too
+   small" and a step of 1e-24 s, once at the park (tt) and once a 2 GHz cycle after it (ss), with
+   every point already written. A 20 ns first burst reproduced it with the stop at the park and
+   finished with the stop 125 ps or 156 ps later. The whole runs stop half-way between 2 GHz
+   edges and never showed it, so the first burst's run now stops 1.5 cycles after the park.
+
+CI on eight cores
+   In CI ``signoff run -j 8`` started eight bench-corner jobs at once, and each lane bench added its
+   own runs and plant measurements, so about twenty simulators shared eight cores and the longest
+   lane run took 100 minutes. Every simulator a bench starts (ngspice in batch or as a library,
+   Icarus) now takes one of as many slots as there are cores (``benches/slots.py``, a lock file a
+   slot), lane runs first and their plant next. CI starts every bench at once and the slots keep
+   the simulators to the cores.
 
 Model
 -----

@@ -72,7 +72,7 @@ EXPECTED = {
 
 def test_wrapper_geometry_in_ngspice(tmp_path):
     deck = tmp_path / "geometry.sp"
-    deck.write_text(DECK.format(header=spice.header("tt")))
+    deck.write_text(DECK.format(header=spice.header("tt") + spice.DEVICES.read_text()))
     env = dict(os.environ, SPICE_USERINIT_DIR=spice.init_dir())
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
     found = dict(re.findall(r"(?m)^(@\S+) = (\S+)", done.stdout))

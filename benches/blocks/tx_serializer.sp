@@ -95,6 +95,9 @@ Xsweep sweep_in sweep_en sweep_ck sweep_ckb vdd_sweep 0 clk_gate
 Csweep_ck sweep_ck 0 {4f*cscale}
 Csweep_ckb sweep_ckb 0 {4f*cscale}
 
+* With junction capacitance every corner stopped at the clock release with a too small time
+* step under the default charge tolerance (1e-14 C). 1e-18 C is what the lane runs with.
+.options chgtol=1e-18
 .tran 0.5p 8870p
 
 .control
