@@ -2,9 +2,11 @@ Sampling shift after a wake
 ===========================
 
 The lane bench prints ``sampling_shift_ui``: the largest shift of a sampling instant in the first
-32 UI after enable from its slicer's settled phase (bits from 64 UI on), each instant taken
-against the forwarded clock at the receive pads one clock-path delay earlier. The target is
-0.1 UI.
+32 UI after enable from its slicer's settled phase (bits from 64 UI on). The first attempt took
+each instant against the forwarded clock at the receive pads a fixed 250 ps earlier. Since the
+second, each instant is taken against the forwarded edge that made it, and the forwarded edges'
+own shift is printed apart (``pad_clock_shift_ui``). The targets are 0.1 UI for the sampling
+instants and 0.05 UI for the forwarded clock's first edges.
 
 Figures
 -------
@@ -90,9 +92,35 @@ its parked state.
 Attempts
 --------
 
-1. Diagnosis only (this record). No circuit was changed for the shift yet.
+1. Diagnosis only (the record above). No circuit was changed for the shift.
 
-Next steps are a filtered supply that does not move when the path starts (a smaller resistor with
-a larger capacitor, so that the path's own step settles before the first judged bit, or a path
-that draws its running current while parked just before the wake), and the same filter in the
-clock-path decks that feed the logic's plant, so that the trained codes see the settled supply.
+2. Measurement edge by edge, with junction capacitance on every device. The bench now pairs each
+   sampling instant with the forwarded clock edge at the receive pads that made it (the even
+   slicer with rising and the odd one with falling crossings, the first instant with the first
+   edge of the clock's train), and prints three figures. ``sampling_shift_ui`` is the clock
+   path's part, the largest change of an early instant's delay from its settled delay.
+   ``pad_clock_shift_ui`` is the line's part, the largest shift of an early forwarded edge from
+   the settled pad clock. ``sampling_shift_grid_ui`` is the instants against their own settled
+   grid, both parts together. The first lane at tt with the logic's codes (``signoff sim
+   signoff/lane.toml lane --corner tt``, clock path before its rework for junctions, 10 ohm and
+   200 pF filter) gave -0.057 UI for the path, +0.159 UI for the line and +0.163 UI together, with
+   a settled delay of 236 ps at deskew code 8. The path's own part is within the 0.1 UI target at
+   tt. The line's part misses the 0.05 UI target for the forwarded clock's first edges.
+
+   The model shows where the line's part comes from. Superposing the 7 dB channel's pulse at the
+   pads (``model_pulses`` at tt) for a clock parked at full differential and then released gives
+   the first eight edges at +8.1, -4.2, +3.0, -2.1, +1.7, -1.3, +1.1 and -0.9 ps from the settled
+   grid, so the first edge comes late by about 0.13 UI and the error halves every edge or two. On
+   the 2 dB channel the first edge is 0.8 ps late. Edges from the third on are within 0.05 UI.
+   The analysis was a short script over the model, not part of the repository.
+
+   So a preamble of two clock cycles ahead of the first data bit would bring every edge that
+   samples data within 0.05 UI on the 7 dB channel. The clock gates release on the 2 GHz grid, so
+   the forwarded clock would have to be released one 2 GHz cycle (four clock cycles) ahead of the
+   data tree, which needs its own gate enable in the serialiser, the lane level and the logic's
+   sequencer, and a check that the receive park still passes a fixed number of edges. Parking
+   the clock line at zero differential leaves the first edge without a defined crossing, so the
+   receive park would have to swallow it. Neither is built yet.
+
+Next steps are the clock preamble above, and the receive clock supply that does not move when the
+path starts (the path's own step of about 0.86 mA through the filter resistor).
