@@ -17,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
-from plant_figures import (DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties, find_codes,  # noqa: E402
-                           measure_plant, plant_lines)
+from plant_figures import (APERTURE, DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties,  # noqa: E402
+                           find_codes, measure_plant, plant_lines)
 import slots  # noqa: E402
 import spice  # noqa: E402
 from model import eye  # noqa: E402
@@ -427,6 +427,10 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
         own = measure.eye_scan(wave["time"], diff, instants[mine], expected[mine], offsets)
         figures[f"best_phase_{name}_ps"] = 1e12 * measure.best_phase(offsets, own)
     figures["best_phase_worst_ps"] = max(figures["best_phase_even_ps"], figures["best_phase_odd_ps"], key=abs)
+    # The plant takes a slicer to sample an aperture ahead of its clock edge, so its instant lies on
+    # the best phase when that comes an aperture before the edge
+    figures["sampling_phase_error_ps"] = max((figures[f"best_phase_{name}_ps"] + 1e12 * APERTURE for name in ("even", "odd")),
+                                             key=abs)
     if not words:
         return figures, {}
 
@@ -665,7 +669,7 @@ def combine(results):
     figures = {}
     runs = [result[1] for result in sorted(results, key=lambda item: item[0])]
     worst = ("first_bit_ui", "idle_pct", "droop_mv", "droop_tx_mv", "droop_rx_mv", "energy_pj", "eye_mv",
-             "sampling_shift_ui")
+             "sampling_shift_ui", "pad_clock_shift_ui", "sampling_phase_error_ps")
     if not all(np.isfinite(run[key]) for run in runs for key in worst):
         raise ValueError("combine: a run figure is not finite")
     figures["errors"] = sum(run["errors"] for run in runs)
@@ -674,7 +678,8 @@ def combine(results):
     for key in ("idle_pct", "droop_mv", "droop_tx_mv", "droop_rx_mv", "energy_pj"):
         figures[key] = max(run[key] for run in runs)
     figures["eye_mv"] = min(run["eye_mv"] for run in runs)
-    figures["sampling_shift_ui"] = max((run["sampling_shift_ui"] for run in runs), key=abs)
+    for key in ("sampling_shift_ui", "pad_clock_shift_ui", "sampling_phase_error_ps"):
+        figures[key] = max((run[key] for run in runs), key=abs)
     for slicer, name in ((0, "even"), (1, "odd")):
         figures[f"patterns_{name}"] = len(set().union(*(result[2][slicer] for result in results)))
     return figures, runs

@@ -267,6 +267,8 @@ def test_burst_figures_best_phase_of_each_slicer(odd_late):
     assert figures["best_phase_even_ps"] == pytest.approx(1e12 * PEAK_SHIFT)
     assert figures["best_phase_odd_ps"] == pytest.approx(1e12 * (PEAK_SHIFT - odd_late))
     assert figures["best_phase_worst_ps"] == pytest.approx(1e12 * max(PEAK_SHIFT, PEAK_SHIFT - odd_late))
+    worst = max(PEAK_SHIFT, PEAK_SHIFT - odd_late) + plant_figures.APERTURE
+    assert figures["sampling_phase_error_ps"] == pytest.approx(1e12 * worst)
 
 
 def test_burst_figures_rejects():
@@ -384,9 +386,11 @@ def test_supply_figures_rejects():
 # combine
 
 RUN_A = {"errors": 1, "bits": 60, "first_bit_ui": 18.2, "idle_pct": 0.7, "droop_mv": 30.0, "droop_tx_mv": 30.0,
-         "droop_rx_mv": 12.0, "energy_pj": 0.36, "eye_mv": 42.0, "sampling_shift_ui": -0.06}
+         "droop_rx_mv": 12.0, "energy_pj": 0.36, "eye_mv": 42.0, "sampling_shift_ui": -0.06,
+         "pad_clock_shift_ui": 0.02, "sampling_phase_error_ps": -2.5}
 RUN_B = {"errors": 2, "bits": 64, "first_bit_ui": 21.5, "idle_pct": 0.5, "droop_mv": 25.0, "droop_tx_mv": 10.0,
-         "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0, "sampling_shift_ui": 0.04}
+         "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0, "sampling_shift_ui": 0.04,
+         "pad_clock_shift_ui": -0.03, "sampling_phase_error_ps": 1.5}
 SEEN_A = {0: {1, 2, 3}, 1: {10, 11}}
 SEEN_B = {0: {3, 4}, 1: {12}}
 
@@ -399,7 +403,8 @@ def test_combine_sums_and_worst(first, second, reverse):
     assert runs == [first[0], second[0]]
     assert figures == {"errors": 3, "bits": 124, "first_bit_ui": 21.5, "idle_pct": 0.7, "droop_mv": 30.0,
                        "droop_tx_mv": 30.0, "droop_rx_mv": 25.0, "energy_pj": 0.41, "eye_mv": 38.0,
-                       "sampling_shift_ui": -0.06, "patterns_even": 4, "patterns_odd": 3}
+                       "sampling_shift_ui": -0.06, "pad_clock_shift_ui": -0.03, "sampling_phase_error_ps": -2.5,
+                       "patterns_even": 4, "patterns_odd": 3}
 
 
 def test_combine_rejects():
