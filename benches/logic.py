@@ -7,6 +7,7 @@ gives no report.
 """
 
 import argparse
+import copy
 import json
 import os
 import re
@@ -14,6 +15,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -105,20 +107,28 @@ def run_cases(work, cases, corner):
                          build_args=["-g2012"], always=True, log_file=work / "build.log")
     except Exception as error:  # the runner raises its own error types on a failed compile
         raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
-    failures = 0
-    for case in cases:
-        start = time.process_time(), time.time()
+
+    # a copy of the built runner for each case, because a runner keeps the settings of its test
+    def run(case):
+        started = time.time()
         with slots.simulator():
-            runner.test(test_module="test_lane_group", hdl_toplevel="plant_harness", testcase=case,
+            copy.copy(runner).test(test_module="test_lane_group", hdl_toplevel="plant_harness", testcase=case,
                         build_dir=work / "sim", test_dir=work, results_xml=str(work / f"{case}.xml"),
                         extra_env={"LOGIC_RESULTS": str(results), "PLANT_CORNER": corner},
                         log_file=work / f"{case}.log")
+        return time.time() - started
+
+    # the cases share the compiled harness and run side by side, each in a simulator slot
+    with ThreadPoolExecutor(len(cases)) as pool:
+        seconds = list(pool.map(run, cases))
+    failures = 0
+    for case, spent in zip(cases, seconds):
         report = results / f"{case}.json"
         if not report.exists():
             raise BenchError(f"{case} gave no report; see {work / (case + '.log')}")
         failed = parse_case(report.read_text(), case)
         failures += failed
-        print(f"{case}: {failed} failed checks, {time.time() - start[1]:.0f} s", file=sys.stderr)
+        print(f"{case}: {failed} failed checks, {spent:.0f} s", file=sys.stderr)
     return failures
 
 
