@@ -4,11 +4,10 @@ import contextlib
 import fcntl
 import itertools
 import os
+import tempfile
 import threading
 import time
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # Lane runs first, then what the lane runs wait for, then everything else
 LANE_RUN, LANE_SETUP, OTHER = 0, 1, 2
@@ -18,7 +17,8 @@ _serial = itertools.count()
 
 
 def folder():
-    return Path(os.environ.get("LANE_SLOTS_DIR") or ROOT / "build" / "slots")
+    """LANE_SLOTS_DIR, else one folder for the whole machine, so that copies of the project share it."""
+    return Path(os.environ.get("LANE_SLOTS_DIR") or Path(tempfile.gettempdir()) / "gated-burst-lane-slots")
 
 
 def count():

@@ -331,8 +331,9 @@ CI on eight cores
    own runs and plant measurements, so about twenty simulators shared eight cores and the longest
    lane run took 100 minutes. Every simulator a bench starts (ngspice in batch or as a library,
    Icarus) now takes one of as many slots as there are cores (``benches/slots.py``, a lock file a
-   slot), lane runs first and their plant next. CI starts every bench at once and the slots keep
-   the simulators to the cores.
+   slot in one folder for the machine, so that the fault reruns in a copy share it too), lane runs
+   first and their plant next. CI starts every bench at once and the slots keep the simulators to
+   the cores. The logic bench's seven cases, which ran one after another, now run side by side.
 
 Model
 -----
