@@ -187,10 +187,11 @@ whose figures are typed from the block decks at tt. The same plant built from me
 calibration and training of sixteen lanes, a lane beyond the trim range, a lane that never
 settles, a lane disabled during CAL and during TRAIN, a burst request at the first, middle and
 last cycle of REFRESH, short bursts against the hold timer, and the shared dcc trained once for the
-group. A plain Icarus reset test fails on any unknown output. `signoff sim signoff/lane.toml logic`
-printed `failures = 0` and `unknown_outputs = 0` in 16 minutes on a shared machine. The logic's
-fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration time-out counted from CAL entry)
-is caught by the same bench when applied to a copy (`failures = 1`). The flow has not been run on
+group. A plain Icarus reset test fails on any unknown output. The seven cases run side by side.
+`signoff sim signoff/lane.toml logic` printed `failures = 0` and `unknown_outputs = 0` in 43 s of
+wall time. The logic's fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration
+time-out counted from CAL entry) is caught by the same bench when applied to a copy
+(`failures = 1`, `benches/logic.py` run by hand on a patched copy). The flow has not been run on
 this logic.
 
 ## Set-up
@@ -208,6 +209,11 @@ its table of figures, and `make lane-short` does the same over the 2 dB channel.
 compares a first burst at the lane's step control with a 0.5 ps clamp. Each block deck in
 `benches/blocks/` runs on its own with `python3 benches/run_block.py benches/blocks/NAME.sp --corner tt`.
 `make blocks`, `make slicer` (each at `CORNER`) and `make logic` run the other three benches.
+
+Every simulator that a bench starts (ngspice, Icarus) first takes one of as many slots as there are
+cores, lane runs first (`benches/slots.py`, `LANE_SIM_SLOTS` to set another count). The slots
+are lock files in one folder for the machine, so benches started side by side never run more
+simulators at once than there are cores.
 
 `signoff run signoff/lane.toml` is the project's sign-off. It runs the benches at the three
 locked corners and holds each figure to the specification's limits. Its last line is the verdict,
