@@ -75,11 +75,13 @@ class NoFlip(ValueError):
     pass
 
 
-def flip_point(inputs, decisions):
+def flip_point(inputs, decisions, order=None):
     """Input at which one monotone ramp's decisions turn over.
 
     A rising ramp must go from 0 to 1 and a falling one from 1 to 0. Where the decisions chatter
     near the threshold, the flip is the middle of the span between the first and last change.
+    With order (the ramp's source, one value an input) the source must be monotone and the inputs
+    may not be, because a decision's kickback can pull the next input back by more than a step.
     """
     inputs = np.asarray(inputs, dtype=float) if inputs is not None else None
     if inputs is None or inputs.ndim != 1 or inputs.size < 2:
@@ -91,7 +93,11 @@ def flip_point(inputs, decisions):
         raise ValueError("the ramp record holds NaN or infinite values")
     if not np.all((decisions == 0) | (decisions == 1)):
         raise ValueError("decisions must be 0 or 1")
-    steps = np.diff(inputs)
+    if order is not None:
+        order = np.asarray(order, dtype=float)
+        if order.shape != inputs.shape or not np.all(np.isfinite(order)):
+            raise ValueError("the ramp's source does not match the inputs one for one")
+    steps = np.diff(inputs if order is None else order)
     if np.all(steps > 0):
         start, end = 0, 1
     elif np.all(steps < 0):
@@ -107,10 +113,12 @@ def flip_point(inputs, decisions):
 
 
 def offset_from_ramps(rising, falling, zero=0.0):
-    """Offset from the input at zero, and hysteresis, from a rising and a falling ramp, each (inputs, decisions)."""
+    """Offset from the input at zero, and hysteresis, from a rising and a falling ramp, each
+    (inputs, decisions) or (inputs, decisions, source) with the source that orders the inputs."""
     up = flip_point(*rising)
     down = flip_point(*falling)
-    if np.diff(rising[0])[0] <= 0 or np.diff(falling[0])[0] >= 0:
+    rising_order, falling_order = rising[2] if len(rising) > 2 else rising[0], falling[2] if len(falling) > 2 else falling[0]
+    if np.diff(rising_order)[0] <= 0 or np.diff(falling_order)[0] >= 0:
         raise ValueError("the rising record must rise and the falling one fall")
     if zero is None or not np.isfinite(zero):
         raise ValueError(f"the input at zero is not a finite number: {zero!r}")
@@ -353,7 +361,8 @@ class Slice:
             up_slicer, up_source, up_decisions = read_edges(wave, windows["rising"], DECISIONS, self.vdd)
             down_slicer, down_source, down_decisions = read_edges(wave, windows["falling"], DECISIONS, self.vdd)
             try:
-                offset, hysteresis = offset_from_ramps((up_slicer, up_decisions), (down_slicer, down_decisions), zero)
+                offset, hysteresis = offset_from_ramps((up_slicer, up_decisions, up_source),
+                                                       (down_slicer, down_decisions, down_source), zero)
                 up_flip = flip_point(up_source, up_decisions)
                 down_flip = flip_point(down_source, down_decisions)
             except ValueError as error:

@@ -43,6 +43,31 @@ def test_negative_offset_keeps_its_sign():
     assert hysteresis == pytest.approx(2.625 * MV, abs=1e-9)
 
 
+@pytest.mark.parametrize("kick", [0.3 * MV, 0.5 * MV])
+def test_kickback_after_the_flip_is_ordered_by_the_source(kick):
+    # the slicer input falls back by more than a step just after the flip
+    source = np.arange(-10, 11) * 0.1 * MV
+    inputs = 1.3 * source + 0.02 * MV
+    decisions = (source > 0.25 * MV).astype(int)
+    first = int(np.argmax(decisions))
+    inputs[first] -= kick
+    with pytest.raises(ValueError):
+        slicer.flip_point(inputs, decisions)
+    middle = 0.5 * (inputs[first - 1] + inputs[first])
+    assert slicer.flip_point(inputs, decisions, source) == pytest.approx(middle)
+    falling = (inputs[::-1], decisions[::-1], source[::-1])
+    offset, _ = slicer.offset_from_ramps((inputs, decisions, source), falling)
+    assert offset == pytest.approx(0.5 * (middle + slicer.flip_point(*falling)))
+
+
+def test_source_that_is_not_monotone_fails():
+    source = np.array([0.0, 1.0, 3.0, 2.0, 4.0, 5.0])
+    with pytest.raises(ValueError):
+        slicer.flip_point(source * 1.3, [0, 0, 0, 1, 1, 1], source)
+    with pytest.raises(ValueError):
+        slicer.flip_point(source * 1.3, [0, 0, 0, 1, 1, 1], source[:-1])
+
+
 def test_chatter_takes_the_middle_of_the_changes():
     inputs = np.arange(8) * 1.0
     decisions = [0, 0, 1, 0, 1, 0, 1, 1]
