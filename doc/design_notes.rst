@@ -160,6 +160,15 @@ Slicer bench stopped at the threshold
    of a millivolt from its threshold. ``rshunt=1e9`` did not help. Gear with a 1 ps maximum step
    ran every deck at all three corners, at about 1.7 times the cost.
 
+Slicer ramps with junction capacitance
+   With junctions on every device the ss lane bench stopped while measuring its plant, because
+   the nominal slicer's finest ramp at code +0 read slicer inputs that were not monotone. The
+   decision's kickback pulled the input sampled 5 ps before the next edge back by about 0.3 mV,
+   more than the ramp's 0.13 mV step. The ramps are now ordered by their source, which is monotone
+   by construction, and the flip is still read as the slicer input on either side of it. Judged
+   again on the same waveforms, the ss slicer's offset at code +0 is 1.0 mV and its trim range
+   +-122 mV.
+
 Deserialiser and flip-flop
 --------------------------
 
