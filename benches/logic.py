@@ -139,6 +139,8 @@ def main():
                         help="plant parameters (the sign-off row uses tt)")
     args = parser.parse_args()
 
+    # A short bench takes its slots beside the lanes' plants, or it would wait out every lane run
+    os.environ.setdefault("LANE_SIM_PRIORITY", str(slots.LANE_SETUP))
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     work.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
