@@ -267,3 +267,70 @@ case in the rebuilt lane.
        1.4 ps at tt, ss and ff against 6 ps. The lane prints ``sampling_shift_ui``, each slicer's
        sampling instants in the first 32 UI against its settled phase, taken from the forwarded
        clock at the receive pads one clock path delay earlier.
+
+Review of the lane at three corners
+-----------------------------------
+
+The lane that met its rows at tt, ss and ff was read as netlists, benches, model and logic, and
+parts of it were run. These cases changed the plan. The table below holds the ones that the
+junction and CI work covers, and the last column says what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - No device carried junction geometry, so no drain or source had junction capacitance.
+     - high
+     - Every transistor is a wrapper from ``analog/devices.sp`` that gives asej, adej, psej and
+       pdej from its fins and fingers.
+     - ``tests/test_devices.py`` fails on any kit device in ``analog/`` without the four values
+       and rejects the planted ``tests/cases/bare_device.sp``, and checks the wrappers' geometry
+       in ngspice against known answers. Every block deck and the lane were rerun with it.
+   * - M2
+     - One CI run took 116 of 120 minutes, with about twenty simulators on eight cores.
+     - high
+     - No more simulators at once than cores, lane runs first.
+     - ``benches/slots.py`` (tested in ``tests/test_slots.py``) holds every ngspice and Icarus run
+       of every bench to one slot a core. ``.ci/run`` prints each bench's wall time and the whole
+       sign-off's. A clean-clone run took 63 minutes on 8 cores against 30 (pending ``lane_cost``).
+   * - M3
+     - The first 32 UI after a wake were sampled 0.17 to 0.33 UI from the settled instant.
+     - high
+     - The shift measured edge by edge, the clock supply steady when the path starts, the first
+       forwarded edges centred, D at most 150 ps at tt.
+     - The lane prints ``sampling_shift_ui`` (each instant against the edge that made it) and
+       ``pad_clock_shift_ui`` (the forwarded edges themselves), ``doc/attempts/lane_sampling_shift.rst``.
+       With junctions the path's part was -0.057, -0.091 and -0.049 UI at tt, ss and ff and the
+       line's 0.159, 0.223 and 0.143 UI against 0.05 (pending ``lane_sampling_shift``). The ``clk_path`` deck gives D of
+       216 ps at code 0 at tt with junctions (pending ``clk_path_delay``), and the filter still
+       takes the path's own current step (pending ``clock_supply_step``).
+   * - M7
+     - The clock runs that feed the plant drove the clock preamp from ideal sinusoids on an ideal
+       supply and put the eye centre half a UI plus 5 ps after the crossing.
+     - medium
+     - The plant's clock runs take the pad clock and the eye centre from the model.
+     - ``benches/plant_figures.py`` drives the pads through 50 ohm at the model's clock amplitude,
+       on lane_rx's filter, and takes the eye's centre from the model's pulse
+       (``tests/test_lane_figures.py``). The lane prints each slicer's instant against its own best
+       phase (``sampling_phase_error_ps``, target 3 ps): -3.6, -9.8 and -2.0 ps at tt, ss and ff
+       (pending ``lane_settled_phase``).
+   * - M8
+     - The deskew line was not monotonic and its largest step at ss was 5.89 ps.
+     - medium
+     - Monotonic at every corner, every step between 0 and 4 ps at ss.
+     - No new line is built. With junctions the ``deskew_line`` deck gives steps of 0.06 to 3.52 ps
+       at tt and 0.12 to 2.13 ps at ff, and stops at ss (pending ``deskew_monotonic``).
+   * - M14
+     - The step check judged its first burst against misaligned bits, and the first burst printed
+       no first correct bit.
+     - medium
+     - Bits aligned as the lane bench aligns them, the first burst judged from its own enable.
+     - ``make lane-step`` at tt and ss, recorded in ``doc/attempts/lane_step_check.rst``: the
+       bench's control takes the reference's decisions with the eye within 0.23 and 0.30 mV.
+       The lane prints ``run0_first_burst_first_bit_ui``.

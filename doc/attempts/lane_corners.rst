@@ -176,3 +176,70 @@ instants sit 9.4 ps late against the best phase of its own eye, and its odd slic
 early against the even one, because the plant's clock-path figures come from decks on an ideal
 supply and clock while the lane's filtered clock supply sits about 9 mV low once the path runs.
 That is why the ss agreement came out at 19.4%, close to the 20% limit.
+
+Junction capacitance
+--------------------
+
+Every device now carries its source and drain junction geometry (``analog/devices.sp``), and the
+plant's clock runs drive the clock preamp from the pad clock on the filtered supply with the eye's
+centre from the model. The figures below come from the clean-clone ``.ci/run`` of commit 5d02c29.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - 2 dB, tt
+   * - codes (trim words, dcc, deskew, duty)
+     - 64, 64, 6, 8, 15
+     - 64, 64, 7, 19, 15
+     - 64, 64, 7, 45, 15
+     - 64, 64, 7, 9, 15
+   * - errors / bits
+     - 0 / 280
+     - 0 / 290
+     - 0 / 280
+     - 0 / 292
+   * - first correct bit after enable (worse run)
+     - 19.7 UI
+     - 22.0 UI
+     - 19.5 UI
+     - 17.5 UI
+   * - model against transistors on eye height
+     - 9.2%
+     - 28.3%
+     - 2.5%
+     - 0.11%
+   * - slicer-input eye, settled bits (worse run)
+     - 307.2 mV
+     - 136.6 mV
+     - 397.0 mV
+     - 585.1 mV
+   * - sampling instant against its own best phase (worse slicer)
+     - -3.6 ps
+     - -9.8 ps
+     - -2.0 ps
+     - +4.2 ps
+   * - word boundary kept across the wake
+     - yes
+     - no
+     - yes
+     - yes
+   * - CPU s a simulated UI (run 0, run 1)
+     - 7.9, 8.3
+     - 4.9, 5.3
+     - 8.7, 9.1
+     - 7.2, 8.0
+
+Attempt 1 for the agreement row at ss: the row missed its limit (28.3% against 20%) on the first
+run with junction capacitance, where it had been 19.4% before. The model still fits each slicer's
+phase and offset to the transistor samples. At ss the even slicer samples 14 ps after the best
+phase of its own eye and the odd one 1.6 ps after it, so the eye the lane opens at ss is smaller
+than the model's at its fitted phases. The row stands in ``signoff/pending`` with its figure. Two
+more attempts are still to be recorded.
+
+At ss the word boundary after the wake is not the one found in the first burst
+(``run0_alignment_kept = 0``). The run's first burst had no error in 60 judged bits. The cause is
+not found yet.

@@ -18,81 +18,90 @@ bench 2/4/8 GHz -> clock gates --^  (q, qb)       cm_loop (hold, restore)       
 ## Results
 
 Four benches make the figures, and `signoff run signoff/lane.toml` runs each of them at the three
-locked corners (the logic bench once). The lane bench (`benches/lane.py --channel long` or `--channel short`, two runs side
-by side) is transistor-level throughout, on schematic netlists with 0.15 fF of wire on every local
-net and route estimates on the level nets. The blocks bench (`benches/blocks.py`) runs pulse and
-wake decks of the blocks and fits the bit-by-bit model in `model/`. The slicer bench
-(`benches/slicer.py`) measures the slicer's offset on transistors over eight fixed mismatch seeds,
-and the logic bench (`benches/logic.py`) runs the lane logic in `rtl/` under Icarus. The trim,
-deskew, dcc and duty codes of the lane, and the trim words of the slicer bench's seeds, are found
-by the logic's calibration and deskew engines (`benches/codes.py`). They run under Icarus on a
-plant whose figures are measured at the bench's corner: the slicer's threshold and trim range from
-the slicer bench's ramps on transistors, the clock path's sampling instant against code, its
-even-to-odd spacing and its dcc and duty-trim steps from clock-path decks, and the eye width at
-1e-12 from the model.
+locked corners (the logic bench once). The lane bench (`benches/lane.py --channel long` or
+`--channel short`, two runs side by side) is transistor-level throughout, on schematic netlists
+with 0.15 fF of wire on every local net and route estimates on the level nets. Every transistor
+is a wrapper from `analog/devices.sp` that gives its source and drain junction geometry from its
+fins and fingers, so every drain and source carries the kit's junction capacitance. The blocks
+bench (`benches/blocks.py`) runs pulse and wake decks of the blocks and fits the bit-by-bit model
+in `model/`. The slicer bench (`benches/slicer.py`) measures the slicer's offset on transistors
+over eight fixed mismatch seeds, and the logic bench (`benches/logic.py`) runs the lane logic in
+`rtl/` under Icarus. The trim, deskew, dcc and duty codes of the lane, and the trim words of the
+slicer bench's seeds, are found by the logic's calibration and deskew engines (`benches/codes.py`).
+They run under Icarus on a plant whose figures are measured at the bench's corner
+(`benches/plant_figures.py`): the slicer's threshold and trim range from the slicer bench's ramps
+on transistors, and the clock path's sampling instant against code, its even-to-odd spacing and
+its dcc and duty-trim steps from clock-path runs. Those runs drive the clock preamp through 50 ohm,
+the pads and the termination at the forwarded clock's amplitude from the model, with the path on
+lane_rx's filtered supply. The wanted sampling instant is the middle of the model's eye at 1e-12
+after the clock's crossing.
 
 The lane carried PRBS7 over the 7 dB channel with no error at every corner, and over the 2 dB
 channel at tt, each time after a 1 us parked idle and a wake, with the codes that the logic found.
-The rows below were all met in the runs named under the table. The 16 UI wake stretch goal is not
-met.
+Every row below was met in the clean-clone CI run named under the table, except the model's
+agreement at ss, which stands in `signoff/pending`. The 16 UI wake stretch goal is not met.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, 7 dB channel | 0 | 0 in 280 bits | 0 in 284 bits | 0 in 294 bits | transistors |
+| PRBS7 errors, 7 dB channel | 0 | 0 in 280 bits | 0 in 290 bits | 0 in 280 bits | transistors |
 | PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 292 bits | | | transistors |
-| First correct bit after 1 us idle | 32 UI | 19.4 UI | 19.4 UI | 19.2 UI | transistors |
-| Idle current against active | 3% | 0.79% | 0.93% | 0.77% | transistors |
-| Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | 8.8 mV | 13.5 mV | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.651 pJ/bit | | | transistors |
-| Model against transistors on eye height, 7 dB | 20% | 2.4% | 19.4% | 0.63% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | 0.23% | | | model and transistors |
-| Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 303 mV | 214 mV | 350 mV | model |
-| Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 564 mV | 443 mV | 613 mV | model |
-| Slicer residual offset after trim, worst of 8 seeds | 8 mV | 1.90 mV | 1.74 mV | 2.15 mV | transistors |
-| Slicer offset before trim, worst of 8 seeds (reported) | | 90.0 mV | 84.4 mV | 92.5 mV | transistors |
+| First correct bit after 1 us idle | 32 UI | 19.7 UI | 22.0 UI | 19.5 UI | transistors |
+| Idle current against active | 3% | 0.82% | 1.03% | 0.80% | transistors |
+| Supply droop, sixteen lanes waking | 35 mV | 10.8 mV | 8.7 mV | 13.5 mV | transistors |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.655 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 9.2% | 28.3%, not met | 2.5% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 0.11% | | | model and transistors |
+| Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 305 mV | 215 mV | 349 mV | model |
+| Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
+| Slicer residual offset after trim, worst of 8 seeds | 8 mV | 2.20 mV | 1.60 mV | 2.15 mV | transistors |
+| Slicer offset before trim, worst of 8 seeds (reported) | | 83.8 mV | 77.4 mV | 88.0 mV | transistors |
 | Failed checks in the logic bench | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
-| Wake within 16 UI (stretch) | 16 UI | 19.4 UI, not met | 19.4 UI, not met | 19.2 UI, not met | transistors |
+| Wake within 16 UI (stretch) | 16 UI | 19.7 UI, not met | 22.0 UI, not met | 19.5 UI, not met | transistors |
 
-Each lane figure comes from `signoff sim signoff/lane.toml lane --corner CORNER` (and `lane_short`
-at tt) on the committed netlists, whose waveforms were judged again with `benches/lane.py --reuse`
-and the codes of the run, because the first judging stopped on a word search that needed more
-bits than the run that carries the first burst had (fixed in the bench since, see
-`doc/design_notes.rst`). Each run simulates 1 275 BSIM-CMG devices. Run 0 has a 96 UI first burst
-before its idle, and the word boundary found in it is the one found after the wake
-(`alignment_kept = 1` at every corner run and on the 2 dB channel). The two runs' PRBS phases
-continue one another, so every one of the 127 PRBS7 patterns reached both slicers. Driving the
-lane's channel at each burst's tail gate voltage, the driver deck's tail current and swing match the
-lane's within 0.48, 1.24 and 0.75% at tt, ss and ff, and 0.49% on the 2 dB channel.
+Every transistor and slicer figure in the table comes from the clean-clone `.ci/run` of commit
+5d02c29 (`signoff run signoff/lane.toml`, the lane bench at tt, ss and ff, `lane_short` at tt and
+the slicer bench at each corner). In that run the blocks and logic benches hit their time limits
+while they waited for simulator slots behind the lane runs, so the model's eyes come from
+`signoff sim signoff/lane.toml blocks --corner CORNER` and the logic rows from
+`signoff sim signoff/lane.toml logic`, run on the same code afterwards. Each lane run simulates
+1 281 BSIM-CMG devices. Run 0 has a 96 UI first burst before its idle, judged from 8 UI before its
+clock release as a wake is. The two runs' PRBS phases continue one another, so every one of the 127
+PRBS7 patterns reached both slicers at every corner. The word boundary found in the first burst is
+the one found after the wake at tt, ff and on the 2 dB channel, but not at ss (`lane_word_alignment`
+in `signoff/pending`). Driving the lane's channel at each burst's tail gate voltage, the driver
+deck's tail current and swing match the lane's within 0.50, 1.65 and 0.80% at tt, ss and ff,
+and 0.57% on the 2 dB channel.
 
-The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 31, 21
-and 25 and duty trim 16, 15 and 15 at tt, ss and ff with dcc 7, 8 and 7, and deskew code 32, duty
-trim 15 and dcc 7 on the 2 dB channel. Every one of the sixteen plant lanes trained to within one
-step of lane 0, which the lane takes. The lane's settled sampling instants sit 0.8 ps late at tt
-and 9.4 ps late at ss against the best phase of its own eye, and its odd slicer samples about
-2 ps early at tt and 7 ps early at ss against the even one, because the clock path runs slower in
-the lane than in the clock-path decks that feed the plant: its RC-filtered supply sits 9 mV low
-at ss once the path runs, and the decks' clock is an ideal sinusoid.
+The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 8, 19
+and 45 with duty trim 15 and dcc 6, 7 and 7 at tt, ss and ff, and deskew code 9, duty trim 15 and
+dcc 7 on the 2 dB channel. The lane prints each slicer's settled sampling instant, taken 5 ps (the
+plant's slicer aperture) ahead of its clock edge, against the best phase of its own eye. The worse
+slicer sits -3.6, -9.8 and -2.0 ps from it at tt, ss and ff against a 3 ps target
+(`lane_settled_phase`). At ss the even slicer samples 14 ps and the odd one 1.6 ps after their
+best phases, so the plant's even-to-odd spacing still differs from the lane's.
 
-The noiseless model eye is taken on each run's own bits and sampling instants. The model has no
-clock path, so each slicer's sampling phase and offset are fitted to that slicer's samples, which
-stands in for the deskew code, the duty trim and the trims. The statistical eyes are estimates at
-1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both neighbour
-lines (`signoff sim signoff/lane.toml blocks --corner CORNER`).
+The noiseless model eye is taken on each run's own bits and sampling instants, with each slicer's
+sampling phase and offset still fitted to that slicer's samples. Junction capacitance moved the
+agreement from 2.4, 19.4 and 0.63% to 9.2, 28.3 and 2.5% at tt, ss and ff. The
+statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and
+random data on both neighbour lines (`signoff sim signoff/lane.toml blocks --corner CORNER`).
 
-The lane also prints the sampling instants of the first 32 UI after a wake against the settled
-ones, taken from the forwarded clock at the receive pads. On the 7 dB channel they come 0.195 UI
-late at tt, 0.328 UI early at ss and 0.173 UI late at ff, against a 0.1 UI target, and 0.033 UI
-early on the 2 dB channel at tt. That row stands in `signoff/pending` (`lane_sampling_shift`), and
-`doc/attempts/lane_sampling_shift.rst` holds what the waveforms show.
+The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
+sampling instant against the forwarded clock edge at the receive pads that made it. The clock
+path's own part (`sampling_shift_ui`, target 0.1 UI) is -0.057, -0.091 and -0.049 UI at tt,
+ss and ff and -0.038 UI on the 2 dB channel. The forwarded edges themselves
+(`pad_clock_shift_ui`, target 0.05 UI) come 0.159, 0.223 and 0.143 UI from the settled pad clock
+on the 7 dB channel and 0.058 UI on the 2 dB one, because the clock line is parked at full
+differential before its release and the 7 dB line's slow tail moves its first crossings
+(`lane_sampling_shift`, `doc/attempts/lane_sampling_shift.rst`). In the lane the clock path's
+settled delay at the trained codes is 236, 492 and 232 ps at tt, ss and ff.
 
 The slicer bench's trim words come from the logic on a plant fed with each seed's threshold at
 code +0 and the nominal trim range, both measured on transistors. The plant trims in equal steps
-and the trim DAC does not, so seed s3 was left 12.5 to 16.5 mV off after the first logic run. Each
-seed more than a step off is run through the logic again with its threshold on the line through
-its last two measured codes, and the table gives the residual after that (two logic runs at every
-corner). No seed's code reaches the end of the trim range (s3 takes magnitude 48, 50 and 42 at
-tt, ss and ff), and every lane ends ready (`benches/slicer.py --corner CORNER`).
+and the trim DAC does not, so each seed more than a step off is run through the logic again with
+its threshold on the line through its last two measured codes, and the table gives the residual
+after that. Every lane ends ready (`benches/slicer.py --corner CORNER`).
 
 The block figures come from the block decks, run as
 `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`.
@@ -101,54 +110,69 @@ The block figures come from the block decks, run as
 |---|---|---|---|---|
 | Serialiser bit errors at q and qb, 80 bits each | 0 | 0 | 0 | `tx_serializer` |
 | q and qb apart at the operating point | 700 mV | 665 mV | 735 mV | `tx_serializer` |
-| Largest q/qb crossing skew | 1.25 ps | 1.24 ps | 1.21 ps | `tx_serializer` |
+| Largest q/qb crossing skew | 1.73 ps | 1.82 ps | 1.62 ps | `tx_serializer` |
 | Driver tail current, tail gate at 0.412 V | 6.00 mA | 4.70 mA | 7.83 mA | `cml_driver` |
 | Driver header drop | 24.5 mV | 30.0 mV | 23.1 mV | `cml_driver` |
 | Driver differential swing, peak to peak | 298 mV | 270 mV | 329 mV | `cml_driver` |
-| Tail current dip during transitions (limit 10%) | 2.96% | 2.61% | 2.87% | `cml_driver_dip` |
+| Tail current dip during transitions (limit 10%) | 2.72% | 2.38% | 2.56% | `cml_driver_dip` |
 | Loop tail gate at the operating point | 0.414 V | 0.418 V | 0.410 V | `cm_loop` |
 | Loop settling from a grounded tail gate, to 2 mV | 0.23 us | 0.39 us | 0.13 us | `cm_loop` |
-| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.57 mV | -1.05 mV | -0.59 mV | `cm_loop_hold` |
+| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.68 mV | -1.22 mV | -0.68 mV | `cm_loop_hold` |
 | Preamp DC gain | 3.18 | 2.48 | 3.56 | `preamp` |
 | Preamp current | 0.547 mA | 0.411 mA | 0.731 mA | `preamp` |
-| cml2cmos delay, code 8 | 32.7 ps | 43.0 ps | 26.6 ps | `cml2cmos` |
-| cml2cmos park after enable | 320 ps | 448 ps | 260 ps | `cml2cmos` |
-| Edges before the first forwarded edge, +-45 mV offset | 0 | 0 | 0 | `cml2cmos` |
-| Input offset covered by the duty trim (at least 45 mV) | +64 / -69 mV | +74 / -81 mV | +62 / -69 mV | `cml2cmos` |
-| Clock path delay D, deskew code 0 (plan 150 ps at tt) | 173 ps | 239 ps | 134 ps | `clk_path` |
-| Clock path delay D, deskew code 63 | 293 ps | 419 ps | 217 ps | `clk_path` |
-| Duty trim span of clk_buf, codes 0 to 31 | -16.1 / +15.9 ps | -26.8 / +25.7 ps | -9.8 / +9.9 ps | `clk_path` |
-| Sampling shift in the first 2 ns after a wake, code 63 (target 6 ps) | 2.5 ps | 4.5 ps | 1.4 ps | `clk_path` |
-| Sampling shift with the die supply 35 mV low through the filter, code 63 | 17.0 ps | 25.8 ps | 9.6 ps | `clk_path` |
-| Deskew line range, codes 0 to 63, fed through cml2cmos and clk_dist | 119 ps | 179 ps | 82 ps | `deskew_line` |
-| Largest and smallest deskew step | 3.59 / -0.23 ps | 5.89 / -0.42 ps | 2.22 / 0.00 ps | `deskew_line` |
-| Output duty, 45% and 55% input, codes 0, 31, 32, 63 (every edge passes) | 44.1 to 55.5% | 40.3 to 66.0% | 44.4 to 55.4% | `deskew_line` |
-| Slicer resolve time, about 0.8 mV overdrive | 35.4 ps | 48.2 ps | 28.3 ps | `strongarm` |
-| Trim range at the slicer input (at least 104 mV, 4 sigma, at ss) | +-140 mV | +-123 mV | +-163 mV | `trim_dac` |
-| Largest trim step (limit 4 mV at ff) | 2.86 mV | 2.38 mV | 3.26 mV | `trim_dac` |
-| Flip-flop clock to q | 23.8 ps | 32.6 ps | 18.7 ps | `dff_static` |
-| Light flip-flop clock to q | 13.8 ps | 19.3 ps | 10.9 ps | `dff_tspc` |
+| Preamp bandwidth (at least 12 GHz) | 70.4 GHz | 62.5 GHz | 82.5 GHz | `preamp` |
+| cml2cmos delay, code 8 | 44.6 ps | deck stops | 35.6 ps | `cml2cmos` |
+| cml2cmos park after enable | 356 ps | deck stops | 285 ps | `cml2cmos` |
+| Edges before the first forwarded edge, +-45 mV offset | 0 | deck stops | 0 | `cml2cmos` |
+| Input offset covered by the duty trim (at least 45 mV) | +68 / -74 mV | deck stops | +66 / -72 mV | `cml2cmos` |
+| Clock path delay D, deskew code 0 (plan 150 ps at tt) | 216 ps | deck stops | 166 ps | `clk_path` |
+| Clock path delay D, deskew code 63 | 348 ps | deck stops | 257 ps | `clk_path` |
+| Duty trim span of clk_buf, codes 0 to 31 | -14.4 / +14.1 ps | -24.0 / +22.5 ps | -8.7 / +8.6 ps | `clk_path` (tt, ff), `clk_buf` (ss) |
+| Sampling shift in the first 2 ns after a wake, code 63 (target 6 ps) | 3.2 ps | deck stops | 1.8 ps | `clk_path` |
+| Sampling shift with the die supply 35 mV low through the filter, code 63 | 19.8 ps | deck stops | 11.8 ps | `clk_path` |
+| Deskew line range, codes 0 to 63, fed through cml2cmos and clk_dist | 131 ps | deck stops | 90 ps | `deskew_line` |
+| Largest and smallest deskew step | 3.52 / 0.06 ps | deck stops | 2.13 / 0.12 ps | `deskew_line` |
+| Output duty, 45% and 55% input, codes 0, 31, 32, 63 (every edge passes) | 44.1 to 55.9% | deck stops | 44.6 to 55.4% | `deskew_line` |
+| Slicer resolve time, about 0.8 mV overdrive | 44.9 ps | 63.1 ps | 35.6 ps | `strongarm` |
+| Trim range at the slicer input (at least 104 mV, 4 sigma, at ss) | +-136 mV | +-122 mV | +-154 mV | `trim_dac` |
+| Largest trim step (limit 4 mV at ff) | 2.48 mV | 2.22 mV | 2.94 mV | `trim_dac` |
+| Flip-flop clock to q | 29.2 ps | 40.5 ps | 22.6 ps | `dff_static` |
+| Light flip-flop clock to q | 18.4 ps | 25.8 ps | 14.2 ps | `dff_tspc` |
 | Deserialiser bit errors, 168 bits | 0 | 0 | 0 | `rx_deser` |
-| Deserialiser shift clock to q | 16.0 ps | 21.6 ps | 12.8 ps | `rx_deser` |
-| Largest duty-trim step of clk_buf (target 2 ps) | 1.20 ps | 1.89 ps | 0.75 ps | `clk_buf` |
+| Deserialiser shift clock to q | 20.4 ps | 27.9 ps | 16.1 ps | `rx_deser` |
+| Largest duty-trim step of clk_buf (target 2 ps) | 1.09 ps | 1.68 ps | 0.68 ps | `clk_buf` |
 
-The `clk_path`, `deskew_line` and tt `clk_buf` rows were rerun on the committed netlists; the ss
-and ff `clk_buf` steps come from the same netlist's runs before it was committed. The deskew line
-is not monotonic at tt and ss (one step of -0.23 and -0.42 ps), which the deskew engine's search
-tolerates because it judges each code by its errors. The `clk_path` deck's second shift holds
-the die supply 35 mV low through the filter for the whole run, so it is the settled delay change
-(the worse of ck_e and ck_o). At ff, 0.735 V and 105 C the `cm_loop_hold` deck gives
--0.58 mV (`--corner ff --temp 105`).
+Every block figure above was rerun with junction capacitance on every device, at each corner
+with `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER` on the decks and
+netlists of commit 5d02c29 (the `clk_path` deck at tt on the same netlists a commit earlier).
+Junctions slowed every CMOS stage by about a quarter and left the driver, loop and preamp's DC
+figures as they were. The `tx_serializer` deck now runs at the lane's charge tolerance, because
+it stopped at the clock release with the default one. At ss the `cml2cmos`, `clk_path` and
+`deskew_line` decks stop on a measurement outside its window (`clock_path_decks_ss` in
+`signoff/pending`), while the ss lane trains and runs at deskew code 19. The deskew line is now
+monotonic at tt and ff. The `clk_path` deck's second shift holds the die supply 35 mV low through
+the filter for the whole run, so it is the settled delay change (the worse of ck_e and ck_o). At
+ff, 0.735 V and 105 C the `cm_loop_hold` deck gives -0.66 mV (`--corner ff --temp 105 --vdd 0.735`).
 
 The channel figures come from `python channel/stripline.py --report`. The 7 dB channel is
 27.9 mm long with 178.5 ps of flight and 7.00 dB of loss at 8 GHz in the scikit-rf model (7.06 dB
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
-CI on a clean clone runs the four lane benches beside the block, slicer and logic benches on
-8 cores. A clean-clone `.ci/run` of commit 21a9662 with an empty HOME took 116 minutes and ended
-`SIGNOFF OPEN` (exit 0), with only the flow rows failing, all of them pending. Its lane benches
-printed every lane figure above again, the ff lane being the longest at 101 minutes, and the logic
-fault was caught.
+CI on a clean clone starts every bench at once on 8 cores, and the simulator slots keep eight
+simulators running. A clean-clone `.ci/run` of commit 5d02c29 with an empty HOME took 63 minutes,
+62.5 of them in the sign-off, and ended `SIGNOFF FAIL`. The blocks and logic benches had waited
+for slots behind the eight lane runs until their 10 and 30 minute limits, so the logic fault's
+rerun found the bench failing without the fault too, and the ss agreement row missed its limit.
+The short benches now take their slots beside the lanes' plants, every bench's limit covers its
+wait, and the agreement row stands in `signoff/pending`. That commit has not had a whole CI run
+of its own. Its blocks and logic benches were run on their own as named above, and the logic fault
+was caught on a patched copy.
+
+The lane runs hold CI's time. Alone a tt lane run costs about 5 CPU s a simulated UI, but with
+eight side by side each cost 7.9 to 9.1 CPU s a UI at tt and ff (4.9 to 5.3 at ss). Each run
+simulates about 250 UI, so the ff lane bench took 51 minutes, 6 of them for its plant and codes,
+and the slicer bench's runs came after it. The runs' 16 000 CPU s of the run's 22 000 are the
+reason CI does not reach 30 minutes (`lane_cost` in `signoff/pending`).
 
 ## Logic
 
