@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer
+.PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer clock-park
 
 all: test lane
 
@@ -43,3 +43,6 @@ clean:
 
 lane-step: venv
 	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) --step-check --out build/lane/step.$(CORNER)
+
+clock-park: venv
+	$(PYTHON) model/clock_park.py

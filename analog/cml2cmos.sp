@@ -2,7 +2,7 @@
 .subckt cml2cmos inp inn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd vss
 
 * enable and bias reference
-Xenp en_b en vdd vdd plvt nfin=1 l=20n
+Xenp en_b en vdd vdd plvt nfin=1 l=20n $ minimum, static
 Xenn en_b en vss vss nlvt nfin=1 l=20n
 Xrefsw rtop en_b vdd vdd plvt nfin=2 l=20n $ under 20 mV drop at 24 uA
 Rref rtop vbias {15k*rscale} $ about 24 uA at tt
@@ -24,13 +24,13 @@ Xl2d db db vdd vdd pslvt nfin=8 l=20n $ as Nl1d
 Xl2m ob db vdd vdd pslvt nfin=8 l=20n
 
 * idle: every amplifier node pulled to vdd, so no path is left through the pairs
-Xida da en vdd vdd plvt nfin=1 l=20n
+Xida da en vdd vdd plvt nfin=1 l=20n $ minimum, only holds nodes in idle
 Xioa oa en vdd vdd plvt nfin=1 l=20n
 Xidb db en vdd vdd plvt nfin=1 l=20n
 Xiob ob en vdd vdd plvt nfin=1 l=20n
 
 * trim bit complements
-Xdb0p dcc0_b dcc0 vdd vdd plvt nfin=1 l=20n
+Xdb0p dcc0_b dcc0 vdd vdd plvt nfin=1 l=20n $ minimum, static
 Xdb0n dcc0_b dcc0 vss vss nlvt nfin=1 l=20n
 Xdb1p dcc1_b dcc1 vdd vdd plvt nfin=1 l=20n
 Xdb1n dcc1_b dcc1 vss vss nlvt nfin=1 l=20n
@@ -43,10 +43,10 @@ Xdb3n dcc3_b dcc3 vss vss nlvt nfin=1 l=20n
 * Each bit steers a binary current from the tail mirror to one side of both amplifiers,
 * so the total drawn stays fixed and a code acts as an input offset of the same sign in
 * both. Offset binary: code 8 is the first step above zero, code 7 the first below.
-Xta0 ta0 vbias vss vss nlvt nfin=2 l=80n $ long l for a small unit
-Xta1 ta1 vbias vss vss nlvt nfin=4 l=80n
-Xta2 ta2 vbias vss vss nlvt nfin=8 l=80n
-Xta3 ta3 vbias vss vss nlvt nfin=16 l=80n
+Xta0 ta0 vbias vss vss nlvt nfin=2 l=100n $ long l for a small unit, full range keeps a clock at ss
+Xta1 ta1 vbias vss vss nlvt nfin=4 l=100n
+Xta2 ta2 vbias vss vss nlvt nfin=8 l=100n
+Xta3 ta3 vbias vss vss nlvt nfin=16 l=100n
 Xsa0p da dcc0 ta0 vss nlvt nfin=1 l=20n
 Xsa0n oa dcc0_b ta0 vss nlvt nfin=1 l=20n
 Xsa1p da dcc1 ta1 vss nlvt nfin=1 l=20n
@@ -57,10 +57,10 @@ Xsa3p da dcc3 ta3 vss nlvt nfin=4 l=20n $ switch grows with the bit so the sourc
 Xsa3n oa dcc3_b ta3 vss nlvt nfin=4 l=20n
 
 * trim current steering, ckb amplifier
-Xtb0 tb0 vbias vss vss nlvt nfin=2 l=80n
-Xtb1 tb1 vbias vss vss nlvt nfin=4 l=80n
-Xtb2 tb2 vbias vss vss nlvt nfin=8 l=80n
-Xtb3 tb3 vbias vss vss nlvt nfin=16 l=80n
+Xtb0 tb0 vbias vss vss nlvt nfin=2 l=100n
+Xtb1 tb1 vbias vss vss nlvt nfin=4 l=100n
+Xtb2 tb2 vbias vss vss nlvt nfin=8 l=100n
+Xtb3 tb3 vbias vss vss nlvt nfin=16 l=100n
 Xsb0p ob dcc0 tb0 vss nlvt nfin=1 l=20n
 Xsb0n db dcc0_b tb0 vss nlvt nfin=1 l=20n
 Xsb1p ob dcc1 tb1 vss nlvt nfin=1 l=20n
@@ -71,51 +71,38 @@ Xsb3p ob dcc3 tb3 vss nlvt nfin=4 l=20n
 Xsb3n db dcc3_b tb3 vss nlvt nfin=4 l=20n
 
 * squaring stage
-* b1 is a NAND with en so that b1 is high in idle while a1 is low, which keeps the
-* cross-coupled pair below free of contention. a1 carries a matching NAND.
-Xa1p1 a1 oa vdd vdd plvt nfin=2 l=20n
-Xa1p2 a1 vdd vdd vdd plvt nfin=2 l=20n
-Xa1n1 a1 oa a1m vss nlvt nfin=2 l=20n
-Xa1n2 a1m vdd vss vss nlvt nfin=2 l=20n
-Xb1p1 b1 ob vdd vdd plvt nfin=2 l=20n
-Xb1p2 b1 en vdd vdd plvt nfin=2 l=20n
-Xb1n1 b1 ob b1m vss nlvt nfin=2 l=20n
-Xb1n2 b1m en vss vss nlvt nfin=2 l=20n
-Xa2p a2 a1 vdd vdd plvt nfin=2 l=20n
-Xa2n a2 a1 vss vss nlvt nfin=2 l=20n
-Xb2p b2 b1 vdd vdd plvt nfin=2 l=20n
-Xb2n b2 b1 vss vss nlvt nfin=2 l=20n
-
-* cross-coupled pair keeps a2 and b2 complementary
-Xxabp b2 a2 vdd vdd plvt nfin=1 l=20n
-Xxabn b2 a2 vss vss nlvt nfin=1 l=20n
-Xxbap a2 b2 vdd vdd plvt nfin=1 l=20n
-Xxban a2 b2 vss vss nlvt nfin=1 l=20n
+* a2 keeps a NAND with its second input tied high, so it shares its threshold with b2's NAND
+* on en. The threshold sits near the middle of the amplifier swing (0.22 to 0.66 V at tt),
+* where an inverter would leave ck's falling edge 11 ps behind its rising one. No
+* cross-coupled pair follows, because on a2 and b2 its hysteresis lost the clock at the
+* outer trim codes at ss.
+Xa2p1 a2 oa vdd vdd plvt nfin=5 l=20n $ pull-up against a stack of two 3-fin devices, ck duty near 51%
+Xa2p2 a2 vdd vdd vdd plvt nfin=3 l=20n $ as Xb2p2, off
+Xa2n1 a2 oa a2m vss nlvt nfin=3 l=20n $ drives the 12-fin ck NAND, fan-out near 3
+Xa2n2 a2m vdd vss vss nlvt nfin=3 l=20n
+Xb2p1 b2 ob vdd vdd plvt nfin=5 l=20n $ as Xa2p1
+Xb2p2 b2 en vdd vdd plvt nfin=3 l=20n $ holds b2 high in idle
+Xb2n1 b2 ob b2m vss nlvt nfin=3 l=20n $ as Xa2n1
+Xb2n2 b2m en vss vss nlvt nfin=3 l=20n
 
 * park gates
-* Both paths carry the same two NAND stages so their delays match. The ck path
-* takes rel in its second stage and the ckb path in its first, so the parked
-* state is ck high and ckb low, the forwarded clock's own parked level.
-Xa3p1 a3 a2 vdd vdd plvt nfin=2 l=20n
-Xa3p2 a3 vdd vdd vdd plvt nfin=2 l=20n
-Xa3n1 a3 a2 a3m vss nlvt nfin=2 l=20n
-Xa3n2 a3m vdd vss vss nlvt nfin=2 l=20n
-Xckp1 ck a3 vdd vdd plvt nfin=2 l=20n
-Xckp2 ck rel vdd vdd plvt nfin=2 l=20n
-Xckn1 ck a3 ckm vss nlvt nfin=2 l=20n
-Xckn2 ckm rel vss vss nlvt nfin=2 l=20n
-Xb3p1 b3 b2 vdd vdd plvt nfin=2 l=20n
-Xb3p2 b3 rel vdd vdd plvt nfin=2 l=20n
-Xb3n1 b3 b2 b3m vss nlvt nfin=2 l=20n
-Xb3n2 b3m rel vss vss nlvt nfin=2 l=20n
-Xckbp1 ckb b3 vdd vdd plvt nfin=2 l=20n
-Xckbp2 ckb vdd vdd vdd plvt nfin=2 l=20n
-Xckbn1 ckb b3 ckbm vss nlvt nfin=2 l=20n
-Xckbn2 ckbm vdd vss vss nlvt nfin=2 l=20n
+* ck takes rel in a NAND and ckb takes its complement in a NOR, so the parked state is ck
+* high and ckb low, the forwarded clock's own parked level.
+Xckp1 ck a2 vdd vdd plvt nfin=4 l=20n $ clk_dist input of 16 fins in about 8 ps
+Xckp2 ck rel vdd vdd plvt nfin=4 l=20n
+Xckn1 ck a2 ckm vss nlvt nfin=8 l=20n $ stack twice the pull-up, equal edges
+Xckn2 ckm rel vss vss nlvt nfin=8 l=20n
+Xckbp1 ckbu b2 vdd vdd plvt nfin=4 l=20n $ ckb only drives the balancing input of clk_dist
+Xckbp2 ckb rel_b ckbu vdd plvt nfin=4 l=20n
+Xckbn1 ckb b2 vss vss nlvt nfin=4 l=20n
+Xckbn2 ckb rel_b vss vss nlvt nfin=4 l=20n
+Xrbp rel_b rel vdd vdd plvt nfin=1 l=20n $ static after the park, one NOR gate
+Xrbn rel_b rel vss vss nlvt nfin=1 l=20n
 
-* park timer, seven stacked slow inverters, about 320 ps at tt
-* Stacked l=80n stages spread only about 1.5x from ff to ss, so the release stays
-* after the parked level (150 ps) and before the first forwarded edge (500 ps).
+* park timer, six stacked slow inverters and a short one, about 320 ps at tt
+* Stacked l=80n stages spread only about 1.5x from ff to ss, so the release stays after the
+* parked level (150 ps) and before the first forwarded edge (500 ps). With junction
+* capacitance seven slow stages took 512 ps at ss.
 Xd1p1 d1 en d1u vdd plvt nfin=1 l=80n $ minimum current, long delay
 Xd1p2 d1u en vdd vdd plvt nfin=1 l=80n
 Xd1n1 d1 en d1l vss nlvt nfin=1 l=80n
@@ -140,13 +127,11 @@ Xd6p1 d6 d5 d6u vdd plvt nfin=1 l=80n
 Xd6p2 d6u d5 vdd vdd plvt nfin=1 l=80n
 Xd6n1 d6 d5 d6l vss nlvt nfin=1 l=80n
 Xd6n2 d6l d5 vss vss nlvt nfin=1 l=80n
-Xd7p1 d7 d6 d7u vdd plvt nfin=1 l=80n
-Xd7p2 d7u d6 vdd vdd plvt nfin=1 l=80n
-Xd7n1 d7 d6 d7l vss nlvt nfin=1 l=80n
-Xd7n2 d7l d6 vss vss nlvt nfin=1 l=80n
+Xd7p d7 d6 vdd vdd plvt nfin=1 l=20n $ short stage, trims the interval back to about 450 ps at ss
+Xd7n d7 d6 vss vss nlvt nfin=1 l=20n
 
 * rel = en and its delayed copy, so it falls with en at once and rises after the timer
-Xrlp1 rlu en_b vdd vdd plvt nfin=2 l=20n
+Xrlp1 rlu en_b vdd vdd plvt nfin=2 l=20n $ two-high stack, drives two gates and rel_b
 Xrlp2 rel d7 rlu vdd plvt nfin=2 l=20n
 Xrln1 rel en_b vss vss nlvt nfin=1 l=20n
 Xrln2 rel d7 vss vss nlvt nfin=1 l=20n
@@ -173,19 +158,14 @@ Cw_tb0 tb0 vss {wire*cscale}
 Cw_tb1 tb1 vss {wire*cscale}
 Cw_tb2 tb2 vss {wire*cscale}
 Cw_tb3 tb3 vss {wire*cscale}
-Cw_a1 a1 vss {wire*cscale}
-Cw_a1m a1m vss {wire*cscale}
-Cw_b1 b1 vss {wire*cscale}
-Cw_b1m b1m vss {wire*cscale}
 Cw_a2 a2 vss {wire*cscale}
 Cw_b2 b2 vss {wire*cscale}
-Cw_a3 a3 vss {wire*cscale}
-Cw_a3m a3m vss {wire*cscale}
+Cw_a2m a2m vss {wire*cscale}
+Cw_b2m b2m vss {wire*cscale}
 Cw_rel rel vss {wire*cscale}
+Cw_rel_b rel_b vss {wire*cscale}
 Cw_ckm ckm vss {wire*cscale}
-Cw_b3 b3 vss {wire*cscale}
-Cw_b3m b3m vss {wire*cscale}
-Cw_ckbm ckbm vss {wire*cscale}
+Cw_ckbu ckbu vss {wire*cscale}
 Cw_d1 d1 vss {wire*cscale}
 Cw_d1u d1u vss {wire*cscale}
 Cw_d1l d1l vss {wire*cscale}
@@ -205,7 +185,5 @@ Cw_d6 d6 vss {wire*cscale}
 Cw_d6u d6u vss {wire*cscale}
 Cw_d6l d6l vss {wire*cscale}
 Cw_d7 d7 vss {wire*cscale}
-Cw_d7u d7u vss {wire*cscale}
-Cw_d7l d7l vss {wire*cscale}
 Cw_rlu rlu vss {wire*cscale}
 .ends cml2cmos

@@ -18,8 +18,8 @@ xso dp dn ck_o top ton op on vdd vss strongarm
 * filtered clock supply
 * The whole clock path hangs off one RC filter, because its delay moves about 2e-3 per mV
 * times D with supply and the die droops at wake just while the first bits are judged.
-Rflt vdd_clk vdd_ckf {10*rscale} $ 10 mV drop at the path current, wake shift 4.4 ps at ss and code 63
-Cflt vdd_ckf vss {200p*cscale} $ 2 ns with Rflt, filters the 460 MHz package ring
+Rflt vdd_clk vdd_ckf {1.2*rscale} $ the path's own start moves its supply under 1 mV
+Cflt vdd_ckf vss {1.8n*cscale} $ 2.2 ns with Rflt, filters the 460 MHz package ring
 
 * clock path, shared part
 xprec ckpadp ckpadn rx_en cp cn vbias vdd_clk vss preamp

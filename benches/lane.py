@@ -58,14 +58,16 @@ class StepControl:
     clamp: float = 2e-12
     reltol: float = 1e-3
     chgtol: float = 1e-18
+    trtol: float = 14
+    solver: str = "sparse"
 
     def options(self):
-        return f"method={self.method} reltol={self.reltol:g} chgtol={self.chgtol:g}"
+        return f"method={self.method} reltol={self.reltol:g} chgtol={self.chgtol:g} trtol={self.trtol:g} {self.solver}"
 
 
 # The bench's step control, chosen by the step check (make lane-step) against REFERENCE_STEP
 STEP = StepControl()
-REFERENCE_STEP = StepControl(method="gear", clamp=0.5e-12)
+REFERENCE_STEP = StepControl(method="gear", clamp=0.5e-12, trtol=7)
 
 
 @dataclass
@@ -108,9 +110,9 @@ class Plan:
         self.windows = [(t["release1"] - self.lead, t["park"])] if self.first_bits else []
         self.windows.append((t["unpark"], t["end"]))
         if self.first_only:
-            # Stop half-way between 2 GHz edges, as the whole runs do. Stop times on the 2 GHz
-            # grid (the park, and a cycle after it at ss) ended in a last step of 1e-24 s.
-            t["end"] = t["park"] + 1.5 * T2
+            # Stop half a UI off every bench clock edge. Stops on the bench clocks' edges (the
+            # park, a cycle after it, and a cycle and a half) ended in a last step of 1e-24 s.
+            t["end"] = t["park"] + 1.5 * T2 + UI / 2
             self.windows = self.windows[:1]
 
     def running(self, moment):
@@ -234,7 +236,7 @@ def controls(plan):
     }
 
 
-def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP, solver="sparse"):
+def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
     t = plan.times
     lines = [f".include {spice.ROOT}/channel/{CHANNELS[channel]['subckt']}.sp",
              f".include {spice.ROOT}/channel/supply.sp"]
@@ -293,7 +295,7 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP, solver="spars
     # Switched-capacitor plates and dynamic flip-flop nodes have no DC path, and the OSDI model
     # adds no gmin, so the operating point fails without rshunt. At 1 Gohm it moves the held tail
     # gate by under 1 mV, where 100 Mohm moved it by 7 mV.
-    lines += [f".options {step.options()} {solver} rshunt=1e9",
+    lines += [f".options {step.options()} rshunt=1e9",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
               "write lane.raw", "rusage all", ".endc"]
@@ -688,9 +690,10 @@ def combine(results):
 # Step controls the step check tries against the reference, by name
 STEP_CANDIDATES = {
     "bench": STEP,
-    "trap_chgtol18": StepControl(chgtol=1e-18),
-    "trap_chgtol17": StepControl(chgtol=1e-17),
-    "trap_reltol2m": StepControl(reltol=2e-3),
+    "trap_chgtol17": StepControl(chgtol=1e-17, trtol=7),
+    "trap_reltol2m": StepControl(reltol=2e-3, trtol=7),
+    "trap_trtol7": StepControl(trtol=7),
+    "trap_trtol28": StepControl(trtol=28),
 }
 
 
@@ -702,6 +705,7 @@ def step_check(args, folder):
         codes = given_codes(args.codes)
     else:
         codes = find_codes(corner, folder, args.wire, model_pulses(args.channel, corner, str(folder / "model"), args.wire))[0]
+    print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     cases = {"reference": REFERENCE_STEP, **{name: step for name, step in STEP_CANDIDATES.items()
                                                if name == "bench" or step != STEP}}
     if args.step_cases:

@@ -30,6 +30,21 @@ Predriver crossing too high
    on for about 10 ps at each transition and the common source spiked. Only the last stage is
    skewed now, which puts the crossing near 0.85 vdd.
 
+Forwarded clock parked at full differential
+   The forwarded clock waited at full differential for 6 to 8 UI after the header turned on, and
+   the 7 dB line's slow tail moved its first crossings at the receive pads 0.159 UI from their
+   settled instants at tt. Superposing the channel's pulse (``make clock-park``) puts every
+   first edge within 0.05 UI on both channels for a park at 0.5 to 0.7 of the full swing. A park
+   pair, a quarter of the clock driver on the same pads and tail gate, now steers against the
+   main pair until the first clock cycle, so the pads park at 0.585, 0.587 and 0.582 of the
+   running swing at tt, ss and ff (``benches/blocks/clk_park.sp``).
+
+Park pair gates crossing late
+   Behind the park gate's pass gates, a predriver scaled to a quarter (2, 4, 14 and 4 fins) put the
+   park pair's gate crossings 3.5 ps after the main pair's at tt. The pass gates took 2 ps, and the
+   2-fin first stage, loaded mostly by its own wire, took the rest. At size 0.35 the first stage has
+   3 fins and the skew is 1.0, 1.9 and 0.3 ps at tt, ss and ff.
+
 Common-mode loop
 ----------------
 
@@ -258,6 +273,37 @@ Duty-trim pieces that moved with the other bits
    high time. The ss step still varies from 1.6 to 1.9 ps, because the heaviest nodes stop short of
    the rails at high codes, which leaves about 0.1 ps of margin on the 2 ps step.
 
+Clock path too slow with junction capacitance
+   With junction capacitance on every device, D at deskew code 0 grew from 173 to 216 ps at tt
+   against the 150 ps of the plan. The duty trim of clk_buf sat on one chain, so the other chain
+   carried 1.75 fF dummy loads (about 29 ps) to match it, and cml2cmos had two NAND stages a side
+   before its output gates. clk_buf now trims both chains, the even one below code 16 and the odd
+   one above it, so code 16 loads neither and no dummy is needed. cml2cmos keeps one NAND a side,
+   sized so that the clock's duty stays near 51%, and clk_dist's driver was doubled for the 4-fin
+   line inputs. D is 146, 195 and 117 ps at tt, ss and ff.
+
+Clock-path decks lost at ss
+   With junction capacitance the cml2cmos park timer took 512 ps at ss, past the first forwarded
+   edge 500 ps after enable, and the cross-coupled pair after the amplifier held the clock back at
+   the outer duty-trim codes. The decks then measured outside their windows. Six slow stages and
+   one short stage park for 445 ps at ss, the pair is gone, and the duty-trim tail devices are
+   100 nm long, so every code keeps a clock at ss. The same late release falls after the first
+   forwarded edge of the ss lane's wake, while the first burst starts with the path already
+   running, which would move the word boundary across the wake at ss only.
+
+Deskew steps by neighbourhood
+   The deskew line's binary groups had different neighbourhoods, so a unit's delay depended on
+   which other groups were loaded, and steps were -0.23 ps at tt and 5.89 ps at ss. The three top
+   bits are now decoded to a thermometer, and the groups join in node order next to a loaded
+   node. The line is monotonic at every corner, with steps of 0.43 to 2.29 ps at tt, 0.75 to
+   3.42 ps at ss and 0.25 to 1.94 ps at ff.
+
+Clock supply pulled down by the path's own start
+   The 10 ohm and 200 pF filter let the path's own 0.7 to 1.1 mA start pull its supply down about
+   9 mV over 2 ns, the whole judged span. The filter is now 1.2 ohm and 1.8 nF (2.2 ns), and the
+   path's start moves its supply 0.75, 0.67 and 0.97 mV at tt, ss and ff at code 63. The price is
+   the capacitor, 1.8 nF a lane, against the 3 nF that serves a whole die's supply.
+
 Lane bench
 ----------
 
@@ -416,3 +462,8 @@ Start-up file rewritten under a running deck
 A failed transient that exits 0
    A lane deck whose transient failed ("Transient solution failed", with NaN on the supply) still
    exited 0 and printed only its operating point. The bench runner now fails on that message.
+
+Edge flags from vector(n)
+   In an ngspice control block vector(n) holds 0 to n-1, not zeros, so the clk_park deck's flag
+   of rising gate crossings marked every crossing after the first as rising, and the falling
+   skew had no edges to average. The flags now start from 0 * vector(n).

@@ -323,9 +323,11 @@ junction and CI work covers, and the last column says what covers each now.
    * - M8
      - The deskew line was not monotonic and its largest step at ss was 5.89 ps.
      - medium
-     - Monotonic at every corner, every step between 0 and 4 ps at ss.
-     - No new line is built. With junctions the ``deskew_line`` deck gives steps of 0.06 to 3.52 ps
-       at tt and 0.12 to 2.13 ps at ff, and stops at ss (pending ``deskew_monotonic``).
+     - The three top code bits decoded to a thermometer, so the groups join in node order next
+       to a loaded node.
+     - The ``deskew_line`` deck prints every code's delay and checks monotonicity at each corner:
+       steps of 0.43 to 2.29 ps at tt, 0.75 to 3.42 ps at ss and 0.25 to 1.94 ps at ff, with
+       junctions (``python3 benches/run_block.py benches/blocks/deskew_line.sp --corner CORNER``).
    * - M14
      - The step check judged its first burst against misaligned bits, and the first burst printed
        no first correct bit.

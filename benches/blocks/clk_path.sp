@@ -1,6 +1,6 @@
 * clk_path: cml2cmos, clk_dist with fifteen lanes of load, one deskew line and clk_buf on an RC-filtered supply
 
-.param amp=0.146 code=0 dcl=16 vdie=vdd dip=0 wake=0 filter_r=10 filter_c=200p
+.param amp=0.146 code=0 dcl=16 vdie=vdd dip=0 wake=0 filter_r=1.2 filter_c=1.8n
 .param t_en=50p t_clk=650p
 
 
@@ -113,9 +113,11 @@ let trim_up = 0
 
 * runs: 0 and 1 quiet at codes 0 and 63, 2 and 3 with the path supply 35 mV low, 4 and 5 at
 * the splitter trim ends, 6 the settled filter level and 7 the wake through the filter, both
-* at code 63
+* at code 63, and 8 the path's own start through the filter on a quiet die supply
+* The operating point is taken with en low, so in runs 7 and 8 the filtered supply starts
+* settled at the parked current before the path is enabled.
 let run = 0
-while run < 8
+while run < 9
   let code_now = 0
   let dcl_now = 16
   let vdie_now = vdd_now
@@ -146,6 +148,11 @@ while run < 8
   if run = 7
     let code_now = 63
     let dip_now = 0.0425
+    let wake_now = 1
+    let stop = 3.15n
+  end
+  if run = 8
+    let code_now = 63
     let wake_now = 1
     let stop = 3.15n
   end
@@ -245,7 +252,7 @@ while run < 8
 
   * first sixteen rising edges of both slicer clocks, the settled reference taken away from
   * the wake run
-  if run > 5
+  if run > 5 and run < 8
     let sign = 1
     if run = 6
       let sign = -1
@@ -270,6 +277,20 @@ while run < 8
     echo "die_supply_min = $&v_die_min"
     echo "filter_supply_min = $&v_ckf_min"
     echo "filter_supply_max_after_clock = $&v_ckf_max"
+  end
+
+  * The path draws its bias from enable and switches from the first clock edge, and the first
+  * bits are judged in the 2 ns after that edge.
+  if run = 8
+    let t_judged = t_clk + 2n
+    meas tran v_move_low min v(vdd_ckf) from=$&t_en to=$&t_judged
+    meas tran v_move_high max v(vdd_ckf) from=$&t_en to=$&t_judged
+    meas tran v_clock_low min v(vdd_ckf) from=$&t_clk to=$&t_judged
+    meas tran v_clock_high max v(vdd_ckf) from=$&t_clk to=$&t_judged
+    let move_enable = v_move_high - v_move_low
+    let move_clock = v_clock_high - v_clock_low
+    echo "supply_move_from_enable_code63 = $&move_enable"
+    echo "supply_move_first_2ns_code63 = $&move_clock"
   end
   setplot const
   destroy all

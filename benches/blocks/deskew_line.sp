@@ -55,11 +55,11 @@ Cwire16 ck16 0 {20f*cscale}
 * this lane
 Xline ck16 code0 code1 code2 code3 code4 code5 ck_out vdd_line 0 deskew_line
 
-* load: the two 2-fin inputs of the phase splitter, 3 fF behind each
-Xlp1 split_t ck_out vdd vdd plvt nfin=2 l=20n
-Xln1 split_t ck_out 0 0 nlvt nfin=2 l=20n
-Xlp2 split_c ck_out vdd vdd plvt nfin=2 l=20n
-Xln2 split_c ck_out 0 0 nlvt nfin=2 l=20n
+* load: the two 3-fin inputs of the phase splitter, 3 fF behind each
+Xlp1 split_t ck_out vdd vdd plvt nfin=3 l=20n
+Xln1 split_t ck_out 0 0 nlvt nfin=3 l=20n
+Xlp2 split_c ck_out vdd vdd plvt nfin=3 l=20n
+Xln2 split_c ck_out 0 0 nlvt nfin=3 l=20n
 Clt split_t 0 {3f*cscale}
 Clc split_c 0 {3f*cscale}
 Cwo ck_out 0 {wire*cscale}

@@ -122,5 +122,47 @@ Attempts
    the clock line at zero differential leaves the first edge without a defined crossing, so the
    receive park would have to swallow it. Neither is built yet.
 
-Next steps are the clock preamble above, and the receive clock supply that does not move when the
-path starts (the path's own step of about 0.86 mA through the filter resistor).
+3. Clock parked at part of its swing, with the receive clock path reworked for junction
+   capacitance (D of 146 ps at tt at code 0) on a 1.2 ohm and 1.8 nF filter that its own start
+   moves by under 1 mV. ``make clock-park`` superposes the 7 dB and 2 dB pulses for a line that is
+   off, then parked at a share of the full differential for 4 or 8 UI, then released. The first
+   edges stay within 0.05 UI on both channels for a park between about 0.5 and 0.7 of the swing,
+   where a full park leaves the first edge 8.2 ps late on the 7 dB channel. A quarter-size park
+   pair on the clock pads now steers against the clock driver until the first clock cycle
+   (``analog/clk_park_pair.sp``, ``analog/clk_park_gate.sp``), and the pads park at 0.585 of the
+   running swing at tt (``benches/blocks/clk_park.sp``). The lane gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - 2 dB, tt
+      * - ``pad_clock_shift_ui`` (target 0.05 UI)
+        - +0.036 UI
+        - +0.046 UI
+        - +0.033 UI
+        - -0.051 UI
+      * - ``sampling_shift_ui`` (target 0.1 UI)
+        - +0.015 UI
+        - +0.042 UI
+        - +0.012 UI
+        - -0.007 UI
+      * - ``sampling_shift_grid_ui``
+        - +0.042 UI
+        - +0.073 UI
+        - +0.037 UI
+        - -0.053 UI
+
+   The tt figures come from ``signoff sim signoff/lane.toml lane --corner tt`` and ``lane_short``
+   at ``trtol`` 7, and the ss and ff ones from ``benches/lane.py --channel long --corner CORNER``
+   at ``trtol`` 14, on the same netlists. The 7 dB channel's first edges now meet 0.05 UI at every
+   corner. On the 2 dB channel the first edge comes 3.2 ps early, just past the target. The
+   ``clk_park`` deck, with no channel, shows the same 3.2 ps at the driver itself: about 1.7 ps
+   from leaving a part park, which the superposition includes, 0.6 ps from the serialiser's own
+   first edge and about 1.4 ps from the main pair's gates, which cross early on the first edge.
+   A higher park share would bring the 2 dB edge back but move the 7 dB one later, about
+   2.3 ps for each tenth of the swing against 0.7 ps on the 2 dB channel.
+

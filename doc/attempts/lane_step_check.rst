@@ -2,7 +2,7 @@ Step control of the lane runs
 =============================
 
 The lane runs use trapezoidal integration with the step clamped to 2 ps inside the running
-windows, ``reltol=1e-3`` and ``chgtol=1e-18``. The step check (``make lane-step``, which runs
+windows, ``reltol=1e-3``, ``chgtol=1e-18`` and ``trtol=14``. The step check (``make lane-step``, which runs
 ``benches/lane.py --step-check``) simulates the 96 UI first burst after SETTLE at each candidate
 step control and at the reference, gear with a 0.5 ps clamp. A candidate passes when the slicers
 take the same decisions as in the reference and the slicer-input eye is within 1 mV of it. Both
@@ -82,7 +82,7 @@ first correct bit was 20.4 UI at tt and 22.9 UI at ss in every run of a corner.
 Choice
 ------
 
-The bench keeps its control. A charge tolerance of 1e-17 saves a third of the time but moves the
+The bench kept its control then. A charge tolerance of 1e-17 saves a third of the time but moves the
 eye by 1.7 mV at tt, and a relative tolerance of 2e-3 saves a sixth and moves it by 1.1 mV at ss.
 Neither was run at ff.
 
@@ -91,3 +91,80 @@ Earlier, without junction capacitance, charge tolerances of 1e-16 and 1e-14 stop
 every device a run at 1e-16 passed the first 3 ns (``build/stall``, run by a script outside the
 bench), so the stall came from nodes that held almost no charge. It was not pursued further,
 because 1e-17 already misses the eye criterion.
+
+Truncation tolerance
+--------------------
+
+ngspice's ``trtol`` (7 by default) scales the local truncation error that sets the step. The
+check was run again with the receive clock path reworked for junction capacitance (D of 146 ps at
+tt), before the clock park pair, at ``trtol`` 7, 14 and 28. The codes came from the logic on
+each corner's plant, the same for every run of a corner. The reference stopped with "timestep too
+small" exactly at its final time, 1.5 cycles of the 2 GHz clock after the park, which lies on a
+bench clock edge, so the first burst now stops half a UI later. Its waveform was complete, and
+every run was judged again from its saved waveform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and control
+     - Points
+     - Seconds
+     - Decisions differing (of 72)
+     - Eye (mV)
+     - Eye against reference (mV)
+   * - tt, gear, 0.5 ps clamp (reference)
+     - 27 579
+     - 1 456
+     -
+     - 366.17
+     -
+   * - tt, trap, 2 ps, trtol 7
+     - 18 091
+     - 1 105
+     - 0
+     - 366.34
+     - 0.17
+   * - tt, trap, 2 ps, trtol 14
+     - 14 123
+     - 835
+     - 0
+     - 365.87
+     - 0.31
+   * - tt, trap, 2 ps, trtol 28
+     - 11 003
+     - 696
+     - 0
+     - 364.56
+     - 1.62
+   * - ss, gear, 0.5 ps clamp (reference)
+     - 21 469
+     - 964
+     -
+     - 240.05
+     -
+   * - ss, trap, 2 ps, trtol 7
+     - 13 032
+     - 720
+     - 0
+     - 240.06
+     - 0.01
+   * - ss, trap, 2 ps, trtol 14
+     - 10 431
+     - 608
+     - 0
+     - 239.17
+     - 0.88
+   * - ss, trap, 2 ps, trtol 28
+     - 8 481
+     - 506
+     - 0
+     - 237.54
+     - 2.51
+
+Commands: ``benches/lane.py --channel long --corner CORNER --step-check --step-cases
+bench,trap_trtol14,trap_trtol28`` with ``trtol`` 7 in the bench's control, run with eight
+simulators on the machine. The first correct bit of the first burst was 20.6 UI at tt and
+20.9 UI at ss in every run. The bench now runs at ``trtol`` 14, which takes the reference's
+decisions with the eye within 0.31 mV at tt and 0.88 mV at ss and saves 24% of the time at tt
+and 16% at ss. At 28 the eye moves by more than 1 mV at both corners. Neither was run at ff.
+

@@ -115,24 +115,27 @@ The block figures come from the block decks, run as
 | Driver header drop | 24.5 mV | 30.0 mV | 23.1 mV | `cml_driver` |
 | Driver differential swing, peak to peak | 298 mV | 270 mV | 329 mV | `cml_driver` |
 | Tail current dip during transitions (limit 10%) | 2.72% | 2.38% | 2.56% | `cml_driver_dip` |
+| Clock pads parked, share of the running swing (target 0.5 to 0.7) | 0.585 | 0.587 | 0.582 | `clk_park` |
+| Park pair gate crossings after the main pair's, rising edges | 1.00 ps | 1.95 ps | 0.33 ps | `clk_park` |
 | Loop tail gate at the operating point | 0.414 V | 0.418 V | 0.410 V | `cm_loop` |
 | Loop settling from a grounded tail gate, to 2 mV | 0.23 us | 0.39 us | 0.13 us | `cm_loop` |
 | Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.68 mV | -1.22 mV | -0.68 mV | `cm_loop_hold` |
 | Preamp DC gain | 3.18 | 2.48 | 3.56 | `preamp` |
 | Preamp current | 0.547 mA | 0.411 mA | 0.731 mA | `preamp` |
 | Preamp bandwidth (at least 12 GHz) | 70.4 GHz | 62.5 GHz | 82.5 GHz | `preamp` |
-| cml2cmos delay, code 8 | 44.6 ps | deck stops | 35.6 ps | `cml2cmos` |
-| cml2cmos park after enable | 356 ps | deck stops | 285 ps | `cml2cmos` |
-| Edges before the first forwarded edge, +-45 mV offset | 0 | deck stops | 0 | `cml2cmos` |
-| Input offset covered by the duty trim (at least 45 mV) | +68 / -74 mV | deck stops | +66 / -72 mV | `cml2cmos` |
-| Clock path delay D, deskew code 0 (plan 150 ps at tt) | 216 ps | deck stops | 166 ps | `clk_path` |
-| Clock path delay D, deskew code 63 | 348 ps | deck stops | 257 ps | `clk_path` |
-| Duty trim span of clk_buf, codes 0 to 31 | -14.4 / +14.1 ps | -24.0 / +22.5 ps | -8.7 / +8.6 ps | `clk_path` (tt, ff), `clk_buf` (ss) |
-| Sampling shift in the first 2 ns after a wake, code 63 (target 6 ps) | 3.2 ps | deck stops | 1.8 ps | `clk_path` |
-| Sampling shift with the die supply 35 mV low through the filter, code 63 | 19.8 ps | deck stops | 11.8 ps | `clk_path` |
-| Deskew line range, codes 0 to 63, fed through cml2cmos and clk_dist | 131 ps | deck stops | 90 ps | `deskew_line` |
-| Largest and smallest deskew step | 3.52 / 0.06 ps | deck stops | 2.13 / 0.12 ps | `deskew_line` |
-| Output duty, 45% and 55% input, codes 0, 31, 32, 63 (every edge passes) | 44.1 to 55.9% | deck stops | 44.6 to 55.4% | `deskew_line` |
+| cml2cmos delay, code 8 | 30.3 ps | 37.8 ps | 25.6 ps | `cml2cmos` |
+| cml2cmos park after enable (first forwarded edge 500 ps) | 313 ps | 445 ps | 249 ps | `cml2cmos` |
+| Edges before the first forwarded edge, +-45 mV offset | 0 | 0 | 0 | `cml2cmos` |
+| Input offset covered by the duty trim, 146 mV clock (at least 45 mV) | +62.8 / -61.2 mV | +71.1 / -72.0 mV | +61.0 / -58.1 mV | `cml2cmos` |
+| Clock path delay D, deskew code 0 (plan 150 ps at tt, 230 at ss) | 146 ps | 195 ps | 117 ps | `clk_path` |
+| Clock path delay D, deskew code 63 | 247 ps | 321 ps | 205 ps | `clk_path` |
+| Duty trim span of clk_buf, codes 0 to 31 (plan +-25 ps at ss) | -17.6 / +16.8 ps | -26.8 / +25.6 ps | -10.9 / +10.4 ps | `clk_buf` |
+| Sampling shift in the first 2 ns after a wake, code 63 (target 6 ps) | 2.2 ps | 2.4 ps | 1.9 ps | `clk_path` |
+| Sampling shift with the die supply 35 mV low through the filter, code 63 | 10.6 ps | 16.2 ps | 6.7 ps | `clk_path` |
+| Clock supply move from the path's own start, code 63 (target about 1 mV) | 0.75 mV | 0.67 mV | 0.97 mV | `clk_path` |
+| Deskew line range, codes 0 to 63, fed through cml2cmos and clk_dist | 100 ps | 125 ps | 87 ps | `deskew_line` |
+| Largest and smallest deskew step (plan 0 to 4 ps at ss) | 2.29 / 0.43 ps | 3.42 / 0.75 ps | 1.94 / 0.25 ps | `deskew_line` |
+| Output duty, 45% and 55% input, codes 0, 31, 32, 63 (every edge passes) | 44.8 to 56.3% | 43.1 to 61.8% | 44.6 to 55.4% | `deskew_line` |
 | Slicer resolve time, about 0.8 mV overdrive | 44.9 ps | 63.1 ps | 35.6 ps | `strongarm` |
 | Trim range at the slicer input (at least 104 mV, 4 sigma, at ss) | +-136 mV | +-122 mV | +-154 mV | `trim_dac` |
 | Largest trim step (limit 4 mV at ff) | 2.48 mV | 2.22 mV | 2.94 mV | `trim_dac` |
@@ -140,7 +143,7 @@ The block figures come from the block decks, run as
 | Light flip-flop clock to q | 18.4 ps | 25.8 ps | 14.2 ps | `dff_tspc` |
 | Deserialiser bit errors, 168 bits | 0 | 0 | 0 | `rx_deser` |
 | Deserialiser shift clock to q | 20.4 ps | 27.9 ps | 16.1 ps | `rx_deser` |
-| Largest duty-trim step of clk_buf (target 2 ps) | 1.09 ps | 1.68 ps | 0.68 ps | `clk_buf` |
+| Largest duty-trim step of clk_buf (target 2 ps) | 1.27 ps | 1.84 ps | 0.80 ps | `clk_buf` |
 
 Every block figure above was rerun with junction capacitance on every device, at each corner
 with `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER` on the decks and
