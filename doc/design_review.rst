@@ -295,21 +295,26 @@ junction and CI work covers, and the last column says what covers each now.
    * - M2
      - One CI run took 116 of 120 minutes, with about twenty simulators on eight cores.
      - high
-     - No more simulators at once than cores, lane runs first.
+     - No more simulators at once than cores, lane runs first, the step control chosen by the
+       step check.
      - ``benches/slots.py`` (tested in ``tests/test_slots.py``) holds every ngspice and Icarus run
        of every bench to one slot a core. ``.ci/run`` prints each bench's wall time and the whole
-       sign-off's. A clean-clone run took 63 minutes on 8 cores against 30 (pending ``lane_cost``).
+       sign-off's. The step check moved the lane runs to ``trtol`` 14
+       (``doc/attempts/lane_step_check.rst``). The clean-clone run of commit 4d1f78b took 39
+       minutes on 8 cores against 30 (pending ``lane_cost``, three attempts in
+       ``doc/attempts/lane_cost.rst``).
    * - M3
      - The first 32 UI after a wake were sampled 0.17 to 0.33 UI from the settled instant.
      - high
      - The shift measured edge by edge, the clock supply steady when the path starts, the first
        forwarded edges centred, D at most 150 ps at tt.
      - The lane prints ``sampling_shift_ui`` (each instant against the edge that made it) and
-       ``pad_clock_shift_ui`` (the forwarded edges themselves), ``doc/attempts/lane_sampling_shift.rst``.
-       With junctions the path's part was -0.057, -0.091 and -0.049 UI at tt, ss and ff and the
-       line's 0.159, 0.223 and 0.143 UI against 0.05 (pending ``lane_sampling_shift``). The ``clk_path`` deck gives D of
-       216 ps at code 0 at tt with junctions (pending ``clk_path_delay``), and the filter still
-       takes the path's own current step (pending ``clock_supply_step``).
+       ``pad_clock_shift_ui`` (the forwarded edges themselves). In the clean-clone CI run of
+       commit 4d1f78b the path's part was +0.015, +0.042 and +0.012 UI at tt, ss and ff and
+       -0.007 UI on the 2 dB channel, and the forwarded edges +0.037, +0.046, +0.033 and
+       -0.049 UI, with the clock pads parked at 0.585 of their swing by a park pair
+       (``doc/attempts/lane_sampling_shift.rst``). The ``clk_path`` deck gives D of 146 ps at
+       code 0 at tt and moves its supply 0.67 to 0.97 mV when the path starts from parked.
    * - M7
      - The clock runs that feed the plant drove the clock preamp from ideal sinusoids on an ideal
        supply and put the eye centre half a UI plus 5 ps after the crossing.
@@ -318,8 +323,8 @@ junction and CI work covers, and the last column says what covers each now.
      - ``benches/plant_figures.py`` drives the pads through 50 ohm at the model's clock amplitude,
        on lane_rx's filter, and takes the eye's centre from the model's pulse
        (``tests/test_lane_figures.py``). The lane prints each slicer's instant against its own best
-       phase (``sampling_phase_error_ps``, target 3 ps): -3.6, -9.8 and -2.0 ps at tt, ss and ff
-       (pending ``lane_settled_phase``).
+       phase (``sampling_phase_error_ps``, target 3 ps): -2.8, -10.6 and +2.7 ps at tt, ss and ff
+       and +4.2 ps on the 2 dB channel in the same CI run (pending ``lane_settled_phase``).
    * - M8
      - The deskew line was not monotonic and its largest step at ss was 5.89 ps.
      - medium
@@ -333,6 +338,6 @@ junction and CI work covers, and the last column says what covers each now.
        no first correct bit.
      - medium
      - Bits aligned as the lane bench aligns them, the first burst judged from its own enable.
-     - ``make lane-step`` at tt and ss, recorded in ``doc/attempts/lane_step_check.rst``: the
-       bench's control takes the reference's decisions with the eye within 0.23 and 0.30 mV.
-       The lane prints ``run0_first_burst_first_bit_ui``.
+     - ``make lane-step`` at tt and ss, recorded in ``doc/attempts/lane_step_check.rst``: at
+       ``trtol`` 14 the bench's control takes the reference's 72 decisions with the eye within
+       0.31 and 0.88 mV. The lane prints ``run0_first_burst_first_bit_ui``.

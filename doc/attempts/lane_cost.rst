@@ -34,3 +34,14 @@ Attempts
    made no progress past 206.6 ns for 11 minutes at full CPU, where the whole Sparse run took
    835 s, and it was stopped. KLU is not used.
 
+Where it stands
+---------------
+
+The clean-clone CI of commit 4d1f78b, at ``trtol`` 14, took 39 minutes, 38.6 of them in the
+sign-off. Eight lane runs side by side cost 5.8 to 6.7 CPU s a simulated UI at tt and ff and 3.9
+to 4.2 at ss, and the lane benches took 27 (ss) to 38 minutes (ff), 4 to 5.5 of them for their
+plants and codes. CI stays above its 30 minute target and within its 45 minute limit. Reaching 30
+would need the lane runs' CPU time cut by about a third again: fewer simulated UI a run (the
+96 UI first burst and the 56 UI around each wake), or KLU once its stall after the clock gating is
+understood.
+

@@ -141,10 +141,10 @@ Attempts
         - ff
         - 2 dB, tt
       * - ``pad_clock_shift_ui`` (target 0.05 UI)
-        - +0.036 UI
+        - +0.037 UI
         - +0.046 UI
         - +0.033 UI
-        - -0.051 UI
+        - -0.049 UI
       * - ``sampling_shift_ui`` (target 0.1 UI)
         - +0.015 UI
         - +0.042 UI
@@ -156,13 +156,14 @@ Attempts
         - +0.037 UI
         - -0.053 UI
 
-   The tt figures come from ``signoff sim signoff/lane.toml lane --corner tt`` and ``lane_short``
-   at ``trtol`` 7, and the ss and ff ones from ``benches/lane.py --channel long --corner CORNER``
-   at ``trtol`` 14, on the same netlists. The 7 dB channel's first edges now meet 0.05 UI at every
-   corner. On the 2 dB channel the first edge comes 3.2 ps early, just past the target. The
-   ``clk_park`` deck, with no channel, shows the same 3.2 ps at the driver itself: about 1.7 ps
-   from leaving a part park, which the superposition includes, 0.6 ps from the serialiser's own
-   first edge and about 1.4 ps from the main pair's gates, which cross early on the first edge.
-   A higher park share would bring the 2 dB edge back but move the 7 dB one later, about
-   2.3 ps for each tenth of the swing against 0.7 ps on the 2 dB channel.
-
+   The figures come from the clean-clone CI run of commit 4d1f78b (``signoff run
+   signoff/lane.toml``, the ``lane`` bench at each corner and ``lane_short`` at tt, ``trtol`` 14).
+   The forwarded clock's first edges now meet 0.05 UI at every corner on the 7 dB channel and on
+   the 2 dB channel, where the first edge comes 3.1 ps early. The same netlists at ``trtol`` 7
+   (``signoff sim signoff/lane.toml lane_short --corner tt``) gave -0.051 UI there, so that figure
+   sits within about 0.1 ps of its target. The ``clk_park`` deck, with no channel, shows 3.2 ps at
+   the driver itself: about 1.7 ps from leaving a part park, which the superposition includes,
+   0.6 ps from the serialiser's own first edge and about 1.4 ps from the main pair's gates, which
+   cross early on the first edge. A higher park share would give the 2 dB edge more margin but
+   move the 7 dB one later, about 2.3 ps for each tenth of the swing against 0.7 ps on the 2 dB
+   channel.

@@ -43,59 +43,58 @@ agreement at ss, which stands in `signoff/pending`. The 16 UI wake stretch goal 
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, 7 dB channel | 0 | 0 in 280 bits | 0 in 290 bits | 0 in 280 bits | transistors |
-| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 292 bits | | | transistors |
-| First correct bit after 1 us idle | 32 UI | 19.7 UI | 22.0 UI | 19.5 UI | transistors |
-| Idle current against active | 3% | 0.82% | 1.03% | 0.80% | transistors |
-| Supply droop, sixteen lanes waking | 35 mV | 10.8 mV | 8.7 mV | 13.5 mV | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.655 pJ/bit | | | transistors |
-| Model against transistors on eye height, 7 dB | 20% | 9.2% | 28.3%, not met | 2.5% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | 0.11% | | | model and transistors |
+| PRBS7 errors, 7 dB channel | 0 | 0 in 294 bits | 0 in 282 bits | 0 in 294 bits | transistors |
+| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 290 bits | | | transistors |
+| First correct bit after 1 us idle | 32 UI | 19.7 UI | 20.1 UI | 19.4 UI | transistors |
+| Idle current against active | 3% | 0.81% | 1.02% | 0.79% | transistors |
+| Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | 8.8 mV | 13.5 mV | transistors |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.662 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 7.8% | 26.2%, not met | 1.7% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 0.09% | | | model and transistors |
 | Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 305 mV | 215 mV | 349 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
 | Slicer residual offset after trim, worst of 8 seeds | 8 mV | 2.20 mV | 1.60 mV | 2.15 mV | transistors |
 | Slicer offset before trim, worst of 8 seeds (reported) | | 83.8 mV | 77.4 mV | 88.0 mV | transistors |
 | Failed checks in the logic bench | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
-| Wake within 16 UI (stretch) | 16 UI | 19.7 UI, not met | 22.0 UI, not met | 19.5 UI, not met | transistors |
+| Wake within 16 UI (stretch) | 16 UI | 19.7 UI, not met | 20.1 UI, not met | 19.4 UI, not met | transistors |
 
-Every transistor and slicer figure in the table comes from the clean-clone `.ci/run` of commit
-5d02c29 (`signoff run signoff/lane.toml`, the lane bench at tt, ss and ff, `lane_short` at tt and
-the slicer bench at each corner). In that run the blocks and logic benches hit their time limits
-while they waited for simulator slots behind the lane runs, so the model's eyes come from
-`signoff sim signoff/lane.toml blocks --corner CORNER` and the logic rows from
-`signoff sim signoff/lane.toml logic`, run on the same code afterwards. Each lane run simulates
-1 281 BSIM-CMG devices. Run 0 has a 96 UI first burst before its idle, judged from 8 UI before its
-clock release as a wake is. The two runs' PRBS phases continue one another, so every one of the 127
-PRBS7 patterns reached both slicers at every corner. The word boundary found in the first burst is
-the one found after the wake at tt, ff and on the 2 dB channel, but not at ss (`lane_word_alignment`
-in `signoff/pending`). Driving the lane's channel at each burst's tail gate voltage, the driver
-deck's tail current and swing match the lane's within 0.50, 1.65 and 0.80% at tt, ss and ff,
-and 0.57% on the 2 dB channel.
+Every figure in the table comes from the clean-clone `.ci/run` of commit 4d1f78b (`signoff run
+signoff/lane.toml`, the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
+logic benches). Each lane run simulates 1 385 BSIM-CMG devices. Run 0 has a 96 UI first burst
+before its idle, judged from 8 UI before its clock release as a wake is. The two runs' PRBS phases
+continue one another, so every one of the 127 PRBS7 patterns reached both slicers at every corner.
+The word boundary found in the first burst is the one found after the wake at every corner and on
+the 2 dB channel. At ss it used to move, because the receive clock path's park outlasted the
+first forwarded edge of a wake, while the first burst starts with the path already running (see
+`doc/design_notes.rst`). Driving the lane's channel at each burst's tail gate voltage, the driver
+deck's tail current and swing match the lane's within 0.39, 1.61 and 0.53% at tt, ss and ff, and
+0.55% on the 2 dB channel.
 
-The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 8, 19
-and 45 with duty trim 15 and dcc 6, 7 and 7 at tt, ss and ff, and deskew code 9, duty trim 15 and
-dcc 7 on the 2 dB channel. The lane prints each slicer's settled sampling instant, taken 5 ps (the
-plant's slicer aperture) ahead of its clock edge, against the best phase of its own eye. The worse
-slicer sits -3.6, -9.8 and -2.0 ps from it at tt, ss and ff against a 3 ps target
-(`lane_settled_phase`). At ss the even slicer samples 14 ps and the odd one 1.6 ps after their
-best phases, so the plant's even-to-odd spacing still differs from the lane's.
+The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 13, 17
+and 36 with duty trim 16, 15 and 15 and dcc 7, 8 and 7 at tt, ss and ff, and deskew code 14, duty
+trim 15 and dcc 7 on the 2 dB channel. The lane prints each slicer's settled sampling instant,
+taken 5 ps (the plant's slicer aperture) ahead of its clock edge, against the best phase of its
+own eye. The worse slicer sits -2.8, -10.6 and +2.7 ps from it at tt, ss and ff and +4.2 ps on the
+2 dB channel, against a 3 ps target (`lane_settled_phase`). At ss the even and odd slicers sample
+10.6 and 5.9 ps after their best phases, which the plant's clock runs do not show.
 
 The noiseless model eye is taken on each run's own bits and sampling instants, with each slicer's
-sampling phase and offset still fitted to that slicer's samples. Junction capacitance moved the
-agreement from 2.4, 19.4 and 0.63% to 9.2, 28.3 and 2.5% at tt, ss and ff. The
-statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and
-random data on both neighbour lines (`signoff sim signoff/lane.toml blocks --corner CORNER`).
+sampling phase and offset still fitted to that slicer's samples. The agreement is 7.8, 26.2 and
+1.7% at tt, ss and ff and 0.09% on the 2 dB channel. The statistical eyes are estimates at 1e-12
+that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both neighbour lines
+(the blocks bench of the same CI run).
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
-path's own part (`sampling_shift_ui`, target 0.1 UI) is -0.057, -0.091 and -0.049 UI at tt,
-ss and ff and -0.038 UI on the 2 dB channel. The forwarded edges themselves
-(`pad_clock_shift_ui`, target 0.05 UI) come 0.159, 0.223 and 0.143 UI from the settled pad clock
-on the 7 dB channel and 0.058 UI on the 2 dB one, because the clock line is parked at full
-differential before its release and the 7 dB line's slow tail moves its first crossings
-(`lane_sampling_shift`, `doc/attempts/lane_sampling_shift.rst`). In the lane the clock path's
-settled delay at the trained codes is 236, 492 and 232 ps at tt, ss and ff.
+path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.015, +0.042 and +0.012 UI at tt, ss
+and ff and -0.007 UI on the 2 dB channel. The forwarded edges themselves (`pad_clock_shift_ui`,
+target 0.05 UI) come +0.037, +0.046 and +0.033 UI from the settled pad clock on the 7 dB channel
+and -0.049 UI on the 2 dB one. The clock pads park at 0.585 of their running swing, held there by
+a quarter-size park pair that steers against the clock driver until the first clock cycle, where
+a park at full swing left the first edges 0.14 to 0.22 UI late on the 7 dB channel
+(`doc/attempts/lane_sampling_shift.rst`). The clock path's settled delay from the pads to the even
+slicer's instant at the trained codes is 166, 235 and 166 ps at tt, ss and ff.
 
 The slicer bench's trim words come from the logic on a plant fed with each seed's threshold at
 code +0 and the nominal trim range, both measured on transistors. The plant trims in equal steps
@@ -145,37 +144,34 @@ The block figures come from the block decks, run as
 | Deserialiser shift clock to q | 20.4 ps | 27.9 ps | 16.1 ps | `rx_deser` |
 | Largest duty-trim step of clk_buf (target 2 ps) | 1.27 ps | 1.84 ps | 0.80 ps | `clk_buf` |
 
-Every block figure above was rerun with junction capacitance on every device, at each corner
-with `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER` on the decks and
-netlists of commit 5d02c29 (the `clk_path` deck at tt on the same netlists a commit earlier).
-Junctions slowed every CMOS stage by about a quarter and left the driver, loop and preamp's DC
-figures as they were. The `tx_serializer` deck now runs at the lane's charge tolerance, because
-it stopped at the clock release with the default one. At ss the `cml2cmos`, `clk_path` and
-`deskew_line` decks stop on a measurement outside its window (`clock_path_decks_ss` in
-`signoff/pending`), while the ss lane trains and runs at deskew code 19. The deskew line is now
-monotonic at tt and ff. The `clk_path` deck's second shift holds the die supply 35 mV low through
-the filter for the whole run, so it is the settled delay change (the worse of ck_e and ck_o). At
-ff, 0.735 V and 105 C the `cm_loop_hold` deck gives -0.66 mV (`--corner ff --temp 105 --vdd 0.735`).
+Every block figure above was run with junction capacitance on every device, at each corner with
+`python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`. The receive clock path's
+rows (`cml2cmos`, `clk_path`, `deskew_line`, `clk_buf`) and the `clk_park` rows come from the
+netlists of commit 4d1f78b, the others from those of commit 5d02c29, whose cells they share (the
+predriver's new size parameter leaves its default fins as they were, and the `cml_driver` deck
+prints the same figures). Junctions slowed every CMOS stage by about a quarter and left the
+driver, loop and preamp's DC figures as they were. The `tx_serializer` deck runs at the lane's
+charge tolerance, because it stopped at the clock release with the default one. The clock path
+was reworked for junctions (`doc/design_notes.rst`), so every clock-path deck runs at ss again and
+D at code 0 meets the plan's 150 ps at tt. The `clk_path` deck's second shift holds the die supply
+35 mV low through the filter for the whole run, so it is the settled delay change (the worse of
+ck_e and ck_o). Its supply move starts the path from parked on a quiet die supply, and the 1.2 ohm
+and 1.8 nF filter that holds it under 1 mV is about as large as the die's own 3 nF. At ff, 0.735 V
+and 105 C the `cm_loop_hold` deck gives -0.66 mV (`--corner ff --temp 105 --vdd 0.735`).
 
 The channel figures come from `python channel/stripline.py --report`. The 7 dB channel is
 27.9 mm long with 178.5 ps of flight and 7.00 dB of loss at 8 GHz in the scikit-rf model (7.06 dB
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
 CI on a clean clone starts every bench at once on 8 cores, and the simulator slots keep eight
-simulators running. A clean-clone `.ci/run` of commit 5d02c29 with an empty HOME took 63 minutes,
-62.5 of them in the sign-off, and ended `SIGNOFF FAIL`. The blocks and logic benches had waited
-for slots behind the eight lane runs until their 10 and 30 minute limits, so the logic fault's
-rerun found the bench failing without the fault too, and the ss agreement row missed its limit.
-The short benches now take their slots beside the lanes' plants, every bench's limit covers its
-wait, and the agreement row stands in `signoff/pending`. That commit has not had a whole CI run
-of its own. Its blocks and logic benches were run on their own as named above, and the logic fault
-was caught on a patched copy.
-
-The lane runs hold CI's time. Alone a tt lane run costs about 5 CPU s a simulated UI, but with
-eight side by side each cost 7.9 to 9.1 CPU s a UI at tt and ff (4.9 to 5.3 at ss). Each run
-simulates about 250 UI, so the ff lane bench took 51 minutes, 6 of them for its plant and codes,
-and the slicer bench's runs came after it. The runs' 16 000 CPU s of the run's 22 000 are the
-reason CI does not reach 30 minutes (`lane_cost` in `signoff/pending`).
+simulators running, lane runs first. A clean-clone `.ci/run` of commit 4d1f78b with an empty HOME
+took 39 minutes, 38.6 of them in the sign-off, and ended `SIGNOFF OPEN` with every open item on
+the pending list. The lane benches took 27 to 38 minutes each (ss the shortest, ff the longest),
+4 to 5.5 of them for their plants and codes, and the slicer benches, whose runs come after the
+lanes', ended with them. With eight runs side by side a lane run costs 5.8 to 6.7 CPU s a
+simulated UI at tt and ff and 3.9 to 4.2 at ss, at the step check's `trtol` of 14. Each run
+simulates about 260 UI, so the lane runs are still the reason CI does not reach 30 minutes
+(`lane_cost` in `signoff/pending`, `doc/attempts/lane_cost.rst`).
 
 ## Logic
 
