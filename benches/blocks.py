@@ -367,20 +367,6 @@ def plot_eye(runs, path, corner, channel="long"):
     plt.close(figure)
 
 
-def lane_agreement(channel, corner, folder, bits, decided, samples, wire="0.15f"):
-    """eye_error_pct and its parts for a transistor lane run, from this corner's own pulse run.
-
-    bits are every bit the lane sent on its UI grid (0/1), decided the index in bits of the bit
-    each slicer-input sample decides, samples the transistor slicer input (dp - dn, V) at the
-    lane's sampling instants. Neighbour crosstalk is left out of the model side here, because
-    the neighbours' bits sit on another latency than the victim's.
-    """
-    pulses, cpu, wall = pulse_run(channel, corner, folder, wire)
-    figures = eye.eye_error_pct(pulses["victim"], bits, decided, samples, preamp=pulses["preamp"])
-    figures["model_pulse_cpu_s"] = cpu
-    return figures
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))

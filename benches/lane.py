@@ -19,6 +19,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 from plant_figures import (APERTURE, DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties,  # noqa: E402
                            find_codes, measure_plant, plant_lines)
+from plant import LanePlant  # noqa: E402
 import slots  # noqa: E402
 import spice  # noqa: E402
 from model import eye  # noqa: E402
@@ -40,6 +41,9 @@ TAIL = 24
 # The first burst is long enough for the word search, which skips the deserialiser's first 32
 # bits, so the word boundary is compared across the wake
 FIRST_BITS = 96
+
+# Hold between the end of a refresh and the wake in a run that ends its idle with a refresh
+REFRESH_HOLD = 0.5e-6
 
 # The clock gates release this many UI after the transmit enable, and the first burst after SETTLE
 # is judged as if its enable came as long before its release
@@ -88,6 +92,7 @@ class Plan:
     clamp: float = STEP.clamp
     coarse: float = 1e-9
     first_only: bool = False
+    refresh: float = 0.0
     times: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -103,6 +108,12 @@ class Plan:
         else:
             t["gate"] = t["off"] = t["park"] = self.settle
         t["wake"] = t["off"] + round(self.idle / T2) * T2
+        if self.refresh:
+            # the last refresh before the wake, then a short hold
+            t["refresh_off"] = t["wake"] - round(REFRESH_HOLD / T2) * T2
+            t["refresh_on"] = t["refresh_off"] - round(self.refresh / T2) * T2
+            if t["refresh_on"] < t["park"] + 150e-9:
+                raise ValueError("the idle must hold the refresh, the hold after it and 150 ns of parked idle")
         t["unpark"] = t["wake"] - self.lead
         t["rx_on"] = t["wake"] + self.flight
         t["release2"] = t["wake"] + RELEASE_UI * UI
@@ -125,8 +136,12 @@ class Plan:
             parts["first_burst"] = (t["release1"] - self.lead, t["park"])
         if self.first_only:
             return parts
-        parts.update({"parked_idle": (t["park"], t["unpark"]), "running_idle": (t["unpark"], t["wake"]),
-                      "wake": (t["wake"], t["end"])})
+        if self.refresh:
+            parts.update({"parked_idle": (t["park"], t["refresh_on"]), "refresh": (t["refresh_on"], t["refresh_off"]),
+                          "hold": (t["refresh_off"], t["unpark"])})
+        else:
+            parts["parked_idle"] = (t["park"], t["unpark"])
+        parts.update({"running_idle": (t["unpark"], t["wake"]), "wake": (t["wake"], t["end"])})
         return parts
 
 
@@ -228,9 +243,10 @@ def neighbour_line(plan, seed, vcm, swing, name, node):
 def controls(plan):
     t = plan.times
     release = [(t["release1"] + EN_DELAY, 1), (t["gate"] + EN_DELAY, 0)] if plan.first_bits else []
+    refresh = [(t["refresh_on"], 1), (t["refresh_off"], 0)] if plan.refresh else []
     return {
-        "tx_en": [(0.0, 1), (t["off"], 0), (t["wake"], 1)],
-        "tx_en_b": [(0.0, 0), (t["off"], 1), (t["wake"], 0)],
+        "tx_en": [(0.0, 1), (t["off"], 0), *refresh, (t["wake"], 1)],
+        "tx_en_b": [(0.0, 0), (t["off"], 1), *[(moment, 1 - level) for moment, level in refresh], (t["wake"], 0)],
         "ck_en": [(0.0, 0), *release, (t["release2"] + EN_DELAY, 1)],
         "rx_en": [(0.0, 0), (RX_START, 1), (t["off"], 0), (t["rx_on"], 1)],
     }
@@ -341,6 +357,9 @@ def word_bits(wave, vdd, start, stop):
 
 PAD_CLOCK_BIAS = 0.5
 
+# phases at which the transistor eye's tallest point is sought for the model agreement
+FINE_OFFSETS = np.linspace(-UI / 2, UI / 2, 201)
+
 
 def pad_clock(wave, start, stop):
     """Rising and falling crossings of the forwarded clock at the receive pads."""
@@ -414,20 +433,27 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     diff = wave["v(xrx.dp)"] - wave["v(xrx.dn)"]
     settled_samples = measure.sample(wave["time"], diff, instants[settled])
     figures["eye_mv"] = 1e3 * measure.eye_height(settled_samples, expected[settled])
-    if record is not None:
-        record["decided"] = first_slot_bit + lag + np.flatnonzero(settled)
-        record["samples"] = settled_samples
-        record["slicers"] = slicers[settled]
     offsets = np.linspace(-UI / 2, UI / 2, 41)
-    inside = (instants + offsets[0] > wave["time"][0]) & (instants + offsets[-1] < wave["time"][-1]) & settled
+    inside = (instants - UI / 2 > wave["time"][0]) & (instants + UI / 2 < wave["time"][-1]) & settled
     heights = measure.eye_scan(wave["time"], diff, instants[inside], expected[inside], offsets)
     figures["best_phase_ps"] = 1e12 * measure.best_phase(offsets, heights)
     figures["best_eye_mv"] = 1e3 * float(np.max(heights))
     # each slicer's settled instant against the best phase of its own eye
+    best_samples = np.empty(np.count_nonzero(inside))
     for slicer, name in ((0, "even"), (1, "odd")):
         mine = inside & (slicers == slicer)
         own = measure.eye_scan(wave["time"], diff, instants[mine], expected[mine], offsets)
         figures[f"best_phase_{name}_ps"] = 1e12 * measure.best_phase(offsets, own)
+        fine = measure.eye_scan(wave["time"], diff, instants[mine], expected[mine], FINE_OFFSETS)
+        tallest = FINE_OFFSETS[int(np.argmax(fine))]
+        best_samples[slicers[inside] == slicer] = measure.sample(wave["time"], diff, instants[mine] + tallest)
+    if record is not None:
+        # the model is judged on the same bits at the transistor eye's best phase of each slicer, and
+        # on the same bits at the lane's own instants
+        record["decided"] = first_slot_bit + lag + np.flatnonzero(inside)
+        record["samples"] = measure.sample(wave["time"], diff, instants[inside])
+        record["best_samples"] = best_samples
+        record["slicers"] = slicers[inside]
     figures["best_phase_worst_ps"] = max(figures["best_phase_even_ps"], figures["best_phase_odd_ps"], key=abs)
     # The plant takes a slicer to sample an aperture ahead of its clock edge, so its instant lies on
     # the best phase when that comes an aperture before the edge
@@ -452,6 +478,7 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
 
 SUPPLIES = (("v(die_tx)", "i(vs_txd)"), ("v(die_tx)", "i(vs_txc)"), ("v(die_rx)", "i(vs_rxd)"), ("v(die_rx)", "i(vs_rxc)"))
 HEADER_NODE = "v(xtx.xdrv.hdr)"
+REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "lane_group.sv"
 
 
 def driver_figures(wave, window, rscale):
@@ -530,12 +557,37 @@ def driver_match(lane_figures, reference):
     return worst
 
 
-def supply_figures(wave, plan, vdd):
+def register_defaults(path=REGISTERS, names=("hold_limit", "refresh_limit")):
+    """Reset values of the named registers, read from the logic's own reset branch."""
+    text = Path(path).read_text()
+    values = {}
+    for name in names:
+        found = re.findall(rf"\b{name}\s*<=\s*\d+'d([0-9_]+)\s*;", text)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} reset values for {name}, expected one")
+        values[name] = int(found[0].replace("_", ""))
+    return values
+
+
+def refresh_duty(defaults):
+    """Share of the time spent in REFRESH when the lane idles from one refresh to the next."""
+    hold, refresh = defaults["hold_limit"], defaults["refresh_limit"]
+    if hold <= 0 or refresh <= 0:
+        raise ValueError(f"hold {hold} and refresh {refresh} cycles must both be positive")
+    return refresh / (hold + refresh)
+
+
+def supply_figures(wave, plan, vdd, duty=None):
+    """Energy, active and idle currents, and droop. REFRESH runs the transmit side with its clock
+    gates parked, as the settle does, so the refresh current is the transmit supplies' current at the
+    end of the settle, and the idle figure adds it at the refresh duty of the register defaults."""
+    duty = refresh_duty(register_defaults()) if duty is None else duty
     t = plan.times
     time_axis = wave["time"]
     active = (t["release2"] + 64 * UI, t["end"])
     running_idle = (t["unpark"] + 0.1e-9, t["wake"] - 0.05e-9)
-    parked_idle = (t["park"] + 100e-9, t["unpark"] - 1e-9)
+    parked_idle = (t["park"] + 100e-9, (t["refresh_on"] if plan.refresh else t["unpark"]) - 1e-9)
+    settled = t["release1"] - plan.lead if plan.first_bits else t["off"]
     total = sum(wave[current] for _, current in SUPPLIES)
     figures = {}
     joules = measure.energy_per_bit(time_axis, [wave[current] for _, current in SUPPLIES],
@@ -545,7 +597,12 @@ def supply_figures(wave, plan, vdd):
     figures["active_ma"] = active_current * 1e3
     figures["idle_ua"] = measure.average(time_axis, total, *running_idle) * 1e6
     figures["idle_parked_ua"] = measure.average(time_axis, total, *parked_idle) * 1e6
-    figures["idle_pct"] = measure.idle_percent(max(figures["idle_ua"], figures["idle_parked_ua"]) * 1e-6, active_current)
+    refresh = measure.average(time_axis, wave["i(vs_txd)"] + wave["i(vs_txc)"], settled - 20e-9, settled)
+    figures["refresh_ma"] = refresh * 1e3
+    figures["refresh_duty_pct"] = 100 * duty
+    figures["idle_refresh_ua"] = refresh * duty * 1e6
+    idle = max(figures["idle_ua"], figures["idle_parked_ua"]) + figures["idle_refresh_ua"]
+    figures["idle_pct"] = measure.idle_percent(idle * 1e-6, active_current)
     droops = []
     for die in ("v(die_tx)", "v(die_rx)"):
         reference = measure.average(time_axis, wave[die], t["wake"] - 2e-9, t["wake"])
@@ -556,6 +613,16 @@ def supply_figures(wave, plan, vdd):
 
 
 CODE_NAMES = ("trim_even", "trim_odd", "dcc", "skew", "duty")
+
+
+def codes_phases(pulses, plant, codes):
+    """Model phase of each slicer where the trained codes sample: the model's eye centre plus the
+    plant's sampling error at the codes (the forwarded clock's crossing and the clock path's delay
+    at the code, from its clock runs)."""
+    neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
+    centre = eye.open_centre(eye.statistical_eye(pulses["victim"], neighbours, preamp=pulses["preamp"], span=UI))
+    errors = LanePlant.from_figures(plant).phase_errors(0, codes["skew"], codes["duty"], codes["dcc"])
+    return [centre + 1e-12 * error for error in errors]
 
 
 def given_codes(text):
@@ -571,7 +638,7 @@ def given_codes(text):
 MIN_FIRST_SHARE = 40
 
 
-def run_plans(count, flight, bits, idle, settle, first_bits=None):
+def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0):
     """Plans of the runs that together judge the bits: the first carries a first burst, and their
     PRBS phases continue one another so that the runs together cover consecutive PRBS bits.
 
@@ -585,7 +652,8 @@ def run_plans(count, flight, bits, idle, settle, first_bits=None):
     shares = [first] + [rest] * (count - 1)
     plans, start = [], 0
     for index, share in enumerate(shares):
-        plan = Plan(flight, settle=settle, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share)
+        plan = Plan(flight, settle=settle, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share,
+                    refresh=refresh)
         first_judged = int(round(plan.times["wake"] / UI)) + JUDGE_FROM - LATENCY_UI
         plan.shift = (start - first_judged) % measure.PRBS7_PERIOD
         plans.append(plan)
@@ -656,6 +724,12 @@ def one_run(job):
     figures["settle_tailg_mv"] = 1e3 * measure.average(wave["time"], wave["v(xtx.tailg)"], settled - 20e-9, settled)
     figures["settle_tailg_drift_mv"] = figures["settle_tailg_mv"] - 1e3 * measure.average(
         wave["time"], wave["v(xtx.tailg)"], 10e-9, 30e-9)
+    if plan.refresh:
+        # the tail gate that the refresh leaves, against the settled loop's, and its hold to the wake
+        end = measure.average(wave["time"], wave["v(xtx.tailg)"], t["refresh_off"] - 20e-9, t["refresh_off"])
+        held = measure.average(wave["time"], wave["v(xtx.tailg)"], t["unpark"] - 20e-9, t["unpark"])
+        figures["refresh_tailg_error_mv"] = 1e3 * end - figures["settle_tailg_mv"]
+        figures["hold_tailg_droop_mv"] = 1e3 * (held - end)
     return index, figures, seen, record
 
 
@@ -787,6 +861,7 @@ def main():
     parser.add_argument("--idle", type=float, default=1e-6, help="parked idle, seconds")
     parser.add_argument("--settle", type=float, default=Plan(0).settle, help="settling with the phases parked, seconds")
     parser.add_argument("--first-bits", type=int, default=FIRST_BITS, help="first burst of the first run, UI")
+    parser.add_argument("--refresh", type=float, default=0.0, help="a refresh of this many seconds ends the idle")
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
     parser.add_argument("--step-check", action="store_true", help="first burst at each candidate step control against the reference")
@@ -821,7 +896,8 @@ def main():
         codes, plant = find_codes(corner, folder, args.wire, pulses, measured)
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     codes_s = time.time() - started
-    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits)
+    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits,
+                      args.refresh)
     jobs = [(index, plan, args.channel, corner, codes, str(folder), STEP, args.wire, args.reuse)
             for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
@@ -850,15 +926,30 @@ def main():
         figures[f"{label}_deck_swing_mv"] = reference["swing_mv"]
     figures["driver_match_pct"] = max(matches, key=abs)
 
-    # noiseless model eye on each run's own bits and sampling instants
-    agreements = []
+    # noiseless model eye on each run's own bits: both eyes at their best phases, then the model
+    # where the codes sample against the lane's own decisions
+    phases = codes_phases(pulses, plant, codes) if plant else None
+    agreements, at_codes = [], []
     for index, _, _, record in sorted(results, key=lambda item: item[0]):
-        agreement = eye.eye_error_pct(pulses["victim"], record["bits"], record["decided"], record["samples"],
+        agreement = eye.eye_error_pct(pulses["victim"], record["bits"], record["decided"], record["best_samples"],
                                       preamp=pulses["preamp"], slicers=record["slicers"])
         agreements.append(agreement["eye_error_pct"])
-        for key in ("model_eye_mv", "transistor_eye_mv", "model_phase_ps", "model_phase_spread_ps", "model_rms_error_mv"):
-            figures[f"run{index}_{key}"] = agreement[key]
+        for key, value in agreement.items():
+            if key != "eye_error_pct":
+                figures[f"run{index}_{key}"] = value
+        if phases is None:
+            continue
+        coded = eye.eye_error_pct(pulses["victim"], record["bits"], record["decided"], record["samples"],
+                                  preamp=pulses["preamp"], slicers=record["slicers"], phases=phases)
+        at_codes.append(coded["eye_error_pct"])
+        figures[f"run{index}_codes_model_eye_mv"] = coded["model_eye_mv"]
+        figures[f"run{index}_codes_transistor_eye_mv"] = coded["transistor_eye_mv"]
     figures["eye_error_pct"] = max(agreements)
+    if phases is None:
+        print("codes_eye_error_pct: not computed, because the codes were given and no plant was measured")
+    else:
+        figures["codes_model_phase_even_ps"], figures["codes_model_phase_odd_ps"] = (1e12 * phase for phase in phases)
+        figures["codes_eye_error_pct"] = max(at_codes)
     for index, run in enumerate(runs):
         for key, value in run.items():
             figures[f"run{index}_{key}"] = value

@@ -296,28 +296,27 @@ def eye_height(samples, bits):
     return float(ones.min() - zeros.max())
 
 
-def fit_phase(time, output, decided, samples, ui, start, stop, step=PHASE_STEP):
-    """Sampling phase and offset that bring the model's samples closest to the transistor samples."""
+def best_phase_eye(time, output, bits, decided, ui, start, stop, step=PHASE_STEP):
+    """Phase with the tallest eye of the model's samples of the decided bits, and that eye (V)."""
     best = None
     for phase in np.arange(start, stop, step):
-        model = np.interp(decided * ui + phase, time, output)
-        offset = float(np.mean(samples - model))
-        error = float(np.sqrt(np.mean((samples - model - offset) ** 2)))
-        if best is None or error < best[0]:
-            best = (error, phase, offset)
-    return best[1], best[2], best[0]
+        height = eye_height(np.interp(decided * ui + phase, time, output), bits[decided])
+        if best is None or height > best[1]:
+            best = (float(phase), height)
+    return best
 
 
-def eye_error_pct(pulse, bits, decided, samples, preamp=None, slicers=None):
+def eye_error_pct(pulse, bits, decided, samples, preamp=None, slicers=None, phases=None):
     """Noiseless model eye on a transistor run's own bits against that run's eye at the slicer input.
 
     pulse is the victim Pulse at the run's corner (at the pads when a preamp is given, else at the
     slicer input), bits every bit sent (0/1, UI order), decided the index in bits of the bit each
-    sample decides, samples the transistor slicer input (V) at its sampling instants. The model's
-    sampling phase and offset are those that fit the transistor samples best, which stands in for
-    the run's deskew code and trim, because the model holds no clock path. With slicers (the
-    slicer of each sample) each slicer gets its own phase and offset, as each has its own clock
-    phase and trim in the lane.
+    sample decides, samples the transistor slicer input (V) of those bits. With slicers (the slicer
+    of each sample) each slicer is read at its own phase. Nothing of the transistor run goes into
+    the model: with phases None each slicer's model phase is the one that opens the model's own
+    eye widest, so samples should then be the transistor's at each slicer's best phase. phases
+    (one per slicer, seconds after a bit's launch) reads the model where the trained codes sample
+    instead, against the transistor samples at their own instants.
     """
     pulse = _pulse("pulse", pulse)
     bits = _bits("bits", bits)
@@ -342,26 +341,34 @@ def eye_error_pct(pulse, bits, decided, samples, preamp=None, slicers=None):
     slicers = np.asarray(slicers)
     if slicers.shape != decided.shape:
         raise ValueError(f"slicers must name the slicer of each of the {decided.size} samples")
+    names = np.unique(slicers)
+    if phases is not None:
+        phases = np.asarray(phases, dtype=float)
+        if phases.shape != (int(names.max()) + 1,) or not np.all(np.isfinite(phases)):
+            raise ValueError(f"phases must give one finite phase for each of slicers 0 to {names.max()}")
 
     time, pads = waveform(pulse, bits)
     output = (preamp or linear()).apply(pads, time[1] - time[0])
     model = np.empty_like(samples)
-    phases, squares = [], 0.0
-    for slicer in np.unique(slicers):
+    chosen = []
+    for slicer in names:
         mine = slicers == slicer
         if np.count_nonzero(mine) < 8:
             raise ValueError(f"slicer {slicer} has fewer than eight samples")
-        phase, offset, rms = fit_phase(time, output, decided[mine], samples[mine], pulse.ui, pulse.time[0],
-                                       pulse.time[-1] - pulse.ui)
-        model[mine] = np.interp(decided[mine] * pulse.ui + phase, time, output) + offset
-        phases.append(phase)
-        squares += rms ** 2 * np.count_nonzero(mine)
+        if phases is None:
+            phase, _ = best_phase_eye(time, output, bits, decided[mine], pulse.ui, pulse.time[0],
+                                      pulse.time[-1] - pulse.ui)
+        else:
+            phase = float(phases[slicer])
+        model[mine] = np.interp(decided[mine] * pulse.ui + phase, time, output)
+        chosen.append(phase)
     height = eye_height(model, bits[decided])
-    return {
+    figures = {
         "eye_error_pct": 100 * abs(height - transistor) / transistor,
         "model_eye_mv": 1e3 * height,
         "transistor_eye_mv": 1e3 * transistor,
-        "model_phase_ps": 1e12 * phases[0],
-        "model_phase_spread_ps": 1e12 * (max(phases) - min(phases)),
-        "model_rms_error_mv": 1e3 * np.sqrt(squares / decided.size),
+        "model_phase_ps": 1e12 * chosen[0],
     }
+    if len(chosen) > 1:
+        figures["model_phase_odd_ps"] = 1e12 * chosen[1]
+    return figures

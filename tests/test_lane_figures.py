@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
+import measure  # noqa: E402
 import plant_figures  # noqa: E402
 import spice  # noqa: E402
 from model import preamp as preamp_model  # noqa: E402
@@ -359,7 +360,7 @@ def supply_wave(plan, running_ua, parked_ua, tx_dip, rx_dip):
 @pytest.mark.parametrize("running_ua, parked_ua, tx_dip, rx_dip", [(60.0, 40.0, 0.03, 0.02), (40.0, 60.0, 0.02, 0.03)])
 def test_supply_figures_worst_of_each_pair(running_ua, parked_ua, tx_dip, rx_dip):
     plan = supply_plan()
-    figures = lane.supply_figures(supply_wave(plan, running_ua, parked_ua, tx_dip, rx_dip), plan, VDD)
+    figures = lane.supply_figures(supply_wave(plan, running_ua, parked_ua, tx_dip, rx_dip), plan, VDD, duty=0.002)
     assert figures["droop_tx_mv"] == pytest.approx(1e3 * tx_dip)
     assert figures["droop_rx_mv"] == pytest.approx(1e3 * rx_dip)
     assert figures["droop_mv"] == pytest.approx(30.0)
@@ -368,7 +369,32 @@ def test_supply_figures_worst_of_each_pair(running_ua, parked_ua, tx_dip, rx_dip
     assert figures["active_ma"] == pytest.approx(8.5)
     assert figures["idle_ua"] == pytest.approx(running_ua)
     assert figures["idle_parked_ua"] == pytest.approx(parked_ua)
-    assert figures["idle_pct"] == pytest.approx(100 * 60e-6 / 8.5e-3)
+    # refresh: the transmit supplies' 5 mA at the settle's end for 0.2% of the time
+    assert figures["refresh_ma"] == pytest.approx(5.0)
+    assert figures["idle_refresh_ua"] == pytest.approx(10.0)
+    assert figures["idle_pct"] == pytest.approx(100 * 70e-6 / 8.5e-3)
+
+
+def test_register_defaults_and_refresh_duty(tmp_path):
+    rtl = tmp_path / "group.sv"
+    rtl.write_text("      hold_limit     <= 20'd1_000_000;  // note\n      refresh_limit  <= 20'd2000;\n"
+                   "          8'h07: hold_limit    <= reg_write_data[19:0];\n")
+    defaults = lane.register_defaults(rtl)
+    assert defaults == {"hold_limit": 1000000, "refresh_limit": 2000}
+    assert lane.refresh_duty(defaults) == pytest.approx(2000 / 1002000)
+    assert lane.refresh_duty({"hold_limit": 2000, "refresh_limit": 1000000}) == pytest.approx(1000000 / 1002000)
+    rtl.write_text("      refresh_limit  <= 20'd2000;\n")
+    with pytest.raises(ValueError):
+        lane.register_defaults(rtl)
+    rtl.write_text("hold_limit <= 20'd5;\nhold_limit <= 20'd6;\nrefresh_limit <= 20'd2;\n")
+    with pytest.raises(ValueError):
+        lane.register_defaults(rtl)
+    with pytest.raises(FileNotFoundError):
+        lane.register_defaults(tmp_path / "missing.sv")
+    with pytest.raises(ValueError):
+        lane.refresh_duty({"hold_limit": 0, "refresh_limit": 2000})
+    # the logic's own defaults parse
+    assert set(lane.register_defaults()) == {"hold_limit", "refresh_limit"}
 
 
 def test_supply_figures_rejects():
@@ -706,3 +732,51 @@ def test_forwarded_clock_rejects_a_silent_line():
     silent = Pulse(np.arange(0, 40 * UI, 0.25e-12), np.zeros(int(round(40 * UI / 0.25e-12))), UI)
     with pytest.raises(ValueError):
         plant_figures.forwarded_clock({"victim": silent, "preamp": preamp_model.linear()})
+
+
+@pytest.mark.parametrize("odd_late", [3.125e-12, -3.125e-12])
+def test_burst_record_holds_each_slicers_tallest_eye(odd_late):
+    # the model agreement takes each slicer at the top of its own eye, the codes figure at the instants
+    wave, stream, release, stop = burst(odd_late=odd_late)
+    record = {"bits": stream.bits}
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop, record=record)
+    bits = stream.bits[record["decided"]]
+    opening = 1e3 * (0.045 + 0.025)
+    assert 1e3 * measure.eye_height(record["best_samples"], bits) == pytest.approx(opening, rel=0.02)
+    assert 1e3 * measure.eye_height(record["samples"], bits) < opening - 5
+    assert record["samples"].shape == record["best_samples"].shape == record["slicers"].shape
+
+
+@pytest.mark.parametrize("skew_code, even_ps, odd_ps", [(32, 10.0, 10.0), (16, -10.0, -5.0)])
+def test_codes_phases_are_the_model_centre_plus_the_plants_error(skew_code, even_ps, odd_ps):
+    # skew table -30, 10, 40 ps at codes 0, 32, 63 and a 62.5 ps spacing. At code 16 the dcc of 10
+    # moves the odd slicer 5 ps later, to 57.5 ps, which lies 5 ps ahead of the next bit's centre
+    times = np.arange(0.0, 1.2e-9, 0.5e-12)
+    volts = 0.4 * np.clip(1 - np.abs(times - 100e-12) / 40e-12, 0, None)
+    pulses = {"victim": Pulse(times, volts, UI), "preamp": None}
+    lanes = [{"offset_even_mv": 0.0, "offset_odd_mv": 0.0, "skew_codes": [0, 32, 63],
+              "skew_ps": [-30.0, 10.0, 40.0], "spacing_ps": 62.5} for _ in range(16)]
+    plant = {"corner": "tt", "ui_ps": 62.5, "trim_range_mv": 107.0, "slicer_noise_mv": 1.5, "jitter_ps": 1.0,
+             "eye_half_width_ps": 16.0, "dcc_step_ps": 2.5, "dcl_step_ps": 1.0, "lanes": lanes}
+    dcc = 8 if skew_code == 32 else 10
+    codes = {"skew": skew_code, "duty": 16, "dcc": dcc}
+    centre = lane.eye.open_centre(lane.eye.statistical_eye(pulses["victim"], [], preamp=None, span=UI))
+    even, odd = lane.codes_phases(pulses, plant, codes)
+    assert 1e12 * (even - centre) == pytest.approx(even_ps, abs=1e-6)
+    assert 1e12 * (odd - centre) == pytest.approx(odd_ps, abs=1e-6)
+
+
+def test_refresh_plan():
+    plan = lane.Plan(180e-12, settle=100e-9, idle=3e-6, refresh=2e-6)
+    t = plan.times
+    assert t["wake"] - t["refresh_off"] == pytest.approx(lane.REFRESH_HOLD)
+    assert t["refresh_off"] - t["refresh_on"] == pytest.approx(2e-6)
+    enables = lane.controls(plan)
+    assert enables["tx_en"] == [(0.0, 1), (t["off"], 0), (t["refresh_on"], 1), (t["refresh_off"], 0), (t["wake"], 1)]
+    assert [level for _, level in enables["tx_en_b"]] == [0, 1, 0, 1, 0]
+    assert list(plan.segments()) == ["settle", "parked_idle", "refresh", "hold", "running_idle", "wake"]
+    # no refresh: no refresh segment, one enable
+    plain = lane.Plan(180e-12, settle=100e-9, idle=3e-6)
+    assert "refresh_on" not in plain.times and len(lane.controls(plain)["tx_en"]) == 3
+    with pytest.raises(ValueError):
+        lane.Plan(180e-12, settle=100e-9, idle=2.5e-6, refresh=2e-6)

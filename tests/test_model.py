@@ -316,23 +316,41 @@ def load_case(path):
     return time, slicer, lone, ui, pad_pulse, slicer_pulse, curve, bits, decided, best
 
 
-def case_agreement(path, late=0.0):
-    """Model eye error on a stored transistor case, sampled at the transistor eye's best phase plus `late`."""
+def case_agreement(path, late=0.0, model_late=None):
+    """Model eye error on a stored transistor case sampled at the transistor eye's best phase plus `late`.
+
+    With model_late the model is read at the transistor's best phase plus model_late instead of at
+    its own best phase.
+    """
     time, slicer, lone, ui, pad_pulse, slicer_pulse, curve, bits, decided, best = load_case(path)
     phase = best + late
     samples = np.interp(lone + decided * ui + phase, time, slicer)
-    return (eye.eye_error_pct(pad_pulse, bits, decided, samples, preamp=curve),
-            eye.eye_error_pct(slicer_pulse, bits, decided, samples), phase)
+    phases = None if model_late is None else [best + model_late]
+    return (eye.eye_error_pct(pad_pulse, bits, decided, samples, preamp=curve, phases=phases),
+            eye.eye_error_pct(slicer_pulse, bits, decided, samples, phases=phases), phase)
 
 
 @pytest.mark.parametrize("channel", sorted(CASES))
 def test_model_agrees_with_the_transistor_run(channel):
-    # at the eye centre and 10 ps either side of it, as a deskew code may leave the lane
-    for late in (0.0, -10e-12, 10e-12):
-        result, _, phase = case_agreement(CASES[channel], late)
-        assert result["transistor_eye_mv"] > 100
-        assert result["model_phase_ps"] == pytest.approx(phase * 1e12, abs=3)
-        assert result["eye_error_pct"] <= 2.0
+    # both eyes at their own best phases
+    result, _, phase = case_agreement(CASES[channel])
+    assert result["transistor_eye_mv"] > 100
+    assert result["model_phase_ps"] == pytest.approx(phase * 1e12, abs=3)
+    assert result["eye_error_pct"] <= 2.0
+
+
+@pytest.mark.parametrize("channel", sorted(CASES))
+@pytest.mark.parametrize("late", [-10e-12, 10e-12])
+def test_agreement_at_a_given_phase(channel, late):
+    # read where a deskew code may leave the lane, both sides sampled 10 ps off the centre agree
+    same, _, _ = case_agreement(CASES[channel], late, model_late=late)
+    assert same["eye_error_pct"] <= 2.0
+
+
+def test_late_transistor_samples_are_not_hidden():
+    # the transistor sampled 10 ps late against the model at its own best phase must show
+    late, _, _ = case_agreement(CASES["long"], 10e-12)
+    assert late["eye_error_pct"] > 8.0
 
 
 def test_preamp_curve_is_needed_on_the_long_channel():
@@ -351,23 +369,59 @@ def test_case_reader_refuses_a_missing_or_garbled_case(tmp_path):
         read_case(garbled)
 
 
+def scaled(pulse, factor):
+    return Pulse(pulse.time, factor * pulse.volts, pulse.ui)
+
+
+def best_samples(pulse, bits, decided):
+    time, output = eye.waveform(pulse, bits)
+    phase, _ = eye.best_phase_eye(time, output, bits, decided, pulse.ui, pulse.time[0], pulse.time[-1] - pulse.ui)
+    return eye.superpose(pulse, bits, decided, phase), phase
+
+
+@pytest.mark.parametrize("factor, error", [(0.8, 25.0), (1.25, 20.0)])
+def test_eye_error_known_answer(factor, error):
+    # transistor eye from the pulse scaled by `factor`, model from the pulse itself
+    pulse = ideal_pulse({-1: 0.05, 0: 0.4, 1: 0.12}, width=40e-12)
+    bits = measure.prbs7(120)
+    decided = np.arange(10, 120)
+    samples, _ = best_samples(scaled(pulse, factor), bits, decided)
+    result = eye.eye_error_pct(pulse, bits, decided, samples)
+    assert result["eye_error_pct"] == pytest.approx(error, abs=0.5)
+
+
+@pytest.mark.parametrize("model_late", [10e-12, -10e-12])
+def test_model_phase_off_gives_a_large_error(model_late):
+    pulse = ideal_pulse({-1: 0.05, 0: 0.4, 1: 0.12}, width=40e-12)
+    bits = measure.prbs7(120)
+    decided = np.arange(10, 120)
+    samples, phase = best_samples(pulse, bits, decided)
+    assert eye.eye_error_pct(pulse, bits, decided, samples)["eye_error_pct"] == pytest.approx(0, abs=0.5)
+    off = eye.eye_error_pct(pulse, bits, decided, samples, phases=[phase + model_late])
+    assert off["eye_error_pct"] > 15
+
+
 @pytest.mark.parametrize("odd_late", [8e-12, -8e-12])
-def test_eye_error_fits_each_slicer_its_own_phase(odd_late):
-    # even samples at 100 ps, odd ones 8 ps off: one phase for both misfits, one each fits exactly
+def test_each_slicer_read_at_its_own_phase(odd_late):
+    # even samples at 100 ps, odd ones 8 ps off: each slicer read at its own phase agrees exactly,
+    # both read at the even phase do not
     pulse = ideal_pulse({-1: 0.05, 0: 0.4, 1: 0.12}, width=40e-12)
     bits = measure.prbs7(120)
     decided = np.arange(10, 120)
     slicers = decided % 2
     samples = np.where(slicers == 0, eye.superpose(pulse, bits, decided, 100e-12),
                        eye.superpose(pulse, bits, decided, 100e-12 + odd_late))
-    each = eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers)
+    each = eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers, phases=[100e-12, 100e-12 + odd_late])
     assert each["eye_error_pct"] == pytest.approx(0, abs=0.5)
-    assert each["model_phase_spread_ps"] == pytest.approx(8.0, abs=0.6)
-    assert each["model_phase_ps"] == pytest.approx(100.0, abs=0.6)
-    one = eye.eye_error_pct(pulse, bits, decided, samples)
-    assert one["model_rms_error_mv"] > 5 * each["model_rms_error_mv"] + 1
+    assert each["model_phase_odd_ps"] - each["model_phase_ps"] == pytest.approx(1e12 * odd_late, abs=1e-6)
+    one = eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers, phases=[100e-12, 100e-12])
+    assert one["eye_error_pct"] > 5
     with pytest.raises(ValueError):
         eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers[:-1])
+    with pytest.raises(ValueError):
+        eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers, phases=[100e-12])
+    with pytest.raises(ValueError):
+        eye.eye_error_pct(pulse, bits, decided, samples, slicers=slicers, phases=[100e-12, np.nan])
 
 
 def test_eye_error_refuses_garbled_inputs():
