@@ -724,12 +724,11 @@ def one_run(job):
     figures["settle_tailg_mv"] = 1e3 * measure.average(wave["time"], wave["v(xtx.tailg)"], settled - 20e-9, settled)
     figures["settle_tailg_drift_mv"] = figures["settle_tailg_mv"] - 1e3 * measure.average(
         wave["time"], wave["v(xtx.tailg)"], 10e-9, 30e-9)
+    figures["wake_tailg_error_mv"] = figures["wake_tailg_mv"] - figures["settle_tailg_mv"]
     if plan.refresh:
-        # the tail gate that the refresh leaves, against the settled loop's, and its hold to the wake
+        # the tail gate that the refresh leaves, against the settled loop's
         end = measure.average(wave["time"], wave["v(xtx.tailg)"], t["refresh_off"] - 20e-9, t["refresh_off"])
-        held = measure.average(wave["time"], wave["v(xtx.tailg)"], t["unpark"] - 20e-9, t["unpark"])
         figures["refresh_tailg_error_mv"] = 1e3 * end - figures["settle_tailg_mv"]
-        figures["hold_tailg_droop_mv"] = 1e3 * (held - end)
     return index, figures, seen, record
 
 

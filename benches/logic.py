@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Logic bench: the self-checking cases around the lane plant, and the Icarus reset test.
 
-Prints `failures = N` (failed checks over every case) and `unknown_outputs = N` (output ports of
-lane_group unknown at any check after reset). Exits non-zero when a simulation can't run or a case
-gives no report.
+Prints `failures = N` (failed checks over every case and the reset test) and `unknown_outputs = N`
+(output ports of lane_group unknown at any check after reset). Exits non-zero when a simulation can't
+run or a case gives no report.
 """
 
 import argparse
@@ -28,6 +28,7 @@ TB = ROOT / "tb"
 CASES = [
     "case_normal", "case_saturated", "case_unsettled", "case_disabled",
     "case_refresh_wake", "case_short_bursts", "case_shared_dcc",
+    "case_long_burst", "case_restart_errors", "case_restart_training",
 ]
 
 SOURCES = [
@@ -64,23 +65,24 @@ def parse_case(text, case):
 
 
 def parse_reset(text):
-    """Unknown output ports from the reset test's log."""
+    """Unknown output ports and failed checks from the reset test's log."""
     unknown = re.findall(r"(?m)^unknown_outputs = (\d+)$", text)
     checks = re.findall(r"(?m)^reset_checks = (\d+)$", text)
-    if len(unknown) != 1 or len(checks) != 1:
-        raise BenchError("reset test: no single unknown_outputs and reset_checks line")
+    failed = re.findall(r"(?m)^failed_checks = (\d+)$", text)
+    if len(unknown) != 1 or len(checks) != 1 or len(failed) != 1:
+        raise BenchError("reset test: no single unknown_outputs, reset_checks and failed_checks line")
     if int(checks[0]) == 0:
         raise BenchError("reset test: no output was checked")
-    return int(unknown[0])
+    return int(unknown[0]), int(failed[0])
 
 
-def run_reset(work):
+def run_reset(work, rtl):
     work.mkdir(parents=True, exist_ok=True)
     image = work / "reset_tb.vvp"
     with slots.simulator():
         compile_ = subprocess.run(
-            ["iverilog", "-g2012", "-I", str(RTL), "-o", str(image), "-s", "reset_tb",
-             *[str(RTL / s) for s in SOURCES], str(TB / "reset_tb.sv")],
+            ["iverilog", "-g2012", "-I", str(rtl), "-o", str(image), "-s", "reset_tb",
+             *[str(rtl / s) for s in SOURCES], str(TB / "reset_tb.sv")],
             capture_output=True, text=True)
         if compile_.returncode != 0:
             raise BenchError(f"reset test does not compile:\n{compile_.stderr}")
@@ -91,18 +93,21 @@ def run_reset(work):
     return parse_reset(run.stdout)
 
 
-def run_cases(work, cases, corner):
+def run_cases(work, cases, corner, rtl):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise BenchError(f"cocotb is not installed ({error})") from None
     sys.path.insert(0, str(TB))
+    # The runner exits at the first failed case when it finds pytest's variable, and the bench
+    # counts failed checks from every case's report instead.
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
     results = work / "results"
     shutil.rmtree(results, ignore_errors=True)
     runner = get_runner("icarus")
     try:
         with slots.simulator():
-            runner.build(sources=[RTL / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[RTL],
+            runner.build(sources=[rtl / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[rtl],
                          hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
                          build_args=["-g2012"], always=True, log_file=work / "build.log")
     except Exception as error:  # the runner raises its own error types on a failed compile
@@ -137,7 +142,10 @@ def main():
     parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"],
                         help="plant parameters (the sign-off row uses tt)")
+    parser.add_argument("--rtl", type=Path, default=RTL,
+                        help="folder of the logic sources, for a patched copy (default rtl/)")
     args = parser.parse_args()
+    rtl = args.rtl.resolve()
 
     # A short bench takes its slots beside the lanes' plants, or it would wait out every lane run
     os.environ.setdefault("LANE_SIM_PRIORITY", str(slots.LANE_SETUP))
@@ -147,9 +155,14 @@ def main():
         if shutil.which(tool) is None:
             print(f"logic bench: {tool} is not on PATH", file=sys.stderr)
             return 2
+    missing = [s for s in SOURCES if not (rtl / s).is_file()]
+    if missing:
+        print(f"logic bench: {rtl} lacks {', '.join(missing)}", file=sys.stderr)
+        return 2
     try:
-        unknown = run_reset(work / "reset")
-        failures = run_cases(work / "cases", args.case or CASES, args.corner)
+        unknown, reset_failed = run_reset(work / "reset", rtl)
+        print(f"reset test: {reset_failed} failed checks", file=sys.stderr)
+        failures = reset_failed + run_cases(work / "cases", args.case or CASES, args.corner, rtl)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1

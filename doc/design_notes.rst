@@ -414,6 +414,15 @@ Pulse deck step
    At a 1 ps maximum step the 7 dB eye read 1.2% below a 0.25 ps run at tt. At 0.5 ps it is within
    0.3%, so the pulse decks use 0.5 ps.
 
+Agreement that copied the sampling error
+   The agreement row fitted each slicer's model phase and offset to the transistor samples, so a
+   lane that sampled late got a model that sampled late too. Moving the transistor instants 10 ps
+   late dropped the transistor eye from 378 to 310 mV while the row still read 0.22%. The model
+   now picks its own best phase, the transistor eye is taken at each slicer's best phase on the
+   saved waveform, and nothing of one side goes into the other. The phase that the codes give is
+   judged on its own (``codes_eye_error_pct``). A test with the transistor eye made from the
+   pulse scaled by 0.8 reads 25%, and one with the model read 10 ps off its centre reads over 15%.
+
 Logic
 -----
 

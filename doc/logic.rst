@@ -19,9 +19,10 @@ through open clock gates, so the far checker sees one unbroken sequence across b
 
 On the receive side the 8:16 gearbox pairs the deserialiser's bytes (``q0`` earliest) into words on
 the word clock. A gray-pointer FIFO with two-flop synchronisers carries them to the core clock, and
-the bit slip then picks the word boundary out of the current and previous word. The pairing flop
-keeps its state while the word clock is stopped, as the analog dividers do, so word alignment holds
-across bursts.
+the bit slip then picks the word boundary out of the current and previous word. The FIFO's overflow
+flag is set on the word clock and reaches the registers through a two-flop synchroniser in each
+lane. The pairing flop keeps its state while the word clock is stopped, as the analog dividers do,
+so word alignment holds across bursts.
 
 Two self-synchronising checkers look at the unslipped word, one at the even bits (even slicer) and
 one at the odd bits (odd slicer). This works because every other bit of a PRBS obeys the same
@@ -29,7 +30,9 @@ recurrence as the whole sequence. Each wrong bit raises three flags (the bit and
 the flags are charged to the slicer that made the error, which is what the engines need. The error
 counter saturates at 65 535 and starts counting once four words in a row have passed the checkers in
 ACTIVE. From then on it stays armed through idles, so a bit lost at a wake shows up as flags in the
-next burst. A lane whose checker never arms is reported as not locked.
+next burst. A new SETTLE or a change of PRBS order disarms it, and flags are counted only in IDLE,
+ACTIVE and REFRESH, so the idle words, slicer decisions and training words of a restart never count.
+A lane whose checker has not armed since then is reported as not locked.
 
 Sequencing
 ----------
@@ -101,15 +104,19 @@ architecture's mode table.
 
 A set ``run`` bit takes the group from OFF to SETTLE, then to CAL, TRAIN and IDLE as each step
 finishes. Each of CAL and TRAIN can be skipped by its register bit, which leaves the codes at their
-reset values.
+reset values. Clearing ``run`` takes the group to OFF on the next cycle and stops both engines
+wherever they are. The lane codes and states take an engine's writes only in that engine's own mode
+(CAL or TRAIN), so nothing left over from a stopped pass can land after a restart.
 
 Wake from IDLE turns the header and tail on, enables the receiver through the sideband one flight
 time later, and releases the clock gates at the 2 GHz boundary 8 UI after enable. In the logic the
 enables and the gate request leave through one register stage on the same core edge, and the gate
 flop on ck2 passes the request on the next ck2 edge, 500 ps later. ``data_valid`` follows two cycles
-after the enables. A burst request in REFRESH enables the receiver at once and still waits the full
-8 UI before the clock gates are released, because the receiver needs that time to settle. The
-driver is already on in REFRESH, so only the receiver enable and the gates change.
+after the enables and stays up for the whole burst. The cycle count of a mode saturates at 2^20 - 1,
+and its compare with the wake and settle limits is one bit wider, so it can't wrap. A burst request
+in REFRESH enables the receiver at once and still waits the full 8 UI before the clock gates are
+released, because the receiver needs that time to settle. The driver is already on in REFRESH, so
+only the receiver enable and the gates change.
 
 Every way into IDLE from a mode with open gates runs in reverse. Two flush words go out with the gates still open, so the last
 data reaches the FIFO before the word clock stops (the flush words carry the PRBS in PRBS mode and
@@ -120,9 +127,9 @@ The hold timer counts every cycle that the loop is open (IDLE and CAL) and sends
 IDLE to REFRESH when it reaches ``HOLD_LIMIT``. It is cleared only after the loop has been closed
 for ``REFRESH_LIMIT`` cycles in a row, which is long enough to settle (five time constants). After a
 shorter burst it continues from its previous count, so short bursts can't hold off REFRESH. REFRESH
-ends when that settle count is reached. The hold default is set from a cm_loop leakage run at ff,
-0.735 V and 105 C with the smallest filter capacitor. That run droops 10 uV over 50 us, so the
-default is the architecture's 50 us and leakage does not bind it.
+ends when that settle count is reached. The hold default is 1 ms (1 000 000 cycles). At ff, 0.735 V
+and 105 C with the smallest filter capacitor the held tail gate moves about 0.6 mV per ms, and a
+refresh every 1 ms adds about 0.2% of the active current.
 
 The refresh default of 2 us is five time constants of the loop at ss, where the cm_loop deck settles
 from a grounded tail gate to 2 mV in 2.06 us (about 5.3 time constants). The settle default of 2 us
@@ -221,7 +228,7 @@ Addresses are word addresses. Lane ``n`` has its four registers at ``0x40 + 4n``
    * - 0x07
      - HOLD_LIMIT
      - RW
-     - [19:0] open-loop cycles before REFRESH (50000)
+     - [19:0] open-loop cycles before REFRESH (1000000)
    * - 0x08
      - REFRESH_LIMIT
      - RW
@@ -325,8 +332,9 @@ Ports
 Logic bench
 -----------
 
-``benches/logic.py`` runs the reset test and seven cases and prints ``failures`` (failed checks over
-every case) and ``unknown_outputs``. The cases are cocotb tests (``tb/test_lane_group.py``) in
+``benches/logic.py`` runs the reset test and ten cases and prints ``failures`` (failed checks over
+every case and the reset test) and ``unknown_outputs``. With ``--rtl`` it runs on another copy of
+the sources, such as a patched one. The cases are cocotb tests (``tb/test_lane_group.py``) in
 Icarus, closed around the lane plant of ``tb/plant.py``. The plant keeps its parameters in one dict
 per corner, taken from the block decks and the architecture's offset budget. Each lane gets slicer
 offsets (26 mV sigma at the slicer input), a clock-to-data skew, a lane duty error, a bit delay
@@ -348,10 +356,11 @@ after the receivers were enabled swallows two bits in every enabled lane, as the
      - sixteen lanes with seeded offsets go through CAL and TRAIN, then carry one PRBS burst
      - every lane READY, residual offset within two trim steps, both samples within a quarter of
        the eye of its centre, dcc within two codes of the plant's group optimum, burst free of
-       flags with every word aligned
+       flags with every word aligned and no FIFO overflow
    * - ``case_saturated``
-     - lane 5's even offset is 1.4 times the trim range
-     - lane 5 alone in FAULT with cause 1 and its receiver off, the others READY
+     - lane 5's even offset is 1.4 times the trim range, then one burst
+     - lane 5 alone in FAULT with cause 1, the others READY, and at the clock release of the burst
+       lane 5's receiver and driver off while every other lane's are on
    * - ``case_unsettled``
      - lane 9 decides at random
      - lane 9 alone in FAULT with cause 3, CAL lasting one budget and a short search per other lane
@@ -361,8 +370,9 @@ after the receivers were enabled swallows two bits in every enabled lane, as the
    * - ``case_refresh_wake``
      - burst requests at the first, middle and last cycle of REFRESH, each followed by a burst from
        IDLE
-     - ACTIVE within one cycle, gates released exactly 500 ps after the receiver enable, the bit
-       alignment of every lane unchanged, no checker flag
+     - ACTIVE within one cycle, gates released exactly 500 ps after the receiver enable (read at
+       that wake's own release), the bit alignment of every lane unchanged, no checker flag, no
+       FIFO overflow
    * - ``case_short_bursts``
      - six 20-cycle bursts 300 cycles apart against a 400-cycle hold, then one burst longer than the
        refresh
@@ -372,19 +382,36 @@ after the receivers were enabled swallows two bits in every enabled lane, as the
      - lane 7 has no eye and the group duty error is three dcc steps
      - dcc frozen once before the first lane-pass deskew write and never moved after, near the group
        optimum, lane 7 in FAULT with cause 5, the others READY
+   * - ``case_long_burst``
+     - one burst whose mode count is set 100 cycles short of saturation, then 400 cycles more
+     - the count saturated, ``data_valid`` high in every one of the 400 cycles, no checker flag
+   * - ``case_restart_errors``
+     - checkers armed by a burst, then a change of PRBS order, then ``run`` cleared and set again
+       with the same CONTROL bits (SETTLE and CAL), each followed by a burst
+     - after the order change and after the restart every checker is not locked and no flag has
+       been counted, and the next burst locks every checker with no flag
+   * - ``case_restart_training``
+     - ``run`` cleared 800 cycles into lane 3's lane pass and set again, lane 10 with no eye
+     - both engines idle in OFF, lane 10 in FAULT with cause 5, every other lane READY with no cause
+
+A real burst of 2^20 cycles would take Icarus about 16 minutes at 1 100 core cycles a second, so
+``case_long_burst`` sets the sequencer's mode count from the testbench instead.
 
 The reset test (``tb/reset_tb.sv``) holds reset with the clocks running, releases it, and runs the
-group through every mode with short limits. It counts the output ports that show an unknown bit at
-any of about 3 000 checks.
+group through every mode with short limits, ending with a 100-cycle burst from IDLE. It counts the
+output ports that show an unknown bit at any of about 3 000 checks. It also fails unless the burst
+reaches ACTIVE with data valid, and unless lane 6's FIFO overflow, forced on the word-clock side,
+reads in LANE_STATUS exactly three core edges later (two synchroniser flops and the read register).
 
 Results
 -------
 
-The figures below are from ``.venv/bin/python benches/logic.py`` (plant at tt), which printed
-``failures = 0`` and ``unknown_outputs = 0``. It ran in 12 min 55 s of wall time and 11 min 46 s of
-CPU on one core of a shared machine. Each case with CAL and TRAIN took 141 to 159 s, because Icarus
-runs the sixteen lanes at about 300 core cycles a second while data flows, and each sequencer case
-took 6 to 7 s.
+The figures below are from ``benches/logic.py`` (plant at tt) with two simulator slots
+(``LANE_SIM_SLOTS=2``), which printed ``failures = 0`` and ``unknown_outputs = 0``. It ran in
+2 min 2 s of wall time and 3 min 55 s of CPU on a shared machine. Each case with CAL and TRAIN took
+31 to 37 s of simulation and ``case_restart_training``, which trains twice, took 51 s, because Icarus
+runs the sixteen lanes at about 1 100 core cycles a second while data flows. Each sequencer case
+took under 4 s.
 
 .. list-table::
    :header-rows: 1
@@ -394,11 +421,11 @@ took 6 to 7 s.
      - Failed
      - Notes
    * - ``case_normal``
-     - 9
+     - 10
      - 0
      - dcc 6 against a plant optimum of 6.19
    * - ``case_saturated``
-     - 6
+     - 8
      - 0
      -
    * - ``case_unsettled``
@@ -410,7 +437,7 @@ took 6 to 7 s.
      - 0
      -
    * - ``case_refresh_wake``
-     - 14
+     - 18
      - 0
      - gates released 500 ps after the receiver enable in all three positions
    * - ``case_short_bursts``
@@ -421,19 +448,65 @@ took 6 to 7 s.
      - 9
      - 0
      - dcc 4 against a plant optimum of 3.42
-   * - reset test
-     - 3 028
+   * - ``case_long_burst``
+     - 6
      - 0
-     - no output port unknown at any check
+     - count at ``fffff``, ``data_valid`` low in none of the 400 cycles
+   * - ``case_restart_errors``
+     - 11
+     - 0
+     -
+   * - ``case_restart_training``
+     - 7
+     - 0
+     - lane 10 in FAULT with cause 5
+   * - reset test
+     - 3 030
+     - 0
+     - 3 028 output checks with no port unknown, the burst reached ACTIVE, the overflow read three
+       core edges after it was set
+
+The same bench on the sources of commit e5dffa5 (``benches/logic.py --rtl`` on a copy of its
+``rtl/``) printed ``failures = 10``. There ``case_long_burst`` saw ``data_valid`` low in 299 of the
+400 cycles, ``case_restart_errors`` counted 12 to 21 flags a lane after the order change and about
+20 000 after the restart, ``case_restart_training`` found the deskew engine still busy in OFF and
+lanes 3 to 6 in FAULT, and the reset test read the overflow one core edge after it was set.
 
 Only the tt plant has been run. The ss and ff dicts in ``tb/plant.py`` (``--corner ss`` or ``ff``)
 are there for the model to feed, and their cases have not been run.
 
 Every module synthesises on its own with Yosys (``read_slang`` and ``synth``). The sixteen-lane top
-``lane_group`` comes to 26 945 generic cells, 7 216 of them flip-flops, and one lane to 1 392. The
+``lane_group`` comes to 27 307 generic cells, 7 250 of them flip-flops, and one lane to 1 393. The
 OpenROAD flow has not been run on it yet.
+
+Planted bugs
+------------
 
 The logic's planted fault, ``tests/faults/cal_timeout_from_entry.patch``, counts the calibration
 time-out from entry to CAL instead of from when the engine takes the lane up. Applied to a copy of
-the project, the bench printed ``failures = 1``, because in ``case_unsettled`` lane 9 used up the
-budget and lanes 10 to 15 ended in FAULT with cause 3 as soon as the engine took them up.
+``rtl/``, the bench (``benches/logic.py --rtl``) printed ``failures = 1``, because in
+``case_unsettled`` lane 9 used up the budget and lanes 10 to 15 ended in FAULT with cause 3 as soon
+as the engine took them up.
+
+``tests/test_logic_mutants.py`` applies each patch in ``tests/cases/logic_mutants/`` to a copy of
+``rtl/`` and runs it through its case, which must report failed checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - Bug
+     - Caught by
+   * - ``late_release_at_refresh_end.patch``
+     - a burst request in the last cycle of REFRESH releases the gates one core cycle late
+     - ``last_release_8ui_after_enable`` of ``case_refresh_wake`` (gap 1 500 ps)
+   * - ``fault_receiver_on.patch``
+     - the receiver enables follow LANE_ENABLE alone, so a lane in FAULT keeps its receiver on
+     - ``lane5_receiver_off`` of ``case_saturated`` (``rx_en`` ``ffff``)
+
+Neither was caught by the checks of commit e5dffa5. With the late release applied,
+``benches/logic.py --case case_refresh_wake`` of that commit printed ``failures = 0``, because it
+read the release gap half a cycle into ACTIVE and so judged the previous release. With the FAULT
+lane's receiver left on, ``benches/logic.py --case case_saturated`` of that commit printed
+``failures = 0``, because it read ``rx_en`` in IDLE, where every receiver is off.

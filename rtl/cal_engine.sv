@@ -5,7 +5,7 @@
 // even and odd trim codes together, then checks that the decisions turn over between two codes
 // below the result and three above it (at least two steps of margin on each side). A lane gets a fixed budget counted from when the engine takes it up;
 // a saturated code, an overrun or a lane disabled under the engine ends that lane in FAULT and the
-// engine moves on to the next.
+// engine moves on to the next. Clearing run stops the engine wherever it is.
 module cal_engine #(
   parameter int WAIT_CYCLES = 8,    // code to first trusted word, through the FIFO
   parameter int MEASURE_WORDS = 4,  // 32 decisions a slicer
@@ -15,6 +15,7 @@ module cal_engine #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        stop,           // run cleared
   input  logic [15:0] lane_enable,
   input  logic [19:0] budget,
   input  logic        word_valid,     // selected lane, unslipped
@@ -123,7 +124,9 @@ module cal_engine #(
       if (state != S_IDLE && state != S_PICK)
         lane_cycles <= lane_cycles + 1'b1;
 
-      if (start) begin
+      if (stop)
+        state <= S_IDLE;
+      else if (start) begin
         state <= S_PICK;
         lane  <= '0;
       end else if (state != S_IDLE && state != S_PICK && !lane_enable[lane]) begin

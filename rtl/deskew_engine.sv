@@ -8,7 +8,7 @@
 // longest run of codes with no checker flag. Every visit has a fixed budget counted from when the
 // engine takes the lane up, and a lane that overruns ends in FAULT while the engine moves on. A
 // lane with no eye in the group pass is only left out of the mean, and in the lane pass a missing
-// eye or boundary ends it in FAULT.
+// eye or boundary ends it in FAULT. Clearing run stops the engine wherever it is.
 module deskew_engine #(
   parameter int WAIT_CYCLES = 8,     // code to first trusted word with PRBS7 in the checkers
   parameter int MEASURE_WORDS = 4,
@@ -17,6 +17,7 @@ module deskew_engine #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        stop,           // run cleared
   input  logic [15:0] lane_enable,
   input  logic [15:0] lane_calibrated,
   input  logic [19:0] budget,
@@ -130,7 +131,13 @@ module deskew_engine #(
       if (lane_taken)
         lane_cycles <= lane_cycles + 1'b1;
 
-      if (start) begin
+      // run cleared, dcc back to mid-code unless the group pass has frozen it
+      if (stop) begin
+        state <= S_IDLE;
+        if (!dcc_frozen)
+          dcc <= 4'd8;
+
+      end else if (start) begin
         state      <= S_PICK;
         group_pass <= 1'b1;
         dcc        <= 4'd8;

@@ -27,7 +27,9 @@ module lane #(
   input  logic [7:0]  rx_byte,        // ck_word domain
   input  logic [3:0]  slip,
   input  logic        check_enable,   // register bit, PRBS payload expected
-  input  logic        check_window,   // group ACTIVE
+  input  logic        arm_window,     // group ACTIVE
+  input  logic        count_window,   // group IDLE, ACTIVE or REFRESH
+  input  logic        disarm,         // group SETTLE
   input  logic        clear_errors,
   output logic        raw_valid,      // unslipped word, even slicer on even bits
   output logic [15:0] raw_word,
@@ -68,6 +70,7 @@ module lane #(
   // receive path
   logic [15:0] paired_word;
   logic        paired_write;
+  logic        fifo_overflow;
 
   rx_gearbox u_rx_gearbox (
     .ck_word(ck_word), .rst_n(ck_word_rst_n), .byte_in(rx_byte),
@@ -75,8 +78,11 @@ module lane #(
 
   async_fifo #(.WIDTH(16), .DEPTH_LOG2(3)) u_fifo (
     .write_clk(ck_word), .write_rst_n(ck_word_rst_n), .write_en(paired_write),
-    .write_data(paired_word), .overflow(overflow),
+    .write_data(paired_word), .overflow(fifo_overflow),
     .read_clk(clk), .read_rst_n(rst_n), .read_valid(raw_valid), .read_data(raw_word));
+
+  // overflow is set on the word clock
+  sync2 u_overflow_sync (.clk(clk), .rst_n(rst_n), .d(fifo_overflow), .q(overflow));
 
   bit_slip u_slip (
     .clk(clk), .rst_n(rst_n), .slip(slip), .in_valid(raw_valid), .in_word(raw_word),
@@ -103,16 +109,25 @@ module lane #(
   // Counting starts once four words in a row pass the checkers in ACTIVE, because the words that
   // lead the first burst (idle, training and flushed words) are not one PRBS. Once armed the count
   // stays armed through idles and bursts, so a bit lost at a wake shows as flags in the next burst.
-  // A lane that never arms is reported as not locked.
+  // A new SETTLE or a change of PRBS order disarms it, and flags are counted only in IDLE, ACTIVE
+  // and REFRESH, so the idle, calibration and training words of a restart are never counted. A lane
+  // that never arms is reported as not locked.
   logic [4:0] flag_count;
   logic [2:0] arm_count;
+  logic [1:0] last_order;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      last_order <= '0;
+    else
+      last_order <= prbs_mode;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       arm_count <= '0;
-    else if (clear_errors || !check_enable)
+    else if (clear_errors || !check_enable || disarm || prbs_mode != last_order)
       arm_count <= '0;
-    else if (check_window && flag_valid && !armed)
+    else if (arm_window && flag_valid && !armed)
       arm_count <= (|even_flags || |odd_flags) ? 3'd0 : arm_count + 1'b1;
 
   assign armed = arm_count == 3'd4;
@@ -128,6 +143,6 @@ module lane #(
       error_count <= '0;
     else if (clear_errors)
       error_count <= '0;
-    else if (armed && flag_valid)
+    else if (armed && count_window && flag_valid)
       error_count <= (error_count > 16'hffff - flag_count) ? 16'hffff : error_count + flag_count;
 endmodule

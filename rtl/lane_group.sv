@@ -43,7 +43,8 @@ module lane_group (
   `include "lane_causes.svh"
 
   localparam logic [15:0] ALIGN_WORD = 16'h0f35;
-  localparam logic [2:0]  M_TRAIN = 3'd3, M_ACTIVE = 3'd5;
+  localparam logic [2:0]  M_SETTLE = 3'd1, M_CAL = 3'd2, M_TRAIN = 3'd3, M_IDLE = 3'd4, M_ACTIVE = 3'd5,
+                          M_REFRESH = 3'd6;
 
   // resets
   logic core_rst_n, ck2_rst_n;
@@ -72,7 +73,7 @@ module lane_group (
       settle_limit   <= 20'd2000;
       cal_budget     <= 20'd3000;
       train_budget   <= 20'd3000;
-      hold_limit     <= 20'd50000;
+      hold_limit     <= 20'd1000000;  // 1 ms, about 0.6 mV of tail-gate droop at ff and 105 C
       refresh_limit  <= 20'd2000;
       wake_limit     <= 20'd2;
       clear_errors   <= 1'b0;
@@ -146,14 +147,14 @@ module lane_group (
   logic [15:0] tx_word [16];
 
   cal_engine u_cal (
-    .clk(clk), .rst_n(core_rst_n), .start(cal_start), .lane_enable(lane_enable),
+    .clk(clk), .rst_n(core_rst_n), .start(cal_start), .stop(!run), .lane_enable(lane_enable),
     .budget(cal_budget), .word_valid(raw_valid[cal_lane]), .word(raw_word[cal_lane]),
     .lane(cal_lane), .write_lane(cal_write_lane), .busy(cal_busy), .done(cal_done), .code_write(code_write),
     .even_code(even_code), .odd_code(odd_code), .result_write(cal_result_write),
     .result_fault(cal_result_fault), .result_cause(cal_result_cause));
 
   deskew_engine #(.ALIGN_WORD(ALIGN_WORD)) u_deskew (
-    .clk(clk), .rst_n(core_rst_n), .start(train_start), .lane_enable(lane_enable),
+    .clk(clk), .rst_n(core_rst_n), .start(train_start), .stop(!run), .lane_enable(lane_enable),
     .lane_calibrated(lane_calibrated), .budget(train_budget),
     .flag_valid(flag_valid[train_lane]), .even_flags(even_flags[train_lane]),
     .odd_flags(odd_flags[train_lane]), .word_valid(lane_rx_valid[train_lane]),
@@ -183,22 +184,23 @@ module lane_group (
         end
       end
 
-      if (code_write) begin
+      // engine writes, each taken only in its engine's own mode
+      if (code_write && mode == M_CAL) begin
         even_trim[cal_write_lane] <= even_code;
         odd_trim[cal_write_lane]  <= odd_code;
       end
-      if (cal_result_write) begin
+      if (cal_result_write && mode == M_CAL) begin
         lane_state[cal_write_lane] <= cal_result_fault ? LANE_FAULT : LANE_CALIBRATED;
         lane_cause[cal_write_lane] <= cal_result_cause;
       end
 
-      if (skew_write)
+      if (skew_write && mode == M_TRAIN)
         skew[train_write_lane] <= skew_code;
-      if (duty_write)
+      if (duty_write && mode == M_TRAIN)
         duty[train_write_lane] <= duty_code;
-      if (slip_write)
+      if (slip_write && mode == M_TRAIN)
         slip[train_write_lane] <= slip_code;
-      if (train_result_write) begin
+      if (train_result_write && mode == M_TRAIN) begin
         lane_state[train_write_lane] <= train_result_fault ? LANE_FAULT : LANE_READY;
         lane_cause[train_write_lane] <= train_result_cause;
       end
@@ -227,6 +229,9 @@ module lane_group (
 
   assign tx_accept = gate_open && mode == M_ACTIVE && !flushing && !prbs_payload;
 
+  logic count_window;
+  assign count_window = mode == M_IDLE || mode == M_ACTIVE || mode == M_REFRESH;
+
   for (genvar i = 0; i < 16; i++) begin : g_lane
     reset_sync u_word_reset (.clk(ck_word[i]), .rst_n_in(rst_n), .rst_n(word_rst_n[i]));
 
@@ -236,7 +241,8 @@ module lane_group (
       .send(gate_open), .tx_select(tx_select[i]), .prbs_mode(lane_prbs_mode),
       .payload(tx_payload[16*i +: 16]), .tx_word(tx_word[i]), .tx_byte(tx_byte[8*i +: 8]),
       .rx_byte(rx_byte[8*i +: 8]), .slip(slip[i]), .check_enable(check_enable),
-      .check_window(mode == M_ACTIVE), .clear_errors(clear_errors),
+      .arm_window(mode == M_ACTIVE), .count_window(count_window), .disarm(mode == M_SETTLE),
+      .clear_errors(clear_errors),
       .raw_valid(raw_valid[i]), .raw_word(raw_word[i]),
       .rx_valid(lane_rx_valid[i]), .rx_word(rx_word[i]),
       .flag_valid(flag_valid[i]), .even_flags(even_flags[i]), .odd_flags(odd_flags[i]),

@@ -39,7 +39,8 @@ module mode_sequencer (
 
   localparam logic [1:0] FLUSH_WORDS = 2'd2;
 
-  logic [19:0] mode_count;        // cycles in this mode
+  logic [19:0] mode_count;        // cycles in this mode, saturating
+  logic [20:0] mode_cycles;       // this cycle included
   logic [19:0] closed_count;      // cycles the loop has stayed closed, saturating
   logic        stopping;          // on the way to IDLE
   logic [1:0]  stop_count;
@@ -50,6 +51,10 @@ module mode_sequencer (
 
   assign settled = closed_count >= refresh_limit;
 
+  // One bit wider than the count, so that the sum can't wrap to zero once the count saturates
+  // in a burst longer than 2^20 cycles.
+  assign mode_cycles = {1'b0, mode_count} + 21'd1;
+
   // next mode
   always_comb begin
     next_mode = mode;
@@ -59,7 +64,7 @@ module mode_sequencer (
     else
       case (mode)
         OFF:     next_mode = SETTLE;
-        SETTLE:  if (mode_count + 1'b1 >= settle_limit) begin
+        SETTLE:  if (mode_cycles >= {1'b0, settle_limit}) begin
                    if (cal_enable)
                      next_mode = CAL;
                    else if (train_enable)
@@ -160,5 +165,5 @@ module mode_sequencer (
     if (!rst_n)
       data_valid <= 1'b0;
     else
-      data_valid <= mode == ACTIVE && !next_stopping && mode_count + 1'b1 >= wake_limit;
+      data_valid <= mode == ACTIVE && !next_stopping && mode_cycles >= {1'b0, wake_limit};
 endmodule

@@ -1,4 +1,4 @@
-// Reset test: every output of lane_group must be known from reset on
+// Reset test: every output of lane_group known from reset on, one burst, and the overflow synchroniser
 `timescale 1ps/1ps
 module reset_tb;
   logic clk = 1'b0, ck2 = 1'b0, word_clock = 1'b0;
@@ -6,6 +6,7 @@ module reset_tb;
   logic [7:0]  reg_address = '0;
   logic        reg_write = 1'b0;
   logic [31:0] reg_write_data = '0;
+  logic        burst_request = 1'b0;
 
   logic         tx_accept, clock_tx_en, gate_en, loop_en, fast_settle, data_valid;
   logic [255:0] rx_payload;
@@ -20,7 +21,7 @@ module reset_tb;
 
   lane_group dut (
     .clk(clk), .ck2(ck2), .rst_n(rst_n), .ck_word({16{word_clock}}),
-    .burst_request(1'b0), .tx_payload('0), .tx_accept(tx_accept),
+    .burst_request(burst_request), .tx_payload('0), .tx_accept(tx_accept),
     .rx_payload(rx_payload), .rx_valid(rx_valid), .tx_byte(tx_byte), .rx_byte(tx_byte),
     .te(te), .to(to), .sk(sk), .dcl(dcl), .dcc(dcc), .tx_en(tx_en), .rx_en(rx_en),
     .clock_tx_en(clock_tx_en), .gate_en(gate_en), .loop_en(loop_en), .fast_settle(fast_settle),
@@ -45,6 +46,7 @@ module reset_tb;
   // unknown bits, counted per output port
   integer unknown_outputs = 0;
   integer checks = 0;
+  integer failures = 0;
   logic [15:0] seen;
 
   task automatic check_outputs(input string when);
@@ -59,6 +61,9 @@ module reset_tb;
       $display("unknown output after reset (%s, %0t ps): port mask %b", when, $time, now & ~seen);
     seen = seen | now;
   endtask
+
+  integer burst_cycles, overflow_edges;
+  logic   active_seen, valid_seen;
 
   initial begin
     seen = '0;
@@ -87,17 +92,52 @@ module reset_tb;
     reg_write_data = 32'h31;
     @(negedge clk);
     reg_write = 1'b0;
+
+    // CAL and TRAIN run out their short budgets, then one burst from IDLE
+    burst_cycles = 0;
+    active_seen = 1'b0;
+    valid_seen = 1'b0;
     for (int cycle = 0; cycle < 3000; cycle++) begin
       @(negedge clk);
       reg_address = 8'(cycle % 128);
+      if (mode == 3'd4 && burst_cycles == 0)
+        burst_request = 1'b1;
+      if (burst_request)
+        burst_cycles = burst_cycles + 1;
+      if (burst_cycles == 100)
+        burst_request = 1'b0;
+      active_seen = active_seen || mode == 3'd5;
+      valid_seen = valid_seen || data_valid === 1'b1;
       check_outputs("running");
     end
+    if (!active_seen || !valid_seen) begin
+      $display("check failed: no burst (ACTIVE seen %b, data valid seen %b)", active_seen, valid_seen);
+      failures = failures + 1;
+    end
+
+    // The overflow flag of lane 6 is forced on the word-clock side. It must reach LANE_STATUS
+    // through the two synchroniser flops and the read register, so three core edges later.
+    @(negedge clk);
+    reg_address = 8'h40 + 8'd4 * 8'd6;
+    repeat (4) @(negedge clk);
+    force dut.g_lane[6].u_lane.u_fifo.overflow = 1'b1;
+    overflow_edges = 0;
+    while (reg_read_data[12] !== 1'b1 && overflow_edges < 10) begin
+      @(negedge clk);
+      overflow_edges = overflow_edges + 1;
+    end
+    if (overflow_edges != 3) begin
+      $display("check failed: FIFO overflow read %0d core edges after it was set, not 3", overflow_edges);
+      failures = failures + 1;
+    end
+    release dut.g_lane[6].u_lane.u_fifo.overflow;
 
     for (int i = 0; i < 16; i++)
       if (seen[i])
         unknown_outputs = unknown_outputs + 1;
     $display("reset_checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("failed_checks = %0d", failures);
     $finish;
   end
 endmodule

@@ -20,9 +20,10 @@ RESULTS = Path(os.environ.get("LOGIC_RESULTS", "."))
 CONTROL, LANE_ENABLE, STATUS, COMMAND = 0x00, 0x01, 0x02, 0x03
 SETTLE_LIMIT, CAL_BUDGET, TRAIN_BUDGET, HOLD_LIMIT, REFRESH_LIMIT, WAKE_LIMIT = 0x04, 0x05, 0x06, 0x07, 0x08, 0x09
 RUN, BURST, CAL_ENABLE, TRAIN_ENABLE, PRBS_PAYLOAD, CHECK_ENABLE = 1, 2, 16, 32, 64, 128
+PRBS15 = 1 << 2
 OFF, SETTLE, CAL, TRAIN, IDLE, ACTIVE, REFRESH = range(7)
 LANE_READY, LANE_FAULT = 3, 4
-CAUSE_EVEN_SATURATED, CAUSE_CAL_TIMEOUT, CAUSE_DISABLED, CAUSE_NO_EVEN_EYE = 1, 3, 4, 5
+CAUSE_NONE, CAUSE_EVEN_SATURATED, CAUSE_CAL_TIMEOUT, CAUSE_DISABLED, CAUSE_NO_EVEN_EYE = 0, 1, 3, 4, 5
 
 # whole CAL and TRAIN of sixteen lanes with the default budgets, with room to spare
 TRAINING_CYCLES = 150_000
@@ -208,10 +209,18 @@ async def read_lanes(dut):
         errors = await reg_read(dut, lane_status_address(lane, 3))
         lanes.append({
             "state": status & 7, "cause": status >> 4 & 0xF, "slip": status >> 8 & 0xF,
-            "locked": status >> 13 & 1,
+            "overflow": status >> 12 & 1, "locked": status >> 13 & 1,
             "te": trim & 0x7F, "to": trim >> 8 & 0x7F, "sk": skew & 0x3F, "dcl": skew >> 8 & 0x1F,
             "errors": errors & 0xFFFF})
     return lanes
+
+
+async def check_no_overflow(dut, record, lanes):
+    """No FIFO overflow, as read through the synchronised flags in LANE_STATUS and STATUS."""
+    status = await reg_read(dut, STATUS)
+    flagged = [lane for lane, info in enumerate(lanes) if info["overflow"]]
+    record.check("no_fifo_overflow", not flagged and not status >> 16 & 1,
+                 f"lanes with overflow {flagged}, STATUS {status:#x}")
 
 
 def check_trained(record, plant, lanes, dcc, skip=()):
@@ -260,6 +269,23 @@ async def burst(dut, cycles):
     await wait_mode(dut, IDLE, 50)
 
 
+async def enables_at_release(dut, cycles=20):
+    """Receiver and driver enables at the clock release of a burst from IDLE; None if the gates stay shut."""
+    await FallingEdge(dut.clk)
+    dut.burst_request.value = 1
+    deadline = Timer(10_000, "ps")
+    fired = await First(RisingEdge(dut.gate_en), deadline)
+    enables = None
+    if fired is not deadline:
+        await ReadOnly()
+        enables = (u(dut.rx_en), u(dut.tx_en))
+    await ClockCycles(dut.clk, cycles)
+    await FallingEdge(dut.clk)
+    dut.burst_request.value = 0
+    await wait_mode(dut, IDLE, 50)
+    return enables
+
+
 async def train(dut, record):
     await reg_write(dut, CONTROL, RUN | CAL_ENABLE | TRAIN_ENABLE)
     reached = await wait_mode(dut, IDLE, TRAINING_CYCLES)
@@ -282,6 +308,7 @@ async def data_burst_check(dut, record, lanes_expected, cycles=60):
     record.check("burst_checkers_locked", not unlocked, f"lanes whose checker never locked: {unlocked}")
     misaligned = [lane for lane in lanes_expected if monitor.word_offset(lane) is None]
     record.check("burst_words_aligned", not misaligned, f"lanes whose words don't match: {misaligned}")
+    await check_no_overflow(dut, record, lanes)
 
 
 @cocotb.test()
@@ -317,7 +344,17 @@ async def case_saturated(dut):
                  lanes[5]["state"] == LANE_FAULT and lanes[5]["cause"] == CAUSE_EVEN_SATURATED,
                  f"state {lanes[5]['state']}, cause {lanes[5]['cause']}")
     check_trained(record, plant, lanes, dcc, skip=(5,))
-    record.check("lane5_receiver_off", not (u(dut.rx_en) >> 5 & 1), "rx_en of lane 5")
+
+    # every receiver is off in IDLE, so the enables are read when a burst releases the gates
+    enables = await enables_at_release(dut)
+    record.check("released_in_burst", enables is not None,
+                 "gates released" if enables is not None else "gates never released")
+    rx_en, tx_en = enables or (0, 0)
+    others = 0xFFFF & ~(1 << 5)
+    record.check("lane5_receiver_off", not rx_en >> 5 & 1 and not tx_en >> 5 & 1,
+                 f"rx_en {rx_en:#06x}, tx_en {tx_en:#06x} at the release")
+    record.check("other_lanes_on", rx_en & others == others and tx_en & others == others,
+                 f"rx_en {rx_en:#06x}, tx_en {tx_en:#06x} at the release")
     record.finish()
 
 
@@ -418,21 +455,36 @@ async def case_refresh_wake(dut):
     reference = {lane: monitor.bit_offset(lane) for lane in range(LANES)}
     record.check("reference_alignment", all(v is not None for v in reference.values()), str(reference))
     for name, delay in (("first", 0), ("middle", length // 2), ("last", length - 1)):
+        # wait_mode returns half a cycle into REFRESH, so a request raised then is seen in its first cycle
         await wait_mode(dut, REFRESH, 2 * hold)
-        await ClockCycles(dut.clk, delay)
-        await FallingEdge(dut.clk)
+        if delay:
+            await ClockCycles(dut.clk, delay)
+            await FallingEdge(dut.clk)
+        record.check(f"{name}_request_in_refresh", mode_of(dut) == REFRESH, f"mode {mode_of(dut)}")
         requested = get_sim_time("ns")
         dut.burst_request.value = 1
         woke = await wait_mode(dut, ACTIVE, 3)
         record.check(f"{name}_wakes_at_once", woke and get_sim_time("ns") - requested <= 3,
                      f"ACTIVE {get_sim_time('ns') - requested:.0f} ns after the request")
-        gap = number(dut.release_gap_ps)
-        record.check(f"{name}_release_8ui_after_enable", gap == 500, f"gates released {gap} ps after rx_en")
+
+        # the gap is read at this wake's own release, which comes after ACTIVE
+        deadline = Timer(5000, "ps")
+        released = await First(RisingEdge(dut.gate_en), deadline) is not deadline
+        if released:
+            await ReadOnly()
+        gap = number(dut.release_gap_ps) if released else None
+        record.check(f"{name}_release_8ui_after_enable", gap == 500,
+                     f"gates released {gap} ps after rx_en" if released else "gates not released within 5 ns")
         await ClockCycles(dut.clk, 40)
         await FallingEdge(dut.clk)
         dut.burst_request.value = 0
         await wait_mode(dut, IDLE, 50)
         await ClockCycles(dut.clk, 20)
+
+        # a wake shorter than the refresh leaves the hold timer running, so a REFRESH may come first
+        await FallingEdge(dut.clk)
+        if mode_of(dut) == REFRESH:
+            await wait_mode(dut, IDLE, 4 * refresh)
         await burst(dut, 40)
         await ClockCycles(dut.clk, 20)
         shifted = [lane for lane in range(LANES) if monitor.bit_offset(lane) != reference[lane]]
@@ -445,6 +497,7 @@ async def case_refresh_wake(dut):
     record.check("checkers_locked", not unlocked, f"lanes whose checker never locked: {unlocked}")
     record.check("no_early_release", number(dut.early_releases) == 0,
                  f"{number(dut.early_releases)} releases under 8 UI after enable")
+    await check_no_overflow(dut, record, lanes)
     record.finish()
 
 
@@ -573,4 +626,122 @@ async def case_shared_dcc(dut):
     plant.lane_duty_ps = saved
     record.check("dcc_near_group_optimum", abs(dcc - optimum) <= 2, f"dcc {dcc}, optimum {optimum:.2f}")
     check_trained(record, plant, lanes, dcc, skip=(7,))
+    record.finish()
+
+
+@cocotb.test()
+async def case_long_burst(dut):
+    """A burst that outlasts the 20-bit mode counter keeps data_valid up until it is released."""
+    record = Record(dut, "case_long_burst")
+    plant = centred_plant(808)
+    await sequencer_start(dut, plant, 2000, 100)
+    sequencer = dut.dut.u_sequencer
+
+    await FallingEdge(dut.clk)
+    dut.burst_request.value = 1
+    woke = await wait_mode(dut, ACTIVE, 5)
+    await ClockCycles(dut.clk, 20)
+    await FallingEdge(dut.clk)
+    record.check("valid_in_burst", woke and u(dut.data_valid) == 1, f"mode {mode_of(dut)}, data_valid {u(dut.data_valid)}")
+
+    # Icarus runs about 1 100 core cycles a second here, so the count is set 100 cycles short of saturation.
+    sequencer.mode_count.value = 0xFFFFF - 100
+    low = 0
+    for _ in range(400):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        low += not u(dut.data_valid)
+    record.check("count_saturated", u(sequencer.mode_count) == 0xFFFFF, f"mode count {u(sequencer.mode_count):#x}")
+    record.check("valid_through_saturation", low == 0, f"data_valid low in {low} of 400 cycles")
+
+    await FallingEdge(dut.clk)
+    dut.burst_request.value = 0
+    reached = await wait_mode(dut, IDLE, 50)
+    record.check("valid_falls_at_release", reached and u(dut.data_valid) == 0,
+                 f"mode {mode_of(dut)}, data_valid {u(dut.data_valid)}")
+    await ClockCycles(dut.clk, 20)
+    lanes = await read_lanes(dut)
+    flagged = [(lane, info["errors"]) for lane, info in enumerate(lanes) if info["errors"]]
+    record.check("no_checker_flags", not flagged, str(flagged))
+    unlocked = [lane for lane, info in enumerate(lanes) if not info["locked"]]
+    record.check("checkers_locked", not unlocked, f"lanes whose checker never locked: {unlocked}")
+    record.finish()
+
+
+@cocotb.test()
+async def case_restart_errors(dut):
+    """A change of PRBS order, then a restart with the same CONTROL bits, each with the checkers armed."""
+    record = Record(dut, "case_restart_errors")
+    plant = centred_plant(909)
+    control = RUN | CAL_ENABLE | PRBS_PAYLOAD | CHECK_ENABLE
+    await start_case(dut, plant, settle=200)
+    await reg_write(dut, HOLD_LIMIT, 2000)
+    await reg_write(dut, CONTROL, control)
+    await wait_mode(dut, IDLE, 20_000)
+
+    async def lanes_now(name, locked):
+        lanes = await read_lanes(dut)
+        flagged = [(lane, info["errors"]) for lane, info in enumerate(lanes) if info["errors"]]
+        record.check(f"{name}_no_checker_flags", not flagged, str(flagged))
+        wrong = [lane for lane, info in enumerate(lanes) if info["locked"] != locked]
+        record.check(f"{name}_{'locked' if locked else 'not_locked'}", not wrong, f"lanes otherwise: {wrong}")
+
+    await burst(dut, 60)
+    await lanes_now("first_burst", 1)
+
+    # a new PRBS order rearms the checkers on the next burst
+    control |= PRBS15
+    await reg_write(dut, CONTROL, control)
+    await lanes_now("order_change", 0)
+    await burst(dut, 80)
+    await lanes_now("burst_after_order_change", 1)
+
+    # SETTLE and CAL send idle words and slicer decisions, which must not count
+    await reg_write(dut, COMMAND, 1)
+    await burst(dut, 60)
+    await reg_write(dut, CONTROL, control & ~RUN)
+    stopped = await wait_mode(dut, OFF, 10)
+    await ClockCycles(dut.clk, 20)
+    await reg_write(dut, CONTROL, control)
+    restarted = await wait_mode(dut, IDLE, 20_000)
+    record.check("restart_ends_in_idle", stopped and restarted, f"mode {mode_of(dut)}")
+    await lanes_now("restart", 0)
+    await burst(dut, 60)
+    await lanes_now("burst_after_restart", 1)
+    record.finish()
+
+
+@cocotb.test()
+async def case_restart_training(dut):
+    """run is cleared 800 cycles into lane 3's deskew pass and set again; lane 10 has no eye."""
+    record = Record(dut, "case_restart_training")
+    plant = LanePlant(CORNER, seed=1010)
+    plant.no_eye[10] = True
+    control = RUN | CAL_ENABLE | TRAIN_ENABLE
+    await start_case(dut, plant)
+    await reg_write(dut, CONTROL, control)
+    deskew = dut.dut.u_deskew
+    await wait_mode(dut, TRAIN, 80_000)
+    while not (u(deskew.lane) == 3 and not u(deskew.group_pass)):
+        await ValueChange(deskew.lane)
+        await ReadOnly()
+    await ClockCycles(dut.clk, 800)
+
+    await reg_write(dut, CONTROL, control & ~RUN)
+    stopped = await wait_mode(dut, OFF, 10)
+    await ClockCycles(dut.clk, 20)
+    status = await reg_read(dut, STATUS)
+    record.check("engines_stop_with_run", stopped and not status >> 4 & 3, f"mode {mode_of(dut)}, STATUS {status:#x}")
+
+    await reg_write(dut, CONTROL, control)
+    reached = await wait_mode(dut, IDLE, TRAINING_CYCLES)
+    record.check("training_ends_in_idle", reached, f"mode {mode_of(dut)}")
+    dcc = (await reg_read(dut, STATUS)) >> 8 & 0xF
+    lanes = await read_lanes(dut)
+    record.check("lane10_fault_no_eye",
+                 lanes[10]["state"] == LANE_FAULT and lanes[10]["cause"] == CAUSE_NO_EVEN_EYE,
+                 f"state {lanes[10]['state']}, cause {lanes[10]['cause']}")
+    caused = [(lane, info["cause"]) for lane, info in enumerate(lanes) if lane != 10 and info["cause"] != CAUSE_NONE]
+    record.check("no_other_cause", not caused, f"(lane, cause): {caused}")
+    check_trained(record, plant, lanes, dcc, skip=(10,))
     record.finish()

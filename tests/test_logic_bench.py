@@ -54,19 +54,35 @@ def test_case_count_disagreeing_with_checks_fails():
 
 # reset log
 def test_reset_known_answer():
-    log = "unknown output after reset (running, 5 ps): port mask 01\nreset_checks = 3028\nunknown_outputs = 2\n"
-    assert logic.parse_reset(log) == 2
-    assert logic.parse_reset("reset_checks = 10\nunknown_outputs = 0\n") == 0
+    log = ("unknown output after reset (running, 5 ps): port mask 01\nreset_checks = 3028\n"
+           "unknown_outputs = 2\nfailed_checks = 1\n")
+    assert logic.parse_reset(log) == (2, 1)
+    assert logic.parse_reset("reset_checks = 10\nunknown_outputs = 0\nfailed_checks = 0\n") == (0, 0)
+
+
+def test_reset_counts_kept_apart():
+    assert logic.parse_reset("reset_checks = 10\nunknown_outputs = 3\nfailed_checks = 0\n") == (3, 0)
+    assert logic.parse_reset("reset_checks = 10\nunknown_outputs = 0\nfailed_checks = 3\n") == (0, 3)
 
 
 @pytest.mark.parametrize("log", [
     "",
     "reset_checks = 3028\n",
     "unknown_outputs = 0\n",
-    "reset_checks = 0\nunknown_outputs = 0\n",
-    "reset_checks = 3028\nunknown_outputs = x\n",
-    "reset_checks = 3028\nunknown_outputs = 0\nunknown_outputs = 1\n",
+    "reset_checks = 3028\nunknown_outputs = 0\n",
+    "reset_checks = 0\nunknown_outputs = 0\nfailed_checks = 0\n",
+    "reset_checks = 3028\nunknown_outputs = x\nfailed_checks = 0\n",
+    "reset_checks = 3028\nunknown_outputs = 0\nfailed_checks = -1\n",
+    "reset_checks = 3028\nunknown_outputs = 0\nunknown_outputs = 1\nfailed_checks = 0\n",
+    "reset_checks = 3028\nunknown_outputs = 0\nfailed_checks = 0\nfailed_checks = 0\n",
 ])
 def test_reset_missing_or_garbled_fails(log):
     with pytest.raises(logic.BenchError):
         logic.parse_reset(log)
+
+
+# cases
+def test_every_case_is_a_test_of_the_harness():
+    source = (Path(logic.TB) / "test_lane_group.py").read_text()
+    for case in logic.CASES:
+        assert f"async def {case}(dut)" in source

@@ -243,3 +243,73 @@ more attempts are still to be recorded.
 At ss the word boundary after the wake is not the one found in the first burst
 (``run0_alignment_kept = 0``). The run's first burst had no error in 60 judged bits. The cause is
 not found yet.
+
+Attempt 2 for the agreement row: nothing fitted
+------------------------------------------------
+
+The fitted comparison could not show a sampling error, because the model copied it. The row now
+compares the model's noiseless eye at its own best phase with the transistor eye at each slicer's
+best phase, found by scanning the saved slicer-input waveform in 0.31 ps steps over the same bits
+(``eye.eye_error_pct`` and ``burst_figures`` in ``benches/lane.py``). The model is also read
+where the trained codes sample (its eye centre plus the plant's sampling error at the codes)
+against the lane's decisions at their own instants, printed as ``codes_eye_error_pct``.
+
+Run: ``python3 benches/lane.py --channel long --corner ss --refresh 2e-6 --idle 3e-6 --runs 1
+--bits 128 --first-bits 0 --codes 64,64,8,17,15`` (the ss codes of the last clean-clone CI run,
+with a refresh ending the idle, see below). No plant is measured when the codes are given, so
+this run prints no ``codes_eye_error_pct``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ss, 7 dB channel)
+     - Value
+   * - model eye at its best phase
+     - 264.9 mV
+   * - transistor eye at each slicer's best phase
+     - 238.1 mV
+   * - ``eye_error_pct``
+     - 11.2%
+   * - transistor eye at the lane's own instants
+     - 145.3 mV
+   * - each slicer's instant against its own best phase (even, odd)
+     - -14.1 and -12.5 ps
+
+With nothing fitted the row is met at ss (11.2% against 20%). The transistor eye at the lane's
+own instants is 39% smaller than at its best phases, because the ss slicers sample 12 to 14 ps
+after their best phases. That is the settled-phase error that ``lane_settled_phase`` keeps open,
+and ``codes_eye_error_pct`` shows it in the CI runs, where the plant is measured.
+
+Wake after the last hold and refresh
+------------------------------------
+
+Review R1 asks for a lane wake after a hold and a refresh at ss, after the ``cm_loop_hold`` deck
+ran four holds with refreshes. The run above ends its 3 us idle with a 2 us refresh (transmit
+enabled with its clock gates parked and the receiver off, as REFRESH runs it) and a 0.5 us hold,
+then wakes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ss, 7 dB channel, one run)
+     - Value
+   * - errors / bits judged after the wake
+     - 0 / 145
+   * - first correct bit after enable
+     - 18.1 UI
+   * - tail gate at the end of the refresh against the settled loop
+     - +0.00004 mV
+   * - tail gate in the burst against the settled loop (``wake_tailg_error_mv``)
+     - -0.98 mV
+   * - tail current and swing in the burst
+     - 4.91 mA and 266.7 mV
+   * - tail current against the driver deck at the same tail gate
+     - 1.12%
+   * - pad clock shift and sampling shift of the first 32 UI
+     - +0.045 and +0.032 UI
+   * - refresh current (transmit supplies) and idle with refresh at the default duty (0.20%)
+     - 9.99 mA and 1.19%
+   * - CPU s: settle, parked idle, refresh, hold, running idle, wake
+     - 49.5, 20.6, 45.2, 17.0, 14.2, 600.2
+
+The wake after the refresh meets every row that the lane bench judges at ss.

@@ -195,7 +195,7 @@ The register port is synchronous to the core clock. Lane `n` has its four regist
 | 0x04 | SETTLE_LIMIT | RW | cycles in SETTLE (2000) |
 | 0x05 | CAL_BUDGET | RW | calibration cycles a lane (3000) |
 | 0x06 | TRAIN_BUDGET | RW | training cycles a lane (3000) |
-| 0x07 | HOLD_LIMIT | RW | open-loop cycles before REFRESH (50000) |
+| 0x07 | HOLD_LIMIT | RW | open-loop cycles before REFRESH (1000000, 1 ms) |
 | 0x08 | REFRESH_LIMIT | RW | closed-loop cycles that count as settled (2000) |
 | 0x09 | WAKE_LIMIT | RW | cycles from ACTIVE to data valid (2) |
 | 0x0a | HOLD_COUNT | RO | hold timer |
@@ -206,13 +206,17 @@ The register port is synchronous to the core clock. Lane `n` has its four regist
 
 The logic bench closes the calibration and training loops around a lane plant in `tb/plant.py`
 whose figures are typed from the block decks at tt. The same plant built from measured figures
-(`LanePlant.from_figures`) gives the codes of the lane and slicer benches. Its seven cocotb cases cover normal
+(`LanePlant.from_figures`) gives the codes of the lane and slicer benches. Its ten cocotb cases cover normal
 calibration and training of sixteen lanes, a lane beyond the trim range, a lane that never
 settles, a lane disabled during CAL and during TRAIN, a burst request at the first, middle and
-last cycle of REFRESH, short bursts against the hold timer, and the shared dcc trained once for the
-group. A plain Icarus reset test fails on any unknown output. The seven cases run side by side.
-`signoff sim signoff/lane.toml logic` printed `failures = 0` and `unknown_outputs = 0` in 43 s of
-wall time. The logic's fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration
+last cycle of REFRESH, short bursts against the hold timer, the shared dcc trained once for the
+group, a burst past the mode counter's saturation, a restart and a PRBS order change with the
+checkers armed, and run cleared during TRAIN. A plain Icarus reset test fails on any unknown
+output, bursts from IDLE and reads a FIFO overflow through its synchroniser. The ten cases run
+side by side. `python3 benches/logic.py` with two simulator slots printed `failures = 0` and
+`unknown_outputs = 0` in 2 minutes of wall time. Two planted mutants in `tests/cases/logic_mutants/`
+(a late clock release at the end of REFRESH, a FAULT lane's receiver left on) are caught by the
+bench (`tests/test_logic_mutants.py`). The logic's fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration
 time-out counted from CAL entry) is caught by the same bench when applied to a copy
 (`failures = 1`, `benches/logic.py` run by hand on a patched copy). The flow has not been run on
 this logic.
