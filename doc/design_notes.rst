@@ -307,6 +307,15 @@ Clock supply pulled down by the path's own start
 Lane bench
 ----------
 
+Idle figure without refresh
+   The idle figure averaged the parked idle only. With a 50 us hold and a 2 us refresh that runs
+   both transmit tails, refresh alone came to about 3% of the active current. The held tail gate
+   at ff, 0.735 V and 105 C moves 30 uV in 50 us with the smallest filter capacitor
+   (``python3 benches/run_block.py benches/blocks/cm_loop_hold.sp --corner ff --temp 105``), about
+   0.6 mV in 1 ms, so the hold default is now 1 ms. The lane bench reads the hold and refresh
+   defaults from the logic's reset values and adds the transmit supplies' settled current at that
+   duty (0.20%) to the idle figure. At ss the refresh current is 9.99 mA and adds 20 uA.
+
 Serialiser parked from the operating point
    With the clock gates closed at the operating point, the serialiser's latches came up with
    q = qb = 1 and the loop railed its tail gate at 0.64 V. An ``.ic`` on q and qb did not survive

@@ -164,10 +164,10 @@ the logic bench has a case for each.
      - The hold default is set from a cm_loop leakage run at ff, 0.735 V and 105 C with the
        smallest filter capacitor.
      - ``python3 benches/run_block.py benches/blocks/cm_loop_hold.sp --corner ff --temp 105``
-       droops 0.21 uV/us, three times the tt figure but only 10 uV over a 50 us hold, because the
-       guarded switch sees almost no voltage. The hold default is not bound by leakage. The
-       tail-gate error 1 ns after the fourth wake was -2.07 mV there with the earlier two-bias
-       loop and -0.58 mV with the single bias (run before it was committed, not rerun).
+       with junction capacitance: the held node moves 30 uV over a 50 us hold (about 0.6 mV in
+       1 ms), because the guarded switch sees almost no voltage, and the tail-gate error 1 ns after
+       each of the four wakes is -0.66 mV. The hold default is 1 ms, set by the refresh's share of
+       the idle current (M6).
 
 Review of the first lane
 ------------------------
@@ -272,8 +272,8 @@ Review of the lane at three corners
 -----------------------------------
 
 The lane that met its rows at tt, ss and ff was read as netlists, benches, model and logic, and
-parts of it were run. These cases changed the plan. The table below holds the ones that the
-junction and CI work covers, and the last column says what covers each now.
+parts of it were run. These cases changed the plan, and the last column says what covers each
+now.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +315,27 @@ junction and CI work covers, and the last column says what covers each now.
        -0.049 UI, with the clock pads parked at 0.585 of their swing by a park pair
        (``doc/attempts/lane_sampling_shift.rst``). The ``clk_path`` deck gives D of 146 ps at
        code 0 at tt and moves its supply 0.67 to 0.97 mV when the path starts from parked.
+   * - M4
+     - The agreement row fitted each slicer's model phase and offset to the transistor samples, so
+       a late sampling instant was copied into the model (10 ps late read 0.22%).
+     - high
+     - Nothing fitted: both eyes at their own best phases on the same bits, and the model read
+       at the phase the codes give as a figure of its own.
+     - ``eye.eye_error_pct`` with ``tests/test_model.py``: the transistor eye from the pulse
+       scaled by 0.8 reads 25%, the model read 10 ps off its centre reads over 15%, and the
+       stored transistor cases agree within 2% at their best phases. The lane prints
+       ``eye_error_pct`` and ``codes_eye_error_pct``. At ss the row read 11.2%
+       (``doc/attempts/lane_corners.rst``, attempt 2).
+   * - M6
+     - The idle figure left refresh out, which adds about 3% of the active current at a 50 us
+       hold.
+     - medium
+     - Refresh counted in the idle figure, the hold default set from the measured droop.
+     - The lane prints ``refresh_ma``, ``refresh_duty_pct`` and ``idle_refresh_ua`` from the
+       logic's reset values (``register_defaults`` in ``benches/lane.py``, tested in
+       ``tests/test_lane_figures.py``). The ``cm_loop_hold`` deck at ff, 0.735 V and 105 C moves
+       the held node 30 uV in 50 us, so the hold default is 1 ms and refresh adds 0.2% of the
+       time. At ss idle with refresh was 1.19% (``doc/attempts/lane_corners.rst``).
    * - M7
      - The clock runs that feed the plant drove the clock preamp from ideal sinusoids on an ideal
        supply and put the eye centre half a UI plus 5 ps after the crossing.
@@ -333,6 +354,43 @@ junction and CI work covers, and the last column says what covers each now.
      - The ``deskew_line`` deck prints every code's delay and checks monotonicity at each corner:
        steps of 0.43 to 2.29 ps at tt, 0.75 to 3.42 ps at ss and 0.25 to 1.94 ps at ff, with
        junctions (``python3 benches/run_block.py benches/blocks/deskew_line.sp --corner CORNER``).
+   * - M9
+     - ``data_valid`` fell 2^20 cycles into a burst, because the 20-bit compare of the saturated
+       mode counter plus one wrapped.
+     - high
+     - The compare is one bit wider, for the wake and the SETTLE limits.
+     - Logic bench ``case_long_burst`` (the counter deposited 100 cycles short of saturation,
+       because a real 2^20-cycle burst takes about 16 minutes in Icarus). On the previous RTL it
+       saw ``data_valid`` low in 299 of 400 cycles.
+   * - M10
+     - The error counter stayed armed through a restart, so SETTLE's idle words were counted while
+       the lane showed locked.
+     - high
+     - Arming cleared at SETTLE and on a PRBS order change, flags counted in IDLE, ACTIVE and
+       REFRESH only.
+     - ``case_restart_errors`` (an order change, then a restart with the same CONTROL bits). On the
+       previous RTL it failed five checks, with about 20 000 flags a lane after the restart.
+   * - M11
+     - The engines kept running when run was cleared and faulted good lanes after the restart.
+     - high
+     - Clearing run stops both engines, and their writes are taken only in CAL and TRAIN.
+     - ``case_restart_training`` (run cleared 800 cycles into lane 3's deskew pass). On the
+       previous RTL lanes 3 to 6 ended in FAULT with wrong causes.
+   * - M12
+     - Two bench checks could not fail: the refresh-wake release gap was read before the gates
+       opened, and the FAULT lane's receiver was checked in IDLE.
+     - medium
+     - Each check reads at the event it judges.
+     - ``tests/test_logic_mutants.py`` applies ``tests/cases/logic_mutants/`` to a copy of the RTL:
+       a late release at the end of REFRESH fails ``case_refresh_wake`` (1500 ps gap) and a FAULT
+       lane's receiver left on fails ``case_saturated``. Both passed the previous checks
+       (``doc/logic.rst``).
+   * - M13
+     - The FIFO overflow flag reached the register read mux without a synchroniser.
+     - low
+     - A two-flop synchroniser a lane.
+     - The reset test forces lane 6's overflow and requires the LANE_STATUS read exactly three core
+       edges later (one edge on the previous RTL).
    * - M14
      - The step check judged its first burst against misaligned bits, and the first burst printed
        no first correct bit.
