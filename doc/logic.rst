@@ -128,8 +128,11 @@ IDLE to REFRESH when it reaches ``HOLD_LIMIT``. It is cleared only after the loo
 for ``REFRESH_LIMIT`` cycles in a row, which is long enough to settle (five time constants). After a
 shorter burst it continues from its previous count, so short bursts can't hold off REFRESH. REFRESH
 ends when that settle count is reached. The hold default is 1 ms (1 000 000 cycles). At ff, 0.735 V
-and 105 C with the smallest filter capacitor the held tail gate moves about 0.6 mV per ms, and a
-refresh every 1 ms adds about 0.2% of the active current.
+and 105 C with the smallest filter capacitor the held node moves 30 uV over a 50 us hold, about
+0.6 mV in 1 ms (``python3 benches/run_block.py benches/blocks/cm_loop_hold.sp --corner ff --temp
+105``). A 2 us refresh every 1 ms takes 0.2% of the time, and at ss it added 20 uA to the idle
+current (``python3 benches/lane.py --corner ss --refresh 2e-6 --idle 3e-6``, see
+``doc/attempts/lane_corners.rst``).
 
 The refresh default of 2 us is five time constants of the loop at ss, where the cm_loop deck settles
 from a grounded tail gate to 2 mV in 2.06 us (about 5.3 time constants). The settle default of 2 us
