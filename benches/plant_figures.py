@@ -251,12 +251,12 @@ def lane_codes(result):
 
 def slicer_figures(corner, wire, folder):
     """Trim range and offset of the lane's slicer in the plant's terms, from the slicer bench's ramps
-    on the nominal slice (no mismatch) at words 0, 127 and 64 (code +0)."""
+    on the even slicer of the nominal slice (no mismatch) at words 0, 127 and 64 (code +0), the odd one at 64."""
     nominal = slicer_bench.Slice("nominal", None, spice.cells([]), corner, wire, folder)
-    jobs = [(nominal, 0, "low", slicer_bench.END_RANGE, slicer_bench.STAGES),
-            (nominal, slicer_bench.WORDS - 1, "high", slicer_bench.END_RANGE, slicer_bench.STAGES),
-            (nominal, slicer_bench.MID_WORD, "untrimmed", slicer_bench.FULL_RANGE, slicer_bench.STAGES)]
-    (low, _), (high, _), (middle, _) = slicer_bench.run_pool(slicer_bench.offset_job, jobs)
+    jobs = [(0, "low", slicer_bench.END_RANGE), (slicer_bench.WORDS - 1, "high", slicer_bench.END_RANGE),
+            (slicer_bench.MID_WORD, "untrimmed", slicer_bench.FULL_RANGE)]
+    low, high, middle = slicer_bench.run_pool(
+        lambda job: nominal.offset("even", (job[0], slicer_bench.MID_WORD), job[1], 0.0, job[2], slicer_bench.STAGES).level, jobs)
     return plant_slicer(1e3 * low, 1e3 * high, 1e3 * middle)
 
 
@@ -267,7 +267,7 @@ def plant_slicer(low_mv, high_mv, threshold_mv):
     if not trim_range_mv > 0 or not np.isfinite(threshold_mv):
         raise ValueError(f"slicer figures: trim range {trim_range_mv!r} mV, threshold {threshold_mv!r} mV")
     return {"trim_range_mv": trim_range_mv, "threshold_mv": threshold_mv,
-            "offset_mv": slicer_bench.trim_mv(0, trim_range_mv) - threshold_mv}
+            "offset_mv": trim_mv(0, trim_range_mv) - threshold_mv}
 
 
 def measure_plant(corner, folder, wire, pulses):
@@ -314,15 +314,24 @@ SLICER_TIMING = {"ui_ps": 62.5, "slicer_noise_mv": 1.5, "jitter_ps": 1.0, "eye_h
 SLICER_SKEW = {"skew_codes": [0, 32, 63], "skew_ps": [-20.0, 40.0, 100.0], "spacing_ps": 62.5}
 
 
-def slicer_plant(corner, trim_range_mv, thresholds_mv):
-    """Plant of the slicer bench's logic run, one lane a threshold at word 64 (mV at the slicer input).
+def slicer_plant(corner, trim_range_mv, tables):
+    """Plant of the slicer bench's logic run, one lane a trim table of both slicers (trim_words,
+    threshold_even_mv and threshold_odd_mv, in mV at the slicer input).
 
-    The plant decides one when its offset lies above the trim, and the slicer decides one at zero
-    input when its threshold lies below zero. Word 64 trims half a step in the plant, so the
-    plant's offset is that half step less the threshold.
+    The plant's decisions follow the tables. Its offsets are the ones that give the same threshold
+    at word 64 in equal steps, where code +0 trims half a step, for the lane figures that read them.
     """
-    if len(thresholds_mv) != LANES:
-        raise ValueError(f"{len(thresholds_mv)} thresholds for {LANES} lanes")
+    if len(tables) != LANES:
+        raise ValueError(f"{len(tables)} trim tables for {LANES} lanes")
     zero = trim_mv(0, trim_range_mv)
-    lanes = [{"offset_even_mv": zero - level, "offset_odd_mv": zero - level, **SLICER_SKEW} for level in thresholds_mv]
+    lanes = []
+    for table in tables:
+        words = table["trim_words"]
+        if slicer_bench.MID_WORD not in words:
+            raise ValueError(f"trim words {words} miss word {slicer_bench.MID_WORD}")
+        middle = words.index(slicer_bench.MID_WORD)
+        lanes.append({"offset_even_mv": zero - table["threshold_even_mv"][middle],
+                      "offset_odd_mv": zero - table["threshold_odd_mv"][middle],
+                      "trim_words": list(words), "threshold_even_mv": list(table["threshold_even_mv"]),
+                      "threshold_odd_mv": list(table["threshold_odd_mv"]), **SLICER_SKEW})
     return {"corner": corner, "trim_range_mv": trim_range_mv, **SLICER_TIMING, "lanes": lanes}

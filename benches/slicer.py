@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Slicer offset over eight mismatch seeds: preamp, strongarm and trim_dac as in lane_rx, before and after
-the logic's calibration."""
+"""Offsets of both slicers over eight mismatch seeds, with preamp, strongarms and trim DACs as in lane_rx,
+before and after the logic's calibration."""
 
 import argparse
 import os
@@ -8,19 +8,22 @@ import re
 import resource
 import sys
 import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import plant_figures  # noqa: E402
 import slots  # noqa: E402
 import spice  # noqa: E402
 from codes import logic_codes  # noqa: E402
 from logic import BenchError  # noqa: E402
-from plant import LANES, trim_mv  # noqa: E402
+from model import cal_faults  # noqa: E402
+from plant import CORNERS, LANES, ladder_word  # noqa: E402
 
 T8 = 125e-12
 FIRST_EDGE = 110e-12
@@ -39,6 +42,8 @@ WORDS = 128
 MID_WORD = 64
 CODE_OHMS = 1000
 
+Threshold = namedtuple("Threshold", "level hysteresis source gain")
+
 # Source ramp ranges and decisions a direction. The source drives the pads through 50 ohm into the
 # termination, so the pads see half of it. Each later stage ramps one step of the stage before
 # either side of the flip that it found, so three stages of 20 decisions resolve 0.1 mV at the source.
@@ -48,25 +53,42 @@ DECISIONS = 20
 MARGIN = 1.0
 WARM_UP = 2
 
-# The residual after trim is expected within a few steps of zero, so its ramps start at +-20 mV
-# and take two stages (0.2 mV at the source). A residual outside that takes the full ramps.
-RESIDUAL_RANGE = 0.02
-RESIDUAL_STAGES = 2
+# The untrimmed threshold (word 64) takes two stages (1 mV at the source), the first of them on
+# one deck for both slicers
+UNTRIMMED_STAGES = 2
 
-# The ends of the trim range lie beyond the ramps above, so they take wider ones
+# Words of each slicer's trim table. The ramps of words 32 and 96 are placed from word 64 with the
+# corner's nominal trim step, and those of the ends on the parabola through the three middle words,
+# so one stage of 20 decisions resolves them (1.5 and 2 mV at the source). The ends take the wider
+# ramps, because the preamp compresses there and the parabola falls short by up to 10 mV.
+TABLE_WORDS = (0, 32, 64, 96, 127)
+TABLE_SPAN = 0.015
+END_SPAN = 0.02
+
+# The residuals at the logic's codes are placed by the tables and take one stage, on one deck for
+# both slicers where their expected flips lie within this of each other (0.5 to 1 mV at the source)
+RESIDUAL_SPAN = 0.005
+
+# A threshold outside its placed ramp is found on two stages four times as wide, and failing
+# that from zero on the wide ramps
+RETRY_WIDTH = 4
+RETRY_STAGES = 2
 END_RANGE = 0.3
 
 LANE_READY = 3
-
-# Logic runs after the first for seeds left more than a trim step off
-REFINE_RUNS = 2
 
 # At a 2 ps maximum step both trap and gear stopped with "timestep too small" as the latch
 # flipped near the threshold (tt and ff), so the step is held to 1 ps
 MAX_STEP = "1p"
 METHOD = "gear"
 
-SAVED = ["v(ck_e)", "v(outp)", "v(inp)", "v(inn)", "v(d)"]
+SIDES = ("even", "odd")
+CLOCK = {"even": "v(ck_e)", "odd": "v(ck_o)"}
+OUTPUT = {"even": "v(outp)", "odd": "v(oddp)"}
+# ck_o rises half a period after ck_e, so the odd slicer's ramps come that much later
+LAG = {"even": 0.0, "odd": T8 / 2}
+
+SAVED = ["v(ck_e)", "v(ck_o)", "v(outp)", "v(oddp)", "v(inp)", "v(inn)", "v(d)"]
 
 
 # Decision records
@@ -147,14 +169,6 @@ def code_levels(word):
     return [(magnitude >> bit) & 1 for bit in range(6)] + [int(negative)]
 
 
-def ladder_word(code):
-    """Ladder word of a sign-and-magnitude register word (bit 6 set is negative)."""
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < WORDS:
-        raise ValueError(f"trim code {code!r} is outside 0 to {WORDS - 1}")
-    magnitude = code & 0x3F
-    return MID_WORD - 1 - magnitude if code & 0x40 else MID_WORD + magnitude
-
-
 # Mismatch
 
 def subcircuit(text, name):
@@ -226,16 +240,20 @@ def mismatched_cells(netlist, seed):
 
 # Decks
 
-def slice_body(word, source_points, stop, raw):
-    """The even slicer and its DAC at one word, the odd slicer as the second preamp load, as in lane_rx."""
-    levels = code_levels(word)
-    ties = "\n".join(f"rc{bit} code{bit} {'vdd' if level else '0'} {{{CODE_OHMS}*rscale}}"
-                     for bit, level in enumerate(levels))
+def code_ties(prefix, word):
+    return "\n".join(f"r{prefix}{bit} {prefix}{bit} {'vdd' if level else '0'} {{{CODE_OHMS}*rscale}}"
+                     for bit, level in enumerate(code_levels(word)))
+
+
+def slice_body(words, source_points, stop, raw):
+    """Both slicers, each with its own DAC at its word (even, odd), on one preamp as in lane_rx."""
+    even_pins = " ".join(f"ce{bit}" for bit in range(7))
+    odd_pins = " ".join(f"co{bit}" for bit in range(7))
     ramp = " ".join(f"{moment:.6e} {volts:.6e}" for moment, volts in source_points)
     return f"""
 vdd vdd 0 {{vdd}}
 
-* 8 GHz clocks through bench inverters, ck_e rises at 110 ps
+* 8 GHz clocks through bench inverters, ck_e rises at 110 ps and ck_o at 172.5 ps
 vcke cke_b 0 pulse({{vdd}} 0 100p 15p 15p 47.5p 125p)
 vcko cko_b 0 pulse(0 {{vdd}} 100p 15p 15p 47.5p 125p)
 Xce_p ck_e cke_b vdd vdd plvt nfin=4 l=20n
@@ -257,9 +275,10 @@ xterm padp padn ct vdd 0 rx_term
 
 * slice with mismatch
 xpre padp padn vdd inp inn vbias vdd 0 preamp_pre
-{ties}
-xtde code0 code1 code2 code3 code4 code5 code6 tep ten vdd 0 trim_dac_tde
-xtdo 0 0 0 0 0 0 0 top ton vdd 0 trim_dac_tdo
+{code_ties("ce", words[0])}
+{code_ties("co", words[1])}
+xtde {even_pins} tep ten vdd 0 trim_dac_tde
+xtdo {odd_pins} top ton vdd 0 trim_dac_tdo
 xse inp inn ck_e tep ten outp outn vdd 0 strongarm_se
 xso inp inn ck_o top ton oddp oddn vdd 0 strongarm_so
 
@@ -278,8 +297,10 @@ Xlp_p lp outp vdd vdd plvt nfin=2 l=20n
 Xlp_n lp outp 0 0 nlvt nfin=2 l=20n
 Xln_p ln outn vdd vdd plvt nfin=2 l=20n
 Xln_n ln outn 0 0 nlvt nfin=2 l=20n
-Xlop lop oddp vdd vdd plvt nfin=2 l=20n
-Xlon lon oddn vdd vdd plvt nfin=2 l=20n
+Xlop_p lop oddp vdd vdd plvt nfin=2 l=20n
+Xlop_n lop oddp 0 0 nlvt nfin=2 l=20n
+Xlon_p lon oddn vdd vdd plvt nfin=2 l=20n
+Xlon_n lon oddn 0 0 nlvt nfin=2 l=20n
 
 .options method={METHOD}
 .control
@@ -294,16 +315,17 @@ def edge(index):
     return FIRST_EDGE + index * T8
 
 
-def ramp_plan(rising, falling):
+def ramp_plan(rising, falling, lag=0.0):
     """Source points and read windows: zero input, a rising ramp (low, high) and a falling one (high, low).
 
     The input sits at zero for the warm-up edges, so the last of them gives the slicer input at zero.
     It then steps to the rising ramp's start with one edge left to settle. Every decision edge of a
     ramp falls half a cycle inside it, and the edge between the ramps is not read, because the input
-    steps from one ramp's end to the other's start across it.
+    steps from one ramp's end to the other's start across it. Everything moves by lag for a slicer
+    clocked that much after ck_e.
     """
-    zero = edge(WARM_UP - 1)
-    start = edge(WARM_UP + 1) - T8 / 2
+    zero = edge(WARM_UP - 1) + lag
+    start = edge(WARM_UP + 1) - T8 / 2 + lag
     top = start + DECISIONS * T8
     turn = top + T8
     stop = turn + DECISIONS * T8
@@ -313,20 +335,76 @@ def ramp_plan(rising, falling):
     return points, windows, stop + T8 / 2
 
 
-def read_edges(wave, window, count, vdd):
-    """Slicer inputs, source levels and decisions at the rising edges of ck_e inside one window."""
+def read_edges(wave, window, count, vdd, side="even"):
+    """Slicer inputs, source levels and decisions at the rising edges of one slicer's clock inside one window."""
     times = wave["time"]
-    edges = measure.edge_times(times, wave["v(ck_e)"], vdd / 2, "rising", times[0], times[-1])
+    edges = measure.edge_times(times, wave[CLOCK[side]], vdd / 2, "rising", times[0], times[-1])
     inside = edges[(edges > window[0]) & (edges < window[1])]
     if len(inside) != count:
-        raise ValueError(f"{len(inside)} clock edges from {window[0]:.4g} to {window[1]:.4g} s, expected {count}")
+        raise ValueError(f"{len(inside)} {side} clock edges from {window[0]:.4g} to {window[1]:.4g} s, "
+                         f"expected {count}")
 
     # Inputs are read just ahead of the edge, before the slicers kick back on the preamp
     before = inside - 5e-12
     slicer = measure.sample(times, wave["v(inp)"] - wave["v(inn)"], before)
     source = measure.sample(times, wave["v(d)"], before)
-    decisions = measure.digitise(measure.sample(times, wave["v(outp)"], inside + 0.8 * T8), vdd)
-    return slicer, source, decisions
+    levels = measure.sample(times, wave[OUTPUT[side]], inside + 0.8 * T8)
+
+    # A decision a fraction of a mV from the threshold was still resolving 100 ps after its edge
+    # at ss, so an undecided level is read again just before the next edge
+    undecided = (levels > 0.3 * vdd) & (levels < 0.7 * vdd)
+    if np.any(undecided):
+        levels[undecided] = measure.sample(times, wave[OUTPUT[side]], inside[undecided] + 0.95 * T8)
+    return slicer, source, measure.digitise(levels, vdd)
+
+
+def source_gain(source, slicer):
+    """Slope of the slicer input against the source over a record, which must rise with it."""
+    source, slicer = np.asarray(source, float), np.asarray(slicer, float)
+    if source.size < 2 or np.ptp(source) <= 0 or not np.all(np.isfinite(slicer)):
+        raise ValueError("no gain from a record without a spread of source levels")
+    gain = float(np.polyfit(source, slicer, 1)[0])
+    if not gain > 0:
+        raise ValueError(f"the slicer input moves {gain:.3g} times the source")
+    return gain
+
+
+def shared_windows(windows):
+    """The odd slicer's windows on a plan laid out for the even one (no lag), with a decision less a ramp.
+
+    Its edges fall half a cycle after the even ones, so the last one of a ramp would fall on the
+    turn, and its zero is read one edge earlier, before the input leaves zero.
+    """
+    zero, rising, falling = windows["zero"], windows["rising"], windows["falling"]
+    return {"zero": (zero[0] - T8 / 4, zero[0] + T8 / 4), "rising": (rising[0] + T8 / 2, rising[1] - T8 / 4),
+            "falling": (falling[0] + T8 / 2, falling[1] - T8 / 4)}
+
+
+def stage_records(wave, windows, vdd, side, count=DECISIONS):
+    """Slicer input at zero source and the rising and falling ramps' records (slicer, source, decisions) of one slicer."""
+    zero = read_edges(wave, windows["zero"], 1, vdd, side)[0][0]
+    return zero, read_edges(wave, windows["rising"], count, vdd, side), read_edges(wave, windows["falling"], count, vdd, side)
+
+
+def judge(records, where, gain=True):
+    """Threshold of one stage's records, with the rising and falling ramps of the next stage.
+
+    The gain is fitted only on request (else None), because kickback scatters the slicer input
+    of a narrow ramp enough to turn its slope.
+    """
+    zero, up, down = records
+    try:
+        offset, hysteresis = offset_from_ramps((up[0], up[2], up[1]), (down[0], down[2], down[1]), zero)
+        up_flip = flip_point(up[1], up[2])
+        down_flip = flip_point(down[1], down[2])
+    except ValueError as error:
+        kind = NoFlip if isinstance(error, NoFlip) else ValueError
+        raise kind(f"{where}: {error}") from None
+    if gain:
+        gain = source_gain(np.concatenate([up[1], down[1]]), np.concatenate([up[0], down[0]]))
+    margin = MARGIN * max(np.max(np.abs(np.diff(up[1]))), np.max(np.abs(np.diff(down[1]))))
+    return (Threshold(offset, hysteresis, 0.5 * (up_flip + down_flip), gain),
+            (up_flip - margin, up_flip + margin), (down_flip - margin, down_flip + margin))
 
 
 class Slice:
@@ -339,69 +417,128 @@ class Slice:
         self.wire = wire
         self.folder = Path(folder)
         self.vdd = spice.vdd(corner)
+        self.retries = []
 
-    def simulate(self, word, source_points, stop, label):
+    def simulate(self, words, source_points, stop, label):
         raw = f"{self.name}_{label}.raw"
-        body = self.cells + slice_body(word, source_points, stop, raw)
+        body = self.cells + slice_body(words, source_points, stop, raw)
         spice.run(spice.deck(body, self.corner, self.wire, levels=[], title=f"slicer {self.name} {label}"),
                   self.folder, f"{self.name}_{label}")
         return spice.read_raw(self.folder / raw)
 
-    def offset(self, word, label, full_range=FULL_RANGE, stages=STAGES):
-        """Offset at the slicer input (V) at one word, from rising and falling ramps zooming in.
+    def offset(self, side, words, label, centre=0.0, span=FULL_RANGE, stages=STAGES, ramps=None, gain=None):
+        """Threshold of one slicer at the slicer input with the DACs at words (even, odd), from rising
+        and falling ramps zooming in from centre +- span at the source, or from ramps (rising, falling)
+        that an earlier stage left, with its gain.
 
-        The offset is the slicer input at the flip less the slicer input at zero source, so it
-        holds the preamp's own offset times its gain as well as the slicer's.
+        The threshold is the slicer input at the flip less the slicer input at zero source, so it
+        holds the preamp's own offset times its gain as well as the slicer's. The source at the flip
+        and the first stage's gain from source to slicer input come with it, to place later ramps.
         """
-        rising = falling = (-full_range, full_range)
+        rising, falling = ramps or ((centre - span, centre + span), (centre - span, centre + span))
         for stage in range(stages):
-            points, windows, stop = ramp_plan(rising, (falling[1], falling[0]))
-            wave = self.simulate(word, points, stop, f"{label}{stage}")
-            zero = read_edges(wave, windows["zero"], 1, self.vdd)[0][0]
-            up_slicer, up_source, up_decisions = read_edges(wave, windows["rising"], DECISIONS, self.vdd)
-            down_slicer, down_source, down_decisions = read_edges(wave, windows["falling"], DECISIONS, self.vdd)
+            points, windows, stop = ramp_plan(rising, (falling[1], falling[0]), LAG[side])
+            wave = self.simulate(words, points, stop, f"{side}_{label}{stage}")
+            where = f"seed {self.name}, {side} slicer, words {words}, {label}{stage}"
+            found, rising, falling = judge(stage_records(wave, windows, self.vdd, side), where, gain is None)
+            gain = gain or found.gain
+        return found._replace(gain=gain)
+
+    def both(self, words, label, centre, span, gain=True):
+        """One stage that both slicers read, on ramps laid out for the even one: each slicer's
+        threshold with its next stage's ramps (rising, falling)."""
+        rising = (centre - span, centre + span)
+        points, windows, stop = ramp_plan(rising, (rising[1], rising[0]))
+        wave = self.simulate(words, points, stop, f"both_{label}0")
+        result = {}
+        for side, plan, count in (("even", windows, DECISIONS), ("odd", shared_windows(windows), DECISIONS - 1)):
+            found, up, down = judge(stage_records(wave, plan, self.vdd, side, count),
+                                    f"seed {self.name}, {side} slicer, words {words}, both_{label}0", gain)
+            result[side] = (found, (up, down))
+        return result
+
+    def placed(self, side, words, label, centre, span, gain=None):
+        """offset on one stage placed around an expected flip, on wider ramps when the flip lies outside
+        (gain False to fit none)."""
+        attempts = [(label, centre, span, 1), (f"{label}retry", centre, RETRY_WIDTH * span, RETRY_STAGES),
+                    (f"{label}wide", 0.0, END_RANGE, STAGES)]
+        for number, (name, middle, width, stages) in enumerate(attempts):
             try:
-                offset, hysteresis = offset_from_ramps((up_slicer, up_decisions, up_source),
-                                                       (down_slicer, down_decisions, down_source), zero)
-                up_flip = flip_point(up_source, up_decisions)
-                down_flip = flip_point(down_source, down_decisions)
-            except ValueError as error:
-                kind = NoFlip if isinstance(error, NoFlip) else ValueError
-                raise kind(f"seed {self.name}, word {word}, stage {stage}: {error}") from None
-            margin = MARGIN * max(np.max(np.abs(np.diff(up_source))), np.max(np.abs(np.diff(down_source))))
-            rising = (up_flip - margin, up_flip + margin)
-            falling = (down_flip - margin, down_flip + margin)
-        return offset, hysteresis
+                return self.offset(side, words, name, middle, width, stages, gain=gain)
+            except NoFlip:
+                if number == len(attempts) - 1:
+                    raise
+                self.retries.append(name)
 
 
-def offset_job(job):
-    part, word, label, full_range, stages = job
-    return part.offset(word, label, full_range, stages)
+# Trim tables
+
+def first_stages(part):
+    """Both slicers' first stage at word 64 from one deck, on the full ramps."""
+    try:
+        return part.both((MID_WORD, MID_WORD), "untrimmed", 0.0, FULL_RANGE)
+    except NoFlip:
+        part.retries.append("both_untrimmed")
+        return {side: (None, None) for side in SIDES}
+
+
+def transfer(part, side, step_mv, first):
+    """One slicer's thresholds at TABLE_WORDS, the other slicer at the same word, from the middle out.
+
+    first is the slicer's first stage at word 64 from first_stages (None to start it alone), and step_mv
+    the trim step that places the ramps of words 32 and 96, in mV at the slicer input.
+    """
+    found, ramps = first
+    if found is None:
+        middle = part.offset(side, (MID_WORD, MID_WORD), "untrimmed", 0.0, END_RANGE, STAGES)
+    else:
+        middle = part.offset(side, (MID_WORD, MID_WORD), "untrimmed_zoom", stages=UNTRIMMED_STAGES - 1,
+                             ramps=ramps, gain=found.gain)
+    table = {MID_WORD: middle}
+    for word in (32, 96):
+        centre = middle.source + 1e-3 * step_mv * (word - MID_WORD) / middle.gain
+        table[word] = part.placed(side, (word, word), f"word{word}_", centre, TABLE_SPAN)
+    inner = sorted(table)
+    bend = np.polyfit(inner, [table[word].source for word in inner], 2)
+    for word in (0, WORDS - 1):
+        table[word] = part.placed(side, (word, word), f"word{word}_", float(np.polyval(bend, word)), END_SPAN)
+    return [table[word] for word in TABLE_WORDS]
+
+
+def table_source(words, points, word):
+    """Source at the flip at one word, interpolated along a table's points."""
+    return float(np.interp(word, words, [point.source for point in points]))
+
+
+def worst_of_sides(levels):
+    """Name and value of the largest magnitude over both slicers of every seed, {seed: (even, odd)}."""
+    if not levels:
+        raise ValueError("no seeds to pick a worst from")
+    flat = {}
+    for name, pair in levels.items():
+        if not isinstance(pair, (tuple, list)) or len(pair) != len(SIDES):
+            raise ValueError(f"seed {name} needs one value a slicer, not {pair!r}")
+        flat.update({f"{name} {side}": value for side, value in zip(SIDES, pair)})
+    return worst(flat)
+
+
+def run_chain(job):
+    return transfer(*job)
 
 
 def residual_job(job):
-    part, word = job
-    try:
-        return part.offset(word, f"trimmed{word}_", RESIDUAL_RANGE, RESIDUAL_STAGES)[0]
-    except NoFlip:
-        return part.offset(word, f"trimmed{word}_full", FULL_RANGE, STAGES)[0]
-
-
-def secant_threshold(points, trim_range_mv):
-    """Threshold at word 64 for the plant from a seed's last two measured (code, threshold in mV) points.
-
-    The plant trims in equal steps, while the slice's threshold moves by more or less per code where
-    the ladder bends and with the seed's own trim gain. A plant with this threshold reaches zero at
-    the code where the line through the two points does. None when the points don't rise with trim.
-    """
-    (code_a, level_a), (code_b, level_b) = points[-2:]
-    span = trim_mv(code_b, trim_range_mv) - trim_mv(code_a, trim_range_mv)
-    if span == 0:
-        return None
-    gain = (level_b - level_a) / span
-    if not np.isfinite(gain) or gain <= 0:
-        return None
-    return trim_mv(0, trim_range_mv) - (trim_mv(code_a, trim_range_mv) - level_a / gain)
+    """Both slicers' residuals at the logic's words, from one deck where their expected flips lie close."""
+    part, words, centres = job
+    label = f"trimmed{words[0]}_{words[1]}_"
+    apart = abs(centres[0] - centres[1]) / 2
+    if apart < RESIDUAL_SPAN:
+        try:
+            result = part.both(words, label, float(np.mean(centres)), RESIDUAL_SPAN + apart, gain=False)
+            return tuple(result[side][0] for side in SIDES)
+        except NoFlip:
+            part.retries.append(f"both_{label}")
+    return tuple(part.placed(side, words, label, centre, RESIDUAL_SPAN, gain=False)
+                 for side, centre in zip(SIDES, centres))
 
 
 def main():
@@ -419,71 +556,76 @@ def main():
     netlist = spice.cells([])
 
     started = time.time()
-    nominal = Slice("nominal", None, netlist, corner, args.wire, folder)
     parts = [Slice(name, seed, netlist, corner, args.wire, folder) for name, seed in SEEDS[:args.seeds]]
+    if not parts:
+        raise ValueError("no seeds to run")
 
-    # untrimmed offsets, and the nominal slice at both ends and mid-scale
-    jobs = [(nominal, 0, "low", END_RANGE, STAGES), (nominal, WORDS - 1, "high", END_RANGE, STAGES),
-            (nominal, MID_WORD, "untrimmed", FULL_RANGE, STAGES)]
-    jobs += [(part, MID_WORD, "untrimmed", FULL_RANGE, STAGES) for part in parts]
-    offsets = run_pool(offset_job, jobs)
-    low, high, middle = (offset for offset, _ in offsets[:3])
-    untrimmed = {part.name: 1e3 * offset for part, (offset, _) in zip(parts, offsets[3:])}
-    hysteresis = {part.name: 1e3 * width for part, (_, width) in zip(parts, offsets[3:])}
-    trim_range_mv = 1e3 * (high - low) / 2
+    # each slicer's trim table, the threshold at word 64 first
+    step_mv = CORNERS[corner]["trim_range_mv"] / 63.5
+    firsts = run_pool(first_stages, parts)
+    chains = run_pool(run_chain, [(part, side, step_mv, first[side]) for part, first in zip(parts, firsts)
+                                  for side in SIDES])
+    tables = {part.name: dict(zip(SIDES, chains[2 * index:2 * index + 2])) for index, part in enumerate(parts)}
+    middle = TABLE_WORDS.index(MID_WORD)
+    untrimmed = {name: tuple(1e3 * table[side][middle].level for side in SIDES) for name, table in tables.items()}
+    spans = [1e3 * (table[side][-1].level - table[side][0].level) / 2 for table in tables.values() for side in SIDES]
+    trim_range_mv = float(np.mean(spans))
     if not trim_range_mv > 0:
-        raise ValueError(f"the nominal trim range is {trim_range_mv:.4g} mV")
+        raise ValueError(f"the trim range is {trim_range_mv:.4g} mV")
 
-    # The first logic run takes the seeds' thresholds at word 64. A seed whose residual stays over a
-    # trim step is run again on the secant through its last two measured codes, because the plant's
-    # equal steps can miss the ladder's bend and the seed's own trim gain by a sixth at large codes.
-    step_mv = trim_range_mv / 63.5
-    thresholds = dict(untrimmed)
-    measured = {name: {0: level} for name, level in untrimmed.items()}
-    for run in range(1 + REFINE_RUNS):
-        # seeds on lanes 0 to 7, the nominal slicer on the rest
-        levels = list(thresholds.values()) + [1e3 * middle] * (LANES - len(parts))
-        logic = logic_codes(plant_figures.slicer_plant(corner, trim_range_mv, levels), folder / f"logic{run}")
-        lanes = dict(zip(untrimmed, logic["lanes"]))
-        new = [part for part in parts if lanes[part.name]["trim_even"] not in measured[part.name]]
-        residuals = run_pool(residual_job, [(part, ladder_word(lanes[part.name]["trim_even"])) for part in new])
-        for part, residual in zip(new, residuals):
-            measured[part.name][lanes[part.name]["trim_even"]] = 1e3 * residual
-        trimmed = {name: measured[name][lane["trim_even"]] for name, lane in lanes.items()}
-        if run == 0:
-            first = dict(trimmed)
-        again = {}
-        for name in trimmed:
-            if abs(trimmed[name]) > step_mv and len(measured[name]) >= 2 and run < REFINE_RUNS:
-                level = secant_threshold(list(measured[name].items()), trim_range_mv)
-                if level is not None:
-                    again[name] = level
-        if not again:
-            break
-        thresholds.update(again)
+    # One logic run on the tables, seeds on lanes 0 to 7 and again on lanes 8 to 15
+    figures = [{"trim_words": list(TABLE_WORDS),
+                **{f"threshold_{side}_mv": [1e3 * point.level for point in table[side]] for side in SIDES}}
+               for table in tables.values()]
+    logic = logic_codes(plant_figures.slicer_plant(corner, trim_range_mv, [figures[lane % len(figures)]
+                                                                           for lane in range(LANES)]),
+                        folder / "logic")
+    lanes = dict(zip(tables, logic["lanes"]))
+
+    # residual at the codes, both DACs set as the logic left them
+    jobs = []
+    for part in parts:
+        lane = lanes[part.name]
+        words = (ladder_word(lane["trim_even"]), ladder_word(lane["trim_odd"]))
+        centres = [table_source(TABLE_WORDS, tables[part.name][side], word) for side, word in zip(SIDES, words)]
+        jobs.append((part, words, centres))
+    residuals = run_pool(residual_job, jobs)
+    trimmed = {part.name: tuple(1e3 * found.level for found in pair) for part, pair in zip(parts, residuals)}
 
     print("seed names: " + ", ".join(f"{name} ({seed})" for name, seed in SEEDS[:args.seeds]))
     print(f"seeds = {len(parts)}")
-    print(f"offset_untrimmed_mv = {abs(worst(untrimmed)[1]):.4g}")
-    print(f"offset_trimmed_mv = {abs(worst(trimmed)[1]):.4g}")
-    print(f"offset_trimmed_first_mv = {abs(worst(first)[1]):.4g}")
-    print(f"logic_runs = {run + 1}")
+    print(f"slicers = {len(SIDES) * len(parts)}")
+    print(f"offset_untrimmed_mv = {abs(worst_of_sides(untrimmed)[1]):.4g}")
+    print(f"offset_trimmed_mv = {abs(worst_of_sides(trimmed)[1]):.4g}")
+    print(f"worst_trimmed: {worst_of_sides(trimmed)[0]}")
     print(f"trim_range_mv = {trim_range_mv:.4g}")
-    print(f"offset_nominal_mv = {1e3 * middle:.4g}")
-    for name in untrimmed:
+    print(f"trim_range_min_mv = {min(spans):.4g}")
+    for name, table in tables.items():
         lane = lanes[name]
-        print(f"offset_untrimmed_mv_{name} = {untrimmed[name]:.4g}")
-        print(f"offset_trimmed_mv_{name} = {trimmed[name]:.4g}")
-        print(f"code_{name} = {lane['trim_even']}")
-        print(f"ladder_word_{name} = {ladder_word(lane['trim_even'])}")
+        codes = {"even": lane["trim_even"], "odd": lane["trim_odd"]}
+        for index, side in enumerate(SIDES):
+            print(f"offset_untrimmed_mv_{name}_{side} = {untrimmed[name][index]:.4g}")
+            print(f"offset_trimmed_mv_{name}_{side} = {trimmed[name][index]:.4g}")
+            print(f"code_{name}_{side} = {codes[side]}")
+            print(f"ladder_word_{name}_{side} = {ladder_word(codes[side])}")
+            print(f"hysteresis_mv_{name}_{side} = {1e3 * table[side][middle].hysteresis:.4g}")
+            for word, point in zip(TABLE_WORDS, table[side]):
+                print(f"threshold_mv_{name}_{side}_word{word} = {1e3 * point.level:.4g}")
         print(f"lane_state_{name} = {lane['state']}")
         print(f"lane_cause_{name} = {lane['cause']}")
-        print(f"hysteresis_mv_{name} = {hysteresis[name]:.4g}")
-    saturated = [name for name, lane in lanes.items()
-                 if lane["trim_even"] & 0x3F == 0x3F or lane["state"] != LANE_READY]
+    saturated = [f"{name} {side}" for name, lane in lanes.items() for side in SIDES
+                 if lane[f"trim_{side}"] & 0x3F == 0x3F]
     print(f"saturated_codes = {len(saturated)}")
+    if saturated:
+        print("saturated: " + ", ".join(saturated))
     print(f"lanes_ready = {sum(lane['ready'] for lane in logic['lanes'])}")
+    print(f"lanes_not_ready = {sum(not lane['ready'] for lane in logic['lanes'])}")
     print(f"devices_mismatched = {parts[0].devices}")
+    print(f"ramp_retries = {sum(len(part.retries) for part in parts)}")
+    faults = cal_faults.fault_figures([level for pair in untrimmed.values() for level in pair], trim_range_mv,
+                                      len(parts))
+    for key, value in faults.items():
+        print(f"{key} = {value if isinstance(value, int) else f'{value:.4g}'}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 

@@ -61,6 +61,10 @@ FIGURE_KEYS = ("corner", "ui_ps", "trim_range_mv", "slicer_noise_mv", "jitter_ps
 LANE_KEYS = ("offset_even_mv", "offset_odd_mv", "skew_codes", "skew_ps", "spacing_ps")
 SKEW_CODES = 64
 
+# optional per lane, all or none: each slicer's threshold at the slicer input (mV) against trim word
+TABLE_KEYS = ("trim_words", "threshold_even_mv", "threshold_odd_mv")
+TRIM_WORDS = 128
+
 
 def trim_mv(code, trim_range_mv):
     """Trim at the slicer input for a sign-and-magnitude code (bit 6 set is negative)."""
@@ -74,6 +78,14 @@ def trim_code(level_mv, trim_range_mv):
     steps = int(round(level_mv * 63.5 / trim_range_mv - 0.5))
     steps = max(-64, min(63, steps))
     return steps if steps >= 0 else 0x40 | (-steps - 1)
+
+
+def ladder_word(code):
+    """Ladder word of a sign-and-magnitude trim code, rising with the trim: +m is 64 + m, -m is 63 - m."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < TRIM_WORDS:
+        raise ValueError(f"trim code {code!r} is outside 0 to {TRIM_WORDS - 1}")
+    magnitude = int(code) & 0x3F
+    return TRIM_WORDS // 2 - 1 - magnitude if code & 0x40 else TRIM_WORDS // 2 + magnitude
 
 
 def wrap(phase_ps, ui_ps):
@@ -105,11 +117,43 @@ def skew_table(lane, figures):
     return np.array(codes, float), np.array(phases)
 
 
+def threshold_table(lane, figures):
+    """Trim words and both slicers' thresholds of one lane, or None where the lane has no table.
+
+    The words must cover 0 to 127 and the thresholds must rise with them, because trim raises
+    the threshold and the calibration engine searches on that.
+    """
+    given = [key for key in TABLE_KEYS if key in figures]
+    if not given:
+        return None
+    if len(given) != len(TABLE_KEYS):
+        raise ValueError(f"lane {lane}: a threshold table needs all of {', '.join(TABLE_KEYS)}")
+    words = figures["trim_words"]
+    if not isinstance(words, list) or len(words) < 2:
+        raise ValueError(f"lane {lane}: trim_words must be a list of two words at least")
+    for word in words:
+        if isinstance(word, bool) or not isinstance(word, int):
+            raise ValueError(f"lane {lane}: trim word {word!r} is not an integer")
+    if words[0] != 0 or words[-1] != TRIM_WORDS - 1 or any(b <= a for a, b in zip(words, words[1:])):
+        raise ValueError(f"lane {lane}: trim words {words} must rise from 0 to {TRIM_WORDS - 1}")
+    table = [np.array(words, float)]
+    for key in TABLE_KEYS[1:]:
+        values = figures[key]
+        if not isinstance(values, list) or len(values) != len(words):
+            raise ValueError(f"lane {lane}: {key} must hold one threshold a trim word")
+        values = [finite(value, f"lane {lane} {key}") for value in values]
+        if any(b <= a for a, b in zip(values, values[1:])):
+            raise ValueError(f"lane {lane}: {key} {values} does not rise with the trim word")
+        table.append(np.array(values))
+    return tuple(table)
+
+
 class LanePlant:
     """Sixteen lanes drawn from one seed, with optional faults per lane."""
 
     # set only on a plant built from figures
     skew_tables = None
+    threshold_tables = None
 
     def __init__(self, corner="tt", seed=1):
         self.corner = corner
@@ -154,6 +198,7 @@ class LanePlant:
                                      for n, e in enumerate(lanes)])
         plant.spacing_ps = np.array([finite(e["spacing_ps"], f"lane {n} spacing_ps") for n, e in enumerate(lanes)])
         plant.skew_tables = [skew_table(n, e) for n, e in enumerate(lanes)]
+        plant.threshold_tables = [threshold_table(n, e) for n, e in enumerate(lanes)]
 
         delays = figures.get("bit_delay", [0] * LANES)
         if not isinstance(delays, list) or len(delays) != LANES or \
@@ -165,21 +210,23 @@ class LanePlant:
         return plant
 
     # calibration
-    def p_one(self, lane, even_code, odd_code):
-        """Probability that each slicer decides one with zero input."""
-        p = self.p
-        if self.random_decisions[lane]:
-            return 0.5, 0.5
-        result = []
-        for offset, code in ((self.offset_even[lane], even_code), (self.offset_odd[lane], odd_code)):
-            margin = offset - trim_mv(code, p["trim_range_mv"])
-            result.append(0.5 * math.erfc(-margin / (p["slicer_noise_mv"] * math.sqrt(2))))
-        return tuple(result)
-
     def residual_mv(self, lane, even_code, odd_code):
+        """Each slicer's offset less its trim, the negative of its threshold at the slicer input."""
+        table = self.threshold_tables[lane] if self.threshold_tables is not None else None
+        if table is not None:
+            words, even, odd = table
+            return (-float(np.interp(ladder_word(even_code), words, even)),
+                    -float(np.interp(ladder_word(odd_code), words, odd)))
         p = self.p
         return (self.offset_even[lane] - trim_mv(even_code, p["trim_range_mv"]),
                 self.offset_odd[lane] - trim_mv(odd_code, p["trim_range_mv"]))
+
+    def p_one(self, lane, even_code, odd_code):
+        """Probability that each slicer decides one with zero input."""
+        if self.random_decisions[lane]:
+            return 0.5, 0.5
+        noise = self.p["slicer_noise_mv"] * math.sqrt(2)
+        return tuple(0.5 * math.erfc(-margin / noise) for margin in self.residual_mv(lane, even_code, odd_code))
 
     # timing
     def phase_errors(self, lane, skew_code, duty_code, dcc_code):

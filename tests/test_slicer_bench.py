@@ -1,4 +1,4 @@
-"""Known-answer and bad-input tests of the slicer bench's offset extraction, worst pick, trim words, figures and mismatch."""
+"""Known-answer and bad-input tests of the slicer bench's offset extraction, worst pick, trim words, trim tables and mismatch."""
 
 import sys
 from pathlib import Path
@@ -112,33 +112,44 @@ def test_only_a_missing_flip_is_told_apart():
 
 # waveform to records
 
-def synthetic_wave(threshold, lag, zero=2.5 * MV, vdd=0.7, gain=1.5):
-    """Clock, source ramp, a lagging slicer input and a decision held for the cycle, sampled at 0.5 ps."""
-    points, windows, stop = slicer.ramp_plan((-0.01, 0.01), (0.012, -0.008))
+def synthetic_wave(threshold, lag, zero=2.5 * MV, vdd=0.7, gain=1.5, side="even", other=None, shift=None):
+    """Clock, source ramp, a lagging slicer input and a decision held for the cycle, sampled at 0.5 ps.
+
+    The ramps are laid out for side's slicer, or with shift after ck_e. The other slicer's clock
+    comes half a period away, and its decision flips at other, or stays zero when other is None.
+    """
+    shift = slicer.LAG[side] if shift is None else shift
+    points, windows, stop = slicer.ramp_plan((-0.01, 0.01), (0.012, -0.008), shift)
     times = np.arange(0.0, stop + 1e-12, 0.5e-12)
     moments = np.array([moment for moment, _ in points])
     levels = np.array([level for _, level in points])
     source = np.interp(times, moments, levels)
     slicer_in = zero + gain * np.interp(times - lag, moments, levels)
-    phase = np.mod(times - slicer.FIRST_EDGE, slicer.T8)
-    clock = np.where(phase < slicer.T8 / 2, vdd, 0.0)
-    clock[times < slicer.FIRST_EDGE] = 0.0
-    outp = np.zeros_like(times)
-    for index in range(int((stop - slicer.FIRST_EDGE) / slicer.T8) + 1):
-        moment = slicer.edge(index)
-        level = np.interp(moment - 5e-12, times, slicer_in)
-        outp[times >= moment + 20e-12] = vdd if level > threshold else 0.0
-    wave = {"time": times, "v(ck_e)": clock, "v(d)": source, "v(inp)": 0.45 + slicer_in / 2,
-            "v(inn)": 0.45 - slicer_in / 2, "v(outp)": outp}
+    wave = {"time": times, "v(d)": source, "v(inp)": 0.45 + slicer_in / 2, "v(inn)": 0.45 - slicer_in / 2}
+    for name in slicer.SIDES:
+        first = slicer.FIRST_EDGE + slicer.LAG[name]
+        phase = np.mod(times - first, slicer.T8)
+        clock = np.where(phase < slicer.T8 / 2, vdd, 0.0)
+        clock[times < first] = 0.0
+        output = np.zeros_like(times)
+        level = threshold if name == side else other
+        if level is not None:
+            for index in range(int((stop - slicer.FIRST_EDGE) / slicer.T8) + 1):
+                moment = slicer.edge(index) + slicer.LAG[name]
+                seen = np.interp(moment - 5e-12, times, slicer_in)
+                output[times >= moment + 20e-12] = vdd if seen > level else 0.0
+        wave[slicer.CLOCK[name]] = clock
+        wave[slicer.OUTPUT[name]] = output
     return wave, windows
 
 
-def test_records_from_a_waveform_give_the_offset_from_zero():
+@pytest.mark.parametrize("side", slicer.SIDES)
+def test_records_from_a_waveform_give_the_offset_from_zero(side):
     # The slicer flips at -1.6 mV, and its input sits at +2.5 mV with the source at zero
-    wave, windows = synthetic_wave(threshold=-1.6 * MV, lag=15e-12)
-    zero = slicer.read_edges(wave, windows["zero"], 1, 0.7)[0][0]
-    up_slicer, _, up_decisions = slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
-    down_slicer, _, down_decisions = slicer.read_edges(wave, windows["falling"], slicer.DECISIONS, 0.7)
+    wave, windows = synthetic_wave(threshold=-1.6 * MV, lag=15e-12, side=side)
+    zero = slicer.read_edges(wave, windows["zero"], 1, 0.7, side)[0][0]
+    up_slicer, _, up_decisions = slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7, side)
+    down_slicer, _, down_decisions = slicer.read_edges(wave, windows["falling"], slicer.DECISIONS, 0.7, side)
     assert zero == pytest.approx(2.5 * MV, abs=1e-6)
     offset, hysteresis = slicer.offset_from_ramps((up_slicer, up_decisions), (down_slicer, down_decisions), zero)
     step = np.max(np.abs(np.diff(up_slicer)))
@@ -146,6 +157,68 @@ def test_records_from_a_waveform_give_the_offset_from_zero():
 
     # Both ramps read the input that each decision saw, so a noiseless slicer shows no hysteresis
     assert abs(hysteresis) < step / 2
+
+
+def test_odd_records_read_the_odd_slicer():
+    # The odd slicer's output is the one that flips, so the even records see no flip
+    wave, windows = synthetic_wave(threshold=0.0, lag=0.0, side="odd")
+    inputs, _, decisions = slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7, "odd")
+    assert decisions[0] == 0 and decisions[-1] == 1
+    with pytest.raises(ValueError):
+        slicer.flip_point(*slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7, "even")[::2])
+
+
+def test_both_slicers_read_from_one_deck():
+    # ramps laid out for the even slicer; the even one flips at -1.6 mV and the odd one at +3.1 mV
+    wave, windows = synthetic_wave(threshold=-1.6 * MV, lag=15e-12, other=3.1 * MV)
+    even = slicer.judge(slicer.stage_records(wave, windows, 0.7, "even"), "even")[0]
+    odd_windows = slicer.shared_windows(windows)
+    odd = slicer.judge(slicer.stage_records(wave, odd_windows, 0.7, "odd", slicer.DECISIONS - 1), "odd")[0]
+    assert even.level == pytest.approx(-4.1 * MV, abs=0.8 * MV)
+    assert odd.level == pytest.approx(0.6 * MV, abs=0.8 * MV)
+    assert even.gain == pytest.approx(1.5, rel=0.02) and odd.gain == pytest.approx(1.5, rel=0.02)
+
+    # the odd slicer's zero is read before the input leaves zero, and no read edge sits on a turn
+    assert slicer.stage_records(wave, odd_windows, 0.7, "odd", slicer.DECISIONS - 1)[0] == pytest.approx(2.5 * MV)
+    with pytest.raises(ValueError):
+        slicer.stage_records(wave, odd_windows, 0.7, "odd", slicer.DECISIONS)
+
+
+def test_judge_gives_the_next_ramps_around_each_flip():
+    wave, windows = synthetic_wave(threshold=-1.6 * MV, lag=0.0)
+    found, rising, falling = slicer.judge(slicer.stage_records(wave, windows, 0.7, "even"), "even")
+    step = 0.02 / slicer.DECISIONS
+    flip = (-1.6 - 2.5) * MV / 1.5
+    assert rising[0] < flip < rising[1] and rising[1] - rising[0] == pytest.approx(2 * step, rel=0.01)
+    assert falling[0] < flip < falling[1]
+    assert found.source == pytest.approx(flip, abs=step)
+
+
+def test_a_stage_without_a_flip_is_told_apart():
+    wave, windows = synthetic_wave(threshold=40 * MV, lag=0.0)
+    with pytest.raises(slicer.NoFlip):
+        slicer.judge(slicer.stage_records(wave, windows, 0.7, "even"), "even")
+
+
+def test_odd_ramps_come_half_a_period_later():
+    even = slicer.ramp_plan((-0.01, 0.01), (0.01, -0.01))
+    odd = slicer.ramp_plan((-0.01, 0.01), (0.01, -0.01), slicer.LAG["odd"])
+    assert slicer.LAG["odd"] == pytest.approx(62.5e-12)
+    for (moment, level), (late, same) in zip(even[0][1:], odd[0][1:]):
+        assert late - moment == pytest.approx(62.5e-12) and same == level
+    for name in even[1]:
+        assert np.allclose(np.subtract(odd[1][name], even[1][name]), 62.5e-12)
+
+
+def test_gain_from_a_record():
+    source = np.linspace(-0.01, 0.01, 21)
+    assert slicer.source_gain(source, 2e-3 + 1.35 * source) == pytest.approx(1.35)
+    with pytest.raises(ValueError):
+        slicer.source_gain(source, 2e-3 - 1.35 * source)
+    with pytest.raises(ValueError):
+        slicer.source_gain(np.zeros(5), np.arange(5.0))
+    with pytest.raises(ValueError):
+        slicer.source_gain(source, np.full(21, np.nan))
 
 
 def test_records_with_a_stuck_decision_fail():
@@ -159,6 +232,19 @@ def test_records_with_a_stuck_decision_fail():
 def test_records_with_missing_edges_fail():
     wave, windows = synthetic_wave(threshold=0.0, lag=0.0)
     wave["v(ck_e)"][wave["time"] > windows["rising"][0] + 3 * slicer.T8] = 0.0
+    with pytest.raises(ValueError):
+        slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
+
+
+def test_a_late_decision_is_read_before_the_next_edge():
+    wave, windows = synthetic_wave(threshold=-1.6 * MV, lag=0.0)
+    _, _, decisions = slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
+    times = wave["time"]
+    late = slicer.edge(slicer.WARM_UP + 1 + 10)
+    assert decisions[10] == 1
+    wave["v(outp)"][(times > late + 20e-12) & (times < late + 110e-12)] = 0.33
+    assert list(slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)[2]) == list(decisions)
+    wave["v(outp)"][(times > late + 20e-12) & (times < late + 122e-12)] = 0.33
     with pytest.raises(ValueError):
         slicer.read_edges(wave, windows["rising"], slicer.DECISIONS, 0.7)
 
@@ -187,6 +273,24 @@ def test_worst_is_the_largest_magnitude(values, expected):
 def test_worst_of_bad_values_fails(values):
     with pytest.raises(ValueError):
         slicer.worst(values)
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ({"s1": (-9.1, 5.0), "s2": (2.0, 3.0)}, ("s1 even", -9.1)),
+    ({"s1": (5.0, -9.1), "s2": (2.0, 3.0)}, ("s1 odd", -9.1)),
+    ({"s1": (2.0, 3.0), "s2": (7.5, -7.0)}, ("s2 even", 7.5)),
+    ({"s1": (2.0, 3.0), "s2": (-7.0, 7.5)}, ("s2 odd", 7.5)),
+    ({"s2": (-7.0, 7.5), "s1": (2.0, 3.0)}, ("s2 odd", 7.5)),
+])
+def test_worst_of_both_slicers(levels, expected):
+    assert slicer.worst_of_sides(levels) == expected
+
+
+@pytest.mark.parametrize("levels", [{}, {"s1": 4.0}, {"s1": (4.0,)}, {"s1": (4.0, float("nan"))},
+                                    {"s1": (4.0, None)}, {"s1": (1.0, 2.0, 3.0)}])
+def test_worst_of_bad_slicer_values_fails(levels):
+    with pytest.raises(ValueError):
+        slicer.worst_of_sides(levels)
 
 
 # trim words
@@ -225,52 +329,82 @@ def test_register_words_outside_the_range_fail(code):
         slicer.ladder_word(code)
 
 
-# figures for the logic
+# trim tables for the logic
 
-STEP_MV = 107.0 / 63.5
-
-
-def test_plant_decides_as_the_slicer_at_every_code():
-    # The threshold rises one step a code from -30.2 mV at word 64, so the slicer decides one at zero
-    # input up to the code whose threshold is still below zero
-    thresholds = [-30.2, 12.0] + [0.3] * 14
-    lanes = plant.LanePlant.from_figures(plant_figures.slicer_plant("tt", 107.0, thresholds))
-    assert lanes.offset_even[0] == pytest.approx(0.5 * STEP_MV + 30.2)
-    assert lanes.offset_odd[1] == pytest.approx(0.5 * STEP_MV - 12.0)
-    for lane in (0, 1, 2):
-        for code in range(128):
-            threshold = thresholds[lane] + plant.trim_mv(code, 107.0) - plant.trim_mv(0, 107.0)
-            if abs(threshold) < 0.2:
-                continue
-            assert (lanes.p_one(lane, code, code)[0] > 0.5) == (threshold < 0), (lane, code)
+WORDS = [0, 32, 64, 96, 127]
 
 
-def test_secant_puts_the_plant_zero_on_the_slice_zero():
-    # A slice whose threshold moves 0.8 of the plant's step a code, from -90 mV at word 64
-    def threshold(code):
-        return -90.0 + 0.8 * (plant.trim_mv(code, 142.5) - plant.trim_mv(0, 142.5))
-
-    level = slicer.secant_threshold([(0, threshold(0)), (40, threshold(40))], 142.5)
-    lanes = plant.LanePlant.from_figures(plant_figures.slicer_plant("tt", 142.5, [level] * 16))
-    for code in range(128):
-        if abs(threshold(code)) > 0.2:
-            assert (lanes.p_one(0, code, code)[0] > 0.5) == (threshold(code) < 0), code
-
-    # the later points count, in either order of codes
-    assert slicer.secant_threshold([(0, 5.0), (0x45, threshold(0x45)), (40, threshold(40))], 142.5) == \
-        pytest.approx(level)
-    assert slicer.secant_threshold([(40, threshold(40)), (50, threshold(50))], 142.5) == pytest.approx(level)
+def table(even, odd=None):
+    return {"trim_words": list(WORDS), "threshold_even_mv": list(even), "threshold_odd_mv": list(odd or even)}
 
 
-@pytest.mark.parametrize("points", [[(0, -9.0), (40, -9.0)], [(0, -9.0), (40, -20.0)], [(3, -9.0), (3, -2.0)],
-                                    [(0, -9.0), (40, float("nan"))]])
-def test_secant_of_points_that_do_not_rise_is_none(points):
-    assert slicer.secant_threshold(points, 142.5) is None
+# thresholds of a slice whose trim bends: 2.5 mV a word near the middle, less towards the ends
+BENT = [-160.0, -90.0, -10.0, 62.0, 120.0]
 
 
-def test_plant_figures_need_every_lane():
+def test_table_interpolates_between_measured_words():
+    tables = [table(BENT, [value + 20.0 for value in BENT])] + [table([-100.0, -50.0, 1.0, 50.0, 100.0])] * 15
+    lanes = plant.LanePlant.from_figures(plant_figures.slicer_plant("tt", 140.0, tables))
+
+    # code +0 is word 64, +8 is word 72 (a quarter of the way to 96), -16 is word 47
+    assert lanes.residual_mv(0, 0, 0) == pytest.approx((10.0, -10.0))
+    assert lanes.residual_mv(0, 8, 8) == pytest.approx((-8.0, -28.0))
+    assert lanes.residual_mv(0, 0x40 | 16, 0) == pytest.approx((10.0 + 80.0 * 17 / 32, -10.0))
+    assert lanes.residual_mv(0, 63, 0x7F) == pytest.approx((-120.0, 140.0))
+
+    # Each slicer decides one at zero input below its threshold's zero crossing, which lies at
+    # word 68.4 for the even one and exactly at word 60 (code -3) for the odd one
+    assert lanes.p_one(0, 2, 2)[0] > 0.99 and lanes.p_one(0, 7, 7)[0] < 0.01
+    assert lanes.p_one(0, 0x43, 0x43)[1] == pytest.approx(0.5)
+    assert lanes.p_one(0, 0x46, 0x46)[1] > 0.99 and lanes.p_one(0, 0x40, 0x40)[1] < 0.01
+
+    # the plant's offset is the equal-step one with the table's threshold at word 64
+    assert lanes.offset_even[0] == pytest.approx(0.5 * 140.0 / 63.5 + 10.0)
+    assert lanes.offset_odd[0] == pytest.approx(0.5 * 140.0 / 63.5 - 10.0)
+
+
+def test_plant_without_a_table_keeps_its_equal_steps():
+    lanes = plant.LanePlant.from_figures(plant_figures.slicer_plant("tt", 127.0, [table(BENT)] * 16))
+    given = plant_figures.slicer_plant("tt", 127.0, [table(BENT)] * 16)
+    for lane in given["lanes"]:
+        for key in plant.TABLE_KEYS:
+            lane.pop(key)
+    equal = plant.LanePlant.from_figures(given)
+    assert equal.threshold_tables == [None] * 16
+    assert equal.residual_mv(0, 20, 0x45) == pytest.approx((11.0 - 20.5 * 2.0, 11.0 + 5.5 * 2.0))
+    assert lanes.residual_mv(0, 20, 0x45) != pytest.approx(equal.residual_mv(0, 20, 0x45))
+
+
+@pytest.mark.parametrize("change", [
+    lambda lane: lane.pop("threshold_odd_mv"),
+    lambda lane: lane.update(trim_words=[0, 32, 64, 96, 126]),
+    lambda lane: lane.update(trim_words=[1, 32, 64, 96, 127]),
+    lambda lane: lane.update(trim_words=[0, 64, 32, 96, 127]),
+    lambda lane: lane.update(trim_words=[0, 32, 64.0, 96, 127]),
+    lambda lane: lane.update(trim_words=[0, 32, 64, 127]),
+    lambda lane: lane.update(threshold_even_mv=[-160.0, -90.0, float("nan"), 62.0, 120.0]),
+    lambda lane: lane.update(threshold_even_mv=[-160.0, -90.0, -95.0, 62.0, 120.0]),
+    lambda lane: lane.update(threshold_odd_mv=[120.0, 62.0, -10.0, -90.0, -160.0]),
+    lambda lane: lane.update(threshold_odd_mv="-160, -90, -10, 62, 120"),
+])
+def test_garbled_tables_fail(change):
+    given = plant_figures.slicer_plant("tt", 140.0, [table(BENT)] * 16)
+    change(given["lanes"][5])
     with pytest.raises(ValueError):
-        plant_figures.slicer_plant("tt", 107.0, [0.0] * 15)
+        plant.LanePlant.from_figures(given)
+
+
+def test_plant_figures_need_every_lane_and_word_64():
+    with pytest.raises(ValueError):
+        plant_figures.slicer_plant("tt", 107.0, [table(BENT)] * 15)
+    with pytest.raises(ValueError):
+        plant_figures.slicer_plant("tt", 107.0, [dict(table(BENT), trim_words=[0, 32, 63, 96, 127])] * 16)
+
+
+def test_table_source_places_the_residual_ramp():
+    points = [slicer.Threshold(0.0, 0.0, source, 1.4) for source in (-0.1, -0.05, 0.002, 0.04, 0.09)]
+    assert slicer.table_source(WORDS, points, 80) == pytest.approx(0.021)
+    assert slicer.table_source(WORDS, points, 0) == pytest.approx(-0.1)
 
 
 # mismatch
