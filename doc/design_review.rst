@@ -48,8 +48,11 @@ First review
        of at most 4 mV at ff.
      - ``benches/blocks/trim_dac.sp``: +-140, +-123 and +-163 mV at tt, ss and ff, largest step
        3.26 mV at ff. The eight-seed slicer bench trims every seed with codes from the logic and
-       leaves no code at the end of the range. The model Monte Carlo of the calibration fault rate
-       is still to come (``review_r3_seeds``).
+       leaves no code at the end of the range. From the sixteen measured untrimmed offsets
+       ``model/cal_faults.py`` draws 100 000 groups of sixteen lanes: at ss the sample sigma is
+       26.4 mV and 3.1e-6 of lanes fault (95% upper bound 6.6e-6). Eight seeds bound the sigma
+       only to 47.4 mV at 95%, where 1.6% of lanes and 22% of groups would fault, so the rate rests
+       on the sample sigma (``python3 benches/slicer.py --corner ss``).
    * - R4
      - The agreement rows compared the model's statistical eye with the noiseless transistor eye,
        so a perfect model differed by about 19%. The 2 dB run had no bit count.
@@ -92,8 +95,8 @@ First review
      - medium
      - Duty-cycle trim in cml2cmos, shared distribution buffer at its output, one deskew setting
        per lane after it.
-     - ``benches/blocks/cml2cmos.sp`` (duty cycle against the dcc code). The eight-seed run before
-       and after trim is still to come with the slicer bench.
+     - ``benches/blocks/cml2cmos.sp`` (duty cycle against the dcc code), and the eight-seed duty
+       run before and after trim in ``doc/mismatch_seeds.rst``.
    * - R9
      - With vref at 0.78 vdd the 300 mV swing left 4 mV for the header. Tail current then follows
        the resistor spread.
@@ -326,6 +329,15 @@ now.
        stored transistor cases agree within 2% at their best phases. The lane prints
        ``eye_error_pct`` and ``codes_eye_error_pct``. At ss the row read 11.2%
        (``doc/attempts/lane_corners.rst``, attempt 2).
+   * - M5
+     - The slicer bench measured the even slicer only, and its plant trimmed in equal steps, so the
+       logic was rerun on thresholds the bench chose until every seed was within a step.
+     - high
+     - Both slicers measured, each seed's trim transfer handed to the plant as a table, one logic
+       run.
+     - ``benches/slicer.py`` reads both slicers at words 0, 32, 64, 96 and 127 and runs the logic
+       once (``tests/test_slicer_bench.py``). Worst residual of the sixteen slicers 2.23, 1.78 and
+       4.06 mV at tt, ss and ff (``python3 benches/slicer.py --corner CORNER``).
    * - M6
      - The idle figure left refresh out, which adds about 3% of the active current at a 50 us
        hold.

@@ -96,11 +96,12 @@ a park at full swing left the first edges 0.14 to 0.22 UI late on the 7 dB chann
 (`doc/attempts/lane_sampling_shift.rst`). The clock path's settled delay from the pads to the even
 slicer's instant at the trained codes is 166, 235 and 166 ps at tt, ss and ff.
 
-The slicer bench's trim words come from the logic on a plant fed with each seed's threshold at
-code +0 and the nominal trim range, both measured on transistors. The plant trims in equal steps
-and the trim DAC does not, so each seed more than a step off is run through the logic again with
-its threshold on the line through its last two measured codes, and the table gives the residual
-after that. Every lane ends ready (`benches/slicer.py --corner CORNER`).
+The slicer bench measures both slicers of each of its eight seeds, preamp and trim DAC included,
+at trim words 0, 32, 64, 96 and 127. The logic runs once on a plant that interpolates each slicer's
+own table, and the figure is the residual measured on transistors at the codes it set, the worst
+of the sixteen slicers. From the sixteen untrimmed offsets the bench also draws 100 000 groups of
+sixteen lanes to estimate how often calibration ends in FAULT, at the sample sigma and at its 95%
+upper bound (`benches/slicer.py --corner CORNER`, `model/cal_faults.py`).
 
 The block figures come from the block decks, run as
 `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`.
