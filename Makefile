@@ -3,7 +3,8 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer clock-park
+.PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer clock-park \
+	duty-seeds guard-seeds crossed-corners
 
 all: test lane
 
@@ -46,3 +47,12 @@ lane-step: venv
 
 clock-park: venv
 	$(PYTHON) model/clock_park.py
+
+duty-seeds: venv
+	$(PYTHON) benches/duty_seeds.py --corner $(CORNER)
+
+guard-seeds: venv
+	$(PYTHON) benches/guard_seeds.py --corner $(CORNER)
+
+crossed-corners: venv
+	$(PYTHON) benches/crossed_corners.py --jobs 2

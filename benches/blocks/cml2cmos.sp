@@ -3,6 +3,14 @@
 .param amp=0.146 vos=0 b0=0 b1=0 b2=1 b3=0
 .param ten=20p tpark=10p tclk=10p cm_gated=0
 
+* In idle the park timer leaves one node of each slow stage between two off devices (d1l, d2u,
+* d3l, d4u, d5l, d6u), held by leakage alone. At ss and 0 C the operating point diverged to NaN
+* on every node, gmin and source stepping included, so these nodes start from the levels that
+* their leakage settles to at every corner (20 to 25 mV from their rail). A nodeset does not
+* help, and rshunt=1e9 pulls them to ground and made the park 40 ps longer at ss.
+.ic v(xc2c.d1l)=0.02 v(xc2c.d2u)={vdd-0.02} v(xc2c.d3l)=0.02 v(xc2c.d4u)={vdd-0.02}
++ v(xc2c.d5l)=0.02 v(xc2c.d6u)={vdd-0.02}
+
 * supply
 Vdd vdd 0 {vdd}
 
