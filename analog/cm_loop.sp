@@ -38,9 +38,14 @@ Xiso_hold guard en_b hold vdd plvt nfin=24 l=20n $ hold and reservoir share with
 * low resistance so the reservoir joins the wake step
 Xiso_n tailg en guard vss nlvt nfin=8 l=20n
 Xiso_p tailg en_b guard vdd plvt nfin=16 l=20n $ PMOS carries it near 0.42 V
-Creservoir guard vss {1p*cscale} $ copy of the held value, so the wake step error is shared over 1 pF
+* The reservoir rides on the hold through idle and joins the guard at wake. On the guard it took
+* the buffer's offset (30 mV sigma over the seeds), and a third of that reached the tail gate.
+Xreservoir_hold reservoir en hold vdd plvt nfin=2 l=20n $ carries only the hold's droop, PMOS as on the held node
+Xreservoir_join reservoir en_b guard vdd plvt nfin=64 l=20n $ at 24 fins the tail gate sat 1.4 mV further off 50 ps after wake at tt
+Creservoir reservoir vss {1p*cscale} $ copy of the held value, so the wake step error is shared over 1 pF
 Cw_hold hold vss {wire*cscale}
 Cw_guard guard vss {wire*cscale}
+Cw_reservoir reservoir vss {wire*cscale}
 
 * guard buffer, on in idle
 Rbias_i en_b bias_i {430k*rscale} $ 1 uA in idle only
@@ -61,7 +66,7 @@ Cw_buffer buffer vss {wire*cscale}
 Xpull_down tailg en_b vss vss nlvt nfin=4 l=20n $ tail off within about 20 ps
 
 * charge-balanced pull-up, precharged to vdd in idle
-Cpull_up boost vss {19f*cscale} $ balances the tail gate charge of the 540-fin tail at tt
+Cpull_up boost vss {35f*cscale} $ balances the 540-fin tail's gate charge, within 2 mV at 0.85 cscale where 21 fF fell short
 Xprecharge boost en vdd vdd plvt nfin=1 l=20n $ weak, so the few ps of en/en_b skew add little charge
 * restore step in tens of ps
 Xpull_up_n tailg en boost vss nlvt nfin=8 l=20n

@@ -69,6 +69,22 @@ Pull-up capacitor precharged to vdd
    corner. Note that its 19 fF pull-up capacitor is tuned to the 540-fin tail of the driver and
    must be retuned with it.
 
+Guard buffer offset carried into the wake
+   Over the slicer bench's eight mismatch seeds, six put the tail gate more than 2 mV off 1 ns
+   after a wake, up to -20.8 mV at ss (``python3 benches/guard_seeds.py --corner ss``). The 1 pF
+   reservoir sat on the guard node, so the buffer charged it to the hold plus its own offset, and a
+   third of that reached the tail gate at the wake. Larger buffer devices did not help. The
+   reservoir now sits on the hold through a 2-fin switch in idle and joins the guard through a
+   64-fin switch at the wake, so no buffer offset is stored. Every seed is now within 0.06 mV of
+   the others (``doc/mismatch_seeds.rst``).
+
+Restore step short with low passives
+   With ss devices and passives at 0.85 the tail gate was -2.37 mV off 1 ns after the fourth wake,
+   with the held value only 0.22 mV off, because the pull-up capacitor follows cscale and the tail's
+   gate charge does not. The pull-up went from 21 to 35 fF, which gives -1.92 mV there, +1.11 mV
+   with ff devices and passives at 1.15, and -0.21, -0.74 and -0.16 mV at tt, ss and ff
+   (``python3 benches/run_block.py benches/blocks/cm_loop_hold.sp --case CASE``).
+
 Floating load nodes in idle
    ngspice stopped with "timestep too small" because the OTA's load nodes floated in idle and were
    kicked below ground by the enable edges. They are parked now, and the one-shot that sets the
@@ -303,6 +319,21 @@ Clock supply pulled down by the path's own start
    9 mV over 2 ns, the whole judged span. The filter is now 1.2 ohm and 1.8 nF (2.2 ns), and the
    path's start moves its supply 0.75, 0.67 and 0.97 mV at tt, ss and ff at code 63. The price is
    the capacitor, 1.8 nF a lane, against the 3 nF that serves a whole die's supply.
+
+Park timer nodes held by leakage
+   At ss and 0 C the cml2cmos deck's operating point diverged to NaN on every node. With en low each
+   of the park timer's six slow stages leaves one node between two off 80 nm devices, held only by
+   leakage, and the OSDI model adds no gmin. The decks now start those nodes from the levels that
+   leakage settles them to (20 mV from their rail). The lane bench's 1 Gohm shunts pull them to
+   ground instead, which at ss made the park 485 ps in place of 445 ps, 15 ps before the first
+   forwarded edge. A keeper on these nodes would remove both effects and is not built yet.
+
+Trims at low passives
+   With ss devices and passives at 0.85 the cml2cmos deck loses its clock at duty trim code 0,
+   because every trim unit mirrors a reference that rises as the resistor falls, and the clk_buf
+   duty trim spans only -20.0 and +19.1 ps against 25 ps, because its capacitors shrink while the
+   stages they load do not. Neither is mended yet. Both stand in ``signoff/pending`` with
+   ``doc/crossed_corners.rst``.
 
 Lane bench
 ----------

@@ -118,8 +118,8 @@ The block figures come from the block decks, run as
 | Clock pads parked, share of the running swing (target 0.5 to 0.7) | 0.585 | 0.587 | 0.582 | `clk_park` |
 | Park pair gate crossings after the main pair's, rising edges | 1.00 ps | 1.95 ps | 0.33 ps | `clk_park` |
 | Loop tail gate at the operating point | 0.414 V | 0.418 V | 0.410 V | `cm_loop` |
-| Loop settling from a grounded tail gate, to 2 mV | 0.23 us | 0.39 us | 0.13 us | `cm_loop` |
-| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.68 mV | -1.22 mV | -0.68 mV | `cm_loop_hold` |
+| Loop settling from a grounded tail gate, to 2 mV | 0.23 us | 0.40 us | 0.13 us | `cm_loop` |
+| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.21 mV | -0.74 mV | -0.16 mV | `cm_loop_hold` |
 | Preamp DC gain | 3.18 | 2.48 | 3.56 | `preamp` |
 | Preamp current | 0.547 mA | 0.411 mA | 0.731 mA | `preamp` |
 | Preamp bandwidth (at least 12 GHz) | 70.4 GHz | 62.5 GHz | 82.5 GHz | `preamp` |
@@ -157,8 +157,24 @@ was reworked for junctions (`doc/design_notes.rst`), so every clock-path deck ru
 D at code 0 meets the plan's 150 ps at tt. The `clk_path` deck's second shift holds the die supply
 35 mV low through the filter for the whole run, so it is the settled delay change (the worse of
 ck_e and ck_o). Its supply move starts the path from parked on a quiet die supply, and the 1.2 ohm
-and 1.8 nF filter that holds it under 1 mV is about as large as the die's own 3 nF. At ff, 0.735 V
-and 105 C the `cm_loop_hold` deck gives -0.66 mV (`--corner ff --temp 105 --vdd 0.735`).
+and 1.8 nF filter that holds it under 1 mV is about as large as the die's own 3 nF. The `cm_loop`
+and `cm_loop_hold` rows come from the loop with its reservoir joined at the wake and a 35 fF
+pull-up (`doc/design_notes.rst`).
+
+Every block's shortest deck also ran once at four crossings of the specification's ranges: ss
+devices at 0.665 V and 0 C, ff devices at 0.665 V and 105 C, and each device corner with the
+passives moved the other way (`make crossed-corners`, table in `doc/crossed_corners.rst`). Two
+blocks miss there and stand in `signoff/pending`: cml2cmos loses its clock at duty trim code 0 with
+ss devices and passives at 0.85, and the clk_buf duty trim spans about 20 ps against 25 ps with
+passives at 0.85. The loop's fourth-wake error missed at 0.85 passives with a 21 fF pull-up and
+meets with 35 fF.
+
+The duty cycle of the receive clock and the spacing of the even and odd clocks were run over the
+slicer bench's eight mismatch seeds, before and after the dcc and duty trims, and the guard
+buffer of the transmit loop over the same seeds (`make duty-seeds`, `make guard-seeds`, tables in
+`doc/mismatch_seeds.rst`). At tt the trims bring the duty sigma from 3.88 to 0.67 ps and the
+spacing sigma from 4.54 to 0.40 ps, every seed within 2 ps. With the reservoir joined at the wake
+no seed moves the tail gate more than 2 mV 1 ns after a wake.
 
 The channel figures come from `python channel/stripline.py --report`. The 7 dB channel is
 27.9 mm long with 178.5 ps of flight and 7.00 dB of loss at 8 GHz in the scikit-rf model (7.06 dB
