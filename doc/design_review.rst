@@ -26,9 +26,12 @@ First review
      - Guarded isolation switch with near zero volts across it in hold, filter sized for 5 mV droop
        over the hold limit at ss 105 C, refresh with a fast-settle loop bias until settled.
      - ``benches/blocks/cm_loop_hold.sp`` (four 50 us holds with refreshes, tail-gate error at each
-       wake) at tt, ss and ff: -0.57, -1.05 and -0.59 mV 1 ns after the fourth wake, with one loop
-       bias for bursts and refreshes. The lane wake after the last hold is still to come
-       (``review_r1_lane_wake``).
+       wake) at tt, ss and ff: -0.21, -0.74 and -0.16 mV 1 ns after the fourth wake, and within
+       2 mV at the four crossed corners (``doc/crossed_corners.rst``). The guard buffer's offset
+       over eight mismatch seeds moved the tail gate up to 20.8 mV until the reservoir was moved
+       onto the hold, and now moves it by a sigma of 0.058 mV at ss (``doc/mismatch_seeds.rst``).
+       A lane wake after a 2 us refresh and a 0.5 us hold at ss had no error in 145 bits
+       (``doc/attempts/lane_corners.rst``).
    * - R2
      - The receiver is enabled one flight after transmit enable, about 150 ps before the parked
        clock level arrives. With the clock path's offset of the wrong sign, ck toggles once before the
@@ -167,9 +170,10 @@ the logic bench has a case for each.
      - The hold default is set from a cm_loop leakage run at ff, 0.735 V and 105 C with the
        smallest filter capacitor.
      - ``python3 benches/run_block.py benches/blocks/cm_loop_hold.sp --corner ff --temp 105``
-       with junction capacitance: the held node moves 30 uV over a 50 us hold (about 0.6 mV in
-       1 ms), because the guarded switch sees almost no voltage, and the tail-gate error 1 ns after
-       each of the four wakes is -0.66 mV. The hold default is 1 ms, set by the refresh's share of
+       with junction capacitance: after a 0.1 mV step in the first microsecond, as the join switch
+       turns off, the held node moves 32 uV from 1 to 50 us (about 0.65 mV in 1 ms), because the
+       guarded switch sees almost no voltage, and the tail-gate error 1 ns after the fourth wake
+       is -0.18 mV. The hold default is 1 ms, set by the refresh's share of
        the idle current (M6).
 
 Review of the first lane

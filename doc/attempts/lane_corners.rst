@@ -313,3 +313,42 @@ then wakes.
      - 49.5, 20.6, 45.2, 17.0, 14.2, 600.2
 
 The wake after the refresh meets every row that the lane bench judges at ss.
+
+Lane with the reservoir joined at the wake
+------------------------------------------
+
+After the loop's reservoir moved onto the hold (``doc/mismatch_seeds.rst``), the lane was run at
+tt with its plant and codes (``python3 benches/lane.py --channel long --corner tt --runs 1 --bits
+96``) and at ss with the codes given (``python3 benches/lane.py --channel long --corner ss --runs 1
+--bits 128 --codes 64,64,8,17,15``). Both ran with the 21 fF pull-up, before it went to 35 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (7 dB channel, one run)
+     - tt
+     - ss
+   * - errors / bits judged after the wake
+     - 0 / 111
+     - 0 / 145
+   * - first correct bit after enable, wake and first burst
+     - 16.6 and 19.6 UI
+     - 18.1 and 20.1 UI
+   * - word boundary kept across the wake
+     - yes
+     - yes
+   * - tail gate in the burst against the settled loop
+     - -0.86 mV
+     - -0.89 mV
+   * - ``eye_error_pct`` (nothing fitted)
+     - 5.6%
+     - 12.5%
+   * - ``codes_eye_error_pct``
+     - 8.0%
+     - not computed (codes given)
+   * - idle with refresh
+     - 0.93%
+     - 0.98%
+   * - droop
+     - 10.8 mV
+     - 8.8 mV
