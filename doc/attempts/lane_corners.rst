@@ -352,3 +352,21 @@ tt with its plant and codes (``python3 benches/lane.py --channel long --corner t
    * - droop
      - 10.8 mV
      - 8.8 mV
+
+2 dB lane operating point
+-------------------------
+
+In the clean-clone ``.ci/run`` of commit 595f726 the 2 dB lane at tt (``signoff sim
+signoff/lane.toml lane_short --corner tt``) failed: its run 0, with the first burst, stopped at the
+operating point with "singular matrix: check nodes n.xrx.xdsk.xg11t4n.nd#t and
+n.xrx.xdsk.xg16t7p.nd#di". Dynamic and true gmin stepping, source stepping and ngspice's
+transient operating point all failed. Its run 1 and the six 7 dB runs passed. The logic set
+deskew code 14, duty trim 15 and dcc 7, the codes that passed in the CI run of commit 4d1f78b, so
+the change is in the netlists, and the loop's reservoir switches are the only change in the
+lane's cells between the two runs.
+
+The saved deck was run again for its operating point alone (``ngspice -b`` with ``op`` in place of
+``tran``) and failed the same way. With ``.options gmin=1e-10``, and with ``pivtol=1e-18`` and
+``pivrel=1e-6``, it failed at the same kind of node (the internal nodes of the MOS capacitors
+on the deskew line's plates). The cause is not found yet, and the three 2 dB rows stand in
+``signoff/pending``.

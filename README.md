@@ -36,61 +36,70 @@ the pads and the termination at the forwarded clock's amplitude from the model, 
 lane_rx's filtered supply. The wanted sampling instant is the middle of the model's eye at 1e-12
 after the clock's crossing.
 
-The lane carried PRBS7 over the 7 dB channel with no error at every corner, and over the 2 dB
-channel at tt, each time after a 1 us parked idle and a wake, with the codes that the logic found.
-Every row below was met in the clean-clone CI run named under the table, except the model's
-agreement at ss, which stands in `signoff/pending`. The 16 UI wake stretch goal is not met.
+The lane carried PRBS7 over the 7 dB channel with no error at every corner, each time after a
+1 us parked idle and a wake, with the codes that the logic found. In the clean-clone CI run named
+under the table the 2 dB lane at tt did not run: its run 0 stopped at its operating point (see
+below), so its three rows stand in `signoff/pending` with the figures of the previous CI run
+beside them. The 16 UI wake stretch goal is not met.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, 7 dB channel | 0 | 0 in 294 bits | 0 in 282 bits | 0 in 294 bits | transistors |
-| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 290 bits | | | transistors |
+| PRBS7 errors, 2 dB channel (tt) | 0 | no run (0 in 290 bits at commit 4d1f78b) | | | transistors |
 | First correct bit after 1 us idle | 32 UI | 19.7 UI | 20.1 UI | 19.4 UI | transistors |
-| Idle current against active | 3% | 0.81% | 1.02% | 0.79% | transistors |
-| Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | 8.8 mV | 13.5 mV | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.662 pJ/bit | | | transistors |
-| Model against transistors on eye height, 7 dB | 20% | 7.8% | 26.2%, not met | 1.7% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | 0.09% | | | model and transistors |
-| Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 305 mV | 215 mV | 349 mV | model |
+| Idle current against active, refresh included | 3% | 0.98% | 1.18% | 0.95% | transistors |
+| Supply droop, sixteen lanes waking | 35 mV | 11.1 mV | 9.0 mV | 13.7 mV | transistors |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.663 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 4.8% | 14.4% | 0.75% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | no run (0.09%, fitted, at commit 4d1f78b) | | | model and transistors |
+| Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 350 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
-| Slicer residual offset after trim, worst of 8 seeds | 8 mV | 2.20 mV | 1.60 mV | 2.15 mV | transistors |
-| Slicer offset before trim, worst of 8 seeds (reported) | | 83.8 mV | 77.4 mV | 88.0 mV | transistors |
+| Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.23 mV | 1.78 mV | 4.06 mV | transistors |
+| Slicer offset before trim, worst of 16 slicers (reported) | | 83.5 mV | 77.2 mV | 88.3 mV | transistors |
 | Failed checks in the logic bench | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Wake within 16 UI (stretch) | 16 UI | 19.7 UI, not met | 20.1 UI, not met | 19.4 UI, not met | transistors |
 
-Every figure in the table comes from the clean-clone `.ci/run` of commit 4d1f78b (`signoff run
+Every figure in the table comes from the clean-clone `.ci/run` of commit 595f726 (`signoff run
 signoff/lane.toml`, the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
-logic benches). Each lane run simulates 1 385 BSIM-CMG devices. Run 0 has a 96 UI first burst
-before its idle, judged from 8 UI before its clock release as a wake is. The two runs' PRBS phases
-continue one another, so every one of the 127 PRBS7 patterns reached both slicers at every corner.
-The word boundary found in the first burst is the one found after the wake at every corner and on
-the 2 dB channel. At ss it used to move, because the receive clock path's park outlasted the
-first forwarded edge of a wake, while the first burst starts with the path already running (see
-`doc/design_notes.rst`). Driving the lane's channel at each burst's tail gate voltage, the driver
-deck's tail current and swing match the lane's within 0.39, 1.61 and 0.53% at tt, ss and ff, and
-0.55% on the 2 dB channel.
+logic benches), unless it names another run. Each lane run simulates 1 389 BSIM-CMG devices. Run 0
+has a 96 UI first burst before its idle, judged from 8 UI before its clock release as a wake is.
+The two runs' PRBS phases continue one another, so every one of the 127 PRBS7 patterns reached both
+slicers at every corner. The word boundary found in the first burst is the one found after the
+wake at every corner. Driving the lane's channel at each burst's tail gate voltage, the driver
+deck's tail current and swing match the lane's within 0.40, 1.56 and 0.74% at tt, ss and ff.
+The idle figure adds the transmit supplies' refresh current (10.0 mA at ss) at the refresh duty of
+the register defaults (a 2 us refresh every 1 ms hold, 0.20%).
+
+The 2 dB lane's run 0 at tt stopped at its operating point in that CI run, with a singular matrix
+at internal nodes of the deskew line's MOS capacitors at deskew code 14, and gmin stepping, source
+stepping and ngspice's transient operating point all failed. The same code passed in the CI run of
+commit 4d1f78b, and its run 1 and every 7 dB run passed. The cause is not found yet
+(`doc/attempts/lane_corners.rst`).
 
 The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 13, 17
-and 36 with duty trim 16, 15 and 15 and dcc 7, 8 and 7 at tt, ss and ff, and deskew code 14, duty
-trim 15 and dcc 7 on the 2 dB channel. The lane prints each slicer's settled sampling instant,
-taken 5 ps (the plant's slicer aperture) ahead of its clock edge, against the best phase of its
-own eye. The worse slicer sits -2.8, -10.6 and +2.7 ps from it at tt, ss and ff and +4.2 ps on the
-2 dB channel, against a 3 ps target (`lane_settled_phase`). At ss the even and odd slicers sample
-10.6 and 5.9 ps after their best phases, which the plant's clock runs do not show.
+and 36 with duty trim 16, 15 and 15 and dcc 7, 8 and 7 at tt, ss and ff. The lane prints each
+slicer's settled sampling instant, taken 5 ps (the plant's slicer aperture) ahead of its clock
+edge, against the best phase of its own eye. The worse slicer sits -2.8, -10.6 and +2.7 ps from it
+at tt, ss and ff, against a 3 ps target (`lane_settled_phase`).
 
-The noiseless model eye is taken on each run's own bits and sampling instants, with each slicer's
-sampling phase and offset still fitted to that slicer's samples. The agreement is 7.8, 26.2 and
-1.7% at tt, ss and ff and 0.09% on the 2 dB channel. The statistical eyes are estimates at 1e-12
-that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both neighbour lines
-(the blocks bench of the same CI run).
+The model's agreement compares the noiseless model eye at its own best phase with the transistor
+eye at each slicer's best phase, found on the saved slicer-input waveform of the same bits, so
+nothing of the transistor run is fitted into the model. It is 4.8, 14.4 and 0.75% at tt, ss and ff.
+Read where the trained codes sample (the model's eye centre plus the plant's sampling error at the
+codes) against the lane's own decisions, the model differs by 7.5, 63.3 and 9.1%
+(`codes_eye_error_pct`). At ss the lane samples 10.6 ps after its best phase, and its eye at its
+own instants is much smaller than at its best phase. The statistical eyes are estimates at 1e-12
+that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both neighbour lines (the
+blocks bench of the same CI run).
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
 path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.015, +0.042 and +0.012 UI at tt, ss
-and ff and -0.007 UI on the 2 dB channel. The forwarded edges themselves (`pad_clock_shift_ui`,
-target 0.05 UI) come +0.037, +0.046 and +0.033 UI from the settled pad clock on the 7 dB channel
-and -0.049 UI on the 2 dB one. The clock pads park at 0.585 of their running swing, held there by
+and ff, and -0.007 UI on the 2 dB channel in the CI run of commit 4d1f78b. The forwarded edges
+themselves (`pad_clock_shift_ui`, target 0.05 UI) come +0.038, +0.048 and +0.034 UI from the
+settled pad clock on the 7 dB channel and -0.049 UI on the 2 dB one (commit 4d1f78b). The clock
+pads park at 0.585 of their running swing, held there by
 a quarter-size park pair that steers against the clock driver until the first clock cycle, where
 a park at full swing left the first edges 0.14 to 0.22 UI late on the 7 dB channel
 (`doc/attempts/lane_sampling_shift.rst`). The clock path's settled delay from the pads to the even
@@ -181,13 +190,14 @@ The channel figures come from `python channel/stripline.py --report`. The 7 dB c
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
 CI on a clean clone starts every bench at once on 8 cores, and the simulator slots keep eight
-simulators running, lane runs first. A clean-clone `.ci/run` of commit 4d1f78b with an empty HOME
-took 39 minutes, 38.6 of them in the sign-off, and ended `SIGNOFF OPEN` with every open item on
-the pending list. The lane benches took 27 to 38 minutes each (ss the shortest, ff the longest),
-4 to 5.5 of them for their plants and codes, and the slicer benches, whose runs come after the
-lanes', ended with them. With eight runs side by side a lane run costs 5.8 to 6.7 CPU s a
-simulated UI at tt and ff and 3.9 to 4.2 at ss, at the step check's `trtol` of 14. Each run
-simulates about 260 UI, so the lane runs are still the reason CI does not reach 30 minutes
+simulators running, lane runs first. A clean-clone `.ci/run` of commit 595f726 with an empty HOME
+took about 46 minutes, 42.6 of them in the sign-off, and ended `SIGNOFF FAIL` only because the
+2 dB lane's run 0 stopped at its operating point (now on the pending list). The lane benches took
+29 to 42 minutes each (ss the shortest, ff the longest). The slicer benches, which now measure both
+slicers of every seed at five trim words (about 21 CPU minutes a corner), waited for slots behind
+the lanes and ended after about 38 minutes. With eight runs side by side a lane run costs 5.9 to
+7.3 CPU s a simulated UI at tt and ff and 4.1 to 4.4 at ss, at the step check's `trtol` of 14.
+Each run simulates about 260 UI, so the lane runs are still the reason CI does not reach 30 minutes
 (`lane_cost` in `signoff/pending`, `doc/attempts/lane_cost.rst`).
 
 ## Logic
