@@ -311,6 +311,10 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
     # Switched-capacitor plates and dynamic flip-flop nodes have no DC path, and the OSDI model
     # adds no gmin, so the operating point fails without rshunt. At 1 Gohm it moves the held tail
     # gate by under 1 mV, where 100 Mohm moved it by 7 mV.
+    # The loops' reservoirs start near the settled tail gate. Without this guess the 2 dB lane's
+    # first run at tt lost its operating point in gmin and source stepping.
+    reservoir = f"{0.59 * vdd:.4g}"
+    lines.append(f".nodeset v(xtx.xcm.reservoir)={reservoir} v(xtx.xcmc.reservoir)={reservoir}")
     lines += [f".options {step.options()} rshunt=1e9",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
