@@ -338,6 +338,13 @@ Trims at low passives
 Lane bench
 ----------
 
+Operating point lost after the reservoir move
+   With the loop's reservoir joined to the guard node through its own switch, the 2 dB lane's first
+   run at tt failed at its operating point (singular matrix at internal nodes of the deskew line's
+   MOS capacitors, gmin and source stepping and the transient operating point all failing). The
+   same deck with the previous loop converged, and so did the deck with a ``.nodeset`` of both
+   loops' reservoirs near the settled tail gate, which the lane deck now carries.
+
 Idle figure without refresh
    The idle figure averaged the parked idle only. With a 50 us hold and a 2 us refresh that runs
    both transmit tails, refresh alone came to about 3% of the active current. The held tail gate

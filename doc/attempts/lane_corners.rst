@@ -368,5 +368,8 @@ lane's cells between the two runs.
 The saved deck was run again for its operating point alone (``ngspice -b`` with ``op`` in place of
 ``tran``) and failed the same way. With ``.options gmin=1e-10``, and with ``pivtol=1e-18`` and
 ``pivrel=1e-6``, it failed at the same kind of node (the internal nodes of the MOS capacitors
-on the deskew line's plates). The cause is not found yet, and the three 2 dB rows stand in
-``signoff/pending``.
+on the deskew line's plates). With the loop of commit e5dffa5 in its place the same deck found
+its operating point, so the reservoir switches had tipped it. A ``.nodeset`` of both loops'
+reservoirs at 0.59 vdd made the operating point converge, and the lane deck now carries it. In
+the clean-clone CI run of commit fc72948 the 2 dB lane had 0 errors in 290 bits and
+the model agreed within 0.10%.

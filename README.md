@@ -37,21 +37,19 @@ lane_rx's filtered supply. The wanted sampling instant is the middle of the mode
 after the clock's crossing.
 
 The lane carried PRBS7 over the 7 dB channel with no error at every corner, each time after a
-1 us parked idle and a wake, with the codes that the logic found. In the clean-clone CI run named
-under the table the 2 dB lane at tt did not run: its run 0 stopped at its operating point (see
-below), so its three rows stand in `signoff/pending` with the figures of the previous CI run
-beside them. The 16 UI wake stretch goal is not met.
+1 us parked idle and a wake, and over the 2 dB channel at tt, with the codes that the logic found.
+The 16 UI wake stretch goal is not met.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, 7 dB channel | 0 | 0 in 294 bits | 0 in 282 bits | 0 in 294 bits | transistors |
-| PRBS7 errors, 2 dB channel (tt) | 0 | no run (0 in 290 bits at commit 4d1f78b) | | | transistors |
+| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 290 bits | | | transistors |
 | First correct bit after 1 us idle | 32 UI | 19.7 UI | 20.1 UI | 19.4 UI | transistors |
 | Idle current against active, refresh included | 3% | 0.98% | 1.18% | 0.95% | transistors |
 | Supply droop, sixteen lanes waking | 35 mV | 11.1 mV | 9.0 mV | 13.7 mV | transistors |
 | Energy, clock path included (tt) | 1.4 pJ/bit | 0.663 pJ/bit | | | transistors |
 | Model against transistors on eye height, 7 dB | 20% | 4.8% | 14.4% | 0.75% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | no run (0.09%, fitted, at commit 4d1f78b) | | | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 0.10% | | | model and transistors |
 | Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 350 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
 | Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.23 mV | 1.78 mV | 4.06 mV | transistors |
@@ -62,7 +60,8 @@ beside them. The 16 UI wake stretch goal is not met.
 
 Every figure in the table comes from the clean-clone `.ci/run` of commit 595f726 (`signoff run
 signoff/lane.toml`, the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
-logic benches), unless it names another run. Each lane run simulates 1 389 BSIM-CMG devices. Run 0
+logic benches), except the two 2 dB rows, which come from the clean-clone `.ci/run` of commit
+fc72948 (`lane_short` at tt). The 7 dB lanes at tt and ss gave the same figures in that run. Each lane run simulates 1 389 BSIM-CMG devices. Run 0
 has a 96 UI first burst before its idle, judged from 8 UI before its clock release as a wake is.
 The two runs' PRBS phases continue one another, so every one of the 127 PRBS7 patterns reached both
 slicers at every corner. The word boundary found in the first burst is the one found after the
@@ -71,11 +70,12 @@ deck's tail current and swing match the lane's within 0.40, 1.56 and 0.74% at tt
 The idle figure adds the transmit supplies' refresh current (10.0 mA at ss) at the refresh duty of
 the register defaults (a 2 us refresh every 1 ms hold, 0.20%).
 
-The 2 dB lane's run 0 at tt stopped at its operating point in that CI run, with a singular matrix
-at internal nodes of the deskew line's MOS capacitors at deskew code 14, and gmin stepping, source
-stepping and ngspice's transient operating point all failed. The same code passed in the CI run of
-commit 4d1f78b, and its run 1 and every 7 dB run passed. The cause is not found yet
-(`doc/attempts/lane_corners.rst`).
+The 2 dB lane's run 0 at tt lost its operating point in the CI run of commit 595f726 after the
+loop's reservoir moved onto the hold, and the lane deck now gives the two reservoirs a starting
+guess near the settled tail gate (`.nodeset`). On the 2 dB channel the logic set deskew code
+14, duty trim 15 and dcc 7, the model's agreement is 0.10% (4.8% where the codes
+sample), and the first 32 UI are sampled -0.007 UI from the settled instant, with the forwarded
+edges -0.048 UI from theirs.
 
 The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 13, 17
 and 36 with duty trim 16, 15 and 15 and dcc 7, 8 and 7 at tt, ss and ff. The lane prints each
