@@ -22,7 +22,7 @@ lane: venv
 	$(PYTHON) benches/lane.py --channel long --corner $(CORNER)
 
 lane-short: venv
-	$(PYTHON) benches/lane.py --channel short --corner $(CORNER)
+	$(PYTHON) benches/lane.py --channel short --corner $(CORNER) --first-bits 0
 
 logic: venv
 	$(PYTHON) benches/logic.py

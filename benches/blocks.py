@@ -390,6 +390,7 @@ def main():
     figures["model_wall_s"] = time.time() - fitted
     figures["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     figures["wall_s"] = time.time() - started
+    figures["bench_cpu_s"] = slots.cpu_seconds()
     broken = [name for name, value in figures.items() if not np.isfinite(value)]
     if broken:
         raise ValueError("figures not finite: " + ", ".join(broken))

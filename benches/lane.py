@@ -38,9 +38,10 @@ CHANNELS = {
 JUDGE_FROM = 32
 TAIL = 24
 
-# The first burst is long enough for the word search, which skips the deserialiser's first 32
-# bits, so the word boundary is compared across the wake
-FIRST_BITS = 96
+# The first burst is long enough for its word search, which skips the deserialiser's first 12
+# bits, so the word boundary is compared across the wake. Its words are read until the receiver
+# turns off, because the last decisions before the gating leave the deserialiser a word later.
+FIRST_BITS = 72
 
 # Hold between the end of a refresh and the wake in a run that ends its idle with a refresh
 REFRESH_HOLD = 0.5e-6
@@ -328,9 +329,10 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
 MIN_OVERLAP = 40
 SHORT_BURST_OVERLAP = 24
 
-# The first burst leaves too few decisions for a word search over four words either side, and two
-# words either side still show any shift of the word boundary across the wake
-FIRST_WORD_SPAN = 16
+# The first burst leaves too few decisions for a word search over four words either side. A word
+# and a half either side still shows any shift of the word boundary across the wake, where the
+# lag found at tt was one bit.
+FIRST_WORD_SPAN = 12
 
 # Deserialiser: q0..q7 are read this long after each rising edge of ck_word
 WORD_READ_DELAY = 100e-12
@@ -402,11 +404,13 @@ def clock_timing(wave, instants, slicers, enable, stop, early, settled):
 
 
 def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None, word_span=32,
-                  settled_ui=64):
+                  settled_ui=64, words_stop=None):
     """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst.
 
     A record dict, when given, receives the settled bits' indices in the stream and their slicer-input samples.
-    The deserialiser's words are searched within word_span bits either side of the slicer decisions.
+    The deserialiser's words are searched within word_span bits either side of the slicer decisions,
+    and read until words_stop (stop if None), because the last decisions of a burst leave the
+    deserialiser a word later.
     The eye is taken on the decisions from settled_ui after enable.
     """
     instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
@@ -467,7 +471,7 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
         return figures, {}
 
     # deserialiser words against the slicer decisions: word bit j is slicer decision j + word_lag
-    received = word_bits(wave, vdd, enable, stop)
+    received = word_bits(wave, vdd, enable, stop if words_stop is None else words_stop)
     found, _ = measure.align(received[word_span:], bits, 2 * word_span, min_overlap)
     word_lag = found - word_span
     index = np.arange(len(received)) + word_lag
@@ -642,7 +646,7 @@ def given_codes(text):
 MIN_FIRST_SHARE = 40
 
 
-def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0):
+def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0, coarse=Plan.coarse):
     """Plans of the runs that together judge the bits: the first carries a first burst, and their
     PRBS phases continue one another so that the runs together cover consecutive PRBS bits.
 
@@ -657,7 +661,7 @@ def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0):
     plans, start = [], 0
     for index, share in enumerate(shares):
         plan = Plan(flight, settle=settle, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share,
-                    refresh=refresh)
+                    refresh=refresh, coarse=coarse)
         first_judged = int(round(plan.times["wake"] / UI)) + JUDGE_FROM - LATENCY_UI
         plan.shift = (start - first_judged) % measure.PRBS7_PERIOD
         plans.append(plan)
@@ -707,15 +711,12 @@ def one_run(job):
         # and then no word boundary is compared across the wake
         try:
             first, _ = burst_figures(wave, stream, vdd, t["release1"], t["enable1"], t["gate"],
-                                     min_overlap=SHORT_BURST_OVERLAP, word_span=FIRST_WORD_SPAN)
-            figures["first_burst_errors"] = first["errors"]
-            figures["first_burst_bits"] = first["bits"]
-            figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
+                                     min_overlap=SHORT_BURST_OVERLAP, word_span=FIRST_WORD_SPAN, words_stop=t["off"])
         except ValueError as error:
-            first, _ = burst_figures(wave, stream, vdd, t["release1"], t["enable1"], t["gate"], words=False,
-                                     min_overlap=SHORT_BURST_OVERLAP)
-            figures["first_burst_bits"] = 0
-            print(f"run {index}: first burst words not judged ({error})", file=sys.stderr)
+            raise ValueError(f"run {index}: the first burst's word boundary can't be compared ({error})") from None
+        figures["first_burst_errors"] = first["errors"]
+        figures["first_burst_bits"] = first["bits"]
+        figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
         figures["first_burst_eye_mv"] = first["eye_mv"]
         figures["first_burst_first_bit_ui"] = first["first_bit_ui"]
         for key, value in driver_figures(wave, (t["release1"] + 24 * UI, t["gate"]), spice.CORNERS[corner]["rscale"]).items():
@@ -859,12 +860,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
-    parser.add_argument("--bits", type=int, default=256, help="bits judged after the wakes, over all runs")
-    parser.add_argument("--runs", type=int, default=2, help="lane runs side by side")
+    parser.add_argument("--bits", type=int, default=254, help="bits judged after the wakes, over all runs")
+    parser.add_argument("--runs", type=int, default=1, help="lane runs side by side")
     parser.add_argument("--idle", type=float, default=1e-6, help="parked idle, seconds")
     parser.add_argument("--settle", type=float, default=Plan(0).settle, help="settling with the phases parked, seconds")
     parser.add_argument("--first-bits", type=int, default=FIRST_BITS, help="first burst of the first run, UI")
     parser.add_argument("--refresh", type=float, default=0.0, help="a refresh of this many seconds ends the idle")
+    parser.add_argument("--coarse", type=float, default=Plan.coarse, help="largest step outside the running windows, seconds")
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
     parser.add_argument("--step-check", action="store_true", help="first burst at each candidate step control against the reference")
@@ -900,7 +902,7 @@ def main():
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     codes_s = time.time() - started
     plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits,
-                      args.refresh)
+                      args.refresh, args.coarse)
     jobs = [(index, plan, args.channel, corner, codes, str(folder), STEP, args.wire, args.reuse)
             for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
@@ -957,6 +959,7 @@ def main():
         for key, value in run.items():
             figures[f"run{index}_{key}"] = value
     figures["wall_s"] = time.time() - started
+    figures["bench_cpu_s"] = slots.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

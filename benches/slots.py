@@ -4,13 +4,16 @@ import contextlib
 import fcntl
 import itertools
 import os
+import resource
 import tempfile
 import threading
 import time
 from pathlib import Path
 
-# Lane runs first, then what the lane runs wait for, then everything else
-LANE_RUN, LANE_SETUP, OTHER = 0, 1, 2
+# The longest chains start first: the lanes' plants and the short benches, then the lane runs,
+# then the slicer bench. On two cores the slicer's many short decks then fill the end of CI,
+# where a lane run started last would leave one core idle for twenty minutes.
+LANE_SETUP, LANE_RUN, OTHER = 0, 1, 2
 
 POLL_S = 0.2
 _serial = itertools.count()
@@ -95,3 +98,10 @@ def simulator(rank=None):
         yield
     finally:
         os.close(held)
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for, simulators included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -672,6 +672,19 @@ def test_run_plans_single_run_judges_every_bit():
     assert plan.bits == 256 and plan.first_bits == lane.FIRST_BITS
 
 
+def test_run_plans_single_run_without_first_burst():
+    (plan,) = lane.run_plans(1, 50e-12, 254, 1e-6, 200e-9, first_bits=0)
+    assert plan.bits == 254 and plan.first_bits == 0 and len(plan.windows) == 1
+    running = sum(stop - start for start, stop in plan.windows) / UI
+    assert running == pytest.approx(lane.Plan.lead / UI + lane.JUDGE_FROM + 254 + lane.TAIL)
+    assert "first_burst" not in plan.segments()
+
+
+def test_run_plans_coarse_step_reaches_every_run():
+    plans = lane.run_plans(2, 180e-12, 254, 1e-6, 200e-9, coarse=4e-9)
+    assert [plan.coarse for plan in plans] == [4e-9, 4e-9]
+
+
 # driver_match
 
 @pytest.mark.parametrize("lane_figures, answer", [({"tail_ma": 6.3, "swing_mv": 297.0}, 5.0),

@@ -111,3 +111,11 @@ def test_bad_slot_count_fails(pool, monkeypatch, value):
 def test_slot_count_defaults_to_the_cores(pool, monkeypatch):
     monkeypatch.delenv("LANE_SIM_SLOTS")
     assert slots.count() == len(os.sched_getaffinity(0))
+
+
+def test_cpu_seconds_counts_a_waited_child():
+    before = slots.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    spent = slots.cpu_seconds() - before
+    # the child's own loop takes a good fraction of a second on any machine here
+    assert 0.05 < spent < 30
