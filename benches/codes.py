@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic import RTL, SOURCES, TB, BenchError  # noqa: E402
+from logic import RTL, TB, BenchError, build_harness, load_report  # noqa: E402
 import slots  # noqa: E402
 
 if str(TB) not in sys.path:
@@ -39,12 +39,7 @@ def field(entry, name, largest, where):
 
 def parse_codes(text):
     """Codes and lane states from the report of case_codes."""
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise BenchError(f"{CASE}: report is not JSON ({error})") from None
-    if not isinstance(report, dict) or report.get("case") != CASE:
-        raise BenchError(f"{CASE}: report names another case")
+    report = load_report(text, CASE)
     if report.get("reached_idle") is not True:
         raise BenchError(f"{CASE}: the group never reached IDLE (mode {report.get('mode')!r})")
     dcc = field(report, "dcc", 15, CASE)
@@ -78,7 +73,7 @@ def logic_codes(figures, work):
     gives no valid report.
     """
     try:
-        from cocotb_tools.runner import get_results, get_runner
+        from cocotb_tools.runner import get_results
     except ImportError as error:
         raise BenchError(f"cocotb is not installed ({error})") from None
     for tool in ("iverilog", "vvp"):
@@ -101,15 +96,9 @@ def logic_codes(figures, work):
     report.unlink(missing_ok=True)
 
     started = time.time()
-    runner = get_runner("icarus")
+    runner = build_harness(RTL, work)
     # The runner leaves by sys.exit when a simulator fails, so that is caught and reported as ours.
     with slots.simulator():
-        try:
-            runner.build(sources=[RTL / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[RTL],
-                         hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
-                         build_args=["-g2012"], always=True, log_file=work / "build.log")
-        except (Exception, SystemExit) as error:
-            raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
         try:
             xml = runner.test(test_module="test_codes", hdl_toplevel="plant_harness", testcase=CASE,
                               build_dir=work / "sim", test_dir=work, results_xml=str(work / f"{CASE}.xml"),

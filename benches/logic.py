@@ -42,14 +42,20 @@ class BenchError(Exception):
     """A simulation that could not run or a result that could not be read."""
 
 
-def parse_case(text, case):
-    """Failed checks of one case from its JSON report."""
+def load_report(text, case):
+    """The JSON report of one case, which must name that case."""
     try:
         report = json.loads(text)
     except json.JSONDecodeError as error:
         raise BenchError(f"{case}: report is not JSON ({error})") from None
     if not isinstance(report, dict) or report.get("case") != case:
         raise BenchError(f"{case}: report names another case")
+    return report
+
+
+def parse_case(text, case):
+    """Failed checks of one case from its JSON report."""
+    report = load_report(text, case)
     checks = report.get("checks")
     if not isinstance(checks, list) or not checks:
         raise BenchError(f"{case}: report holds no checks")
@@ -81,7 +87,7 @@ def run_reset(work, rtl):
     image = work / "reset_tb.vvp"
     with slots.simulator():
         compile_ = subprocess.run(
-            ["iverilog", "-g2012", "-I", str(rtl), "-o", str(image), "-s", "reset_tb",
+            ["iverilog", "-g2012", "-I", str(rtl), "-I", str(TB), "-o", str(image), "-s", "reset_tb",
              *[str(rtl / s) for s in SOURCES], str(TB / "reset_tb.sv")],
             capture_output=True, text=True)
         if compile_.returncode != 0:
@@ -93,25 +99,32 @@ def run_reset(work, rtl):
     return parse_reset(run.stdout)
 
 
-def run_cases(work, cases, corner, rtl):
+def build_harness(rtl, work):
+    """An Icarus cocotb runner with the plant harness built on the sources in rtl, in work/sim."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise BenchError(f"cocotb is not installed ({error})") from None
+    runner = get_runner("icarus")
+    # The runner leaves by sys.exit when the compiler fails, so that is caught and reported as ours.
+    try:
+        with slots.simulator():
+            runner.build(sources=[rtl / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[rtl, TB],
+                         hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
+                         build_args=["-g2012"], always=True, log_file=work / "build.log")
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
+    return runner
+
+
+def run_cases(work, cases, corner, rtl):
     sys.path.insert(0, str(TB))
     # The runner exits at the first failed case when it finds pytest's variable, and the bench
     # counts failed checks from every case's report instead.
     os.environ.pop("PYTEST_CURRENT_TEST", None)
     results = work / "results"
     shutil.rmtree(results, ignore_errors=True)
-    runner = get_runner("icarus")
-    try:
-        with slots.simulator():
-            runner.build(sources=[rtl / s for s in SOURCES] + [TB / "plant_harness.sv"], includes=[rtl],
-                         hdl_toplevel="plant_harness", build_dir=work / "sim", timescale=("1ps", "1ps"),
-                         build_args=["-g2012"], always=True, log_file=work / "build.log")
-    except Exception as error:  # the runner raises its own error types on a failed compile
-        raise BenchError(f"the harness does not compile ({error}); see {work / 'build.log'}") from None
+    runner = build_harness(rtl, work)
 
     # a copy of the built runner for each case, because a runner keeps the settings of its test
     def run(case):

@@ -28,6 +28,7 @@ module lane_group (
   output logic [15:0]   tx_en,
   output logic [15:0]   rx_en,
   output logic          clock_tx_en,
+  output logic          clock_rx_en,    // group clock receiver, never gated by a lane
   output logic          gate_en,        // ck2 domain
   output logic          loop_en,
   output logic          fast_settle,
@@ -102,7 +103,7 @@ module lane_group (
     end
 
   // sequencer
-  logic        tx_on, clock_tx_on, rx_on, gate_open, loop_closed, settle_bias, sequencer_valid;
+  logic        tx_on, clock_tx_on, rx_on, clock_rx_on, gate_open, loop_closed, settle_bias, sequencer_valid;
   logic        flushing;
   logic        settle_start, cal_start, train_start, cal_done, train_done;
   logic [19:0] hold_count;
@@ -112,7 +113,8 @@ module lane_group (
     .cal_enable(cal_enable), .train_enable(train_enable),
     .settle_limit(settle_limit), .hold_limit(hold_limit), .refresh_limit(refresh_limit),
     .wake_limit(wake_limit), .cal_done(cal_done), .train_done(train_done),
-    .mode(mode), .tx_on(tx_on), .clock_tx_on(clock_tx_on), .rx_on(rx_on), .gate_open(gate_open),
+    .mode(mode), .tx_on(tx_on), .clock_tx_on(clock_tx_on), .rx_on(rx_on),
+    .clock_rx_on(clock_rx_on), .gate_open(gate_open),
     .loop_closed(loop_closed), .fast_settle(settle_bias), .data_valid(sequencer_valid), .flushing(flushing),
     .settle_start(settle_start), .cal_start(cal_start), .train_start(train_start), .hold_count(hold_count));
 
@@ -266,6 +268,7 @@ module lane_group (
       tx_en        <= '0;
       rx_en        <= '0;
       clock_tx_en  <= 1'b0;
+      clock_rx_en  <= 1'b0;
       gate_request <= 1'b0;
       loop_en      <= 1'b0;
       fast_settle  <= 1'b0;
@@ -274,6 +277,7 @@ module lane_group (
       tx_en        <= tx_on ? lane_active : '0;
       rx_en        <= rx_on ? lane_active : '0;
       clock_tx_en  <= clock_tx_on;
+      clock_rx_en  <= clock_rx_on;
       gate_request <= gate_open;
       loop_en      <= loop_closed;
       fast_settle  <= settle_bias;

@@ -24,6 +24,7 @@ module mode_sequencer (
   output logic        tx_on,          // data drivers, header and tail
   output logic        clock_tx_on,    // forwarded clock driver
   output logic        rx_on,          // receivers, through the sideband
+  output logic        clock_rx_on,    // group clock receiver, through the sideband
   output logic        gate_open,      // clock gates, released on the next ck2 edge
   output logic        loop_closed,    // cm_loop sensing, filter connected
   output logic        fast_settle,    // cm_loop fast-settle bias
@@ -48,6 +49,7 @@ module mode_sequencer (
   logic [2:0]  next_mode;
   logic        next_stopping;
   logic        to_idle;
+  logic        receiving;
 
   assign settled = closed_count >= refresh_limit;
 
@@ -121,12 +123,17 @@ module mode_sequencer (
       train_start <= next_mode == TRAIN && mode != TRAIN;
     end
 
+  // The clock receiver has the data receivers' modes and timing but never a lane's enable or fault,
+  // because CAL and TRAIN need the forwarded clock on every lane that is still running.
+  assign receiving = next_mode == SETTLE || next_mode == CAL || next_mode == TRAIN || next_mode == ACTIVE;
+
   // enables, registered from the next mode so that they change with it
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tx_on       <= 1'b0;
       clock_tx_on <= 1'b0;
       rx_on       <= 1'b0;
+      clock_rx_on <= 1'b0;
       gate_open   <= 1'b0;
       loop_closed <= 1'b0;
       fast_settle <= 1'b0;
@@ -134,7 +141,8 @@ module mode_sequencer (
     end else begin
       tx_on       <= next_mode == SETTLE || next_mode == TRAIN || next_mode == ACTIVE || next_mode == REFRESH;
       clock_tx_on <= next_mode != OFF && next_mode != IDLE;
-      rx_on       <= next_mode == SETTLE || next_mode == CAL || next_mode == TRAIN || next_mode == ACTIVE;
+      rx_on       <= receiving;
+      clock_rx_on <= receiving;
       gate_open   <= (next_mode == SETTLE || next_mode == CAL || next_mode == TRAIN
                       || next_mode == ACTIVE)
                      && !(next_stopping && stopping && stop_count >= FLUSH_WORDS - 2'd1);

@@ -264,6 +264,25 @@ class LanePlant:
         return ideal
 
 
+def draw_bits(rng, probabilities, clock_rx_en):
+    """Bits drawn with probabilities (one row a lane, sixteen bits each) and packed sixteen a lane
+    as the harness takes them, or None while the clock receiver is off.
+
+    The slicers are clocked only through the group's clock receiver, so with clock_rx_en low they
+    give no decisions and nothing is drawn.
+    """
+    probabilities = np.asarray(probabilities, float)
+    if probabilities.shape != (LANES, 16) or not np.all((probabilities >= 0) & (probabilities <= 1)):
+        raise ValueError(f"probabilities must be {LANES} rows of 16 values from 0 to 1")
+    if not clock_rx_en:
+        return None
+    drawn = rng.random((LANES, 16)) < probabilities
+    value = 0
+    for lane in range(LANES):
+        value |= int(np.packbits(drawn[lane], bitorder="little").view("<u2")[0]) << (16 * lane)
+    return value
+
+
 def unpack_codes(value):
     """Split the harness's codes vector {dcc, dcl, sk, to, te} into per-lane lists."""
     def field(offset, width):

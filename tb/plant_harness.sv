@@ -1,8 +1,9 @@
 // Harness around lane_group: clocks, forwarded word clock, and the lane plant's bit path
 //
-// The plant's numbers live in plant.py. Each core cycle Python writes sixteen drawn bits a lane
-// twice: the slicer decisions for when the driver is off (decisions), and the bits to flip for
-// when it carries data (flips). Bits at even places belong to the even slicer.
+// The plant's numbers live in plant.py. Each core cycle with the clock receiver on, Python writes
+// sixteen drawn bits a lane twice: the slicer decisions for when the driver is off (decisions),
+// and the bits to flip for when it carries data (flips). Bits at even places belong to the even
+// slicer.
 `timescale 1ps/1ps
 module plant_harness;
   localparam int FLIGHT_PS = 180;
@@ -22,26 +23,12 @@ module plant_harness;
     end
   end
 
+  `include "lane_group_bench.svh"
+
   // driven from Python
-  logic         burst_request = 1'b0;
   logic [255:0] tx_payload = '0;
-  logic [7:0]   reg_address = '0;
-  logic         reg_write = 1'b0;
-  logic [31:0]  reg_write_data = '0;
   logic [255:0] decisions = '0, flips = '0;
   logic [79:0]  bit_delay = '0;         // five bits a lane
-
-  // from the logic
-  logic         tx_accept, clock_tx_en, gate_en, loop_en, fast_settle, data_valid;
-  logic [255:0] rx_payload;
-  logic [15:0]  rx_valid, tx_en, rx_en;
-  logic [127:0] tx_byte;
-  logic [111:0] te, to;
-  logic [95:0]  sk;
-  logic [79:0]  dcl;
-  logic [3:0]   dcc;
-  logic [2:0]   mode;
-  logic [31:0]  reg_read_data;
 
   // plant outputs
   logic         word_clock = 1'b0;
@@ -51,14 +38,7 @@ module plant_harness;
   logic [403:0] codes;
   assign codes = {dcc, dcl, sk, to, te};
 
-  lane_group dut (
-    .clk(clk), .ck2(ck2), .rst_n(rst_n), .ck_word({16{word_clock}}),
-    .burst_request(burst_request), .tx_payload(tx_payload), .tx_accept(tx_accept),
-    .rx_payload(rx_payload), .rx_valid(rx_valid), .tx_byte(tx_byte), .rx_byte(rx_byte),
-    .te(te), .to(to), .sk(sk), .dcl(dcl), .dcc(dcc), .tx_en(tx_en), .rx_en(rx_en),
-    .clock_tx_en(clock_tx_en), .gate_en(gate_en), .loop_en(loop_en), .fast_settle(fast_settle),
-    .mode(mode), .data_valid(data_valid), .reg_address(reg_address), .reg_write(reg_write),
-    .reg_write_data(reg_write_data), .reg_read_data(reg_read_data));
+  lane_group dut (.*, .ck_word({16{word_clock}}));
 
   // monitor taps: words that go out through open gates (the gate request one core cycle on)
   logic         send_now;
@@ -69,19 +49,24 @@ module plant_harness;
   end
 
   // receiver settling against the clock release
-  // A release less than 8 UI after the receivers were enabled swallows two bits in every enabled
-  // lane, as the divider would, and the loss stays for the bursts that follow.
-  realtime rx_enable_time = 0.0;
+  // A release less than 8 UI after the receivers or the clock receiver were enabled swallows two
+  // bits in every enabled lane, as the divider would, and the loss stays for the bursts that follow.
+  realtime rx_enable_time = 0.0, clock_rx_enable_time = 0.0;
   integer  early_releases = 0;
-  integer  release_gap_ps = 0;
+  integer  release_gap_ps = 0, clock_release_gap_ps = 0;
   logic [79:0] swallowed = '0;
 
   always @(posedge (|rx_en))
     rx_enable_time = $realtime;
 
+  always @(posedge clock_rx_en)
+    clock_rx_enable_time = $realtime;
+
   always @(posedge gate_en) begin
     release_gap_ps = $rtoi($realtime - rx_enable_time);
-    if (rst_n && (|rx_en) && $realtime - rx_enable_time < 499.0) begin
+    clock_release_gap_ps = $rtoi($realtime - clock_rx_enable_time);
+    if (rst_n && (|rx_en) && clock_rx_en
+        && ($realtime - rx_enable_time < 499.0 || $realtime - clock_rx_enable_time < 499.0)) begin
       early_releases = early_releases + 1;
       for (int l = 0; l < 16; l++)
         if (rx_en[l])
@@ -90,6 +75,7 @@ module plant_harness;
   end
 
   // bit path, one block a lane so that every select is constant
+  // With the clock receiver off the slicers have no clock, so they neither decide nor move rx_byte.
   for (genvar l = 0; l < 16; l++) begin : g_path
     logic [39:0] history;
     logic [5:0]  delay;
@@ -102,14 +88,16 @@ module plant_harness;
         history = '0;
       else if (gate_en) begin
         history = {tx_byte[8*l +: 8], history[39:8]};
-        bits    = 8'(history >> (6'd32 - delay));
-        if (!rx_en[l])
-          bits = '0;
-        else if (!tx_en[l])
-          bits = clk ? decisions[16*l +: 8] : decisions[16*l + 8 +: 8];
-        else
-          bits = bits ^ (clk ? flips[16*l +: 8] : flips[16*l + 8 +: 8]);
-        rx_byte[8*l +: 8] <= #(FLIGHT_PS - 100) bits;
+        if (clock_rx_en) begin
+          bits = 8'(history >> (6'd32 - delay));
+          if (!rx_en[l])
+            bits = '0;
+          else if (!tx_en[l])
+            bits = clk ? decisions[16*l +: 8] : decisions[16*l + 8 +: 8];
+          else
+            bits = bits ^ (clk ? flips[16*l +: 8] : flips[16*l + 8 +: 8]);
+          rx_byte[8*l +: 8] <= #(FLIGHT_PS - 100) bits;
+        end
       end
   end
 
@@ -117,7 +105,7 @@ module plant_harness;
     if (!rst_n) begin
       swallowed = '0;
       early_releases = 0;
-    end else if (gate_en) begin
+    end else if (gate_en && clock_rx_en) begin
       word_clock <= #(FLIGHT_PS) 1'b1;
       word_clock <= #(FLIGHT_PS + 250) 1'b0;
     end

@@ -3,30 +3,9 @@
 module reset_tb;
   logic clk = 1'b0, ck2 = 1'b0, word_clock = 1'b0;
   logic rst_n;
-  logic [7:0]  reg_address = '0;
-  logic        reg_write = 1'b0;
-  logic [31:0] reg_write_data = '0;
-  logic        burst_request = 1'b0;
+  `include "lane_group_bench.svh"
 
-  logic         tx_accept, clock_tx_en, gate_en, loop_en, fast_settle, data_valid;
-  logic [255:0] rx_payload;
-  logic [15:0]  rx_valid, tx_en, rx_en;
-  logic [127:0] tx_byte;
-  logic [111:0] te, to;
-  logic [95:0]  sk;
-  logic [79:0]  dcl;
-  logic [3:0]   dcc;
-  logic [2:0]   mode;
-  logic [31:0]  reg_read_data;
-
-  lane_group dut (
-    .clk(clk), .ck2(ck2), .rst_n(rst_n), .ck_word({16{word_clock}}),
-    .burst_request(burst_request), .tx_payload('0), .tx_accept(tx_accept),
-    .rx_payload(rx_payload), .rx_valid(rx_valid), .tx_byte(tx_byte), .rx_byte(tx_byte),
-    .te(te), .to(to), .sk(sk), .dcl(dcl), .dcc(dcc), .tx_en(tx_en), .rx_en(rx_en),
-    .clock_tx_en(clock_tx_en), .gate_en(gate_en), .loop_en(loop_en), .fast_settle(fast_settle),
-    .mode(mode), .data_valid(data_valid), .reg_address(reg_address), .reg_write(reg_write),
-    .reg_write_data(reg_write_data), .reg_read_data(reg_read_data));
+  lane_group dut (.*, .ck_word({16{word_clock}}), .tx_payload('0), .rx_byte(tx_byte));
 
   // clocks
   always begin
@@ -47,11 +26,11 @@ module reset_tb;
   integer unknown_outputs = 0;
   integer checks = 0;
   integer failures = 0;
-  logic [15:0] seen;
+  logic [16:0] seen;
 
   task automatic check_outputs(input string when);
-    logic [15:0] now;
-    now = {$isunknown(tx_accept), $isunknown(rx_payload), $isunknown(rx_valid),
+    logic [16:0] now;
+    now = {$isunknown(clock_rx_en), $isunknown(tx_accept), $isunknown(rx_payload), $isunknown(rx_valid),
            $isunknown(tx_byte), $isunknown(te), $isunknown(to), $isunknown(sk),
            $isunknown(dcl), $isunknown(dcc), $isunknown({tx_en, rx_en}),
            $isunknown(clock_tx_en), $isunknown(gate_en), $isunknown({loop_en, fast_settle}),
@@ -62,8 +41,9 @@ module reset_tb;
     seen = seen | now;
   endtask
 
-  integer burst_cycles, overflow_edges;
+  integer burst_cycles, overflow_edges, clock_rx_wrong;
   logic   active_seen, valid_seen;
+  logic   [7:0] modes_counted;
 
   initial begin
     seen = '0;
@@ -132,7 +112,22 @@ module reset_tb;
     end
     release dut.g_lane[6].u_lane.u_fifo.overflow;
 
-    for (int i = 0; i < 16; i++)
+    // clock receiver on in SETTLE, CAL, TRAIN and ACTIVE and off in the others, known in every
+    // cycle, and all seven modes seen
+    clock_rx_wrong = 0;
+    modes_counted = '0;
+    for (int m = 0; m < 8; m++) begin
+      clock_rx_wrong = clock_rx_wrong + clock_rx_unknown[m]
+                       + (m == 1 || m == 2 || m == 3 || m == 5 ? clock_rx_low[m] : clock_rx_high[m]);
+      modes_counted[m] = clock_rx_high[m] + clock_rx_low[m] != 0;
+    end
+    if (clock_rx_wrong != 0 || modes_counted[6:0] != 7'h7f) begin
+      $display("check failed: clock_rx_en off its mode in %0d cycles, modes counted %b", clock_rx_wrong,
+               modes_counted);
+      failures = failures + 1;
+    end
+
+    for (int i = 0; i < 17; i++)
       if (seen[i])
         unknown_outputs = unknown_outputs + 1;
     $display("reset_checks = %0d", checks);

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 
 from plant import LANES, LanePlant
-from test_lane_group import RESULTS, STATUS, Record, mode_of, read_lanes, reg_read, start_case, train
+from test_lane_group import RESULTS, mode_of, start_case, train
 
 FIELDS = ("state", "cause", "te", "to", "sk", "dcl")
 
@@ -19,12 +19,9 @@ async def case_codes(dut):
     assert name, "PLANT_FIGURES names no figures file"
     plant = LanePlant.from_figures(json.loads(Path(name).read_text()))
 
-    record = Record(dut, "case_codes")
-    await start_case(dut, plant)
-    await train(dut, record)
+    record = await start_case(dut, "case_codes", plant)
+    status, dcc, lanes = await train(dut, record)
     reached = record.checks[-1]["passed"]
-    status = await reg_read(dut, STATUS)
-    lanes = await read_lanes(dut)
     assert len(lanes) == LANES
 
     # A lane in FAULT is a result here, not a failure, because the benches report it
@@ -33,7 +30,7 @@ async def case_codes(dut):
         "corner": plant.corner,
         "reached_idle": reached,
         "mode": status & 7,
-        "dcc": status >> 8 & 0xF,
+        "dcc": dcc,
         "dcc_frozen": bool(status >> 6 & 1),
         "lanes": [{field: lane[field] for field in FIELDS} for lane in lanes],
     }

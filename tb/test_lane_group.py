@@ -11,7 +11,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdg
 
 from cocotb.types import Logic
 
-from plant import LANES, LanePlant, unpack_codes
+from plant import LANES, LanePlant, draw_bits, unpack_codes
 
 CORNER = os.environ.get("PLANT_CORNER", "tt")
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "."))
@@ -22,8 +22,12 @@ SETTLE_LIMIT, CAL_BUDGET, TRAIN_BUDGET, HOLD_LIMIT, REFRESH_LIMIT, WAKE_LIMIT = 
 RUN, BURST, CAL_ENABLE, TRAIN_ENABLE, PRBS_PAYLOAD, CHECK_ENABLE = 1, 2, 16, 32, 64, 128
 PRBS15 = 1 << 2
 OFF, SETTLE, CAL, TRAIN, IDLE, ACTIVE, REFRESH = range(7)
-LANE_READY, LANE_FAULT = 3, 4
-CAUSE_NONE, CAUSE_EVEN_SATURATED, CAUSE_CAL_TIMEOUT, CAUSE_DISABLED, CAUSE_NO_EVEN_EYE = 0, 1, 3, 4, 5
+MODE_NAMES = ("off", "settle", "cal", "train", "idle", "active", "refresh", "mode7")
+RECEIVING = (SETTLE, CAL, TRAIN, ACTIVE)
+TRAINING = RUN | CAL_ENABLE | TRAIN_ENABLE
+LANE_OFF, LANE_READY, LANE_FAULT = 0, 3, 4
+CAUSE_NONE, CAUSE_EVEN_SATURATED, CAUSE_ODD_SATURATED, CAUSE_CAL_TIMEOUT, CAUSE_DISABLED, CAUSE_NO_EVEN_EYE = \
+    0, 1, 2, 3, 4, 5
 
 # whole CAL and TRAIN of sixteen lanes with the default budgets, with room to spare
 TRAINING_CYCLES = 150_000
@@ -113,12 +117,12 @@ async def wait_mode(dut, target, limit_cycles):
 
 
 async def run_plant(dut, plant, seed=1):
-    """Close the loops: probabilities follow the codes, and bits are drawn every core cycle."""
+    """Close the loops: probabilities follow the codes, and bits are drawn every core cycle in
+    which the clock receiver is on."""
     dut.bit_delay.value = sum(int(d) << (5 * lane) for lane, d in enumerate(plant.bit_delay))
     rng = np.random.default_rng(seed)
     p_one = np.zeros((LANES, 16))
     p_error = np.zeros((LANES, 16))
-    weights = (1 << np.arange(16, dtype=np.uint64)).astype(np.uint64)
 
     async def follow_codes():
         while True:
@@ -134,13 +138,10 @@ async def run_plant(dut, plant, seed=1):
     last = {"decisions": 0, "flips": 0}
     while True:
         await RisingEdge(dut.clk)
+        clocked = str(dut.clock_rx_en.value) == "1"
         for name, p in (("decisions", p_one), ("flips", p_error)):
-            drawn = (rng.random((LANES, 16)) < p).astype(np.uint64)
-            words = (drawn * weights).sum(axis=1)
-            value = 0
-            for lane in range(LANES):
-                value |= int(words[lane]) << (16 * lane)
-            if value != last[name]:
+            value = draw_bits(rng, p, clocked)
+            if value is not None and value != last[name]:
                 getattr(dut, name).value = value
                 last[name] = value
 
@@ -215,6 +216,13 @@ async def read_lanes(dut):
     return lanes
 
 
+async def read_group(dut):
+    """STATUS, the dcc field of STATUS, and every lane's registers."""
+    status = await reg_read(dut, STATUS)
+    return status, status >> 8 & 0xF, await read_lanes(dut)
+
+
+# checks shared by the cases
 async def check_no_overflow(dut, record, lanes):
     """No FIFO overflow, as read through the synchronised flags in LANE_STATUS and STATUS."""
     status = await reg_read(dut, STATUS)
@@ -245,6 +253,55 @@ def check_trained(record, plant, lanes, dcc, skip=()):
     record.check("sampling_centred", not phases, f"over {half / 2} ps from centre: {phases}")
 
 
+def check_lane(record, lanes, lane, name, state, cause):
+    record.check(f"lane{lane}_{name}", lanes[lane]["state"] == state and lanes[lane]["cause"] == cause,
+                 f"state {lanes[lane]['state']}, cause {lanes[lane]['cause']}")
+
+
+def check_checkers(record, lanes, prefix="", locked=True, expected=range(LANES)):
+    """No checker flag on the expected lanes, and every one of their checkers locked (or not)."""
+    flagged = [(lane, lanes[lane]["errors"]) for lane in expected if lanes[lane]["errors"]]
+    record.check(f"{prefix}no_checker_flags", not flagged, f"lanes with checker flags: {flagged}")
+    wrong = [lane for lane in expected if bool(lanes[lane]["locked"]) != locked]
+    record.check(f"{prefix}checkers_{'locked' if locked else 'not_locked'}", not wrong,
+                 f"lanes whose checker is otherwise: {wrong}")
+
+
+def check_no_early_release(record, dut):
+    record.check("no_early_release", number(dut.early_releases) == 0,
+                 f"{number(dut.early_releases)} releases under 8 UI after enable")
+
+
+def per_mode(handle):
+    """One of the harness's clock receiver counts, as eight 32-bit fields indexed by mode."""
+    value = u(handle)
+    return [value >> (32 * mode) & 0xFFFF_FFFF for mode in range(8)]
+
+
+def check_clock_receiver(record, dut, modes, host_off=()):
+    """clock_rx_en over the whole case, by the mode of the cycle before.
+
+    It must be on in every cycle of the receiving modes and off in every other, and each of modes
+    must have been seen. host_off lists the modes in which lane 0's receiver was off for a while,
+    and the clock receiver must have been on then too.
+    """
+    high, low, unknown = (per_mode(h) for h in (dut.clock_rx_high, dut.clock_rx_low, dut.clock_rx_unknown))
+    wrong = [(low[m] if m in RECEIVING else high[m]) + unknown[m] for m in range(8)]
+    record.check("clock_rx_en_follows_modes", not any(wrong),
+                 "cycles against the mode table: " + ", ".join(f"{MODE_NAMES[m]} {wrong[m]}" for m in range(8)))
+    for mode in modes:
+        level = "on" if mode in RECEIVING else "off"
+        cycles = high[mode] + low[mode] + unknown[mode]
+        record.check(f"clock_rx_en_{level}_in_{MODE_NAMES[mode]}", cycles and not wrong[mode],
+                     f"{level} in {cycles - wrong[mode]} of {cycles} cycles")
+    if host_off:
+        clocked = per_mode(dut.host_off_clocked)
+        record.check("clock_rx_en_with_lane0_off", all(clocked[m] for m in host_off),
+                     "cycles with the clock receiver on and lane 0's receiver off: "
+                     + ", ".join(f"{MODE_NAMES[m]} {clocked[m]}" for m in host_off))
+
+
+# case steps
 async def progress(dut):
     """Mode and engine lanes every 5 us of simulated time, for the log."""
     while True:
@@ -253,43 +310,57 @@ async def progress(dut):
                       u(dut.dut.u_cal.lane), u(dut.dut.u_deskew.lane))
 
 
-async def start_case(dut, plant, settle=2000):
+async def start_case(dut, case, plant, settle=2000):
+    """The case's record, with the plant running, the group reset and the settle limit written."""
+    record = Record(dut, case)
     cocotb.start_soon(run_plant(dut, plant))
     cocotb.start_soon(progress(dut))
     await reset(dut)
     await reg_write(dut, SETTLE_LIMIT, settle)
+    return record
+
+
+async def request(dut, level):
+    await FallingEdge(dut.clk)
+    dut.burst_request.value = level
+
+
+async def end_burst(dut):
+    """Drop the request and wait for IDLE; False if the flush takes over 50 cycles."""
+    await request(dut, 0)
+    return await wait_mode(dut, IDLE, 50)
 
 
 async def burst(dut, cycles):
-    await FallingEdge(dut.clk)
-    dut.burst_request.value = 1
+    await request(dut, 1)
     await ClockCycles(dut.clk, cycles)
-    await FallingEdge(dut.clk)
-    dut.burst_request.value = 0
-    await wait_mode(dut, IDLE, 50)
+    await end_burst(dut)
 
 
 async def enables_at_release(dut, cycles=20):
-    """Receiver and driver enables at the clock release of a burst from IDLE; None if the gates stay shut."""
-    await FallingEdge(dut.clk)
-    dut.burst_request.value = 1
+    """rx_en, tx_en and clock_rx_en at the clock release of a burst from IDLE; None if the gates stay shut."""
+    await request(dut, 1)
     deadline = Timer(10_000, "ps")
     fired = await First(RisingEdge(dut.gate_en), deadline)
     enables = None
     if fired is not deadline:
         await ReadOnly()
-        enables = (u(dut.rx_en), u(dut.tx_en))
+        enables = (u(dut.rx_en), u(dut.tx_en), u(dut.clock_rx_en))
     await ClockCycles(dut.clk, cycles)
-    await FallingEdge(dut.clk)
-    dut.burst_request.value = 0
-    await wait_mode(dut, IDLE, 50)
+    await end_burst(dut)
     return enables
 
 
-async def train(dut, record):
-    await reg_write(dut, CONTROL, RUN | CAL_ENABLE | TRAIN_ENABLE)
+async def finish_training(dut, record):
+    """Wait for IDLE at the end of TRAIN, then read STATUS, dcc and every lane."""
     reached = await wait_mode(dut, IDLE, TRAINING_CYCLES)
     record.check("training_ends_in_idle", reached, f"mode {mode_of(dut)}")
+    return await read_group(dut)
+
+
+async def train(dut, record):
+    await reg_write(dut, CONTROL, TRAINING)
+    return await finish_training(dut, record)
 
 
 async def data_burst_check(dut, record, lanes_expected, cycles=60):
@@ -297,15 +368,12 @@ async def data_burst_check(dut, record, lanes_expected, cycles=60):
     monitor = WordMonitor(dut)
     cocotb.start_soon(monitor.run())
     await reg_write(dut, COMMAND, 1)
-    await reg_write(dut, CONTROL, RUN | CAL_ENABLE | TRAIN_ENABLE | PRBS_PAYLOAD | CHECK_ENABLE)
+    await reg_write(dut, CONTROL, TRAINING | PRBS_PAYLOAD | CHECK_ENABLE)
     await burst(dut, cycles)
     await ClockCycles(dut.clk, 10)
     monitor.running = False
     lanes = await read_lanes(dut)
-    flagged = [(lane, lanes[lane]["errors"]) for lane in lanes_expected if lanes[lane]["errors"]]
-    record.check("burst_no_errors", not flagged, f"lanes with checker flags: {flagged}")
-    unlocked = [lane for lane in lanes_expected if not lanes[lane]["locked"]]
-    record.check("burst_checkers_locked", not unlocked, f"lanes whose checker never locked: {unlocked}")
+    check_checkers(record, lanes, "burst_", expected=lanes_expected)
     misaligned = [lane for lane in lanes_expected if monitor.word_offset(lane) is None]
     record.check("burst_words_aligned", not misaligned, f"lanes whose words don't match: {misaligned}")
     await check_no_overflow(dut, record, lanes)
@@ -314,105 +382,94 @@ async def data_burst_check(dut, record, lanes_expected, cycles=60):
 @cocotb.test()
 async def case_normal(dut):
     """Sixteen lanes calibrated and trained from seeded offsets, then one PRBS burst."""
-    record = Record(dut, "case_normal")
     plant = LanePlant(CORNER, seed=101)
-    await start_case(dut, plant)
-    await train(dut, record)
-    status = await reg_read(dut, STATUS)
-    dcc = status >> 8 & 0xF
-    lanes = await read_lanes(dut)
+    record = await start_case(dut, "case_normal", plant)
+    _, dcc, lanes = await train(dut, record)
     check_trained(record, plant, lanes, dcc)
     record.check("dcc_near_group_optimum", abs(dcc - plant.best_dcc()) <= 2,
                  f"dcc {dcc}, plant optimum {plant.best_dcc():.2f}")
     await data_burst_check(dut, record, range(LANES))
-    record.check("no_early_release", number(dut.early_releases) == 0,
-                 f"{number(dut.early_releases)} releases under 8 UI after enable")
+    check_no_early_release(record, dut)
+    check_clock_receiver(record, dut, (SETTLE, CAL, TRAIN, IDLE, ACTIVE))
     record.finish()
 
 
 @cocotb.test()
 async def case_saturated(dut):
-    """Lane 5's even slicer offset lies beyond the trim range."""
-    record = Record(dut, "case_saturated")
+    """Lane 5's even offset and lane 0's odd offset lie beyond the trim range, at either end."""
     plant = LanePlant(CORNER, seed=202)
     plant.offset_even[5] = 1.4 * plant.p["trim_range_mv"]
-    await start_case(dut, plant)
-    await train(dut, record)
-    dcc = (await reg_read(dut, STATUS)) >> 8 & 0xF
-    lanes = await read_lanes(dut)
-    record.check("lane5_fault_saturated",
-                 lanes[5]["state"] == LANE_FAULT and lanes[5]["cause"] == CAUSE_EVEN_SATURATED,
-                 f"state {lanes[5]['state']}, cause {lanes[5]['cause']}")
-    check_trained(record, plant, lanes, dcc, skip=(5,))
+    plant.offset_odd[0] = -1.4 * plant.p["trim_range_mv"]
+    record = await start_case(dut, "case_saturated", plant)
+    _, dcc, lanes = await train(dut, record)
+    check_lane(record, lanes, 5, "fault_saturated", LANE_FAULT, CAUSE_EVEN_SATURATED)
+    check_lane(record, lanes, 0, "fault_saturated", LANE_FAULT, CAUSE_ODD_SATURATED)
+    check_trained(record, plant, lanes, dcc, skip=(0, 5))
 
     # every receiver is off in IDLE, so the enables are read when a burst releases the gates
     enables = await enables_at_release(dut)
     record.check("released_in_burst", enables is not None,
                  "gates released" if enables is not None else "gates never released")
-    rx_en, tx_en = enables or (0, 0)
-    others = 0xFFFF & ~(1 << 5)
-    record.check("lane5_receiver_off", not rx_en >> 5 & 1 and not tx_en >> 5 & 1,
-                 f"rx_en {rx_en:#06x}, tx_en {tx_en:#06x} at the release")
-    record.check("other_lanes_on", rx_en & others == others and tx_en & others == others,
-                 f"rx_en {rx_en:#06x}, tx_en {tx_en:#06x} at the release")
+    rx_en, tx_en, clock_rx_en = enables or (0, 0, 0)
+    at_release = f"rx_en {rx_en:#06x}, tx_en {tx_en:#06x} at the release"
+    for lane in (5, 0):
+        record.check(f"lane{lane}_receiver_off", not rx_en >> lane & 1 and not tx_en >> lane & 1, at_release)
+    others = 0xFFFF & ~(1 << 5) & ~1
+    record.check("other_lanes_on", rx_en & others == others and tx_en & others == others, at_release)
+    record.check("clock_receiver_on_at_release", clock_rx_en == 1, f"clock_rx_en {clock_rx_en} at the release")
+    check_clock_receiver(record, dut, (CAL, TRAIN, IDLE, ACTIVE), host_off=(CAL, TRAIN, ACTIVE))
     record.finish()
 
 
 @cocotb.test()
 async def case_unsettled(dut):
     """Lane 9's decisions are random, so its calibration never settles."""
-    record = Record(dut, "case_unsettled")
     plant = LanePlant(CORNER, seed=303)
     plant.random_decisions[9] = True
-    await start_case(dut, plant)
-    await reg_write(dut, CONTROL, RUN | CAL_ENABLE | TRAIN_ENABLE)
+    record = await start_case(dut, "case_unsettled", plant)
+    await reg_write(dut, CONTROL, TRAINING)
     await wait_mode(dut, CAL, 3000)
     start = get_sim_time("ns")
     await wait_mode(dut, TRAIN, 80_000)
     cal_cycles = get_sim_time("ns") - start
-    reached = await wait_mode(dut, IDLE, TRAINING_CYCLES)
-    record.check("training_ends_in_idle", reached, f"mode {mode_of(dut)}")
-    dcc = (await reg_read(dut, STATUS)) >> 8 & 0xF
-    lanes = await read_lanes(dut)
-    record.check("lane9_fault_timeout",
-                 lanes[9]["state"] == LANE_FAULT and lanes[9]["cause"] == CAUSE_CAL_TIMEOUT,
-                 f"state {lanes[9]['state']}, cause {lanes[9]['cause']}")
+    _, dcc, lanes = await finish_training(dut, record)
+    check_lane(record, lanes, 9, "fault_timeout", LANE_FAULT, CAUSE_CAL_TIMEOUT)
     check_trained(record, plant, lanes, dcc, skip=(9,))
     # one budget for lane 9 and a short search for each of the others
     record.check("cal_time_one_budget", 3000 <= cal_cycles <= 3000 + 15 * 400,
                  f"CAL took {cal_cycles:.0f} cycles")
+    check_clock_receiver(record, dut, (CAL, TRAIN, IDLE))
     record.finish()
 
 
 @cocotb.test()
 async def case_disabled(dut):
-    """Lane 3 is disabled in the middle of CAL and lane 11 in the middle of TRAIN."""
-    record = Record(dut, "case_disabled")
+    """Lane 0 is disabled from the start, lane 3 in the middle of CAL and lane 11 in the middle of TRAIN."""
     plant = LanePlant(CORNER, seed=404)
-    await start_case(dut, plant)
-    await reg_write(dut, CONTROL, RUN | CAL_ENABLE | TRAIN_ENABLE)
+    record = await start_case(dut, "case_disabled", plant)
+    enabled = 0xFFFF & ~1
+    await reg_write(dut, LANE_ENABLE, enabled)
+    await reg_write(dut, CONTROL, TRAINING)
     cal = dut.dut.u_cal
     while not (u(cal.busy) and u(cal.lane) == 3):
         await ValueChange(cal.lane)
         await ReadOnly()
     await ClockCycles(dut.clk, 60)
-    await reg_write(dut, LANE_ENABLE, 0xFFFF & ~(1 << 3))
+    enabled &= ~(1 << 3)
+    await reg_write(dut, LANE_ENABLE, enabled)
     deskew = dut.dut.u_deskew
     await wait_mode(dut, TRAIN, 80_000)
     while not (u(deskew.lane) == 11 and not u(deskew.group_pass)):
         await ValueChange(deskew.lane)
         await ReadOnly()
     await ClockCycles(dut.clk, 300)
-    await reg_write(dut, LANE_ENABLE, 0xFFFF & ~(1 << 3) & ~(1 << 11))
-    reached = await wait_mode(dut, IDLE, TRAINING_CYCLES)
-    record.check("training_ends_in_idle", reached, f"mode {mode_of(dut)}")
-    dcc = (await reg_read(dut, STATUS)) >> 8 & 0xF
-    lanes = await read_lanes(dut)
+    await reg_write(dut, LANE_ENABLE, enabled & ~(1 << 11))
+    _, dcc, lanes = await finish_training(dut, record)
+    check_lane(record, lanes, 0, "off", LANE_OFF, CAUSE_NONE)
     for lane in (3, 11):
-        record.check(f"lane{lane}_fault_disabled",
-                     lanes[lane]["state"] == LANE_FAULT and lanes[lane]["cause"] == CAUSE_DISABLED,
-                     f"state {lanes[lane]['state']}, cause {lanes[lane]['cause']}")
-    check_trained(record, plant, lanes, dcc, skip=(3, 11))
+        check_lane(record, lanes, lane, "fault_disabled", LANE_FAULT, CAUSE_DISABLED)
+    check_trained(record, plant, lanes, dcc, skip=(0, 3, 11))
+    check_clock_receiver(record, dut, (SETTLE, CAL, TRAIN, IDLE), host_off=(SETTLE, CAL, TRAIN))
     record.finish()
 
 
@@ -426,21 +483,23 @@ def centred_plant(seed):
     return plant
 
 
-async def sequencer_start(dut, plant, hold, refresh):
-    await start_case(dut, plant, settle=200)
+async def sequencer_start(dut, case, plant, hold, refresh=None, control=RUN | PRBS_PAYLOAD | CHECK_ENABLE,
+                          limit=1000):
+    """start_case with short limits, then run; returns the record once the group is in IDLE."""
+    record = await start_case(dut, case, plant, settle=200)
     await reg_write(dut, HOLD_LIMIT, hold)
-    await reg_write(dut, REFRESH_LIMIT, refresh)
-    await reg_write(dut, CONTROL, RUN | PRBS_PAYLOAD | CHECK_ENABLE)
-    await wait_mode(dut, IDLE, 1000)
+    if refresh is not None:
+        await reg_write(dut, REFRESH_LIMIT, refresh)
+    await reg_write(dut, CONTROL, control)
+    await wait_mode(dut, IDLE, limit)
+    return record
 
 
 @cocotb.test()
 async def case_refresh_wake(dut):
     """Burst requests at the first, middle and last cycle of REFRESH, each followed by a burst from IDLE."""
-    record = Record(dut, "case_refresh_wake")
-    plant = centred_plant(505)
     hold, refresh = 300, 60
-    await sequencer_start(dut, plant, hold, refresh)
+    record = await sequencer_start(dut, "case_refresh_wake", centred_plant(505), hold, refresh)
     monitor = WordMonitor(dut)
     cocotb.start_soon(monitor.run())
 
@@ -467,18 +526,18 @@ async def case_refresh_wake(dut):
         record.check(f"{name}_wakes_at_once", woke and get_sim_time("ns") - requested <= 3,
                      f"ACTIVE {get_sim_time('ns') - requested:.0f} ns after the request")
 
-        # the gap is read at this wake's own release, which comes after ACTIVE
+        # the gaps are read at this wake's own release, which comes after ACTIVE
         deadline = Timer(5000, "ps")
         released = await First(RisingEdge(dut.gate_en), deadline) is not deadline
         if released:
             await ReadOnly()
-        gap = number(dut.release_gap_ps) if released else None
-        record.check(f"{name}_release_8ui_after_enable", gap == 500,
-                     f"gates released {gap} ps after rx_en" if released else "gates not released within 5 ns")
+        gaps = (("", "rx_en", dut.release_gap_ps), ("clock_", "clock_rx_en", dut.clock_release_gap_ps))
+        for prefix, signal, gap in gaps:
+            ps = number(gap) if released else None
+            record.check(f"{name}_{prefix}release_8ui_after_enable", ps == 500,
+                         f"gates released {ps} ps after {signal}" if released else "gates not released within 5 ns")
         await ClockCycles(dut.clk, 40)
-        await FallingEdge(dut.clk)
-        dut.burst_request.value = 0
-        await wait_mode(dut, IDLE, 50)
+        await end_burst(dut)
         await ClockCycles(dut.clk, 20)
 
         # a wake shorter than the refresh leaves the hold timer running, so a REFRESH may come first
@@ -491,13 +550,10 @@ async def case_refresh_wake(dut):
         record.check(f"{name}_alignment_kept", not shifted, f"lanes whose bits moved: {shifted}")
     monitor.running = False
     lanes = await read_lanes(dut)
-    flagged = [(lane, info["errors"]) for lane, info in enumerate(lanes) if info["errors"]]
-    record.check("no_checker_flags", not flagged, str(flagged))
-    unlocked = [lane for lane, info in enumerate(lanes) if not info["locked"]]
-    record.check("checkers_locked", not unlocked, f"lanes whose checker never locked: {unlocked}")
-    record.check("no_early_release", number(dut.early_releases) == 0,
-                 f"{number(dut.early_releases)} releases under 8 UI after enable")
+    check_checkers(record, lanes)
+    check_no_early_release(record, dut)
     await check_no_overflow(dut, record, lanes)
+    check_clock_receiver(record, dut, (IDLE, ACTIVE, REFRESH))
     record.finish()
 
 
@@ -535,13 +591,13 @@ class LoopMonitor:
             closed = new_closed
 
 
+
+
 @cocotb.test()
 async def case_short_bursts(dut):
     """Short bursts against the hold timer, then a long burst that clears it."""
-    record = Record(dut, "case_short_bursts")
-    plant = centred_plant(606)
     hold, refresh = 400, 100
-    await sequencer_start(dut, plant, hold, refresh)
+    record = await sequencer_start(dut, "case_short_bursts", centred_plant(606), hold, refresh)
     loop = LoopMonitor(dut, refresh)
     cocotb.start_soon(loop.run())
 
@@ -565,22 +621,18 @@ async def case_short_bursts(dut):
     await ClockCycles(dut.clk, 60)
     record.check("refresh_after_full_hold", len(loop.at_refresh) == count + 1,
                  f"REFRESH entries {len(loop.at_refresh) - count} after the full hold")
-    lanes = await read_lanes(dut)
-    flagged = [(lane, info["errors"]) for lane, info in enumerate(lanes) if info["errors"]]
-    record.check("no_checker_flags", not flagged, str(flagged))
-    unlocked = [lane for lane, info in enumerate(lanes) if not info["locked"]]
-    record.check("checkers_locked", not unlocked, f"lanes whose checker never locked: {unlocked}")
+    check_checkers(record, await read_lanes(dut))
+    check_clock_receiver(record, dut, (IDLE, ACTIVE, REFRESH))
     record.finish()
 
 
 @cocotb.test()
 async def case_shared_dcc(dut):
     """dcc is trained once for the group and stays frozen while lane 7, which has no eye, faults."""
-    record = Record(dut, "case_shared_dcc")
     plant = LanePlant(CORNER, seed=707)
     plant.no_eye[7] = True
     plant.group_duty_ps = 3.0 * plant.p["dcc_step_ps"]
-    await start_case(dut, plant)
+    record = await start_case(dut, "case_shared_dcc", plant)
 
     changes = []
     frozen_at = []
@@ -606,19 +658,14 @@ async def case_shared_dcc(dut):
                 lane_pass_writes.append(get_sim_time("ns"))
 
     cocotb.start_soon(watch_skew())
-    await train(dut, record)
-    status = await reg_read(dut, STATUS)
-    dcc = status >> 8 & 0xF
-    lanes = await read_lanes(dut)
+    status, dcc, lanes = await train(dut, record)
     record.check("dcc_frozen", bool(status >> 6 & 1) and len(frozen_at) == 1, f"status {status:#x}")
     late = [c for c in changes if frozen_at and c[0] > frozen_at[0]]
     record.check("dcc_unchanged_after_freeze", not late, f"changes after the freeze: {late}")
     record.check("frozen_before_lane_sweeps",
                  bool(frozen_at) and bool(lane_pass_writes) and frozen_at[0] < lane_pass_writes[0],
                  f"frozen at {frozen_at}, first lane-pass deskew write at {lane_pass_writes[:1]}")
-    record.check("lane7_fault_no_eye",
-                 lanes[7]["state"] == LANE_FAULT and lanes[7]["cause"] == CAUSE_NO_EVEN_EYE,
-                 f"state {lanes[7]['state']}, cause {lanes[7]['cause']}")
+    check_lane(record, lanes, 7, "fault_no_eye", LANE_FAULT, CAUSE_NO_EVEN_EYE)
     keep = [lane for lane in range(LANES) if lane != 7]
     saved = plant.lane_duty_ps.copy()
     plant.lane_duty_ps = saved[keep]
@@ -626,19 +673,17 @@ async def case_shared_dcc(dut):
     plant.lane_duty_ps = saved
     record.check("dcc_near_group_optimum", abs(dcc - optimum) <= 2, f"dcc {dcc}, optimum {optimum:.2f}")
     check_trained(record, plant, lanes, dcc, skip=(7,))
+    check_clock_receiver(record, dut, (CAL, TRAIN, IDLE))
     record.finish()
 
 
 @cocotb.test()
 async def case_long_burst(dut):
     """A burst that outlasts the 20-bit mode counter keeps data_valid up until it is released."""
-    record = Record(dut, "case_long_burst")
-    plant = centred_plant(808)
-    await sequencer_start(dut, plant, 2000, 100)
+    record = await sequencer_start(dut, "case_long_burst", centred_plant(808), 2000, 100)
     sequencer = dut.dut.u_sequencer
 
-    await FallingEdge(dut.clk)
-    dut.burst_request.value = 1
+    await request(dut, 1)
     woke = await wait_mode(dut, ACTIVE, 5)
     await ClockCycles(dut.clk, 20)
     await FallingEdge(dut.clk)
@@ -654,47 +699,34 @@ async def case_long_burst(dut):
     record.check("count_saturated", u(sequencer.mode_count) == 0xFFFFF, f"mode count {u(sequencer.mode_count):#x}")
     record.check("valid_through_saturation", low == 0, f"data_valid low in {low} of 400 cycles")
 
-    await FallingEdge(dut.clk)
-    dut.burst_request.value = 0
-    reached = await wait_mode(dut, IDLE, 50)
+    reached = await end_burst(dut)
     record.check("valid_falls_at_release", reached and u(dut.data_valid) == 0,
                  f"mode {mode_of(dut)}, data_valid {u(dut.data_valid)}")
     await ClockCycles(dut.clk, 20)
-    lanes = await read_lanes(dut)
-    flagged = [(lane, info["errors"]) for lane, info in enumerate(lanes) if info["errors"]]
-    record.check("no_checker_flags", not flagged, str(flagged))
-    unlocked = [lane for lane, info in enumerate(lanes) if not info["locked"]]
-    record.check("checkers_locked", not unlocked, f"lanes whose checker never locked: {unlocked}")
+    check_checkers(record, await read_lanes(dut))
+    check_clock_receiver(record, dut, (IDLE, ACTIVE))
     record.finish()
 
 
 @cocotb.test()
 async def case_restart_errors(dut):
     """A change of PRBS order, then a restart with the same CONTROL bits, each with the checkers armed."""
-    record = Record(dut, "case_restart_errors")
-    plant = centred_plant(909)
     control = RUN | CAL_ENABLE | PRBS_PAYLOAD | CHECK_ENABLE
-    await start_case(dut, plant, settle=200)
-    await reg_write(dut, HOLD_LIMIT, 2000)
-    await reg_write(dut, CONTROL, control)
-    await wait_mode(dut, IDLE, 20_000)
+    record = await sequencer_start(dut, "case_restart_errors", centred_plant(909), 2000, control=control,
+                                   limit=20_000)
 
     async def lanes_now(name, locked):
-        lanes = await read_lanes(dut)
-        flagged = [(lane, info["errors"]) for lane, info in enumerate(lanes) if info["errors"]]
-        record.check(f"{name}_no_checker_flags", not flagged, str(flagged))
-        wrong = [lane for lane, info in enumerate(lanes) if info["locked"] != locked]
-        record.check(f"{name}_{'locked' if locked else 'not_locked'}", not wrong, f"lanes otherwise: {wrong}")
+        check_checkers(record, await read_lanes(dut), f"{name}_", locked)
 
     await burst(dut, 60)
-    await lanes_now("first_burst", 1)
+    await lanes_now("first_burst", True)
 
     # a new PRBS order rearms the checkers on the next burst
     control |= PRBS15
     await reg_write(dut, CONTROL, control)
-    await lanes_now("order_change", 0)
+    await lanes_now("order_change", False)
     await burst(dut, 80)
-    await lanes_now("burst_after_order_change", 1)
+    await lanes_now("burst_after_order_change", True)
 
     # SETTLE and CAL send idle words and slicer decisions, which must not count
     await reg_write(dut, COMMAND, 1)
@@ -705,21 +737,20 @@ async def case_restart_errors(dut):
     await reg_write(dut, CONTROL, control)
     restarted = await wait_mode(dut, IDLE, 20_000)
     record.check("restart_ends_in_idle", stopped and restarted, f"mode {mode_of(dut)}")
-    await lanes_now("restart", 0)
+    await lanes_now("restart", False)
     await burst(dut, 60)
-    await lanes_now("burst_after_restart", 1)
+    await lanes_now("burst_after_restart", True)
+    check_clock_receiver(record, dut, (OFF, SETTLE, CAL, IDLE, ACTIVE))
     record.finish()
 
 
 @cocotb.test()
 async def case_restart_training(dut):
     """run is cleared 800 cycles into lane 3's deskew pass and set again; lane 10 has no eye."""
-    record = Record(dut, "case_restart_training")
     plant = LanePlant(CORNER, seed=1010)
     plant.no_eye[10] = True
-    control = RUN | CAL_ENABLE | TRAIN_ENABLE
-    await start_case(dut, plant)
-    await reg_write(dut, CONTROL, control)
+    record = await start_case(dut, "case_restart_training", plant)
+    await reg_write(dut, CONTROL, TRAINING)
     deskew = dut.dut.u_deskew
     await wait_mode(dut, TRAIN, 80_000)
     while not (u(deskew.lane) == 3 and not u(deskew.group_pass)):
@@ -727,21 +758,16 @@ async def case_restart_training(dut):
         await ReadOnly()
     await ClockCycles(dut.clk, 800)
 
-    await reg_write(dut, CONTROL, control & ~RUN)
+    await reg_write(dut, CONTROL, TRAINING & ~RUN)
     stopped = await wait_mode(dut, OFF, 10)
     await ClockCycles(dut.clk, 20)
     status = await reg_read(dut, STATUS)
     record.check("engines_stop_with_run", stopped and not status >> 4 & 3, f"mode {mode_of(dut)}, STATUS {status:#x}")
 
-    await reg_write(dut, CONTROL, control)
-    reached = await wait_mode(dut, IDLE, TRAINING_CYCLES)
-    record.check("training_ends_in_idle", reached, f"mode {mode_of(dut)}")
-    dcc = (await reg_read(dut, STATUS)) >> 8 & 0xF
-    lanes = await read_lanes(dut)
-    record.check("lane10_fault_no_eye",
-                 lanes[10]["state"] == LANE_FAULT and lanes[10]["cause"] == CAUSE_NO_EVEN_EYE,
-                 f"state {lanes[10]['state']}, cause {lanes[10]['cause']}")
+    _, dcc, lanes = await train(dut, record)
+    check_lane(record, lanes, 10, "fault_no_eye", LANE_FAULT, CAUSE_NO_EVEN_EYE)
     caused = [(lane, info["cause"]) for lane, info in enumerate(lanes) if lane != 10 and info["cause"] != CAUSE_NONE]
     record.check("no_other_cause", not caused, f"(lane, cause): {caused}")
     check_trained(record, plant, lanes, dcc, skip=(10,))
+    check_clock_receiver(record, dut, (OFF, CAL, TRAIN, IDLE))
     record.finish()

@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,6 +87,39 @@ def test_seeded_plant_is_unchanged():
     assert even == pytest.approx(plant.wrap(lanes.skew_ps[2] + 5 * step, 62.5))
     assert odd == pytest.approx(plant.wrap(lanes.skew_ps[2] + 5 * step + 62.5 + lanes.group_duty_ps
                                            - 0.5 * 2.3 + lanes.lane_duty_ps[2], 62.5))
+
+
+# bits drawn for the harness
+
+def test_drawn_bits_are_packed_sixteen_a_lane():
+    p = np.zeros((16, 16))
+    p[0, 0] = p[1, 15] = p[15, 3] = 1.0
+    value = plant.draw_bits(np.random.default_rng(1), p, True)
+    assert value == 1 | 1 << 31 | 1 << (16 * 15 + 3)
+    assert plant.draw_bits(np.random.default_rng(1), np.ones((16, 16)), True) == (1 << 256) - 1
+
+
+def test_drawn_bits_follow_their_probability():
+    rng = np.random.default_rng(7)
+    for p, expected in ((0.25, 0.25), (0.8, 0.8)):
+        ones = sum(bin(plant.draw_bits(rng, np.full((16, 16), p), True)).count("1") for _ in range(200))
+        assert ones / (200 * 256) == pytest.approx(expected, abs=0.01)
+
+
+def test_no_bits_without_the_clock_receiver():
+    rng = np.random.default_rng(3)
+    assert plant.draw_bits(rng, np.full((16, 16), 0.5), False) is None
+    assert plant.draw_bits(rng, np.full((16, 16), 0.5), True) == \
+        plant.draw_bits(np.random.default_rng(3), np.full((16, 16), 0.5), True)
+
+
+@pytest.mark.parametrize("p", [np.zeros((16, 8)), np.zeros((15, 16)), np.full((16, 16), 1.5),
+                               np.full((16, 16), -0.1), np.full((16, 16), math.nan)])
+def test_bad_probabilities_fail(p):
+    with pytest.raises(ValueError):
+        plant.draw_bits(np.random.default_rng(1), p, True)
+    with pytest.raises(ValueError):
+        plant.draw_bits(np.random.default_rng(1), p, False)
 
 
 def broken(change):

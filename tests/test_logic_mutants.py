@@ -17,6 +17,7 @@ FAULT = ROOT / "tests" / "faults" / "cal_timeout_from_entry.patch"
 CAUGHT_BY = {
     "late_release_at_refresh_end.patch": "case_refresh_wake",
     "fault_receiver_on.patch": "case_saturated",
+    "clock_receiver_from_lane0.patch": "case_disabled",
 }
 
 
