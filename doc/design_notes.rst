@@ -498,6 +498,13 @@ Word-clock domain never reset in simulation
    with no edge, and those flip-flops stayed unknown. The harness now starts the reset unknown, and
    the reset test asserts it from unknown, as at power-up.
 
+Clock receiver on a data lane's enable
+   The logic had no enable for the group's clock receiver, so the clock preamp and cml2cmos took
+   one lane's ``rx_en``, which drops for a lane that is disabled or in FAULT. Disabling that lane
+   stopped the forwarded clock of the whole group, and a fault on it during CAL left every lane
+   after it without decisions. The sequencer now drives ``clock_rx_en`` in the receiving modes
+   whatever the lanes' states, and the bench's plant gives no decisions without it.
+
 Bench tools
 -----------
 

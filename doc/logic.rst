@@ -42,6 +42,13 @@ wake together, because they share one forwarded clock driver, one cml2cmos and o
 calibration, training and fault status are kept per lane. The enables in each mode follow the
 architecture's mode table.
 
+The clock lane has enables of its own. ``clock_tx_en`` turns on the clock driver, its loop and
+park pair, and ``clock_rx_en`` turns on the clock receiver (termination, preamp, cml2cmos and
+clk_dist). Neither follows ``LANE_ENABLE`` or a lane's fault, because CAL runs the clock with the
+data drivers off, and a lane that is disabled or in FAULT must not stop the clock of the others.
+``clock_rx_en`` is on in exactly the modes where receivers are on and leaves through the same
+register stage as ``rx_en``, so the sideband delays both by the same flight time at a wake.
+
 .. list-table::
    :header-rows: 1
 
@@ -49,10 +56,12 @@ architecture's mode table.
      - tx_en
      - clock_tx_en
      - rx_en
+     - clock_rx_en
      - gate_en
      - loop_en
      - fast_settle
    * - OFF (0)
+     - 0
      - 0
      - 0
      - 0
@@ -66,14 +75,17 @@ architecture's mode table.
      - 1
      - 1
      - 1
+     - 1
    * - CAL (2)
      - 0
+     - 1
      - 1
      - 1
      - 1
      - 0
      - 0
    * - TRAIN (3)
+     - 1
      - 1
      - 1
      - 1
@@ -87,7 +99,9 @@ architecture's mode table.
      - 0
      - 0
      - 0
+     - 0
    * - ACTIVE (5)
+     - 1
      - 1
      - 1
      - 1
@@ -97,6 +111,7 @@ architecture's mode table.
    * - REFRESH (6)
      - 1
      - 1
+     - 0
      - 0
      - 0
      - 1
@@ -322,9 +337,12 @@ Ports
    * - ``tx_en[15:0]``, ``rx_en[15:0]``
      - out
      - driver and receiver enables, off for a disabled or faulted lane
-   * - ``clock_tx_en``, ``gate_en``, ``loop_en``, ``fast_settle``
+   * - ``clock_tx_en``, ``clock_rx_en``
      - out
-     - clock driver, clock gates (ck2 domain), cm_loop closed, cm_loop fast-settle bias
+     - clock driver and clock receiver of the group, never gated by a lane
+   * - ``gate_en``, ``loop_en``, ``fast_settle``
+     - out
+     - clock gates (ck2 domain), cm_loop closed, cm_loop fast-settle bias
    * - ``mode[2:0]``, ``data_valid``
      - out
      - group mode and data valid
@@ -345,8 +363,19 @@ and, for the group, a cml2cmos duty error, all drawn from fixed seeds. A slicer 
 probability ``Phi((offset - trim) / 1.5 mV)`` while the driver is off, and a data bit is wrong with
 the probability that 1 ps rms jitter takes the sampling instant outside an eye of 16 ps half width.
 The bench draws those bits every cycle from a fixed seed, and the harness (``tb/plant_harness.sv``)
-carries the transmitted bytes to the receive side with each lane's bit delay. A clock release less than 8 UI
-after the receivers were enabled swallows two bits in every enabled lane, as the divider would.
+carries the transmitted bytes to the receive side with each lane's bit delay. The slicers are
+clocked only through the clock receiver. With ``clock_rx_en`` low the harness gives no word clock
+and no bytes and nothing is drawn, so calibration and training can't succeed without it. A clock
+release less than 8 UI after the receivers or the clock receiver were enabled swallows two bits in
+every enabled lane, as the divider would.
+
+Every case also judges ``clock_rx_en`` over its whole run. The harness counts each core cycle under
+the mode of the cycle before (the enable leaves one register stage after the mode), and the case
+fails if the enable is unknown, off in a cycle of SETTLE, CAL, TRAIN or ACTIVE, or on in any other
+mode. Each case names the modes it must have passed through, and ``clock_rx_en_on_in_cal`` or
+``clock_rx_en_off_in_refresh``, for example, fail when no such cycle was counted. Lane 0 stands for
+the lane whose receiver carried the clock receiver before the group had a clock level, and two
+cases take it out.
 
 .. list-table::
    :header-rows: 1
@@ -361,21 +390,26 @@ after the receivers were enabled swallows two bits in every enabled lane, as the
        the eye of its centre, dcc within two codes of the plant's group optimum, burst free of
        flags with every word aligned and no FIFO overflow
    * - ``case_saturated``
-     - lane 5's even offset is 1.4 times the trim range, then one burst
-     - lane 5 alone in FAULT with cause 1, the others READY, and at the clock release of the burst
-       lane 5's receiver and driver off while every other lane's are on
+     - lane 5's even offset is 1.4 times the trim range and lane 0's odd offset -1.4 times, then
+       one burst
+     - lane 5 in FAULT with cause 1 and lane 0 with cause 2, the others READY, and at the clock
+       release of the burst the receivers and drivers of lanes 0 and 5 off while every other lane's
+       and the clock receiver are on, which they also are through CAL, TRAIN and ACTIVE with lane
+       0 off
    * - ``case_unsettled``
      - lane 9 decides at random
      - lane 9 alone in FAULT with cause 3, CAL lasting one budget and a short search per other lane
    * - ``case_disabled``
-     - lane 3 is disabled in the middle of CAL and lane 11 in the middle of its lane pass
-     - both in FAULT with cause 4, the others READY
+     - lane 0 is disabled from the start, lane 3 in the middle of CAL and lane 11 in the middle of
+       its lane pass
+     - lane 0 off with no cause, lanes 3 and 11 in FAULT with cause 4, the others READY, and the
+       clock receiver on through SETTLE, CAL and TRAIN with lane 0 off
    * - ``case_refresh_wake``
      - burst requests at the first, middle and last cycle of REFRESH, each followed by a burst from
        IDLE
-     - ACTIVE within one cycle, gates released exactly 500 ps after the receiver enable (read at
-       that wake's own release), the bit alignment of every lane unchanged, no checker flag, no
-       FIFO overflow
+     - ACTIVE within one cycle, gates released exactly 500 ps after the receiver enable and the
+       clock receiver enable (read at that wake's own release), the bit alignment of every lane
+       unchanged, no checker flag, no FIFO overflow
    * - ``case_short_bursts``
      - six 20-cycle bursts 300 cycles apart against a 400-cycle hold, then one burst longer than the
        refresh
@@ -403,8 +437,11 @@ A real burst of 2^20 cycles would take Icarus about 16 minutes at 1 100 core cyc
 The reset test (``tb/reset_tb.sv``) holds reset with the clocks running, releases it, and runs the
 group through every mode with short limits, ending with a 100-cycle burst from IDLE. It counts the
 output ports that show an unknown bit at any of about 3 000 checks. It also fails unless the burst
-reaches ACTIVE with data valid, and unless lane 6's FIFO overflow, forced on the word-clock side,
+reaches ACTIVE with data valid, unless ``clock_rx_en`` follows the mode table in every cycle after
+reset with all seven modes seen, and unless lane 6's FIFO overflow, forced on the word-clock side,
 reads in LANE_STATUS exactly three core edges later (two synchroniser flops and the read register).
+The harness and the reset test share their clocks, the nets of the group's ports and the clock
+receiver count (``tb/lane_group_bench.svh``).
 
 Results
 -------

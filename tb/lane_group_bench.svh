@@ -1,4 +1,14 @@
-// Nets of lane_group's ports and the clock receiver count, for a testbench with clk and rst_n
+// Clocks, nets of lane_group's ports and the clock receiver count, for a testbench with rst_n
+
+// core and ck2 edges from one process, so a core edge and its ck2 edge share a time step
+logic clk = 1'b0, ck2 = 1'b0;
+
+always begin
+  clk = 1'b1; ck2 = 1'b1; #250;
+  ck2 = 1'b0;             #250;
+  clk = 1'b0; ck2 = 1'b1; #250;
+  ck2 = 1'b0;             #250;
+end
 
 // every port but the clocks, reset, ck_word, tx_payload and rx_byte
 logic         burst_request = 1'b0;

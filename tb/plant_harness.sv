@@ -8,20 +8,7 @@
 module plant_harness;
   localparam int FLIGHT_PS = 180;
 
-  logic clk, ck2;
   logic rst_n;                 // starts unknown, so the first reset is an edge for every flop
-
-  // core and ck2 edges from one process, so a core edge and its ck2 edge share a time step
-  initial begin
-    clk = 1'b0;
-    ck2 = 1'b0;
-    forever begin
-      clk = 1'b1; ck2 = 1'b1; #250;
-      ck2 = 1'b0;             #250;
-      clk = 1'b0; ck2 = 1'b1; #250;
-      ck2 = 1'b0;             #250;
-    end
-  end
 
   `include "lane_group_bench.svh"
 

@@ -1,23 +1,16 @@
-// Reset test: every output of lane_group known from reset on, one burst, and the overflow synchroniser
+// Reset test: outputs known from reset on, the clock receiver enable, one burst, the overflow synchroniser
 `timescale 1ps/1ps
 module reset_tb;
-  logic clk = 1'b0, ck2 = 1'b0, word_clock = 1'b0;
+  logic word_clock = 1'b0;
   logic rst_n;
   `include "lane_group_bench.svh"
 
   lane_group dut (.*, .ck_word({16{word_clock}}), .tx_payload('0), .rx_byte(tx_byte));
 
-  // clocks
-  always begin
-    clk = 1'b1; ck2 = 1'b1; #250;
-    ck2 = 1'b0;             #250;
-    clk = 1'b0; ck2 = 1'b1; #250;
-    ck2 = 1'b0;             #250;
-  end
-
-  // The forwarded word clock runs only while the gates are open, as on the lane.
+  // The forwarded word clock runs only while the gates are open and the clock receiver is on, as
+  // on the lane.
   always @(negedge ck2)
-    if (gate_en) begin
+    if (gate_en && clock_rx_en) begin
       word_clock <= #180 1'b1;
       word_clock <= #430 1'b0;
     end

@@ -104,16 +104,35 @@ def mode_of(dut):
     return u(dut.mode)
 
 
-async def wait_mode(dut, target, limit_cycles):
-    """Wait until the group mode is target; False if limit_cycles pass first."""
+async def wait_for(condition, signals, limit_cycles):
+    """Wait until condition() holds, judged at each change of signals; False if limit_cycles pass first."""
     deadline = Timer(limit_cycles * 1000, "ps")
-    while mode_of(dut) != target:
-        fired = await First(ValueChange(dut.mode), deadline)
+    while not condition():
+        fired = await First(*(ValueChange(signal) for signal in signals), deadline)
         if fired is deadline:
             return False
         await ReadOnly()
+    return True
+
+
+async def wait_mode(dut, target, limit_cycles):
+    """Wait until the group mode is target and return half a cycle later; False if limit_cycles pass first."""
+    if not await wait_for(lambda: mode_of(dut) == target, [dut.mode], limit_cycles):
+        return False
     await FallingEdge(dut.clk)
     return True
+
+
+async def wait_lane_pass(dut, lane, record, name):
+    """Wait until the deskew engine takes lane up in its lane pass, with a check that it did before TRAIN ended."""
+    deskew = dut.dut.u_deskew
+
+    def held():
+        return u(deskew.lane) == lane and not u(deskew.group_pass)
+
+    await wait_for(lambda: held() or mode_of(dut) != TRAIN, [deskew.lane, deskew.group_pass, dut.mode],
+                   TRAINING_CYCLES)
+    record.check(name, held() and mode_of(dut) == TRAIN, f"mode {mode_of(dut)}, deskew lane {u(deskew.lane)}")
 
 
 async def run_plant(dut, plant, seed=1):
@@ -451,17 +470,18 @@ async def case_disabled(dut):
     await reg_write(dut, LANE_ENABLE, enabled)
     await reg_write(dut, CONTROL, TRAINING)
     cal = dut.dut.u_cal
-    while not (u(cal.busy) and u(cal.lane) == 3):
-        await ValueChange(cal.lane)
-        await ReadOnly()
+
+    def lane3_held():
+        return u(cal.busy) and u(cal.lane) == 3
+
+    await wait_for(lambda: lane3_held() or mode_of(dut) in (TRAIN, IDLE), [cal.lane, cal.busy, dut.mode], 80_000)
+    record.check("lane3_held_in_cal", lane3_held() and mode_of(dut) == CAL,
+                 f"mode {mode_of(dut)}, calibration lane {u(cal.lane)}")
     await ClockCycles(dut.clk, 60)
     enabled &= ~(1 << 3)
     await reg_write(dut, LANE_ENABLE, enabled)
-    deskew = dut.dut.u_deskew
     await wait_mode(dut, TRAIN, 80_000)
-    while not (u(deskew.lane) == 11 and not u(deskew.group_pass)):
-        await ValueChange(deskew.lane)
-        await ReadOnly()
+    await wait_lane_pass(dut, 11, record, "lane11_held_in_lane_pass")
     await ClockCycles(dut.clk, 300)
     await reg_write(dut, LANE_ENABLE, enabled & ~(1 << 11))
     _, dcc, lanes = await finish_training(dut, record)
@@ -751,11 +771,8 @@ async def case_restart_training(dut):
     plant.no_eye[10] = True
     record = await start_case(dut, "case_restart_training", plant)
     await reg_write(dut, CONTROL, TRAINING)
-    deskew = dut.dut.u_deskew
     await wait_mode(dut, TRAIN, 80_000)
-    while not (u(deskew.lane) == 3 and not u(deskew.group_pass)):
-        await ValueChange(deskew.lane)
-        await ReadOnly()
+    await wait_lane_pass(dut, 3, record, "lane3_held_in_lane_pass")
     await ClockCycles(dut.clk, 800)
 
     await reg_write(dut, CONTROL, TRAINING & ~RUN)
