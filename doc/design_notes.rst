@@ -500,10 +500,11 @@ Word-clock domain never reset in simulation
 
 Clock receiver on a data lane's enable
    The logic had no enable for the group's clock receiver, so the clock preamp and cml2cmos took
-   one lane's ``rx_en``, which drops for a lane that is disabled or in FAULT. Disabling that lane
-   stopped the forwarded clock of the whole group, and a fault on it during CAL left every lane
-   after it without decisions. The sequencer now drives ``clock_rx_en`` in the receiving modes
-   whatever the lanes' states, and the bench's plant gives no decisions without it.
+   one lane's ``rx_en``, which drops for a lane that is disabled or in FAULT. On the bench, with
+   the enable taken from lane 0's ``rx_en`` and lane 0 disabled, the group had no forwarded clock
+   in CAL, which lasted 42 093 cycles, and every other lane ended in FAULT with cause 3. The
+   sequencer now drives ``clock_rx_en`` in the receiving modes whatever the lanes' states, and the
+   bench's plant gives no decisions without it.
 
 Bench tools
 -----------

@@ -446,10 +446,10 @@ receiver count (``tb/lane_group_bench.svh``).
 Results
 -------
 
-The figures below are from ``benches/logic.py`` (plant at tt) with two simulator slots
-(``LANE_SIM_SLOTS=2``), which printed ``failures = 0`` and ``unknown_outputs = 0``. It ran in
-2 min 2 s of wall time and 3 min 55 s of CPU on a shared machine. Each case with CAL and TRAIN took
-31 to 37 s of simulation and ``case_restart_training``, which trains twice, took 51 s, because Icarus
+The figures below are from ``benches/logic.py`` (plant at tt) with three simulator slots
+(``LANE_SIM_SLOTS=3``), which printed ``failures = 0`` and ``unknown_outputs = 0``. It ran in
+1 min 37 s of wall time and 3 min 58 s of CPU on a shared machine. Each case with CAL and TRAIN took
+29 to 36 s of simulation and ``case_restart_training``, which trains twice, took 56 s, because Icarus
 runs the sixteen lanes at about 1 100 core cycles a second while data flows. Each sequencer case
 took under 4 s.
 
@@ -461,50 +461,51 @@ took under 4 s.
      - Failed
      - Notes
    * - ``case_normal``
-     - 10
+     - 16
      - 0
      - dcc 6 against a plant optimum of 6.19
    * - ``case_saturated``
-     - 8
+     - 17
      - 0
-     -
+     - clock receiver on in 1 905 CAL cycles, every TRAIN cycle and every ACTIVE cycle with lane 0
+       in FAULT
    * - ``case_unsettled``
-     - 6
+     - 10
      - 0
      - CAL took 4 909 cycles, one 3 000-cycle budget and about 130 cycles per other lane
    * - ``case_disabled``
-     - 6
+     - 15
      - 0
      -
    * - ``case_refresh_wake``
-     - 18
+     - 25
      - 0
-     - gates released 500 ps after the receiver enable in all three positions
+     - gates released 500 ps after the receiver and clock receiver enables in all three positions
    * - ``case_short_bursts``
-     - 7
+     - 11
      - 0
      - REFRESH entered at 401 to 402 open cycles against a 400-cycle hold
    * - ``case_shared_dcc``
-     - 9
+     - 13
      - 0
      - dcc 4 against a plant optimum of 3.42
    * - ``case_long_burst``
-     - 6
+     - 9
      - 0
      - count at ``fffff``, ``data_valid`` low in none of the 400 cycles
    * - ``case_restart_errors``
-     - 11
+     - 17
      - 0
      -
    * - ``case_restart_training``
-     - 7
+     - 13
      - 0
      - lane 10 in FAULT with cause 5
    * - reset test
-     - 3 030
+     - 3 031
      - 0
-     - 3 028 output checks with no port unknown, the burst reached ACTIVE, the overflow read three
-       core edges after it was set
+     - 3 028 output checks with no port unknown, the burst reached ACTIVE, ``clock_rx_en`` on its
+       mode in every cycle, the overflow read three core edges after it was set
 
 The same bench on the sources of commit e5dffa5 (``benches/logic.py --rtl`` on a copy of its
 ``rtl/``) printed ``failures = 10``. There ``case_long_burst`` saw ``data_valid`` low in 299 of the
@@ -515,18 +516,21 @@ lanes 3 to 6 in FAULT, and the reset test read the overflow one core edge after 
 Only the tt plant has been run. The ss and ff dicts in ``tb/plant.py`` (``--corner ss`` or ``ff``)
 are there for the model to feed, and their cases have not been run.
 
-Every module synthesises on its own with Yosys (``read_slang`` and ``synth``). The sixteen-lane top
-``lane_group`` comes to 27 307 generic cells, 7 250 of them flip-flops, and one lane to 1 393. The
-OpenROAD flow has not been run on it yet.
+Every module synthesises on its own with Yosys 0.69 (``read_slang`` and ``synth``). The
+sixteen-lane top ``lane_group`` comes to 27 560 generic cells, 7 251 of them flip-flops, against
+27 307 and 7 250 for the sources before ``clock_rx_en``, and one lane to 1 393. The sequencer's
+``clock_rx_on`` merges with ``rx_on``, so the new enable costs one flip-flop. The OpenROAD flow
+has not been run on it yet.
 
 Planted bugs
 ------------
 
 The logic's planted fault, ``tests/faults/cal_timeout_from_entry.patch``, counts the calibration
-time-out from entry to CAL instead of from when the engine takes the lane up. Applied to a copy of
-``rtl/``, the bench (``benches/logic.py --rtl``) printed ``failures = 1``, because in
-``case_unsettled`` lane 9 used up the budget and lanes 10 to 15 ended in FAULT with cause 3 as soon
-as the engine took them up.
+time-out from entry to CAL instead of from when the engine takes the lane up. On a copy of the
+tree at commit 97bc4d6 with the patch applied (``git apply``), ``benches/logic.py`` printed
+``failures = 1``, because in ``case_unsettled`` lane 9 used up the budget and lanes 10 to 15 ended
+in FAULT with cause 3 as soon as the engine took them up. The same tree without the patch printed
+``failures = 0``.
 
 ``tests/test_logic_mutants.py`` applies each patch in ``tests/cases/logic_mutants/`` to a copy of
 ``rtl/`` and runs it through its case, which must report failed checks.
@@ -543,9 +547,13 @@ as the engine took them up.
      - ``last_release_8ui_after_enable`` of ``case_refresh_wake`` (gap 1 500 ps)
    * - ``fault_receiver_on.patch``
      - the receiver enables follow LANE_ENABLE alone, so a lane in FAULT keeps its receiver on
-     - ``lane5_receiver_off`` of ``case_saturated`` (``rx_en`` ``ffff``)
+     - ``lane5_receiver_off`` and ``lane0_receiver_off`` of ``case_saturated`` (``rx_en`` ``ffff``)
+   * - ``clock_receiver_from_lane0.patch``
+     - ``clock_rx_en`` is taken from lane 0's receiver enable
+     - 8 of the 15 checks of ``case_disabled``. With lane 0 disabled the clock receiver stayed off,
+       CAL lasted 42 093 cycles and every other lane ended in FAULT with cause 3
 
-Neither was caught by the checks of commit e5dffa5. With the late release applied,
+The first two were not caught by the checks of commit e5dffa5. With the late release applied,
 ``benches/logic.py --case case_refresh_wake`` of that commit printed ``failures = 0``, because it
 read the release gap half a cycle into ACTIVE and so judged the previous release. With the FAULT
 lane's receiver left on, ``benches/logic.py --case case_saturated`` of that commit printed
