@@ -42,6 +42,13 @@ wake together, because they share one forwarded clock driver, one cml2cmos and o
 calibration, training and fault status are kept per lane. The enables in each mode follow the
 architecture's mode table.
 
+The clock lane has enables of its own. ``clock_tx_en`` turns on the clock driver, its loop and
+park pair, and ``clock_rx_en`` turns on the clock receiver (termination, preamp, cml2cmos and
+clk_dist). Neither follows ``LANE_ENABLE`` or a lane's fault, because CAL runs the clock with the
+data drivers off, and a lane that is disabled or in FAULT must not stop the clock of the others.
+``clock_rx_en`` is on in exactly the modes where receivers are on and leaves through the same
+register stage as ``rx_en``, so the sideband delays both by the same flight time at a wake.
+
 .. list-table::
    :header-rows: 1
 
@@ -49,10 +56,12 @@ architecture's mode table.
      - tx_en
      - clock_tx_en
      - rx_en
+     - clock_rx_en
      - gate_en
      - loop_en
      - fast_settle
    * - OFF (0)
+     - 0
      - 0
      - 0
      - 0
@@ -66,14 +75,17 @@ architecture's mode table.
      - 1
      - 1
      - 1
+     - 1
    * - CAL (2)
      - 0
+     - 1
      - 1
      - 1
      - 1
      - 0
      - 0
    * - TRAIN (3)
+     - 1
      - 1
      - 1
      - 1
@@ -87,7 +99,9 @@ architecture's mode table.
      - 0
      - 0
      - 0
+     - 0
    * - ACTIVE (5)
+     - 1
      - 1
      - 1
      - 1
@@ -97,6 +111,7 @@ architecture's mode table.
    * - REFRESH (6)
      - 1
      - 1
+     - 0
      - 0
      - 0
      - 1
@@ -322,9 +337,12 @@ Ports
    * - ``tx_en[15:0]``, ``rx_en[15:0]``
      - out
      - driver and receiver enables, off for a disabled or faulted lane
-   * - ``clock_tx_en``, ``gate_en``, ``loop_en``, ``fast_settle``
+   * - ``clock_tx_en``, ``clock_rx_en``
      - out
-     - clock driver, clock gates (ck2 domain), cm_loop closed, cm_loop fast-settle bias
+     - clock driver and clock receiver of the group, never gated by a lane
+   * - ``gate_en``, ``loop_en``, ``fast_settle``
+     - out
+     - clock gates (ck2 domain), cm_loop closed, cm_loop fast-settle bias
    * - ``mode[2:0]``, ``data_valid``
      - out
      - group mode and data valid
@@ -345,8 +363,19 @@ and, for the group, a cml2cmos duty error, all drawn from fixed seeds. A slicer 
 probability ``Phi((offset - trim) / 1.5 mV)`` while the driver is off, and a data bit is wrong with
 the probability that 1 ps rms jitter takes the sampling instant outside an eye of 16 ps half width.
 The bench draws those bits every cycle from a fixed seed, and the harness (``tb/plant_harness.sv``)
-carries the transmitted bytes to the receive side with each lane's bit delay. A clock release less than 8 UI
-after the receivers were enabled swallows two bits in every enabled lane, as the divider would.
+carries the transmitted bytes to the receive side with each lane's bit delay. The slicers are
+clocked only through the clock receiver. With ``clock_rx_en`` low the harness gives no word clock
+and no bytes and nothing is drawn, so calibration and training can't succeed without it. A clock
+release less than 8 UI after the receivers or the clock receiver were enabled swallows two bits in
+every enabled lane, as the divider would.
+
+Every case also judges ``clock_rx_en`` over its whole run. The harness counts each core cycle under
+the mode of the cycle before (the enable leaves one register stage after the mode), and the case
+fails if the enable is unknown, off in a cycle of SETTLE, CAL, TRAIN or ACTIVE, or on in any other
+mode. Each case names the modes it must have passed through, and ``clock_rx_en_on_in_cal`` or
+``clock_rx_en_off_in_refresh``, for example, fail when no such cycle was counted. Lane 0 stands for
+the lane whose receiver carried the clock receiver before the group had a clock level, and two
+cases take it out.
 
 .. list-table::
    :header-rows: 1
@@ -361,21 +390,26 @@ after the receivers were enabled swallows two bits in every enabled lane, as the
        the eye of its centre, dcc within two codes of the plant's group optimum, burst free of
        flags with every word aligned and no FIFO overflow
    * - ``case_saturated``
-     - lane 5's even offset is 1.4 times the trim range, then one burst
-     - lane 5 alone in FAULT with cause 1, the others READY, and at the clock release of the burst
-       lane 5's receiver and driver off while every other lane's are on
+     - lane 5's even offset is 1.4 times the trim range and lane 0's odd offset -1.4 times, then
+       one burst
+     - lane 5 in FAULT with cause 1 and lane 0 with cause 2, the others READY, and at the clock
+       release of the burst the receivers and drivers of lanes 0 and 5 off while every other lane's
+       and the clock receiver are on, which they also are through CAL, TRAIN and ACTIVE with lane
+       0 off
    * - ``case_unsettled``
      - lane 9 decides at random
      - lane 9 alone in FAULT with cause 3, CAL lasting one budget and a short search per other lane
    * - ``case_disabled``
-     - lane 3 is disabled in the middle of CAL and lane 11 in the middle of its lane pass
-     - both in FAULT with cause 4, the others READY
+     - lane 0 is disabled from the start, lane 3 in the middle of CAL and lane 11 in the middle of
+       its lane pass
+     - lane 0 off with no cause, lanes 3 and 11 in FAULT with cause 4, the others READY, and the
+       clock receiver on through SETTLE, CAL and TRAIN with lane 0 off
    * - ``case_refresh_wake``
      - burst requests at the first, middle and last cycle of REFRESH, each followed by a burst from
        IDLE
-     - ACTIVE within one cycle, gates released exactly 500 ps after the receiver enable (read at
-       that wake's own release), the bit alignment of every lane unchanged, no checker flag, no
-       FIFO overflow
+     - ACTIVE within one cycle, gates released exactly 500 ps after the receiver enable and the
+       clock receiver enable (read at that wake's own release), the bit alignment of every lane
+       unchanged, no checker flag, no FIFO overflow
    * - ``case_short_bursts``
      - six 20-cycle bursts 300 cycles apart against a 400-cycle hold, then one burst longer than the
        refresh
@@ -403,16 +437,19 @@ A real burst of 2^20 cycles would take Icarus about 16 minutes at 1 100 core cyc
 The reset test (``tb/reset_tb.sv``) holds reset with the clocks running, releases it, and runs the
 group through every mode with short limits, ending with a 100-cycle burst from IDLE. It counts the
 output ports that show an unknown bit at any of about 3 000 checks. It also fails unless the burst
-reaches ACTIVE with data valid, and unless lane 6's FIFO overflow, forced on the word-clock side,
+reaches ACTIVE with data valid, unless ``clock_rx_en`` follows the mode table in every cycle after
+reset with all seven modes seen, and unless lane 6's FIFO overflow, forced on the word-clock side,
 reads in LANE_STATUS exactly three core edges later (two synchroniser flops and the read register).
+The harness and the reset test share their clocks, the nets of the group's ports and the clock
+receiver count (``tb/lane_group_bench.svh``).
 
 Results
 -------
 
-The figures below are from ``benches/logic.py`` (plant at tt) with two simulator slots
-(``LANE_SIM_SLOTS=2``), which printed ``failures = 0`` and ``unknown_outputs = 0``. It ran in
-2 min 2 s of wall time and 3 min 55 s of CPU on a shared machine. Each case with CAL and TRAIN took
-31 to 37 s of simulation and ``case_restart_training``, which trains twice, took 51 s, because Icarus
+The figures below are from ``benches/logic.py`` (plant at tt) with three simulator slots
+(``LANE_SIM_SLOTS=3``), which printed ``failures = 0`` and ``unknown_outputs = 0``. It ran in
+1 min 37 s of wall time and 3 min 58 s of CPU on a shared machine. Each case with CAL and TRAIN took
+29 to 36 s of simulation and ``case_restart_training``, which trains twice, took 56 s, because Icarus
 runs the sixteen lanes at about 1 100 core cycles a second while data flows. Each sequencer case
 took under 4 s.
 
@@ -424,50 +461,51 @@ took under 4 s.
      - Failed
      - Notes
    * - ``case_normal``
-     - 10
+     - 16
      - 0
      - dcc 6 against a plant optimum of 6.19
    * - ``case_saturated``
-     - 8
+     - 17
      - 0
-     -
+     - clock receiver on in 1 905 CAL cycles, every TRAIN cycle and every ACTIVE cycle with lane 0
+       in FAULT
    * - ``case_unsettled``
-     - 6
+     - 10
      - 0
      - CAL took 4 909 cycles, one 3 000-cycle budget and about 130 cycles per other lane
    * - ``case_disabled``
-     - 6
+     - 15
      - 0
      -
    * - ``case_refresh_wake``
-     - 18
+     - 25
      - 0
-     - gates released 500 ps after the receiver enable in all three positions
+     - gates released 500 ps after the receiver and clock receiver enables in all three positions
    * - ``case_short_bursts``
-     - 7
+     - 11
      - 0
      - REFRESH entered at 401 to 402 open cycles against a 400-cycle hold
    * - ``case_shared_dcc``
-     - 9
+     - 13
      - 0
      - dcc 4 against a plant optimum of 3.42
    * - ``case_long_burst``
-     - 6
+     - 9
      - 0
      - count at ``fffff``, ``data_valid`` low in none of the 400 cycles
    * - ``case_restart_errors``
-     - 11
+     - 17
      - 0
      -
    * - ``case_restart_training``
-     - 7
+     - 13
      - 0
      - lane 10 in FAULT with cause 5
    * - reset test
-     - 3 030
+     - 3 031
      - 0
-     - 3 028 output checks with no port unknown, the burst reached ACTIVE, the overflow read three
-       core edges after it was set
+     - 3 028 output checks with no port unknown, the burst reached ACTIVE, ``clock_rx_en`` on its
+       mode in every cycle, the overflow read three core edges after it was set
 
 The same bench on the sources of commit e5dffa5 (``benches/logic.py --rtl`` on a copy of its
 ``rtl/``) printed ``failures = 10``. There ``case_long_burst`` saw ``data_valid`` low in 299 of the
@@ -478,18 +516,21 @@ lanes 3 to 6 in FAULT, and the reset test read the overflow one core edge after 
 Only the tt plant has been run. The ss and ff dicts in ``tb/plant.py`` (``--corner ss`` or ``ff``)
 are there for the model to feed, and their cases have not been run.
 
-Every module synthesises on its own with Yosys (``read_slang`` and ``synth``). The sixteen-lane top
-``lane_group`` comes to 27 307 generic cells, 7 250 of them flip-flops, and one lane to 1 393. The
-OpenROAD flow has not been run on it yet.
+Every module synthesises on its own with Yosys 0.69 (``read_slang`` and ``synth``). The
+sixteen-lane top ``lane_group`` comes to 27 560 generic cells, 7 251 of them flip-flops, against
+27 307 and 7 250 for the sources before ``clock_rx_en``, and one lane to 1 393. The sequencer's
+``clock_rx_on`` merges with ``rx_on``, so the new enable costs one flip-flop. The OpenROAD flow
+has not been run on it yet.
 
 Planted bugs
 ------------
 
 The logic's planted fault, ``tests/faults/cal_timeout_from_entry.patch``, counts the calibration
-time-out from entry to CAL instead of from when the engine takes the lane up. Applied to a copy of
-``rtl/``, the bench (``benches/logic.py --rtl``) printed ``failures = 1``, because in
-``case_unsettled`` lane 9 used up the budget and lanes 10 to 15 ended in FAULT with cause 3 as soon
-as the engine took them up.
+time-out from entry to CAL instead of from when the engine takes the lane up. On a copy of the
+tree at commit 97bc4d6 with the patch applied (``git apply``), ``benches/logic.py`` printed
+``failures = 1``, because in ``case_unsettled`` lane 9 used up the budget and lanes 10 to 15 ended
+in FAULT with cause 3 as soon as the engine took them up. The same tree without the patch printed
+``failures = 0``.
 
 ``tests/test_logic_mutants.py`` applies each patch in ``tests/cases/logic_mutants/`` to a copy of
 ``rtl/`` and runs it through its case, which must report failed checks.
@@ -506,9 +547,13 @@ as the engine took them up.
      - ``last_release_8ui_after_enable`` of ``case_refresh_wake`` (gap 1 500 ps)
    * - ``fault_receiver_on.patch``
      - the receiver enables follow LANE_ENABLE alone, so a lane in FAULT keeps its receiver on
-     - ``lane5_receiver_off`` of ``case_saturated`` (``rx_en`` ``ffff``)
+     - ``lane5_receiver_off`` and ``lane0_receiver_off`` of ``case_saturated`` (``rx_en`` ``ffff``)
+   * - ``clock_receiver_from_lane0.patch``
+     - ``clock_rx_en`` is taken from lane 0's receiver enable
+     - 8 of the 15 checks of ``case_disabled``. With lane 0 disabled the clock receiver stayed off,
+       CAL lasted 42 093 cycles and every other lane ended in FAULT with cause 3
 
-Neither was caught by the checks of commit e5dffa5. With the late release applied,
+The first two were not caught by the checks of commit e5dffa5. With the late release applied,
 ``benches/logic.py --case case_refresh_wake`` of that commit printed ``failures = 0``, because it
 read the release gap half a cycle into ACTIVE and so judged the previous release. With the FAULT
 lane's receiver left on, ``benches/logic.py --case case_saturated`` of that commit printed
