@@ -181,6 +181,7 @@ def main():
         return 1
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"bench_cpu_s = {slots.cpu_seconds():.1f}")
     return 0
 
 
