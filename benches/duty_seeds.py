@@ -16,8 +16,7 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 import plant_figures  # noqa: E402
 import spice  # noqa: E402
-from scipy import stats  # noqa: E402
-from slicer import SEEDS, with_mismatch  # noqa: E402
+from mismatch import SEEDS, mismatched_copies, sigma_bound, worst  # noqa: E402
 
 UI = 62.5e-12
 PERIOD = 2 * UI
@@ -42,7 +41,6 @@ MIN_PERIODS = 3
 STEP = "0.5p"
 SAVED = ["v(ck)", "v(ck_e)", "v(ck_o)", "v(cp)", "v(cn)"]
 
-CONFIDENCE = 0.95
 TARGET_PS = 2.0
 WORKERS = 2
 
@@ -115,32 +113,6 @@ def equivalent_offset(error, amplitude, period=PERIOD):
     return float(amplitude * np.sin(np.pi * error / period))
 
 
-def sigma_bound(values, confidence=CONFIDENCE):
-    """Sample sigma of {name: value} and its one-sided chi-square upper bound at the confidence given."""
-    if not values or len(values) < 2:
-        raise ValueError("a sigma needs at least two values")
-    for name, value in values.items():
-        if value is None or not np.isfinite(value):
-            raise ValueError(f"{name} is not a finite number: {value!r}")
-    if not 0 < confidence < 1:
-        raise ValueError(f"confidence {confidence!r} is not between 0 and 1")
-    numbers = np.array(list(values.values()), dtype=float)
-    sigma = float(np.std(numbers, ddof=1))
-    freedom = numbers.size - 1
-    return sigma, sigma * float(np.sqrt(freedom / stats.chi2.ppf(1 - confidence, freedom)))
-
-
-def worst(values):
-    """Name and value of the largest magnitude in a {name: value} map."""
-    if not values:
-        raise ValueError("no values to pick a worst from")
-    for name, value in values.items():
-        if value is None or not np.isfinite(value):
-            raise ValueError(f"{name} is not a finite number: {value!r}")
-    name = max(values, key=lambda key: abs(values[key]))
-    return name, float(values[name])
-
-
 # Trim search
 
 def trim_search(value_at, target, bits, start):
@@ -207,13 +179,7 @@ def trim_search(value_at, target, bits, start):
 # Decks
 
 def mismatched_path(netlist, seed):
-    rng = np.random.default_rng(seed)
-    text, count = "", 0
-    for name in CELLS:
-        copy, draws = with_mismatch(netlist, name, f"{name}_{SUFFIX}", rng)
-        text += copy
-        count += len(draws)
-    return text, count
+    return mismatched_copies(netlist, [(name, f"{name}_{SUFFIX}") for name in CELLS], seed)
 
 
 def code_ties(skew, dcc, dcl):
@@ -272,13 +238,7 @@ xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm
 xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser
 crt_ck_e ck_e 0 {{1f*cscale}}
 crt_ck_o ck_o 0 {{1f*cscale}}
-cw_cct cct 0 {{wire*cscale}}
-cw_cp cp 0 {{wire*cscale}}
-cw_cn cn 0 {{wire*cscale}}
-cw_ck ck 0 {{wire*cscale}}
-cw_ckb ckb 0 {{wire*cscale}}
-cw_ckd ckd 0 {{wire*cscale}}
-cw_ck_div ck_div 0 {{wire*cscale}}
+{spice.wire_caps(["cct", "cp", "cn", "ck", "ckb", "ckd", "ck_div"])}
 
 .control
 set filetype=binary

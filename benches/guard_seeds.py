@@ -15,8 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
-from duty_seeds import sigma_bound, worst  # noqa: E402
-from slicer import SEEDS, subcircuit, with_mismatch  # noqa: E402
+from mismatch import SEEDS, sigma_bound, subcircuit, with_mismatch, worst  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "blocks" / "cm_loop.sp"
 
@@ -67,7 +66,7 @@ def wake_error(times, tailg, enable, threshold, held_at, after=AFTER_WAKE):
 def shifted_loop(netlist, name, seed=None, shifts=None):
     """cm_loop renamed, with threshold shifts on its guard buffer: drawn from seed, or given by device.
 
-    Draws come from the slicer bench's model in the buffer's device order, so a resized device
+    Draws come from the seeds' threshold model in the buffer's device order, so a resized device
     keeps its place in the draw.
     """
     body = subcircuit(netlist, "cm_loop")

@@ -8,11 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure
-import slicer as slicer_bench
 import spice
 from codes import logic_codes
 from model import eye
-from plant import LANES, trim_mv
+from slice_offsets import slicer_figures
 
 UI = 62.5e-12
 T8 = 2 * UI
@@ -249,27 +248,6 @@ def lane_codes(result):
     return codes, spread
 
 
-def slicer_figures(corner, wire, folder):
-    """Trim range and offset of the lane's slicer in the plant's terms, from the slicer bench's ramps
-    on the even slicer of the nominal slice (no mismatch) at words 0, 127 and 64 (code +0), the odd one at 64."""
-    nominal = slicer_bench.Slice("nominal", None, spice.cells([]), corner, wire, folder)
-    jobs = [(0, "low", slicer_bench.END_RANGE), (slicer_bench.WORDS - 1, "high", slicer_bench.END_RANGE),
-            (slicer_bench.MID_WORD, "untrimmed", slicer_bench.FULL_RANGE)]
-    low, high, middle = slicer_bench.run_pool(
-        lambda job: nominal.offset("even", (job[0], slicer_bench.MID_WORD), job[1], 0.0, job[2], slicer_bench.STAGES).level, jobs)
-    return plant_slicer(1e3 * low, 1e3 * high, 1e3 * middle)
-
-
-def plant_slicer(low_mv, high_mv, threshold_mv):
-    """The plant decides one when its offset lies above the trim, the slicer when its threshold lies
-    below zero, and code +0 trims half a step, so the offset is that half step less the threshold."""
-    trim_range_mv = (high_mv - low_mv) / 2
-    if not trim_range_mv > 0 or not np.isfinite(threshold_mv):
-        raise ValueError(f"slicer figures: trim range {trim_range_mv!r} mV, threshold {threshold_mv!r} mV")
-    return {"trim_range_mv": trim_range_mv, "threshold_mv": threshold_mv,
-            "offset_mv": trim_mv(0, trim_range_mv) - threshold_mv}
-
-
 def measure_plant(corner, folder, wire, pulses):
     """Slicer and clock-path figures of the logic's plant, on transistors at the corner, with the
     forwarded clock and the data eye's centre from the model's pulses (a future is waited for)."""
@@ -306,32 +284,3 @@ def plant_lines(plant):
     for key, value in plant.get("code_spread", {}).items():
         lines[f"code_spread_{key}"] = value
     return lines
-
-
-# Timing for the slicer bench's logic run. That bench judges offsets only, so any timing that trains will do.
-SLICER_TIMING = {"ui_ps": 62.5, "slicer_noise_mv": 1.5, "jitter_ps": 1.0, "eye_half_width_ps": 16.0,
-                 "dcc_step_ps": 2.3, "dcl_step_ps": 1.15}
-SLICER_SKEW = {"skew_codes": [0, 32, 63], "skew_ps": [-20.0, 40.0, 100.0], "spacing_ps": 62.5}
-
-
-def slicer_plant(corner, trim_range_mv, tables):
-    """Plant of the slicer bench's logic run, one lane a trim table of both slicers (trim_words,
-    threshold_even_mv and threshold_odd_mv, in mV at the slicer input).
-
-    The plant's decisions follow the tables. Its offsets are the ones that give the same threshold
-    at word 64 in equal steps, where code +0 trims half a step, for the lane figures that read them.
-    """
-    if len(tables) != LANES:
-        raise ValueError(f"{len(tables)} trim tables for {LANES} lanes")
-    zero = trim_mv(0, trim_range_mv)
-    lanes = []
-    for table in tables:
-        words = table["trim_words"]
-        if slicer_bench.MID_WORD not in words:
-            raise ValueError(f"trim words {words} miss word {slicer_bench.MID_WORD}")
-        middle = words.index(slicer_bench.MID_WORD)
-        lanes.append({"offset_even_mv": zero - table["threshold_even_mv"][middle],
-                      "offset_odd_mv": zero - table["threshold_odd_mv"][middle],
-                      "trim_words": list(words), "threshold_even_mv": list(table["threshold_even_mv"]),
-                      "threshold_odd_mv": list(table["threshold_odd_mv"]), **SLICER_SKEW})
-    return {"corner": corner, "trim_range_mv": trim_range_mv, **SLICER_TIMING, "lanes": lanes}

@@ -87,6 +87,11 @@ def deck(body, corner=None, wire="0.15f", levels=None, title="deck"):
     return "\n".join([f"* {title}", header(corner), f".param wire={wire}", cells(levels), body, ".end", ""])
 
 
+def wire_caps(nets):
+    """A wire capacitor on each local net of a bench deck."""
+    return "\n".join(f"cw_{net} {net} 0 {{wire*cscale}}" for net in nets)
+
+
 def init_dir():
     """A start-up folder that loads the BSIM-CMG model, unless signoff gave one."""
     if os.environ.get("SPICE_USERINIT_DIR"):

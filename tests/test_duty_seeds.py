@@ -112,43 +112,6 @@ def test_offset_refuses_bad_input(error, amplitude):
         duty_seeds.equivalent_offset(error, amplitude)
 
 
-# sigma and bound
-
-def test_sigma_and_chi_square_bound_of_eight_values():
-    values = {f"s{index}": value for index, value in enumerate([1, -1, 3, -3, 1, -1, 3, -3])}
-    sigma, bound = duty_seeds.sigma_bound(values)
-    assert sigma == pytest.approx(np.sqrt(40 / 7))
-    # chi-square 5% point with 7 degrees of freedom is 2.1673
-    assert bound == pytest.approx(sigma * np.sqrt(7 / 2.16735), rel=1e-4)
-
-
-def test_sigma_scales_with_the_values():
-    values = {"a": 0.5, "b": 2.0, "c": -1.0}
-    doubled = {name: 2 * value for name, value in values.items()}
-    assert duty_seeds.sigma_bound(doubled)[0] == pytest.approx(2 * duty_seeds.sigma_bound(values)[0])
-
-
-@pytest.mark.parametrize("values", [None, {}, {"a": 1.0}, {"a": 1.0, "b": np.nan}, {"a": 1.0, "b": None}])
-def test_sigma_refuses_too_few_or_bad_values(values):
-    with pytest.raises(ValueError):
-        duty_seeds.sigma_bound(values)
-
-
-# worst
-
-def test_worst_picks_the_largest_magnitude_in_either_order():
-    assert duty_seeds.worst({"s1": 1.5, "s2": -2.5}) == ("s2", -2.5)
-    assert duty_seeds.worst({"s2": -2.5, "s1": 1.5}) == ("s2", -2.5)
-    assert duty_seeds.worst({"s1": 3.0, "s2": -2.5}) == ("s1", 3.0)
-    assert duty_seeds.worst({"s2": -2.5, "s1": 3.0}) == ("s1", 3.0)
-
-
-@pytest.mark.parametrize("values", [{}, {"s1": np.nan}, {"s1": 1.0, "s2": None}])
-def test_worst_refuses_bad_values(values):
-    with pytest.raises(ValueError):
-        duty_seeds.worst(values)
-
-
 # trim search
 
 @pytest.mark.parametrize("slope", [1.37, -1.37])

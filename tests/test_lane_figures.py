@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import lane  # noqa: E402
 import measure  # noqa: E402
 import plant_figures  # noqa: E402
+import slice_offsets  # noqa: E402
 import spice  # noqa: E402
 from model import preamp as preamp_model  # noqa: E402
 from model.pulse import Pulse  # noqa: E402
@@ -519,13 +520,13 @@ def timing_example():
 
 def test_plant_slicer_offset_against_threshold():
     # 127 mV of range, so code +0 trims 1 mV; a threshold 4 mV below zero decides one at zero input
-    figures = plant_figures.plant_slicer(-120.0, 134.0, -4.0)
+    figures = slice_offsets.plant_slicer(-120.0, 134.0, -4.0)
     assert figures["trim_range_mv"] == pytest.approx(127.0)
     assert figures["offset_mv"] == pytest.approx(5.0)
-    assert plant_figures.plant_slicer(-120.0, 134.0, 4.0)["offset_mv"] == pytest.approx(-3.0)
+    assert slice_offsets.plant_slicer(-120.0, 134.0, 4.0)["offset_mv"] == pytest.approx(-3.0)
     for bad in ((134.0, -120.0, 0.0), (-120.0, 134.0, float("nan"))):
         with pytest.raises(ValueError):
-            plant_figures.plant_slicer(*bad)
+            slice_offsets.plant_slicer(*bad)
 
 
 def test_lane_plant_sixteen_lanes_alike():
