@@ -200,6 +200,25 @@ Slicer ramps with junction capacitance
    again on the same waveforms, the ss slicer's offset at code +0 is 1.0 mV and its trim range
    +-122 mV.
 
+Slicer bench cost
+   The eight-seed slicer bench took about 21 CPU minutes a corner, 63 of the 270 CPU minutes of a
+   clean-clone CI run. Each slicer's trim words ran on decks of their own with 20 decisions a
+   direction, and a deck's cost follows its simulated time at the 1 ps step. Reading both slicers
+   from one ramp would not have helped much, because their thresholds lie up to about 60 mV apart
+   at the source and one ramp over both needs as many decisions again. The bench now pairs the
+   ramps on one deck. The source takes the even slicer's level before each ck_e edge and the odd
+   slicer's level before each ck_o edge, so each slicer walks through its own window at the same
+   trim word. The source moves 20 ps after an edge, once the slicer has taken its decision, and
+   the preamp settles within about 30 ps of a 100 mV step, ahead of the next edge. The falling
+   levels sit half a step between the rising ones, so the mean of the two flips is found to half
+   a step, and 10 decisions a direction do the work of 20 on the single ramps.
+   At tt seed s1 then read within 2.3 mV of the single ramps at every word and got the same codes,
+   and the input at zero read at the first edge lay within 0.03 mV of the second edge's. The bench
+   now takes 397, 398 and 427 CPU s at tt, ss and ff (``benches/slicer.py --corner CORNER`` with
+   four simulator slots), and its worst residuals are 2.83, 1.82 and 4.09 mV. Note that the
+   interleaved levels read a hysteresis smaller than half the last step as about plus or minus
+   half a step (0.3 to 0.7 mV at the slicer input).
+
 Deserialiser and flip-flop
 --------------------------
 

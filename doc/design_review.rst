@@ -53,9 +53,9 @@ First review
        3.26 mV at ff. The eight-seed slicer bench trims every seed with codes from the logic and
        leaves no code at the end of the range. From the sixteen measured untrimmed offsets
        ``model/cal_faults.py`` draws 100 000 groups of sixteen lanes: at ss the sample sigma is
-       26.4 mV and 3.1e-6 of lanes fault (95% upper bound 6.6e-6). Eight seeds bound the sigma
-       only to 47.4 mV at 95%, where 1.6% of lanes and 22% of groups would fault, so the rate rests
-       on the sample sigma (``python3 benches/slicer.py --corner ss``).
+       26.3 mV and 3.1e-6 of lanes fault (95% upper bound 6.6e-6). Eight seeds bound the sigma
+       only to 47.3 mV at 95%, where 1.5% of lanes and 22% of groups would fault, so the rate rests
+       on the sample sigma (``benches/slicer.py --corner ss``).
    * - R4
      - The agreement rows compared the model's statistical eye with the noiseless transistor eye,
        so a perfect model differed by about 19%. The 2 dB run had no bit count.
@@ -339,9 +339,10 @@ now.
      - high
      - Both slicers measured, each seed's trim transfer handed to the plant as a table, one logic
        run.
-     - ``benches/slicer.py`` reads both slicers at words 0, 32, 64, 96 and 127 and runs the logic
-       once (``tests/test_slicer_bench.py``). Worst residual of the sixteen slicers 2.23, 1.78 and
-       4.06 mV at tt, ss and ff (``python3 benches/slicer.py --corner CORNER``).
+     - ``benches/slicer.py`` reads both slicers at words 0, 32, 64, 96 and 127 on paired ramps and
+       runs the logic once (``tests/test_slicer_bench.py``). Worst residual of the sixteen slicers
+       2.83, 1.82 and 4.09 mV at tt, ss and ff (``benches/slicer.py --corner CORNER`` with four
+       simulator slots, 397, 398 and 427 CPU s).
    * - M6
      - The idle figure left refresh out, which adds about 3% of the active current at a 50 us
        hold.

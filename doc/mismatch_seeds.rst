@@ -6,8 +6,8 @@ clock reaches cml2cmos as a sinusoid, so an offset at its input moves the duty c
 through the deskew line and ``clk_buf``, the spacing of the even and odd sampling clocks. In the
 transmit common-mode loop the guard buffer holds the guard node at the held tail gate voltage in
 idle, and its offset is what that node carries into the wake. Both are run here over the slicer
-bench's eight seeds (``s1`` to ``s8``, seeds 1 to 8), with the offset drawn by that bench's
-``with_mismatch``: a threshold shift on every device with sigma = 30 mV / sqrt(nfin * l / 20 nm).
+bench's eight seeds (``s1`` to ``s8``, seeds 1 to 8), with the offset drawn by ``with_mismatch`` in
+``benches/mismatch.py``: a threshold shift on every device with sigma = 30 mV / sqrt(nfin * l / 20 nm).
 
 Runs were made on 2026-12-22 with two simulator slots, on the netlists of commit e5dffa5 and, for
 the figures marked as after the mend, with the ``analog/cm_loop.sp`` described below.
