@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import slots  # noqa: E402
 import spice  # noqa: E402
 from codes import logic_codes  # noqa: E402
 from logic import BenchError  # noqa: E402
@@ -173,6 +174,7 @@ def main():
         print(f"{key} = {value if isinstance(value, int) else f'{value:.4g}'}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"bench_cpu_s = {slots.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
