@@ -1,12 +1,11 @@
-* Receive lane: terminations, preamps, slicers, clock path and deserialiser
-.subckt lane_rx padp padn ckpadp ckpadn rx_en
-+ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 dcc0 dcc1 dcc2 dcc3
+* Receive data lane: termination, preamp, slicers, the lane's clock from ck16, and deserialiser
+.subckt lane_rx padp padn rx_en
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6
 + sk0 sk1 sk2 sk3 sk4 sk5 dcl0 dcl1 dcl2 dcl3 dcl4 q0 q1 q2 q3 q4 q5 q6 q7 ck_word ck16 vdd vdd_clk vss
 
-* terminations and bias
+* termination and bias
 xterm padp padn ct vdd vss rx_term
-xtermc ckpadp ckpadn cct vdd_clk vss rx_term
-xref vdd_clk vref vbias vdd_clk vss ref_gen
+xref vdd vref vbias vdd vss ref_gen
 
 * data slicers
 xpre padp padn rx_en dp dn vbias vdd vss preamp
@@ -15,20 +14,11 @@ xtdo to0 to1 to2 to3 to4 to5 to6 top ton vdd vss trim_dac
 xse dp dn ck_e tep ten ep en vdd vss strongarm
 xso dp dn ck_o top ton op on vdd vss strongarm
 
-* filtered clock supply
-* The whole clock path hangs off one RC filter, because its delay moves about 2e-3 per mV
-* times D with supply and the die droops at wake just while the first bits are judged.
-Rflt vdd_clk vdd_ckf {1.2*rscale} $ the path's own start moves its supply under 1 mV
-Cflt vdd_ckf vss {1.8n*cscale} $ 2.2 ns with Rflt, filters the 460 MHz package ring
-
-* clock path, shared part
-xprec ckpadp ckpadn rx_en cp cn vbias vdd_clk vss preamp
-xc2c cp cn rx_en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_ckf vss cml2cmos
-xdist ck ckb ck16 vdd_ckf vss clk_dist
-
-* clock path, this lane
-xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf vss deskew_line
-xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf vss clk_buf
+* lane clock from the group's ck16
+* vdd_clk is the lane's own clock supply pin, straight to the receive die supply like the group's.
+* The line and splitter run whatever rx_en does, so a disabled lane still loads ck16 as in use.
+xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_clk vss deskew_line
+xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_clk vss clk_buf
 
 xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd vss rx_deser
 
@@ -38,7 +28,6 @@ Crt_dn dn vss {1f*cscale}
 Crt_ck_e ck_e vss {1f*cscale}
 Crt_ck_o ck_o vss {1f*cscale}
 Cw_ct ct vss {wire*cscale}
-Cw_cct cct vss {wire*cscale}
 Cw_vref vref vss {wire*cscale}
 Cw_vbias vbias vss {wire*cscale}
 Cw_tep tep vss {wire*cscale}
@@ -49,10 +38,6 @@ Cw_ep ep vss {wire*cscale}
 Cw_en en vss {wire*cscale}
 Cw_op op vss {wire*cscale}
 Cw_on on vss {wire*cscale}
-Cw_cp cp vss {wire*cscale}
-Cw_cn cn vss {wire*cscale}
-Cw_ck ck vss {wire*cscale}
-Cw_ckb ckb vss {wire*cscale}
 Cw_ckd ckd vss {wire*cscale}
 Cw_ck_div ck_div vss {wire*cscale}
 .ends lane_rx

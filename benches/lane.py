@@ -200,11 +200,11 @@ EN_DELAY = 20e-12
 SOURCE_OHMS = {"phase": 100, "data": 500, "control": 200, "neighbour": 50}
 NEIGHBOUR_SEEDS = (0x15, 0x2A, 0x33, 0x4C)
 SAVED = [
-    "v(die_tx)", "v(die_rx)", "i(vs_txd)", "i(vs_txc)", "i(vs_rxd)", "i(vs_rxc)",
+    "v(die_tx)", "v(die_rx)", "i(vs_txd)", "i(vs_txc)", "i(vs_rxd)", "i(vs_rxk)", "i(vs_rxc)",
     "v(padp)", "v(padn)", "v(rxp)", "v(rxn)", "v(rxcp)", "v(rxcn)",
     "v(xrx.dp)", "v(xrx.dn)", "v(xrx.ep)", "v(xrx.op)", "v(xrx.ck_e)", "v(xrx.ck_o)",
     "v(vdd_txd)", *[f"v(q{bit})" for bit in range(8)], "v(ck_word)",
-    "v(xrx.vdd_ckf)", "v(xrx.cp)", "v(xrx.cn)", "v(xrx.ck)", "v(xrx.ck16)", "v(xrx.ckd)",
+    "v(xclock_rx.cp)", "v(xclock_rx.cn)", "v(xclock_rx.ck)", "v(ck16)", "v(xrx.ckd)",
 ]
 SAVED_INSIDE = ["v(xtx.tailg)", "v(xtx.xdrv.hdr)"]
 
@@ -244,12 +244,17 @@ def controls(plan):
     t = plan.times
     release = [(t["release1"] + EN_DELAY, 1), (t["gate"] + EN_DELAY, 0)] if plan.first_bits else []
     refresh = [(t["refresh_on"], 1), (t["refresh_off"], 0)] if plan.refresh else []
-    return {
+    enables = {
         "tx_en": [(0.0, 1), (t["off"], 0), *refresh, (t["wake"], 1)],
         "tx_en_b": [(0.0, 0), (t["off"], 1), *[(moment, 1 - level) for moment, level in refresh], (t["wake"], 0)],
         "ck_en": [(0.0, 0), *release, (t["release2"] + EN_DELAY, 1)],
         "rx_en": [(0.0, 0), (RX_START, 1), (t["off"], 0), (t["rx_on"], 1)],
     }
+
+    # the group's clock enables come from sources of their own, on the data lane's time line here
+    for clock, data in (("clock_tx_en", "tx_en"), ("clock_tx_en_b", "tx_en_b"), ("clock_rx_en", "rx_en")):
+        enables[clock] = list(enables[data])
+    return enables
 
 
 def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
@@ -258,11 +263,14 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
              f".include {spice.ROOT}/channel/supply.sp"]
 
     # supplies, with fifteen neighbour lanes drawing what the simulated data lane draws
+    # The receive die has three pins: the data lane (vs_rxd), the lane's deskew line and splitter
+    # (vs_rxk) and the group's clock part (vs_rxc). Sixteen lines and splitters start at once.
     lines += [
         "vboard_tx board_tx 0 {vdd}", "xpkg_tx board_tx die_tx 0 pkg_supply",
         "vs_txd die_tx vdd_txd 0", "vs_txc die_tx vdd_txc 0", "fnb_tx die_tx 0 vs_txd 15",
         "vboard_rx board_rx 0 {vdd}", "xpkg_rx board_rx die_rx 0 pkg_supply",
-        "vs_rxd die_rx vdd_rxd 0", "vs_rxc die_rx vdd_rxc 0", "fnb_rx die_rx 0 vs_rxd 15",
+        "vs_rxd die_rx vdd_rxd 0", "vs_rxk die_rx vdd_rxk 0", "vs_rxc die_rx vdd_rxc 0",
+        "fnb_rx die_rx 0 vs_rxd 15", "fnb_rxk die_rx 0 vs_rxk 15",
     ]
 
     # bench phases
@@ -283,7 +291,8 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
 
     # transmitter
     data_in = " ".join(f"d{line}" for line in range(8))
-    lines.append(f"xtx {data_in} ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckpadp ckpadn vdd_txd vdd_txc 0 lane_tx")
+    lines.append(f"xtx {data_in} ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckq ckqb vdd_txd 0 lane_tx")
+    lines.append("xclock_tx ckq ckqb ck_en clock_tx_en clock_tx_en_b ckpadp ckpadn vdd_txc 0 clock_tx")
 
     # channels: data lane and clock lane each between two neighbour pairs
     vcm = 0.75 * vdd
@@ -296,10 +305,11 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
 
     # receiver, with the fifteen other lanes' deskew inputs and the group wire on the distribution
     trims = " ".join(f"te{bit}" for bit in range(7)) + " " + " ".join(f"to{bit}" for bit in range(7))
-    rest = (" ".join(f"dcc{bit}" for bit in range(4)) + " " + " ".join(f"sk{bit}" for bit in range(6)) + " "
-            + " ".join(f"dcl{bit}" for bit in range(5)))
+    rest = " ".join(f"sk{bit}" for bit in range(6)) + " " + " ".join(f"dcl{bit}" for bit in range(5))
     words = " ".join(f"q{bit}" for bit in range(8))
-    lines.append(f"xrx rxp rxn rxcp rxcn rx_en {trims} {rest} {words} ck_word ck16 vdd_rxd vdd_rxc 0 lane_rx")
+    duty = " ".join(f"dcc{bit}" for bit in range(4))
+    lines.append(f"xclock_rx rxcp rxcn clock_rx_en {duty} ck16 vdd_rxc 0 clock_rx")
+    lines.append(f"xrx rxp rxn rx_en {trims} {rest} {words} ck_word ck16 vdd_rxd vdd_rxk 0 lane_rx")
     lines.append(f"cload16 ck16 0 {{{DIST_LOAD}*cscale}}")
     for bit in range(8):
         lines.append(f"cq{bit} q{bit} 0 1f")
@@ -314,7 +324,7 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
     # The loops' reservoirs start near the settled tail gate. Without this guess the 2 dB lane's
     # first run at tt lost its operating point in gmin and source stepping.
     reservoir = f"{0.59 * vdd:.4g}"
-    lines.append(f".nodeset v(xtx.xcm.reservoir)={reservoir} v(xtx.xcmc.reservoir)={reservoir}")
+    lines.append(f".nodeset v(xtx.xcm.reservoir)={reservoir} v(xclock_tx.xcmc.reservoir)={reservoir}")
     lines += [f".options {step.options()} rshunt=1e9",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
@@ -480,7 +490,8 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     return figures, seen
 
 
-SUPPLIES = (("v(die_tx)", "i(vs_txd)"), ("v(die_tx)", "i(vs_txc)"), ("v(die_rx)", "i(vs_rxd)"), ("v(die_rx)", "i(vs_rxc)"))
+SUPPLIES = (("v(die_tx)", "i(vs_txd)"), ("v(die_tx)", "i(vs_txc)"), ("v(die_rx)", "i(vs_rxd)"), ("v(die_rx)", "i(vs_rxk)"),
+            ("v(die_rx)", "i(vs_rxc)"))
 HEADER_NODE = "v(xtx.xdrv.hdr)"
 REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "lane_group.sv"
 

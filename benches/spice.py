@@ -24,7 +24,7 @@ LEAVES = [
     "rx_term", "preamp", "strongarm", "trim_dac", "cml2cmos", "clk_dist",
     "deskew_line", "clk_buf", "dff_static", "dff_tspc", "clk_park_gate", "clk_park_pair",
 ]
-LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx"]
+LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx", "clock_tx", "clock_rx"]
 
 # Device wrappers with junction geometry, cells of their own in signoff/lane.toml
 DEVICES = ANALOG / "devices.sp"

@@ -1,4 +1,4 @@
-"""The clock driver's park pair: sizes, wiring into lane_tx, and the park gate's release."""
+"""The clock driver's park pair: sizes, wiring into clock_tx, and the park gate's release."""
 
 import math
 import re
@@ -34,7 +34,7 @@ def test_predriver_default_size_keeps_its_fins():
 
 
 def test_park_predriver_has_whole_fins():
-    size = float(re.search(r"(?m)^xprep .* predriver size=(\S+)", (ROOT / "analog/lane_tx.sp").read_text()).group(1))
+    size = float(re.search(r"(?m)^xprep .* predriver size=(\S+)", (ROOT / "analog/clock_tx.sp").read_text()).group(1))
     for name, count in fins("analog/predriver.sp", size=size).items():
         assert count == int(count) and count >= 1, name
 
@@ -55,8 +55,17 @@ def test_lane_tx_ports_are_the_lane_bench_instance():
     assert ports[8:11] == ["ck2_in", "ck4_in", "ck8_in"] and ports[11] == "ck_en"
 
 
+def test_clock_tx_ports_are_the_lane_bench_instance():
+    text = (ROOT / "analog/clock_tx.sp").read_text()
+    ports = re.search(r"(?m)^\.subckt clock_tx (.*)$", text).group(1).split()
+    bench = (ROOT / "benches/lane.py").read_text()
+    instance = re.search(r'"xclock_tx (.*) clock_tx"', bench).group(1).split()
+    assert len(ports) == len(instance)
+    assert dict(zip(ports, instance))["clock_tx_en"] == "clock_tx_en"
+
+
 def test_park_chain_shares_the_clock_driver_pads_and_tail_gate():
-    text = (ROOT / "analog/lane_tx.sp").read_text()
+    text = (ROOT / "analog/clock_tx.sp").read_text()
     driver = re.search(r"(?m)^xdrvc (.*) cml_driver$", text).group(1).split()
     park = re.search(r"(?m)^xpark (.*) clk_park_pair$", text).group(1).split()
     assert park[2:5] == driver[2:5]

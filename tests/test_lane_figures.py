@@ -1,5 +1,6 @@
 """Known-answer and bad-input tests of the lane bench's figures on synthetic waveforms."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -331,7 +332,7 @@ def test_driver_figures_rejects():
 
 # supply_figures
 
-ACTIVE_MA = {"i(vs_txd)": 4.0, "i(vs_txc)": 1.0, "i(vs_rxd)": 2.0, "i(vs_rxc)": 1.5}
+ACTIVE_MA = {"i(vs_txd)": 4.0, "i(vs_txc)": 1.0, "i(vs_rxd)": 2.0, "i(vs_rxk)": 0.5, "i(vs_rxc)": 1.5}
 
 
 def supply_plan(bits=48):
@@ -364,15 +365,15 @@ def test_supply_figures_worst_of_each_pair(running_ua, parked_ua, tx_dip, rx_dip
     assert figures["droop_tx_mv"] == pytest.approx(1e3 * tx_dip)
     assert figures["droop_rx_mv"] == pytest.approx(1e3 * rx_dip)
     assert figures["droop_mv"] == pytest.approx(30.0)
-    watts = 1e-3 * (0.69 * (4.0 + 1.0) + 0.68 * (2.0 + 1.5))
+    watts = 1e-3 * (0.69 * (4.0 + 1.0) + 0.68 * (2.0 + 0.5 + 1.5))
     assert figures["energy_pj"] == pytest.approx(1e12 * watts / lane.RATE)
-    assert figures["active_ma"] == pytest.approx(8.5)
+    assert figures["active_ma"] == pytest.approx(9.0)
     assert figures["idle_ua"] == pytest.approx(running_ua)
     assert figures["idle_parked_ua"] == pytest.approx(parked_ua)
     # refresh: the transmit supplies' 5 mA at the settle's end for 0.2% of the time
     assert figures["refresh_ma"] == pytest.approx(5.0)
     assert figures["idle_refresh_ua"] == pytest.approx(10.0)
-    assert figures["idle_pct"] == pytest.approx(100 * 70e-6 / 8.5e-3)
+    assert figures["idle_pct"] == pytest.approx(100 * 70e-6 / 9.0e-3)
 
 
 def test_register_defaults_and_refresh_duty(tmp_path):
@@ -405,6 +406,7 @@ def test_supply_figures_rejects():
     short = supply_plan(bits=16)
     garbled = nan_after(wave, "v(die_rx)", plan.times["wake"] + 1e-9)
     check_rejects(lane.supply_figures, [(KeyError, (without(wave, "i(vs_rxc)"), plan, VDD)),
+                                        (KeyError, (without(wave, "i(vs_rxk)"), plan, VDD)),
                                         (ValueError, (garbled, plan, VDD)),
                                         (ValueError, (supply_wave(short, 60.0, 40.0, 0.03, 0.02), short, VDD))])
 
@@ -778,5 +780,22 @@ def test_refresh_plan():
     # no refresh: no refresh segment, one enable
     plain = lane.Plan(180e-12, settle=100e-9, idle=3e-6)
     assert "refresh_on" not in plain.times and len(lane.controls(plain)["tx_en"]) == 3
+
+
+def test_clock_enables_are_sources_of_their_own():
+    plan = lane.Plan(180e-12, settle=100e-9, idle=3e-6, refresh=2e-6)
+    enables = lane.controls(plan)
+    for clock, data in (("clock_tx_en", "tx_en"), ("clock_tx_en_b", "tx_en_b"), ("clock_rx_en", "rx_en")):
+        assert enables[clock] == enables[data] and enables[clock] is not enables[data]
+    short = supply_plan()
+    stream = lane.Stream(0x7F, int(short.times["end"] / UI) + 64)
+    deck = lane.lane_deck(short, "long", lane.code_levels(64, 64, 7, 13, 16), VDD, stream, lane.SAVED)
+    for name in ("clock_tx_en", "clock_tx_en_b", "clock_rx_en"):
+        assert re.search(rf"(?m)^v{name}_s {name}_s 0 pwl", deck) and re.search(rf"(?m)^r{name} {name}_s {name} ", deck)
+    # the data lane's enables never reach the clock levels
+    clock_tx = re.search(r"(?m)^xclock_tx (.*) clock_tx$", deck).group(1).split()
+    clock_rx = re.search(r"(?m)^xclock_rx (.*) clock_rx$", deck).group(1).split()
+    assert {"tx_en", "tx_en_b", "rx_en"}.isdisjoint(clock_tx + clock_rx)
+    assert "clock_tx_en" in clock_tx and "clock_rx_en" in clock_rx
     with pytest.raises(ValueError):
         lane.Plan(180e-12, settle=100e-9, idle=2.5e-6, refresh=2e-6)

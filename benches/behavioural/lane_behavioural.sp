@@ -11,7 +11,7 @@ cs q vss 1f
 .ends beh_flop
 
 .subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7
-+ ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckpadp ckpadn vdd vdd_clk vss
++ ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckq ckqb vdd vss
 * gated phases park high
 bg2 g2 vss v = v(ck_en) > v(vdd)/2 ? v(ck2_in) : v(vdd)
 bg4 g4 vss v = v(ck_en) > v(vdd)/2 ? v(ck4_in) : v(vdd)
@@ -37,37 +37,46 @@ bdp dpo vss v = 0.75*v(vdd) + 0.15*v(spf)
 bdn dno vss v = 0.75*v(vdd) - 0.15*v(spf)
 rdp dpo padp 50
 rdn dno padn 50
-bck ck vss v = v(g8) > v(vdd)/2 ? 1 : -1
-rck ck ckf 1
-cck ckf vss 8p
-bcp cpo vss v = 0.75*v(vdd) + 0.15*v(ckf)*(v(tx_en) > v(vdd)/2 ? 1 : 0)
-bcn cno vss v = 0.75*v(vdd) - 0.15*v(ckf)*(v(tx_en) > v(vdd)/2 ? 1 : 0)
-rcp cpo ckpadp 50
-rcn cno ckpadn 50
+* forwarded clock replica for the group's clock lane
+bckq ckq vss v = v(g8)
+bckqb ckqb vss v = v(vdd) - v(g8)
 .ends lane_tx
 
-.subckt lane_rx padp padn ckpadp ckpadn rx_en
-+ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 dcc0 dcc1 dcc2 dcc3
+.subckt clock_tx ckq ckqb ck_en clock_tx_en clock_tx_en_b ckpadp ckpadn vdd vss
+bck ck vss v = v(ckq) > v(vdd)/2 ? 1 : -1
+rck ck ckf 1
+cck ckf vss 8p
+bcp cpo vss v = 0.75*v(vdd) + 0.15*v(ckf)*(v(clock_tx_en) > v(vdd)/2 ? 1 : 0)
+bcn cno vss v = 0.75*v(vdd) - 0.15*v(ckf)*(v(clock_tx_en) > v(vdd)/2 ? 1 : 0)
+rcp cpo ckpadp 50
+rcn cno ckpadn 50
+.ends clock_tx
+
+.subckt clock_rx ckpadp ckpadn clock_rx_en dcc0 dcc1 dcc2 dcc3 ck16 vdd vss
+rtcp ckpadp cct 50
+rtcn ckpadn cct 50
+ccct cct vss 2p
+bgc ci vss v = 2*(v(ckpadp) - v(ckpadn))
+rgc ci cf 1k
+cgc cf vss {1/(2*3.14159*12g*1k)}
+* ideal comparator, ck16 parked low while disabled
+bcl ck16 vss v = v(clock_rx_en) > v(vdd)/2 && v(cf) > 0 ? v(vdd) : 0
+.ends clock_rx
+
+.subckt lane_rx padp padn rx_en
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6
 + sk0 sk1 sk2 sk3 sk4 sk5 dcl0 dcl1 dcl2 dcl3 dcl4 q0 q1 q2 q3 q4 q5 q6 q7 ck_word ck16 vdd vdd_clk vss
 rtp padp ct 50
 rtn padn ct 50
 cct ct vss 2p
-rtcp ckpadp cct 50
-rtcn ckpadn cct 50
-ccct cct vss 2p
 * linear preamps, gain 2 with a 12 GHz pole, output CM 0.5 V
 bgd di vss v = 2*(v(padp) - v(padn))
 rgd di df 1k
 cgd df vss {1/(2*3.14159*12g*1k)}
 bdp dp vss v = 0.5 + v(df)/2
 bdn dn vss v = 0.5 - v(df)/2
-bgc ci vss v = 2*(v(ckpadp) - v(ckpadn))
-rgc ci cf 1k
-cgc cf vss {1/(2*3.14159*12g*1k)}
-bcp cp vss v = 0.5 + v(cf)/2
-bcn cn vss v = 0.5 - v(cf)/2
-* ideal clock path, half a UI of delay so the slicers sample the eye centre
-bcl ckl vss v = v(cp) > v(cn) ? v(vdd) : 0
+* ideal lane clock, half a UI of delay so the slicers sample the eye centre
+bcl ckl vss v = v(ck16)
 tdelay ckl vss ckdel vss z0=50 td=31.25p
 rdel ckdel vss 50
 rsrc ckl vss 1meg
