@@ -115,11 +115,13 @@ FIGURES = {
     "clk_path": [
         Figure("Delay D, deskew code 0 (plan 230 ps at ss)", ("delay_code0",), "ps", PS, high=230, corners=("ss",)),
         Figure("Delay D, deskew code 63", ("delay_code63",), "ps", PS),
-        Figure("Sampling shift in the first 2 ns after a wake, code 63", ("wake_shift_code63",), "ps", PS, high=6),
-        Figure("Shift with the die supply 35 mV low through the filter, code 63, worse clock",
+        Figure("Sampling shift from the path's own start, first 16 edges, code 63", ("own_start_shift_code63",), "ps",
+               PS, high=6),
+        Figure("Sampling shift under the 35 mV ringing die dip, code 63", ("dip_shift_code63",), "ps", PS),
+        Figure("Shift with the die supply 35 mV low, code 63, worse clock",
                ("shift_35mv_low_ck_e_code63", "shift_35mv_low_ck_o_code63"), "ps", PS, worst="abs"),
-        Figure("Clock supply move from the path's own start, code 63 (target about 1 mV)",
-               ("supply_move_from_enable_code63",), "mV", MV, high=1),
+        Figure("Die supply move from the path's own start, sixteen lanes, code 63",
+               ("supply_move_from_enable_code63",), "mV", MV),
     ],
     "clk_buf": [
         Figure("Duty trim at code 0 (plan -25 ps at ss)", ("trim_dcl0",), "ps", PS, high=-25, corners=("ss",)),

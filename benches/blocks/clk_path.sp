@@ -1,6 +1,6 @@
-* clk_path: cml2cmos, clk_dist with fifteen lanes of load, one deskew line and clk_buf on an RC-filtered supply
+* clk_path: cml2cmos, clk_dist with fifteen lanes of load, one deskew line and clk_buf on the receive die supply
 
-.param amp=0.146 code=0 dcl=16 vdie=vdd dip=0 wake=0 filter_r=1.2 filter_c=1.8n
+.param amp=0.146 code=0 dcl=16 vboard=vdd dip=0 stiff=1
 .param t_en=50p t_clk=650p
 
 
@@ -10,18 +10,30 @@
 .options rshunt=1e8
 
 * supplies
-* The die supply takes the wake dip, a 460 MHz ring from the package inductance and the
-* on-die capacitor whose first trough is 35 mV deep.
+* The board feeds the receive die through the package model of channel/supply.sp, and the path
+* sits on the die with no series element. stiff=1 pins the die to the board through 1 mohm for
+* the settled runs. Vdip adds the stress of a wake dip at the die, a 460 MHz ring from the package
+* inductance and the on-die capacitor whose first trough is 35 mV deep.
 Vdd vdd 0 {vdd}
-Vdie vdie 0 sin({vdie} {dip} 460meg {t_en} 375meg 180)
-Rflt vdie vdd_ckf {(wake*filter_r + (1 - wake)*1m)*rscale}
-Cflt vdd_ckf 0 {filter_c*cscale}
-Iprobe 0 r_probe 1
-Rprobe r_probe 0 {filter_r*rscale}
-Vs_c2c vdd_ckf vdd_c2c 0
-Vs_dist vdd_ckf vdd_dist 0
-Vs_dsk vdd_ckf vdd_dsk 0
-Vs_buf vdd_ckf vdd_buf 0
+Vboard board 0 {vboard}
+Rpackage board package 10m
+Lpackage package pkg_die 40p
+Rdecap pkg_die decap 20m
+Cdecap decap 0 3n
+Rstiff board pkg_die {(stiff*1m + (1 - stiff)*1g)*rscale}
+Vdip die pkg_die sin(0 {dip} 460meg {t_en} 375meg 180)
+
+* group part on the group's clock supply pin
+Vs_c2c die vdd_c2c 0
+Vs_dist die vdd_dist 0
+Vs_pre die vdd_pre 0
+
+* this lane's line and splitter on the lane's clock supply pin, and the fifteen other lanes'
+* drawing what this one draws, so sixteen start at once
+Vs_lane die vdd_lane 0
+Vs_dsk vdd_lane vdd_dsk 0
+Vs_buf vdd_lane vdd_buf 0
+Fothers die 0 Vs_lane 15
 
 * clock preamp output: 8 GHz, 146 mV differential peak on a 0.5 V common mode, 200 ohm per side
 * The clock is held at its parked level until t_clk, so the first edges through the path give
@@ -30,6 +42,16 @@ Vck_p sp 0 sin(0.5 {amp/2} 8g {t_clk} 0 90)
 Vck_n sn 0 sin(0.5 {-amp/2} 8g {t_clk} 0 90)
 Rsp sp inp {200*rscale}
 Rsn sn inn {200*rscale}
+
+* clock preamp and group reference, there only to load the clock supply
+Vpad_p pad_p 0 sin({0.75*vdd} {amp/2} 8g {t_clk} 0 90)
+Vpad_n pad_n 0 sin({0.75*vdd} {-amp/2} 8g {t_clk} 0 90)
+Xref_load vdd_pre vref vbias vdd_pre 0 ref_gen
+Xpre_load pad_p pad_n en pre_p pre_n vbias vdd_pre 0 preamp
+Cw_pre_p pre_p 0 {wire*cscale}
+Cw_pre_n pre_n 0 {wire*cscale}
+Cw_vbias vbias 0 {wire*cscale}
+Cw_vref vref 0 {wire*cscale}
 
 * enable through an inverter pair, long enough before the clock for the park to end
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+15p} {vdd})
@@ -97,11 +119,10 @@ Cw_ck_div ck_div 0 {wire*cscale}
 let t_en = 50p
 let t_clk = 650p
 let edges = 16
-let wake_e = vector(edges)*0
-let wake_o = vector(edges)*0
-let i_path = 0
+let ref_e = vector(edges)*0
+let ref_o = vector(edges)*0
 let vdd_now = 0
-let r_filter = 0
+let i_die = 0
 let settled = 0
 let ref0_e = 0
 let ref0_o = 0
@@ -111,28 +132,28 @@ let spacing16 = 0
 let trim_down = 0
 let trim_up = 0
 
-* runs: 0 and 1 quiet at codes 0 and 63, 2 and 3 with the path supply 35 mV low, 4 and 5 at
-* the splitter trim ends, 6 the settled filter level and 7 the wake through the filter, both
-* at code 63, and 8 the path's own start through the filter on a quiet die supply
-* The operating point is taken with en low, so in runs 7 and 8 the filtered supply starts
-* settled at the parked current before the path is enabled.
+* runs: 0 and 1 settled at codes 0 and 63, 2 and 3 with the board 35 mV low, 4 and 5 at the
+* splitter trim ends, all with the die pinned to the board. 6 is the settled reference at code 63
+* with the package's DC drop, 7 the path's own start through the package under the 35 mV ringing
+* dip, and 8 its own start through the package on a quiet board.
+* The operating point is taken with en low, so runs 7 and 8 start from the parked current.
 let run = 0
 while run < 9
   let code_now = 0
   let dcl_now = 16
-  let vdie_now = vdd_now
+  let vboard_now = vdd_now
   let dip_now = 0
-  let wake_now = 0
+  let stiff_now = 1
   let stop = 1.75n
   if run = 1
     let code_now = 63
   end
   if run = 2
-    let vdie_now = vdd_now - 0.035
+    let vboard_now = vdd_now - 0.035
   end
   if run = 3
     let code_now = 63
-    let vdie_now = vdd_now - 0.035
+    let vboard_now = vdd_now - 0.035
   end
   if run = 4
     let dcl_now = 0
@@ -142,26 +163,26 @@ while run < 9
   end
   if run = 6
     let code_now = 63
-    let vdie_now = settled
+    let vboard_now = settled
     let stop = 3.15n
   end
   if run = 7
     let code_now = 63
     let dip_now = 0.0425
-    let wake_now = 1
+    let stiff_now = 0
     let stop = 3.15n
   end
   if run = 8
     let code_now = 63
-    let wake_now = 1
+    let stiff_now = 0
     let stop = 3.15n
   end
   alterparam code=$&code_now
   alterparam dcl=$&dcl_now
   alterparam dip=$&dip_now
-  alterparam wake=$&wake_now
+  alterparam stiff=$&stiff_now
   if run > 1
-    alterparam vdie=$&vdie_now
+    alterparam vboard=$&vboard_now
   end
   reset
   tran 0.5p $&stop
@@ -182,8 +203,10 @@ while run < 9
   meas tran t_d_f4 when v(ckd)=$&half fall=1 td=$&t_d_r4
   meas tran i_c2c avg i(vs_c2c) from=1.2n to=1.575n
   meas tran i_dist avg i(vs_dist) from=1.2n to=1.575n
+  meas tran i_pre avg i(vs_pre) from=1.2n to=1.575n
   meas tran i_dsk avg i(vs_dsk) from=1.2n to=1.575n
   meas tran i_buf avg i(vs_buf) from=1.2n to=1.575n
+  meas tran i_all avg i(vdip) from=1.2n to=1.575n
   let delay_e = t_e_r4 - t_in_r4
   let delay_first_fall = t_e_f1 - t_in_f1
   let spacing = t_o_r4 - t_e_r4
@@ -192,7 +215,6 @@ while run < 9
 
   if run = 0
     let vdd_now = v(vdd)[0]
-    let r_filter = v(r_probe)[0]
     let ref0_e = t_e_r4
     let ref0_o = t_o_r4
     let spacing16 = spacing
@@ -218,14 +240,21 @@ while run < 9
     echo "delay_part_deskew_line_code0 = $&part_dsk"
     echo "delay_part_clk_buf = $&part_buf"
   end
+
+  * The die current comes through Vdip, so the settled reference takes the package's DC drop
   if run = 1
     let ref63_e = t_e_r4
     let ref63_o = t_o_r4
     let i_path = i_c2c + i_dist + i_dsk + i_buf
-    let settled = vdd_now - r_filter*i_path
+    let i_die = -i_all
+    let settled = vdd_now - 0.01*i_die
+    let i_lanes = 16*(i_dsk + i_buf)
     echo "delay_code63 = $&delay_e"
     echo "delay_first_fall_code63 = $&delay_first_fall"
     echo "current_path_code63 = $&i_path"
+    echo "current_preamp_and_reference = $&i_pre"
+    echo "current_sixteen_lines_and_splitters_code63 = $&i_lanes"
+    echo "current_die_code63 = $&i_die"
   end
   if run = 2
     let shift_e = t_e_r4 - ref0_e
@@ -250,47 +279,57 @@ while run < 9
     echo "trim_dcl31 = $&trim_up"
   end
 
-  * first sixteen rising edges of both slicer clocks, the settled reference taken away from
-  * the wake run
-  if run > 5 and run < 8
-    let sign = 1
-    if run = 6
-      let sign = -1
-    end
+  * first sixteen rising edges of both slicer clocks, each against the settled reference's
+  if run > 5
+    let shift_e = vector(edges)*0
+    let shift_o = vector(edges)*0
     let k = 0
     while k < edges
       let kk = k + 1
       meas tran t_e_k when v(ck_e)=$&half rise=$&kk td=$&t_e_f1
       meas tran t_o_k when v(ck_o)=$&half rise=$&kk td=$&t_clk
-      let wake_e[k] = wake_e[k] + sign*t_e_k
-      let wake_o[k] = wake_o[k] + sign*t_o_k
+      if run = 6
+        let ref_e[k] = t_e_k
+        let ref_o[k] = t_o_k
+      else
+        let shift_e[k] = t_e_k - ref_e[k]
+        let shift_o[k] = t_o_k - ref_o[k]
+      end
       let k = k + 1
+    end
+    let worst_e = maximum(abs(shift_e))
+    let worst_o = maximum(abs(shift_o))
+    let worst = worst_e
+    if worst_o > worst_e
+      let worst = worst_o
     end
   end
   if run = 6
-    echo "filter_settled_supply = $&settled"
+    echo "settled_supply = $&settled"
   end
   if run = 7
-    meas tran v_die_min min v(vdie) from=$&t_en to=$&stop
-    meas tran v_ckf_min min v(vdd_ckf) from=$&t_en to=$&stop
-    meas tran v_ckf_max max v(vdd_ckf) from=$&t_clk to=$&stop
+    meas tran v_die_min min v(die) from=$&t_en to=$&stop
     echo "die_supply_min = $&v_die_min"
-    echo "filter_supply_min = $&v_ckf_min"
-    echo "filter_supply_max_after_clock = $&v_ckf_max"
+    echo "dip_shift_ck_e_code63 = $&worst_e"
+    echo "dip_shift_ck_o_code63 = $&worst_o"
+    echo "dip_shift_code63 = $&worst"
   end
 
   * The path draws its bias from enable and switches from the first clock edge, and the first
   * bits are judged in the 2 ns after that edge.
   if run = 8
     let t_judged = t_clk + 2n
-    meas tran v_move_low min v(vdd_ckf) from=$&t_en to=$&t_judged
-    meas tran v_move_high max v(vdd_ckf) from=$&t_en to=$&t_judged
-    meas tran v_clock_low min v(vdd_ckf) from=$&t_clk to=$&t_judged
-    meas tran v_clock_high max v(vdd_ckf) from=$&t_clk to=$&t_judged
+    meas tran v_move_low min v(die) from=$&t_en to=$&t_judged
+    meas tran v_move_high max v(die) from=$&t_en to=$&t_judged
+    meas tran v_clock_low min v(die) from=$&t_clk to=$&t_judged
+    meas tran v_clock_high max v(die) from=$&t_clk to=$&t_judged
     let move_enable = v_move_high - v_move_low
     let move_clock = v_clock_high - v_clock_low
     echo "supply_move_from_enable_code63 = $&move_enable"
     echo "supply_move_first_2ns_code63 = $&move_clock"
+    echo "own_start_shift_ck_e_code63 = $&worst_e"
+    echo "own_start_shift_ck_o_code63 = $&worst_o"
+    echo "own_start_shift_code63 = $&worst"
   end
   setplot const
   destroy all
@@ -299,14 +338,4 @@ end
 
 let trim_step_mean = (trim_up - trim_down)/31
 echo "trim_step_mean = $&trim_step_mean"
-let wake_shift_ck_e = maximum(abs(wake_e))
-let wake_shift_ck_o = maximum(abs(wake_o))
-let wake_shift = maximum(abs(wake_e))
-if wake_shift_ck_o > wake_shift_ck_e
-  let wake_shift = wake_shift_ck_o
-end
-echo "wake_shift_ck_e_code63 = $&wake_shift_ck_e"
-echo "wake_shift_ck_o_code63 = $&wake_shift_ck_o"
-echo "wake_shift_code63 = $&wake_shift"
-echo "filter_r = $&r_filter"
 .endc
