@@ -232,11 +232,11 @@ def path_body(skew, dcc, dcl, amplitude, raw):
 * node gets a 100 Mohm leak for the operating point.
 .options rshunt=1e8
 
-* supplies, the path on lane_rx's clock filter
+* supplies, the path straight on the die supply as in clock_rx and lane_rx
 vdd vdd 0 {{vdd}}
 vdd_clk vdd_clk 0 {{vdd}}
 vvss vss 0 0
-{plant_figures.clock_filter()}
+{plant_figures.clock_supply()}
 xref vdd_clk vref vbias vdd_clk 0 ref_gen
 
 * forwarded clock, 50 ohm a side into the pads and the termination

@@ -56,13 +56,10 @@ DCC_TRIAL = 12
 DCL_TRIAL = 24
 
 
-def clock_filter():
-    """The receive clock path's supply filter as lane_rx draws it, from vdd_clk to vdd_ckf."""
-    lines = [line.split("$")[0].strip() for line in (spice.ANALOG / "lane_rx.sp").read_text().splitlines()
-             if line.split()[:1] and line.split()[0].lower() in ("rflt", "cflt")]
-    if len(lines) != 2:
-        raise ValueError(f"lane_rx.sp: {len(lines)} lines of the clock supply filter (Rflt, Cflt), expected two")
-    return "\n".join(lines)
+def clock_supply():
+    """The receive clock path's supply node vdd_ckf as clock_rx and lane_rx draw it: straight on the
+    die supply vdd_clk, through an ammeter only."""
+    return "vckf vdd_clk vdd_ckf 0"
 
 
 def skew_delay(corner, folder, code, amplitude, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
@@ -70,7 +67,7 @@ def skew_delay(corner, folder, code, amplitude, dcc=DCC_MIDDLE, duty=DCL_MIDDLE)
 
     The forwarded clock comes as the lane's pads see it: a sinusoid of the given differential
     amplitude at the pads, from 50 ohm a side into the pads and the termination, and the path
-    after the preamp runs on lane_rx's filtered supply.
+    runs on the die supply with no series element, as in the lane.
     """
     levels = code_levels(0, 0, dcc, code, duty)
     names = [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4)), *(f"dcl{bit}" for bit in range(5))]
@@ -78,7 +75,7 @@ def skew_delay(corner, folder, code, amplitude, dcc=DCC_MIDDLE, duty=DCL_MIDDLE)
     body = f"""
 vdd vdd 0 {{vdd}}
 vdd_clk vdd_clk 0 {{vdd}}
-{clock_filter()}
+{clock_supply()}
 xref vdd_clk vref vbias vdd_clk 0 ref_gen
 vsp sp 0 sin({{0.75*vdd}} {amplitude:.6g} 8g 0 0 0)
 vsn sn 0 sin({{0.75*vdd}} {amplitude:.6g} 8g 0 0 180)
@@ -96,8 +93,8 @@ xdist ck ckb ck16 vdd_ckf 0 clk_dist
 cload16 ck16 0 {{{DIST_LOAD}*cscale}}
 xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf 0 deskew_line
 xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf 0 clk_buf
-xse cp cn ck_e 0 0 ep en vdd 0 strongarm
-xso cp cn ck_o 0 0 op on vdd 0 strongarm
+xse cp cn ck_e 0 0 ep epn vdd 0 strongarm
+xso cp cn ck_o 0 0 op opn vdd 0 strongarm
 cdiv ck_div 0 5f
 .options rshunt=1e9
 .tran 0.5p 2.4n
