@@ -320,6 +320,34 @@ Clock supply pulled down by the path's own start
    path's start moves its supply 0.75, 0.67 and 0.97 mV at tt, ss and ff at code 63. The price is
    the capacitor, 1.8 nF a lane, against the 3 nF that serves a whole die's supply.
 
+A clock supply filter larger than the die's decoupling
+   That 1.2 ohm and 1.8 nF filter sat in every ``lane_rx``. At about 20 fF/um2 it is 0.09 mm2 of
+   MOS capacitance a lane, or 28.8 nF over sixteen lanes against the die's own 3 nF, and a filter
+   that also rejects the 460 MHz package ring needs about 2 ns, which nothing within the budget of
+   passives gives. We removed the filter. ``clock_rx`` now sits on the group's clock supply pin and
+   each lane's deskew line and clk_buf on the lane's own clock pin, both straight on the receive die
+   supply, so the path's start sees only the die's impedance. The ``clk_path`` deck starts the path
+   and sixteen lines and splitters together through the package model. At code 63 the die moves
+   1.8, 1.5 and 2.2 mV at tt, ss and ff, and the first sixteen sampling edges move 0.24, 0.30 and
+   0.20 ps. Under the 35 mV ringing dip they move 7.3, 9.8 and 4.9 ps (2.2 ps at tt behind the old
+   filter), but the lane's receive die dips only about 1 mV at a wake, so the dip stays a reported
+   stress. Local decoupling is not added, because 200 pF would not change the ring and the path's
+   own start already moves the instant by well under a picosecond.
+
+Clock lane on the data lane's enables
+   ``lane_tx`` ran the clock driver, its loop and the park pair on ``tx_en``, and ``lane_rx`` ran
+   the clock preamp and cml2cmos on ``rx_en``. CAL turns the data drivers off and keeps the clock
+   on, so as drawn no clock was forwarded in CAL, and disabling the lane that hosted the clock
+   receiver stopped the group's clock. The clock lane is now a level of its own on each die,
+   ``clock_tx`` and ``clock_rx``, on ``clock_tx_en`` and ``clock_rx_en``. The 8 GHz replica stage
+   stays in the host lane's serialiser, because it runs on the group's gated ck8 and never on
+   ``tx_en``, and taking it out would need a second clock gate that moves the data tree's ck8 load.
+   Each of the four levels keeps its own reference, because the pad hold resistors return their
+   charge to vref at every gating and ``Cdec_ref`` is sized for one lane's pads. That costs one
+   more reference on each die (about 45 uA each at tt) in the idle figure. With the four levels
+   and the pads alone at tt (``benches/clock_cal.py``), CAL clocks both slicers with the data pads
+   0.015 mV apart, and with the data receiver off ck16 still runs at 8 GHz.
+
 Park timer nodes held by leakage
    At ss and 0 C the cml2cmos deck's operating point diverged to NaN on every node. With en low each
    of the park timer's six slow stages leaves one node between two off 80 nm devices, held only by
@@ -523,3 +551,8 @@ Edge flags from vector(n)
    In an ngspice control block vector(n) holds 0 to n-1, not zeros, so the clk_park deck's flag
    of rising gate crossings marked every crossing after the first as rising, and the falling
    skew had no edges to average. The flags now start from 0 * vector(n).
+
+Slicer output on the enable in the plant's clock runs
+   The plant's clock-path run wired the even slicer's second output to the enable net of the clock
+   preamp and cml2cmos. It now drives a net of its own. At tt, code 16 and a 75 mV clock the delays
+   to ck_e and ck_o moved by under 0.05 ps, so the plant's earlier figures stand.
