@@ -37,7 +37,7 @@ Cw_qb qb 0 {wire*cscale}
 Cw_ckq ckq 0 {wire*cscale}
 Cw_ckqb ckqb 0 {wire*cscale}
 
-* clock driver and park pair as in lane_tx
+* clock driver and park pair as in clock_tx
 Xprec ckq ckqb cgp cgn vdd_clk 0 predriver
 Xdrvc cgp cgn padp padn tailg hdr_en vdd_clk vss_main cml_driver
 Xparkg ckq ckqb ck_en ckp ckpb vdd_clk 0 clk_park_gate
