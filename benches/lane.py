@@ -263,14 +263,17 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
              f".include {spice.ROOT}/channel/supply.sp"]
 
     # supplies, with fifteen neighbour lanes drawing what the simulated data lane draws
-    # The receive die has three pins: the data lane (vs_rxd), the lane's deskew line and splitter
-    # (vs_rxk) and the group's clock part (vs_rxc). Sixteen lines and splitters start at once.
+    # The receive lane has two pins, its data (vs_rxd) and its deskew line and splitter (vs_rxk),
+    # and the group's clock part a third (vs_rxc), so sixteen lines and splitters start at once.
+    # The neighbours' lines and splitters are held out of the operating point and ramp in over
+    # the settle's first nanosecond. As a current-controlled source from the start they lost the
+    # operating point at tt and ff in gmin and source stepping, singular in the deskew line.
     lines += [
         "vboard_tx board_tx 0 {vdd}", "xpkg_tx board_tx die_tx 0 pkg_supply",
         "vs_txd die_tx vdd_txd 0", "vs_txc die_tx vdd_txc 0", "fnb_tx die_tx 0 vs_txd 15",
         "vboard_rx board_rx 0 {vdd}", "xpkg_rx board_rx die_rx 0 pkg_supply",
         "vs_rxd die_rx vdd_rxd 0", "vs_rxk die_rx vdd_rxk 0", "vs_rxc die_rx vdd_rxc 0",
-        "fnb_rx die_rx 0 vs_rxd 15", "fnb_rxk die_rx 0 vs_rxk 15",
+        "fnb_rx die_rx 0 vs_rxd 15", "bnb_rxk die_rx 0 i=15*i(vs_rxk)*min(time/1e-9, 1)",
     ]
 
     # bench phases

@@ -60,7 +60,10 @@ bgc ci vss v = 2*(v(ckpadp) - v(ckpadn))
 rgc ci cf 1k
 cgc cf vss {1/(2*3.14159*12g*1k)}
 * ideal comparator, ck16 parked low while disabled
-bcl ck16 vss v = v(clock_rx_en) > v(vdd)/2 && v(cf) > 0 ? v(vdd) : 0
+* It drives ck16 through 50 ohm, because a switched source straight onto the group's load
+* capacitance stalled the transient at the enable.
+bcl ckc vss v = v(clock_rx_en) > v(vdd)/2 && v(cf) > 0 ? v(vdd) : 0
+rck ckc ck16 50
 .ends clock_rx
 
 .subckt lane_rx padp padn rx_en
