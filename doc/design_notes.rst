@@ -465,6 +465,15 @@ CI on eight cores
    first and their plant next. CI starts every bench at once and the slots keep the simulators to
    the cores. The logic bench's seven cases, which ran one after another, now run side by side.
 
+Operating point lost with the neighbours' clock pins
+   Once the deskew line and clk_buf moved onto the lane's own clock pin, the fifteen other lanes'
+   lines and splitters were first a current-controlled source on that pin's ammeter. The second
+   tt run (its data lines start from other levels) and the first ff run then lost the transient's
+   operating point in gmin and source stepping, singular in the deskew line's devices, while a
+   plain ``op`` of the same deck converged. The neighbours' share is now a behavioural source held
+   at zero in the operating point and ramped in over the settle's first nanosecond, and both runs
+   start at tt, ss and ff with the last CI's tt codes.
+
 Model
 -----
 
@@ -556,3 +565,9 @@ Slicer output on the enable in the plant's clock runs
    The plant's clock-path run wired the even slicer's second output to the enable net of the clock
    preamp and cml2cmos. It now drives a net of its own. At tt, code 16 and a 75 mV clock the delays
    to ck_e and ck_o moved by under 0.05 ps, so the plant's earlier figures stand.
+
+Behavioural clock stalled at the enable
+   With the clock lane split out, the behavioural ``clock_rx`` first drove ck16 from a switched
+   source straight onto the group's load capacitance, and the transient stopped advancing after
+   the receive enable. The comparator now drives ck16 through 50 ohm, and the deck runs a 20 ns
+   settle in 0.3 s.
