@@ -344,7 +344,8 @@ Clock lane on the data lane's enables
    ``tx_en``, and taking it out would need a second clock gate that moves the data tree's ck8 load.
    Each of the four levels keeps its own reference, because the pad hold resistors return their
    charge to vref at every gating and ``Cdec_ref`` is sized for one lane's pads. That costs one
-   more reference on each die (about 45 uA each at tt) in the idle figure. With the four levels
+   more reference on each die in the idle figure, which went from 0.98 to 1.56% in the tt lane
+   (``benches/lane.py --channel long --corner tt --codes 64,64,7,13,16``). With the four levels
    and the pads alone at tt (``benches/clock_cal.py``), CAL clocks both slicers with the data pads
    0.015 mV apart, and with the data receiver off ck16 still runs at 8 GHz.
 
