@@ -865,6 +865,8 @@ def behavioural(args, folder):
     spice.run_timed(text, folder, "lane", [], windows=plan.windows, clamp=plan.clamp)
     wave = spice.read_raw(folder / "lane.raw")
     t = plan.times
+    # ngspice stops a hair short of the final time, as in the transistor runs
+    t["end"] = min(t["end"], float(wave["time"][-1]))
     figures, _ = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"], words=False)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
