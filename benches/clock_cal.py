@@ -16,7 +16,7 @@ from plant_figures import DIST_LOAD, code_levels, code_ties  # noqa: E402
 UI = 62.5e-12
 T8, T4, T2 = 2 * UI, 4 * UI, 8 * UI
 
-# the last CI's codes at tt: trims as register words, dcc, skew, duty
+# codes that the logic set for the tt lane: trims as register words, dcc, skew, duty
 CODES = {"trim_even": 64, "trim_odd": 64, "dcc": 7, "skew": 13, "duty": 16}
 
 # Time line. The receivers start disabled, so the operating point finds cml2cmos parked, and the

@@ -492,7 +492,7 @@ Operating point lost with the neighbours' clock pins
    operating point in gmin and source stepping, singular in the deskew line's devices, while a
    plain ``op`` of the same deck converged. The neighbours' share is now a behavioural source held
    at zero in the operating point and ramped in over the settle's first nanosecond, and both runs
-   start at tt, ss and ff with the last CI's tt codes.
+   start at tt, ss and ff with the codes that the logic set for the tt lane (64, 64, 7, 13, 16).
 
 Model
 -----

@@ -416,3 +416,74 @@ now.
      - ``make lane-step`` at tt and ss, recorded in ``doc/attempts/lane_step_check.rst``: at
        ``trtol`` 14 the bench's control takes the reference's 72 decisions with the eye within
        0.31 and 0.88 mV. The lane prints ``run0_first_burst_first_bit_ui``.
+
+Review of the clock rework and the cost of CI
+---------------------------------------------
+
+The lane with junction capacitance, the reworked receive clock path and the comparisons that fit
+nothing was read as netlists, logic and figures, and run: a clean-clone CI of commit 9ce85ff on
+8 cores, the tt lane's wake waveforms, and the statistical eye against an estimate kept outside
+the project. These cases changed the plan, and the last column says what covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The receive clock supply filter (1.2 ohm and 1.8 nF in every ``lane_rx``) was 0.09 mm2 of
+       MOS capacitance a lane, 28.8 nF over sixteen lanes against the die's own 3 nF, and its bench
+       loaded it with one lane's deskew line while sixteen start on it.
+     - high
+     - The filter is removed. ``clock_rx`` sits on the group's clock supply pin and each lane's
+       deskew line and clk_buf on the lane's own clock pin, both on the receive die supply, and
+       the benches start sixteen lines and splitters on it together.
+     - ``tests/test_passives.py`` sums each level at nominal passives (data lane 13.3 pF against
+       50, the group's clock parts 13.1 pF against 200) and fails on the planted
+       ``tests/cases/lane_rx_old_filter.patch`` (1 806 pF). The ``clk_path`` deck at tt, ss and ff
+       prints the die's own-start move and the sampling shift under the 35 mV dip, and the lane
+       prints ``sampling_shift_ui`` and ``pad_clock_shift_ui`` at every corner (README).
+   * - N2
+     - The clock path's delay drifts 16 to 34 ps over temperature after training, and nothing
+       re-centres it.
+     - high
+     - A re-centring pass of the deskew engine in a scheduled training slot.
+     - None yet. It comes with the re-centring pass after the datasheet, with a lane run at ss
+       105 C on codes trained at ss 0 C and a logic bench case with a drifting plant.
+   * - N3
+     - The group's clock parts ran on a data lane's enables, so CAL had no forwarded clock and a
+       disabled host lane stopped the group's clock.
+     - high
+     - The clock lane is its own level on each die, ``clock_tx`` and ``clock_rx``, on
+       ``clock_tx_en`` and the logic's new ``clock_rx_en``.
+     - ``benches/clock_cal.py --corner tt``: in CAL both slicers clocked at 125.0 ps with the
+       data pads 0.015 mV apart, and with the data lane's ``rx_en`` low ck16 still runs at
+       8 GHz. The reset test and every logic bench case judge ``clock_rx_en`` by mode, and the
+       planted ``clock_receiver_from_lane0.patch`` fails ``case_disabled``.
+   * - N4
+     - The held tail gate drifts up to 21.4 mV over the 1 ms default hold at ff, 0.735 V and
+       105 C, because the guard buffer's offset sits across the off switches.
+     - high
+     - A hold circuit that leaks about twenty times less across the guard's offset, and the
+       hold limit from the worst of the eight seeds at that corner.
+     - None yet. It comes with the hold and sampling-phase work: the guard-seed run at ff,
+       0.735 V and 105 C over the whole hold, and the idle figure at the new default.
+   * - N5
+     - The clean-clone CI used 270 CPU minutes, about 135 minutes on two cores against CI's 120.
+     - high
+     - CI at most 180 CPU minutes now and 210 with the flow and every fault: one lane run a
+       corner with a 72 UI first burst, the 2 dB lane without one, the slicer bench on paired
+       ramps, and slots that start the longest chains first.
+     - ``.ci/run`` prints its CPU minutes and each bench's, recorded in
+       ``doc/attempts/lane_cost.rst``.
+   * - N6
+     - At ss the lane samples about 10 ps after the best phase of its own eye, and the model
+       read where the codes sample differs from the lane by 63%.
+     - medium
+     - The plant must reproduce the lane's settled instant within 3 ps at every corner.
+     - None yet. ``lane_settled_phase`` stays in ``signoff/pending``, and the hold and
+       sampling-phase work brings its part-by-part search.

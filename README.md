@@ -9,11 +9,19 @@ schematic netlists with estimated wire loads.
 
 ```
 die A                                                                          die B
+lane_tx                                                                        lane_rx
 16:8 logic -> 8:1 latch-mux tree -> predriver -> CML driver =pads= stripline =pads= term -> preamp -> 2 StrongARM -> 1:8 deser
 bench 2/4/8 GHz -> clock gates --^  (q, qb)       cm_loop (hold, restore)                    trim DACs ^        ^ /2 /4
-                   replica 2:1 -> predriver -> CML driver =pads= stripline =pads= term -> preamp -> cml2cmos -> clk_dist -> deskew line -> clk_buf (splitter, duty trim)
-                                                                                                 '-- RC-filtered clock supply --'
+                   replica 2:1 --.                                                                   deskew line -> clk_buf (splitter, duty trim)
+clock_tx                         v                                             clock_rx               ^ ck16 to sixteen lanes
+                   predriver -> CML driver, park pair =pads= stripline =pads= term -> preamp -> cml2cmos -> clk_dist
 ```
+
+The group's forwarded clock is a lane of its own on each die (`clock_tx`, `clock_rx`), enabled by
+the logic's `clock_tx_en` and `clock_rx_en`, so a data lane that is off, disabled or in FAULT
+never stops it, and CAL runs it with the data drivers off. The receive clock path runs straight on
+the receive die supply: `clock_rx` on the group's clock pin and each lane's deskew line and clk_buf
+on the lane's own clock pin.
 
 ## Results
 
@@ -208,7 +216,7 @@ with saturating error counters, an asynchronous FIFO from each forwarded word cl
 mode sequencer (OFF, SETTLE, CAL, TRAIN, IDLE, ACTIVE, REFRESH), and one offset-calibration
 engine and one deskew engine shared by the lanes with a fixed budget per lane. `doc/logic.rst`
 gives the design, the mode table, every register field and the bench cases. Yosys maps the
-sixteen-lane group to 26 945 generic cells, 7 216 of them flip-flops.
+sixteen-lane group to 27 560 generic cells, 7 251 of them flip-flops.
 
 The register port is synchronous to the core clock. Lane `n` has its four registers at
 `0x40 + 4n` onwards.
@@ -231,19 +239,27 @@ The register port is synchronous to the core clock. Lane `n` has its four regist
 | 0x42 + 4n | LANE_SKEW | RO | deskew code and duty trim |
 | 0x43 + 4n | LANE_ERRORS | RO | checker flags, saturating |
 
+The group's clock receiver has its own enable, `clock_rx_en`, on in SETTLE, CAL, TRAIN and ACTIVE
+whatever the lanes' enables and faults, and it leaves the logic on the same edge as the lanes'
+`rx_en`.
+
 The logic bench closes the calibration and training loops around a lane plant in `tb/plant.py`
-whose figures are typed from the block decks at tt. The same plant built from measured figures
+whose figures are typed from the block decks at tt. The plant's slicers get no clock and give no
+decisions while `clock_rx_en` is low. The same plant built from measured figures
 (`LanePlant.from_figures`) gives the codes of the lane and slicer benches. Its ten cocotb cases cover normal
 calibration and training of sixteen lanes, a lane beyond the trim range, a lane that never
 settles, a lane disabled during CAL and during TRAIN, a burst request at the first, middle and
 last cycle of REFRESH, short bursts against the hold timer, the shared dcc trained once for the
 group, a burst past the mode counter's saturation, a restart and a PRBS order change with the
 checkers armed, and run cleared during TRAIN. A plain Icarus reset test fails on any unknown
-output, bursts from IDLE and reads a FIFO overflow through its synchroniser. The ten cases run
-side by side. `python3 benches/logic.py` with two simulator slots printed `failures = 0` and
-`unknown_outputs = 0` in 2 minutes of wall time. Two planted mutants in `tests/cases/logic_mutants/`
-(a late clock release at the end of REFRESH, a FAULT lane's receiver left on) are caught by the
-bench (`tests/test_logic_mutants.py`). The logic's fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration
+output, bursts from IDLE, reads a FIFO overflow through its synchroniser and holds `clock_rx_en`
+to the mode table in every cycle. Every case judges `clock_rx_en` by mode in every cycle, and two
+of them take lane 0 out (disabled, or saturated into FAULT) while the clock receiver must stay on.
+The ten cases run side by side. `python3 benches/logic.py` with three simulator slots printed
+`failures = 0` and `unknown_outputs = 0` in 4 CPU minutes. Three planted mutants in
+`tests/cases/logic_mutants/` (a late clock release at the end of REFRESH, a FAULT lane's receiver
+left on, the clock receiver taken from lane 0's `rx_en`) are caught by the bench
+(`tests/test_logic_mutants.py`). The logic's fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration
 time-out counted from CAL entry) is caught by the same bench when applied to a copy
 (`failures = 1`, `benches/logic.py` run by hand on a patched copy). The flow has not been run on
 this logic.
@@ -263,9 +279,14 @@ its table of figures, and `make lane-short` does the same over the 2 dB channel.
 compares a first burst at the lane's step control with a 0.5 ps clamp. Each block deck in
 `benches/blocks/` runs on its own with `python3 benches/run_block.py benches/blocks/NAME.sp --corner tt`.
 `make blocks`, `make slicer` (each at `CORNER`) and `make logic` run the other three benches.
+`python3 benches/clock_cal.py --corner tt` runs the clock lane's CAL and host-lane check, and
+`python3 benches/passives.py` sums each level's capacitors against the area budget. The
+behavioural reference deck (`benches/lane.py --behavioural`) runs to its end, but its judging
+stops on its ideal clock, which rises at the receive enable before the forwarded clock arrives.
 
 Every simulator that a bench starts (ngspice, Icarus) first takes one of as many slots as there are
-cores, lane runs first (`benches/slots.py`, `LANE_SIM_SLOTS` to set another count). The slots
+cores, the longest chains first: the lanes' plants and the short benches, then the lane runs,
+then the slicer bench (`benches/slots.py`, `LANE_SIM_SLOTS` to set another count). The slots
 are lock files in one folder for the machine, so benches started side by side never run more
 simulators at once than there are cores.
 
@@ -279,7 +300,7 @@ then the whole sign-off.
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a leaf block, and the levels `tx_serializer`, `rx_deser`, `lane_tx`, `lane_rx` |
+| `analog/` | one SPICE subcircuit a leaf block, and the levels `tx_serializer`, `rx_deser`, `lane_tx`, `lane_rx`, `clock_tx`, `clock_rx` |
 | `channel/` | stripline generator and decks, pads, package supply (bench models) |
 | `benches/` | block decks, the lane, blocks, slicer and logic benches, their measurements and the behavioural reference deck |
 | `model/` | the bit-by-bit model: channel networks, pulses, preamp curve, wake envelope, statistical eye |
