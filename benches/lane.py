@@ -327,9 +327,14 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
     # gate by under 1 mV, where 100 Mohm moved it by 7 mV.
     # The loops' reservoirs start near the settled tail gate. Without this guess the 2 dB lane's
     # first run at tt lost its operating point in gmin and source stepping.
+    # The deskew line's gate-load devices have source, drain and body on one rail, so their
+    # internal drain and thermal nodes carry almost no conductance at the low end of gmin
+    # stepping. Sparse 1.3 then refused them as pivots below its default pivtol of 1e-13, and the
+    # tt lane lost its operating point in gmin and source stepping. The same operating point is
+    # found with pivtol at 1e-20.
     reservoir = f"{0.59 * vdd:.4g}"
     lines.append(f".nodeset v(xtx.xcm.reservoir)={reservoir} v(xclock_tx.xcmc.reservoir)={reservoir}")
-    lines += [f".options {step.options()} rshunt=1e9",
+    lines += [f".options {step.options()} rshunt=1e9 pivtol=1e-20",
               ".control", "save " + " ".join(saved),
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
               "write lane.raw", "rusage all", ".endc"]

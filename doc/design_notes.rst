@@ -555,6 +555,21 @@ Word-clock domain never reset in simulation
    with no edge, and those flip-flops stayed unknown. The harness now starts the reset unknown, and
    the reset test asserts it from unknown, as at power-up.
 
+Operating point refused on small pivots
+   The first clean-clone CI with the clock lane split out lost the tt lane's operating point, with
+   the codes that the logic set there (64, 64, 7, 13, 17), while ss, ff and the 2 dB lane started.
+   Dynamic and true gmin stepping and source stepping all failed, with singular-matrix warnings
+   on the internal drain and thermal nodes of the deskew line's gate-load devices. Those devices
+   have source, drain and body on one rail, so at the low end of gmin stepping their internal
+   nodes carry almost no conductance, and Sparse 1.3 refused them as pivots below its default
+   pivtol of 1e-13. Which deck failed followed tiny changes of the matrix, such as the neighbours'
+   source on the lane's clock pin, a duty code or the shunt resistance, so the operating point
+   was on a knife edge rather than wrong. With pivtol at 1e-20, and so with pivrel at 1e-6,
+   dynamic gmin stepping completes and finds the same tail gates (413.64 and 388.09 mV) as the
+   runs that had converged. Raising itl1 to 500, 100 gmin and source steps, gmin at 1e-10 or a
+   pseudo-transient operating point of 4 ns did not help, and a shunt of 500 Mohm in place of
+   1 Gohm converged but leaks the held bias twice as fast. The lane deck now sets pivtol to 1e-20.
+
 Clock receiver on a data lane's enable
    The logic had no enable for the group's clock receiver, so the clock preamp and cml2cmos took
    one lane's ``rx_en``, which drops for a lane that is disabled or in FAULT. On the bench, with
