@@ -62,11 +62,14 @@ def clock_supply():
 
 
 def skew_delay(corner, folder, code, amplitude, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
-    """Crossings of the clock preamp's output and rising edges of ck_e and ck_o at one set of clock codes.
+    """Rising crossings of the forwarded clock at the receive pads and rising edges of ck_e and ck_o
+    at one set of clock codes.
 
     The forwarded clock comes as the lane's pads see it: a sinusoid of the given differential
-    amplitude at the pads, from 50 ohm a side into the pads and the termination, and the path
-    runs on the die supply with no series element, as in the lane.
+    amplitude at the pads, from 50 ohm a side into the pads and the termination. The path carries
+    the loads and wire that clock_rx and lane_rx give it (both slicers and the deserialiser on the
+    slicer clocks), on the die supply with no series element, and the delay is taken from the pads,
+    where the model's eye centre is referred.
     """
     levels = code_levels(0, 0, dcc, code, duty)
     names = [*(f"sk{bit}" for bit in range(6)), *(f"dcc{bit}" for bit in range(4)), *(f"dcl{bit}" for bit in range(5))]
@@ -92,22 +95,31 @@ xdist ck ckb ck16 vdd_ckf 0 clk_dist
 cload16 ck16 0 {{{DIST_LOAD}*cscale}}
 xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf 0 deskew_line
 xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf 0 clk_buf
-xse cp cn ck_e 0 0 ep epn vdd 0 strongarm
-xso cp cn ck_o 0 0 op opn vdd 0 strongarm
-cdiv ck_div 0 5f
-.options rshunt=1e9
+
+* the slicers and the deserialiser on the slicer clocks, with the levels' wire
+vdp dp 0 0.51
+vdn dn 0 0.49
+vtrim vtrim 0 0.45
+xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm
+xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm
+xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser
+crt_ck_e ck_e 0 {{1f*cscale}}
+crt_ck_o ck_o 0 {{1f*cscale}}
+{spice.wire_caps(["ct", "cp", "cn", "ck", "ckb", "ckd", "ck_div", "ep", "op"])}
+.options rshunt=1e9 pivtol=1e-20
 .tran 0.5p 2.4n
 .control
 run
-write skew.raw v(cp) v(cn) v(ck_e) v(ck_o)
+write skew.raw v(rxcp) v(rxcn) v(ck_e) v(ck_o)
 quit
 .endc
 """
     run_folder = folder / "skew" / f"code_{code}_dcc_{dcc}_dcl_{duty}"
-    spice.run(spice.deck(body, corner, levels=[], title="clock path at one code"), run_folder, "skew")
+    spice.run(spice.deck(body, corner, levels=["rx_deser"], title="clock path at one code"), run_folder, "skew")
     wave = spice.read_raw(run_folder / "skew.raw")
     vdd = spice.vdd(corner)
-    crossings = measure.edge_times(wave["time"], wave["v(cp)"] - wave["v(cn)"] + vdd / 2, vdd / 2, "rising", 1.0e-9, 2.4e-9)
+    crossings = measure.edge_times(wave["time"], wave["v(rxcp)"] - wave["v(rxcn)"] + vdd / 2, vdd / 2, "rising",
+                                   1.0e-9, 2.4e-9)
     even = measure.edge_times(wave["time"], wave["v(ck_e)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
     odd = measure.edge_times(wave["time"], wave["v(ck_o)"], vdd / 2, "rising", 1.5e-9, 2.4e-9)
     if len(crossings) < 4 or len(even) < 4 or len(odd) < 4:

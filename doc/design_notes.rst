@@ -570,6 +570,19 @@ Operating point refused on small pivots
    pseudo-transient operating point of 4 ns did not help, and a shunt of 500 Mohm in place of
    1 Gohm converged but leaks the held bias twice as fast. The lane deck now sets pivtol to 1e-20.
 
+Plant clock path lighter and shorter than the lane's
+   The first clean-clone CI with the clock lane split out gave 2 errors in 273 bits at ss, where
+   the lane sampled 10.6 ps after the best phase of its own eye with the codes that the logic set
+   (deskew 18, duty 17). At those codes the plant's clock run put ck_e 9.9 ps earlier after the
+   pads' crossing than the lane did. Its delay was taken from the clock preamp's output, so the
+   preamp's 2.8 ps were missing, while the model's eye centre is referred to the pads. Its
+   slicers hung on the clock preamp's outputs, and ck_e and ck_o drove neither the deserialiser
+   nor the levels' wire and route estimates, which took another 6.2 ps. The plant's clock runs
+   now measure from the pads' crossing and carry both slicers, the deserialiser and the wire of
+   ``clock_rx`` and ``lane_rx``. At ss, deskew code 18 and duty 17 they put ck_e 109.8 ps after
+   the pads' crossing (modulo a period) against the lane's 111.2 ps. Each clock run costs 44 CPU s
+   at ss in place of about 25.
+
 Clock receiver on a data lane's enable
    The logic had no enable for the group's clock receiver, so the clock preamp and cml2cmos took
    one lane's ``rx_en``, which drops for a lane that is disabled or in FAULT. On the bench, with
