@@ -230,15 +230,7 @@ xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf 0 deskew_line_{SUFFIX}
 xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf 0 clk_buf_{SUFFIX}
 
 * loads as in lane_rx: both slicers, the deserialiser and the route estimates
-vdp dp 0 0.51
-vdn dn 0 0.49
-vtrim vtrim 0 0.45
-xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm
-xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm
-xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser
-crt_ck_e ck_e 0 {{1f*cscale}}
-crt_ck_o ck_o 0 {{1f*cscale}}
-{spice.wire_caps(["cct", "cp", "cn", "ck", "ckb", "ckd", "ck_div"])}
+{plant_figures.slicer_clock_loads(["cct", "cp", "cn", "ck", "ckb", "ckd", "ck_div"])}
 
 .control
 set filetype=binary

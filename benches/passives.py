@@ -7,6 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
 ANALOG = Path(__file__).resolve().parent.parent / "analog"
 
 # Budgets in farads. MOS capacitance is about 20 fF/um2, so 50 pF is 2 500 um2.
@@ -22,24 +25,12 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"(?i)(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
 
 
-def cards(text):
-    """Lines of a netlist with continuations joined, comments and inline comments dropped."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            joined.append(line)
-    return joined
-
-
 def subcircuits(texts):
     """Subcircuit bodies and default parameters by lower-case name."""
     found = {}
     for text in texts:
         current = None
-        for line in cards(text):
+        for line in spice.cards(text):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".subckt":

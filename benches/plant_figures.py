@@ -61,6 +61,19 @@ def clock_supply():
     return "vckf vdd_clk vdd_ckf 0"
 
 
+def slicer_clock_loads(wires):
+    """Both slicers, the deserialiser and the route estimates on ck_e and ck_o as lane_rx has them,
+    with a wire capacitor on each of the named nets."""
+    return "\n".join([
+        "vdp dp 0 0.51", "vdn dn 0 0.49", "vtrim vtrim 0 0.45",
+        "xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm",
+        "xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm",
+        "xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser",
+        "crt_ck_e ck_e 0 {1f*cscale}", "crt_ck_o ck_o 0 {1f*cscale}",
+        spice.wire_caps(wires),
+    ])
+
+
 def skew_delay(corner, folder, code, amplitude, dcc=DCC_MIDDLE, duty=DCL_MIDDLE):
     """Rising crossings of the forwarded clock at the receive pads and rising edges of ck_e and ck_o
     at one set of clock codes.
@@ -97,15 +110,7 @@ xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf 0 deskew_line
 xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf 0 clk_buf
 
 * the slicers and the deserialiser on the slicer clocks, with the levels' wire
-vdp dp 0 0.51
-vdn dn 0 0.49
-vtrim vtrim 0 0.45
-xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm
-xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm
-xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser
-crt_ck_e ck_e 0 {{1f*cscale}}
-crt_ck_o ck_o 0 {{1f*cscale}}
-{spice.wire_caps(["ct", "cp", "cn", "ck", "ckb", "ckd", "ck_div", "ep", "op"])}
+{slicer_clock_loads(["ct", "cp", "cn", "ck", "ckb", "ckd", "ck_div", "ep", "op"])}
 .options rshunt=1e9 pivtol=1e-20
 .tran 0.5p 2.4n
 .control

@@ -343,8 +343,8 @@ def device_count(text):
 JUNCTION_GEOMETRY = ("asej", "adej", "psej", "pdej")
 
 
-def missing_junctions(text):
-    """Kit devices (N lines) of a netlist that lack any of asej, adej, psej and pdej, by name."""
+def cards(text):
+    """Lines of a netlist with continuations joined, comments and inline comments dropped."""
     joined = []
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
@@ -352,8 +352,13 @@ def missing_junctions(text):
             joined[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             joined.append(line)
+    return joined
+
+
+def missing_junctions(text):
+    """Kit devices (N lines) of a netlist that lack any of asej, adej, psej and pdej, by name."""
     missing = []
-    for line in joined:
+    for line in cards(text):
         words = line.split()
         if words[0][0] in "nN":
             given = {word.split("=", 1)[0].lower() for word in words if "=" in word}
