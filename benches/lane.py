@@ -36,7 +36,7 @@ CHANNELS = {
 # Bits after enable that the first-bit row allows, and UI after the last judged bit for the
 # deserialiser to hand it out
 JUDGE_FROM = 32
-TAIL = 24
+TAIL = 16
 
 # The first burst is long enough for its word search, which skips the deserialiser's first 12
 # bits, so the word boundary is compared across the wake. Its words are read until the receiver
@@ -105,7 +105,8 @@ class Plan:
         if self.first_bits:
             t["gate"] = t["release1"] + self.first_bits * UI
             t["off"] = t["gate"] + 2 * T2
-            t["park"] = t["off"] + 2 * T2
+            # the bench phases stop as the transmitter turns off, after its gates have parked
+            t["park"] = t["off"]
         else:
             t["gate"] = t["off"] = t["park"] = self.settle
         t["wake"] = t["off"] + round(self.idle / T2) * T2
@@ -560,7 +561,8 @@ def driver_reference(corner, folder, tailg_volts, channel, wire="0.15f"):
         *[f"r{near} {near} vref {SOURCE_OHMS['neighbour']}" for near in ("na1", "na2")],
         *[f"r{far} {far} c{far} 50\nc{far} c{far} 0 2p" for far in ("fa1", "fa2")],
     ]) + "\n"
-    body = edit(body, r"(?m)^\.tran .*$", ".tran 0.25p 10.6n", 1)
+    # a 1 ps cap is ample for averages of tail current and pad levels
+    body = edit(body, r"(?m)^\.tran .*$", ".tran 1p 10.6n", 1)
     body = re.sub(r"(?ms)^\.meas .*?$\n", "", body)
     body = edit(body, r"(?ms)^\.control.*?^\.endc", "\n".join([
         ".control", "save " + " ".join(["time", "v(padp)", "v(padn)", *DRIVER_DECK_NAMES]), "run", "write driver.raw", ".endc"]), 1)
@@ -673,7 +675,7 @@ def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0, c
     the runs take about the same time, but never fewer than its word search needs.
     """
     first_bits = FIRST_BITS if first_bits is None else first_bits
-    extra = first_bits + 40 if first_bits and count > 1 else 0
+    extra = first_bits + 24 if first_bits and count > 1 else 0
     first = max(int(np.ceil((bits - (count - 1) * extra) / count)), min(MIN_FIRST_SHARE, int(np.ceil(bits / count))))
     rest = int(np.ceil((bits - first) / (count - 1))) if count > 1 else 0
     shares = [first] + [rest] * (count - 1)

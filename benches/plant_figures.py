@@ -112,7 +112,7 @@ xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf 0 clk_buf
 * the slicers and the deserialiser on the slicer clocks, with the levels' wire
 {slicer_clock_loads(["ct", "cp", "cn", "ck", "ckb", "ckd", "ck_div", "ep", "op"])}
 .options rshunt=1e9 pivtol=1e-20
-.tran 0.5p 2.4n
+.tran 0.5p 2.4n 0 1p
 .control
 run
 write skew.raw v(rxcp) v(rxcn) v(ck_e) v(ck_o)

@@ -24,11 +24,16 @@ def folder():
     return Path(os.environ.get("LANE_SLOTS_DIR") or Path(tempfile.gettempdir()) / "gated-burst-lane-slots")
 
 
+# Six lane runs side by side each cost what one costs alone, and eight cost about 15% more CPU,
+# so on a larger machine two cores are left to the benches' own Python work.
+MOST = 6
+
+
 def count():
-    """Simulators allowed at once: LANE_SIM_SLOTS, else the cores this process may use."""
+    """Simulators allowed at once: LANE_SIM_SLOTS, else the cores this process may use, at most MOST."""
     given = os.environ.get("LANE_SIM_SLOTS")
     if given is None:
-        return len(os.sched_getaffinity(0))
+        return min(len(os.sched_getaffinity(0)), MOST)
     value = int(given)
     if value < 1:
         raise ValueError(f"LANE_SIM_SLOTS must be at least 1, not {given}")

@@ -580,8 +580,9 @@ Plant clock path lighter and shorter than the lane's
    nor the levels' wire and route estimates, which took another 6.2 ps. The plant's clock runs
    now measure from the pads' crossing and carry both slicers, the deserialiser and the wire of
    ``clock_rx`` and ``lane_rx``. At ss, deskew code 18 and duty 17 they put ck_e 109.8 ps after
-   the pads' crossing (modulo a period) against the lane's 111.2 ps. Each clock run costs 44 CPU s
-   at ss in place of about 25.
+   the pads' crossing (modulo a period) against the lane's 111.2 ps. Each clock run then cost
+   44 CPU s at ss in place of about 25, and with its step capped at 1 ps in place of 0.5 ps it
+   costs about 25 again and puts ck_e 0.2 ps later (110.0 ps).
 
 Clock receiver on a data lane's enable
    The logic had no enable for the group's clock receiver, so the clock preamp and cml2cmos took

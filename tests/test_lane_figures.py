@@ -658,7 +658,7 @@ def test_run_plans_continue_the_prbs(count, bits, idle):
 def test_run_plans_balance_two_runs():
     # the first burst and its park are half shared, so both runs simulate about as many UI
     first, second = lane.run_plans(2, 180e-12, 256, 1e-6, 2e-6, first_bits=96)
-    assert (first.bits, second.bits) == (60, 196)
+    assert (first.bits, second.bits) == (68, 188)
     running = [sum(stop - start for start, stop in plan.windows) / UI for plan in (first, second)]
     assert running[0] == pytest.approx(running[1], abs=2)
 
@@ -666,7 +666,7 @@ def test_run_plans_balance_two_runs():
 def test_run_plans_balance_a_short_first_burst():
     plans = lane.run_plans(3, 180e-12, 300, 1e-6, 2e-6, first_bits=16)
     running = [sum(stop - start for start, stop in plan.windows) / UI for plan in plans]
-    assert [plan.bits for plan in plans] == [63, 119, 119]
+    assert [plan.bits for plan in plans] == [74, 113, 113]
     assert max(running) - min(running) <= 2
 
 

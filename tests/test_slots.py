@@ -110,7 +110,14 @@ def test_bad_slot_count_fails(pool, monkeypatch, value):
 
 def test_slot_count_defaults_to_the_cores(pool, monkeypatch):
     monkeypatch.delenv("LANE_SIM_SLOTS")
-    assert slots.count() == len(os.sched_getaffinity(0))
+    assert slots.count() == min(len(os.sched_getaffinity(0)), slots.MOST)
+
+
+@pytest.mark.parametrize("cores, answer", [(2, 2), (6, 6), (8, 6), (32, 6)])
+def test_slot_count_keeps_to_six_on_larger_machines(pool, monkeypatch, cores, answer):
+    monkeypatch.delenv("LANE_SIM_SLOTS")
+    monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    assert slots.count() == answer
 
 
 def test_cpu_seconds_counts_a_waited_child():

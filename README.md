@@ -147,9 +147,13 @@ The block figures come from the block decks, run as
 | Clock path delay D, deskew code 0 (plan 150 ps at tt, 230 at ss) | 146 ps | 195 ps | 117 ps | `clk_path` |
 | Clock path delay D, deskew code 63 | 247 ps | 321 ps | 205 ps | `clk_path` |
 | Duty trim span of clk_buf, codes 0 to 31 (plan +-25 ps at ss) | -17.6 / +16.8 ps | -26.8 / +25.6 ps | -10.9 / +10.4 ps | `clk_buf` |
-| Sampling shift in the first 2 ns after a wake, code 63 (target 6 ps) | 2.2 ps | 2.4 ps | 1.9 ps | `clk_path` |
-| Sampling shift with the die supply 35 mV low through the filter, code 63 | 10.6 ps | 16.2 ps | 6.7 ps | `clk_path` |
-| Clock supply move from the path's own start, code 63 (target about 1 mV) | 0.75 mV | 0.67 mV | 0.97 mV | `clk_path` |
+| Sampling shift from the path's own start, first 16 edges, code 63 (target 6 ps) | 0.24 ps | 0.30 ps | 0.20 ps | `clk_path` |
+| Die supply move from the path's own start, sixteen lines and splitters, code 63 | 1.81 mV | 1.53 mV | 2.20 mV | `clk_path` |
+| Sampling shift under the 35 mV ringing die dip, code 63 (reported stress) | 7.3 ps | 9.8 ps | 4.9 ps | `clk_path` |
+| Sampling shift with the die supply 35 mV low, code 63, worse clock | 10.7 ps | 16.3 ps | 6.8 ps | `clk_path` |
+| CAL, data driver off: ck_e and ck_o edges in 2 ns, period | 16 and 16, 125.0 ps | | | `clock_cal` |
+| CAL, data driver off: data pads apart | 0.015 mV | | | `clock_cal` |
+| Data lane's rx_en low, clock_rx_en high: ck16 edges in 2 ns, period | 16, 125.0 ps | | | `clock_cal` |
 | Deskew line range, codes 0 to 63, fed through cml2cmos and clk_dist | 100 ps | 125 ps | 87 ps | `deskew_line` |
 | Largest and smallest deskew step (plan 0 to 4 ps at ss) | 2.29 / 0.43 ps | 3.42 / 0.75 ps | 1.94 / 0.25 ps | `deskew_line` |
 | Output duty, 45% and 55% input, codes 0, 31, 32, 63 (every edge passes) | 44.8 to 56.3% | 43.1 to 61.8% | 44.6 to 55.4% | `deskew_line` |
@@ -163,18 +167,24 @@ The block figures come from the block decks, run as
 | Largest duty-trim step of clk_buf (target 2 ps) | 1.27 ps | 1.84 ps | 0.80 ps | `clk_buf` |
 
 Every block figure above was run with junction capacitance on every device, at each corner with
-`python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`. The receive clock path's
-rows (`cml2cmos`, `clk_path`, `deskew_line`, `clk_buf`) and the `clk_park` rows come from the
-netlists of commit 4d1f78b, the others from those of commit 5d02c29, whose cells they share (the
+`python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`, and the `clock_cal` rows
+at tt with `python3 benches/clock_cal.py --corner tt` (the four levels with the pads alone, 4 ns a
+case, the last 2 ns judged). The `clk_path` rows come from the netlists of commit 039064c, with
+the path and sixteen lanes' deskew lines and splitters on the receive die supply through the
+package model. The other receive clock path rows (`cml2cmos`, `deskew_line`, `clk_buf`) and the
+`clk_park` rows come from the netlists of commit 4d1f78b, the others from those of commit 5d02c29,
+whose cells they share (the
 predriver's new size parameter leaves its default fins as they were, and the `cml_driver` deck
 prints the same figures). Junctions slowed every CMOS stage by about a quarter and left the
 driver, loop and preamp's DC figures as they were. The `tx_serializer` deck runs at the lane's
 charge tolerance, because it stopped at the clock release with the default one. The clock path
 was reworked for junctions (`doc/design_notes.rst`), so every clock-path deck runs at ss again and
-D at code 0 meets the plan's 150 ps at tt. The `clk_path` deck's second shift holds the die supply
-35 mV low through the filter for the whole run, so it is the settled delay change (the worse of
-ck_e and ck_o). Its supply move starts the path from parked on a quiet die supply, and the 1.2 ohm
-and 1.8 nF filter that holds it under 1 mV is about as large as the die's own 3 nF. The `cm_loop`
+D at code 0 meets the plan's 150 ps at tt. The `clk_path` deck starts the path from parked, with
+the fifteen other lanes' lines and splitters as a source scaled from the simulated lane's, so the
+die moves by under 2.2 mV and the sampling edges by under a third of a picosecond. The 35 mV
+ringing dip is a reported stress, because the receive die dips only about 1 mV at a wake in the
+lane, and the last shift holds the die 35 mV low for the whole run (the settled delay change of
+the worse clock). The `cm_loop`
 and `cm_loop_hold` rows come from the loop with its reservoir joined at the wake and a 35 fF
 pull-up (`doc/design_notes.rst`).
 
