@@ -17,8 +17,11 @@ Clock duty and even-to-odd spacing
 
 ``benches/duty_seeds.py`` builds the receive clock path as the logic's plant measures it: the
 forwarded clock from 50 ohm a side into the pads and termination, the clock preamp, cml2cmos and
-clk_dist on lane_rx's filtered supply, one lane's deskew line at the lane bench's code (13, 17
-and 36 at tt, ss and ff), clk_buf, both slicers and the deserialiser as loads. Every device of
+clk_dist on the receive clock supply, one lane's deskew line at the lane bench's code (13, 17
+and 36 at tt, ss and ff), clk_buf, both slicers and the deserialiser as loads. The tt table below
+was run again with the path straight on the supply, as ``clock_rx`` and ``lane_rx`` now draw it;
+the ss and ff tables come from the earlier runs behind the 1.2 ohm and 1.8 nF filter and were not
+run again. Every device of
 preamp, cml2cmos, clk_dist, deskew_line and clk_buf draws its own shift (358 devices). The clock's
 amplitude at the pads is the model's over the 7 dB channel at the corner, from the pulse run of
 the blocks bench, and it was 80.6 mV at tt. Each run lasts 2.15 ns, and edges are taken after
@@ -31,25 +34,26 @@ and the dcl code at that dcc for the spacing error nearest zero, each from the l
 nearest measured codes. The bound is the one-sided 95% chi-square upper bound of sigma over seven
 degrees of freedom (1.80 times the sample sigma). The target is 2 ps after trim.
 
-``python3 benches/duty_seeds.py --corner tt`` (52 runs, 3 205 CPU s):
+``python3 benches/duty_seeds.py --corner tt --workers 8`` on the netlists of commit 2e76217
+(52 runs, 2 328 CPU s). The figures moved by at most 0.03 ps from the run behind the filter:
 
 =====  ====================  ===================  =======================  ======================  ===  ===
 seed   duty error, mid (ps)  duty error, trimmed  spacing error, mid (ps)  spacing error, trimmed  dcc  dcl
 =====  ====================  ===================  =======================  ======================  ===  ===
-s1     +1.29                 +0.37                +1.89                    -0.21                   7    15
-s2     +3.95                 -0.81                +7.11                    +0.25                   5    14
-s3     +3.41                 -0.47                +1.65                    +0.32                   5    19
-s4     -1.76                 +0.05                -6.27                    -0.27                   9    20
-s5     +8.48                 -0.29                +6.29                    +0.44                   2    19
-s6     +9.69                 -0.20                +7.09                    -0.52                   2    18
-s7     +0.99                 +0.99                -0.46                    -0.46                   8    16
-s8     +5.77                 -1.13                +3.36                    +0.40                   3    20
+s1     +1.29                 +0.37                +1.87                    -0.23                   7    15
+s2     +3.94                 -0.81                +7.10                    +0.24                   5    14
+s3     +3.42                 -0.46                +1.65                    +0.32                   5    19
+s4     -1.76                 +0.05                -6.28                    -0.27                   9    20
+s5     +8.48                 -0.30                +6.28                    +0.43                   2    19
+s6     +9.67                 -0.22                +7.07                    -0.54                   2    18
+s7     +0.98                 +0.98                -0.48                    -0.48                   8    16
+s8     +5.76                 -1.15                +3.35                    +0.38                   3    20
 sigma  3.88                  0.67                 4.54                     0.40
-bound  6.98                  1.20                 8.16                     0.72
+bound  6.97                  1.20                 8.15                     0.72
 =====  ====================  ===================  =======================  ======================  ===  ===
 
 Every seed ends within 2 ps on both figures, and no search reached the end of its trim. The worst
-duty error after trim (s8, -1.13 ps) is set by the dcc step, which is about 1.5 ps a code away from
+duty error after trim (s8, -1.15 ps) is set by the dcc step, which is about 1.5 ps a code away from
 the middle and 3.7 ps between codes 7 and 8 (s7, where code 7 gave -2.68 ps). The untrimmed duty
 errors correspond to input offsets of -9.8 to +52.7 mV at the cml2cmos input, where the clock is
 about 218 mV peak.
