@@ -330,9 +330,8 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
     # first run at tt lost its operating point in gmin and source stepping.
     # The deskew line's gate-load devices have source, drain and body on one rail, so their
     # internal drain and thermal nodes carry almost no conductance at the low end of gmin
-    # stepping. Sparse 1.3 then refused them as pivots below its default pivtol of 1e-13, and the
-    # tt lane lost its operating point in gmin and source stepping. The same operating point is
-    # found with pivtol at 1e-20.
+    # stepping, and Sparse 1.3 refused them as pivots below its default pivtol of 1e-13. Every
+    # run also starts from a guess (with_guess).
     reservoir = f"{0.59 * vdd:.4g}"
     lines.append(f".nodeset v(xtx.xcm.reservoir)={reservoir} v(xclock_tx.xcmc.reservoir)={reservoir}")
     lines += [f".options {step.options()} rshunt=1e9 pivtol=1e-20",
@@ -340,6 +339,49 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
               f"tran 1p {t['end']:.6e} 0 {plan.coarse:.3e}",
               "write lane.raw", "rusage all", ".endc"]
     return "\n".join(lines)
+
+
+# The lane's operating point with a 1 Gohm shunt sits on a knife edge: gmin and source stepping
+# failed at one corner or another with every other solver setting tried. With a 100 Mohm shunt
+# it converges, and from that solution as a starting guess the deck's own operating point is
+# found in plain Newton steps, in a few seconds.
+GUESS_SHUNT = "rshunt=1e8"
+LANE_SHUNT = "rshunt=1e9"
+
+
+def guess_deck(text):
+    """An operating-point-only copy of a lane deck with the larger shunt, writing every node."""
+    if text.count(LANE_SHUNT) != 1:
+        raise ValueError(f"operating point guess: the deck has {text.count(LANE_SHUNT)} '{LANE_SHUNT}', expected one")
+    text = text.replace(LANE_SHUNT, GUESS_SHUNT)
+    text, made = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", ".control\nop\nwrite guess.raw all\n.endc", text)
+    if made != 1:
+        raise ValueError(f"operating point guess: the deck has {made} control blocks, expected one")
+    return text
+
+
+def nodesets(solution, per_line=8):
+    """.nodeset lines for every circuit node of an operating point, internal device nodes left out."""
+    pairs = []
+    for name, values in solution.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if name == "time" or name.startswith("i(") or "#" in node:
+            continue
+        value = float(values[0])
+        if not np.isfinite(value):
+            raise ValueError(f"operating point guess: node {node} is {value}")
+        pairs.append(f"v({node})={value:.6g}")
+    if not pairs:
+        raise ValueError("operating point guess: no node voltages")
+    return [".nodeset " + " ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line)]
+
+
+def with_guess(text, folder):
+    """The lane deck with a .nodeset of every node from its operating point at the larger shunt."""
+    spice.run(guess_deck(text), folder, "guess")
+    lines = nodesets(spice.read_raw(Path(folder) / "guess.raw"))
+    head, control, tail = text.partition("\n.control")
+    return head + "\n" + "\n".join(lines) + control + tail
 
 
 # A run judges about 64 bits, and a PRBS7 window that long is already unique within +-96 bits.
@@ -705,6 +747,7 @@ def one_run(job):
     if reuse:
         crossed, cpu = [], float("nan")
     else:
+        text = with_guess(text, folder)
         _, crossed, cpu = spice.run_timed(text, folder, "lane", [stop for _, stop in segments.values()][:-1],
                                           windows=plan.windows, clamp=plan.clamp)
     wave = spice.read_raw(folder / "lane.raw")
@@ -850,6 +893,7 @@ def first_burst_run(job):
     text = spice.deck(body, corner, wire=wire, title=f"lane first burst {index}")
     cpu = float("nan")
     if not reuse:
+        text = with_guess(text, Path(folder) / index)
         _, _, cpu = spice.run_timed(text, Path(folder) / index, "lane", [], windows=plan.windows, clamp=plan.clamp)
     wave = spice.read_raw(Path(folder) / index / "lane.raw")
     t = plan.times

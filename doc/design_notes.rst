@@ -569,6 +569,13 @@ Operating point refused on small pivots
    runs that had converged. Raising itl1 to 500, 100 gmin and source steps, gmin at 1e-10 or a
    pseudo-transient operating point of 4 ns did not help, and a shunt of 500 Mohm in place of
    1 Gohm converged but leaks the held bias twice as fast. The lane deck now sets pivtol to 1e-20.
+   The next clean-clone CI then lost the ff lane's operating point (codes 64, 64, 7, 33, 15) the
+   same way, so pivtol alone only moved the knife edge. Each lane run now first finds its
+   operating point with a 100 Mohm shunt in a batch run of its own (14 s at ff and 28 s at tt, by
+   gmin and by source stepping), and the deck takes every node of that solution as a
+   ``.nodeset``. From there the 1 Gohm deck converges in plain Newton steps, with the tail gates
+   at 409.5 mV at ff and 413.64 mV at tt, the latter the same as the runs that had converged
+   alone.
 
 Plant clock path lighter and shorter than the lane's
    The first clean-clone CI with the clock lane split out gave 2 errors in 273 bits at ss, where

@@ -813,3 +813,44 @@ def test_clock_enables_are_sources_of_their_own():
     assert "clock_tx_en" in clock_tx and "clock_rx_en" in clock_rx
     with pytest.raises(ValueError):
         lane.Plan(180e-12, settle=100e-9, idle=2.5e-6, refresh=2e-6)
+
+
+# operating point guess
+
+GUESS_DECK = """* lane
+.options method=trap rshunt=1e9 pivtol=1e-20
+.control
+save v(a)
+tran 1p 2n 0 1n
+write lane.raw
+.endc
+.end
+"""
+
+
+def test_guess_deck_runs_the_operating_point_at_the_larger_shunt():
+    text = lane.guess_deck(GUESS_DECK)
+    assert "rshunt=1e8" in text and "rshunt=1e9" not in text
+    assert ".control\nop\nwrite guess.raw all\n.endc" in text
+    assert "tran" not in text and text.endswith(".end\n")
+
+
+@pytest.mark.parametrize("deck", [GUESS_DECK.replace("rshunt=1e9", "rshunt=1e8"),
+                                  GUESS_DECK.replace(".control", "*"), GUESS_DECK + GUESS_DECK])
+def test_guess_deck_rejects_a_deck_it_cannot_place(deck):
+    with pytest.raises(ValueError):
+        lane.guess_deck(deck)
+
+
+def test_nodesets_keep_circuit_nodes_only():
+    solution = {"time": np.array([0.0]), "xrx.s1": np.array([0.7]), "v(die_rx)": np.array([0.6995]),
+                "n.xrx.xg1.nd#t": np.array([0.0]), "vs_rxd#branch": np.array([1e-3]), "i(vs_txd)": np.array([2e-3]),
+                "tailg": np.array([0.41364])}
+    lines = lane.nodesets(solution, per_line=2)
+    assert lines == [".nodeset v(xrx.s1)=0.7 v(die_rx)=0.6995", ".nodeset v(tailg)=0.41364"]
+
+
+@pytest.mark.parametrize("solution", [{"time": np.array([0.0])}, {"a": np.array([np.nan])}, {"vs#branch": np.array([1.0])}])
+def test_nodesets_fail_without_a_usable_node(solution):
+    with pytest.raises(ValueError):
+        lane.nodesets(solution)

@@ -1,47 +1,106 @@
-Cost of the lane runs in CI
-===========================
+Cost of CI
+==========
 
-CI runs four lane benches (the 7 dB channel at tt, ss and ff and the 2 dB channel at tt), each
-with two transistor runs side by side, beside the blocks, slicer and logic benches. The lane
-runs take most of CI's CPU time, so CI's wall time is about their CPU time over the eight cores.
-Each run simulates about 260 UI with edges in flight: run 0 a 96 UI first burst, its park and a
-wake with 32 UI to the first-bit limit, its share of the judged bits and a 24 UI tail, and run 1
-a wake with the rest of the bits. The step is set by error control near 0.4 ps while edges are in
-flight, and device loading takes about 80% of each Newton iteration.
+CI is budgeted in CPU minutes, because a CI machine may have only two cores and a run stops at
+120 minutes there: at most 180 CPU minutes without the flow bench, and 210 with the flow bench and
+every fault. ``.ci/run`` prints each bench's wall and CPU time (each bench prints
+``bench_cpu_s``, its own CPU with every simulator it waited for) and, at its end, the CPU minutes
+of the whole run from bash's ``times``.
+
+Most of the CPU goes into the lane runs, whose cost is their simulated UI with edges in flight.
+The step is set by error control near 0.4 ps while edges are in flight, and device loading takes
+about 80% of each Newton iteration, so a run's cost follows its UI and its device count, and grows
+by 15 to 40% when eight simulators share eight cores.
+
+Before
+------
+
+The clean-clone CI of commit 9ce85ff used 270 CPU minutes (16 233 s of user time for the whole
+``.ci/run``, 37.5 minutes on 8 cores):
+
+================================  ============  ==========================================
+bench                             CPU minutes   what it simulated
+================================  ============  ==========================================
+lane, 7 dB, tt                    44            two runs, a 96 UI first burst, 256 bits
+lane, 7 dB, ss                    29            the same
+lane, 7 dB, ff                    49            the same
+lane, 2 dB, tt                    40            the same
+slicer, three corners             63            both slicers of 8 seeds at 5 trim words
+plants, blocks, logic and tests   45
+================================  ============  ==========================================
+
+The first bursts took 37 of the 162 lane minutes. Each run simulated about 260 UI: run 0 a 96 UI
+first burst with 32 UI of gating and parking after it, and each run a wake with 32 UI to the
+first-bit limit, its share of the judged bits and a 24 UI tail.
 
 Attempts
 --------
 
-1. Simulator slots. Every ngspice and Icarus run takes one of eight machine-wide slots
-   (``benches/slots.py``), the lane runs first and the plants beside them, and ``signoff run``
-   starts every bench at once. A clean-clone CI of commit 5d02c29 took 63 minutes, with the
-   blocks and logic benches starved behind the lanes. With the short benches given slots beside
-   the lanes' plants, the clean-clone CI of commit ee04b42 passed in 2 723 s (45 minutes). With
-   eight runs side by side a lane run cost 7.9 to 9.1 CPU s a simulated UI at tt and ff, against
-   about 5 alone, and the ff lane bench took 51 minutes of the 63.
+1. Simulator slots. Every ngspice and Icarus run takes one of the machine-wide slots
+   (``benches/slots.py``), and ``signoff run`` starts every bench at once. A clean-clone CI of
+   commit 5d02c29 took 63 minutes, with the blocks and logic benches starved behind the lanes.
+   With the short benches given slots beside the lanes' plants, the clean-clone CI of commit
+   ee04b42 passed in 2 723 s.
 
 2. Truncation tolerance. The step check at tt and ss (``doc/attempts/lane_step_check.rst``)
    takes the reference's decisions at ``trtol`` 14 with the slicer-input eye within 0.31 and
-   0.88 mV, with 22 and 20% fewer points and 24 and 16% less time than at 7. The bench now runs at
-   ``trtol`` 14. At 28 the eye moved by 1.6 and 2.5 mV.
+   0.88 mV, with 22 and 20% fewer points than at 7. The bench runs at ``trtol`` 14. At 28 the
+   eye moved by 1.6 and 2.5 mV.
 
-3. KLU. ngspice's KLU solver now finds the lane's operating point (it failed with a singular
-   matrix before ``rshunt`` and the present netlists), in 704 iterations against Sparse 1.3's
-   3 117, but it lands the two slicer outputs at a metastable 0.37 V where Sparse puts them at
-   vdd. The same first bursts as the step check, at ``trtol`` 14 with the same codes, gave at ss
-   the same 72 decisions as the reference with the eye 0.90 mV from it, in 442 s against 608 s
-   with Sparse. At tt the run slowed to a crawl 0.6 ns after the first burst's clock gating: it
-   made no progress past 206.6 ns for 11 minutes at full CPU, where the whole Sparse run took
-   835 s, and it was stopped. KLU is not used.
+3. KLU. KLU finds the lane's operating point but lands the slicer outputs at a metastable 0.37 V,
+   and at tt the run made no progress for 11 minutes after the first burst's clock gating. KLU is
+   not used.
 
-Where it stands
----------------
+4. One run a corner and a shorter first burst. Each lane bench now runs one transistor run of
+   254 judged bits, because a second run repeats about 56 UI of wake and tail and 40 CPU s of
+   settle and parked idle. The first burst is 72 UI. Its words are read until the receiver turns
+   off, because the last decisions before the gating leave the deserialiser a word later, and the
+   word search spans 12 bits either side (the lag found at tt was one bit), so 72 UI leave the
+   search 24 bits of overlap at ss with margin. A 64 UI burst judged until the gating left 56
+   decisions at tt, exactly what a 16-bit search needs. The 2 dB lane runs without a first burst,
+   because the word boundary across a wake is compared on the 7 dB channel at every corner. A
+   4 ns step cap outside the running windows in place of 1 ns saved 20 CPU s a run in the parked
+   idle, and stopped at tt with "timestep too small" at the receive enable, so it was dropped.
 
-The clean-clone CI of commit 4d1f78b, at ``trtol`` 14, took 39 minutes, 38.6 of them in the
-sign-off. Eight lane runs side by side cost 5.8 to 6.7 CPU s a simulated UI at tt and ff and 3.9
-to 4.2 at ss, and the lane benches took 27 (ss) to 38 minutes (ff), 4 to 5.5 of them for their
-plants and codes. CI stays above its 30 minute target and within its 45 minute limit. Reaching 30
-would need the lane runs' CPU time cut by about a third again: fewer simulated UI a run (the
-96 UI first burst and the 56 UI around each wake), or KLU once its stall after the clock gating is
-understood.
+5. The slicer bench on paired ramps. Both slicers of a seed are read on one deck at every stage,
+   the source taking each slicer's level before its own clock edge, and 10 interleaved decisions
+   a direction replace 20. The bench took 397, 398 and 427 CPU s at tt, ss and ff in place of
+   about 21 CPU minutes a corner, with its residuals within 0.6 mV of the earlier ones
+   (``doc/design_notes.rst``).
 
+6. Slot ranks. The lanes' plants and the short benches take slots first, then the lane runs,
+   then the slicer bench, whose many short decks fill the end of a two-core run where a lane run
+   started last would leave a core idle for twenty minutes.
+
+The first clean-clone CI with all of this (commit 0ad8424 with the plant's clock runs as in
+``doc/attempts/lane_settled_phase.rst``) ended ``SIGNOFF OPEN`` in 2 639 s of sign-off and used
+189.5 CPU minutes, over the budget:
+
+================================  ============
+bench                             CPU minutes
+================================  ============
+lane, 7 dB, tt                    42.7
+lane, 7 dB, ss                    32.4
+lane, 7 dB, ff                    46.1
+lane, 2 dB, tt                    33.4
+slicer, three corners             21.0
+blocks, three corners             4.2
+logic and its fault rerun         8.0
+tests, set-up and the rest        1.8
+================================  ============
+
+The lane runs themselves took 116 of the 155 lane minutes (4.5, 3.1 and 5.0 CPU s a simulated UI
+at tt, ss and ff and 4.2 on the 2 dB channel, with up to eight simulators side by side). The rest,
+about 9.5 CPU minutes a lane bench, went into the plant (the model's pulses, the slicer's trim
+range, seven clock-path runs and the logic's codes) and the driver reference decks.
+
+7. Shorter tails and cheaper references. The first burst's bench phases now stop as the
+   transmitter turns off, 16 UI after the gating, in place of 16 UI later; its words are read
+   until then, as before. The tail after the last judged bit is 16 UI, one word less, which
+   leaves about 262 judged bits. The driver reference deck, which compares tail current and pad
+   levels, and the plant's clock runs take their step cap at 1 ps in place of 0.25 and 0.5 ps.
+   The clock runs then cost about 25 CPU s in place of 44 at ss and put ck_e 0.2 ps later. At most
+   six simulators run at once on a larger machine, because eight side by side cost about 15% more
+   CPU each than six.
+
+@@AFTER@@

@@ -199,8 +199,8 @@ meets with 35 fF.
 The duty cycle of the receive clock and the spacing of the even and odd clocks were run over the
 slicer bench's eight mismatch seeds, before and after the dcc and duty trims, and the guard
 buffer of the transmit loop over the same seeds (`make duty-seeds`, `make guard-seeds`, tables in
-`doc/mismatch_seeds.rst`). At tt the trims bring the duty sigma from 3.88 to 0.67 ps and the
-spacing sigma from 4.54 to 0.40 ps, every seed within 2 ps. With the reservoir joined at the wake
+`doc/mismatch_seeds.rst`). At tt, with the path straight on the supply, the trims bring the duty
+sigma from 3.88 to 0.67 ps and the spacing sigma from 4.54 to 0.40 ps, every seed within 2 ps. With the reservoir joined at the wake
 no seed moves the tail gate more than 2 mV 1 ns after a wake.
 
 The channel figures come from `python channel/stripline.py --report`. The 7 dB channel is
@@ -295,8 +295,8 @@ behavioural reference deck (`benches/lane.py --behavioural`) runs to its end, bu
 stops on its ideal clock, which rises at the receive enable before the forwarded clock arrives.
 
 Every simulator that a bench starts (ngspice, Icarus) first takes one of as many slots as there are
-cores, the longest chains first: the lanes' plants and the short benches, then the lane runs,
-then the slicer bench (`benches/slots.py`, `LANE_SIM_SLOTS` to set another count). The slots
+cores, at most six, the longest chains first: the lanes' plants and the short benches, then the
+lane runs, then the slicer bench (`benches/slots.py`, `LANE_SIM_SLOTS` to set another count). The slots
 are lock files in one folder for the machine, so benches started side by side never run more
 simulators at once than there are cores.
 
