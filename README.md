@@ -312,7 +312,7 @@ then the whole sign-off.
 |---|---|
 | `analog/` | one SPICE subcircuit a leaf block, and the levels `tx_serializer`, `rx_deser`, `lane_tx`, `lane_rx`, `clock_tx`, `clock_rx` |
 | `channel/` | stripline generator and decks, pads, package supply (bench models) |
-| `benches/` | block decks, the lane, blocks, slicer and logic benches, their measurements and the behavioural reference deck |
+| `benches/` | block decks, the lane, blocks, slicer and logic benches, their plants and measurements, the clock lane check, the sum of passives, the mismatch sweeps and the behavioural reference deck |
 | `model/` | the bit-by-bit model: channel networks, pulses, preamp curve, wake envelope, statistical eye |
 | `rtl/` | the lane logic in SystemVerilog |
 | `tb/` | the logic bench (cocotb) with its lane plant, and the Icarus reset test |
