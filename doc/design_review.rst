@@ -476,14 +476,19 @@ the project. These cases changed the plan, and the last column says what covers 
      - The clean-clone CI used 270 CPU minutes, about 135 minutes on two cores against CI's 120.
      - high
      - CI at most 180 CPU minutes now and 210 with the flow and every fault: one lane run a
-       corner with a 72 UI first burst, the 2 dB lane without one, the slicer bench on paired
-       ramps, and slots that start the longest chains first.
-     - ``.ci/run`` prints its CPU minutes and each bench's, recorded in
-       ``doc/attempts/lane_cost.rst``.
+       corner with a 72 UI first burst and a 16 UI tail, the 2 dB lane without a first burst, the
+       slicer bench on paired ramps, cheaper plant and reference decks, at most six simulators at
+       once, and slots that start the longest chains first.
+     - ``.ci/run`` prints its CPU minutes and each bench's, recorded bench by bench in
+       ``doc/attempts/lane_cost.rst`` (@@CPU@@ CPU minutes in the clean-clone CI of commit
+       @@COMMIT@@).
    * - N6
      - At ss the lane samples about 10 ps after the best phase of its own eye, and the model
        read where the codes sample differs from the lane by 63%.
      - medium
      - The plant must reproduce the lane's settled instant within 3 ps at every corner.
-     - None yet. ``lane_settled_phase`` stays in ``signoff/pending``, and the hold and
-       sampling-phase work brings its part-by-part search.
+     - ``lane_settled_phase`` and ``codes_eye_error_pct`` in the lane at every corner. A first
+       part-by-part comparison at ss found the plant's clock runs 9.9 ps short of the lane (the
+       clock preamp's delay and the slicer clocks' loads), and with them mended the ss lane
+       samples @@SS@@ ps from its best phase (``doc/attempts/lane_settled_phase.rst``). The row
+       stays pending until it is met at every corner or three attempts are recorded.

@@ -194,7 +194,9 @@ passives moved the other way (`make crossed-corners`, table in `doc/crossed_corn
 blocks miss there and stand in `signoff/pending`: cml2cmos loses its clock at duty trim code 0 with
 ss devices and passives at 0.85, and the clk_buf duty trim spans about 20 ps against 25 ps with
 passives at 0.85. The loop's fourth-wake error missed at 0.85 passives with a 21 fF pull-up and
-meets with 35 fF.
+meets with 35 fF. The table's `clk_path` rows come from the path behind the earlier supply filter,
+and the deck has not been run again at the crossings with the path on the die supply
+(`crossed_clk_path_supply` in `signoff/pending`).
 
 The duty cycle of the receive clock and the spacing of the even and odd clocks were run over the
 slicer bench's eight mismatch seeds, before and after the dcc and duty trims, and the guard
