@@ -480,8 +480,8 @@ the project. These cases changed the plan, and the last column says what covers 
        slicer bench on paired ramps, cheaper plant and reference decks, at most six simulators at
        once, and slots that start the longest chains first.
      - ``.ci/run`` prints its CPU minutes and each bench's, recorded bench by bench in
-       ``doc/attempts/lane_cost.rst`` (@@CPU@@ CPU minutes in the clean-clone CI of commit
-       @@COMMIT@@).
+       ``doc/attempts/lane_cost.rst`` (174.0 CPU minutes in the clean-clone CI of commit
+       4f264e3).
    * - N6
      - At ss the lane samples about 10 ps after the best phase of its own eye, and the model
        read where the codes sample differs from the lane by 63%.
@@ -490,5 +490,5 @@ the project. These cases changed the plan, and the last column says what covers 
      - ``lane_settled_phase`` and ``codes_eye_error_pct`` in the lane at every corner. A first
        part-by-part comparison at ss found the plant's clock runs 9.9 ps short of the lane (the
        clock preamp's delay and the slicer clocks' loads), and with them mended the ss lane
-       samples @@SS@@ ps from its best phase (``doc/attempts/lane_settled_phase.rst``). The row
+       samples -2.0 ps from its best phase (``doc/attempts/lane_settled_phase.rst``). The row
        stays pending until it is met at every corner or three attempts are recorded.

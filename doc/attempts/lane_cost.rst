@@ -103,4 +103,31 @@ range, seven clock-path runs and the logic's codes) and the driver reference dec
    six simulators run at once on a larger machine, because eight side by side cost about 15% more
    CPU each than six.
 
-@@AFTER@@
+After
+-----
+
+The clean-clone CI of commit 4f264e3 (with every lane run starting from its operating point at a
+100 Mohm shunt, ``doc/design_notes.rst``) ended ``SIGNOFF OPEN`` with only the flow rows open, in
+2 596 s of sign-off and about 46 minutes in all on 8 cores, and used 174.0 CPU minutes:
+
+================================  ============  ============
+bench                             CPU minutes   before
+================================  ============  ============
+lane, 7 dB, tt                    37.5          44
+lane, 7 dB, ss                    30.0          29
+lane, 7 dB, ff                    43.3          49
+lane, 2 dB, tt                    28.3          40
+slicer, three corners             20.8          63
+blocks, three corners             4.1
+logic and its fault rerun         8.1
+tests, set-up and the rest        2.0
+all                               174.0         270
+================================  ============  ============
+
+A lane run now simulates about 440 UI with edges in flight at 4.4, 3.4 and 5.2 CPU s a UI at tt,
+ss and ff, and the 2 dB run about 318 UI at 4.1. Each lane bench also spends 6 to 7 CPU minutes on
+its plant, its codes and its driver references. On two cores the 174 CPU minutes would take about
+90 minutes (an estimate; CI was not run on two cores), with the plants and short benches first, the four lane runs two at a time, and the
+slicer bench's short decks last. Room for the flow bench and two more fault reruns within 210 CPU
+minutes is about 36 CPU minutes, so those must be short: a circuit fault aimed at the blocks bench
+costs about 4 CPU minutes over three corners, one aimed at the slicer bench about 21.

@@ -30,4 +30,11 @@ Attempts
    route estimates, and its slicers hung on the clock preamp's outputs. The plant's clock runs now
    measure from the pads and carry the slicers, the deserialiser and the wire of ``clock_rx`` and
    ``lane_rx``, and put ck_e 109.8 ps after the pads' crossing, 1.4 ps short of the lane.
-   @@RESULT1@@
+   The clean-clone CI of commit 4f264e3 then gave +4.2, -2.0 and +4.2 ps at tt, ss and ff with deskew
+   codes 10, 14 and 33 and duty trims 16, 16 and 15, and +15.9 ps on the 2 dB channel. The ss lane
+   decided 264 bits without an error, and the model read where the codes sample differs from the
+   lane's eye by 3.4, 5.4 and 9.5% (63.3% at ss before). The ss instant now lies within the 3 ps
+   target, and tt and ff lie 4.2 ps before their best phases, so the row stays pending. The 2 dB
+   channel's instant lies 15.9 ps before its best phase, where the eye is wide open and the
+   lane makes no error; its plant takes the centre of a statistical eye that stays open across
+   most of a UI.

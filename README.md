@@ -27,22 +27,24 @@ on the lane's own clock pin.
 
 Four benches make the figures, and `signoff run signoff/lane.toml` runs each of them at the three
 locked corners (the logic bench once). The lane bench (`benches/lane.py --channel long` or
-`--channel short`, two runs side by side) is transistor-level throughout, on schematic netlists
-with 0.15 fF of wire on every local net and route estimates on the level nets. Every transistor
-is a wrapper from `analog/devices.sp` that gives its source and drain junction geometry from its
-fins and fingers, so every drain and source carries the kit's junction capacitance. The blocks
-bench (`benches/blocks.py`) runs pulse and wake decks of the blocks and fits the bit-by-bit model
-in `model/`. The slicer bench (`benches/slicer.py`) measures the slicer's offset on transistors
-over eight fixed mismatch seeds, and the logic bench (`benches/logic.py`) runs the lane logic in
-`rtl/` under Icarus. The trim, deskew, dcc and duty codes of the lane, and the trim words of the
-slicer bench's seeds, are found by the logic's calibration and deskew engines (`benches/codes.py`).
-They run under Icarus on a plant whose figures are measured at the bench's corner
-(`benches/plant_figures.py`): the slicer's threshold and trim range from the slicer bench's ramps
-on transistors, and the clock path's sampling instant against code, its even-to-odd spacing and
-its dcc and duty-trim steps from clock-path runs. Those runs drive the clock preamp through 50 ohm,
-the pads and the termination at the forwarded clock's amplitude from the model, with the path on
-lane_rx's filtered supply. The wanted sampling instant is the middle of the model's eye at 1e-12
-after the clock's crossing.
+`--channel short`, one transistor run a corner) is transistor-level throughout, on schematic
+netlists with 0.15 fF of wire on every local net and route estimates on the level nets. It
+includes the four levels: `lane_tx` and `clock_tx` on the transmit die, `clock_rx` and `lane_rx`
+on the receive die. Every transistor is a wrapper from `analog/devices.sp` that gives its source
+and drain junction geometry from its fins and fingers, so every drain and source carries the
+kit's junction capacitance. The blocks bench (`benches/blocks.py`) runs pulse and wake decks of
+the blocks and fits the bit-by-bit model in `model/`. The slicer bench (`benches/slicer.py`)
+measures the slicers' offsets on transistors over eight fixed mismatch seeds, and the logic bench
+(`benches/logic.py`) runs the lane logic in `rtl/` under Icarus. The trim, deskew, dcc and duty
+codes of the lane, and the trim words of the slicer bench's seeds, are found by the logic's
+calibration and deskew engines (`benches/codes.py`). They run under Icarus on a plant whose
+figures are measured at the bench's corner (`benches/plant_figures.py`): the slicer's threshold
+and trim range from ramps on transistors, and the clock path's sampling instant against code, its
+even-to-odd spacing and its dcc and duty-trim steps from clock-path runs. Those runs drive the
+clock preamp through 50 ohm, the pads and the termination at the forwarded clock's amplitude from
+the model, with the path on the die supply and the slicers, deserialiser and wire of the levels
+on its clocks, and they take the delay from the pads' crossing. The wanted sampling instant is
+the middle of the model's eye at 1e-12 after the clock's crossing at the pads.
 
 The lane carried PRBS7 over the 7 dB channel with no error at every corner, each time after a
 1 us parked idle and a wake, and over the 2 dB channel at tt, with the codes that the logic found.
@@ -50,75 +52,90 @@ The 16 UI wake stretch goal is not met.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, 7 dB channel | 0 | 0 in 294 bits | 0 in 282 bits | 0 in 294 bits | transistors |
-| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 290 bits | | | transistors |
-| First correct bit after 1 us idle | 32 UI | 19.7 UI | 20.1 UI | 19.4 UI | transistors |
-| Idle current against active, refresh included | 3% | 0.98% | 1.18% | 0.95% | transistors |
-| Supply droop, sixteen lanes waking | 35 mV | 11.1 mV | 9.0 mV | 13.7 mV | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.663 pJ/bit | | | transistors |
-| Model against transistors on eye height, 7 dB | 20% | 4.8% | 14.4% | 0.75% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | 0.10% | | | model and transistors |
+| PRBS7 errors, 7 dB channel | 0 | 0 in 263 bits | 0 in 264 bits | 0 in 263 bits | transistors |
+| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 262 bits | | | transistors |
+| First correct bit after 1 us idle | 32 UI | 16.6 UI | 18.0 UI | 16.4 UI | transistors |
+| Idle current against active, refresh included | 3% | 1.51% | 1.54% | 1.52% | transistors |
+| Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | 8.9 mV | 13.5 mV | transistors |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.665 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 5.7% | 15.2% | 1.56% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 0.64% | | | model and transistors |
 | Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 350 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
-| Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.23 mV | 1.78 mV | 4.06 mV | transistors |
-| Slicer offset before trim, worst of 16 slicers (reported) | | 83.5 mV | 77.2 mV | 88.3 mV | transistors |
+| Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.83 mV | 2.58 mV | 3.50 mV | transistors |
+| Slicer offset before trim, worst of 16 slicers (reported) | | 83.8 mV | 77.4 mV | 88.3 mV | transistors |
 | Failed checks in the logic bench | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
-| Wake within 16 UI (stretch) | 16 UI | 19.7 UI, not met | 20.1 UI, not met | 19.4 UI, not met | transistors |
+| Wake within 16 UI (stretch) | 16 UI | 16.6 UI, not met | 18.0 UI, not met | 16.4 UI, not met | transistors |
 
-Every figure in the table comes from the clean-clone `.ci/run` of commit 595f726 (`signoff run
-signoff/lane.toml`, the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
-logic benches), except the two 2 dB rows, which come from the clean-clone `.ci/run` of commit
-fc72948 (`lane_short` at tt). The 7 dB lanes at tt and ss gave the same figures in that run. Each lane run simulates 1 389 BSIM-CMG devices. Run 0
-has a 96 UI first burst before its idle, judged from 8 UI before its clock release as a wake is.
-The two runs' PRBS phases continue one another, so every one of the 127 PRBS7 patterns reached both
-slicers at every corner. The word boundary found in the first burst is the one found after the
-wake at every corner. Driving the lane's channel at each burst's tail gate voltage, the driver
-deck's tail current and swing match the lane's within 0.40, 1.56 and 0.74% at tt, ss and ff.
-The idle figure adds the transmit supplies' refresh current (10.0 mA at ss) at the refresh duty of
-the register defaults (a 2 us refresh every 1 ms hold, 0.20%).
+Every figure in the table comes from the clean-clone `.ci/run` of commit 4f264e3 (`signoff run
+signoff/lane.toml`: the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
+logic benches). Each lane run simulates 1401 BSIM-CMG devices. Its first burst of 72 UI
+comes before the idle and is judged from 8 UI before its clock release, as a wake is. The wake's
+judged bits are consecutive PRBS bits, so every one of the 127 PRBS7 patterns reached both
+slicers at every corner, and the word boundary found in the first burst is the one found after the
+wake at every corner. The 2 dB lane runs without a first burst. Driving the lane's channel at each
+burst's tail gate voltage, the driver deck's tail current and swing match the lane's within
+0.74, 1.07 and 1.06% at tt, ss and
+ff. The idle figure adds the transmit supplies' refresh current (9.9 mA at ss) at
+the refresh duty of the register defaults (a 2 us refresh every 1 ms hold, 0.20%). It rose from
+about 1% to 1.51% at tt when the clock lane became levels of its own, because each of
+the four levels keeps its own reference and the bench charges the clock lane's to the one lane.
 
-The 2 dB lane's run 0 at tt lost its operating point in the CI run of commit 595f726 after the
-loop's reservoir moved onto the hold, and the lane deck now gives the two reservoirs a starting
-guess near the settled tail gate (`.nodeset`). On the 2 dB channel the logic set deskew code
-14, duty trim 15 and dcc 7, the model's agreement is 0.10% (4.8% where the codes
-sample), and the first 32 UI are sampled -0.007 UI from the settled instant, with the forwarded
-edges -0.048 UI from theirs.
-
-The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 13, 17
-and 36 with duty trim 16, 15 and 15 and dcc 7, 8 and 7 at tt, ss and ff. The lane prints each
-slicer's settled sampling instant, taken 5 ps (the plant's slicer aperture) ahead of its clock
-edge, against the best phase of its own eye. The worse slicer sits -2.8, -10.6 and +2.7 ps from it
-at tt, ss and ff, against a 3 ps target (`lane_settled_phase`).
+The codes the logic set were trim words 64 and 64 (code -0) at
+every corner, deskew code 10, 14 and 33 with duty trim
+16, 16 and 15 and dcc 7, 7 and
+7 at tt, ss and ff. The lane prints each slicer's settled sampling instant, taken 5 ps
+(the plant's slicer aperture) ahead of its clock edge, against the best phase of its own eye. The
+worse slicer sits +4.2, -2.0 and
++4.2 ps from it at tt, ss and ff on the 7 dB channel and
++15.9 ps on the 2 dB one, against a 3 ps target
+(`lane_settled_phase`, `doc/attempts/lane_settled_phase.rst`). Before the plant's clock runs took
+the levels' loads and the pads' crossing, the ss lane sampled 10.6 ps after its best phase and
+made 2 errors in 273 bits.
 
 The model's agreement compares the noiseless model eye at its own best phase with the transistor
 eye at each slicer's best phase, found on the saved slicer-input waveform of the same bits, so
-nothing of the transistor run is fitted into the model. It is 4.8, 14.4 and 0.75% at tt, ss and ff.
-Read where the trained codes sample (the model's eye centre plus the plant's sampling error at the
-codes) against the lane's own decisions, the model differs by 7.5, 63.3 and 9.1%
-(`codes_eye_error_pct`). At ss the lane samples 10.6 ps after its best phase, and its eye at its
-own instants is much smaller than at its best phase. The statistical eyes are estimates at 1e-12
-that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both neighbour lines (the
-blocks bench of the same CI run).
+nothing of the transistor run is fitted into the model. It is 5.7,
+15.2 and 1.56% at tt, ss and ff. Read where the trained codes
+sample (the model's eye centre plus the plant's sampling error at the codes) against the lane's
+own decisions, the model differs by 3.4, 5.4 and
+9.5% (`codes_eye_error_pct`, 63.3% at ss before the plant's clock runs
+were mended). The statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms
+random jitter and random data on both neighbour lines (the blocks bench of the same CI run).
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
-path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.015, +0.042 and +0.012 UI at tt, ss
-and ff, and -0.007 UI on the 2 dB channel in the CI run of commit 4d1f78b. The forwarded edges
-themselves (`pad_clock_shift_ui`, target 0.05 UI) come +0.038, +0.048 and +0.034 UI from the
-settled pad clock on the 7 dB channel and -0.049 UI on the 2 dB one (commit 4d1f78b). The clock
-pads park at 0.585 of their running swing, held there by
-a quarter-size park pair that steers against the clock driver until the first clock cycle, where
-a park at full swing left the first edges 0.14 to 0.22 UI late on the 7 dB channel
-(`doc/attempts/lane_sampling_shift.rst`). The clock path's settled delay from the pads to the even
-slicer's instant at the trained codes is 166, 235 and 166 ps at tt, ss and ff.
+path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.017,
++0.043 and +0.016 UI at tt, ss and ff and
++0.005 UI on the 2 dB channel, with the receive clock path straight on
+the die supply, which dips 1.2, 0.9 and 1.6 mV
+at the wake. The forwarded edges themselves (`pad_clock_shift_ui`, target 0.05 UI) come
++0.030, +0.039 and +0.030 UI from
+the settled pad clock on the 7 dB channel and -0.035 UI on the 2 dB one.
+The clock pads park at 0.585 of their running swing, held there by a quarter-size park pair that
+steers against the clock driver until the first clock cycle, where a park at full swing left the
+first edges 0.14 to 0.22 UI late on the 7 dB channel (`doc/attempts/lane_sampling_shift.rst`).
+The clock path's settled delay from the pads to the even slicer's instant at the trained codes is
+162, 227 and
+162 ps at tt, ss and ff.
+
+The lane's figures moved little when the clock lane became levels of its own and the clock
+supply filter went. Against the clean-clone CI of commit 9ce85ff (two runs a corner, the filter and
+the earlier plant), the first bit at tt went from 19.7 to 16.6 UI, inside the
+spread of 16.6 to 19.7 UI between the two runs of one bench with the split levels, the droop from
+11.1 to 10.9 mV and the energy from 0.663 to 0.665 pJ/bit, while the idle
+figure rose by the two references and the agreement at tt went from 4.8 to
+5.7%. The judged bits are fewer (about 263 against 290), because one run of
+254 bits with a 16 UI tail replaced two runs with 24 UI tails.
 
 The slicer bench measures both slicers of each of its eight seeds, preamp and trim DAC included,
-at trim words 0, 32, 64, 96 and 127. The logic runs once on a plant that interpolates each slicer's
-own table, and the figure is the residual measured on transistors at the codes it set, the worst
-of the sixteen slicers. From the sixteen untrimmed offsets the bench also draws 100 000 groups of
-sixteen lanes to estimate how often calibration ends in FAULT, at the sample sigma and at its 95%
-upper bound (`benches/slicer.py --corner CORNER`, `model/cal_faults.py`).
+at trim words 0, 32, 64, 96 and 127, both slicers on one deck at every stage with each slicer
+reading its own ramp (`doc/design_notes.rst`). The logic runs once on a plant that interpolates
+each slicer's own table, and the figure is the residual measured on transistors at the codes it
+set, the worst of the sixteen slicers. From the sixteen untrimmed offsets the bench also draws
+100 000 groups of sixteen lanes to estimate how often calibration ends in FAULT, at the sample
+sigma and at its 95% upper bound (`benches/slicer.py --corner CORNER`, `model/cal_faults.py`).
 
 The block figures come from the block decks, run as
 `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`.
@@ -209,16 +226,18 @@ The channel figures come from `python channel/stripline.py --report`. The 7 dB c
 27.9 mm long with 178.5 ps of flight and 7.00 dB of loss at 8 GHz in the scikit-rf model (7.06 dB
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
-CI on a clean clone starts every bench at once on 8 cores, and the simulator slots keep eight
-simulators running, lane runs first. A clean-clone `.ci/run` of commit 595f726 with an empty HOME
-took about 46 minutes, 42.6 of them in the sign-off, and ended `SIGNOFF FAIL` only because the
-2 dB lane's run 0 stopped at its operating point (now on the pending list). The lane benches took
-29 to 42 minutes each (ss the shortest, ff the longest). The slicer benches, which now measure both
-slicers of every seed at five trim words (about 21 CPU minutes a corner), waited for slots behind
-the lanes and ended after about 38 minutes. With eight runs side by side a lane run costs 5.9 to
-7.3 CPU s a simulated UI at tt and ff and 4.1 to 4.4 at ss, at the step check's `trtol` of 14.
-Each run simulates about 260 UI, so the lane runs are still the reason CI does not reach 30 minutes
-(`lane_cost` in `signoff/pending`, `doc/attempts/lane_cost.rst`).
+CI on a clean clone starts every bench at once, and the simulator slots keep at most six
+simulators running on 8 cores, the lanes' plants and the short benches first. The clean-clone CI
+of commit 4f264e3 with an empty HOME used 174.0 CPU minutes, within the 180 that let it finish on
+a two-core machine (about 87 minutes with both cores busy, an estimate: CI was not run on two
+cores). On 8 cores it took about 46 minutes, 43.3 of them in the
+sign-off, and ended `SIGNOFF OPEN` with only the flow rows open. The lane benches used 37.5, 30.0
+and 43.3 CPU minutes at tt, ss and ff and 28.3 on the 2 dB channel, each run 4.4, 3.4 and 5.2 CPU s
+a simulated UI at tt, ss and ff and 4.1 on the 2 dB channel, and the ff lane bench set the wall
+time. The slicer bench took about 7 CPU minutes a corner, the blocks bench under 1.5, and the logic
+bench and its fault rerun 4 each. The cost before and after, bench by bench, is in
+`doc/attempts/lane_cost.rst`. A 30-minute run on 8 cores is not reached (`lane_cost` in
+`signoff/pending`).
 
 ## Logic
 
