@@ -213,7 +213,7 @@ case in the rebuilt lane.
      - The receive clock crossed about 42 stages, D was 250 to 390 ps at tt and moved 0.44 to
        0.83 ps per mV of supply.
      - high
-     - One deskew line and one splitter on an RC-filtered supply.
+     - One deskew line and one splitter on an RC-filtered supply (the filter later went, N1).
      - ``benches/blocks/clk_path.sp``: D at code 0 is 173 ps at tt (plan 150, pending as
        ``clk_path_delay``), 239 ps at ss and 134 ps at ff.
    * - L4
@@ -264,16 +264,18 @@ case in the rebuilt lane.
      - medium
      - Phases that continue one another, so every pattern reaches both slicers. One run has a
        first burst of at least 40 UI.
-     - The lane prints ``patterns_even`` and ``patterns_odd``. Run 0 has a 96 UI first burst, and
-       its word boundary is compared with the one after the wake (``alignment_kept``).
+     - The lane prints ``patterns_even`` and ``patterns_odd`` (127 each at every corner, one run
+       of 254 consecutive judged bits a corner). Its 72 UI first burst's word boundary is compared
+       with the one after the wake (``alignment_kept``).
    * - L12
      - The sampling instant moves 0.26 to 0.9 ps per mV of receive droop.
      - medium
-     - An RC-filtered supply for the whole receive clock path.
-     - ``benches/blocks/clk_path.sp`` prints the wake shift at code 63 through the filter: 2.4, 4.4 and
-       1.4 ps at tt, ss and ff against 6 ps. The lane prints ``sampling_shift_ui``, each slicer's
-       sampling instants in the first 32 UI against its settled phase, taken from the forwarded
-       clock at the receive pads one clock path delay earlier.
+     - An RC-filtered supply for the whole receive clock path, later replaced by the die supply
+       with no series element (N1).
+     - ``benches/blocks/clk_path.sp`` prints the shift from the path's own start at code 63 (0.24,
+       0.30 and 0.20 ps at tt, ss and ff against 6 ps) and the shift under the 35 mV dip as a
+       stress. The lane prints ``sampling_shift_ui`` edge by edge (+0.017, +0.043 and +0.016 UI at
+       tt, ss and ff in the clean-clone CI of commit 4f264e3).
 
 Review of the lane at three corners
 -----------------------------------
