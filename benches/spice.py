@@ -308,15 +308,8 @@ def run_timed(text, folder, name, marks, windows=(), clamp=None):
 def device_count(text):
     """BSIM-CMG devices in a flat count of a deck: N instances, expanded through every subcircuit call
     and through the project's own included files."""
-    joined = []
-    for raw in inlined(text).splitlines():
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            joined.append(line)
     bodies, top, current = {}, [], None
-    for line in joined:
+    for line in cards(inlined(text)):
         word = line.split()[0].lower()
         if word == ".subckt":
             current = line.split()[1].lower()
