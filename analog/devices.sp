@@ -34,3 +34,9 @@ Nd d g s b pmos_rvt nfin={nfin} nf={nf} l={l} delvtrand={delvtrand}
 + asej={(floor(nf/2)+1)*nfin*27n*34n} adej={floor((nf+1)/2)*nfin*27n*34n}
 + psej={(2-nf+2*floor(nf/2))*nfin*27n+(floor(nf/2)+1)*68n} pdej={(nf-2*floor(nf/2))*nfin*27n+floor((nf+1)/2)*68n}
 .ends prvt
+
+.subckt psram d g s b nfin=1 nf=1 l=20n delvtrand=0
+Nd d g s b pmos_sram nfin={nfin} nf={nf} l={l} delvtrand={delvtrand}
++ asej={(floor(nf/2)+1)*nfin*27n*34n} adej={floor((nf+1)/2)*nfin*27n*34n}
++ psej={(2-nf+2*floor(nf/2))*nfin*27n+(floor(nf/2)+1)*68n} pdej={(nf-2*floor(nf/2))*nfin*27n+floor((nf+1)/2)*68n}
+.ends psram

@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from run_block import ALL_CASES, override  # noqa: E402
 from mismatch import SEEDS, sigma_bound, subcircuit, with_mismatch, worst  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "blocks" / "cm_loop.sp"
@@ -33,6 +34,10 @@ STOP_AFTER = 1.5e-9
 MAX_STEP = "20p"
 SETTLE = 1e-6
 LIMIT_MV = 2.0
+# The held tail gate may move at most this much over a hold: the droop allowance of the plan
+DRIFT_LIMIT_MV = 1.0
+# HOLD_LIMIT counts cycles of the 1 GHz core clock
+CORE_CYCLE = 1e-9
 WORKERS = 2
 
 SAVED = ["v(tailg)", "v(en)", "v(xloop.guard)", "v(xloop.hold)"]
@@ -134,16 +139,17 @@ write {raw} {' '.join(SAVED)}
 
 def one_run(job):
     """Tail gate error 1 ns after the wake, the guard less the hold just before it, and the hold's move in idle."""
-    label, seed, shifts, netlist, corner, wire, idle, max_step, folder = job
+    label, seed, shifts, netlist, corner, values, wire, idle, max_step, folder = job
     loop_name = f"cm_loop_{label}"
     loop, draws = shifted_loop(netlist, loop_name, seed, shifts)
     raw = f"{label}.raw"
     text = spice.deck(loop + wake_body(loop_name, raw, idle, max_step), corner, wire, levels=[], title=f"cm_loop wake {label}")
+    text = override(text, values)
     run_folder = Path(folder) / label
     spice.run(text, run_folder, label)
     wave = spice.read_raw(run_folder / raw)
     times = wave["time"]
-    error, wake = wake_error(times, wave["v(tailg)"], wave["v(en)"], spice.vdd(corner) / 2, HELD_AT)
+    error, wake = wake_error(times, wave["v(tailg)"], wave["v(en)"], values.get("vdd", spice.vdd(corner)) / 2, HELD_AT)
     guard, hold = np.interp(wake - 1e-9, times, wave["v(xloop.guard)"]), np.interp(wake - 1e-9, times, wave["v(xloop.hold)"])
 
     # the hold from 1 us after the gate, once the gate's own step has settled
@@ -152,12 +158,21 @@ def one_run(job):
     return {"name": label, "error": error, "guard_offset": float(guard - hold), "drift": drift, "draws": draws}
 
 
+def default_hold():
+    """The hold of the logic's reset HOLD_LIMIT (s)."""
+    from lane import register_defaults  # the lane bench reads the reset values from rtl/
+    return register_defaults(names=("hold_limit",))["hold_limit"] * CORE_CYCLE
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
+    parser.add_argument("--corner", default=None, choices=sorted(spice.CORNERS))
+    parser.add_argument("--case", default=None, choices=sorted(ALL_CASES),
+                        help="supply, temperature and passives of a crossed corner or range end (run_block.py)")
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds of the list only, while designing")
-    parser.add_argument("--idle", type=float, default=IDLE, help="idle before the wake (s)")
+    parser.add_argument("--idle", default=str(IDLE),
+                        help="idle before the wake (s), or 'default' for the logic's reset HOLD_LIMIT")
     parser.add_argument("--shift", action="append", default=[], metavar="DEVICE=VOLTS",
                         help="a given threshold shift on one guard buffer device, run beside the nominal loop")
     parser.add_argument("--max-step", default=MAX_STEP, help="largest time step, coarser for long idles")
@@ -166,16 +181,20 @@ def main():
     args = parser.parse_args()
     if not 1 <= args.seeds <= len(SEEDS):
         raise ValueError(f"--seeds {args.seeds} is outside 1 to {len(SEEDS)}")
+    args.idle = default_hold() if args.idle == "default" else float(args.idle)
     if not args.idle > 0:
         raise ValueError(f"--idle {args.idle!r} must be positive")
 
-    os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", args.corner)
-    corner = args.corner
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "guard_seeds" / corner)
+    values = dict(ALL_CASES[args.case]) if args.case else {}
+    corner = values.pop("corner", None) or args.corner or spice.corner_name()
+    if args.case and args.corner and args.corner != corner:
+        raise ValueError(f"--case {args.case} runs at {corner}, not --corner {args.corner}")
+    os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "guard_seeds" / (args.case or corner))
     netlist = spice.cells([])
     started = time.time()
 
-    common = (netlist, corner, args.wire, args.idle, args.max_step, folder)
+    common = (netlist, corner, values, args.wire, args.idle, args.max_step, folder)
     jobs = [("nominal", None, None, *common)]
     if args.shift:
         shifts = {}
@@ -188,6 +207,7 @@ def main():
     with ThreadPoolExecutor(args.workers) as pool:
         results = list(pool.map(one_run, jobs))
 
+    print(f"case = {args.case or corner}" + "".join(f", {name} {value:g}" for name, value in values.items()))
     print(f"idle_ns = {1e9 * args.idle:.4g}")
     for result in results:
         name = result["name"]
@@ -210,11 +230,24 @@ def main():
         print(f"guard_offset_mv_sigma = {1e3 * sigma_bound(offsets)[0]:.3f}")
         beyond = [name for name, value in seeded.items() if abs(value) > LIMIT_MV * 1e-3]
         print(f"seeds_beyond_{LIMIT_MV:g}mv = {len(beyond)}" + (f" ({', '.join(beyond)})" if beyond else ""))
+    drifts = {result["name"]: result["drift"] for result in results if result["drift"] is not None}
+    drifted = []
+    if drifts:
+        drift_name, drift_value = worst(drifts)
+        print(f"hold_drift_uv_worst = {1e6 * drift_value:.2f}")
+        print(f"hold_drift_worst_run = {drift_name}")
+        drifted = [name for name, value in drifts.items() if abs(value) > DRIFT_LIMIT_MV * 1e-3]
+        print(f"runs_drifting_beyond_{DRIFT_LIMIT_MV:g}mv = {len(drifted)}" + (f" ({', '.join(drifted)})" if drifted else ""))
     print(f"runs = {len(results)}")
     print(f"wall_s = {time.time() - started:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    failures = []
     if len(seeded) > 1 and beyond:
-        sys.exit(f"guard seeds bench: {len(beyond)} seeds beyond {LIMIT_MV:g} mV 1 ns after the wake")
+        failures.append(f"{len(beyond)} seeds beyond {LIMIT_MV:g} mV 1 ns after the wake")
+    if drifted:
+        failures.append(f"{len(drifted)} runs whose hold drifts beyond {DRIFT_LIMIT_MV:g} mV")
+    if failures:
+        sys.exit("guard seeds bench: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
 from plant_figures import (APERTURE, DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties,  # noqa: E402
-                           find_codes, measure_plant, plant_lines)
+                           eye_target, find_codes, measure_plant, plant_lines)
 from plant import LanePlant  # noqa: E402
 import slots  # noqa: E402
 import spice  # noqa: E402
@@ -687,11 +687,10 @@ CODE_NAMES = ("trim_even", "trim_odd", "dcc", "skew", "duty")
 
 
 def codes_phases(pulses, plant, codes):
-    """Model phase of each slicer where the trained codes sample: the model's eye centre plus the
-    plant's sampling error at the codes (the forwarded clock's crossing and the clock path's delay
-    at the code, from its clock runs)."""
-    neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
-    centre = eye.open_centre(eye.statistical_eye(pulses["victim"], neighbours, preamp=pulses["preamp"], span=UI))
+    """Model phase of each slicer where the trained codes sample: the plant's target in the model's
+    eye (its tallest phase) plus the plant's sampling error at the codes (the forwarded clock's
+    crossing and the clock path's delay at the code, from its clock runs)."""
+    centre, _ = eye_target(pulses)
     errors = LanePlant.from_figures(plant).phase_errors(0, codes["skew"], codes["duty"], codes["dcc"])
     return [centre + 1e-12 * error for error in errors]
 

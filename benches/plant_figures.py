@@ -191,9 +191,9 @@ def clock_runs(corner, folder, amplitude):
 
 
 def forwarded_clock(pulses):
-    """Differential amplitude of the forwarded clock at the pads (V) and the middle of the data eye's
-    opening at 1e-12 after the clock's rising crossing there (s, within a UI), from the model's pulse
-    of the channel.
+    """Differential amplitude of the forwarded clock at the pads (V) and the data eye's tallest phase
+    at 1e-12 after the clock's rising crossing there (s, within a UI), from the model's pulse of the
+    channel.
 
     The clock leaves the serialiser's last stage with the data, so each clock edge launches with
     a data bit, and both cross the same channel.
@@ -211,18 +211,29 @@ def forwarded_clock(pulses):
         raise ValueError("forwarded clock: no settled clock from the pulse")
     # a rising crossing comes from a one launched at an odd UI
     crossing = float(np.median(np.mod(rises - UI, T8)))
+    target, _ = eye_target(pulses)
+    return amplitude, float(np.mod(target - crossing, UI))
+
+
+def eye_target(pulses):
+    """Where the codes should sample the model's statistical eye at the slicer input, and how far
+    either way it stays open at 1e-12 (s): its tallest phase and the distance to the nearer
+    closing phase.
+
+    The tallest phase at 1e-12 has the model's noise and jitter in it, so it is where the error
+    rate is lowest for the slicer's offset and noise, and the lane's settled instant is judged
+    against the tallest phase of its own eye. The middle of the opening lies 5 to 6 ps before the
+    tallest phase on the 7 dB channel and 14 ps before it on the 2 dB one, because the pulse's
+    tail closes the eye's late side more slowly than its rise closes the early side.
+    """
     neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
     # a whole UI either side, because a short channel keeps the eye open past half a UI
-    centre = eye.open_centre(eye.statistical_eye(victim, neighbours, preamp=pulses["preamp"], span=UI))
-    return amplitude, float(np.mod(centre - crossing, UI))
+    return eye.tallest_window(eye.statistical_eye(pulses["victim"], neighbours, preamp=pulses["preamp"], span=UI))
 
 
 def eye_half_width_ps(pulses):
-    """Half the width at 1e-12 of the model's statistical eye at the slicer input."""
-    neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
-    # a whole UI either side, because a short channel keeps the eye open past half a UI
-    statistical = eye.statistical_eye(pulses["victim"], neighbours, preamp=pulses["preamp"], span=UI)
-    return 0.5e12 * eye.open_width(statistical)
+    """The plant's eye half-width: from the tallest phase to the nearer closing phase at 1e-12."""
+    return 1e12 * eye_target(pulses)[1]
 
 
 def lane_plant(corner, slicer_figures, timing, half_width_ps):

@@ -17,6 +17,13 @@ CASES = {
     "ff_rc_high": {"corner": "ff", "vdd": 0.735, "temp": 0, "rscale": 1.15, "cscale": 1.15},
 }
 
+# Ends of the range for one figure each, outside the crossed table: the hold's leakage is worst
+# with fast devices, high supply and 105 C
+ENDS = {
+    "ff_hot": {"corner": "ff", "vdd": 0.735, "temp": 105, "rscale": 0.85, "cscale": 0.85},
+}
+ALL_CASES = {**CASES, **ENDS}
+
 OVERRIDES = [("vdd", r"\.param vdd=", ".param vdd={:g}", "{:g}V"),
              ("temp", r"\.temp ", ".temp {:g}", "{:g}C"),
              ("rscale", r"\.param rscale=", ".param rscale={:g}", "r{:g}"),
@@ -25,7 +32,7 @@ OVERRIDES = [("vdd", r"\.param vdd=", ".param vdd={:g}", "{:g}V"),
 
 def settings(args):
     """Corner, header values and folder label from --case and the single options."""
-    case = CASES[args.case] if args.case else {}
+    case = ALL_CASES[args.case] if args.case else {}
     if args.case and args.corner and args.corner != case["corner"]:
         raise SystemExit(f"--case {args.case} runs at {case['corner']}, not --corner {args.corner}")
     corner = case.get("corner") or args.corner or spice.corner_name()
@@ -56,7 +63,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--corner", default=None, choices=sorted(spice.CORNERS))
-    parser.add_argument("--case", default=None, choices=sorted(CASES), help="crossed corner from the table above")
+    parser.add_argument("--case", default=None, choices=sorted(ALL_CASES), help="crossed corner or range end from the tables above")
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--vdd", type=float, default=None, help="supply instead of the corner's")
     parser.add_argument("--temp", type=float, default=None, help="temperature instead of the corner's")

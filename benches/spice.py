@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -100,9 +101,10 @@ def init_dir():
     folder.mkdir(exist_ok=True)
     text = f"set num_threads=1\nset ng_nomodcheck\nosdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n"
     path = folder / ".spiceinit"
-    # Runs side by side read this file, so it is replaced whole and never rewritten in place
+    # Runs side by side, in processes or threads, read this file, so it is replaced whole and never
+    # rewritten in place
     if not path.exists() or path.read_text() != text:
-        partial = folder / f".spiceinit.{os.getpid()}"
+        partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
         partial.write_text(text)
         os.replace(partial, path)
     return str(folder)

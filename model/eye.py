@@ -278,6 +278,27 @@ def open_width(statistical):
     return 0.0 if interval is None else interval[1] - interval[0]
 
 
+def tallest_window(statistical):
+    """Phase of the tallest opening and the distance from it to the nearer closing phase (s).
+
+    A slicer sampled there has the most room against offset and noise, and the nearer closing
+    phase bounds how far its instant may wander either way.
+    """
+    interval = open_interval(statistical)
+    if interval is None:
+        raise ValueError("tallest window: the eye is closed at its best phase")
+    # a flat top (within one bin of the edges' histogram) is taken at its middle, not its first phase
+    phases, opening = np.asarray(statistical.phases), np.asarray(statistical.ones) - np.asarray(statistical.zeros)
+    best = int(np.argmin(np.abs(phases - statistical.phase)))
+    low = opening < opening[best] - BIN
+    left = np.flatnonzero(low[:best])
+    right = np.flatnonzero(low[best:])
+    first = left[-1] + 1 if left.size else 0
+    last = best + right[0] - 1 if right.size else len(phases) - 1
+    phase = 0.5 * (phases[first] + phases[last])
+    return float(phase), float(min(phase - interval[0], interval[1] - phase))
+
+
 def open_centre(statistical):
     """Middle of the opening around the best phase."""
     interval = open_interval(statistical)

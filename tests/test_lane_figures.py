@@ -776,7 +776,7 @@ def test_codes_phases_are_the_model_centre_plus_the_plants_error(skew_code, even
              "eye_half_width_ps": 16.0, "dcc_step_ps": 2.5, "dcl_step_ps": 1.0, "lanes": lanes}
     dcc = 8 if skew_code == 32 else 10
     codes = {"skew": skew_code, "duty": 16, "dcc": dcc}
-    centre = lane.eye.open_centre(lane.eye.statistical_eye(pulses["victim"], [], preamp=None, span=UI))
+    centre = lane.eye.statistical_eye(pulses["victim"], [], preamp=None, span=UI).phase
     even, odd = lane.codes_phases(pulses, plant, codes)
     assert 1e12 * (even - centre) == pytest.approx(even_ps, abs=1e-6)
     assert 1e12 * (odd - centre) == pytest.approx(odd_ps, abs=1e-6)

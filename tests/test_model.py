@@ -130,6 +130,28 @@ def test_open_width_between_the_closing_phases():
     assert eye.open_width(synthetic_eye(phases, -np.abs(opening), 3e-12)) == 0.0
 
 
+def test_tallest_window_takes_the_nearer_closing_phase():
+    phases = np.arange(-30, 30.5, 0.5) * 1e-12
+    # tallest at +3 ps, closing 12 ps left and 8 ps right of it: the window is 8 ps either way
+    opening = np.where(phases < 3e-12, 0.1 * (1 - (3e-12 - phases) / 12e-12), 0.1 * (1 - (phases - 3e-12) / 8e-12))
+    phase, half = eye.tallest_window(synthetic_eye(phases, opening, 3e-12))
+    assert phase == pytest.approx(3e-12) and half == pytest.approx(8e-12, abs=1e-14)
+    # mirrored: tallest at -3 ps and the nearer closing phase now on the left
+    phase, half = eye.tallest_window(synthetic_eye(phases, opening[::-1], -3e-12))
+    assert phase == pytest.approx(-3e-12) and half == pytest.approx(8e-12, abs=1e-14)
+    with pytest.raises(ValueError):
+        eye.tallest_window(synthetic_eye(phases, -np.abs(opening), 3e-12))
+
+
+def test_tallest_window_takes_a_flat_top_at_its_middle():
+    phases = np.arange(-30, 30.5, 0.5) * 1e-12
+    # flat from -10 to +4 ps, closing 10 ps beyond each end: tallest at -3 ps, 17 ps either way
+    opening = 0.1 - 0.01e12 * np.clip(np.maximum(-10e-12 - phases, phases - 4e-12), 0, None)
+    for given in (-10e-12, 4e-12):
+        phase, half = eye.tallest_window(synthetic_eye(phases, opening, given))
+        assert phase == pytest.approx(-3e-12, abs=1e-15) and half == pytest.approx(17e-12, abs=1e-14)
+
+
 def test_open_width_rejects():
     phases = np.arange(-10, 10.5, 0.5) * 1e-12
     with pytest.raises(ValueError):
