@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 .PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer clock-park \
-	duty-seeds guard-seeds crossed-corners
+	duty-seeds guard-seeds guard-hold crossed-corners
 
 all: test lane
 
@@ -53,6 +53,10 @@ duty-seeds: venv
 
 guard-seeds: venv
 	$(PYTHON) benches/guard_seeds.py --corner $(CORNER)
+
+# The whole default hold at the leakiest end of the range, about 5 CPU minutes
+guard-hold: venv
+	$(PYTHON) benches/guard_seeds.py --case ff_hot --idle default --max-step 20n --workers 4
 
 crossed-corners: venv
 	$(PYTHON) benches/crossed_corners.py --jobs 2

@@ -33,7 +33,10 @@ Cw_ota_top ota_top vss {wire*cscale}
 
 * loop filter and guarded isolation
 Cfilter hold vss {2p*cscale} $ loop time constant 45 ns at tt and 80 ns at ss, droop well under 5 mV in 50 us
-* PMOS only on the held node, because an NMOS with its gate at 0 V leaks about 1 pA a fin (GIDL) there
+* PMOS only on the held node, because an NMOS with its gate at 0 V leaks about 1 pA a fin (GIDL) there.
+* The two switches that face the guard are of the highest threshold: the guard buffer's offset
+* (30 mV sigma) sits across them through the hold, and at ff, 0.735 V and 105 C an lvt fin leaks
+* 0.51 pA at 40 mV where an sram-threshold fin leaks 0.015 pA (at 1.8 times the on resistance).
 Xiso_hold guard en_b hold vdd psram nfin=24 l=20n $ hold and reservoir share within about 1 ns of wake
 * low resistance so the reservoir joins the wake step
 Xiso_n tailg en guard vss nlvt nfin=8 l=20n
@@ -41,7 +44,7 @@ Xiso_p tailg en_b guard vdd plvt nfin=16 l=20n $ PMOS carries it near 0.42 V
 * The reservoir rides on the hold through idle and joins the guard at wake. On the guard it took
 * the buffer's offset (30 mV sigma over the seeds), and a third of that reached the tail gate.
 Xreservoir_hold reservoir en hold vdd plvt nfin=2 l=20n $ carries only the hold's droop, PMOS as on the held node
-Xreservoir_join reservoir en_b guard vdd psram nfin=64 l=20n $ at 24 fins the tail gate sat 1.4 mV further off 50 ps after wake at tt
+Xreservoir_join reservoir en_b guard vdd psram nfin=64 l=20n $ at 24 lvt fins the tail gate sat 1.4 mV further off 50 ps after wake at tt; more fins would leak more
 Creservoir reservoir vss {1p*cscale} $ copy of the held value, so the wake step error is shared over 1 pF
 Cw_hold hold vss {wire*cscale}
 Cw_guard guard vss {wire*cscale}

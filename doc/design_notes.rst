@@ -98,6 +98,15 @@ Two bias modes with two offsets
    one-shot is gone. The hold switch went from 8 to 24 fins, so the reservoir joins faster. The
    error 1 ns after the fourth wake is now about -0.6 mV at tt and ff and -1.05 mV at ss.
 
+Held tail gate leaking across the guard's offset at ff 105 C
+   Over the 1 ms default hold at ff, 0.735 V and 105 C the held tail gate drifted up to 21.4 mV
+   (seed s4, guard offset 41.6 mV) against 1 mV, and 18.5 mV of it reached the tail gate 1 ns
+   after the wake. The guard buffer's offset sat across the two lvt switches that face the guard
+   (88 fins), and at that corner an lvt fin leaks 0.51 pA at 40 mV. Both switches are now
+   sram-threshold PMOS, which leak 0.015 pA a fin there, and the worst of the eight seeds drifts
+   0.61 mV over the hold (``make guard-hold``, doc/mismatch_seeds.rst). The earlier seed runs
+   idled 1 us at the locked corners, where the leakage is hundreds of times smaller.
+
 Serialiser
 ----------
 
@@ -635,3 +644,4 @@ Behavioural clock stalled at the enable
    source straight onto the group's load capacitance, and the transient stopped advancing after
    the receive enable. The comparator now drives ck16 through 50 ohm, and the deck runs a 20 ns
    settle in 0.3 s.
+

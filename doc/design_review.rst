@@ -472,8 +472,12 @@ the project. These cases changed the plan, and the last column says what covers 
      - high
      - A hold circuit that leaks about twenty times less across the guard's offset, and the
        hold limit from the worst of the eight seeds at that corner.
-     - None yet. It comes with the hold and sampling-phase work: the guard-seed run at ff,
-       0.735 V and 105 C over the whole hold, and the idle figure at the new default.
+     - The two switches that face the guard are sram-threshold PMOS, 29 times less leakage across
+       the offset. ``make guard-hold`` (eight seeds at ff, 0.735 V, 105 C over the 1 ms default
+       hold, 2026-12-23): worst drift 0.61 mV (s6), worst tail gate error 1 ns after the wake
+       0.49 mV, so the default stands; the bench fails a drift beyond 1 mV
+       (doc/mismatch_seeds.rst). The idle row at that default comes from the lane at tt, ss and
+       ff (README).
    * - N5
      - The clean-clone CI used 270 CPU minutes, about 135 minutes on two cores against CI's 120.
      - high

@@ -208,6 +208,85 @@ off at tt, ss and ff, and the tail current 80 ps after the wake is 20% above its
 and ss and 13% at ff. By 1 ns the gate is within 0.6 mV. The data starts at the clock release 8 UI (500 ps)
 after the wake, so the lane bench judges what is left of it.
 
+The hold at ff, 0.735 V and 105 C
+---------------------------------
+
+The guard seeds above idle 1 us at the locked corners. Over the whole default hold (1 ms, the
+logic's reset ``HOLD_LIMIT``) at the leakiest end of the range, fast devices at 0.735 V and
+105 C with passives at 0.85 (``--case ff_hot``), the guard buffer's offset sits across the two
+off switches that face the guard node, ``Xiso_hold`` (24 fins) and ``Xreservoir_join`` (64 fins),
+and their leakage moves the 3 pF of hold and reservoir. The drift is the hold 1 ns before the
+wake less its value 1 us after the gate; the error is the tail gate 1 ns after the wake less its
+value before the gate. The hold may move 1 mV (the bench fails beyond it).
+
+Before the mend (``python3 benches/guard_seeds.py --case ff_hot --idle 1e-3 --max-step 20n
+--workers 8`` on the netlists of commit cb3e57a, 2026-12-23, 265 CPU s):
+
+=======  ================  ===============  ================
+seed     drift (mV)        error (mV)       offset (mV)
+=======  ================  ===============  ================
+nominal  +0.67             +0.84            +2.3
+s1       +10.94            +9.50            +30.1
+s2       +14.71            +12.58           +35.2
+s3       +6.40             +5.66            +21.3
+s4       +21.39            +18.48           +41.6
+s5       -2.85             -2.17            -24.5
+s6       -3.94             -3.21            -42.7
+s7       +1.85             +1.56            +7.6
+s8       +1.92             +1.63            +7.9
+=======  ================  ===============  ================
+
+At 40 mV across it an lvt PMOS fin leaks 0.51 pA there, an rvt fin 0.069 pA and an sram-threshold
+fin 0.015 pA, with the source at 0.42 V and the gate at the supply (operating point of 200-fin
+devices, so that the currents stand clear of the solver's resolution); with no voltage across it,
+the junctions alone leak 0.029, 0.015 and 0.0094 pA a fin. An sram-threshold fin passes 10 mV
+with 20.2 kohm against 11.5 kohm for lvt. The mend makes both switches that face the guard
+sram-threshold PMOS (``psram``) at the same fins. The buffer, the hold capacitance and the default
+hold are unchanged.
+
+After the mend (``make guard-hold``, that is ``python3 benches/guard_seeds.py --case ff_hot
+--idle default --max-step 20n``, here with ``--workers 8``, 2026-12-23, 281 CPU s):
+
+=======  ================  ===============  ================
+seed     drift (mV)        error (mV)       offset (mV)
+=======  ================  ===============  ================
+nominal  -0.41             -0.34            +2.3
+s1       -0.03             +0.19            +30.4
+s2       +0.10             +0.29            +35.7
+s3       -0.14             -0.09            +21.6
+s4       +0.31             +0.48            +42.5
+s5       -0.55             -0.49            -24.5
+s6       -0.61             -0.47            -42.8
+s7       -0.35             -0.28            +7.7
+s8       -0.34             -0.27            +8.0
+=======  ================  ===============  ================
+
+The worst seed drifts 0.61 mV (s6) and the worst error 1 ns after the wake is 0.49 mV (s5), both
+within 1 mV, so the 1 ms default stands. The part that follows the offset (s4 less the nominal
+loop) fell from 20.7 to 0.72 mV, 29 times less. The nominal loop now drifts down 0.41 mV where it
+drifted up 0.67 mV; the leakage that is left was not traced to a device.
+
+The slower switches change the nominal decks a little (``python3 benches/run_block.py
+benches/blocks/cm_loop.sp --corner CORNER`` and the same for ``cm_loop_hold.sp``, before on commit
+cb3e57a, 2026-12-23):
+
+=====================================================  ===================  ===================  ===================
+Figure, before / after                                 tt                   ss                   ff
+=====================================================  ===================  ===================  ===================
+Tail gate error 50 ps after the wake (``cm_loop``)     +15.6 / +11.6 mV     +1.8 / -3.1 mV       +15.7 / +11.6 mV
+Tail gate error 80 ps after the wake                   +21.4 / +20.4 mV     +23.6 / +22.1 mV     +12.8 / +11.5 mV
+Tail gate error 1 ns after the wake                    -0.37 / -0.47 mV     -0.28 / -0.34 mV     -0.52 / -0.64 mV
+Tail current error 80 ps after the wake                +19.6 / +18.8%       +20.5 / +19.6%       +13.0 / +11.9%
+Loop settling to 2 mV from a grounded tail gate        0.23 / 0.27 us       0.40 / 0.43 us       0.13 / 0.17 us
+Held value against the operating point (hold deck)     +0.46 / +0.26 mV     +0.43 / +0.26 mV     +0.56 / +0.31 mV
+Droop over a 50 us hold (hold deck)                    +0.10 / +0.05 mV     +0.14 / +0.07 mV     +0.07 / +0.03 mV
+Tail gate error 1 ns after the fourth wake             -0.21 / -0.40 mV     -0.74 / -0.85 mV     -0.16 / -0.28 mV
+Tail current error at the last wake's read             -0.15 / -0.29%       -0.46 / -0.53%       -0.12 / -0.21%
+=====================================================  ===================  ===================  ===================
+
+The settling from a grounded tail gate is the start-up, not the refresh, which starts from the
+held value; the refresh charge is unchanged (2.44 nC at tt before and after).
+
 What the figures mean
 ---------------------
 
@@ -220,5 +299,6 @@ dcc range has little margin left at ss.
 
 The guard buffer's offset (30 mV sigma) no longer reaches the tail gate. One nanosecond after the
 wake the seeds spread by 0.03 to 0.06 mV sigma, and the error is that of the nominal loop. The
-offset still sits across the two switches at the hold in idle, so it sets how much of the hold's
-leakage the guard removes.
+offset still sits across the two switches at the hold in idle, and at ff, 0.735 V and 105 C it
+moved the hold 21 mV in 1 ms through lvt switches; with sram-threshold switches the worst seed
+moves it 0.61 mV.

@@ -74,7 +74,7 @@ module lane_group (
       settle_limit   <= 20'd2000;
       cal_budget     <= 20'd3000;
       train_budget   <= 20'd3000;
-      hold_limit     <= 20'd1000000;  // 1 ms, about 0.6 mV of tail-gate droop at ff and 105 C
+      hold_limit     <= 20'd1000000;  // 1 ms: the held tail gate moves 0.61 mV at worst over eight seeds at ff, 0.735 V, 105 C
       refresh_limit  <= 20'd2000;
       wake_limit     <= 20'd2;
       clear_errors   <= 1'b0;

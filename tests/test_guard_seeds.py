@@ -131,3 +131,13 @@ def test_wake_deck_puts_the_loop_under_test_in_place():
     body = guard_seeds.wake_body("cm_loop_s2", "s2.raw", idle=1e-6)
     assert re.search(r"(?im)^xloop\b.*\bcm_loop_s2$", body)
     assert "1003.015n" in body and "103.015n" not in body
+
+
+def test_default_hold_is_the_logics_reset_hold_limit():
+    # HOLD_LIMIT resets to 1 000 000 cycles of the 1 GHz core clock
+    assert guard_seeds.default_hold() == pytest.approx(1e-3)
+
+
+def test_ff_hot_is_the_leakiest_end_of_the_range():
+    case = guard_seeds.ALL_CASES["ff_hot"]
+    assert (case["corner"], case["vdd"], case["temp"]) == ("ff", 0.735, 105)

@@ -152,8 +152,9 @@ The block figures come from the block decks, run as
 | Clock pads parked, share of the running swing (target 0.5 to 0.7) | 0.585 | 0.587 | 0.582 | `clk_park` |
 | Park pair gate crossings after the main pair's, rising edges | 1.00 ps | 1.95 ps | 0.33 ps | `clk_park` |
 | Loop tail gate at the operating point | 0.414 V | 0.418 V | 0.410 V | `cm_loop` |
-| Loop settling from a grounded tail gate, to 2 mV | 0.23 us | 0.40 us | 0.13 us | `cm_loop` |
-| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.21 mV | -0.74 mV | -0.16 mV | `cm_loop_hold` |
+| Loop settling from a grounded tail gate, to 2 mV | 0.27 us | 0.43 us | 0.17 us | `cm_loop` |
+| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.40 mV | -0.85 mV | -0.28 mV | `cm_loop_hold` |
+| Held tail gate drift over the 1 ms default hold, worst of eight seeds, ff at 0.735 V and 105 C (limit 1 mV) | | | -0.61 mV | `make guard-hold` |
 | Preamp DC gain | 3.18 | 2.48 | 3.56 | `preamp` |
 | Preamp current | 0.547 mA | 0.411 mA | 0.731 mA | `preamp` |
 | Preamp bandwidth (at least 12 GHz) | 70.4 GHz | 62.5 GHz | 82.5 GHz | `preamp` |
@@ -202,8 +203,10 @@ die moves by under 2.2 mV and the sampling edges by under a third of a picosecon
 ringing dip is a reported stress, because the receive die dips only about 1 mV at a wake in the
 lane, and the last shift holds the die 35 mV low for the whole run (the settled delay change of
 the worse clock). The `cm_loop`
-and `cm_loop_hold` rows come from the loop with its reservoir joined at the wake and a 35 fF
-pull-up (`doc/design_notes.rst`).
+and `cm_loop_hold` rows come from the loop with its reservoir joined at the wake, a 35 fF
+pull-up and sram-threshold switches facing the guard, on the netlists of commit e36bbf0
+(`doc/design_notes.rst`); the hold row runs the eight guard-buffer seeds at ff devices, 0.735 V,
+105 C and 0.85 passives over the whole default hold (`doc/mismatch_seeds.rst`).
 
 Every block's shortest deck also ran once at four crossings of the specification's ranges: ss
 devices at 0.665 V and 0 C, ff devices at 0.665 V and 105 C, and each device corner with the
