@@ -625,6 +625,12 @@ Start-up file rewritten under a running deck
    "Unable to find definition of model pmos_lvt". The file is now replaced whole, and only when
    its text differs.
 
+Start-up file written by threads of one process
+   On a machine where the start-up file did not yet exist, the guard-seed bench's nine threads
+   each wrote it under a name made from the process number alone, so one thread renamed a file
+   another had already moved and the bench stopped. The partial file's name now carries the
+   thread as well.
+
 A failed transient that exits 0
    A lane deck whose transient failed ("Transient solution failed", with NaN on the supply) still
    exited 0 and printed only its operating point. The bench runner now fails on that message.
