@@ -343,18 +343,21 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
 
 # The lane's operating point with a 1 Gohm shunt sits on a knife edge: gmin and source stepping
 # failed at one corner or another with every other solver setting tried. With a 100 Mohm shunt
-# it converges, and from that solution as a starting guess the deck's own operating point is
-# found in plain Newton steps, in a few seconds.
+# it converges at most codes, and from that solution as a starting guess the deck's own operating
+# point is found in plain Newton steps, in a few seconds. At tt with deskew code 14 the 100 Mohm
+# point failed as well, after 7 minutes of gmin and source stepping, where a 10 Mohm one converged
+# in source stepping in 28 s and the 100 Mohm one from it in 3 s. So every guess steps from 10 Mohm.
 GUESS_SHUNT = "rshunt=1e8"
+LOW_SHUNT = "rshunt=1e7"
 LANE_SHUNT = "rshunt=1e9"
 
 
-def guess_deck(text):
-    """An operating-point-only copy of a lane deck with the larger shunt, writing every node."""
+def guess_deck(text, shunt=GUESS_SHUNT, raw="guess.raw"):
+    """An operating-point-only copy of a lane deck with a larger shunt, writing every node."""
     if text.count(LANE_SHUNT) != 1:
         raise ValueError(f"operating point guess: the deck has {text.count(LANE_SHUNT)} '{LANE_SHUNT}', expected one")
-    text = text.replace(LANE_SHUNT, GUESS_SHUNT)
-    text, made = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", ".control\nop\nwrite guess.raw all\n.endc", text)
+    text = text.replace(LANE_SHUNT, shunt)
+    text, made = re.subn(r"(?ms)^\.control\b.*?^\.endc\b", f".control\nop\nwrite {raw} all\n.endc", text)
     if made != 1:
         raise ValueError(f"operating point guess: the deck has {made} control blocks, expected one")
     return text
@@ -376,12 +379,20 @@ def nodesets(solution, per_line=8):
     return [".nodeset " + " ".join(pairs[start:start + per_line]) for start in range(0, len(pairs), per_line)]
 
 
-def with_guess(text, folder):
-    """The lane deck with a .nodeset of every node from its operating point at the larger shunt."""
-    spice.run(guess_deck(text), folder, "guess")
-    lines = nodesets(spice.read_raw(Path(folder) / "guess.raw"))
+def with_nodesets(text, lines):
     head, control, tail = text.partition("\n.control")
+    if not control:
+        raise ValueError("operating point guess: the deck has no control block")
     return head + "\n" + "\n".join(lines) + control + tail
+
+
+def with_guess(text, folder):
+    """The lane deck with a .nodeset of every node from its operating point at 100 Mohm, itself
+    found from the one at 10 Mohm."""
+    spice.run(guess_deck(text, LOW_SHUNT, "guess_low.raw"), folder, "guess_low")
+    lower = nodesets(spice.read_raw(Path(folder) / "guess_low.raw"))
+    spice.run(with_nodesets(guess_deck(text), lower), folder, "guess")
+    return with_nodesets(text, nodesets(spice.read_raw(Path(folder) / "guess.raw")))
 
 
 # A run judges about 64 bits, and a PRBS7 window that long is already unique within +-96 bits.

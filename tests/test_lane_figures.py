@@ -835,6 +835,19 @@ def test_guess_deck_runs_the_operating_point_at_the_larger_shunt():
     assert "tran" not in text and text.endswith(".end\n")
 
 
+def test_guess_deck_at_the_low_shunt_writes_its_own_file():
+    text = lane.guess_deck(GUESS_DECK, lane.LOW_SHUNT, "guess_low.raw")
+    assert "rshunt=1e7" in text and "rshunt=1e9" not in text and "rshunt=1e8" not in text
+    assert ".control\nop\nwrite guess_low.raw all\n.endc" in text
+
+
+def test_with_nodesets_goes_before_the_control_block():
+    text = lane.with_nodesets(GUESS_DECK, [".nodeset v(a)=0.1"])
+    assert text.index(".nodeset v(a)=0.1") < text.index(".control")
+    with pytest.raises(ValueError):
+        lane.with_nodesets(GUESS_DECK.replace(".control", "*"), [".nodeset v(a)=0.1"])
+
+
 @pytest.mark.parametrize("deck", [GUESS_DECK.replace("rshunt=1e9", "rshunt=1e8"),
                                   GUESS_DECK.replace(".control", "*"), GUESS_DECK + GUESS_DECK])
 def test_guess_deck_rejects_a_deck_it_cannot_place(deck):
