@@ -584,7 +584,10 @@ Operating point refused on small pivots
    gmin and by source stepping), and the deck takes every node of that solution as a
    ``.nodeset``. From there the 1 Gohm deck converges in plain Newton steps, with the tail gates
    at 409.5 mV at ff and 413.64 mV at tt, the latter the same as the runs that had converged
-   alone.
+   alone. With the codes moved to the model eye's tallest phase (deskew 14 at tt, 19 on the 2 dB
+   channel) the 100 Mohm point failed in its turn at tt on both channels, after 7 minutes of gmin
+   and source stepping. At 10 Mohm it converged in source stepping in 28 s, and the 100 Mohm
+   point from that solution in 3 s, so every run now steps from 10 Mohm to 100 Mohm to the deck.
 
 Plant clock path lighter and shorter than the lane's
    The first clean-clone CI with the clock lane split out gave 2 errors in 273 bits at ss, where
