@@ -428,6 +428,44 @@ def delay_shift(delays, early, settled):
     return float(shift[np.argmax(np.abs(shift))])
 
 
+def grid_phase(edges, period, name="edges"):
+    """Circular mean of the edges' phases on a grid of the given period, in [0, period)."""
+    edges = _array(name, edges)
+    period = _scalar("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    if edges.size < 2:
+        raise ValueError(f"{name}: {edges.size} edges, a phase needs at least two")
+    vector = np.mean(np.exp(2j * np.pi * edges / period))
+    if abs(vector) < 0.5:
+        raise ValueError(f"{name}: the edges do not sit on one phase of a {1e12 * period:.1f} ps grid")
+    return float(np.mod(np.angle(vector) / (2 * np.pi) * period, period))
+
+
+def clock_lags(times, data, clock, ui, t_start, t_stop):
+    """How late a forwarded clock's rising and falling crossings come against the data's crossings,
+    each folded into [-ui/2, ui/2).
+
+    The data crossings of both directions set the data's grid (their mean phase on the UI grid);
+    the clock's rising and falling crossings are each taken on the same grid. Both are
+    differential signals that cross zero.
+    """
+    ui = _scalar("ui", ui)
+    found = {}
+    for name, signal in (("data", data), ("clock", clock)):
+        grid, signal = _waveform(times, signal, name)
+        # edge_times takes its hysteresis as a share of the threshold: zero is lifted to 0.1 V,
+        # so the band is 5 mV either side
+        for direction in ("rising", "falling"):
+            found[name, direction] = edge_times(grid, signal + 0.1, 0.1, direction, t_start, t_stop)
+    data_phase = grid_phase(np.concatenate((found["data", "rising"], found["data", "falling"])), ui, "data crossings")
+    lags = []
+    for direction in ("rising", "falling"):
+        phase = grid_phase(found["clock", direction], ui, f"clock {direction} crossings")
+        lags.append(float(np.mod(phase - data_phase + ui / 2, ui) - ui / 2))
+    return tuple(lags)
+
+
 def regular_train(edges, period, count=4):
     """The edges from the first one that the next count edges follow at one period each, within a quarter period.
 

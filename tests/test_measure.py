@@ -631,3 +631,53 @@ def test_regular_train_drops_a_lone_crossing():
 def test_regular_train_rejects(edges):
     with pytest.raises(ValueError):
         measure.regular_train(edges, PERIOD)
+
+
+# clock_lags
+
+def _lag_record(rise_lag, fall_lag, ui=62.5e-12, data_skew=2e-12, step=0.25e-12):
+    """PRBS7 data crossing on a grid at 10 ps, its rising edges data_skew late and falling ones as
+    early, and a half-rate clock whose rising and falling crossings come the given lags late."""
+    bits = measure.prbs7(254, 0x7F)
+    times = np.arange(0, 254 * ui, step)
+    edges = np.arange(254) * ui + 10e-12
+    data = np.full(times.size, 0.2 if bits[0] else -0.2)
+    for index in range(1, 254):
+        if bits[index] != bits[index - 1]:
+            at = edges[index] + (data_skew if bits[index] else -data_skew)
+            data = np.where(times >= at, 0.2 if bits[index] else -0.2, data)
+    data = data + 0.002 * np.sin(times * 1e11)  # smooth ramps are not needed, but keep it non-flat
+    clock = np.full(times.size, -0.1)
+    for index in range(0, 254, 2):
+        clock = np.where(times >= edges[index] + rise_lag, 0.1, clock)
+        clock = np.where(times >= edges[index + 1] + fall_lag, -0.1, clock)
+    return times, data, clock
+
+
+@pytest.mark.parametrize("rise_lag, fall_lag", [(6.9e-12, 0.9e-12), (0.9e-12, 6.9e-12), (-4e-12, 3e-12)])
+def test_clock_lags_of_known_edges(rise_lag, fall_lag):
+    times, data, clock = _lag_record(rise_lag, fall_lag)
+    rising, falling = measure.clock_lags(times, data, clock, 62.5e-12, 1e-9, times[-1] - 1e-9)
+    # the data's rising and falling skews cancel in the data grid; step 0.25 ps
+    assert rising == pytest.approx(rise_lag, abs=0.3e-12)
+    assert falling == pytest.approx(fall_lag, abs=0.3e-12)
+
+
+def test_clock_lags_fold_into_half_a_ui():
+    times, data, clock = _lag_record(40e-12, 40e-12)
+    rising, falling = measure.clock_lags(times, data, clock, 62.5e-12, 1e-9, times[-1] - 1e-9)
+    assert rising == pytest.approx(40e-12 - 62.5e-12, abs=0.3e-12)
+    assert falling == pytest.approx(40e-12 - 62.5e-12, abs=0.3e-12)
+
+
+def test_clock_lags_refuse_a_silent_clock_and_garbled_input():
+    times, data, clock = _lag_record(1e-12, 1e-12)
+    with pytest.raises(ValueError):
+        measure.clock_lags(times, data, np.full(times.size, 0.1), 62.5e-12, 1e-9, times[-1] - 1e-9)
+    with pytest.raises(ValueError):
+        measure.clock_lags(times, data[:-5], clock, 62.5e-12, 1e-9, times[-1] - 1e-9)
+    with pytest.raises(ValueError):
+        measure.clock_lags(times, data, clock, None, 1e-9, times[-1] - 1e-9)
+    noisy = np.random.default_rng(1).uniform(0, 254 * 62.5e-12, 300)
+    with pytest.raises(ValueError):
+        measure.grid_phase(noisy, 62.5e-12)
