@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 .PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer clock-park \
-	duty-seeds guard-seeds guard-hold crossed-corners
+	duty-seeds guard-seeds guard-hold tx-skew crossed-corners
 
 all: test lane
 
@@ -53,6 +53,10 @@ duty-seeds: venv
 
 guard-seeds: venv
 	$(PYTHON) benches/guard_seeds.py --corner $(CORNER)
+
+# Forwarded clock against the data at the transmit pads, about 2 CPU minutes a corner
+tx-skew: venv
+	$(PYTHON) benches/tx_skew.py --corner $(CORNER)
 
 # The whole default hold at the leakiest end of the range, about 5 CPU minutes
 guard-hold: venv
