@@ -24,7 +24,7 @@ def test_every_device_in_analog_has_junction_geometry():
 def test_every_transistor_is_a_wrapper(path):
     text = path.read_text()
     if path == spice.DEVICES:
-        assert len(re.findall(r"(?m)^N", text)) == len(spice.WRAPPERS) == 5
+        assert len(re.findall(r"(?m)^N", text)) == len(spice.WRAPPERS) == 6
         return
     assert not re.search(r"(?im)^n", text), "a kit device drawn outside analog/devices.sp"
 
