@@ -15,6 +15,13 @@ xref vdd vref vbias vdd vss ref_gen
 
 Cw_q q vss {wire*cscale}
 Cw_qb qb vss {wire*cscale}
+* The replica's ckq and ckqb also drive the clock lane's park gate, about 1 fF that q and qb do
+* not carry, and the forwarded clock left the pads 4 to 6 ps after the data (tx_skew bench). At
+* about 5 ps a fF on q, 0.5 fF leaves the clock's rising edge 2.1 to 2.5 ps and its falling edge
+* -1.1 to +1.7 ps behind the data at tt, ss and ff, which centres the even and odd slicers about
+* the clock's own duty error at the far end.
+Cmatch_q q vss {0.5f*cscale}
+Cmatch_qb qb vss {0.5f*cscale}
 Cw_ckq ckq vss {wire*cscale}
 Cw_ckqb ckqb vss {wire*cscale}
 Cw_gp gp vss {wire*cscale}
