@@ -134,6 +134,21 @@ Serialiser deck stopped at the clock release
    q/qb skew as before (1.25, 1.24 and 1.21 ps), so the 1.73, 1.82 and 1.62 ps the deck now
    prints at tt, ss and ff come from the junctions.
 
+Forwarded clock launched after the data
+   With the codes aimed at the model eye's tallest phase, the even slicer sampled 4.4, 6.7 and
+   3.6 ps late in its eye at tt, ss and ff and the odd one about 1 ps late. At the receive pads
+   the forwarded clock's rising crossings came 4.2, 7.0 and 2.7 ps after the data's and its
+   falling ones 1.2 to 1.5 ps after, where the plant's forwarded clock crosses with the data. The
+   serialiser's replica drives the clock lane's park gate as well as the clock predriver, about
+   1 fF that the data mux's q and qb do not carry, and at about 5 ps a fF (8 at ss) on those
+   nodes the clock left the transmit pads 4.8 and 3.5 ps late at tt, 6.5 and 3.0 at ss and 3.7
+   and 3.3 at ff (``make tx-skew``). The data lane's q and qb now carry 0.5 fF each, which leaves
+   the rising edge 2.1 to 2.5 ps and the falling edge -1.1 to +1.7 ps behind the data at the
+   transmit pads. The rest is the clock's own duty error, the rising lag less the falling one:
+   1.3, 3.5 and 0.5 ps at the transmit pads and 2.7, 5.8 and 1.5 ps at the receive pads before the
+   mend. The plant's forwarded clock has none, so the codes put the even and odd slicers the same
+   distance from their edges, and the split stays in the row ``lane_settled_phase``.
+
 Receiver front end
 ------------------
 

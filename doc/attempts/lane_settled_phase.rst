@@ -38,3 +38,39 @@ Attempts
    channel's instant lies 15.9 ps before its best phase, where the eye is wide open and the
    lane makes no error; its plant takes the centre of a statistical eye that stays open across
    most of a UI.
+
+2. The plant's target in the model's eye. The plant aimed the codes at the middle of the model's
+   statistical eye's opening at 1e-12, while the row judges the instant against the tallest phase
+   of the lane's own eye. In the model's eye the middle of the opening lies 5.6, 4.9 and 5.8 ps
+   before its tallest phase at tt, ss and ff on the 7 dB channel and 14.4 ps before it on the
+   2 dB one (``eye.open_interval`` and the statistical eye's phase on the lane bench's pulses at
+   each corner), close to the +4.2, +4.2 and +15.9 ps of the clean-clone CI of commit 4f264e3 at
+   tt, ff and on the 2 dB channel. The plant now aims at the tallest phase of the model's eye at
+   1e-12, the phase with the lowest error rate for its noise and jitter (``eye.tallest_window``,
+   a flat top taken at its middle), with the distance to the nearer closing phase as its eye
+   half-width (14.0, 14.0 and 13.9 ps on the 7 dB channel, 9.7 ps on the 2 dB one). Lane runs on
+   commit e36bbf0 at ss and ff and on commit fcd6b23 at tt, the same circuits with the
+   operating-point guess stepping from 10 Mohm (``python3 benches/lane.py --channel long --corner
+   CORNER`` and ``--channel short --corner tt --first-bits 0``, 2026-12-23) set deskew
+   codes 14, 16 and 38 and 19 on the 2 dB channel, and gave, even and odd slicer:
+
+   ==========  ===========  ===========  ===================
+   channel     corner       even (ps)    odd (ps)
+   ==========  ===========  ===========  ===================
+   7 dB        tt           -4.38        -0.47
+   7 dB        ss           -6.72        -1.25
+   7 dB        ff           -3.59        -0.47
+   2 dB        tt           -3.59        -2.81
+   ==========  ===========  ===========  ===================
+
+   Every lane decided its bits without an error (263, 264, 263 and 261). The 2 dB channel came
+   from +15.9 to -3.6 ps, and both 7 dB slicers now sample late in their eyes. The even and odd
+   slicers differ by 3.9, 5.5 and 3.1 ps at tt, ss and ff, and that split is what the plant
+   cannot show: on the lane's waveforms the forwarded clock's rising crossings at the receive
+   pads came 4.21, 6.95 and 2.73 ps after the data's crossings and its falling ones 1.49, 1.15
+   and 1.27 ps after them (5.36 and 3.37 ps on the 2 dB channel; ``measure.clock_lags`` over the
+   last 12 ns), where the plant's forwarded clock crosses with the data. Less these lags every
+   slicer's error lies within 1.8 ps (tt -0.17 and +1.02, ss +0.23 and -0.10, ff -0.86 and
+   +0.80, 2 dB +1.77 and +0.56 ps). The eye of the model and the plant's clock path are right,
+   and the transmitter launches the clock late.
+
