@@ -44,7 +44,8 @@ even-to-odd spacing and its dcc and duty-trim steps from clock-path runs. Those 
 clock preamp through 50 ohm, the pads and the termination at the forwarded clock's amplitude from
 the model, with the path on the die supply and the slicers, deserialiser and wire of the levels
 on its clocks, and they take the delay from the pads' crossing. The wanted sampling instant is
-the middle of the model's eye at 1e-12 after the clock's crossing at the pads.
+the tallest phase of the model's eye at 1e-12 after the clock's crossing at the pads, and the
+plant's eye half-width is the distance from there to the nearer closing phase.
 
 The lane carried PRBS7 over the 7 dB channel with no error at every corner, each time after a
 1 us parked idle and a wake, and over the 2 dB channel at tt, with the codes that the logic found.
@@ -149,6 +150,7 @@ The block figures come from the block decks, run as
 | Driver header drop | 24.5 mV | 30.0 mV | 23.1 mV | `cml_driver` |
 | Driver differential swing, peak to peak | 298 mV | 270 mV | 329 mV | `cml_driver` |
 | Tail current dip during transitions (limit 10%) | 2.72% | 2.38% | 2.56% | `cml_driver_dip` |
+| Forwarded clock behind the data at the transmit pads, rising / falling crossings | +2.31 / +1.00 ps | +2.46 / -1.05 ps | +2.14 / +1.69 ps | `tx_skew` |
 | Clock pads parked, share of the running swing (target 0.5 to 0.7) | 0.585 | 0.587 | 0.582 | `clk_park` |
 | Park pair gate crossings after the main pair's, rising edges | 1.00 ps | 1.95 ps | 0.33 ps | `clk_park` |
 | Loop tail gate at the operating point | 0.414 V | 0.418 V | 0.410 V | `cm_loop` |
@@ -185,7 +187,9 @@ The block figures come from the block decks, run as
 | Largest duty-trim step of clk_buf (target 2 ps) | 1.27 ps | 1.84 ps | 0.80 ps | `clk_buf` |
 
 Every block figure above was run with junction capacitance on every device, at each corner with
-`python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`, and the `clock_cal` rows
+`python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`, the `tx_skew` row with
+`python3 benches/tx_skew.py --corner CORNER` (`make tx-skew`, the `tx_clock_skew` deck read by
+its bench, on the netlists of commit 2b48bec), and the `clock_cal` rows
 at tt with `python3 benches/clock_cal.py --corner tt` (the four levels with the pads alone, 4 ns a
 case, the last 2 ns judged). The `clk_path` rows come from the netlists of commit 039064c, with
 the path and sixteen lanes' deskew lines and splitters on the receive die supply through the
