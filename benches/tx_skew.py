@@ -4,13 +4,13 @@ at the serialiser's outputs, from the tx_clock_skew deck at one corner."""
 
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import slots  # noqa: E402
 import spice  # noqa: E402
 
 DECK = spice.ROOT / "benches" / "blocks" / "tx_clock_skew.sp"
@@ -49,7 +49,7 @@ def main():
         print(f"clock_lag_rising_{place}_ps = {1e12 * rising:.3f}")
         print(f"clock_lag_falling_{place}_ps = {1e12 * falling:.3f}")
     print(f"wall_s = {time.time() - started:.1f}")
-    print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"bench_cpu_s = {slots.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
