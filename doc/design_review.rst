@@ -493,8 +493,12 @@ the project. These cases changed the plan, and the last column says what covers 
        read where the codes sample differs from the lane by 63%.
      - medium
      - The plant must reproduce the lane's settled instant within 3 ps at every corner.
-     - ``lane_settled_phase`` and ``codes_eye_error_pct`` in the lane at every corner. A first
-       part-by-part comparison at ss found the plant's clock runs 9.9 ps short of the lane (the
-       clock preamp's delay and the slicer clocks' loads), and with them mended the ss lane
-       samples -2.0 ps from its best phase (``doc/attempts/lane_settled_phase.rst``). The row
-       stays pending until it is met at every corner or three attempts are recorded.
+     - ``lane_settled_phase`` and ``codes_eye_error_pct`` in the lane at every corner, three
+       attempts in ``doc/attempts/lane_settled_phase.rst``: the plant's clock runs with the levels'
+       loads and measured from the pads (the ss lane 10.6 to 2.0 ps); the plant aiming at the
+       model eye's tallest phase, the reference the row judges against (2 dB channel 15.9 to
+       3.6 ps); and 0.5 fF on the data mux's outputs, because the replica's park gate load made
+       the forwarded clock leave 4 to 6 ps after the data (``make tx-skew``). Lane runs on commit
+       2b48bec: the worse slicer at +2.66, -2.81 and -2.03 ps at tt, ss and ff and -2.03 ps on
+       the 2 dB channel, with the clean-clone CI figures in the README. The forwarded clock's
+       duty error, which the plant does not model, is what is left.

@@ -74,3 +74,31 @@ Attempts
    +0.80, 2 dB +1.77 and +0.56 ps). The eye of the model and the plant's clock path are right,
    and the transmitter launches the clock late.
 
+3. The clock launched with the data. The transmit skew bench (``python3 benches/tx_skew.py
+   --corner CORNER``) found the clock 4.8 and 3.5 ps behind the data at the transmit pads at tt
+   (rising and falling crossings), 6.5 and 3.0 ps at ss and 3.7 and 3.3 ps at ff, most of it
+   already at the serialiser's outputs, because the replica that makes ckq and ckqb also drives
+   the clock lane's park gate. Extra capacitance on the data mux's q and qb moves the data about
+   4.9, 7.9 and 3.1 ps a fF at tt, ss and ff (runs at 1, 1.2, 2, 3.5 and 5 fF). The even and odd
+   slicers' errors at attempt 2 less that slope times the capacitance put the worst slicer
+   lowest at 0.5 fF, and ``lane_tx`` now carries 0.5 fF on q and on qb (commit 2b48bec). The
+   forwarded clock then lags the data by +2.31 and +1.00 ps at tt, +2.46 and -1.05 ps at ss and
+   +2.14 and +1.69 ps at ff at the transmit pads. Lane runs on commit 2b48bec (the commands of
+   attempt 2, 2026-12-23), with the codes unchanged (deskew 14, 16, 38 and 19 on the 2 dB channel):
+
+   ==========  ===========  ===========  ===================
+   channel     corner       even (ps)    odd (ps)
+   ==========  ===========  ===========  ===================
+   7 dB        tt           -2.03        +2.66
+   7 dB        ss           -2.81        +2.66
+   7 dB        ff           -2.03        +1.09
+   2 dB        tt           -2.03        +0.31
+   ==========  ===========  ===========  ===================
+
+   Every slicer now lies within the 3 ps target, the worst at ss by 0.19 ps. Each lane decided
+   its bits without an error (263, 264, 263 and 261). The model read where the codes sample
+   differs from the lane's eye by 15.6, 14.5 and 8.8% at tt, ss and ff and 4.1% on the 2 dB
+   channel. What is left is the forwarded clock's duty error, which the plant does not model
+   and which splits the even and odd slicers by 4.7, 5.5 and 3.1 ps at tt, ss and ff; at ss it
+   leaves the even slicer 2.8 ps late and the odd one 2.7 ps early, so the margin there is small.
+
