@@ -487,7 +487,8 @@ the project. These cases changed the plan, and the last column says what covers 
        once, and slots that start the longest chains first.
      - ``.ci/run`` prints its CPU minutes and each bench's, recorded bench by bench in
        ``doc/attempts/lane_cost.rst`` (174.0 CPU minutes in the clean-clone CI of commit
-       4f264e3).
+       4f264e3; 219.3 in that of commit 57acfd1, every bench about a quarter dearer on the
+       same circuits, so over the budget and open in ``lane_cost``).
    * - N6
      - At ss the lane samples about 10 ps after the best phase of its own eye, and the model
        read where the codes sample differs from the lane by 63%.

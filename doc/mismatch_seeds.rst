@@ -287,6 +287,16 @@ Tail current error at the last wake's read             -0.15 / -0.29%       -0.4
 The settling from a grounded tail gate is the start-up, not the refresh, which starts from the
 held value; the refresh charge is unchanged (2.44 nC at tt before and after).
 
+At the locked corners with the lane's 1 us idle the seeds were run again with the sram-threshold
+switches (``python3 benches/guard_seeds.py --corner CORNER`` on commit 57acfd1, 2026-12-23, about
+260 CPU s a corner): no seed is beyond 2 mV 1 ns after the wake, and the worst is s6 at -0.062,
+-0.103 and -0.217 mV at tt, ss and ff, with sigmas of 0.025, 0.018 and 0.026 mV.
+The ``cm_loop_hold`` deck at the four crossed cases of ``doc/crossed_corners.rst`` (``python3
+benches/run_block.py benches/blocks/cm_loop_hold.sp --case CASE`` on commit 57acfd1, 2026-12-23)
+leaves the tail gate -0.85, -0.71, -1.81 and +0.85 mV off 1 ns after the fourth wake at ss_cold,
+ff_hot_low, ss_rc_low and ff_rc_high, against -0.78, -0.50, -1.92 and +1.11 mV with the lvt
+switches in that table, all within 2 mV.
+
 What the figures mean
 ---------------------
 

@@ -131,3 +131,36 @@ its plant, its codes and its driver references. On two cores the 174 CPU minutes
 slicer bench's short decks last. Room for the flow bench and two more fault reruns within 210 CPU
 minutes is about 36 CPU minutes, so those must be short: a circuit fault aimed at the blocks bench
 costs about 4 CPU minutes over three corners, one aimed at the slicer bench about 21.
+
+A slower day
+------------
+
+The clean-clone CI of commit 57acfd1 (sram-threshold hold switches, codes aimed at the model eye's
+tallest phase, 0.5 fF on the data mux's outputs, the operating-point guess stepping from 10 Mohm)
+ended ``SIGNOFF OPEN`` with only the flow rows open, in 3 378 s of sign-off and about 58 minutes
+on 8 cores, and used 219.3 CPU minutes, over the 180:
+
+================================  ============  ============
+bench                             CPU minutes   4f264e3
+================================  ============  ============
+lane, 7 dB, tt                    47.6          37.5
+lane, 7 dB, ss                    35.9          30.0
+lane, 7 dB, ff                    56.0          43.3
+lane, 2 dB, tt                    36.9          28.3
+slicer, three corners             27.2          20.8
+blocks, three corners             4.6           4.1
+logic and its fault rerun         8.9           8.1
+tests, set-up and the rest        2.2           2.0
+all                               219.3         174.0
+================================  ============  ============
+
+Every bench rose, the slicer bench by 31% with circuits that did not change, and the lane runs
+took 5.6, 4.1 and 6.7 CPU s a simulated UI at tt, ss and ff against 4.4, 3.4 and 5.2. Three short
+ss lane runs side by side right after that CI (``python3 benches/lane.py --channel long --corner
+ss --bits 40 --first-bits 0 --codes 64,64,7,16,16``, on commit cb3e57a, before any of this
+session's changes, and on commit 2b48bec, and on 2b48bec with deskew code 14) spent 71, 66 and
+71 CPU s a simulated ns over the same part of the wake (stopped there, 2026-12-23), so the changes
+did not make the lane dearer, and the same circuits cost about a quarter more CPU on this
+machine than in the CI of commit 4f264e3. The CPU budget is not met on this run, and CI was not
+run again on a quieter machine.
+

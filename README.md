@@ -54,22 +54,22 @@ The 16 UI wake stretch goal is not met.
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors, 7 dB channel | 0 | 0 in 263 bits | 0 in 264 bits | 0 in 263 bits | transistors |
-| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 262 bits | | | transistors |
+| PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 261 bits | | | transistors |
 | First correct bit after 1 us idle | 32 UI | 16.6 UI | 18.0 UI | 16.4 UI | transistors |
 | Idle current against active, refresh included | 3% | 1.51% | 1.54% | 1.52% | transistors |
 | Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | 8.9 mV | 13.5 mV | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.665 pJ/bit | | | transistors |
-| Model against transistors on eye height, 7 dB | 20% | 5.7% | 15.2% | 1.56% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | 0.64% | | | model and transistors |
-| Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 350 mV | model |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.666 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 5.5% | 15.4% | 1.25% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 0.49% | | | model and transistors |
+| Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 349 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
-| Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.83 mV | 2.58 mV | 3.50 mV | transistors |
+| Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.83 mV | 2.58 mV | 3.51 mV | transistors |
 | Slicer offset before trim, worst of 16 slicers (reported) | | 83.8 mV | 77.4 mV | 88.3 mV | transistors |
 | Failed checks in the logic bench | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Wake within 16 UI (stretch) | 16 UI | 16.6 UI, not met | 18.0 UI, not met | 16.4 UI, not met | transistors |
 
-Every figure in the table comes from the clean-clone `.ci/run` of commit 4f264e3 (`signoff run
+Every figure in the table comes from the clean-clone `.ci/run` of commit 57acfd1 (`signoff run
 signoff/lane.toml`: the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
 logic benches). Each lane run simulates 1401 BSIM-CMG devices. Its first burst of 72 UI
 comes before the idle and is judged from 8 UI before its clock release, as a wake is. The wake's
@@ -77,53 +77,57 @@ judged bits are consecutive PRBS bits, so every one of the 127 PRBS7 patterns re
 slicers at every corner, and the word boundary found in the first burst is the one found after the
 wake at every corner. The 2 dB lane runs without a first burst. Driving the lane's channel at each
 burst's tail gate voltage, the driver deck's tail current and swing match the lane's within
-0.74, 1.07 and 1.06% at tt, ss and
+0.90, 1.10 and 1.24% at tt, ss and
 ff. The idle figure adds the transmit supplies' refresh current (9.9 mA at ss) at
 the refresh duty of the register defaults (a 2 us refresh every 1 ms hold, 0.20%). It rose from
 about 1% to 1.51% at tt when the clock lane became levels of its own, because each of
 the four levels keeps its own reference and the bench charges the clock lane's to the one lane.
 
 The codes the logic set were trim words 64 and 64 (code -0) at
-every corner, deskew code 10, 14 and 33 with duty trim
-16, 16 and 15 and dcc 7, 7 and
-7 at tt, ss and ff. The lane prints each slicer's settled sampling instant, taken 5 ps
+every corner, deskew code 14, 16 and 38 with duty trim
+16, 16 and 15 and dcc 7 at tt, ss and ff, and deskew code 19 with duty trim 18 on the 2 dB
+channel. The lane prints each slicer's settled sampling instant, taken 5 ps
 (the plant's slicer aperture) ahead of its clock edge, against the best phase of its own eye. The
-worse slicer sits +4.2, -2.0 and
-+4.2 ps from it at tt, ss and ff on the 7 dB channel and
-+15.9 ps on the 2 dB one, against a 3 ps target
-(`lane_settled_phase`, `doc/attempts/lane_settled_phase.rst`). Before the plant's clock runs took
-the levels' loads and the pads' crossing, the ss lane sampled 10.6 ps after its best phase and
-made 2 errors in 273 bits.
+worse slicer sits +2.66, -2.81 and
+-2.03 ps from it at tt, ss and ff on the 7 dB channel and
+-2.03 ps on the 2 dB one, within the 3 ps target (`doc/attempts/lane_settled_phase.rst`, three
+attempts). The plant aims at the tallest phase of the model's eye, and the data lane's q and qb
+carry 0.5 fF so that the forwarded clock leaves the transmit pads with the data (the `tx_skew`
+row); before those two mends the worse slicer sat +4.2, -2.0 and +4.2 ps off and +15.9 ps on the
+2 dB channel. The even and odd slicers still lie 4.7, 5.5 and 3.1 ps apart at tt, ss and ff,
+because the forwarded clock's own duty error is not in the plant.
 
 The model's agreement compares the noiseless model eye at its own best phase with the transistor
 eye at each slicer's best phase, found on the saved slicer-input waveform of the same bits, so
-nothing of the transistor run is fitted into the model. It is 5.7,
-15.2 and 1.56% at tt, ss and ff. Read where the trained codes
-sample (the model's eye centre plus the plant's sampling error at the codes) against the lane's
-own decisions, the model differs by 3.4, 5.4 and
-9.5% (`codes_eye_error_pct`, 63.3% at ss before the plant's clock runs
-were mended). The statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms
+nothing of the transistor run is fitted into the model. It is 5.5,
+15.4 and 1.25% at tt, ss and ff. Read where the trained codes
+sample (the plant's target in the model's eye plus the plant's sampling error at the codes)
+against the lane's own decisions, the model differs by 15.6, 14.5 and
+8.8% and by 4.1% on the 2 dB channel (`codes_eye_error_pct`; 3.4, 5.4 and 9.5% when the
+plant aimed at the middle of the opening, 63.3% at ss before the plant's clock runs were
+mended). The model puts the codes at its tallest phase, where the lane's eye at the same
+instants is 15% lower, because the plant's forwarded clock has no duty error. The statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms
 random jitter and random data on both neighbour lines (the blocks bench of the same CI run).
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
-path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.017,
-+0.043 and +0.016 UI at tt, ss and ff and
-+0.005 UI on the 2 dB channel, with the receive clock path straight on
+path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.018,
++0.049 and +0.016 UI at tt, ss and ff and
++0.004 UI on the 2 dB channel, with the receive clock path straight on
 the die supply, which dips 1.2, 0.9 and 1.6 mV
 at the wake. The forwarded edges themselves (`pad_clock_shift_ui`, target 0.05 UI) come
-+0.030, +0.039 and +0.030 UI from
++0.030, +0.040 and +0.030 UI from
 the settled pad clock on the 7 dB channel and -0.035 UI on the 2 dB one.
 The clock pads park at 0.585 of their running swing, held there by a quarter-size park pair that
 steers against the clock driver until the first clock cycle, where a park at full swing left the
 first edges 0.14 to 0.22 UI late on the 7 dB channel (`doc/attempts/lane_sampling_shift.rst`).
 The clock path's settled delay from the pads to the even slicer's instant at the trained codes is
-162, 227 and
-162 ps at tt, ss and ff.
+168, 232 and
+169 ps at tt, ss and ff.
 
 The lane's figures moved little when the clock lane became levels of its own and the clock
-supply filter went. Against the clean-clone CI of commit 9ce85ff (two runs a corner, the filter and
-the earlier plant), the first bit at tt went from 19.7 to 16.6 UI, inside the
+supply filter went. In the clean-clone CI of commit 4f264e3 against that of commit 9ce85ff (two
+runs a corner, the filter and the earlier plant), the first bit at tt went from 19.7 to 16.6 UI, inside the
 spread of 16.6 to 19.7 UI between the two runs of one bench with the split levels, the droop from
 11.1 to 10.9 mV and the energy from 0.663 to 0.665 pJ/bit, while the idle
 figure rose by the two references and the agreement at tt went from 4.8 to
@@ -218,7 +222,8 @@ passives moved the other way (`make crossed-corners`, table in `doc/crossed_corn
 blocks miss there and stand in `signoff/pending`: cml2cmos loses its clock at duty trim code 0 with
 ss devices and passives at 0.85, and the clk_buf duty trim spans about 20 ps against 25 ps with
 passives at 0.85. The loop's fourth-wake error missed at 0.85 passives with a 21 fF pull-up and
-meets with 35 fF. The table's `clk_path` rows come from the path behind the earlier supply filter,
+meets with 35 fF, and with the sram-threshold hold switches (rerun at the four crossings on commit
+57acfd1: -0.85, -0.71, -1.81 and +0.85 mV; the table keeps the earlier runs). The table's `clk_path` rows come from the path behind the earlier supply filter,
 and the deck has not been run again at the crossings with the path on the die supply
 (`crossed_clk_path_supply` in `signoff/pending`).
 
@@ -235,16 +240,17 @@ in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
 CI on a clean clone starts every bench at once, and the simulator slots keep at most six
 simulators running on 8 cores, the lanes' plants and the short benches first. The clean-clone CI
-of commit 4f264e3 with an empty HOME used 174.0 CPU minutes, within the 180 that let it finish on
-a two-core machine (about 87 minutes with both cores busy, an estimate: CI was not run on two
-cores). On 8 cores it took about 46 minutes, 43.3 of them in the
-sign-off, and ended `SIGNOFF OPEN` with only the flow rows open. The lane benches used 37.5, 30.0
-and 43.3 CPU minutes at tt, ss and ff and 28.3 on the 2 dB channel, each run 4.4, 3.4 and 5.2 CPU s
-a simulated UI at tt, ss and ff and 4.1 on the 2 dB channel, and the ff lane bench set the wall
-time. The slicer bench took about 7 CPU minutes a corner, the blocks bench under 1.5, and the logic
-bench and its fault rerun 4 each. The cost before and after, bench by bench, is in
-`doc/attempts/lane_cost.rst`. A 30-minute run on 8 cores is not reached (`lane_cost` in
-`signoff/pending`).
+of commit 57acfd1 with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open, took about
+58 minutes on 8 cores (3 378 s of sign-off) and used 219.3 CPU minutes, over the 180 that let it
+finish on a two-core machine. The lane benches used 47.6, 35.9 and 56.0 CPU minutes at tt, ss and
+ff and 36.9 on the 2 dB channel, 5.6, 4.1 and 6.7 CPU s a simulated UI at tt, ss and ff and 5.4
+on the 2 dB channel, against 4.4, 3.4, 5.2 and 4.1 in the clean-clone CI of commit 4f264e3, which
+used 174.0 CPU minutes. The slicer bench, whose circuits did not change, took 27.2 CPU minutes
+against 20.8, the blocks bench 4.6 against 4.1, and the logic bench and its fault rerun 8.9
+against 8.1. Short ss lane runs of the circuits before and after this CI's changes, side by side
+on the same machine afterwards, cost the same CPU a simulated nanosecond, so the rise is the
+machine's. The budget is not met on this run, and `lane_cost` in `signoff/pending` keeps it
+open, with the cost bench by bench in `doc/attempts/lane_cost.rst`.
 
 ## Logic
 
