@@ -222,9 +222,9 @@ def eye_target(pulses):
 
     The tallest phase at 1e-12 has the model's noise and jitter in it, so it is where the error
     rate is lowest for the slicer's offset and noise, and the lane's settled instant is judged
-    against the tallest phase of its own eye. The middle of the opening lies 5 to 6 ps before the
-    tallest phase on the 7 dB channel and 14 ps before it on the 2 dB one, because the pulse's
-    tail closes the eye's late side more slowly than its rise closes the early side.
+    against the tallest phase of its own eye. The middle of the opening lies 4.9 to 5.8 ps before
+    the tallest phase on the 7 dB channel at tt, ss and ff and 14.4 ps before it on the 2 dB one
+    at tt (the lane bench's pulses, 2026-12-23).
     """
     neighbours = [pulses[name] for name in ("a1", "a2") if name in pulses]
     # a whole UI either side, because a short channel keeps the eye open past half a UI
