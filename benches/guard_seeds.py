@@ -164,6 +164,14 @@ def default_hold():
     return register_defaults(names=("hold_limit",))["hold_limit"] * CORE_CYCLE
 
 
+def beyond_limit(values, limit_mv):
+    """Names of the runs whose value (V) lies beyond limit_mv either way, in their order."""
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"run {name}: the value is {value}")
+    return [name for name, value in values.items() if abs(value) > limit_mv * 1e-3]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None, choices=sorted(spice.CORNERS))
@@ -228,7 +236,7 @@ def main():
         print(f"tailg_error_1n_mv_worst = {1e3 * worst_value:.3f}")
         print(f"tailg_error_1n_worst_seed = {worst_name}")
         print(f"guard_offset_mv_sigma = {1e3 * sigma_bound(offsets)[0]:.3f}")
-        beyond = [name for name, value in seeded.items() if abs(value) > LIMIT_MV * 1e-3]
+        beyond = beyond_limit(seeded, LIMIT_MV)
         print(f"seeds_beyond_{LIMIT_MV:g}mv = {len(beyond)}" + (f" ({', '.join(beyond)})" if beyond else ""))
     drifts = {result["name"]: result["drift"] for result in results if result["drift"] is not None}
     drifted = []
@@ -236,7 +244,7 @@ def main():
         drift_name, drift_value = worst(drifts)
         print(f"hold_drift_uv_worst = {1e6 * drift_value:.2f}")
         print(f"hold_drift_worst_run = {drift_name}")
-        drifted = [name for name, value in drifts.items() if abs(value) > DRIFT_LIMIT_MV * 1e-3]
+        drifted = beyond_limit(drifts, DRIFT_LIMIT_MV)
         print(f"runs_drifting_beyond_{DRIFT_LIMIT_MV:g}mv = {len(drifted)}" + (f" ({', '.join(drifted)})" if drifted else ""))
     print(f"runs = {len(results)}")
     print(f"wall_s = {time.time() - started:.1f}")

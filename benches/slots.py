@@ -24,9 +24,9 @@ def folder():
     return Path(os.environ.get("LANE_SLOTS_DIR") or Path(tempfile.gettempdir()) / "gated-burst-lane-slots")
 
 
-# Six lane runs side by side each cost what one costs alone, and eight cost about 15% more CPU,
-# so on a larger machine two cores are left to the benches' own Python work.
-MOST = 6
+# Lane decks side by side on 8 cores each cost 4% more CPU than one alone at four, and 14% more
+# at six, so a larger machine runs four.
+MOST = 4
 
 
 def count():

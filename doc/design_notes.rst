@@ -482,8 +482,12 @@ One model phase for two slicers
 
 KLU
    With ``.options klu`` the lane's operating point fails with a singular matrix, also with a
-   1 Tohm shunt, and in the first lane the transient stalled at the first gating edge. The lane
-   runs on Sparse 1.3.
+   1 Tohm shunt, and in the first lane the transient stalled at the first gating edge. The
+   operating-point guesses now run on Sparse 1.3, and the lane run takes KLU from their nodesets.
+   Short runs with a 72 UI first burst, the parked idle and a wake (``--bits 40``, codes
+   64,64,7,14,16) went through the gating and the wake at tt, ss and ff and on the 2 dB channel.
+   At tt KLU took 85 446 iterations on 27 618 points against 85 476 on 27 602 with Sparse, 650
+   CPU s against 817, and the slicer input differed from the Sparse run by at most 0.5 mV.
 
 Step check on misaligned bits
    The step check read an eye of about -115 mV at every step control, the 0.5 ps reference

@@ -141,3 +141,19 @@ def test_default_hold_is_the_logics_reset_hold_limit():
 def test_ff_hot_is_the_leakiest_end_of_the_range():
     case = guard_seeds.ALL_CASES["ff_hot"]
     assert (case["corner"], case["vdd"], case["temp"]) == ("ff", 0.735, 105)
+
+
+def test_a_drift_beyond_the_limit_is_caught_either_way():
+    drifts = {"nominal": 0.2e-3, "s4": 1.4e-3, "s6": -1.2e-3, "s7": 0.999e-3}
+    assert guard_seeds.beyond_limit(drifts, guard_seeds.DRIFT_LIMIT_MV) == ["s4", "s6"]
+    flipped = dict(reversed(list(drifts.items())))
+    assert guard_seeds.beyond_limit(flipped, guard_seeds.DRIFT_LIMIT_MV) == ["s6", "s4"]
+    # a drift of half the limit is held, twice the limit is not
+    assert guard_seeds.beyond_limit({"s1": 0.5e-3}, 1.0) == []
+    assert guard_seeds.beyond_limit({"s1": 2e-3}, 1.0) == ["s1"]
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_a_run_without_a_drift_figure_fails(value):
+    with pytest.raises(ValueError):
+        guard_seeds.beyond_limit({"nominal": 0.1e-3, "s2": value}, guard_seeds.DRIFT_LIMIT_MV)

@@ -835,6 +835,18 @@ def test_guess_deck_runs_the_operating_point_at_the_larger_shunt():
     assert "tran" not in text and text.endswith(".end\n")
 
 
+def test_guess_deck_solves_with_sparse_where_the_run_takes_klu():
+    deck = GUESS_DECK.replace("method=trap rshunt", "method=trap klu rshunt")
+    text = lane.guess_deck(deck)
+    assert ".options method=trap sparse rshunt=1e8 pivtol=1e-20" in text and "klu" not in text
+    assert "sparse" not in lane.guess_deck(GUESS_DECK)
+
+
+def test_the_bench_runs_klu_and_its_reference_sparse():
+    assert lane.STEP.options().endswith(" klu")
+    assert lane.REFERENCE_STEP.options().endswith(" sparse")
+
+
 def test_guess_deck_at_the_low_shunt_writes_its_own_file():
     text = lane.guess_deck(GUESS_DECK, lane.LOW_SHUNT, "guess_low.raw")
     assert "rshunt=1e7" in text and "rshunt=1e9" not in text and "rshunt=1e8" not in text

@@ -113,8 +113,8 @@ def test_slot_count_defaults_to_the_cores(pool, monkeypatch):
     assert slots.count() == min(len(os.sched_getaffinity(0)), slots.MOST)
 
 
-@pytest.mark.parametrize("cores, answer", [(2, 2), (6, 6), (8, 6), (32, 6)])
-def test_slot_count_keeps_to_six_on_larger_machines(pool, monkeypatch, cores, answer):
+@pytest.mark.parametrize("cores, answer", [(2, 2), (3, 3), (4, 4), (8, 4), (32, 4)])
+def test_slot_count_keeps_to_four_on_larger_machines(pool, monkeypatch, cores, answer):
     monkeypatch.delenv("LANE_SIM_SLOTS")
     monkeypatch.setattr(slots.os, "sched_getaffinity", lambda pid: set(range(cores)))
     assert slots.count() == answer

@@ -164,3 +164,28 @@ did not make the lane dearer, and the same circuits cost about a quarter more CP
 machine than in the CI of commit 4f264e3. The CPU budget is not met on this run, and CI was not
 run again on a quieter machine.
 
+
+Attempts after the slower day
+-----------------------------
+
+8. KLU for the lane runs. The run's own operating point starts from the Sparse 1.3 guesses'
+   nodesets, and the transient then runs on KLU (``doc/design_notes.rst``). In the CI of commit
+   b00835d the tt run spent 377 of its 2 233 CPU s factoring and 82 solving. A short tt run
+   (``benches/lane.py --channel long --corner tt --bits 40 --codes 64,64,7,14,16``, 72 UI first
+   burst, parked idle and a wake) took 650 CPU s on KLU and 817 on Sparse, side by side, with the
+   same points and iterations. The same short runs on KLU at ss, ff and on the 2 dB channel ran to
+   their ends. For the slicer bench's small decks KLU was slower (6.9 CPU s a deck against 6.2),
+   so they stay on Sparse, and the plant's clock runs, which gained 14%, also stay on Sparse for now.
+
+9. Four simulators at once. One lane deck (the settle and 2 ns of the first burst, on KLU) took
+   89 CPU s alone, 93 each with two or four side by side, and 97 to 106 with six, on this machine
+   on 2026-12-23. The slots now keep at most four simulators running on a larger machine. The four
+   lane runs still run side by side, and the slicer bench's decks start as the first lane run ends.
+
+Two other cuts were measured and not taken. The plant's clock runs are held to a 1 ps step, and
+a 2 ps step halved their points but moved ck_e by 1.5 ps, about a deskew step. Behavioural sources
+(``b`` elements with ``pwl(time, ...)``) in place of the bench's PWL clock, data and neighbour
+sources would leave ngspice no source breakpoints (5.3 a UI in the first burst, where 22% of the
+points lie within 1 ps after one), but in batch runs without the bench's step clamp the deck
+stopped with "timestep too small" before the first burst, and B-source ``pwl`` extrapolates past
+its last point, so the sources stay PWL.

@@ -238,7 +238,7 @@ The channel figures come from `python channel/stripline.py --report`. The 7 dB c
 27.9 mm long with 178.5 ps of flight and 7.00 dB of loss at 8 GHz in the scikit-rf model (7.06 dB
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
-CI on a clean clone starts every bench at once, and the simulator slots keep at most six
+CI on a clean clone starts every bench at once, and the simulator slots keep at most four
 simulators running on 8 cores, the lanes' plants and the short benches first. The clean-clone CI
 of commit 57acfd1 with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open, took about
 58 minutes on 8 cores (3 378 s of sign-off) and used 219.3 CPU minutes, over the 180 that let it
@@ -329,7 +329,7 @@ behavioural reference deck (`benches/lane.py --behavioural`) runs to its end, bu
 stops on its ideal clock, which rises at the receive enable before the forwarded clock arrives.
 
 Every simulator that a bench starts (ngspice, Icarus) first takes one of as many slots as there are
-cores, at most six, the longest chains first: the lanes' plants and the short benches, then the
+cores, at most four, the longest chains first: the lanes' plants and the short benches, then the
 lane runs, then the slicer bench (`benches/slots.py`, `LANE_SIM_SLOTS` to set another count). The slots
 are lock files in one folder for the machine, so benches started side by side never run more
 simulators at once than there are cores.
