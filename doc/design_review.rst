@@ -483,12 +483,12 @@ the project. These cases changed the plan, and the last column says what covers 
      - high
      - CI at most 180 CPU minutes now and 210 with the flow and every fault: one lane run a
        corner with a 72 UI first burst and a 16 UI tail, the 2 dB lane without a first burst, the
-       slicer bench on paired ramps, cheaper plant and reference decks, at most six simulators at
-       once, and slots that start the longest chains first.
+       slicer bench on paired ramps, cheaper plant and reference decks, KLU for the lane runs, at
+       most four simulators at once, and slots that start the longest chains first.
      - ``.ci/run`` prints its CPU minutes and each bench's, recorded bench by bench in
        ``doc/attempts/lane_cost.rst`` (174.0 CPU minutes in the clean-clone CI of commit
-       4f264e3; 219.3 in that of commit 57acfd1, every bench about a quarter dearer on the
-       same circuits, so over the budget and open in ``lane_cost``).
+       4f264e3; 219.3 in that of commit 57acfd1 on a slower day; 161.9 in that of commit
+       5efc225 with KLU and four slots).
    * - N6
      - At ss the lane samples about 10 ps after the best phase of its own eye, and the model
        read where the codes sample differs from the lane by 63%.

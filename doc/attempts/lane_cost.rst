@@ -189,3 +189,26 @@ sources would leave ngspice no source breakpoints (5.3 a UI in the first burst, 
 points lie within 1 ps after one), but in batch runs without the bench's step clamp the deck
 stopped with "timestep too small" before the first burst, and B-source ``pwl`` extrapolates past
 its last point, so the sources stay PWL.
+
+With attempts 8 and 9, the clean-clone CI of commit 5efc225 ended ``SIGNOFF OPEN`` with only the
+flow rows open, in 2 424 s of sign-off on 8 cores, and used 161.9 CPU minutes, within the 180:
+
+================================  ============  ============
+bench                             CPU minutes   57acfd1
+================================  ============  ============
+lane, 7 dB, tt                    32.7          47.6
+lane, 7 dB, ss                    25.5          35.9
+lane, 7 dB, ff                    37.9          56.0
+lane, 2 dB, tt                    27.2          36.9
+slicer, three corners             24.1          27.2
+blocks, three corners             4.2           4.6
+logic and its fault rerun         8.2           8.9
+tests, set-up and the rest        2.1           2.2
+all                               161.9         219.3
+================================  ============  ============
+
+The lane runs took 3.7, 2.7 and 4.4 CPU s a simulated UI at tt, ss and ff and 3.8 on the 2 dB
+channel, and their figures equal those of the Sparse runs of commit 57acfd1 at the README's
+precision, but for driver match, sampling shift and the model read at the codes, which moved in
+their last printed digit. The two circuit faults and the flow bench still have to fit in the
+other 48 CPU minutes of the 210.

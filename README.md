@@ -69,7 +69,7 @@ The 16 UI wake stretch goal is not met.
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Wake within 16 UI (stretch) | 16 UI | 16.6 UI, not met | 18.0 UI, not met | 16.4 UI, not met | transistors |
 
-Every figure in the table comes from the clean-clone `.ci/run` of commit 57acfd1 (`signoff run
+Every figure in the table comes from the clean-clone `.ci/run` of commit 5efc225 (`signoff run
 signoff/lane.toml`: the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
 logic benches). Each lane run simulates 1401 BSIM-CMG devices. Its first burst of 72 UI
 comes before the idle and is judged from 8 UI before its clock release, as a wake is. The wake's
@@ -77,7 +77,7 @@ judged bits are consecutive PRBS bits, so every one of the 127 PRBS7 patterns re
 slicers at every corner, and the word boundary found in the first burst is the one found after the
 wake at every corner. The 2 dB lane runs without a first burst. Driving the lane's channel at each
 burst's tail gate voltage, the driver deck's tail current and swing match the lane's within
-0.90, 1.10 and 1.24% at tt, ss and
+0.91, 1.09 and 1.24% at tt, ss and
 ff. The idle figure adds the transmit supplies' refresh current (9.9 mA at ss) at
 the refresh duty of the register defaults (a 2 us refresh every 1 ms hold, 0.20%). It rose from
 about 1% to 1.51% at tt when the clock lane became levels of its own, because each of
@@ -102,8 +102,8 @@ eye at each slicer's best phase, found on the saved slicer-input waveform of the
 nothing of the transistor run is fitted into the model. It is 5.5,
 15.4 and 1.25% at tt, ss and ff. Read where the trained codes
 sample (the plant's target in the model's eye plus the plant's sampling error at the codes)
-against the lane's own decisions, the model differs by 15.6, 14.5 and
-8.8% and by 4.1% on the 2 dB channel (`codes_eye_error_pct`; 3.4, 5.4 and 9.5% when the
+against the lane's own decisions, the model differs by 15.7, 14.6 and
+8.7% and by 4.1% on the 2 dB channel (`codes_eye_error_pct`; 3.4, 5.4 and 9.5% when the
 plant aimed at the middle of the opening, 63.3% at ss before the plant's clock runs were
 mended). The model puts the codes at its tallest phase, where the lane's eye at the same
 instants is 15% lower, because the plant's forwarded clock has no duty error. The statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms
@@ -111,12 +111,12 @@ random jitter and random data on both neighbour lines (the blocks bench of the s
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
-path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.018,
+path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.017,
 +0.049 and +0.016 UI at tt, ss and ff and
 +0.004 UI on the 2 dB channel, with the receive clock path straight on
 the die supply, which dips 1.2, 0.9 and 1.6 mV
 at the wake. The forwarded edges themselves (`pad_clock_shift_ui`, target 0.05 UI) come
-+0.030, +0.040 and +0.030 UI from
++0.031, +0.040 and +0.029 UI from
 the settled pad clock on the 7 dB channel and -0.035 UI on the 2 dB one.
 The clock pads park at 0.585 of their running swing, held there by a quarter-size park pair that
 steers against the clock driver until the first clock cycle, where a park at full swing left the
@@ -239,18 +239,14 @@ The channel figures come from `python channel/stripline.py --report`. The 7 dB c
 in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 
 CI on a clean clone starts every bench at once, and the simulator slots keep at most four
-simulators running on 8 cores, the lanes' plants and the short benches first. The clean-clone CI
-of commit 57acfd1 with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open, took about
-58 minutes on 8 cores (3 378 s of sign-off) and used 219.3 CPU minutes, over the 180 that let it
-finish on a two-core machine. The lane benches used 47.6, 35.9 and 56.0 CPU minutes at tt, ss and
-ff and 36.9 on the 2 dB channel, 5.6, 4.1 and 6.7 CPU s a simulated UI at tt, ss and ff and 5.4
-on the 2 dB channel, against 4.4, 3.4, 5.2 and 4.1 in the clean-clone CI of commit 4f264e3, which
-used 174.0 CPU minutes. The slicer bench, whose circuits did not change, took 27.2 CPU minutes
-against 20.8, the blocks bench 4.6 against 4.1, and the logic bench and its fault rerun 8.9
-against 8.1. Short ss lane runs of the circuits before and after this CI's changes, side by side
-on the same machine afterwards, cost the same CPU a simulated nanosecond, so the rise is the
-machine's. The budget is not met on this run, and `lane_cost` in `signoff/pending` keeps it
-open, with the cost bench by bench in `doc/attempts/lane_cost.rst`.
+simulators running on 8 cores, the lanes' plants and the short benches first. The lane runs solve
+on KLU from the operating point that Sparse 1.3 finds for their guesses. The clean-clone CI of
+commit 5efc225 with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open, took 2 424 s
+of sign-off on 8 cores and used 161.9 CPU minutes, within the 180 that let it finish on a
+two-core machine. The lane benches used 32.7, 25.5 and 37.9 CPU minutes at tt, ss and ff and 27.2
+on the 2 dB channel (3.7, 2.7 and 4.4 CPU s a simulated UI, and 3.8 on the 2 dB channel), the
+slicer bench 24.1, the blocks bench 4.2, and the logic bench and its fault rerun 8.2. The cost
+bench by bench, with the earlier runs, is in `doc/attempts/lane_cost.rst`.
 
 ## Logic
 
