@@ -241,8 +241,8 @@ in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 CI on a clean clone starts every bench at once, and the simulator slots keep at most four
 simulators running on 8 cores, the lanes' plants and the short benches first. The lane runs solve
 on KLU from the operating point that Sparse 1.3 finds for their guesses. The clean-clone CI of
-commit 5efc225 with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open, took 2 424 s
-of sign-off on 8 cores and used 161.9 CPU minutes, within the 180 that let it finish on a
+commit 5efc225 with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open, took about
+42 minutes on 8 cores (2 424 s of sign-off) and used 161.9 CPU minutes, within the 180 that let it finish on a
 two-core machine. The lane benches used 32.7, 25.5 and 37.9 CPU minutes at tt, ss and ff and 27.2
 on the 2 dB channel (3.7, 2.7 and 4.4 CPU s a simulated UI, and 3.8 on the 2 dB channel), the
 slicer bench 24.1, the blocks bench 4.2, and the logic bench and its fault rerun 8.2. The cost
