@@ -23,10 +23,10 @@ xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_clk vss clk_buf
 xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd vss rx_deser
 
 * wire, with route estimates from the preamp to both slicers and on the slicer clocks
-Crt_dp dp vss {1f*cscale}
-Crt_dn dn vss {1f*cscale}
-Crt_ck_e ck_e vss {1f*cscale}
-Crt_ck_o ck_o vss {1f*cscale}
+Crt_dp dp vss {1f*route*cscale}
+Crt_dn dn vss {1f*route*cscale}
+Crt_ck_e ck_e vss {1f*route*cscale}
+Crt_ck_o ck_o vss {1f*route*cscale}
 Cw_ct ct vss {wire*cscale}
 Cw_vref vref vss {wire*cscale}
 Cw_vbias vbias vss {wire*cscale}

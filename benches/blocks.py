@@ -112,7 +112,7 @@ def receiver():
         "xtdo 0 0 0 0 0 0 0 top ton vdd_rx 0 trim_dac",
         "xse dp dn 0 tep ten ep en_e vdd_rx 0 strongarm",
         "xso dp dn 0 top ton op on_o vdd_rx 0 strongarm",
-        "crt_dp dp 0 {1f*cscale}", "crt_dn dn 0 {1f*cscale}",
+        "crt_dp dp 0 {1f*route*cscale}", "crt_dn dn 0 {1f*route*cscale}",
         *[f"cw_{node} {node} 0 {{wire*cscale}}" for node in ("ct", "vref_rx", "vbias", "tep", "ten", "top", "ton",
                                                            "ep", "en_e", "op", "on_o")],
     ]

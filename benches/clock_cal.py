@@ -71,8 +71,8 @@ def deck(case, vdd):
         "xclock_tx ckq ckqb ck_en clock_tx_en clock_tx_en_b ckpadp ckpadn vdd_tx 0 clock_tx",
         f"xclock_rx ckpadp ckpadn clock_rx_en {duty} ck16 vdd_rx 0 clock_rx",
         f"xrx padp padn rx_en {trims} {codes} {words} ck_word ck16 vdd_rx vdd_rx 0 lane_rx",
-        f"cload16 ck16 0 {{{DIST_LOAD}*cscale}}",
-        *[f"cq{bit} q{bit} 0 1f" for bit in range(8)], "cckw ck_word 0 1f",
+        f"cload16 ck16 0 {{{DIST_LOAD}}}",
+        *[f"crt_q{bit} q{bit} 0 {{1f*route*cscale}}" for bit in range(8)], "crt_ck_word ck_word 0 {1f*route*cscale}",
     ]
 
     # as the lane deck, for the same operating point

@@ -223,7 +223,7 @@ ren en_s en 200
 xprec ckpadp ckpadn en cp cn vbias vdd_clk 0 preamp_{SUFFIX}
 xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_ckf 0 cml2cmos_{SUFFIX}
 xdist ck ckb ck16 vdd_ckf 0 clk_dist_{SUFFIX}
-cload16 ck16 0 {{{plant_figures.DIST_LOAD}*cscale}}
+cload16 ck16 0 {{{plant_figures.DIST_LOAD}}}
 
 * this lane, with mismatch
 xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf 0 deskew_line_{SUFFIX}

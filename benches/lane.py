@@ -316,10 +316,10 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
     duty = " ".join(f"dcc{bit}" for bit in range(4))
     lines.append(f"xclock_rx rxcp rxcn clock_rx_en {duty} ck16 vdd_rxc 0 clock_rx")
     lines.append(f"xrx rxp rxn rx_en {trims} {rest} {words} ck_word ck16 vdd_rxd vdd_rxk 0 lane_rx")
-    lines.append(f"cload16 ck16 0 {{{DIST_LOAD}*cscale}}")
+    lines.append(f"cload16 ck16 0 {{{DIST_LOAD}}}")
     for bit in range(8):
-        lines.append(f"cq{bit} q{bit} 0 1f")
-    lines.append("cckw ck_word 0 1f")
+        lines.append(f"crt_q{bit} q{bit} 0 {{1f*route*cscale}}")
+    lines.append("crt_ck_word ck_word 0 {1f*route*cscale}")
 
     # Steps come from error control, clamped inside the running windows by the runner. ASAP7
     # nodes hold far less charge than ngspice's default charge tolerance. KLU can't find this

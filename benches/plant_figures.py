@@ -24,8 +24,9 @@ def code_ties(levels, names, supply):
     return [f"r{name} {name} {supply if levels[name] else '0'} {CODE_OHMS}" for name in names]
 
 
-# Load of the fifteen other lanes' deskew-line inputs and the group wire on the distribution output
-DIST_LOAD = "15*0.5f+20f"
+# Load on the distribution output: the fifteen other lanes' deskew-line inputs, which are gate
+# capacitance and take no passive spread, and the group's route
+DIST_LOAD = "15*0.5f+20f*route*cscale"
 
 
 def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
@@ -69,7 +70,7 @@ def slicer_clock_loads(wires):
         "xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm",
         "xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm",
         "xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser",
-        "crt_ck_e ck_e 0 {1f*cscale}", "crt_ck_o ck_o 0 {1f*cscale}",
+        "crt_ck_e ck_e 0 {1f*route*cscale}", "crt_ck_o ck_o 0 {1f*route*cscale}",
         spice.wire_caps(wires),
     ])
 
@@ -105,7 +106,7 @@ xpre rxcp rxcn en cp cn vbias vdd_clk 0 preamp
 {ties}
 xc2c cp cn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_ckf 0 cml2cmos
 xdist ck ckb ck16 vdd_ckf 0 clk_dist
-cload16 ck16 0 {{{DIST_LOAD}*cscale}}
+cload16 ck16 0 {{{DIST_LOAD}}}
 xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_ckf 0 deskew_line
 xbuf ckd dcl0 dcl1 dcl2 dcl3 dcl4 ck_e ck_o ck_div vdd_ckf 0 clk_buf
 

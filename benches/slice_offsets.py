@@ -190,8 +190,8 @@ xse inp inn ck_e tep ten outp outn vdd 0 strongarm_se
 xso inp inn ck_o top ton oddp oddn vdd 0 strongarm_so
 
 * wire as in lane_rx, deserialiser inputs as loads
-croutp inp 0 {{1f*cscale}}
-croutn inn 0 {{1f*cscale}}
+crt_inp inp 0 {{1f*route*cscale}}
+crt_inn inn 0 {{1f*route*cscale}}
 {spice.wire_caps(["tep", "ten", "top", "ton", "outp", "outn", "oddp", "oddn"])}
 Xlp_p lp outp vdd vdd plvt nfin=2 l=20n
 Xlp_n lp outp 0 0 nlvt nfin=2 l=20n

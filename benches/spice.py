@@ -84,8 +84,32 @@ def cells(names=None):
     return text
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?i)^\s*([-+]?\d+\.?\d*(?:e[-+]?\d+)?|[-+]?\.\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*$")
+
+# Every local net's wire at the nominal setting; route estimates scale with the wire given
+WIRE_NOMINAL = 0.15e-15
+
+
+def number(text):
+    """A plain SPICE number with its SI suffix, such as 0.15f or 2meg."""
+    found = NUMBER.match(str(text))
+    if not found:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIXES.get((found.group(2) or "").lower(), 1.0)
+
+
+def route_factor(wire):
+    """Multiplier of every route estimate: the wire against its nominal 0.15 fF."""
+    factor = number(wire) / WIRE_NOMINAL
+    if not factor > 0:
+        raise ValueError(f"wire {wire!r} must be positive")
+    return factor
+
+
 def deck(body, corner=None, wire="0.15f", levels=None, title="deck"):
-    return "\n".join([f"* {title}", header(corner), f".param wire={wire}", cells(levels), body, ".end", ""])
+    return "\n".join([f"* {title}", header(corner), f".param wire={wire}", f".param route={route_factor(wire):.6g}",
+                       cells(levels), body, ".end", ""])
 
 
 def wire_caps(nets):

@@ -39,8 +39,8 @@ Vtrim vtrim 0 0.45
 Xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm
 Xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm
 Xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser
-Crt_ck_e ck_e 0 {1f*cscale}
-Crt_ck_o ck_o 0 {1f*cscale}
+Crt_ck_e ck_e 0 {1f*route*cscale}
+Crt_ck_o ck_o 0 {1f*route*cscale}
 Cw_ck_div ck_div 0 {wire*cscale}
 
 .tran 0.5p 1.1n

@@ -95,7 +95,7 @@ Xdist ck ckb ck16 vdd_dist 0 clk_dist
 Xfp ck16_far ck16 vdd vdd pslvt nfin=60 l=20n
 Xfn ck16_far ck16 0 0 nslvt nfin=60 l=20n
 Cfar ck16_far 0 {22f*cscale}
-Cwire16 ck16 0 {20f*cscale}
+Crt_ck16 ck16 0 {20f*route*cscale}
 
 * this lane
 Xdsk ck16 sk0 sk1 sk2 sk3 sk4 sk5 ckd vdd_dsk 0 deskew_line
@@ -109,8 +109,8 @@ Vtrim vtrim 0 0.45
 Xse dp dn ck_e vtrim vtrim ep epn vdd 0 strongarm
 Xso dp dn ck_o vtrim vtrim op opn vdd 0 strongarm
 Xdes ep op ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd 0 rx_deser
-Crt_ck_e ck_e 0 {1f*cscale}
-Crt_ck_o ck_o 0 {1f*cscale}
+Crt_ck_e ck_e 0 {1f*route*cscale}
+Crt_ck_o ck_o 0 {1f*route*cscale}
 Cw_ck_div ck_div 0 {wire*cscale}
 
 .options chgtol=1e-18

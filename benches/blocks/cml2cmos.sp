@@ -49,7 +49,8 @@ Xc2c inp inn en dcc0 dcc1 dcc2 dcc3 ck ckb vdd_c2c 0 cml2cmos
 
 * load: the distribution buffer with sixteen line inputs and the group wire
 Xdist ck ckb ck16 vdd 0 clk_dist
-Cl16 ck16 0 {30f*cscale}
+Cg16 ck16 0 10f $ sixteen line inputs and their stubs
+Crt_ck16 ck16 0 {20f*route*cscale}
 
 .tran 0.5p 1.05n
 .control

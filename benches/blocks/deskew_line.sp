@@ -54,7 +54,7 @@ Xdist ck ckb ck16 vdd_front 0 clk_dist
 Xfp ck16_far ck16 vdd vdd pslvt nfin=60 l=20n
 Xfn ck16_far ck16 0 0 nslvt nfin=60 l=20n
 Cfar ck16_far 0 {15f*cscale}
-Cwire16 ck16 0 {20f*cscale}
+Crt_ck16 ck16 0 {20f*route*cscale}
 
 * this lane
 Xline ck16 code0 code1 code2 code3 code4 code5 ck_out vdd_line 0 deskew_line

@@ -31,8 +31,8 @@ xtde 0 0 0 0 0 0 0 tep ten vdd 0 trim_dac
 xtdo 0 0 0 0 0 0 0 top ton vdd 0 trim_dac
 xse outp outn ck tep ten ep en_e vdd 0 strongarm
 xso outp outn ck top ton op on_o vdd 0 strongarm
-croutp outp 0 1f $ route estimate, preamp to slicers
-croutn outn 0 1f
+Crt_outp outp 0 {1f*route*cscale} $ route estimate, preamp to slicers
+Crt_outn outn 0 {1f*route*cscale}
 
 
 .control

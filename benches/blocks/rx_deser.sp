@@ -118,15 +118,15 @@ ro o_src o {1k*rscale}
 xdut e o ck_e ck_o ck_div q0 q1 q2 q3 q4 q5 q6 q7 ck_word vdd_des vss rx_deser
 
 * logic inputs and wire
-cq0 q0 vss {1f*cscale}
-cq1 q1 vss {1f*cscale}
-cq2 q2 vss {1f*cscale}
-cq3 q3 vss {1f*cscale}
-cq4 q4 vss {1f*cscale}
-cq5 q5 vss {1f*cscale}
-cq6 q6 vss {1f*cscale}
-cq7 q7 vss {1f*cscale}
-cword ck_word vss {1f*cscale}
+Crt_q0 q0 vss {1f*route*cscale}
+Crt_q1 q1 vss {1f*route*cscale}
+Crt_q2 q2 vss {1f*route*cscale}
+Crt_q3 q3 vss {1f*route*cscale}
+Crt_q4 q4 vss {1f*route*cscale}
+Crt_q5 q5 vss {1f*route*cscale}
+Crt_q6 q6 vss {1f*route*cscale}
+Crt_q7 q7 vss {1f*route*cscale}
+Crt_ck_word ck_word vss {1f*route*cscale}
 
 * The default charge tolerance (1e-14 C) stops the run at a clock edge with a too small time step.
 * The dynamic flip-flop nodes have no DC path and the OSDI model adds no gmin, so the operating

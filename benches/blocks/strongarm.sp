@@ -23,8 +23,8 @@ rsp sp padp 50
 rsn sn padn 50
 xterm padp padn ct vdd 0 rx_term
 xpre padp padn vdd inp inn vbias vdd 0 preamp
-croutp inp 0 1f $ route estimate, preamp to slicers
-croutn inn 0 1f
+Crt_inp inp 0 {1f*route*cscale} $ route estimate, preamp to slicers
+Crt_inn inn 0 {1f*route*cscale}
 
 * even slicer under test, odd slicer as the second preamp load, trims at code +0
 xtde 0 0 0 0 0 0 0 tep ten vdd 0 trim_dac

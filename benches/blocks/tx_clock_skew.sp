@@ -23,7 +23,7 @@ Rck8 src_ck8 ck8_in {200*rscale}
 Ven src_en 0 PWL(0 {vdd} 1370p {vdd} 1385p 0 2370p 0 2385p {vdd}
 + 7870p {vdd} 7885p 0)
 Ren src_en en {1k*rscale}
-Cen en 0 {1f*cscale}
+Crt_en en 0 {1f*route*cscale}
 
 * data lines
 * One PRBS7 at 16 Gb/s is dealt out over d0..d7, a word per ck2_in rising
@@ -59,21 +59,21 @@ Vd7 src_d7 0 PWL(
 + 0p 0 870p 0 885p {vdd} 1870p {vdd} 1885p 0 3870p 0 3885p {vdd} 4370p {vdd} 4385p 0
 + 4870p 0 4885p {vdd} 5370p {vdd} 5385p 0 6870p 0 6885p {vdd} 8870p {vdd} 8885p 0)
 Rd0 src_d0 d0 {1k*rscale}
-Cd0 d0 0 {1f*cscale}
+Crt_d0 d0 0 {1f*route*cscale}
 Rd1 src_d1 d1 {1k*rscale}
-Cd1 d1 0 {1f*cscale}
+Crt_d1 d1 0 {1f*route*cscale}
 Rd2 src_d2 d2 {1k*rscale}
-Cd2 d2 0 {1f*cscale}
+Crt_d2 d2 0 {1f*route*cscale}
 Rd3 src_d3 d3 {1k*rscale}
-Cd3 d3 0 {1f*cscale}
+Crt_d3 d3 0 {1f*route*cscale}
 Rd4 src_d4 d4 {1k*rscale}
-Cd4 d4 0 {1f*cscale}
+Crt_d4 d4 0 {1f*route*cscale}
 Rd5 src_d5 d5 {1k*rscale}
-Cd5 d5 0 {1f*cscale}
+Crt_d5 d5 0 {1f*route*cscale}
 Rd6 src_d6 d6 {1k*rscale}
-Cd6 d6 0 {1f*cscale}
+Crt_d6 d6 0 {1f*route*cscale}
 Rd7 src_d7 d7 {1k*rscale}
-Cd7 d7 0 {1f*cscale}
+Crt_d7 d7 0 {1f*route*cscale}
 
 * lanes on, the clock gates on en as in the serialiser deck
 Vtx_en tx_en 0 {vdd}
