@@ -9,7 +9,7 @@ import pytest
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 # Scripts that nothing may import
-TOP = {"slicer", "duty_seeds", "guard_seeds", "crossed_corners"}
+TOP = {"slicer", "duty_seeds", "guard_seeds", "crossed_corners", "wire_doubling"}
 
 
 def local_imports(path, names):
