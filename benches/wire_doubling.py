@@ -184,7 +184,8 @@ def source_digest():
     """Every file that a bench run reads, for runs whose netlist can't be narrowed."""
     folders = ("analog", "benches", "channel", "model", "rtl", "tb")
     return digest([path for folder in folders for path in (ROOT / folder).rglob("*")
-                   if path.is_file() and "__pycache__" not in path.parts and path.suffix != ".pyc"])
+                   if path.is_file() and "__pycache__" not in path.parts and path.suffix != ".pyc"
+                   and path != Path(__file__).resolve()])
 
 
 def git_head():
@@ -200,28 +201,31 @@ class Job:
     corner: str
     wire: str
     command: tuple
-    netlist: str
+    deck: bool
 
     @property
     def folder(self):
         return f"{self.name}.{self.corner}.{'2x' if self.wire == DOUBLE else '1x'}"
 
+    def netlist(self):
+        """Digest of what the run reads, taken when it starts, so a later change shows."""
+        return deck_digest(self.name, self.corner, self.wire) if self.deck else source_digest()
+
 
 def deck_jobs(corners, wires, decks=DECKS):
     return [Job(deck, corner, wire, ("benches/run_block.py", f"benches/blocks/{deck}.sp", "--corner", corner,
-                                     "--wire", wire), deck_digest(deck, corner, wire))
+                                     "--wire", wire), True)
             for deck in decks for corner in corners for wire in wires]
 
 
 def bench_jobs(corners, out):
-    source = source_digest()
     jobs = []
     for name, _, command, bench_corners in BENCHES:
         for corner in corners:
             if corner in bench_corners:
                 folder = out / f"{name}.{corner}.2x" / "run"
                 jobs.append(Job(name, corner, DOUBLE, (*command, "--corner", corner, "--wire", DOUBLE, "--out",
-                                                       str(folder)), source))
+                                                       str(folder)), False))
     return jobs
 
 
@@ -230,7 +234,15 @@ def done(job, out):
     if not record.exists():
         return False
     kept = json.loads(record.read_text())
-    return kept["exit"] == 0 and kept["netlist"] == job.netlist
+    return kept["exit"] == 0 and kept["netlist"] == job.netlist()
+
+
+def stale(record, deck):
+    """True where what the run read has changed since it ran."""
+    if record is None or "netlist" not in record:
+        return False
+    now = deck_digest(record["job"], record["corner"], record["wire"]) if deck else source_digest()
+    return record["netlist"] != now
 
 
 def run(job, out):
@@ -238,13 +250,14 @@ def run(job, out):
     folder.mkdir(parents=True, exist_ok=True)
     started = datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")
     head = git_head()
+    netlist = job.netlist()
     with open(folder / "figures.txt", "w") as stdout, open(folder / "errors.txt", "w") as stderr:
         process = subprocess.Popen([PYTHON, *job.command], cwd=ROOT, stdout=stdout, stderr=stderr)
         _, status, usage = os.wait4(process.pid, 0)
     record = {"job": job.name, "corner": job.corner, "wire": job.wire, "command": " ".join(["python3", *job.command]),
               "started": started, "ended": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
               "exit": os.waitstatus_to_exitcode(status), "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
-              "head": head, "netlist": job.netlist, "error": last_error(folder)}
+              "head": head, "netlist": netlist, "error": last_error(folder)}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     return record
 
@@ -340,6 +353,8 @@ def bench_results(rows, base, out):
             record, values = double_printed(out, bench_job(row.bench), corner)
             if record is None:
                 double, note = None, "not run"
+            elif stale(record, deck=False):
+                double, note = None, "sources changed since the 2x run"
             elif record["exit"] != 0:
                 double, note = None, f"bench stopped: {record['error'] or 'exit ' + str(record['exit'])}"
             else:
@@ -373,7 +388,9 @@ def block_results(out):
                     notes.append(f"{wire} not run")
                     continue
                 value, verdict, note = judge(block_limits(figure), values, corner)
-                if record["exit"] != 0:
+                if stale(record, deck=True):
+                    verdict, note = "failed", f"{wire} netlist changed since the run"
+                elif record["exit"] != 0:
                     verdict = "failed"
                     note = f"{wire} deck stopped: {record['error'] or 'exit ' + str(record['exit'])}"
                 pair.append(value)

@@ -68,13 +68,16 @@ def base_folder(tmp_path, values, printed=None):
     return base
 
 
-def double_run(out, name, corner, text, exit_code=0, error=""):
+def double_run(out, name, corner, text, exit_code=0, error="", netlist=None):
     folder = out / f"{name}.{corner}.2x"
     folder.mkdir(parents=True)
     (folder / "figures.txt").write_text(text)
     (folder / "run.json").write_text(json.dumps({"job": name, "corner": corner, "wire": doubling.DOUBLE,
                                                  "exit": exit_code, "error": error, "cpu_s": 1.0, "started": "x",
-                                                 "head": "h", "netlist": "n"}))
+                                                 "head": "h", "netlist": netlist or SOURCES}))
+
+
+SOURCES = doubling.source_digest()
 
 
 def test_base_values_fail_when_missing_or_garbled(tmp_path):
@@ -100,6 +103,14 @@ def test_bench_rows_pair_the_signoff_with_the_doubled_run(tmp_path):
     lines = {line[2]: line for line in doubling.bench_lines(doubling.bench_results([AT_MOST], base, out))}
     assert lines["tt"][6:10] == ("24.1", "23", "+1.1", "met")
     assert lines["ss"][9] == lines["ff"][9] == "failed"
+
+
+def test_a_run_on_other_sources_fails(tmp_path):
+    base = base_folder(tmp_path, {("droop", "tt"): 10.9})
+    out = tmp_path / "out"
+    double_run(out, "lane_long", "tt", "droop_mv = 12.0\n", netlist="0123456789ab")
+    row = next(item for item in doubling.bench_results([AT_MOST], base, out) if item[1] == "tt")
+    assert row[3] is None and "sources changed" in row[4]
 
 
 def test_a_missed_row_is_listed(tmp_path):
