@@ -38,7 +38,7 @@ DECKS = ["clk_path", "clk_buf", "deskew_line", "cm_loop_hold", "tx_serializer", 
          "dff_static", "cml2cmos", "clk_park", "dff_tspc", "strongarm", "cml_driver", "cml_driver_dip", "preamp"]
 EXTRA = {
     "cml_driver": [
-        Figure("Driver tail current, tail gate at 0.412 V", ("itail_avg",), "mA", -MA),
+        Figure("Driver tail current, tail gate at 0.412 V", ("itail_avg",), "mA", MA),
         Figure("Driver header drop", ("hdr_drop",), "mV", MV),
         Figure("Driver differential swing, peak to peak", ("swing_pp",), "mV", MV),
     ],
