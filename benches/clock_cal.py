@@ -17,7 +17,7 @@ UI = 62.5e-12
 T8, T4, T2 = 2 * UI, 4 * UI, 8 * UI
 
 # codes that the logic set for the tt lane: trims as register words, dcc, skew, duty
-CODES = {"trim_even": 64, "trim_odd": 64, "dcc": 7, "skew": 13, "duty": 16}
+CODES = {"trim_even": 64, "trim_odd": 64, "dcc": 7, "skew": 14, "duty": 16}
 
 # Time line. The receivers start disabled, so the operating point finds cml2cmos parked, and the
 # gates release on a 2 GHz rising edge long after the receive park interval (445 ps at ss).
