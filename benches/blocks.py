@@ -89,15 +89,16 @@ def control(name, level):
 # Decks
 
 def transmitter():
-    """Predriver, driver and loop as in lane_tx, with the loop closed and the driver enabled."""
+    """Enable buffer, predriver, driver and loop as in lane_tx, with the loop closed and the driver enabled."""
     return [
-        *control("tx_en", "{vdd}"), *control("tx_en_b", "0"),
+        *control("tx_en", "{vdd}"),
+        "xen tx_en en en_b vdd_tx 0 enable_buf",
         "xpre in inb gp gn vdd_tx 0 predriver",
-        "xdrv gp gn padp padn tailg tx_en vdd_tx vss_drv cml_driver",
+        "xdrv gp gn padp padn tailg en vdd_tx vss_drv cml_driver",
         "vtail vss_drv 0 0",
-        "xcm padp padn tx_en tx_en_b vref tailg vdd_tx 0 cm_loop",
+        "xcm padp padn en en_b vref tailg vdd_tx 0 cm_loop",
         "xref vdd_tx vref vbias_tx vdd_tx 0 ref_gen",
-        *[f"cw_{node} {node} 0 {{wire*cscale}}" for node in ("gp", "gn", "tailg", "vref", "vbias_tx")],
+        *[f"cw_{node} {node} 0 {{wire*cscale}}" for node in ("tx_en", "en", "en_b", "gp", "gn", "tailg", "vref", "vbias_tx")],
     ]
 
 
@@ -170,8 +171,8 @@ def wake_deck(vdd):
              # the fifteen other data lanes and the clock lane step with this one
              "fgroup die 0 vs_tx 16"]
     lines += victim_sources(bits, vdd)
-    lines += [line for line in transmitter() if not line.startswith(("vtx_en", "vtx_en_b"))]
-    lines += [f"vtx_en tx_en_s 0 {enable(vdd, 0)}", f"vtx_en_b tx_en_b_s 0 {enable(0, vdd)}"]
+    lines += [line for line in transmitter() if not line.startswith("vtx_en")]
+    lines += [f"vtx_en tx_en_s 0 {enable(vdd, 0)}"]
     lines += ["cpad_tp padp 0 {100f*cscale}", "cpad_tn padn 0 {100f*cscale}",
               "cpad_rp padp 0 {100f*cscale}", "cpad_rn padn 0 {100f*cscale}",
               "xterm padp padn ct vdd_tx 0 rx_term", "cw_ct ct 0 {wire*cscale}"]

@@ -51,8 +51,7 @@ def deck(case, vdd):
     lines += [f"rd{line} d{line} 0 500" for line in range(8)]
 
     # enables, the receive ones rising after the operating point
-    steps = {"tx_en": (tx_en, tx_en), "tx_en_b": (1 - tx_en, 1 - tx_en),
-             "clock_tx_en": (clock_tx_en, clock_tx_en), "clock_tx_en_b": (1 - clock_tx_en, 1 - clock_tx_en),
+    steps = {"tx_en": (tx_en, tx_en), "clock_tx_en": (clock_tx_en, clock_tx_en),
              "rx_en": (0, rx_en), "clock_rx_en": (0, clock_rx_en), "ck_en": (0, 1)}
     for name, (start, end) in steps.items():
         moment = RELEASE if name == "ck_en" else RX_ON
@@ -67,8 +66,8 @@ def deck(case, vdd):
     words = " ".join(f"q{bit}" for bit in range(8))
     duty = " ".join(f"dcc{bit}" for bit in range(4))
     lines += [
-        f"xtx {data} ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckq ckqb vdd_tx 0 lane_tx",
-        "xclock_tx ckq ckqb ck_en clock_tx_en clock_tx_en_b ckpadp ckpadn vdd_tx 0 clock_tx",
+        f"xtx {data} ck2_in ck4_in ck8_in ck_en tx_en padp padn ckq ckqb vdd_tx 0 lane_tx",
+        "xclock_tx ckq ckqb ck_en clock_tx_en ckpadp ckpadn vdd_tx 0 clock_tx",
         f"xclock_rx ckpadp ckpadn clock_rx_en {duty} ck16 vdd_rx 0 clock_rx",
         f"xrx padp padn rx_en {trims} {codes} {words} ck_word ck16 vdd_rx vdd_rx 0 lane_rx",
         f"cload16 ck16 0 {{{DIST_LOAD}*cscale}}",

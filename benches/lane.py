@@ -249,13 +249,12 @@ def controls(plan):
     refresh = [(t["refresh_on"], 1), (t["refresh_off"], 0)] if plan.refresh else []
     enables = {
         "tx_en": [(0.0, 1), (t["off"], 0), *refresh, (t["wake"], 1)],
-        "tx_en_b": [(0.0, 0), (t["off"], 1), *[(moment, 1 - level) for moment, level in refresh], (t["wake"], 0)],
         "ck_en": [(0.0, 0), *release, (t["release2"] + EN_DELAY, 1)],
         "rx_en": [(0.0, 0), (RX_START, 1), (t["off"], 0), (t["rx_on"], 1)],
     }
 
     # the group's clock enables come from sources of their own, on the data lane's time line here
-    for clock, data in (("clock_tx_en", "tx_en"), ("clock_tx_en_b", "tx_en_b"), ("clock_rx_en", "rx_en")):
+    for clock, data in (("clock_tx_en", "tx_en"), ("clock_rx_en", "rx_en")):
         enables[clock] = list(enables[data])
     return enables
 
@@ -297,8 +296,8 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
 
     # transmitter
     data_in = " ".join(f"d{line}" for line in range(8))
-    lines.append(f"xtx {data_in} ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckq ckqb vdd_txd 0 lane_tx")
-    lines.append("xclock_tx ckq ckqb ck_en clock_tx_en clock_tx_en_b ckpadp ckpadn vdd_txc 0 clock_tx")
+    lines.append(f"xtx {data_in} ck2_in ck4_in ck8_in ck_en tx_en padp padn ckq ckqb vdd_txd 0 lane_tx")
+    lines.append("xclock_tx ckq ckqb ck_en clock_tx_en ckpadp ckpadn vdd_txc 0 clock_tx")
 
     # channels: data lane and clock lane each between two neighbour pairs
     vcm = 0.75 * vdd

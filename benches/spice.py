@@ -23,7 +23,7 @@ CORNERS = {
 LEAVES = [
     "clk_gate", "mux2_latch", "predriver", "cml_driver", "cm_loop", "ref_gen",
     "rx_term", "preamp", "strongarm", "trim_dac", "cml2cmos", "clk_dist",
-    "deskew_line", "clk_buf", "dff_static", "dff_tspc", "clk_park_gate", "clk_park_pair",
+    "deskew_line", "clk_buf", "dff_static", "dff_tspc", "clk_park_gate", "clk_park_pair", "enable_buf",
 ]
 LEVELS = ["tx_serializer", "rx_deser", "lane_tx", "lane_rx", "clock_tx", "clock_rx"]
 

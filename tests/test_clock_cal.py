@@ -74,7 +74,8 @@ def test_clock_levels_take_their_own_enables():
         text = clock_cal.deck(case, VDD)
         clock_tx = re.search(r"(?m)^xclock_tx (.*) clock_tx$", text).group(1).split()
         clock_rx = re.search(r"(?m)^xclock_rx (.*) clock_rx$", text).group(1).split()
-        assert {"tx_en", "tx_en_b", "rx_en"}.isdisjoint(clock_tx + clock_rx)
+        assert {"tx_en", "rx_en"}.isdisjoint(clock_tx + clock_rx)
+        assert not re.search(r"(?m)^v\S*_b_s ", text)
         final = re.search(r"(?m)^vrx_en_s rx_en_s 0 pwl\(.* (\S+)\)$", text).group(1)
         assert float(final) == pytest.approx(rx_en * VDD)
     assert clock_cal.CASES["cal"][0] == 0 and clock_cal.CASES["data_rx_off"][2] == 0

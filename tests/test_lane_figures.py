@@ -789,7 +789,7 @@ def test_refresh_plan():
     assert t["refresh_off"] - t["refresh_on"] == pytest.approx(2e-6)
     enables = lane.controls(plan)
     assert enables["tx_en"] == [(0.0, 1), (t["off"], 0), (t["refresh_on"], 1), (t["refresh_off"], 0), (t["wake"], 1)]
-    assert [level for _, level in enables["tx_en_b"]] == [0, 1, 0, 1, 0]
+    assert not any(name.endswith("_b") for name in enables)
     assert list(plan.segments()) == ["settle", "parked_idle", "refresh", "hold", "running_idle", "wake"]
     # no refresh: no refresh segment, one enable
     plain = lane.Plan(180e-12, settle=100e-9, idle=3e-6)
@@ -799,17 +799,17 @@ def test_refresh_plan():
 def test_clock_enables_are_sources_of_their_own():
     plan = lane.Plan(180e-12, settle=100e-9, idle=3e-6, refresh=2e-6)
     enables = lane.controls(plan)
-    for clock, data in (("clock_tx_en", "tx_en"), ("clock_tx_en_b", "tx_en_b"), ("clock_rx_en", "rx_en")):
+    for clock, data in (("clock_tx_en", "tx_en"), ("clock_rx_en", "rx_en")):
         assert enables[clock] == enables[data] and enables[clock] is not enables[data]
     short = supply_plan()
     stream = lane.Stream(0x7F, int(short.times["end"] / UI) + 64)
     deck = lane.lane_deck(short, "long", lane.code_levels(64, 64, 7, 13, 16), VDD, stream, lane.SAVED)
-    for name in ("clock_tx_en", "clock_tx_en_b", "clock_rx_en"):
+    for name in ("clock_tx_en", "clock_rx_en"):
         assert re.search(rf"(?m)^v{name}_s {name}_s 0 pwl", deck) and re.search(rf"(?m)^r{name} {name}_s {name} ", deck)
     # the data lane's enables never reach the clock levels
     clock_tx = re.search(r"(?m)^xclock_tx (.*) clock_tx$", deck).group(1).split()
     clock_rx = re.search(r"(?m)^xclock_rx (.*) clock_rx$", deck).group(1).split()
-    assert {"tx_en", "tx_en_b", "rx_en"}.isdisjoint(clock_tx + clock_rx)
+    assert {"tx_en", "rx_en"}.isdisjoint(clock_tx + clock_rx)
     assert "clock_tx_en" in clock_tx and "clock_rx_en" in clock_rx
     with pytest.raises(ValueError):
         lane.Plan(180e-12, settle=100e-9, idle=2.5e-6, refresh=2e-6)

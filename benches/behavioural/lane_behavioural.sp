@@ -11,7 +11,7 @@ cs q vss 1f
 .ends beh_flop
 
 .subckt lane_tx d0 d1 d2 d3 d4 d5 d6 d7
-+ ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckq ckqb vdd vss
++ ck2_in ck4_in ck8_in ck_en tx_en padp padn ckq ckqb vdd vss
 * gated phases park high
 bg2 g2 vss v = v(ck_en) > v(vdd)/2 ? v(ck2_in) : v(vdd)
 bg4 g4 vss v = v(ck_en) > v(vdd)/2 ? v(ck4_in) : v(vdd)
@@ -42,7 +42,7 @@ bckq ckq vss v = v(g8)
 bckqb ckqb vss v = v(vdd) - v(g8)
 .ends lane_tx
 
-.subckt clock_tx ckq ckqb ck_en clock_tx_en clock_tx_en_b ckpadp ckpadn vdd vss
+.subckt clock_tx ckq ckqb ck_en clock_tx_en ckpadp ckpadn vdd vss
 bck ck vss v = v(ckq) > v(vdd)/2 ? 1 : -1
 rck ck ckf 1
 cck ckf vss 8p

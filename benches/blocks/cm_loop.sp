@@ -7,12 +7,11 @@ Vdd_ref vdd_ref 0 {vdd}
 Vdd_drv vdd_drv 0 {vdd}
 Vss_drv vss_drv 0 0
 
-* enable through two inverters, gated from 3 ns to 103 ns
+* enable through the transmit levels' enable buffer, gated from 3 ns to 103 ns
 Vsrc_en src_en 0 PWL(0 {vdd} 3n {vdd} 3.015n 0 103n 0 103.015n {vdd})
-Xen1_p en_b src_en vdd_bench vdd_bench plvt nfin=4 l=20n
-Xen1_n en_b src_en 0 0 nlvt nfin=4 l=20n
-Xen2_p en en_b vdd_bench vdd_bench plvt nfin=4 l=20n
-Xen2_n en en_b 0 0 nlvt nfin=4 l=20n
+Rsrc_en src_en tx_en {200*rscale}
+Xen tx_en en en_b vdd_bench 0 enable_buf
+Cw_tx_en tx_en 0 {wire*cscale}
 Cw_en en 0 {wire*cscale}
 Cw_en_b en_b 0 {wire*cscale}
 

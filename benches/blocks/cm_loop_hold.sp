@@ -8,7 +8,7 @@ Vdd_ref vdd_ref 0 {vdd}
 Vdd_drv vdd_drv 0 {vdd}
 Vss_drv vss_drv 0 0
 
-* enable with four holds and three refreshes, then a wake
+* enable through the transmit levels' enable buffer, with four holds and three refreshes, then a wake
 Vsrc_en src_en 0 PWL(0 {vdd} 5n {vdd} 5.015n 0
 + {5n+hold_time} 0 {5.015n+hold_time} {vdd}
 + {5n+hold_time+refresh_time} {vdd} {5.015n+hold_time+refresh_time} 0
@@ -17,10 +17,9 @@ Vsrc_en src_en 0 PWL(0 {vdd} 5n {vdd} 5.015n 0
 + {5n+3*hold_time+2*refresh_time} 0 {5.015n+3*hold_time+2*refresh_time} {vdd}
 + {5n+3*hold_time+3*refresh_time} {vdd} {5.015n+3*hold_time+3*refresh_time} 0
 + {5n+4*hold_time+3*refresh_time} 0 {5.015n+4*hold_time+3*refresh_time} {vdd})
-Xen1_p en_b src_en vdd_bench vdd_bench plvt nfin=4 l=20n
-Xen1_n en_b src_en 0 0 nlvt nfin=4 l=20n
-Xen2_p en en_b vdd_bench vdd_bench plvt nfin=4 l=20n
-Xen2_n en en_b 0 0 nlvt nfin=4 l=20n
+Rsrc_en src_en tx_en {200*rscale}
+Xen tx_en en en_b vdd_bench 0 enable_buf
+Cw_tx_en tx_en 0 {wire*cscale}
 Cw_en en 0 {wire*cscale}
 Cw_en_b en_b 0 {wire*cscale}
 

@@ -77,9 +77,8 @@ Cd7 d7 0 {1f*cscale}
 
 * lanes on, the clock gates on en as in the serialiser deck
 Vtx_en tx_en 0 {vdd}
-Vtx_en_b tx_en_b 0 0
-Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck4_in ck8_in en tx_en tx_en_b padp padn ckq ckqb vdd 0 lane_tx
-Xclock_tx ckq ckqb en tx_en tx_en_b ckpadp ckpadn vdd 0 clock_tx
+Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck2_in ck4_in ck8_in en tx_en padp padn ckq ckqb vdd 0 lane_tx
+Xclock_tx ckq ckqb en tx_en ckpadp ckpadn vdd 0 clock_tx
 
 * pads and far-end termination
 Cpad_dp padp 0 {100f*cscale}
