@@ -4,7 +4,8 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 
 .PHONY: all venv test lane lane-short lane-step channel signoff clean logic blocks slicer clock-park \
-	duty-seeds guard-seeds guard-hold tx-skew crossed-corners wire-doubling
+	duty-seeds guard-seeds guard-hold tx-skew crossed-corners wire-doubling \
+	lane-refresh-wake
 
 all: test lane
 
@@ -41,6 +42,12 @@ signoff: venv
 
 clean:
 	rm -rf build
+
+# A burst request in the last cycle of a 2 us refresh, after 0.5 us parked: the clock pads come out
+# of the longest refresh park into the wake
+lane-refresh-wake: venv
+	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) --idle 2.5e-6 --refresh 2e-6 --refresh-hold 0 \
+		--out build/lane/refresh_wake.$(CORNER)
 
 lane-step: venv
 	$(PYTHON) benches/lane.py --channel long --corner $(CORNER) --step-check --out build/lane/step.$(CORNER)

@@ -95,6 +95,7 @@ class Plan:
     coarse: float = 1e-9
     first_only: bool = False
     refresh: float = 0.0
+    refresh_hold: float = REFRESH_HOLD
     times: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -112,8 +113,9 @@ class Plan:
             t["gate"] = t["off"] = t["park"] = self.settle
         t["wake"] = t["off"] + round(self.idle / T2) * T2
         if self.refresh:
-            # the last refresh before the wake, then a short hold
-            t["refresh_off"] = t["wake"] - round(REFRESH_HOLD / T2) * T2
+            # the last refresh before the wake, then a short hold; with no hold the burst request
+            # comes in the refresh's last cycle, and the wake takes the lane from it
+            t["refresh_off"] = t["wake"] - round(self.refresh_hold / T2) * T2
             t["refresh_on"] = t["refresh_off"] - round(self.refresh / T2) * T2
             if t["refresh_on"] < t["park"] + 150e-9:
                 raise ValueError("the idle must hold the refresh, the hold after it and 150 ns of parked idle")
@@ -139,9 +141,11 @@ class Plan:
             parts["first_burst"] = (t["release1"] - self.lead, t["park"])
         if self.first_only:
             return parts
-        if self.refresh:
+        if self.refresh and self.refresh_hold:
             parts.update({"parked_idle": (t["park"], t["refresh_on"]), "refresh": (t["refresh_on"], t["refresh_off"]),
                           "hold": (t["refresh_off"], t["unpark"])})
+        elif self.refresh:
+            parts.update({"parked_idle": (t["park"], t["refresh_on"]), "refresh": (t["refresh_on"], t["unpark"])})
         else:
             parts["parked_idle"] = (t["park"], t["unpark"])
         parts.update({"running_idle": (t["unpark"], t["wake"]), "wake": (t["wake"], t["end"])})
@@ -247,6 +251,9 @@ def controls(plan):
     t = plan.times
     release = [(t["release1"] + EN_DELAY, 1), (t["gate"] + EN_DELAY, 0)] if plan.first_bits else []
     refresh = [(t["refresh_on"], 1), (t["refresh_off"], 0)] if plan.refresh else []
+    if plan.refresh and not plan.refresh_hold:
+        # the driver is on from the refresh into the burst
+        refresh = [(t["refresh_on"], 1)]
     enables = {
         "tx_en": [(0.0, 1), (t["off"], 0), *refresh, (t["wake"], 1)],
         "ck_en": [(0.0, 0), *release, (t["release2"] + EN_DELAY, 1)],
@@ -721,7 +728,8 @@ def given_codes(text):
 MIN_FIRST_SHARE = 40
 
 
-def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0, coarse=Plan.coarse):
+def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0, coarse=Plan.coarse,
+              refresh_hold=REFRESH_HOLD):
     """Plans of the runs that together judge the bits: the first carries a first burst, and their
     PRBS phases continue one another so that the runs together cover consecutive PRBS bits.
 
@@ -736,7 +744,7 @@ def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0, c
     plans, start = [], 0
     for index, share in enumerate(shares):
         plan = Plan(flight, settle=settle, first_bits=first_bits if index == 0 else 0, idle=idle, bits=share,
-                    refresh=refresh, coarse=coarse)
+                    refresh=refresh, coarse=coarse, refresh_hold=refresh_hold)
         first_judged = int(round(plan.times["wake"] / UI)) + JUDGE_FROM - LATENCY_UI
         plan.shift = (start - first_judged) % measure.PRBS7_PERIOD
         plans.append(plan)
@@ -946,6 +954,8 @@ def main():
     parser.add_argument("--settle", type=float, default=Plan(0).settle, help="settling with the phases parked, seconds")
     parser.add_argument("--first-bits", type=int, default=FIRST_BITS, help="first burst of the first run, UI")
     parser.add_argument("--refresh", type=float, default=0.0, help="a refresh of this many seconds ends the idle")
+    parser.add_argument("--refresh-hold", type=float, default=REFRESH_HOLD,
+                        help="open-loop hold from the refresh's end to the wake, seconds; 0 wakes in the refresh's last cycle")
     parser.add_argument("--coarse", type=float, default=Plan.coarse, help="largest step outside the running windows, seconds")
     parser.add_argument("--wire", default="0.15f")
     parser.add_argument("--behavioural", action="store_true", help="the reference deck of ideal blocks")
@@ -982,7 +992,7 @@ def main():
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     codes_s = time.time() - started
     plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits,
-                      args.refresh, args.coarse)
+                      args.refresh, args.coarse, args.refresh_hold)
     jobs = [(index, plan, args.channel, corner, codes, str(folder), STEP, args.wire, args.reuse)
             for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:

@@ -72,3 +72,20 @@ def test_deck_edit_fails_unless_each_pattern_takes():
         lane.edit("Rterm padp ct 50\n", r"(?m)^Rterm_p padp ct ", "Rterm_p farp ct ", 1)
     with pytest.raises(ValueError):
         lane.edit("Cpad_p a 0 1f\n", r"(?m)^(Cpad_[pn]|Cfar_[pn]) .*$\n", "", 4)
+
+
+def test_wake_in_the_last_cycle_of_a_refresh():
+    held = lane.Plan(180e-12, first_bits=72, idle=3e-6, refresh=2e-6)
+    inside = lane.Plan(180e-12, first_bits=72, idle=2.5e-6, refresh=2e-6, refresh_hold=0.0)
+    assert held.times["wake"] - held.times["refresh_off"] == pytest.approx(lane.REFRESH_HOLD)
+    assert inside.times["refresh_off"] == inside.times["wake"]
+    assert inside.times["wake"] - inside.times["refresh_on"] == pytest.approx(2e-6)
+    # the driver stays on from the refresh into the burst, and the held run gates it before its wake
+    enable = dict(lane.controls(inside))["tx_en"]
+    assert [level for moment, level in enable if moment > inside.times["off"]] == [1, 1]
+    enable = dict(lane.controls(held))["tx_en"]
+    assert [level for moment, level in enable if moment > held.times["off"]] == [1, 0, 1]
+    segments = inside.segments()
+    assert "hold" not in segments and segments["refresh"] == (inside.times["refresh_on"], inside.times["unpark"])
+    with pytest.raises(ValueError):
+        lane.Plan(180e-12, first_bits=72, idle=2.0e-6, refresh=2e-6, refresh_hold=0.0)
