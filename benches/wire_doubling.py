@@ -212,10 +212,11 @@ class Job:
         return deck_digest(self.name, self.corner, self.wire) if self.deck else source_digest()
 
 
-def deck_jobs(corners, wires, decks=DECKS):
+def deck_jobs(corners, wires, out, decks=DECKS):
+    # each run in a folder of its own, because run_block's default folder does not name the wire
     return [Job(deck, corner, wire, ("benches/run_block.py", f"benches/blocks/{deck}.sp", "--corner", corner,
-                                     "--wire", wire), True)
-            for deck in decks for corner in corners for wire in wires]
+                                     "--wire", wire, "--out", str(out / f"{deck}.{corner}.{label}" / "run")), True)
+            for deck in decks for corner in corners for wire, label in wires]
 
 
 def bench_jobs(corners, out):
@@ -588,7 +589,7 @@ def main():
         if args.only != "decks":
             jobs += bench_jobs(corners, args.out)
         if args.only != "benches":
-            jobs += deck_jobs(corners, (SINGLE, DOUBLE), args.deck or DECKS)
+            jobs += deck_jobs(corners, ((SINGLE, "1x"), (DOUBLE, "2x")), args.out, args.deck or DECKS)
         started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         count = sweep(jobs, args.out, args.workers, args.resume)
         earlier = json.loads(sweep_path.read_text()) if sweep_path.exists() and args.resume else {}
