@@ -169,3 +169,12 @@ def test_document_lists_failures_and_keeps_findings(tmp_path):
     assert text.rstrip().endswith("Kept line.")
     assert any(line[0] == "droop" and line[2] == "tt" and line[9] == "missed" for line in failed)
     assert worst[0][1] == "droop" or worst[0][0] <= -0.14
+
+
+def test_deck_runs_never_share_a_folder(tmp_path):
+    jobs = doubling.deck_jobs(("tt", "ss"), ((doubling.SINGLE, "1x"), (doubling.DOUBLE, "2x")), tmp_path,
+                              ["preamp", "strongarm"])
+    outs = [job.command[job.command.index("--out") + 1] for job in jobs]
+    assert len(set(outs)) == len(jobs) == 8
+    assert len({job.folder for job in jobs}) == 8
+    assert all(job.folder in out for job, out in zip(jobs, outs))
