@@ -43,10 +43,10 @@ Xdb3n dcc3_b dcc3 vss vss nlvt nfin=1 l=20n
 * Each bit steers a binary current from the tail mirror to one side of both amplifiers,
 * so the total drawn stays fixed and a code acts as an input offset of the same sign in
 * both. Offset binary: code 8 is the first step above zero, code 7 the first below.
-Xta0 ta0 vbias vss vss nlvt nfin=2 l=100n $ long l for a small unit, full range keeps a clock at ss
-Xta1 ta1 vbias vss vss nlvt nfin=4 l=100n
-Xta2 ta2 vbias vss vss nlvt nfin=8 l=100n
-Xta3 ta3 vbias vss vss nlvt nfin=16 l=100n
+Xta0 ta0 vbias vss vss nslvt nfin=1 l=170n $ slvt on the lvt diode, a ratio that falls with heat and current where the pair's I/gm rises
+Xta1 ta1 vbias vss vss nslvt nfin=2 l=170n
+Xta2 ta2 vbias vss vss nslvt nfin=4 l=170n
+Xta3 ta3 vbias vss vss nslvt nfin=8 l=170n
 Xsa0p da dcc0 ta0 vss nlvt nfin=1 l=20n
 Xsa0n oa dcc0_b ta0 vss nlvt nfin=1 l=20n
 Xsa1p da dcc1 ta1 vss nlvt nfin=1 l=20n
@@ -57,10 +57,10 @@ Xsa3p da dcc3 ta3 vss nlvt nfin=4 l=20n $ switch grows with the bit so the sourc
 Xsa3n oa dcc3_b ta3 vss nlvt nfin=4 l=20n
 
 * trim current steering, ckb amplifier
-Xtb0 tb0 vbias vss vss nlvt nfin=2 l=100n
-Xtb1 tb1 vbias vss vss nlvt nfin=4 l=100n
-Xtb2 tb2 vbias vss vss nlvt nfin=8 l=100n
-Xtb3 tb3 vbias vss vss nlvt nfin=16 l=100n
+Xtb0 tb0 vbias vss vss nslvt nfin=1 l=170n $ as Xta0
+Xtb1 tb1 vbias vss vss nslvt nfin=2 l=170n
+Xtb2 tb2 vbias vss vss nslvt nfin=4 l=170n
+Xtb3 tb3 vbias vss vss nslvt nfin=8 l=170n
 Xsb0p ob dcc0 tb0 vss nlvt nfin=1 l=20n
 Xsb0n db dcc0_b tb0 vss nlvt nfin=1 l=20n
 Xsb1p ob dcc1 tb1 vss nlvt nfin=1 l=20n
@@ -99,35 +99,23 @@ Xckbn2 ckb rel_b vss vss nlvt nfin=4 l=20n
 Xrbp rel_b rel vdd vdd plvt nfin=1 l=20n $ static after the park, one NOR gate
 Xrbn rel_b rel vss vss nlvt nfin=1 l=20n
 
-* park timer, six stacked slow inverters and a short one, about 320 ps at tt
-* Stacked l=80n stages spread only about 1.5x from ff to ss, so the release stays after the
-* parked level (150 ps) and before the first forwarded edge (500 ps). With junction
-* capacitance seven slow stages took 512 ps at ss.
-Xd1p1 d1 en d1u vdd plvt nfin=1 l=80n $ minimum current, long delay
-Xd1p2 d1u en vdd vdd plvt nfin=1 l=80n
-Xd1n1 d1 en d1l vss nlvt nfin=1 l=80n
-Xd1n2 d1l en vss vss nlvt nfin=1 l=80n
-Xd2p1 d2 d1 d2u vdd plvt nfin=1 l=80n
-Xd2p2 d2u d1 vdd vdd plvt nfin=1 l=80n
-Xd2n1 d2 d1 d2l vss nlvt nfin=1 l=80n
-Xd2n2 d2l d1 vss vss nlvt nfin=1 l=80n
-Xd3p1 d3 d2 d3u vdd plvt nfin=1 l=80n
-Xd3p2 d3u d2 vdd vdd plvt nfin=1 l=80n
-Xd3n1 d3 d2 d3l vss nlvt nfin=1 l=80n
-Xd3n2 d3l d2 vss vss nlvt nfin=1 l=80n
-Xd4p1 d4 d3 d4u vdd plvt nfin=1 l=80n
-Xd4p2 d4u d3 vdd vdd plvt nfin=1 l=80n
-Xd4n1 d4 d3 d4l vss nlvt nfin=1 l=80n
-Xd4n2 d4l d3 vss vss nlvt nfin=1 l=80n
-Xd5p1 d5 d4 d5u vdd plvt nfin=1 l=80n
-Xd5p2 d5u d4 vdd vdd plvt nfin=1 l=80n
-Xd5n1 d5 d4 d5l vss nlvt nfin=1 l=80n
-Xd5n2 d5l d4 vss vss nlvt nfin=1 l=80n
-Xd6p1 d6 d5 d6u vdd plvt nfin=1 l=80n
-Xd6p2 d6u d5 vdd vdd plvt nfin=1 l=80n
-Xd6n1 d6 d5 d6l vss nlvt nfin=1 l=80n
-Xd6n2 d6l d5 vss vss nlvt nfin=1 l=80n
-Xd7p d7 d6 vdd vdd plvt nfin=1 l=20n $ short stage, trims the interval back to about 450 ps at ss
+* park timer, a short stage, five slow 4-fin stages and a short one, about 280 ps at tt
+* Every slow stage is one long device a side on one net, with four fins so that its own gate and
+* junction charge outweighs the wire. Doubled wire then adds about 10% at ss, where six 1-fin
+* stacked stages added 22%. No node is left between two off devices in idle.
+Xd1p d1 en vdd vdd plvt nfin=1 l=20n $ minimum, keeps en's load small
+Xd1n d1 en vss vss nlvt nfin=1 l=20n
+Xd2p d2 d1 vdd vdd plvt nfin=4 l=200n $ slow stage, spread from ff to ss about 1.6x
+Xd2n d2 d1 vss vss nlvt nfin=4 l=200n
+Xd3p d3 d2 vdd vdd plvt nfin=4 l=200n
+Xd3n d3 d2 vss vss nlvt nfin=4 l=200n
+Xd4p d4 d3 vdd vdd plvt nfin=4 l=200n
+Xd4n d4 d3 vss vss nlvt nfin=4 l=200n
+Xd5p d5 d4 vdd vdd plvt nfin=4 l=200n
+Xd5n d5 d4 vss vss nlvt nfin=4 l=200n
+Xd6p d6 d5 vdd vdd plvt nfin=4 l=200n
+Xd6n d6 d5 vss vss nlvt nfin=4 l=200n
+Xd7p d7 d6 vdd vdd plvt nfin=1 l=20n $ short stage, sharpens the edge into rel
 Xd7n d7 d6 vss vss nlvt nfin=1 l=20n
 
 * rel = en and its delayed copy, so it falls with en at once and rises after the timer
@@ -167,23 +155,11 @@ Cw_rel_b rel_b vss {wire*cscale}
 Cw_ckm ckm vss {wire*cscale}
 Cw_ckbu ckbu vss {wire*cscale}
 Cw_d1 d1 vss {wire*cscale}
-Cw_d1u d1u vss {wire*cscale}
-Cw_d1l d1l vss {wire*cscale}
 Cw_d2 d2 vss {wire*cscale}
-Cw_d2u d2u vss {wire*cscale}
-Cw_d2l d2l vss {wire*cscale}
 Cw_d3 d3 vss {wire*cscale}
-Cw_d3u d3u vss {wire*cscale}
-Cw_d3l d3l vss {wire*cscale}
 Cw_d4 d4 vss {wire*cscale}
-Cw_d4u d4u vss {wire*cscale}
-Cw_d4l d4l vss {wire*cscale}
 Cw_d5 d5 vss {wire*cscale}
-Cw_d5u d5u vss {wire*cscale}
-Cw_d5l d5l vss {wire*cscale}
 Cw_d6 d6 vss {wire*cscale}
-Cw_d6u d6u vss {wire*cscale}
-Cw_d6l d6l vss {wire*cscale}
 Cw_d7 d7 vss {wire*cscale}
 Cw_rlu rlu vss {wire*cscale}
 .ends cml2cmos

@@ -108,11 +108,15 @@ FIGURES = {
     "cml2cmos": [
         Figure("Delay, code 8", ("delay_146mv_code8",), "ps", PS),
         Figure("Park after enable (first forwarded edge 500 ps)", ("park_interval",), "ps", PS, high=500),
+        Figure("Park end before the first forwarded edge", ("park_margin_to_first_edge",), "ps", PS, low=50,
+               worst="min"),
+        Figure("Park end after the parked level", ("park_end_after_parked_level",), "ps", PS, low=0, worst="min"),
         Figure("Edges before the first forwarded edge, +-45 mV offset",
                tuple(f"wake_{amp}_{side}_{clock}_edges" for amp in ("85mv", "146mv") for side in ("pos", "neg")
                      for clock in ("ck", "ckb")), high=0),
         Figure("Input offset covered by the duty trim, 146 mV clock",
                ("dcc_range_mv_pos_amp146", "dcc_range_mv_neg_amp146"), "mV", low=45, worst="min"),
+        Figure("Duty trim codes losing the clock, 146 mV clock", ("codes_losing_clock_146mv",), high=0),
     ],
     "clk_path": [
         Figure("Delay D, deskew code 0 (plan 230 ps at ss)", ("delay_code0",), "ps", PS, high=230, corners=("ss",)),

@@ -3,14 +3,6 @@
 .param amp=0.146 vos=0 b0=0 b1=0 b2=1 b3=0
 .param ten=20p tpark=10p tclk=10p cm_gated=0
 
-* In idle the park timer leaves one node of each slow stage between two off devices (d1l, d2u,
-* d3l, d4u, d5l, d6u), held by leakage alone. At ss and 0 C the operating point diverged to NaN
-* on every node, gmin and source stepping included, so these nodes start from the levels that
-* their leakage settles to at every corner (20 to 25 mV from their rail). A nodeset does not
-* help, and rshunt=1e9 pulls them to ground and made the park 40 ps longer at ss.
-.ic v(xc2c.d1l)=0.02 v(xc2c.d2u)={vdd-0.02} v(xc2c.d3l)=0.02 v(xc2c.d4u)={vdd-0.02}
-+ v(xc2c.d5l)=0.02 v(xc2c.d6u)={vdd-0.02}
-
 * supply
 Vdd vdd 0 {vdd}
 
@@ -57,9 +49,16 @@ let half = 0
 let settled = 700p
 
 * duty cycle and delay versus code at 146 mV
+* A code whose ck or ckb stops toggling is counted and printed as lost before any edge is
+* measured, because a failed measure stops the deck or keeps the previous code's value.
 alterparam amp=0.146
-let code = 0
-while code < 16
+compose sweep_codes values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+let codes_losing_clock = 0
+let duty_low = 1
+let duty_high = 0
+let ic = 0
+while ic < length(sweep_codes)
+  let code = sweep_codes[ic]
   let x0 = code - 2*floor(code/2)
   let x1 = floor(code/2) - 2*floor(code/4)
   let x2 = floor(code/4) - 2*floor(code/8)
@@ -73,26 +72,51 @@ while code < 16
   let half = v(vdd)[0]/2
   let vdiff = v(inp) - v(inn)
   meas tran tin when vdiff=0 rise=1 td=$&settled
-  meas tran tr when v(ck)=$&half rise=1 td=$&tin
-  meas tran tf when v(ck)=$&half fall=1 td=$&tr
-  meas tran tbr when v(ckb)=$&half rise=1 td=$&tr
-  meas tran tr2 when v(ck)=$&half rise=1 td=$&tf
-  meas tran iq avg i(vc2c) from=700p to=950p
-  let duty = (tf - tr)/(tr2 - tr)
-  let spacing = (tbr - tr)/(tr2 - tr)
-  let delay = tr - tin
-  let current = -iq
+  let n = length(time)
+  let nm1 = n - 1
+  let nm2 = n - 2
+  let ck_high = v(ck) gt half
+  let ckb_high = v(ckb) gt half
+  let ck_rises = mean((ck_high[1,$&nm1] gt ck_high[0,$&nm2])*(time[1,$&nm1] gt tin))*nm1
   let c = code
-  echo "duty_146mv_code$&c = $&duty"
-  echo "rise_spacing_146mv_code$&c = $&spacing"
-  echo "current_146mv_code$&c = $&current"
-  if code = 8
-    echo "delay_146mv_code8 = $&delay"
+  if ck_rises > 1.5
+    meas tran tr when v(ck)=$&half rise=1 td=$&tin
+    let ckb_rises = mean((ckb_high[1,$&nm1] gt ckb_high[0,$&nm2])*(time[1,$&nm1] gt tr))*nm1
+  else
+    let ckb_rises = 0
+  end
+  if ckb_rises > 0.5
+    meas tran tf when v(ck)=$&half fall=1 td=$&tr
+    meas tran tbr when v(ckb)=$&half rise=1 td=$&tr
+    meas tran tr2 when v(ck)=$&half rise=1 td=$&tf
+    meas tran iq avg i(vc2c) from=700p to=950p
+    let duty = (tf - tr)/(tr2 - tr)
+    let spacing = (tbr - tr)/(tr2 - tr)
+    let delay = tr - tin
+    let current = -iq
+    echo "duty_146mv_code$&c = $&duty"
+    echo "rise_spacing_146mv_code$&c = $&spacing"
+    echo "current_146mv_code$&c = $&current"
+    if code = 8
+      echo "delay_146mv_code8 = $&delay"
+    end
+    if duty < duty_low
+      let duty_low = duty
+    end
+    if duty > duty_high
+      let duty_high = duty
+    end
+  else
+    echo "clock_lost_146mv_code$&c = 1"
+    let codes_losing_clock = codes_losing_clock + 1
   end
   setplot const
-  let code = code + 1
+  let ic = ic + 1
   destroy all
 end
+echo "codes_losing_clock_146mv = $&codes_losing_clock"
+echo "duty_146mv_lowest = $&duty_low"
+echo "duty_146mv_highest = $&duty_high"
 
 * trim range as input offset covered
 * Code 0 is run against a positive input offset and code 15 against a negative one, at 45 and
@@ -100,6 +124,7 @@ end
 * the duty back to 50% follows by interpolation.
 compose range_amps values 0.146 0.085
 let range_min = 1
+let range_runs_losing_clock = 0
 let ia = 0
 while ia < 2
   let amp_now = range_amps[ia]
@@ -112,6 +137,7 @@ while ia < 2
     alterparam b2=$&x
     alterparam b3=$&x
     let level = 0
+    let side_lost = 0
     let s45 = 0
     let s75 = 0
     while level < 2
@@ -122,11 +148,22 @@ while ia < 2
       let half = v(vdd)[0]/2
       let vdiff = v(inp) - v(inn)
       meas tran tin when vdiff=0 rise=1 td=$&settled
-      meas tran tr when v(ck)=$&half rise=1 td=$&tin
-      meas tran tf when v(ck)=$&half fall=1 td=$&tr
-      meas tran tr2 when v(ck)=$&half rise=1 td=$&tf
-      let duty = (tf - tr)/(tr2 - tr)
-      let s_now = sin(pi*(duty - 0.5))
+      let n = length(time)
+      let nm1 = n - 1
+      let nm2 = n - 2
+      let ck_high = v(ck) gt half
+      let ck_rises = mean((ck_high[1,$&nm1] gt ck_high[0,$&nm2])*(time[1,$&nm1] gt tin))*nm1
+      if ck_rises > 1.5
+        meas tran tr when v(ck)=$&half rise=1 td=$&tin
+        meas tran tf when v(ck)=$&half fall=1 td=$&tr
+        meas tran tr2 when v(ck)=$&half rise=1 td=$&tf
+        let duty = (tf - tr)/(tr2 - tr)
+        let s_now = sin(pi*(duty - 0.5))
+      else
+        let s_now = 0
+        let side_lost = 1
+        let range_runs_losing_clock = range_runs_losing_clock + 1
+      end
       if level = 0
         let s45 = s_now
       else
@@ -136,7 +173,11 @@ while ia < 2
       destroy all
       let level = level + 1
     end
-    let covered = 1000*(0.045 + 0.03*s45/(s45 - s75))
+    if side_lost = 0
+      let covered = 1000*(0.045 + 0.03*s45/(s45 - s75))
+    else
+      let covered = 0
+    end
     if covered < range_min*1000
       let range_min = covered/1000
     end
@@ -152,10 +193,11 @@ while ia < 2
 end
 let range_min_mv = range_min*1000
 echo "dcc_range_min_mv = $&range_min_mv"
+echo "range_runs_losing_clock = $&range_runs_losing_clock"
 alterparam vos=0
 
-* wake with a forced input offset of +-45 mV: en at 200 ps, parked level from 350 ps,
-* clock from 700 ps (first falling crossing at 731 ps). Common mode starts at vdd as
+* wake with a forced input offset of +-45 mV: en at 200 ps, parked level from 350 ps (settled
+* at 390 ps), clock from 700 ps (first falling crossing at 731 ps). Common mode starts at vdd as
 * from a gated preamp. Edges are counted up to 10 ps after the first crossing, and
 * the count over the next 250 ps (four edges expected) checks the counter itself. These runs
 * keep 85 and 146 mV a side, because at 85 mV differential and ss an untrimmed 45 mV offset
@@ -195,6 +237,8 @@ while iw < 4
   let ckb_edges = mean(abs(ckb_high[1,$&nm1] - ckb_high[0,$&nm2])*win)*nm1
   let ck_edges_after = mean(abs(ck_high[1,$&nm1] - ck_high[0,$&nm2])*after)*nm1
   let park = t_rel - t_en
+  let park_margin = t_edge - t_rel
+  let park_after_level = t_rel - 390p
   let first_fall_delay = t_ckfall - t_edge
   let idle = -i_idle
   if iw = 0
@@ -203,6 +247,8 @@ while iw < 4
     echo "wake_85mv_pos_first_fall_delay = $&first_fall_delay"
     echo "wake_85mv_pos_ck_edges_next_250ps = $&ck_edges_after"
     echo "park_interval = $&park"
+    echo "park_margin_to_first_edge = $&park_margin"
+    echo "park_end_after_parked_level = $&park_after_level"
     echo "idle_current = $&idle"
   end
   if iw = 1
