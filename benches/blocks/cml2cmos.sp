@@ -120,8 +120,9 @@ echo "duty_146mv_highest = $&duty_high"
 
 * trim range as input offset covered
 * Code 0 is run against a positive input offset and code 15 against a negative one, at 45 and
-* 75 mV. sin(pi*(duty - 0.5)) is linear in the offset for a sine input, so the offset that brings
-* the duty back to 50% follows by interpolation.
+* 60 mV. sin(pi*(duty - 0.5)) is linear in the offset for a sine input, so the offset that brings
+* the duty back to 50% follows by interpolation. Both points stay near the trim's 50 to 70 mV,
+* because at 75 mV an 85 mV clock at ss with doubled wire loses its clock on the 25 mV left over.
 compose range_amps values 0.146 0.085
 let range_min = 1
 let range_runs_losing_clock = 0
@@ -139,9 +140,9 @@ while ia < 2
     let level = 0
     let side_lost = 0
     let s45 = 0
-    let s75 = 0
+    let s60 = 0
     while level < 2
-      let vos_now = (0.045 + 0.03*level)*(1 - 2*side)
+      let vos_now = (0.045 + 0.015*level)*(1 - 2*side)
       alterparam vos=$&vos_now
       reset
       tran 0.5p 1.05n
@@ -167,14 +168,14 @@ while ia < 2
       if level = 0
         let s45 = s_now
       else
-        let s75 = s_now
+        let s60 = s_now
       end
       setplot const
       destroy all
       let level = level + 1
     end
     if side_lost = 0
-      let covered = 1000*(0.045 + 0.03*s45/(s45 - s75))
+      let covered = 1000*(0.045 + 0.015*s45/(s45 - s60))
     else
       let covered = 0
     end
