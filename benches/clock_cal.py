@@ -17,7 +17,7 @@ UI = 62.5e-12
 T8, T4, T2 = 2 * UI, 4 * UI, 8 * UI
 
 # codes that the logic set for the tt lane: trims as register words, dcc, skew, duty
-CODES = {"trim_even": 64, "trim_odd": 64, "dcc": 7, "skew": 13, "duty": 16}
+CODES = {"trim_even": 64, "trim_odd": 64, "dcc": 7, "skew": 14, "duty": 16}
 
 # Time line. The receivers start disabled, so the operating point finds cml2cmos parked, and the
 # gates release on a 2 GHz rising edge long after the receive park interval (445 ps at ss).
@@ -51,8 +51,7 @@ def deck(case, vdd):
     lines += [f"rd{line} d{line} 0 500" for line in range(8)]
 
     # enables, the receive ones rising after the operating point
-    steps = {"tx_en": (tx_en, tx_en), "tx_en_b": (1 - tx_en, 1 - tx_en),
-             "clock_tx_en": (clock_tx_en, clock_tx_en), "clock_tx_en_b": (1 - clock_tx_en, 1 - clock_tx_en),
+    steps = {"tx_en": (tx_en, tx_en), "clock_tx_en": (clock_tx_en, clock_tx_en),
              "rx_en": (0, rx_en), "clock_rx_en": (0, clock_rx_en), "ck_en": (0, 1)}
     for name, (start, end) in steps.items():
         moment = RELEASE if name == "ck_en" else RX_ON
@@ -67,12 +66,12 @@ def deck(case, vdd):
     words = " ".join(f"q{bit}" for bit in range(8))
     duty = " ".join(f"dcc{bit}" for bit in range(4))
     lines += [
-        f"xtx {data} ck2_in ck4_in ck8_in ck_en tx_en tx_en_b padp padn ckq ckqb vdd_tx 0 lane_tx",
-        "xclock_tx ckq ckqb ck_en clock_tx_en clock_tx_en_b ckpadp ckpadn vdd_tx 0 clock_tx",
+        f"xtx {data} ck2_in ck4_in ck8_in ck_en tx_en padp padn ckq ckqb vdd_tx 0 lane_tx",
+        "xclock_tx ckq ckqb ck_en clock_tx_en ckpadp ckpadn vdd_tx 0 clock_tx",
         f"xclock_rx ckpadp ckpadn clock_rx_en {duty} ck16 vdd_rx 0 clock_rx",
         f"xrx padp padn rx_en {trims} {codes} {words} ck_word ck16 vdd_rx vdd_rx 0 lane_rx",
-        f"cload16 ck16 0 {{{DIST_LOAD}*cscale}}",
-        *[f"cq{bit} q{bit} 0 1f" for bit in range(8)], "cckw ck_word 0 1f",
+        f"cload16 ck16 0 {{{DIST_LOAD}}}",
+        *[f"crt_q{bit} q{bit} 0 {{1f*route*cscale}}" for bit in range(8)], "crt_ck_word ck_word 0 {1f*route*cscale}",
     ]
 
     # as the lane deck, for the same operating point
