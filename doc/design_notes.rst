@@ -407,6 +407,55 @@ Trims at low passives
    stages they load do not. Neither is mended yet. Both stand in ``signoff/pending`` with
    ``doc/crossed_corners.rst``.
 
+cml2cmos park and duty trim at doubled wire
+   With every local wire doubled at ss the park timer took 544 ps, past the first forwarded edge
+   500 ps after enable, and the 146 mV sweep lost ck at duty trim code 0 and ckb at code 15. At
+   ss_rc_low the clock was lost at code 0 with 1x wire. Each of the six stacked 1-fin stages carried
+   wire on three nets, and wire was about a fifth of a stage's charge, so doubling it added 22%. One
+   long device a side on its own did not help (390 to 486 ps at ss), because the output net's wire
+   dominates. The timer is now a short input stage, five stages of 4-fin l=200n devices and a short
+   output stage. A stage's own gate and junction charge now outweighs its wire, so doubling adds
+   10% at ss, and no node is left between two off devices in idle. The deck's ``.ic`` on those nodes
+   is gone with them.
+
+   The lost codes came from the span of the trim in millivolts. The lvt units mirrored the tail at
+   a fixed ratio (0.185 to 0.192 at every case), but the offset that a steered current makes is
+   that current over the pair's gm, and the pair's I/gm rises with heat and with current. The span
+   ran from 50.6 mV at ff_rc_high to 88 mV at ss_rc_low, where code 0 pulls oa onto its floor near
+   0.2 V (the tail node) and a2 no longer crosses. The units are now slvt at l=170n on the lvt diode.
+   Their ratio to the tail falls with heat and with a larger reference (0.65 at ff_rc_high to 0.49
+   at ss_rc_low at l=100n), which cancels most of that rise, so the span stays between 50 and 71 mV
+   at every case. The deck now counts a code whose ck or ckb stops toggling as lost and prints it,
+   instead of stopping on a failed measure, and its range points moved from 45 and 75 mV to 45 and
+   60 mV. At 75 mV the 85 mV clock at ss with doubled wire lost its clock on the 25 mV left over
+   beyond the trim.
+
+   Figures of ``benches/run_block.py benches/blocks/cml2cmos.sp`` at each case, with ``--wire
+   0.30f`` for 2x (the route estimates follow the wire):
+
+   =========== ==== ========== ============== ================= ================ ==============
+   Case        Wire Park (ps)  Margin to the  Offset covered    Duty, codes 0    Delay, code 8
+                               first edge     +/- (mV)          and 15           (ps)
+   =========== ==== ========== ============== ================= ================ ==============
+   tt          1x   281        233            59.5 / 59.6       0.340 / 0.650    29.9
+   tt          2x   301        213            62.2 / 61.6       0.320 / 0.659    32.8
+   ss          1x   373        137            58.4 / 63.5       0.306 / 0.688    37.2
+   ss          2x   409        102            59.7 / 65.7       0.238 / 0.725    41.2
+   ff          1x   239        278            60.6 / 58.6       0.346 / 0.643    25.2
+   ff          2x   250        266            62.9 / 59.9       0.335 / 0.648    27.2
+   ss_rc_low   1x   364        147            69.3 / 55.7       0.275 / 0.656    36.4
+   ss_rc_low   2x   390        120            70.7 / 56.9       0.223 / 0.670    39.6
+   ss_cold     1x   312        200            66.4 / 61.4       0.305 / 0.663    35.7
+   ss_cold     2x   343        169            69.7 / 64.6       0.255 / 0.685    39.8
+   ff_hot_low  1x   316        199            50.0 / 68.3       0.365 / 0.677    27.0
+   ff_rc_high  1x   243        274            56.1 / 64.5       0.355 / 0.657    26.6
+   =========== ==== ========== ============== ================= ================ ==============
+
+   No code lost its clock in any of these runs, the duty rises with the code at every case (largest
+   step 0.082 at ss with doubled wire), and no run gave an edge before the first forwarded edge. The park ends 69 ps after the parked level has settled at ff, the shortest
+   case. In the lane the first forwarded edge comes 560 to 580 ps after the receive enable, about
+   60 ps later than in the deck.
+
 Lane bench
 ----------
 

@@ -74,6 +74,24 @@ def test_park_twice_as_long_misses():
     assert crossed.judge(park, {"park_interval": 2 * 3.76473e-10}, "ff")[1] == "miss"
 
 
+def test_park_end_keeps_both_margins():
+    before_edge = figure("cml2cmos", "Park end before")
+    after_level = figure("cml2cmos", "Park end after")
+    assert crossed.judge(before_edge, {"park_margin_to_first_edge": 1.016e-10}, "ss")[:2] == \
+        (pytest.approx(101.6), "pass")
+    assert crossed.judge(before_edge, {"park_margin_to_first_edge": 0.508e-10}, "ss")[1] == "pass"
+    assert crossed.judge(before_edge, {"park_margin_to_first_edge": 0.254e-10}, "ss")[1] == "miss"
+    assert crossed.judge(after_level, {"park_end_after_parked_level": 6.9e-11}, "ff")[1] == "pass"
+    assert crossed.judge(after_level, {"park_end_after_parked_level": -6.9e-11}, "ff")[1] == "miss"
+
+
+def test_one_code_losing_the_clock_misses():
+    lost = figure("cml2cmos", "Duty trim codes losing")
+    assert crossed.judge(lost, {"codes_losing_clock_146mv": 0.0}, "ss")[:2] == (0.0, "pass")
+    assert crossed.judge(lost, {"codes_losing_clock_146mv": 1.0}, "ss")[:2] == (1.0, "miss")
+    assert crossed.judge(lost, {}, "ss")[1] == "failed"
+
+
 def test_trim_range_sign_matters():
     low_end = figure("trim_dac", "Trim range at the slicer input, code -63")
     high_end = figure("trim_dac", "Trim range at the slicer input, code +63")
