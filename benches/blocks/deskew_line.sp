@@ -42,10 +42,6 @@ Rc4 c4_s code4 {1k*rscale}
 Rc5 c5_s code5 {1k*rscale}
 
 * shared part
-* The park timer's idle nodes between two off devices start from their leakage levels, as in the
-* cml2cmos deck, because at ss and 0 C the operating point diverged to NaN on them.
-.ic v(xc2c.d1l)=0.02 v(xc2c.d2u)={vdd-0.02} v(xc2c.d3l)=0.02 v(xc2c.d4u)={vdd-0.02}
-+ v(xc2c.d5l)=0.02 v(xc2c.d6u)={vdd-0.02}
 Xc2c inp inn en dcc_lo dcc_lo dcc_lo dcc_hi ck ckb vdd_front 0 cml2cmos
 Xdist ck ckb ck16 vdd_front 0 clk_dist
 
