@@ -239,10 +239,32 @@ def preamp_run(corner, folder, wire):
     text = (ROOT / "benches" / "blocks" / "preamp.sp").read_text()
     log, cpu, wall = run_deck(text, Path(folder) / "preamp", "preamp", corner, wire, f"preamp, {corner}")
     values = spice.measures(log)
-    for key in ("gain_dc", "bw_3db"):
+    preamp_figures(values)
+    return values, cpu, wall
+
+
+def preamp_figures(values):
+    """Gain and bandwidth from the preamp deck, or the sweep's end where the gain stays within 3 dB of DC."""
+    for key in ("gain_dc", "gain_min"):
         if key not in values:
             raise spice.SimulationError(f"preamp deck printed no {key}")
-    return values, cpu, wall
+    gain, lowest = values["gain_dc"], values["gain_min"]
+    if not (np.isfinite(gain) and gain > 0 and np.isfinite(lowest) and 0 < lowest):
+        raise spice.SimulationError(f"preamp deck printed gain_dc = {gain:g} and gain_min = {lowest:g}")
+    found = [key for key in ("bw_3db", "bw_above") if key in values]
+    if len(found) != 1:
+        raise spice.SimulationError(f"preamp deck printed {' and '.join(found) or 'neither bw_3db nor bw_above'}")
+    bandwidth = values[found[0]]
+    if not (np.isfinite(bandwidth) and bandwidth > 0):
+        raise spice.SimulationError(f"preamp deck printed {found[0]} = {bandwidth:g}")
+
+    # the deck chooses by gain_min, so a flat reading must agree with it
+    falls = lowest < gain / np.sqrt(2)
+    if falls != (found[0] == "bw_3db"):
+        raise spice.SimulationError(f"preamp deck printed {found[0]} with gain_min = {lowest:g} "
+                                    f"against gain_dc = {gain:g}")
+    name = "preamp_bw_ghz" if falls else "preamp_bw_above_ghz"
+    return {"preamp_gain": gain, name: bandwidth / 1e9}
 
 
 def ladder_run(channel, corner, folder, wire):
@@ -284,7 +306,7 @@ def measure_corner(corner, folder, wire="0.15f", log=print, workers=6):
 
 def model_figures(runs):
     """Statistical eyes, crosstalk, first good bit and the fitted parameters as named figures."""
-    figures = {"preamp_gain": runs["preamp"]["gain_dc"], "preamp_bw_ghz": runs["preamp"]["bw_3db"] / 1e9}
+    figures = preamp_figures(runs["preamp"])
     for channel in ("short", "long"):
         pulses = runs[channel]
         victim, curve = pulses["victim"], pulses["preamp"]
@@ -396,6 +418,9 @@ def main():
         raise ValueError("figures not finite: " + ", ".join(broken))
     print(f"Statistical eyes are estimates at {eye.BER:g}, assuming {eye.NOISE_RMS * 1e3:g} mV rms noise and "
           f"{eye.JITTER_RMS * 1e12:g} ps rms random jitter, with random data on both neighbour lines.")
+    if "preamp_bw_above_ghz" in figures:
+        print("The preamp's gain stays within 3 dB of its DC value up to the end of the AC sweep, so only a "
+              "lower bound is given for its bandwidth.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run one block deck at one corner: python3 benches/run_block.py benches/blocks/NAME.sp [--corner tt | --case ss_cold]"""
+"""Run one block deck at one corner: python3 benches/run_block.py benches/blocks/NAME.sp [--corner tt | --case ss_cold] [--judge]"""
 
 import argparse
 import re
@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_table  # noqa: E402
 import spice  # noqa: E402
 
 # Crossed corners inside the specification's supply, temperature and RC ranges
@@ -59,6 +60,30 @@ def override(text, values):
     return text
 
 
+def judged(deck, values, corner):
+    """Lines giving each row of the deck in the block table against its limit at the device corner, and
+    whether every limited row passed. A deck with no limited row at the corner fails."""
+    if deck not in block_table.FIGURES:
+        return [f"failed: {deck} has no rows in the block table"], False
+    lines, held, passed = [], 0, True
+    for figure in block_table.FIGURES[deck]:
+        value, verdict, note = block_table.judge(figure, values, corner)
+        limit = figure.limit(corner)
+        if value is None:
+            lines.append(f"{verdict}: {deck} {corner} {figure.row}, {note}")
+        else:
+            shown = f"{value:.4g} {figure.unit}".strip()
+            lines.append(f"{verdict}: {deck} {corner} {figure.row} = {shown}" + (f" ({limit})" if limit else ""))
+        if verdict != "reported":
+            held += 1
+        if verdict in ("miss", "failed"):
+            passed = False
+    if not held:
+        lines.append(f"failed: no row of {deck} has a limit at {corner}")
+        passed = False
+    return lines, passed
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
@@ -70,6 +95,7 @@ def main():
     parser.add_argument("--rscale", type=float, default=None, help="resistor scale instead of the corner's")
     parser.add_argument("--cscale", type=float, default=None, help="capacitor scale instead of the corner's")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--judge", action="store_true", help="hold the figures to the block table's limits")
     args = parser.parse_args()
 
     corner, values, label = settings(args)
@@ -78,12 +104,18 @@ def main():
     folder = Path(args.out or spice.ROOT / "build" / "blocks" / f"{name}.{label}")
     text = override(spice.deck(body, corner, args.wire, title=name), values)
     log = spice.run(text, folder, name)
-    for key, value in spice.measures(log).items():
+    measured = spice.measures(log)
+    for key, value in measured.items():
         print(f"{key} = {value:.6g}")
+    if args.judge:
+        lines, passed = judged(name, measured, corner)
+        print("\n".join(lines))
+        return 0 if passed else 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except spice.SimulationError as error:
         sys.exit(f"simulation failed: {error}")

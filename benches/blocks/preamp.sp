@@ -46,7 +46,15 @@ ac dec 40 1e8 2e11
 let gain = mag(v(outp) - v(outn))/mag(v(padp) - v(padn))
 meas ac gain_dc find gain at=1e8
 let gain_3db = gain_dc/sqrt(2)
-meas ac bw_3db when gain=gain_3db fall=1
+* The input pair's gate-drain capacitance passes the pads to the outputs at high frequency, so
+* the gain of a weak preamp may never fall 3 dB. It then prints the sweep's end as bw_above.
+meas ac gain_min min gain
+if gain_min < gain_3db
+  meas ac bw_3db when gain=gain_3db fall=1
+else
+  let bw_above = real(frequency[length(frequency) - 1])
+  print bw_above
+end
 
 tran 0.2p 700p 0 1p
 let vout = v(outp) - v(outn)

@@ -227,6 +227,21 @@ meets with 35 fF, and with the sram-threshold hold switches (rerun at the four c
 and the deck has not been run again at the crossings with the path on the die supply
 (`crossed_clk_path_supply` in `signoff/pending`).
 
+Two circuit faults are planted in copies of the project by the sign-off's faults check. With the
+preamp's load resistors typed at 70 ohm (`tests/faults/preamp_load_decade_low.patch`) the
+preamp's gain falls to 0.36, 0.28 and 0.41 and the 7 dB eye of the blocks bench to 21.0, 9.0 and
+29.8 mV at tt, ss and ff, against 304, 215 and 349 mV on the committed netlists and the 40 mV
+limit (`python3 benches/blocks.py --corner CORNER` on a patched copy). The gain of so weak a
+preamp never falls 3 dB within the AC sweep, because the input pair's gate-drain capacitance
+carries the pads to the outputs at high frequency. The preamp deck then prints the sweep's end as
+`bw_above`, and the bench gives it as `preamp_bw_above_ghz` in place of `preamp_bw_ghz`. With the
+predriver's last stages sized the wrong way round (`tests/faults/predriver_skew_reversed.patch`)
+the driver's tail current dip at ss rises from 2.38% to 96.8% against its 10% limit. The dip deck
+alone judges this fault, with
+`python3 benches/run_block.py benches/blocks/cml_driver_dip.sp --corner ss --judge`, which holds
+the deck's figures to the limits of the block table in `benches/block_table.py`, prints a verdict
+for each row and exits non-zero on a miss or a missing figure.
+
 The duty cycle of the receive clock and the spacing of the even and odd clocks were run over the
 slicer bench's eight mismatch seeds, before and after the dcc and duty trims, and the guard
 buffer of the transmit loop over the same seeds (`make duty-seeds`, `make guard-seeds`, tables in
