@@ -480,3 +480,104 @@ def regular_train(edges, period, count=4):
         if np.all(regular[index:index + count]):
             return edges[index:]
     raise ValueError(f"no {count + 1} edges in a row one period apart")
+
+
+# Slicer and serialiser timing
+
+def _zero_crossings(times, signal, t_start, t_stop):
+    """Rising and falling zero crossings of a differential signal, 5 mV of hysteresis either side."""
+    times, signal = _waveform(times, signal, "signal")
+    # edge_times takes its hysteresis as a share of the threshold, so zero is lifted to 0.1 V
+    return {direction: edge_times(times, signal + 0.1, 0.1, direction, t_start, t_stop)
+            for direction in ("rising", "falling")}
+
+
+def aperture(times, signal, clocks, outputs, vdd, period, t_start, t_stop):
+    """How long before its clock's rising crossing each slicer takes its input, from an input whose
+    zero crossings walk across the clock edges, and the mean over the slicers (s, positive when the
+    slicer samples ahead of the edge).
+
+    Each rising clock edge is paired with the input's nearest zero crossing, within a quarter
+    period. A decision that takes the level after the crossing means that the crossing came before
+    the slicer's instant, so the instant lies between the latest crossing that was taken and the
+    earliest one that was not, and its lead on the edge is the middle of that gap. The decision of
+    an edge is read 0.9 of a period after it (0.95 where still undecided). A decision still
+    undecided lies on the flip and is left out.
+    """
+    times, signal = _waveform(times, signal, "signal")
+    vdd = _scalar("vdd", vdd)
+    period = _scalar("period", period)
+    if vdd <= 0 or period <= 0:
+        raise ValueError(f"vdd and period must be positive, got {vdd} and {period}")
+    if clocks is None or outputs is None or len(clocks) != len(outputs) or len(clocks) == 0:
+        raise ValueError("aperture needs one output for each slicer clock")
+    crossings = _zero_crossings(times, signal, t_start, t_stop)
+    every = np.sort(np.concatenate(list(crossings.values())))
+    if every.size < 2:
+        raise ValueError("aperture: the input does not cross zero in the window")
+    rising = set(crossings["rising"].tolist())
+
+    leads = []
+    for clock, output in zip(clocks, outputs):
+        _, clock = _waveform(times, clock, "clock")
+        _, output = _waveform(times, output, "output")
+        edges = edge_times(times, clock, vdd / 2, "rising", t_start, t_stop - 0.95 * period)
+        nearest = every[np.argmin(np.abs(every[None, :] - edges[:, None]), axis=1)] if edges.size else edges
+        paired = np.abs(edges - nearest) < period / 4
+        edges, nearest = edges[paired], nearest[paired]
+        if edges.size < 2:
+            raise ValueError(f"aperture: {edges.size} clock edges with an input crossing near them")
+        levels = sample(times, output, edges + 0.9 * period)
+        undecided = (levels > 0.3 * vdd) & (levels < 0.7 * vdd)
+        if np.any(undecided):
+            levels[undecided] = sample(times, output, edges[undecided] + 0.95 * period)
+        decided = (levels < 0.3 * vdd) | (levels > 0.7 * vdd)
+        after = np.array([crossing in rising for crossing in nearest])
+        taken = (levels > 0.5 * vdd) == after
+        lead = (edges - nearest)[decided]
+        taken = taken[decided]
+        if not np.any(taken) or np.all(taken):
+            raise ValueError("aperture: the decisions do not flip across the sweep, so it misses the instant")
+        latest_missed, earliest_taken = lead[~taken].max(), lead[taken].min()
+        if latest_missed >= earliest_taken:
+            raise ValueError(f"aperture: decisions flip more than once, a crossing {1e12 * latest_missed:.2f} ps "
+                             f"ahead of the edge missed and one {1e12 * earliest_taken:.2f} ps ahead taken")
+        leads.append(0.5 * (latest_missed + earliest_taken))
+    return float(np.mean(leads)), [float(lead) for lead in leads]
+
+
+def release_latency(times, data, clock, release, word, held, ui):
+    """Time from a clock release to the start of the first new word at a serialiser's output (s).
+
+    Slots are counted on the forwarded-clock replica, whose first crossing after the release
+    opens slot 0. The tree first sends the `held` bits it kept through the park, so the word
+    launched at the release must fill slots held and held + 1 with its first two bits, which
+    must differ. The output's crossing between them, less a UI, is the word's start. Both data
+    and clock are differential.
+    """
+    times, data = _waveform(times, data, "data")
+    _, clock = _waveform(times, clock, "clock")
+    release = _scalar("release", release)
+    ui = _scalar("ui", ui)
+    word = _bits("word", word)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    if isinstance(held, bool) or not isinstance(held, (int, np.integer)) or held < 0:
+        raise ValueError(f"held must be a non-negative whole number of slots, got {held!r}")
+    if word.size < 2 or word[0] == word[1]:
+        raise ValueError("the released word's first two bits must differ")
+    ticks = np.sort(np.concatenate(list(_zero_crossings(times, clock, release, times[-1]).values())))
+    if ticks.size < held + 2 or ticks[held + 1] + ui / 2 > times[-1]:
+        raise ValueError(f"{ticks.size} clock crossings after the release, slot {held + 1} needs {held + 2} "
+                         "and half a UI after the last")
+    if np.any(np.abs(np.diff(ticks[:held + 2]) - ui) > ui / 4):
+        raise ValueError("the clock replica does not cross once a UI after the release")
+    found = np.sort(np.concatenate(list(_zero_crossings(times, data, release, times[-1]).values())))
+    near = found[np.abs(found - ticks[held + 1]) < ui / 4]
+    if near.size != 1:
+        raise ValueError(f"{near.size} data crossings at the start of slot {held + 1}, expected one")
+    levels = (sample(times, data, ticks[held:held + 2] + ui / 2) > 0).astype(np.int8)
+    if not np.array_equal(levels, word[:2]):
+        raise ValueError(f"slots {held} and {held + 1} carry {levels.tolist()}, not the word's first bits "
+                         f"{word[:2].tolist()}")
+    return float(near[0] - ui - release)

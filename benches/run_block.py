@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import aperture  # noqa: E402
 import spice  # noqa: E402
 
 # Crossed corners inside the specification's supply, temperature and RC ranges
@@ -23,6 +24,9 @@ ENDS = {
     "ff_hot": {"corner": "ff", "vdd": 0.735, "temp": 105, "rscale": 0.85, "cscale": 0.85},
 }
 ALL_CASES = {**CASES, **ENDS}
+
+# Decks whose raw files a bench function reduces after the run
+READERS = {"strongarm": aperture.read}
 
 OVERRIDES = [("vdd", r"\.param vdd=", ".param vdd={:g}", "{:g}V"),
              ("temp", r"\.temp ", ".temp {:g}", "{:g}C"),
@@ -80,10 +84,13 @@ def main():
     log = spice.run(text, folder, name)
     for key, value in spice.measures(log).items():
         print(f"{key} = {value:.6g}")
+    if name in READERS:
+        for key, value in READERS[name](folder, corner).items():
+            print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, ValueError) as error:
         sys.exit(f"simulation failed: {error}")

@@ -681,3 +681,133 @@ def test_clock_lags_refuse_a_silent_clock_and_garbled_input():
     noisy = np.random.default_rng(1).uniform(0, 254 * 62.5e-12, 300)
     with pytest.raises(ValueError):
         measure.grid_phase(noisy, 62.5e-12)
+
+
+# aperture
+
+T8 = 2 * UI
+VDD = 0.7
+
+
+def sampler_run(leads, step=0.5e-12, cycles=40, start=90e-12, amplitude=0.2, duty=0.4):
+    """Clocks at 8 GHz (ck_o half a period after ck_e, both with the given duty), an input whose
+    zero crossings walk `step` a cycle across the edges, and each slicer's latch output, taking
+    the input's sign `lead` ahead of its rising edge."""
+    times = np.arange(0.0, (cycles + 2) * T8, 0.1e-12)
+    signal = amplitude * np.sin(2 * np.pi * (times - start) / (T8 + step))
+    clocks, outputs = [], []
+    for delay, lead in zip((100e-12, 100e-12 + T8 / 2), leads):
+        phase = np.mod(times - delay + 3e-12, T8)
+        clocks.append(VDD * np.clip(np.minimum(phase, duty * T8 - phase) / 6e-12, 0, 1))
+        edges = delay + np.arange(cycles + 2) * T8
+        decisions = np.interp(edges - lead, times, signal) > 0
+        held = np.searchsorted(edges + 30e-12, times) - 1
+        outputs.append(np.where(held >= 0, VDD * decisions[np.clip(held, 0, None)], 0.0))
+    return times, signal, clocks, outputs
+
+
+@pytest.mark.parametrize("lead", [3e-12, 6e-12, -4.5e-12])
+def test_aperture_known_lead(lead):
+    times, signal, clocks, outputs = sampler_run([lead, lead])
+    mean, each = measure.aperture(times, signal, clocks, outputs, VDD, T8, 150e-12, times[-1])
+    assert mean == pytest.approx(lead, abs=0.3e-12)
+    assert each == pytest.approx([lead, lead], abs=0.3e-12)
+
+
+@pytest.mark.parametrize("leads", [(-5e-12, -2e-12), (-2e-12, -5e-12)])
+def test_aperture_each_slicer_its_own(leads):
+    times, signal, clocks, outputs = sampler_run(leads)
+    mean, each = measure.aperture(times, signal, clocks, outputs, VDD, T8, 150e-12, times[-1])
+    assert each == pytest.approx(list(leads), abs=0.3e-12)
+    assert mean == pytest.approx(-3.5e-12, abs=0.3e-12)
+
+
+def test_aperture_takes_the_rising_clock_edge():
+    # with the clocks inverted, their rising edges come 0.4 of a period later, where the
+    # input's crossings lie far from the flip
+    times, signal, clocks, outputs = sampler_run([3e-12, 3e-12])
+    inverted = [VDD - clock for clock in clocks]
+    with pytest.raises(ValueError):
+        measure.aperture(times, signal, inverted, outputs, VDD, T8, 150e-12, times[-1])
+
+
+def test_aperture_input_sign():
+    times, signal, clocks, outputs = sampler_run([3e-12, 3e-12])
+    with pytest.raises(ValueError):
+        measure.aperture(times, -signal, clocks, outputs, VDD, T8, 150e-12, times[-1])
+
+
+def test_aperture_sweep_that_misses_the_instant():
+    times, signal, clocks, outputs = sampler_run([25e-12, 25e-12])
+    with pytest.raises(ValueError, match="do not flip"):
+        measure.aperture(times, signal, clocks, outputs, VDD, T8, 150e-12, times[-1])
+
+
+def test_aperture_decisions_that_flip_twice():
+    times, signal, clocks, outputs = sampler_run([3e-12, 3e-12])
+    garbled = outputs[0].copy()
+    late = (times > 30 * T8) & (times < 31 * T8)
+    garbled[late] = VDD - garbled[late]
+    with pytest.raises(ValueError):
+        measure.aperture(times, signal, [clocks[0]], [garbled], VDD, T8, 150e-12, times[-1])
+
+
+@pytest.mark.parametrize("change", ["nan", "missing output", "no outputs", "short clock", "flat input"])
+def test_aperture_rejects(change):
+    times, signal, clocks, outputs = sampler_run([3e-12, 3e-12])
+    if change == "nan":
+        signal = signal.copy()
+        signal[100] = np.nan
+    elif change == "missing output":
+        outputs = outputs[:1]
+    elif change == "no outputs":
+        clocks, outputs = [], []
+    elif change == "short clock":
+        clocks = [clocks[0][:-5], clocks[1]]
+    else:
+        signal = np.full_like(signal, 0.2)
+    with pytest.raises(ValueError):
+        measure.aperture(times, signal, clocks, outputs, VDD, T8, 150e-12, times[-1])
+
+
+# release_latency
+
+def serialiser_run(latency, held=6, word=(1, 0, 0, 1), first=150e-12, release=350e-12, skew=1e-12):
+    """A clock replica that toggles each UI from `first` after the release, and data that sends held
+    bits of ones and then the word from `latency` after the release, both differential."""
+    times = np.arange(0.0, release + first + (held + len(word) + 2) * UI, 0.1e-12)
+    ticks = release + first + np.arange(held + len(word) + 2) * UI
+    clock = np.where(np.mod(np.searchsorted(ticks, times), 2) == 1, -0.6, 0.6)
+    clock = np.where(times < ticks[0], 0.6, clock)
+    bits = np.concatenate([np.ones(held), word, [0, 0]])
+    slot = np.floor((times - release - latency) / UI).astype(int) + held
+    data = np.where((slot >= 0) & (slot < len(bits)), 1.2 * bits[np.clip(slot, 0, len(bits) - 1)] - 0.6, 0.6)
+    return times, data, clock
+
+
+@pytest.mark.parametrize("latency", [150e-12 + 6 * UI, 150e-12 + 6 * UI + 2e-12])
+def test_release_latency_known_answer(latency):
+    times, data, clock = serialiser_run(latency)
+    assert measure.release_latency(times, data, clock, 350e-12, [1, 0, 0, 1], 6, UI) == pytest.approx(latency, abs=0.2e-12)
+
+
+def test_release_latency_word_a_slot_off():
+    times, data, clock = serialiser_run(150e-12 + 5 * UI)
+    with pytest.raises(ValueError):
+        measure.release_latency(times, data, clock, 350e-12, [1, 0, 0, 1], 6, UI)
+
+
+def test_release_latency_inverted_data():
+    times, data, clock = serialiser_run(150e-12 + 6 * UI)
+    with pytest.raises(ValueError):
+        measure.release_latency(times, -data, clock, 350e-12, [1, 0, 0, 1], 6, UI)
+
+
+@pytest.mark.parametrize("word, held, cut", [([1, 1, 0], 6, 0), ([1, 0, 0, 1], -1, 0), ([1, 0, 2], 6, 0),
+                                             ([1, 0, 0, 1], 6, 800), (None, 6, 0)])
+def test_release_latency_rejects(word, held, cut):
+    times, data, clock = serialiser_run(150e-12 + 6 * UI)
+    if cut:
+        times, data, clock = times[:-cut * 10], data[:-cut * 10], clock[:-cut * 10]
+    with pytest.raises(ValueError):
+        measure.release_latency(times, data, clock, 350e-12, word, held, UI)

@@ -1,4 +1,4 @@
-* strongarm: resolve time, offset search, kickback and current at 8 GHz behind the preamp
+* strongarm: resolve time, offset search, kickback, current and aperture at 8 GHz behind the preamp
 
 * supplies, the even slicer on its own
 vdd vdd 0 {vdd}
@@ -107,4 +107,14 @@ print kick_diff kick_cm
 meas tran i_slicer avg i(vsa) from=360p to=860p
 let slicer_current = -i_slicer
 print slicer_current
+
+* aperture sweep
+* The pads take an 80 mV 8 GHz trapezoid (the forwarded clock's amplitude on the 7 dB channel at
+* tt, 40 ps edges for about a sine's slope) that runs 1 ps a cycle slow of the slicer clocks, so
+* its zero crossings walk from about 6 ps ahead of each slicer's edge to 17 ps behind it over
+* cycles 2 to 25. benches/run_block.py reads aperture.raw and prints the aperture.
+alter vsearch dc = 0
+alter @vdiff[pulse] = [ -160m 160m 20p 40p 40p 23p 126p ]
+tran 0.2p 3370p 0 1p
+write aperture.raw v(ck_e) v(ck_o) v(inp) v(inn) v(outp) v(oddp)
 .endc
