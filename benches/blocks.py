@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
 import slots  # noqa: E402
 import spice  # noqa: E402
+from aperture import cpu_seconds, measure_aperture  # noqa: E402
+from tx_latency import measure_latency  # noqa: E402
 from model import channel as channel_model  # noqa: E402
 from model import eye, wake  # noqa: E402
 from model import preamp as preamp_model  # noqa: E402
@@ -43,7 +45,7 @@ WAKE_SPAN = 3.0e-9
 
 PLOT = ROOT / "doc" / "plots" / "statistical_eye.png"
 
-SAVED = ["v(dp)", "v(dn)", "v(rxp)", "v(rxn)", "v(padp)", "v(padn)"]
+SAVED = ["v(dp)", "v(dn)", "v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "v(in)", "v(inb)"]
 
 
 # Bench sources
@@ -202,8 +204,19 @@ def pulse_run(channel, corner, folder, wire):
     return pulses_from(wave, events), cpu, wall
 
 
+def launch_delay(wave, events):
+    """Delay from the victim bit's launch at the bench source to its crossing at the driver input."""
+    start = events["victim"]
+    crossings = measure.edge_times(wave["time"], wave["v(in)"] - wave["v(inb)"] + 0.1, 0.1, "rising",
+                                   start - 0.1e-9, start + UI)
+    if len(crossings) != 1 or not start < crossings[0] < start + UI:
+        raise ValueError(f"pulse deck: {len(crossings)} rising driver-input crossings in the UI after the launch")
+    return float(crossings[0] - start)
+
+
 def pulses_from(wave, events):
-    """Pulses at the pads and at the slicer input, and the preamp fitted between them on the victim pulse."""
+    """Pulses at the pads and at the slicer input, the preamp fitted between them on the victim pulse,
+    and the delay from a launch to the driver input."""
     time_axis = wave["time"]
     slicer = wave["v(dp)"] - wave["v(dn)"]
     pads = wave["v(rxp)"] - wave["v(rxn)"]
@@ -214,6 +227,7 @@ def pulses_from(wave, events):
         "slicer": extract(time_axis, slicer, start, SPACING, UI),
         "preamp": fitted,
         "preamp_rms": rms,
+        "launch_delay": launch_delay(wave, events),
     }
     for name in ("a1", "a2"):
         if name in events:
@@ -232,6 +246,20 @@ def wake_run(corner, folder, wire):
                         0.5 * (wave["v(padp)"] + wave["v(padn)"]), wave["v(die)"],
                         times["wake"], times["release"], UI, span=WAKE_SPAN)
     return envelope, cpu, wall
+
+
+def latency_run(corner, folder, wire):
+    """The serialiser's latency from the clock release to the first new word at its output, on a short cut of its deck."""
+    started = time.time()
+    latency, log = measure_latency(corner, Path(folder) / "latency", wire)
+    return latency, cpu_seconds(log), time.time() - started
+
+
+def aperture_run(corner, folder, wire):
+    """The slicer's aperture (s) from the strongarm deck's sweep."""
+    started = time.time()
+    figures, log = measure_aperture(corner, Path(folder) / "aperture", wire)
+    return 1e-12 * figures["aperture_ps"], cpu_seconds(log), time.time() - started
 
 
 def preamp_run(corner, folder, wire):
@@ -269,6 +297,8 @@ def measure_corner(corner, folder, wire="0.15f", log=print, workers=6):
         "preamp": (preamp_run, corner, folder, wire),
         "ladder_long": (ladder_run, "long", corner, folder, wire),
         "ladder_short": (ladder_run, "short", corner, folder, wire),
+        "latency": (latency_run, corner, folder, wire),
+        "aperture": (aperture_run, corner, folder, wire),
     }
     with ProcessPoolExecutor(workers, mp_context=get_context("spawn")) as pool:
         results = dict(zip(jobs, pool.map(_job, jobs.values())))
@@ -279,7 +309,18 @@ def measure_corner(corner, folder, wire="0.15f", log=print, workers=6):
         "long": results["pulse_long"][0], "short": results["pulse_short"][0],
         "wake": results["wake"][0], "preamp": results["preamp"][0],
         "ladders": {"long": results["ladder_long"][0], "short": results["ladder_short"][0]},
+        "latency": results["latency"][0], "aperture": results["aperture"][0],
     }
+
+
+def model_first_bit(envelope, pulses, latency, aperture):
+    """The model's first good bit in UI from enable to the slicer's instant, and the launch of the
+    first new bit after enable (s), for one channel's pulses."""
+    victim, curve = pulses["victim"], pulses["preamp"]
+    neighbours = [pulses["a1"], pulses["a2"]]
+    cursor = eye.best_cursor(victim, neighbours, preamp=curve)
+    launch = wake.first_launch(RELEASE_UI, UI, latency, pulses["launch_delay"])
+    return wake.first_good_bit(envelope, victim, neighbours, cursor, UI, launch, aperture, preamp=curve), launch
 
 
 def model_figures(runs):
@@ -316,11 +357,14 @@ def model_figures(runs):
         figures[f"preamp_fit_pole_{channel}_ps"] = 1e12 * curve.tau
         figures[f"preamp_fit_delay_{channel}_ps"] = 1e12 * curve.delay
         figures[f"preamp_fit_rms_{channel}_mv"] = 1e3 * pulses["preamp_rms"]
-        figures[f"first_bit_{channel}_ui"] = wake.first_good_bit(runs["wake"], victim, neighbours, cursor, UI,
-                                                                 RELEASE_UI, preamp=curve)
+        figures[f"first_bit_{channel}_ui"], launch = model_first_bit(runs["wake"], pulses, runs["latency"], runs["aperture"])
+        figures[f"first_launch_{channel}_ps"] = 1e12 * launch
+        figures[f"launch_delay_{channel}_ps"] = 1e12 * pulses["launch_delay"]
         figures[f"ladder_error_{channel}_pct"] = runs["ladders"][channel]["error_pct"]
         figures[f"line_error_{channel}_pct"] = runs["ladders"][channel]["line_error_pct"]
         figures[f"channel_loss_{channel}_db"] = runs["ladders"][channel]["loss_db"]
+    figures["serializer_latency_ps"] = 1e12 * runs["latency"]
+    figures["slicer_aperture_ps"] = 1e12 * runs["aperture"]
     envelope = runs["wake"]
     figures.update({
         "wake_tau_ps": 1e12 * envelope.tau,

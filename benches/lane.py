@@ -17,8 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
-from plant_figures import (APERTURE, DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties,  # noqa: E402
-                           eye_target, find_codes, measure_plant, plant_lines)
+from plant_figures import (DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties, eye_target,  # noqa: E402
+                           find_codes, measure_plant, plant_lines, slicer_aperture)
 from plant import LanePlant  # noqa: E402
 import slots  # noqa: E402
 import spice  # noqa: E402
@@ -479,14 +479,15 @@ def clock_timing(wave, instants, slicers, enable, stop, early, settled):
 
 
 def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None, word_span=32,
-                  settled_ui=64, words_stop=None):
+                  settled_ui=64, words_stop=None, aperture=None):
     """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst.
 
     A record dict, when given, receives the settled bits' indices in the stream and their slicer-input samples.
     The deserialiser's words are searched within word_span bits either side of the slicer decisions,
     and read until words_stop (stop if None), because the last decisions of a burst leave the
     deserialiser a word later.
-    The eye is taken on the decisions from settled_ui after enable.
+    The eye is taken on the decisions from settled_ui after enable. The settled sampling phase
+    needs the slicer's aperture (s, positive when it samples ahead of its clock edge).
     """
     instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
     first_slot_bit = max(int(round(release / UI)) - 64, 0)
@@ -538,10 +539,13 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
         record["best_samples"] = best_samples
         record["slicers"] = slicers[inside]
     figures["best_phase_worst_ps"] = max(figures["best_phase_even_ps"], figures["best_phase_odd_ps"], key=abs)
-    # The plant takes a slicer to sample an aperture ahead of its clock edge, so its instant lies on
-    # the best phase when that comes an aperture before the edge
-    figures["sampling_phase_error_ps"] = max((figures[f"best_phase_{name}_ps"] + 1e12 * APERTURE for name in ("even", "odd")),
-                                             key=abs)
+    # A slicer samples an aperture ahead of its clock edge (the strongarm deck's sweep), so its
+    # instant lies on the best phase when that comes an aperture before the edge
+    if aperture is not None:
+        if not np.isfinite(aperture) or abs(aperture) > UI / 2:
+            raise ValueError(f"burst figures: the slicer aperture {aperture!r} s is not a number within half a UI")
+        figures["sampling_phase_error_ps"] = max((figures[f"best_phase_{name}_ps"] + 1e12 * aperture
+                                                  for name in ("even", "odd")), key=abs)
     if not words:
         return figures, {}
 
@@ -718,6 +722,9 @@ def given_codes(text):
 
 # Runs side by side
 
+# The model's first bit should lie this close to the transistors'
+FIRST_BIT_AGREEMENT_UI = 2
+
 # Bits that the run with the first burst judges after its wake at the least
 MIN_FIRST_SHARE = 40
 
@@ -747,7 +754,7 @@ def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0, c
 
 def one_run(job):
     """One lane transient, judged. Runs in its own process, because ngspice's shared library is one circuit a process."""
-    index, plan, channel, corner, codes, folder, step, wire, reuse = job
+    index, plan, channel, corner, codes, folder, step, wire, reuse, aperture = job
     os.environ["SIGNOFF_CORNER"] = os.environ.get("SIGNOFF_CORNER", corner)
     os.environ["LANE_SIM_PRIORITY"] = str(slots.LANE_RUN)
     vdd = spice.vdd(corner)
@@ -781,7 +788,7 @@ def one_run(job):
 
     record = {"bits": stream.bits}
     wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"], record=record,
-                               min_overlap=SHORT_BURST_OVERLAP if plan.first_bits else None)
+                               min_overlap=SHORT_BURST_OVERLAP if plan.first_bits else None, aperture=aperture)
     figures.update(wake)
     if plan.first_bits:
         # A first burst too short for the word search is judged on its slicer decisions alone,
@@ -972,19 +979,24 @@ def main():
 
     started = time.time()
     plant = None
-    with ProcessPoolExecutor(1, mp_context=get_context("spawn")) as pool:
+    with ProcessPoolExecutor(3, mp_context=get_context("spawn")) as pool:
         pulses = pool.submit(model_pulses, args.channel, corner, str(folder / "model"), args.wire)
+        # the model's first bit needs the driver's wake envelope and the serialiser's latency
+        envelope = pool.submit(blocks.wake_run, corner, str(folder / "model"), args.wire)
+        latency = pool.submit(blocks.latency_run, corner, str(folder / "model"), args.wire)
         measured = None if args.codes else measure_plant(corner, folder, args.wire, pulses)
-        pulses = pulses.result()
+        sweep = measured[1] if measured else slicer_aperture(corner, folder, args.wire)
+        pulses, envelope, latency = pulses.result(), envelope.result(), latency.result()
     if args.codes:
         codes = given_codes(args.codes)
     else:
         codes, plant = find_codes(corner, folder, args.wire, pulses, measured)
+    aperture = 1e-12 * sweep["aperture_ps"]
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     codes_s = time.time() - started
     plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits,
                       args.refresh, args.coarse)
-    jobs = [(index, plan, args.channel, corner, codes, str(folder), STEP, args.wire, args.reuse)
+    jobs = [(index, plan, args.channel, corner, codes, str(folder), STEP, args.wire, args.reuse, aperture)
             for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:
         results = list(pool.map(one_run, jobs))
@@ -994,6 +1006,16 @@ def main():
     if plant:
         figures.update(plant_lines(plant))
     figures["codes_wall_s"] = codes_s
+    figures.update({f"slicer_{key}": value for key, value in sweep.items() if key.startswith("aperture")})
+
+    # the model's first bit from the same corner's blocks, beside the transistors'
+    model_first, launch = blocks.model_first_bit(envelope[0], pulses, latency[0], aperture)
+    figures.update({"model_first_bit_ui": model_first, "first_bit_model_difference_ui": model_first - figures["first_bit_ui"],
+                    "model_first_launch_ps": 1e12 * launch, "serializer_latency_ps": 1e12 * latency[0],
+                    "serializer_latency_cpu_s": latency[1], "wake_envelope_cpu_s": envelope[1]})
+    within = abs(model_first - figures["first_bit_ui"]) <= FIRST_BIT_AGREEMENT_UI
+    print(f"model first bit: {model_first:.2f} UI against the transistors' {figures['first_bit_ui']:.2f} UI, "
+          f"{'within' if within else 'a miss of'} the {FIRST_BIT_AGREEMENT_UI:g} UI target", flush=True)
 
     # tail current and swing of every burst against the driver deck at the burst's tail gate voltage
     # bursts whose tail gates lie within 0.5 mV share one deck run

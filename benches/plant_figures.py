@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure
 import spice
+from aperture import cpu_seconds, measure_aperture
 from codes import logic_codes
 from model import eye
 from slice_offsets import slicer_figures
@@ -49,7 +50,6 @@ def code_levels(trim_even, trim_odd, dcc, skew, duty=16):
 # Codes of the clock-path decks that measure the plant
 DCC_MIDDLE = 8
 DCL_MIDDLE = 16
-APERTURE = 5e-12
 SKEW_CODES = (0, 16, 32, 48, 63)
 DCC_TRIAL = 12
 DCL_TRIAL = 24
@@ -148,11 +148,11 @@ def spacing(even, odd):
     return float(np.median(pairs))
 
 
-def timing_figures(runs, eye_centre):
+def timing_figures(runs, eye_centre, aperture):
     """The logic plant's timing from the clock-path runs, keyed (skew, dcc, dcl) to (crossings, ck_e, ck_o).
 
-    Each skew code's even instant is taken against the wanted one, the data eye's centre (plus
-    the aperture) after a clock crossing, and unwrapped along the codes. The line may span more than one clock period,
+    Each skew code's even instant, the aperture (s, positive ahead) before its clock edge, is taken
+    against the wanted one, the data eye's centre after a clock crossing, and unwrapped along the codes. The line may span more than one clock period,
     so edges are paired code to code. Each step must stay under half a period, because a line that
     shortens with code would otherwise read as one that grows.
     """
@@ -161,6 +161,8 @@ def timing_figures(runs, eye_centre):
     missing = [key for key in needed if key not in runs]
     if missing:
         raise ValueError(f"timing figures: no clock-path run at {missing}")
+    if aperture is None or not np.isfinite(aperture) or abs(aperture) > UI / 2:
+        raise ValueError(f"timing figures: the slicer aperture {aperture!r} s is not a number within half a UI")
     crossings, first, _ = runs[base]
     delays = [folded_delay(crossings, first)]
     for early, late in zip(SKEW_CODES, SKEW_CODES[1:]):
@@ -177,7 +179,7 @@ def timing_figures(runs, eye_centre):
     middle = spacing(*runs[base][1:])
     return {
         "skew_codes": list(SKEW_CODES),
-        "skew_ps": [1e12 * (delay - eye_centre - APERTURE) for delay in delays],
+        "skew_ps": [1e12 * (delay - aperture - eye_centre) for delay in delays],
         "spacing_ps": 1e12 * middle,
         "dcc_step_ps": 1e12 * (spacing(*runs[(0, DCC_TRIAL, DCL_MIDDLE)][1:]) - middle) / (DCC_TRIAL - DCC_MIDDLE),
         "dcl_step_ps": 1e12 * (spacing(*runs[(0, DCC_MIDDLE, DCL_TRIAL)][1:]) - middle) / (DCL_TRIAL - DCL_MIDDLE),
@@ -273,15 +275,24 @@ def lane_codes(result):
     return codes, spread
 
 
+def slicer_aperture(corner, folder, wire):
+    """The slicer's aperture at the corner from the strongarm deck's sweep: its figures (ps) and the sweep's CPU seconds."""
+    figures, log = measure_aperture(corner, Path(folder) / "aperture", wire)
+    return dict(figures, aperture_cpu_s=cpu_seconds(log))
+
+
 def measure_plant(corner, folder, wire, pulses):
     """Slicer and clock-path figures of the logic's plant, on transistors at the corner, with the
     forwarded clock and the data eye's centre from the model's pulses (a future is waited for)."""
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         slicer_job = pool.submit(slicer_figures, corner, wire, folder / "slicer")
+        aperture_job = pool.submit(slicer_aperture, corner, folder, wire)
         pulses = pulses.result() if hasattr(pulses, "result") else pulses
         amplitude, centre = forwarded_clock(pulses)
-        timing = timing_figures(clock_runs(corner, folder, amplitude), centre)
-        timing.update({"clock_amplitude_mv": 1e3 * amplitude, "eye_centre_ps": 1e12 * centre})
+        runs = clock_runs(corner, folder, amplitude)
+        sweep = aperture_job.result()
+        timing = timing_figures(runs, centre, 1e-12 * sweep["aperture_ps"])
+        timing.update({"clock_amplitude_mv": 1e3 * amplitude, "eye_centre_ps": 1e12 * centre, **sweep})
         return slicer_job.result(), timing
 
 
@@ -292,6 +303,7 @@ def find_codes(corner, folder, wire, pulses, measured=None):
     plant = lane_plant(corner, slicer_figures, timing, eye_half_width_ps(pulses))
     plant["clock_amplitude_mv"] = timing["clock_amplitude_mv"]
     plant["eye_centre_ps"] = timing["eye_centre_ps"]
+    plant["aperture_ps"] = timing["aperture_ps"]
     codes, spread = lane_codes(logic_codes(plant, folder / "logic"))
     plant["code_spread"] = spread
     return codes, plant
@@ -303,7 +315,8 @@ def plant_lines(plant):
              "plant_clock_amplitude_mv": plant["clock_amplitude_mv"], "plant_eye_centre_ps": plant["eye_centre_ps"],
              "slicer_threshold_mv": plant.get("threshold_mv", float("nan")),
              "plant_spacing_ps": lane["spacing_ps"], "plant_dcc_step_ps": plant["dcc_step_ps"],
-             "plant_dcl_step_ps": plant["dcl_step_ps"], "plant_eye_half_width_ps": plant["eye_half_width_ps"]}
+             "plant_dcl_step_ps": plant["dcl_step_ps"], "plant_eye_half_width_ps": plant["eye_half_width_ps"],
+             "plant_aperture_ps": plant["aperture_ps"]}
     for code, value in zip(lane["skew_codes"], lane["skew_ps"]):
         lines[f"plant_skew_ps_code{code}"] = value
     for key, value in plant.get("code_spread", {}).items():

@@ -123,22 +123,40 @@ def prbs7(count, seed=PRBS_SEED):
     return bits
 
 
-def first_good_bit(envelope, victim, neighbours, cursor, ui, release_ui, preamp=None, count=64,
-                   noise=eye.NOISE_RMS, ber=eye.BER):
-    """UI from enable to the cursor of the first bit after which every PRBS7 bit clears the noise margin.
+def first_launch(release_ui, ui, latency, launch_delay):
+    """Time from enable to the launch of the first new bit, on the pulses' time base (s).
 
-    Slots before the release carry the parked zeros, and each bit's pulse carries the envelope at
-    its launch, so the driver adds nothing before enable. The neighbours add their worst case.
-    The count starts at the driver input, so the serialiser's own latency is not in it.
+    The clock is released release_ui after enable, the serialiser puts the word launched at the
+    release on the driver input latency later, and a pulse's time runs from its launch, which the
+    pulse deck's bench source makes launch_delay ahead of the driver input.
+    """
+    return release_ui * ui + latency - launch_delay
+
+
+def first_good_bit(envelope, victim, neighbours, cursor, ui, launch, aperture=0.0, preamp=None, count=64,
+                   noise=eye.NOISE_RMS, ber=eye.BER):
+    """UI from enable to the slicer's instant of the first bit after which every PRBS7 bit clears the noise margin.
+
+    The first new bit is launched `launch` after enable (first_launch) and one follows each UI.
+    Slots before it carry parked zeros, and each bit's pulse carries the envelope at its launch,
+    so the driver adds nothing before enable. The neighbours add their worst case. A bit is
+    judged at the cursor, and the slicer's instant is its clock edge, an aperture (s, positive
+    when the slicer samples ahead of the edge) after the moment it samples.
     """
     if not isinstance(envelope, Envelope):
         raise ValueError("envelope must be an Envelope")
     if not isinstance(victim, Pulse):
         raise ValueError("victim must be a Pulse")
+    for name, value in (("launch", launch), ("aperture", aperture), ("cursor", cursor)):
+        if value is None or not np.isfinite(value):
+            raise ValueError(f"{name} must be a finite time, got {value!r}")
+    if launch < 0:
+        raise ValueError(f"the first bit can't launch before enable ({launch:g} s)")
     curve = (preamp or linear()).curve
-    bits = np.concatenate([np.zeros(release_ui, dtype=np.int8), prbs7(count)])
+    parked = int(np.ceil(launch / ui - 1e-9))
+    bits = np.concatenate([np.zeros(parked, dtype=np.int8), prbs7(count)])
     symbols = 2.0 * bits - 1
-    weights = envelope.scale(np.arange(len(bits)) * ui)
+    weights = envelope.scale(launch + (np.arange(len(bits)) - parked) * ui)
     offsets = victim.offsets(cursor)
     halves = 0.5 * victim.at(cursor + offsets * ui)
     middle = victim.baseline + np.sum(halves)
@@ -150,7 +168,7 @@ def first_good_bit(envelope, victim, neighbours, cursor, ui, release_ui, preamp=
     margin = norm.isf(ber) * noise
     threshold = curve(middle)
     good = []
-    for slot in range(release_ui, len(bits)):
+    for slot in range(parked, len(bits)):
         level = middle + sum(half * symbols[slot - offset] * weights[slot - offset]
                              for offset, half in zip(offsets, halves) if 0 <= slot - offset < len(bits))
         worst = curve(level - symbols[slot] * crosstalk)
@@ -159,5 +177,5 @@ def first_good_bit(envelope, victim, neighbours, cursor, ui, release_ui, preamp=
     if not good[-1]:
         raise ValueError("the settled bits do not clear the noise margin, so there is no first good bit")
     bad = np.flatnonzero(~good)
-    first = release_ui + (int(bad[-1]) + 1 if len(bad) else 0)
-    return (first * ui + cursor) / ui
+    first = int(bad[-1]) + 1 if len(bad) else 0
+    return (launch + first * ui + cursor + aperture) / ui

@@ -263,15 +263,24 @@ def test_burst_figures_eye_and_best_phase(late_wrong):
     assert figures["best_eye_mv"] == pytest.approx(opening)
 
 
-@pytest.mark.parametrize("odd_late", [3.125e-12, -3.125e-12])
-def test_burst_figures_best_phase_of_each_slicer(odd_late):
+@pytest.mark.parametrize("odd_late, aperture", [(3.125e-12, -4.3e-12), (-3.125e-12, -4.3e-12), (3.125e-12, 5e-12)])
+def test_burst_figures_best_phase_of_each_slicer(odd_late, aperture):
     wave, stream, release, stop = burst(odd_late=odd_late)
-    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop, aperture=aperture)
     assert figures["best_phase_even_ps"] == pytest.approx(1e12 * PEAK_SHIFT)
     assert figures["best_phase_odd_ps"] == pytest.approx(1e12 * (PEAK_SHIFT - odd_late))
     assert figures["best_phase_worst_ps"] == pytest.approx(1e12 * max(PEAK_SHIFT, PEAK_SHIFT - odd_late))
-    worst = max(PEAK_SHIFT, PEAK_SHIFT - odd_late) + plant_figures.APERTURE
-    assert figures["sampling_phase_error_ps"] == pytest.approx(1e12 * worst)
+    errors = [1e12 * (phase + aperture) for phase in (PEAK_SHIFT, PEAK_SHIFT - odd_late)]
+    assert figures["sampling_phase_error_ps"] == pytest.approx(max(errors, key=abs))
+
+
+def test_burst_figures_sampling_phase_needs_the_aperture():
+    wave, stream, release, stop = burst()
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    assert "sampling_phase_error_ps" not in figures
+    for aperture in (np.nan, 40e-12):
+        with pytest.raises(ValueError):
+            lane.burst_figures(wave, stream, VDD, release, ENABLE, stop, aperture=aperture)
 
 
 def test_burst_figures_rejects():
@@ -479,11 +488,13 @@ def clock_path(start, slope, spacing=63e-12, dcc_step=2.3e-12, dcl_step=-1.1e-12
     return {key: run(*key) for key in keys}
 
 
-@pytest.mark.parametrize("start, slope, centre", [(31e-12, 2.5e-12, UI / 2), (150e-12, 1.9e-12, 27e-12),
-                                                   (150e-12, 1.9e-12, 36e-12)])
-def test_timing_figures_known_line(start, slope, centre):
-    figures = plant_figures.timing_figures(clock_path(start, slope), centre)
-    first = 1e12 * (np.mod(start, UI) - centre - plant_figures.APERTURE)
+@pytest.mark.parametrize("start, slope, centre, aperture", [(31e-12, 2.5e-12, UI / 2, -4.3e-12),
+                                                             (150e-12, 1.9e-12, 27e-12, -5.7e-12),
+                                                             (150e-12, 1.9e-12, 36e-12, 5e-12)])
+def test_timing_figures_known_line(start, slope, centre, aperture):
+    figures = plant_figures.timing_figures(clock_path(start, slope), centre, aperture)
+    # the instant lies an aperture ahead of the edge, so a slicer that samples late needs an earlier edge
+    first = 1e12 * (np.mod(start, UI) - centre - aperture)
     wanted = [first + 1e12 * slope * code for code in plant_figures.SKEW_CODES]
     assert figures["skew_codes"] == list(plant_figures.SKEW_CODES)
     assert figures["skew_ps"] == pytest.approx(wanted, abs=1e-6)
@@ -495,14 +506,20 @@ def test_timing_figures_known_line(start, slope, centre):
 @pytest.mark.parametrize("slope", [0.0, -0.8e-12, 4.5e-12])
 def test_timing_figures_reject_flat_falling_or_too_steep(slope):
     with pytest.raises(ValueError):
-        plant_figures.timing_figures(clock_path(40e-12, slope), UI / 2)
+        plant_figures.timing_figures(clock_path(40e-12, slope), UI / 2, -4.3e-12)
 
 
 def test_timing_figures_reject_missing_run():
     runs = clock_path(40e-12, 2e-12)
     del runs[(0, plant_figures.DCC_MIDDLE, plant_figures.DCL_TRIAL)]
     with pytest.raises(ValueError):
-        plant_figures.timing_figures(runs, UI / 2)
+        plant_figures.timing_figures(runs, UI / 2, -4.3e-12)
+
+
+@pytest.mark.parametrize("aperture", [None, np.nan, 40e-12])
+def test_timing_figures_reject_a_bad_aperture(aperture):
+    with pytest.raises(ValueError):
+        plant_figures.timing_figures(clock_path(40e-12, 2e-12), UI / 2, aperture)
 
 
 def test_spacing_to_the_next_odd_edge():

@@ -288,10 +288,45 @@ def test_first_good_bit_waits_for_the_envelope():
                             cm_error=0.0, droop=0.0)
     slow = wake.Envelope(tau=2e-9, step=0.9, restore=0.0, swing_error=0.0, tail_current=6e-3, swing=0.3,
                          cm_error=0.0, droop=0.0)
-    early = wake.first_good_bit(settled, pulse, [], 100e-12, UI, 8)
-    late = wake.first_good_bit(slow, pulse, [], 100e-12, UI, 8)
+    early = wake.first_good_bit(settled, pulse, [], 100e-12, UI, 8 * UI)
+    late = wake.first_good_bit(slow, pulse, [], 100e-12, UI, 8 * UI)
     assert early == pytest.approx(8 + 100e-12 / UI)
     assert 21 + 1.6 <= late <= 25 + 1.6
+
+
+def test_first_launch_sums_release_latency_and_launch_delay():
+    # 8 UI to the release, 530 ps through the serialiser, the bench source 12 ps ahead of the driver input
+    assert wake.first_launch(8, UI, 530e-12, 12e-12) == pytest.approx(1018e-12)
+    assert wake.first_launch(8, UI, 0.0, 0.0) == pytest.approx(500e-12)
+    assert wake.first_launch(0, UI, 530e-12, 12e-12) == pytest.approx(518e-12)
+
+
+@pytest.mark.parametrize("launch, aperture", [(1018e-12, -4.3e-12), (1018e-12, 3e-12), (500e-12, -6e-12)])
+def test_first_good_bit_counts_to_the_slicer_instant(launch, aperture):
+    pulse = ideal_pulse({0: 0.04, 1: 0.004})
+    settled = wake.Envelope(tau=100e-12, step=0.0, restore=0.0, swing_error=0.0, tail_current=6e-3, swing=0.3,
+                            cm_error=0.0, droop=0.0)
+    first = wake.first_good_bit(settled, pulse, [], 100e-12, UI, launch, aperture)
+    assert first == pytest.approx((launch + 100e-12 + aperture) / UI)
+
+
+def test_first_good_bit_envelope_follows_the_launch():
+    # the later the first bit leaves, the further the slow envelope has recovered, so fewer bits fail
+    pulse = ideal_pulse({0: 0.04, 1: 0.004})
+    slow = wake.Envelope(tau=2e-9, step=0.9, restore=0.0, swing_error=0.0, tail_current=6e-3, swing=0.3,
+                         cm_error=0.0, droop=0.0)
+    early = wake.first_good_bit(slow, pulse, [], 100e-12, UI, 8 * UI)
+    later = wake.first_good_bit(slow, pulse, [], 100e-12, UI, 16 * UI)
+    assert later == pytest.approx(early, abs=1.0)
+
+
+@pytest.mark.parametrize("launch, aperture", [(-1e-12, 0.0), (np.nan, 0.0), (500e-12, None)])
+def test_first_good_bit_rejects_bad_timing(launch, aperture):
+    pulse = ideal_pulse({0: 0.04, 1: 0.004})
+    settled = wake.Envelope(tau=100e-12, step=0.0, restore=0.0, swing_error=0.0, tail_current=6e-3, swing=0.3,
+                            cm_error=0.0, droop=0.0)
+    with pytest.raises(ValueError):
+        wake.first_good_bit(settled, pulse, [], 100e-12, UI, launch, aperture)
 
 
 # Agreement with the transistor run

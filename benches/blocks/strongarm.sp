@@ -117,4 +117,5 @@ alter vsearch dc = 0
 alter @vdiff[pulse] = [ -160m 160m 20p 40p 40p 23p 126p ]
 tran 0.2p 3370p 0 1p
 write aperture.raw v(ck_e) v(ck_o) v(inp) v(inn) v(outp) v(oddp)
+rusage all
 .endc
