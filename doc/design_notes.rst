@@ -149,6 +149,17 @@ Forwarded clock launched after the data
    mend. The plant's forwarded clock has none, so the codes put the even and odd slicers the same
    distance from their edges, and the split stays in the row ``lane_settled_phase``.
 
+Held bits sent first after a release
+   The tree keeps bits 2 to 7 of the last word it took before the gating and sends them in the
+   six slots after a release, ahead of the word launched at the release edge. That word reaches
+   q 533, 547 and 525 ps after the release at tt, ss and ff (``benches/tx_latency.py``, a 0.74 ns
+   cut of the block deck). In the lane bench the held bits happen to equal the stream's, because
+   its plan puts 16 024 UI between the gating and the release and the two words agree in bits 2
+   to 7 (checked with the tree on the lane's own sources and stream, every q bit from the first
+   slot after the release correct). The lane's first bit therefore counts two of the held slots
+   as good, about 4 UI earlier than a stream that differs there. The model counts from the word
+   launched at the release, and the lane prints the two side by side.
+
 Receiver front end
 ------------------
 
@@ -242,6 +253,15 @@ Slicer bench cost
    four simulator slots), and its worst residuals are 2.83, 1.82 and 4.09 mV. Note that the
    interleaved levels read a hysteresis smaller than half the last step as about plus or minus
    half a step (0.3 to 0.7 mV at the slicer input).
+
+Slicer aperture with the wrong sign
+   The plant and the lane's settled-phase figure took every slicer to sample 5 ps ahead of its
+   clock's rising crossing, a figure that nothing had measured. The strongarm deck's sweep, an
+   8 GHz input walking 1 ps a cycle across both slicers' edges, shows that the StrongARM takes
+   its input 4.3, 5.7 and 2.8 ps after the crossing at tt, ss and ff, and 6.2 ps after it at ss
+   with 0.30 fF of wire (``python3 benches/run_block.py benches/blocks/strongarm.sp --corner
+   CORNER``). The codes therefore put the real instant about 9 ps late in the eye. The plant
+   and the lane now run the sweep at their corner and use the aperture it gives.
 
 Deserialiser and flip-flop
 --------------------------
@@ -555,6 +575,15 @@ Agreement that copied the sampling error
    judged on its own (``codes_eye_error_pct``). A test with the transistor eye made from the
    pulse scaled by 0.8 reads 25%, and one with the model read 10 ps off its centre reads over 15%.
 
+First bit counted from the driver input
+   The model's first good bit read 12.2, 12.4 and 12.2 UI at tt, ss and ff against the lane's
+   16.6, 18.0 and 16.4, because it counted from the driver input to the pad cursor. It now
+   counts from enable: 8 UI to the clock release, the serialiser's latency to the first new word
+   at q, the pulse deck's 13 to 15 ps from its bench source to the driver input taken off, the
+   cursor, and the slicer's aperture to its clock edge. That gives 20.5, 20.8 and 20.3 UI on the
+   7 dB channel (``benches/blocks.py``), 3 to 4 UI behind the lane, which reads the serialiser's
+   held bits as good (see the serialiser's entry above).
+
 Logic
 -----
 
@@ -666,6 +695,13 @@ Slicer output on the enable in the plant's clock runs
    The plant's clock-path run wired the even slicer's second output to the enable net of the clock
    preamp and cml2cmos. It now drives a net of its own. At tt, code 16 and a 75 mV clock the delays
    to ck_e and ck_o moved by under 0.05 ps, so the plant's earlier figures stand.
+
+A zero source that moved the strongarm figures
+   A sine source of zero amplitude added in series with the strongarm deck's input, for the
+   aperture sweep, changed the figures of the earlier analyses at tt (resolve time 44.9 to
+   45.1 ps, differential kickback 0.67 to 2.08 mV) through its extra node alone. The sweep now
+   alters the deck's own pulse source, and every earlier figure is as before. The kickback figure
+   is that sensitive to the time grid, so it should be read with care.
 
 Behavioural clock stalled at the enable
    With the clock lane split out, the behavioural ``clock_rx`` first drove ck16 from a switched
