@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import aperture  # noqa: E402
 import block_figures  # noqa: E402
 import spice  # noqa: E402
 
@@ -24,6 +25,9 @@ ENDS = {
     "ff_hot": {"corner": "ff", "vdd": 0.735, "temp": 105, "rscale": 0.85, "cscale": 0.85},
 }
 ALL_CASES = {**CASES, **ENDS}
+
+# Decks whose raw files a bench function reduces after the run
+READERS = {"strongarm": aperture.read}
 
 OVERRIDES = [("vdd", r"\.param vdd=", ".param vdd={:g}", "{:g}V"),
              ("temp", r"\.temp ", ".temp {:g}", "{:g}C"),
@@ -107,6 +111,10 @@ def main():
     measured = spice.measures(log)
     for key, value in measured.items():
         print(f"{key} = {value:.6g}")
+    if name in READERS:
+        for key, value in READERS[name](folder, corner).items():
+            measured[key] = value
+            print(f"{key} = {value:.6g}")
     if args.judge:
         lines, passed = judged(name, measured, corner)
         print("\n".join(lines))
@@ -117,5 +125,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimulationError as error:
+    except (spice.SimulationError, ValueError) as error:
         sys.exit(f"simulation failed: {error}")
