@@ -107,6 +107,19 @@ Held tail gate leaking across the guard's offset at ff 105 C
    0.61 mV over the hold (``make guard-hold``, doc/mismatch_seeds.rst). The earlier seed runs
    idled 1 us at the locked corners, where the leakage is hundreds of times smaller.
 
+Complements from the bench
+   ``lane_tx`` and ``clock_tx`` took ``tx_en_b`` and ``clock_tx_en_b`` from bench sources aligned
+   with their enables, while the logic drives only ``tx_en`` and ``clock_tx_en``. A plain inverter
+   from the enable would put en_b one stage after en, so at a wake the tail pull-down would still
+   be on while the charge-balanced pull-up and the isolation switch close, and the boost charge
+   would go to ground. Each transmit level now feeds its one enable into ``enable_buf``, which
+   makes en_b with one inverter and en from en_b with a second, so en_b switches first on both
+   edges. Its two 4-fin stages are the inverters the loop decks always drove the loop through,
+   and the 35 fF pull-up was balanced with their lead. In the ``cm_loop`` deck en_b leads en by
+   13, 17 and 11 ps at a wake at tt, ss and ff, and the tail gate error 1 ns after the fourth wake
+   is -0.40, -0.84 and -0.29 mV (``benches/run_block.py benches/blocks/cm_loop_hold.sp --corner
+   CORNER``), as before. Both loop decks now drive the loop through the same cell.
+
 Serialiser
 ----------
 

@@ -21,7 +21,8 @@ The group's forwarded clock is a lane of its own on each die (`clock_tx`, `clock
 the logic's `clock_tx_en` and `clock_rx_en`, so a data lane that is off, disabled or in FAULT
 never stops it, and CAL runs it with the data drivers off. The receive clock path runs straight on
 the receive die supply: `clock_rx` on the group's clock pin and each lane's deskew line and clk_buf
-on the lane's own clock pin.
+on the lane's own clock pin. Each transmit level makes the complement of its one enable itself
+(`enable_buf`, en_b one inverter ahead of en), so the lane bench drives only what the logic drives.
 
 ## Results
 
@@ -71,7 +72,8 @@ The 16 UI wake stretch goal is not met.
 
 Every figure in the table comes from the clean-clone `.ci/run` of commit 5efc225 (`signoff run
 signoff/lane.toml`: the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
-logic benches). Each lane run simulates 1401 BSIM-CMG devices. Its first burst of 72 UI
+logic benches). Each lane run simulated 1401 BSIM-CMG devices there, and 1409 since each transmit
+level makes its own en and en_b (`enable_buf`). Its first burst of 72 UI
 comes before the idle and is judged from 8 UI before its clock release, as a wake is. The wake's
 judged bits are consecutive PRBS bits, so every one of the 127 PRBS7 patterns reached both
 slicers at every corner, and the word boundary found in the first burst is the one found after the
