@@ -118,7 +118,11 @@ Complements from the bench
    and the 35 fF pull-up was balanced with their lead. In the ``cm_loop`` deck en_b leads en by
    13, 17 and 11 ps at a wake at tt, ss and ff, and the tail gate error 1 ns after the fourth wake
    is -0.40, -0.84 and -0.29 mV (``benches/run_block.py benches/blocks/cm_loop_hold.sp --corner
-   CORNER``), as before. Both loop decks now drive the loop through the same cell.
+   CORNER``), as before. Both loop decks now drive the loop through the same cell. The lane at tt
+   (``benches/lane.py --channel long --corner tt``) gives 0 errors in 263 bits, its first correct
+   bit at 16.6 UI, idle at 1.52% and droop at 11.0 mV, with the burst's tail gate 0.13 mV from the
+   settled loop. The wake fit of the blocks bench restores 20 ps later at tt (63 ps in place of
+   43 ps), because the driver's header now turns on two inverters after the enable.
 
 Serialiser
 ----------
