@@ -23,9 +23,9 @@ RELEASE = 24e-12
 SHIFT = EDGE - RELEASE
 
 # the enable rises 26 ps into the release edge, as in the block deck, and the run ends past the
-# eighth slot at ss
+# eighth slot at ss with doubled wire
 ENABLE_DELAY = 26e-12
-STOP = RELEASE + 720e-12
+STOP = RELEASE + 840e-12
 
 # The tree sends the six bits it held through the park before the word launched at the release
 HELD = 6
