@@ -10,13 +10,16 @@ Xckdn ckd ckn vss vss nlvt nfin=2 l=20n $ matched to the pull-up
 * enable latch, open while ck_in is high
 * It is clocked by the node that blocks the NAND, so a change of en reaches
 * the NAND only while ck_in is high and the output is held high anyway.
-Xlip1 lip en vdd vdd plvt nfin=1 l=20n $ minimum, en is slow
-Xlip2 enlb ckn lip vdd plvt nfin=1 l=20n $ minimum
+Xlip1 lip en vdd vdd plvt nfin=2 l=20n $ gating edge, widened with the release stack's drain load
+Xlip2 enlb ckn lip vdd plvt nfin=2 l=20n $ same stack
 * The series device on ck_in shuts the pull-down before ckn can open the
 * NAND at the falling edge, one inverter earlier than ckd would.
-Xlin3 enlb ck_in lin3 vss nlvt nfin=1 l=20n $ minimum
-Xlin2 lin3 ckd lin vss nlvt nfin=1 l=20n $ minimum
-Xlin1 lin en vss vss nlvt nfin=1 l=20n $ minimum
+* The release must pass between ckd rising and ck_in falling, under 50 ps
+* in the ck8 gate, so the three-high stack is 3 fins wide. With 1 fin the
+* ck8 gate at ss with doubled wire let its first pulse go.
+Xlin3 enlb ck_in lin3 vss nlvt nfin=3 l=20n $ release stack, enl 14 ps ahead of ck_in at ss 2x
+Xlin2 lin3 ckd lin vss nlvt nfin=3 l=20n $ release stack
+Xlin1 lin en vss vss nlvt nfin=3 l=20n $ release stack
 Xlop enl enlb vdd vdd plvt nfin=2 l=20n $ drives the NAND and the keeper
 Xlon enl enlb vss vss nlvt nfin=2 l=20n $ matched to the pull-up
 Xlfp1 lfp enl vdd vdd plvt nfin=1 l=20n $ keeper, clocked so it never fights the input
