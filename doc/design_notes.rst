@@ -165,13 +165,49 @@ Forwarded clock launched after the data
 Held bits sent first after a release
    The tree keeps bits 2 to 7 of the last word it took before the gating and sends them in the
    six slots after a release, ahead of the word launched at the release edge. That word reaches
-   q 533, 547 and 525 ps after the release at tt, ss and ff (``benches/tx_latency.py``, a 0.74 ns
+   q 533, 547 and 525 ps after the release at tt, ss and ff (``benches/tx_latency.py``, a 0.86 ns
    cut of the block deck). In the lane bench the held bits happen to equal the stream's, because
    its plan puts 16 024 UI between the gating and the release and the two words agree in bits 2
    to 7 (checked with the tree on the lane's own sources and stream, every q bit from the first
    slot after the release correct). The lane's first bit therefore counts two of the held slots
    as good, about 4 UI earlier than a stream that differs there. The model counts from the word
    launched at the release, and the lane prints the two side by side.
+
+ck8 gate taking a release one period late
+   With every local wire doubled at ss the serialiser deck had 39 of its 80 bits wrong at q and
+   at qb (``benches/run_block.py benches/blocks/tx_serializer.sp --corner ss --wire 0.30f``), and
+   the release cut found the word's bits 2 and 3, (0, 1), in slots 6 and 7. The tree itself was
+   on time. On the cut at ss, a0, b0 and q crossed at 585, 613 and 633 ps with 1x wire and at 594,
+   622 and 639 ps with 2x wire, and the block deck's 2:1 stage samples b0 71 ps after its
+   crossing. The ck8 gate passed the release a whole ck8 period late instead, so ck8 and ckq first
+   fell at 313 ps rather than 184 ps, and counting slots from ckq's first edge put the data 2 UI
+   early.
+
+   The gate's enable latch takes en while ck_in is high. Its pull-down is a three-high stack on
+   ck_in, ckd and en, so it conducts only from ckd rising to ck_in falling, about 48 ps in the ck8
+   gate, and en arrives 20 ps before ck8_in rises. With 1-fin devices enl crossed mid-rail 18.6 ps
+   before ck8_in fell at tt with 1x wire and only 2.1 ps before at ss. With 2x wire at ss, enlb had
+   come down to mid-rail when ck8_in fell, and the keeper pulled it back up. The ck2 and ck4 gates
+   see the same en with windows of about 230 and 110 ps, so they never missed.
+
+   The release stack is now 3 fins wide and the gating stack 2 fins. At ss with 2x wire enl crosses
+   13.9 ps before ck8_in falls. The gates only load ck_in a little more, so q against ckq at tt with
+   1x wire moved from 0.957 to 0.956 ps (``q_ckq_mean``) and the data lane's 0.5 fF match on q and
+   qb stands. The block deck with the new gate gives:
+
+   ======  ====  ============  =============  ==============  ======
+   Corner  Wire  q errors      qb errors      q/qb skew (ps)  CPU s
+   ======  ====  ============  =============  ==============  ======
+   tt      1x    0             0              1.73            271
+   ss      1x    0             0              1.82            229
+   ff      1x    0             0              1.62            267
+   tt      2x    0             0              1.83            250
+   ss      2x    0             0              2.15            256
+   ff      2x    0             0              1.69            229
+   ======  ====  ============  =============  ==============  ======
+
+   The release cut (``tx_latency.measure_latency('ss', folder, '0.30f')``) now gives 552.7 ps at ss
+   with 2x wire (18 CPU s), against 546.7 ps with 1x wire.
 
 Receiver front end
 ------------------
