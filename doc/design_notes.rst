@@ -805,6 +805,21 @@ A zero source that moved the strongarm figures
    alters the deck's own pulse source, and every earlier figure is as before. The kickback figure
    is that sensitive to the time grid, so it should be read with care.
 
+Doubled-wire runs sharing a folder
+   The first doubled-wire sweep ran a deck's 1x and 2x cases side by side, and both wrote their
+   deck and log into run_block's default folder, which names the corner but not the wire. Both
+   then simulated whichever text was written last, so the preamp's bandwidth read the same at 1x
+   and 2x. Each run of ``benches/wire_doubling.py`` now has a folder of its own, and every run
+   records the digest of what it read, so a run on a netlist that has changed since is a failed
+   row of the report.
+
+Serialiser latency cut too short at doubled wire
+   The blocks and lane benches at ss with doubled wire stopped in the serialiser's latency cut,
+   which ended 720 ps after the release and so before the eighth slot it reads. It now runs
+   840 ps. The same cut then showed the first new word two UI late against the replica clock,
+   which was the ck8 gate taking the release a period late (note "ck8 gate taking a release one
+   period late").
+
 Behavioural clock stalled at the enable
    With the clock lane split out, the behavioural ``clock_rx`` first drove ck16 from a switched
    source straight onto the group's load capacitance, and the transient stopped advancing after

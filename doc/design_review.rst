@@ -503,3 +503,102 @@ the project. These cases changed the plan, and the last column says what covers 
        2b48bec: the worse slicer at +2.66, -2.81 and -2.03 ps at tt, ss and ff and -2.03 ps on
        the 2 dB channel, with the clean-clone CI figures in the README. The forwarded clock's
        duty error, which the plant does not model, is what is left.
+
+Review before the doubled wire
+------------------------------
+
+The lane with the clock lane as levels of its own, the sram-threshold hold switches and the
+cheaper CI was read as netlists, logic and bench code and run at its corners. These cases changed
+the design before the doubled-wire report. The doubled-wire runs are in ``doc/wire_doubling.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The route estimates did not follow the wire parameter, so a doubled-wire run left the
+       clock path and the preamp's load at 1x, and the ck16 gate load followed cscale.
+     - medium
+     - One route factor (``.param route``, the wire against 0.15 fF) multiplies every route
+       estimate in the levels, the block decks, the plant's clock runs and the clock lane bench.
+       The fifteen deskew inputs on ck16 are gate capacitance outside cscale.
+     - ``tests/test_route.py``: every net of every block deck and of the lane has the same total
+       capacitance at tt and 1x as the table of commit c69323d
+       (``tests/cases/capacitor_nodes_tt.txt``, from ``python3 benches/parasitics.py --table``),
+       and at 0.30 fF exactly twice its wire and route part.
+   * - P2
+     - With doubled wire at ss the cml2cmos park grew from 445 to 544 ps, past the deck's first
+       forwarded edge, and codes 0 and 15 of the duty trim lost the clock; at ss_rc_low code 0
+       lost it at 1x.
+     - high
+     - Park timer on five 4-fin l=200n stages between short ones (doubled wire adds about 10% at
+       ss), duty-trim units in slvt at l=170n so their span in millivolts stays between 50 and
+       71 mV at every case. The deck counts a code that loses the clock.
+     - The cml2cmos deck at 1x and 2x at tt, ss, ff, ss_rc_low and ss_cold (design note
+       "cml2cmos park and duty trim at doubled wire"): park 409 ps at ss with doubled wire,
+       102 ps before the first forwarded edge, no code lost; the doubled-wire lane at ss in
+       ``doc/wire_doubling.rst``.
+   * - P3
+     - With doubled wire at ss the StrongARM resolved 0.6 mV in 72.9 ps against 63.1 ps at 1x
+       and its kickback grew, which the 1x slicer bench can't see.
+     - medium
+     - Measured in the doubled-wire report: the strongarm deck and the slicer bench at tt, ss
+       and ff at 2x.
+     - ``doc/wire_doubling.rst``, strongarm and slicer rows.
+   * - P4
+     - The circuit faults as first planned were either costly (trim bits crossed, a slicer
+       bench rerun) or not caught (a tail mirror at a tenth of its fins).
+     - medium
+     - ``preamp_load_decade_low`` (the preamp's loads at 70 ohm, caught on ``eye_long`` by the
+       blocks bench at every corner) and ``predriver_skew_reversed`` (caught by the driver's dip
+       deck at ss on its own 10% budget, ``run_block.py --judge``).
+     - ``signoff run``: faults 3 of 3 caught in the clean-clone CI of commit 0b195ae (the blocks
+       bench's eye_long at 21.0, 9.0 and 29.8 mV patched; the dip 96.8% at ss patched).
+   * - P5
+     - The model's first good bit counted from the driver input, 4 to 6 UI ahead of the lane.
+     - medium
+     - The model counts from enable: the 8 UI to the clock release, the serialiser's latency
+       from a short cut of its block deck (``benches/tx_latency.py``), the channel's cursor and
+       the slicer's aperture. The lane bench prints it beside the transistors' first bit.
+     - Lane bench, ``model_first_bit_ui`` against ``first_bit_ui`` at each corner: 20.5, 20.8
+       and 20.3 UI against 16.5, 17.9 and 16.3 UI in the clean-clone CI of commit 0b195ae, 4.0,
+       2.8 and 4.0 UI apart, which misses the 2 UI target (``model_first_bit`` in
+       ``signoff/pending``). After a release the tree first sends the six bits
+       it held through the park, and in the lane's plan they happen to equal the bits expected
+       there, so the lane's count starts up to six bits early (design note "Held bits sent first
+       after a release").
+   * - P6
+     - The bench drove the enables' complements from aligned sources that the logic does not
+       make; a local inverter would have put en_b after en, so the wake's boost charge went to
+       ground.
+     - low
+     - ``enable_buf`` in each transmit level makes en_b one inverter ahead of en from the
+       logic's one enable, and the lane, clock and loop decks drive only what
+       ``rtl/lane_group.sv`` drives.
+     - ``tests/test_enable_buf.py``; the cm_loop_hold deck (fourth-wake error -0.40, -0.84 and
+       -0.29 mV at tt, ss and ff) and the lane at tt (16.65 UI, 0 errors in 263 bits) on the
+       drawn complements.
+   * - P7
+     - A wake from a burst request inside a refresh was never run, although the clock pads are
+       then parked for up to 2 us.
+     - medium
+     - ``make lane-refresh-wake``: the burst request in the last cycle of a 2 us refresh after
+       0.5 us parked.
+     - The run at tt, recorded in the README with its first bit, ``pad_clock_shift_ui`` and
+       ``sampling_shift_ui``.
+   * - P8
+     - The settled-phase figure and the plant took each slicer's instant as its clock edge less
+       a fixed 5 ps, so a change of the real aperture could not show.
+     - low
+     - The strongarm deck sweeps an 8 GHz input against the slicer clocks and prints the
+       aperture; the plant and the lane use the measured one at their corner. The slicer samples
+       4.3, 5.8 and 3.2 ps after its clock edge at tt, ss and ff, not 5 ps ahead.
+     - ``run_block.py benches/blocks/strongarm.sp`` at each corner; ``slicer_aperture_ps`` in
+       the lane bench. With the measured aperture the lane's settled instant lies 5.0, 6.6 and
+       3.8 ps from its eye's best phase at tt, ss and ff against the 3 ps target
+       (``lane_settled_phase`` in ``signoff/pending``).

@@ -102,3 +102,17 @@ Attempts
    and which splits the even and odd slicers by 4.7, 5.5 and 3.1 ps at tt, ss and ff; at ss it
    leaves the even slicer 2.8 ps late and the odd one 2.7 ps early, so the margin there is small.
 
+
+With the measured aperture
+--------------------------
+
+The three attempts took each slicer's instant as its clock edge less 5 ps. The strongarm deck
+now sweeps an 8 GHz input across the slicer clocks, and the slicer samples 4.3, 5.8 and 3.2 ps
+after its clock edge at tt, ss and ff (``python3 benches/run_block.py
+benches/blocks/strongarm.sp --corner CORNER``). So every figure above was read about 9 ps off:
+at tt the real instant of the attempt 3 codes lay about 6.7 ps after the eye's best phase. The
+plant and the figure now both take the measured aperture, the logic sets deskew 8, 11 and 32 at
+tt, ss and ff, and in the clean-clone CI of commit 0b195ae the worse slicer lies 5.0, -6.6 and
+3.8 ps from its eye's best phase, and -5.9 ps on the 2 dB channel. Every lane still decided its
+bits without an error. The row stays unmet after the three attempts and stands in
+``signoff/pending`` with these figures.
