@@ -212,3 +212,29 @@ channel, and their figures equal those of the Sparse runs of commit 57acfd1 at t
 precision, but for driver match, sampling shift and the model read at the codes, which moved in
 their last printed digit. The two circuit faults and the flow bench still have to fit in the
 other 48 CPU minutes of the 210.
+
+With the doubled wire and the circuit faults
+--------------------------------------------
+
+The clean-clone CI of commit 0b195ae (the route factor, the drawn enables, the reworked cml2cmos,
+the measured aperture, the model's latency cut and both circuit faults) ended ``SIGNOFF OPEN``
+with only the flow rows open and printed 223.5 CPU minutes. It shared the 8 cores with the
+doubled-wire sweep and three other simulating jobs, up to eleven simulators at once, and each
+bench cost about 30% more CPU than in the quiet CI of commit 5efc225:
+
+==============================  ==========  ==========
+bench                           5efc225     0b195ae
+==============================  ==========  ==========
+lane, 7 dB, tt                  32.7        44.3
+lane, 7 dB, ss                  25.5        32.3
+lane, 7 dB, ff                  37.9        50.3
+lane, 2 dB, tt                  27.2        34.5
+slicer, three corners           24.1        32.4
+blocks, three corners           4.2         7.6
+logic and its fault rerun       8.2         11.2
+blocks reruns of the preamp     (none)      7.8
+==============================  ==========  ==========
+
+The blocks bench now also runs the serialiser latency cut and the aperture sweep (about 30 CPU s
+a corner), and the model-row fault reruns it at three corners. Scaled by the 30% the contention
+cost, the same CI alone would use about 172 CPU minutes, which is an estimate, not a run.

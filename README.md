@@ -56,76 +56,85 @@ The 16 UI wake stretch goal is not met.
 |---|---|---|---|---|---|
 | PRBS7 errors, 7 dB channel | 0 | 0 in 263 bits | 0 in 264 bits | 0 in 263 bits | transistors |
 | PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 261 bits | | | transistors |
-| First correct bit after 1 us idle | 32 UI | 16.6 UI | 18.0 UI | 16.4 UI | transistors |
-| Idle current against active, refresh included | 3% | 1.51% | 1.54% | 1.52% | transistors |
-| Supply droop, sixteen lanes waking | 35 mV | 10.9 mV | 8.9 mV | 13.5 mV | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.666 pJ/bit | | | transistors |
-| Model against transistors on eye height, 7 dB | 20% | 5.5% | 15.4% | 1.25% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | 0.49% | | | model and transistors |
+| First correct bit after 1 us idle | 32 UI | 16.5 UI | 17.9 UI | 16.3 UI | transistors |
+| Idle current against active, refresh included | 3% | 1.53% | 1.55% | 1.53% | transistors |
+| Supply droop, sixteen lanes waking | 35 mV | 11.0 mV | 8.9 mV | 13.6 mV | transistors |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.665 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 6.7% | 18.1% | 1.9% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 1.3% | | | model and transistors |
 | Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 349 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
 | Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.83 mV | 2.58 mV | 3.51 mV | transistors |
 | Slicer offset before trim, worst of 16 slicers (reported) | | 83.8 mV | 77.4 mV | 88.3 mV | transistors |
 | Failed checks in the logic bench | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
-| Wake within 16 UI (stretch) | 16 UI | 16.6 UI, not met | 18.0 UI, not met | 16.4 UI, not met | transistors |
+| Wake within 16 UI (stretch) | 16 UI | 16.5 UI, not met | 17.9 UI, not met | 16.3 UI, not met | transistors |
 
-Every figure in the table comes from the clean-clone `.ci/run` of commit 5efc225 (`signoff run
+Every figure in the table comes from the clean-clone `.ci/run` of commit 0b195ae (`signoff run
 signoff/lane.toml`: the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
-logic benches). Each lane run simulated 1401 BSIM-CMG devices there, and 1409 since each transmit
-level makes its own en and en_b (`enable_buf`). Its first burst of 72 UI
+logic benches). That commit differs from this one in the ck8 clock gate's release stack, which
+was widened for doubled wire at ss (design note "ck8 gate taking a release one period late"), and
+in the serialiser latency cut's length, so the lane figures of this commit are those of the CI
+that lands it. Each lane run simulates 1397 BSIM-CMG devices, each transmit level making its own
+en and en_b (`enable_buf`). Its first burst of 72 UI
 comes before the idle and is judged from 8 UI before its clock release, as a wake is. The wake's
 judged bits are consecutive PRBS bits, so every one of the 127 PRBS7 patterns reached both
 slicers at every corner, and the word boundary found in the first burst is the one found after the
 wake at every corner. The 2 dB lane runs without a first burst. Driving the lane's channel at each
 burst's tail gate voltage, the driver deck's tail current and swing match the lane's within
-0.91, 1.09 and 1.24% at tt, ss and
+0.66, 1.19 and 0.91% at tt, ss and
 ff. The idle figure adds the transmit supplies' refresh current (9.9 mA at ss) at
 the refresh duty of the register defaults (a 2 us refresh every 1 ms hold, 0.20%). It rose from
-about 1% to 1.51% at tt when the clock lane became levels of its own, because each of
+about 1% to 1.5% at tt when the clock lane became levels of its own, because each of
 the four levels keeps its own reference and the bench charges the clock lane's to the one lane.
 
-The codes the logic set were trim words 64 and 64 (code -0) at
-every corner, deskew code 14, 16 and 38 with duty trim
-16, 16 and 15 and dcc 7 at tt, ss and ff, and deskew code 19 with duty trim 18 on the 2 dB
-channel. The lane prints each slicer's settled sampling instant, taken 5 ps
-(the plant's slicer aperture) ahead of its clock edge, against the best phase of its own eye. The
-worse slicer sits +2.66, -2.81 and
--2.03 ps from it at tt, ss and ff on the 7 dB channel and
--2.03 ps on the 2 dB one, within the 3 ps target (`doc/attempts/lane_settled_phase.rst`, three
-attempts). The plant aims at the tallest phase of the model's eye, and the data lane's q and qb
-carry 0.5 fF so that the forwarded clock leaves the transmit pads with the data (the `tx_skew`
-row); before those two mends the worse slicer sat +4.2, -2.0 and +4.2 ps off and +15.9 ps on the
-2 dB channel. The even and odd slicers still lie 4.7, 5.5 and 3.1 ps apart at tt, ss and ff,
-because the forwarded clock's own duty error is not in the plant.
+The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 8, 11
+and 32 with duty trim 16, 14 and 15 and dcc 7, 8 and 7 at tt, ss and ff, and deskew code 14 with
+duty trim 16 on the 2 dB channel. The lane prints each slicer's settled sampling instant, its
+clock edge plus the aperture that the strongarm deck measures at the corner (the slicer samples
+4.3, 5.8 and 3.2 ps after its clock edge at tt, ss and ff), against the best phase of its own
+eye. The worse slicer sits +5.0, -6.6 and +3.8 ps from it at tt, ss and ff on the 7 dB channel
+and -5.9 ps on the 2 dB one, against the 3 ps target (`lane_settled_phase` in `signoff/pending`,
+`doc/attempts/lane_settled_phase.rst`). Until the aperture was measured, both the plant and this
+figure took the slicer to sample 5 ps ahead of its edge, so the earlier +2.66, -2.81 and -2.03 ps
+were read about 9 ps off. The even and odd slicers lie 8.6, 3.1 and 7.0 ps apart at tt, ss and ff,
+because the forwarded clock's own duty error is not in the plant. Every lane decided its bits
+without an error.
+
+The model's first good bit now counts from the transmit enable, as the lane does: the 8 UI to the
+clock release, the serialiser's latency measured on a short cut of its block deck (533, 547 and
+525 ps at tt, ss and ff, `benches/tx_latency.py`), the channel's cursor and the slicer's aperture.
+It reads 20.5, 20.8 and 20.3 UI on the 7 dB channel (18.5 UI on the 2 dB one at tt), 4.0, 2.8
+and 4.0 UI later than the lane, which misses the 2 UI target (`model_first_bit` in
+`signoff/pending`). After a release the serialiser first sends the six bits it held through the
+park, and in the lane's plan they happen to equal the bits expected there, so the lane's count
+may start up to six bits early (design note "Held bits sent first after a release").
 
 The model's agreement compares the noiseless model eye at its own best phase with the transistor
 eye at each slicer's best phase, found on the saved slicer-input waveform of the same bits, so
-nothing of the transistor run is fitted into the model. It is 5.5,
-15.4 and 1.25% at tt, ss and ff. Read where the trained codes
+nothing of the transistor run is fitted into the model. It is 6.7,
+18.1 and 1.9% at tt, ss and ff. Read where the trained codes
 sample (the plant's target in the model's eye plus the plant's sampling error at the codes)
-against the lane's own decisions, the model differs by 15.7, 14.6 and
-8.7% and by 4.1% on the 2 dB channel (`codes_eye_error_pct`; 3.4, 5.4 and 9.5% when the
-plant aimed at the middle of the opening, 63.3% at ss before the plant's clock runs were
-mended). The model puts the codes at its tallest phase, where the lane's eye at the same
+against the lane's own decisions, the model differs by 6.7, 17.8 and
+1.2% and by 0.6% on the 2 dB channel (`codes_eye_error_pct`; 15.7, 14.6 and 8.7% with the
+fixed 5 ps aperture, 63.3% at ss before the plant's clock runs were mended). The model puts the codes at its tallest phase, where the lane's eye at the same
 instants is 15% lower, because the plant's forwarded clock has no duty error. The statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms
 random jitter and random data on both neighbour lines (the blocks bench of the same CI run).
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
-path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.017,
-+0.049 and +0.016 UI at tt, ss and ff and
-+0.004 UI on the 2 dB channel, with the receive clock path straight on
-the die supply, which dips 1.2, 0.9 and 1.6 mV
+path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.019,
++0.044 and +0.016 UI at tt, ss and ff and
++0.002 UI on the 2 dB channel, with the receive clock path straight on
+the die supply, which dips 1.1, 0.9 and 1.6 mV
 at the wake. The forwarded edges themselves (`pad_clock_shift_ui`, target 0.05 UI) come
-+0.031, +0.040 and +0.029 UI from
-the settled pad clock on the 7 dB channel and -0.035 UI on the 2 dB one.
++0.031, +0.042 and +0.030 UI from
+the settled pad clock on the 7 dB channel and -0.034 UI on the 2 dB one.
 The clock pads park at 0.585 of their running swing, held there by a quarter-size park pair that
 steers against the clock driver until the first clock cycle, where a park at full swing left the
 first edges 0.14 to 0.22 UI late on the 7 dB channel (`doc/attempts/lane_sampling_shift.rst`).
-The clock path's settled delay from the pads to the even slicer's instant at the trained codes is
-168, 232 and
-169 ps at tt, ss and ff.
+The clock path's settled delay from the pads to the even slicer's clock edge at the trained codes
+is 158, 224 and 160 ps at tt, ss and ff.
 
 The lane's figures moved little when the clock lane became levels of its own and the clock
 supply filter went. In the clean-clone CI of commit 4f264e3 against that of commit 9ce85ff (two
@@ -220,10 +229,12 @@ pull-up and sram-threshold switches facing the guard, on the netlists of commit 
 
 Every block's shortest deck also ran once at four crossings of the specification's ranges: ss
 devices at 0.665 V and 0 C, ff devices at 0.665 V and 105 C, and each device corner with the
-passives moved the other way (`make crossed-corners`, table in `doc/crossed_corners.rst`). Two
-blocks miss there and stand in `signoff/pending`: cml2cmos loses its clock at duty trim code 0 with
-ss devices and passives at 0.85, and the clk_buf duty trim spans about 20 ps against 25 ps with
-passives at 0.85. The loop's fourth-wake error missed at 0.85 passives with a 21 fF pull-up and
+passives moved the other way (`make crossed-corners`, table in `doc/crossed_corners.rst`). The
+clk_buf duty trim misses there, spanning about 20 ps against 25 ps with passives at 0.85, and
+stands in `signoff/pending`. cml2cmos lost its clock at duty trim code 0 with ss devices and
+passives at 0.85; its reworked park timer and trim units keep the clock at every code at the four
+crossings and with doubled wire (runs in the design note "cml2cmos park and duty trim at doubled
+wire"), and the table's cml2cmos rows still show the earlier block (`crossed_cml2cmos_table`). The loop's fourth-wake error missed at 0.85 passives with a 21 fF pull-up and
 meets with 35 fF, and with the sram-threshold hold switches (rerun at the four crossings on commit
 57acfd1: -0.85, -0.71, -1.81 and +0.85 mV; the table keeps the earlier runs). The table's `clk_path` rows come from the path behind the earlier supply filter,
 and the deck has not been run again at the crossings with the path on the die supply
@@ -258,9 +269,15 @@ in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 CI on a clean clone starts every bench at once, and the simulator slots keep at most four
 simulators running on 8 cores, the lanes' plants and the short benches first. The lane runs solve
 on KLU from the operating point that Sparse 1.3 finds for their guesses. The clean-clone CI of
-commit 5efc225 with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open, took about
-42 minutes on 8 cores (2 424 s of sign-off) and used 161.9 CPU minutes, within the 180 that let it finish on a
-two-core machine. The lane benches used 32.7, 25.5 and 37.9 CPU minutes at tt, ss and ff and 27.2
+commit 0b195ae with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open and the three
+faults caught, in 3 694 s of sign-off, and printed 223.5 CPU minutes, over the 190 allowed with the
+circuit faults. It ran beside the doubled-wire sweep and three other simulating jobs, up to eleven
+simulators on 8 cores, and every bench cost about 30% more CPU than alone (the lanes 44.3, 32.3
+and 50.3 CPU minutes at tt, ss and ff and 34.5 on the 2 dB channel, the slicer bench 32.4, the
+blocks bench 7.6, the logic bench and its fault rerun 11.2, the preamp fault's blocks reruns 7.8). A clean-clone CI on a quiet machine was
+not run for this commit (`lane_cost` in `signoff/pending`). The earlier clean-clone CI of commit
+5efc225, alone on the machine, took about 42 minutes on 8 cores (2 424 s of sign-off) and used
+161.9 CPU minutes. The lane benches used 32.7, 25.5 and 37.9 CPU minutes at tt, ss and ff and 27.2
 on the 2 dB channel (3.7, 2.7 and 4.4 CPU s a simulated UI, and 3.8 on the 2 dB channel), the
 slicer bench 24.1, the blocks bench 4.2, and the logic bench and its fault rerun 8.2. The cost
 bench by bench, with the earlier runs, is in `doc/attempts/lane_cost.rst`.
