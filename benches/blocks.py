@@ -287,7 +287,7 @@ def preamp_figures(values):
     if not (np.isfinite(bandwidth) and bandwidth > 0):
         raise spice.SimulationError(f"preamp deck printed {found[0]} = {bandwidth:g}")
 
-    # the deck chooses by gain_min, so the bandwidth it printed must agree with it
+    # the deck chooses by gain_min, so a flat reading must agree with it
     falls = lowest < gain / np.sqrt(2)
     if falls != (found[0] == "bw_3db"):
         raise spice.SimulationError(f"preamp deck printed {found[0]} with gain_min = {lowest:g} "
