@@ -589,8 +589,9 @@ the design before the doubled-wire report. The doubled-wire runs are in ``doc/wi
      - medium
      - ``make lane-refresh-wake``: the burst request in the last cycle of a 2 us refresh after
        0.5 us parked.
-     - The run at tt, recorded in the README with its first bit, ``pad_clock_shift_ui`` and
-       ``sampling_shift_ui``.
+     - The run at tt on commit 7819235: 0 errors in 263 bits, first bit 19.5 UI (16.5 UI after a
+       plain idle), ``pad_clock_shift_ui`` -0.037 UI and ``sampling_shift_ui`` +0.022 UI, both
+       within their targets (README).
    * - P8
      - The settled-phase figure and the plant took each slicer's instant as its clock edge less
        a fixed 5 ps, so a change of the real aperture could not show.

@@ -136,6 +136,14 @@ first edges 0.14 to 0.22 UI late on the 7 dB channel (`doc/attempts/lane_samplin
 The clock path's settled delay from the pads to the even slicer's clock edge at the trained codes
 is 158, 224 and 160 ps at tt, ss and ff.
 
+A burst request in the last cycle of a 2 us refresh, after 0.5 us parked, wakes the lane from
+clock pads that the refresh has held parked for 2 us (`make lane-refresh-wake CORNER=tt`, on the
+netlists of commit 7819235). At tt it decided 263 bits without an error, with its first correct
+bit at 19.5 UI against 16.5 UI after a plain 1 us idle, `pad_clock_shift_ui` at -0.037 UI and
+`sampling_shift_ui` at +0.022 UI, both within their targets. The supply hardly moves at this wake
+(1.1 mV), because the drivers are already on. The run's idle figure is not an idle figure, because
+its idle window holds the refresh.
+
 The lane's figures moved little when the clock lane became levels of its own and the clock
 supply filter went. In the clean-clone CI of commit 4f264e3 against that of commit 9ce85ff (two
 runs a corner, the filter and the earlier plant), the first bit at tt went from 19.7 to 16.6 UI, inside the
