@@ -73,7 +73,7 @@ crossed-corners: venv
 	$(PYTHON) benches/crossed_corners.py --jobs 2
 
 # Every block deck at 1x and 2x wire and the lane, slicer and blocks benches at 2x, at tt, ss and ff,
-# beside the 1x figures of a sign-off folder of the same commit (SIGNOFF_DIR); about 7 CPU hours
+# beside the 1x figures of a sign-off folder of the same commit (SIGNOFF_DIR); about 9 CPU hours
 SIGNOFF_DIR ?= build/signoff/lane
 wire-doubling: venv
 	$(PYTHON) benches/wire_doubling.py --base $(SIGNOFF_DIR) --resume

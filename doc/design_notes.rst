@@ -820,6 +820,14 @@ Serialiser latency cut too short at doubled wire
    which was the ck8 gate taking the release a period late (note "ck8 gate taking a release one
    period late").
 
+Lane at doubled wire
+   With every local wire and route estimate doubled, the lane erred at tt and ss on the 7 dB
+   channel and at tt on the 2 dB one, and at ff its settled instant lay 16.1 ps from its eye's
+   best phase (3.8 ps at 1x). The plant's clock runs and the model's pulses were run at the same
+   doubled wire, so the plant's sampling instant at the codes no longer matches the lane's clock
+   path at 2x. The cause is not found yet and the lane is not mended for doubled wire
+   (``python3 benches/wire_doubling.py``, ``doc/wire_doubling.rst``).
+
 Behavioural clock stalled at the enable
    With the clock lane split out, the behavioural ``clock_rx`` first drove ck16 from a switched
    source straight onto the group's load capacitance, and the transient stopped advancing after

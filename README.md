@@ -178,38 +178,41 @@ The block figures come from the block decks, run as
 | Park pair gate crossings after the main pair's, rising edges | 1.00 ps | 1.95 ps | 0.33 ps | `clk_park` |
 | Loop tail gate at the operating point | 0.414 V | 0.418 V | 0.410 V | `cm_loop` |
 | Loop settling from a grounded tail gate, to 2 mV | 0.27 us | 0.43 us | 0.17 us | `cm_loop` |
-| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.40 mV | -0.85 mV | -0.28 mV | `cm_loop_hold` |
+| Tail gate error 1 ns after the fourth wake (target 2 mV) | -0.40 mV | -0.84 mV | -0.29 mV | `cm_loop_hold` |
 | Held tail gate drift over the 1 ms default hold, worst of eight seeds, ff at 0.735 V and 105 C (limit 1 mV) | | | -0.61 mV | `make guard-hold` |
 | Preamp DC gain | 3.18 | 2.48 | 3.56 | `preamp` |
 | Preamp current | 0.547 mA | 0.411 mA | 0.731 mA | `preamp` |
-| Preamp bandwidth (at least 12 GHz) | 70.4 GHz | 62.5 GHz | 82.5 GHz | `preamp` |
-| cml2cmos delay, code 8 | 30.3 ps | 37.8 ps | 25.6 ps | `cml2cmos` |
-| cml2cmos park after enable (first forwarded edge 500 ps) | 313 ps | 445 ps | 249 ps | `cml2cmos` |
+| Preamp bandwidth (at least 12 GHz) | 70.4 GHz | 59.8 GHz | 86.1 GHz | `preamp` |
+| cml2cmos delay, code 8 | 29.9 ps | 37.2 ps | 25.2 ps | `cml2cmos` |
+| cml2cmos park after enable (first forwarded edge 500 ps) | 281 ps | 373 ps | 239 ps | `cml2cmos` |
+| cml2cmos park end before the first forwarded edge (at least 50 ps) | 234 ps | 137 ps | 278 ps | `cml2cmos` |
 | Edges before the first forwarded edge, +-45 mV offset | 0 | 0 | 0 | `cml2cmos` |
-| Input offset covered by the duty trim, 146 mV clock (at least 45 mV) | +62.8 / -61.2 mV | +71.1 / -72.0 mV | +61.0 / -58.1 mV | `cml2cmos` |
+| Input offset covered by the duty trim, 146 mV clock (at least 45 mV) | +59.5 / -59.6 mV | +58.4 / -63.5 mV | +60.6 / -58.6 mV | `cml2cmos` |
 | Clock path delay D, deskew code 0 (plan 150 ps at tt, 230 at ss) | 146 ps | 195 ps | 117 ps | `clk_path` |
 | Clock path delay D, deskew code 63 | 247 ps | 321 ps | 205 ps | `clk_path` |
 | Duty trim span of clk_buf, codes 0 to 31 (plan +-25 ps at ss) | -17.6 / +16.8 ps | -26.8 / +25.6 ps | -10.9 / +10.4 ps | `clk_buf` |
-| Sampling shift from the path's own start, first 16 edges, code 63 (target 6 ps) | 0.24 ps | 0.30 ps | 0.20 ps | `clk_path` |
+| Sampling shift from the path's own start, first 16 edges, code 63 (target 6 ps) | 0.26 ps | 0.35 ps | 0.20 ps | `clk_path` |
 | Die supply move from the path's own start, sixteen lines and splitters, code 63 | 1.81 mV | 1.53 mV | 2.20 mV | `clk_path` |
 | Sampling shift under the 35 mV ringing die dip, code 63 (reported stress) | 7.3 ps | 9.8 ps | 4.9 ps | `clk_path` |
-| Sampling shift with the die supply 35 mV low, code 63, worse clock | 10.7 ps | 16.3 ps | 6.8 ps | `clk_path` |
+| Sampling shift with the die supply 35 mV low, code 63, worse clock | 10.6 ps | 16.1 ps | 6.6 ps | `clk_path` |
 | CAL, data driver off: ck_e and ck_o edges in 2 ns, period | 16 and 16, 125.0 ps | | | `clock_cal` |
 | CAL, data driver off: data pads apart | 0.015 mV | | | `clock_cal` |
 | Data lane's rx_en low, clock_rx_en high: ck16 edges in 2 ns, period | 16, 125.0 ps | | | `clock_cal` |
 | Deskew line range, codes 0 to 63, fed through cml2cmos and clk_dist | 100 ps | 125 ps | 87 ps | `deskew_line` |
-| Largest and smallest deskew step (plan 0 to 4 ps at ss) | 2.29 / 0.43 ps | 3.42 / 0.75 ps | 1.94 / 0.25 ps | `deskew_line` |
+| Largest and smallest deskew step (plan 0 to 4 ps at ss) | 2.31 / 0.43 ps | 3.41 / 0.74 ps | 1.93 / 0.29 ps | `deskew_line` |
 | Output duty, 45% and 55% input, codes 0, 31, 32, 63 (every edge passes) | 44.8 to 56.3% | 43.1 to 61.8% | 44.6 to 55.4% | `deskew_line` |
-| Slicer resolve time, about 0.8 mV overdrive | 44.9 ps | 63.1 ps | 35.6 ps | `strongarm` |
+| Slicer resolve time, 0.25 mV at the pads (0.8 mV overdrive at tt and ff, 0.6 mV at ss) | 44.9 ps | 61.0 ps | 35.6 ps | `strongarm` |
+| Slicer aperture, instant after the clock's rising crossing, 80 mV 8 GHz input at the pads | 4.3 ps | 5.8 ps | 3.2 ps | `strongarm` |
 | Trim range at the slicer input (at least 104 mV, 4 sigma, at ss) | +-136 mV | +-122 mV | +-154 mV | `trim_dac` |
-| Largest trim step (limit 4 mV at ff) | 2.48 mV | 2.22 mV | 2.94 mV | `trim_dac` |
+| Largest trim step (limit 4 mV at ff) | 2.48 mV | 2.22 mV | 2.84 mV | `trim_dac` |
 | Flip-flop clock to q | 29.2 ps | 40.5 ps | 22.6 ps | `dff_static` |
 | Light flip-flop clock to q | 18.4 ps | 25.8 ps | 14.2 ps | `dff_tspc` |
 | Deserialiser bit errors, 168 bits | 0 | 0 | 0 | `rx_deser` |
 | Deserialiser shift clock to q | 20.4 ps | 27.9 ps | 16.1 ps | `rx_deser` |
 | Largest duty-trim step of clk_buf (target 2 ps) | 1.27 ps | 1.84 ps | 0.80 ps | `clk_buf` |
 
-Every block figure above was run with junction capacitance on every device, at each corner with
+Every block deck was run again at tt, ss and ff on the netlists of commit 7819235 by the 1x runs of
+the doubled-wire sweep below, and the table gives those figures. Every block figure above was run with junction capacitance on every device, at each corner with
 `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`, the `tx_skew` row with
 `python3 benches/tx_skew.py --corner CORNER` (`make tx-skew`, the `tx_clock_skew` deck read by
 its bench, on the netlists of commit 2b48bec), and the `clock_cal` rows
@@ -247,6 +250,22 @@ meets with 35 fF, and with the sram-threshold hold switches (rerun at the four c
 57acfd1: -0.85, -0.71, -1.81 and +0.85 mV; the table keeps the earlier runs). The table's `clk_path` rows come from the path behind the earlier supply filter,
 and the deck has not been run again at the crossings with the path on the die supply
 (`crossed_clk_path_supply` in `signoff/pending`).
+
+With every local wire doubled (0.30 fF) and every route estimate twice its value, the doubled-wire
+report (`make wire-doubling`, `doc/wire_doubling.rst` and `doc/plots/wire_doubling_margin.png`,
+generated by `benches/wire_doubling.py`) runs every block deck at 1x and 2x and the lane, slicer and
+blocks benches at 2x, at tt, ss and ff, beside the 1x figures of the clean-clone CI of commit
+0b195ae. The run on commit 7819235 (2026-12-23) found the blocks sound except the clk_buf duty
+trim at ss, which spans -22.9 and +21.7 ps against 25 ps with a 2.18 ps step against 2 ps. The
+cml2cmos park ends 102 ps before the first forwarded edge at ss, the serialiser has no error
+once its ck8 gate takes the release in time, the StrongARM resolves in 72.8 ps at ss (61.0 ps at
+1x) and the slicer residual stays within 4.2 mV. The model eyes move by under 21 mV. The lane
+itself fails at 2x except at ff: it errs at tt and ss on the 7 dB channel and at tt on the 2 dB
+one, because the codes the plant sets at 2x put the sampling instant off the lane's eye (16.1 ps
+from its best phase at ff, where it still decides every bit). The worst margin at 2x is that
+settled instant at ff, -437% of its 3 ps target, and 40 rows miss or fail at 2x, each listed in
+the report (`wire_doubling_lane`, `wire_doubling_clk_buf_ss` in `signoff/pending`). CI runs at
+1x.
 
 Two circuit faults are planted in copies of the project by the sign-off's faults check. With the
 preamp's load resistors typed at 70 ohm (`tests/faults/preamp_load_decade_low.patch`) the
@@ -358,7 +377,9 @@ make test        # the project's own tests
 
 `make lane` runs the transistor lane over the 7 dB channel at `CORNER=tt` (or ss, ff) and prints
 its table of figures, and `make lane-short` does the same over the 2 dB channel. `make lane-step`
-compares a first burst at the lane's step control with a 0.5 ps clamp. Each block deck in
+compares a first burst at the lane's step control with a 0.5 ps clamp. `make lane-refresh-wake` wakes the lane from the last cycle of a
+refresh, and `make wire-doubling SIGNOFF_DIR=build/signoff/lane` writes the doubled-wire report
+beside a sign-off folder of the same commit (about 9 CPU hours). Each block deck in
 `benches/blocks/` runs on its own with `python3 benches/run_block.py benches/blocks/NAME.sp --corner tt`.
 `make blocks`, `make slicer` (each at `CORNER`) and `make logic` run the other three benches.
 `python3 benches/clock_cal.py --corner tt` runs the clock lane's CAL and host-lane check, and
