@@ -16,6 +16,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blocks  # noqa: E402
+import lane_logic  # noqa: E402
+from logic import BenchError  # noqa: E402
 import measure  # noqa: E402
 from plant_figures import (DCC_MIDDLE, DCL_MIDDLE, DIST_LOAD, code_levels, code_ties, eye_target,  # noqa: E402
                            find_codes, measure_plant, plant_lines, slicer_aperture)
@@ -38,10 +40,12 @@ CHANNELS = {
 JUDGE_FROM = 32
 TAIL = 16
 
-# The first burst is long enough for its word search, which skips the deserialiser's first 12
-# bits, so the word boundary is compared across the wake. Its words are read until the receiver
-# turns off, because the last decisions before the gating leave the deserialiser a word later.
-FIRST_BITS = 72
+# The first burst's request, in UI of words. It is long enough for the logic's checker to lock on
+# its words before the park, so that the checker counts what the wake does to the stream, and
+# for the word search, which skips the deserialiser's first 12 bits. Its words are read until the
+# receiver turns off, because the last decisions before the gating leave the deserialiser a word
+# later.
+FIRST_BITS = 192
 
 # Hold between the end of a refresh and the wake in a run that ends its idle with a refresh
 REFRESH_HOLD = 0.5e-6
@@ -97,6 +101,11 @@ class Plan:
     refresh: float = 0.0
     refresh_hold: float = REFRESH_HOLD
     times: dict = field(default_factory=dict)
+    # the lane logic's own run that this plan follows (timeline), and how to run it again
+    timeline: object = None
+    logic_image: str = None
+    logic_arguments: tuple = ()
+    enables: dict = None
 
     def __post_init__(self):
         if self.first_bits % 8 or abs(round(self.settle / T2) * T2 - self.settle) > 1e-15:
@@ -210,7 +219,7 @@ SAVED = [
     "v(die_tx)", "v(die_rx)", "i(vs_txd)", "i(vs_txc)", "i(vs_rxd)", "i(vs_rxk)", "i(vs_rxc)",
     "v(padp)", "v(padn)", "v(rxp)", "v(rxn)", "v(rxcp)", "v(rxcn)",
     "v(xrx.dp)", "v(xrx.dn)", "v(xrx.ep)", "v(xrx.op)", "v(xrx.ck_e)", "v(xrx.ck_o)",
-    "v(vdd_txd)", *[f"v(q{bit})" for bit in range(8)], "v(ck_word)",
+    "v(vdd_txd)", *[f"v(q{bit})" for bit in range(8)], "v(ck_word)", "v(ckpadp)", "v(ckpadn)",
     "v(xclock_rx.cp)", "v(xclock_rx.cn)", "v(xclock_rx.ck)", "v(ck16)", "v(xrx.ckd)",
 ]
 SAVED_INSIDE = ["v(xtx.tailg)", "v(xtx.xdrv.hdr)"]
@@ -227,6 +236,103 @@ class Stream:
     def word(self, slot):
         bits = self.bits[8 * slot:8 * slot + 8]
         return [int(bits[TX_TIMING["order"][line]]) for line in range(8)]
+
+
+# Bits ahead of the first byte through the gates in a line stream, where the first burst's bits
+# are searched from (the tree sends the bits it held through the operating point first)
+LINE_LEAD = 16
+
+
+class LineStream:
+    """The lane logic's bits in the order they go through the gates, LINE_LEAD unknown bits ahead.
+
+    pattern holds each bit's PRBS7 pattern, or -1 for a bit outside the PRBS (idle, flush or
+    framing words).
+    """
+
+    def __init__(self, timeline):
+        bits, patterns = timeline.line()
+        self.timeline = timeline
+        self.bits = np.concatenate([np.zeros(LINE_LEAD, np.int8), bits])
+        self.pattern = np.concatenate([np.full(LINE_LEAD, -1), patterns])
+
+    def word(self, slot):
+        byte = self.timeline.slot(slot)
+        return [(byte >> TX_TIMING["order"][line]) & 1 for line in range(8)]
+
+    def start(self, release):
+        """Line index of the first byte that goes through the gates opened at release."""
+        rows = self.timeline.ck2
+        gated = (rows[:, 0] > 0) & (rows[:, 2] == 1)
+        after = np.flatnonzero(gated & (rows[:, 0] >= round(release / lane_logic.PS) - 1))
+        if not len(after):
+            raise ValueError(f"line stream: no byte goes through the gates after {release:.4g} s")
+        return LINE_LEAD + 8 * int(np.count_nonzero(gated[:after[0]]))
+
+
+def delayed(levels, delay):
+    """A control's (time, level) changes, every change after the first moved by delay."""
+    return [levels[0]] + [(moment + delay, level) for moment, level in levels[1:]]
+
+
+def logic_plan(timeline, flight, bits, settle, idle=1e-6, coarse=Plan.coarse, refresh=0.0, refresh_hold=REFRESH_HOLD,
+               image=None, arguments=()):
+    """A plan whose times, bytes and enables are those of the lane logic's own run.
+
+    The receive enables cross the sideband, so they reach the receive die one flight later.
+    """
+    spans = timeline.gate_spans()
+    tx_en = timeline.changes("tx_en")
+    rx_en = timeline.changes("rx_en")
+    if tx_en[0][1] != 1 or rx_en[0][1] != 0:
+        raise ValueError("logic plan: the run does not start with the driver on and the receiver off (REFRESH)")
+    if not spans or spans[-1][1] is not None:
+        raise ValueError("logic plan: the gates do not open for the last burst")
+    first = spans[:-1]
+    if len(first) > 1:
+        raise ValueError(f"logic plan: {len(first)} bursts before the wake, expected at most one")
+    gated = first[0][1] - first[0][0] if first else 0.0
+    plan = Plan(flight, settle=settle, first_bits=int(round(gated / UI)), idle=idle, bits=bits, coarse=coarse,
+                refresh=refresh, refresh_hold=refresh_hold)
+    t = plan.times
+    if first:
+        t["release1"], t["gate"] = first[0]
+        if abs(t["release1"] - settle) > 1e-15:
+            raise ValueError(f"logic plan: the first release at {t['release1']:.6g} s is not the settle")
+        t["enable1"] = t["release1"] - RELEASE_UI * UI
+        start = t["gate"]
+    else:
+        start = settle
+    offs = [moment for moment, level in tx_en[1:] if not level and moment >= start]
+    wakes = [moment for moment, level in rx_en[1:] if level and moment > start]
+    if not offs or not wakes:
+        raise ValueError("logic plan: no park and wake after the first burst")
+    t["off"] = t["park"] = offs[0]
+    if not first:
+        t["release1"] = t["gate"] = settle
+    t["wake"] = wakes[-1]
+    t["release2"] = spans[-1][0]
+    if refresh:
+        refreshes = [span for span in timeline.mode_spans(lane_logic.M_REFRESH) if span[0] > t["park"]]
+        if not refreshes:
+            raise ValueError("logic plan: no refresh in the idle")
+        t["refresh_on"] = refreshes[0][0]
+        t["refresh_off"] = refreshes[0][1] if refresh_hold else t["wake"]
+    t["unpark"] = t["wake"] - plan.lead
+    t["rx_on"] = t["wake"] + flight
+    t["end"] = t["wake"] + (JUDGE_FROM + bits + TAIL) * UI
+    plan.idle = t["wake"] - t["off"]
+    plan.windows = [(t["release1"] - plan.lead, t["park"])] if first else []
+    plan.windows.append((t["unpark"], t["end"]))
+    plan.timeline, plan.logic_image, plan.logic_arguments = timeline, image, tuple(arguments)
+    plan.enables = {
+        "tx_en": tx_en,
+        "ck_en": [(moment + EN_DELAY if moment else moment, level) for moment, level in timeline.changes("gate", "ck2")],
+        "rx_en": delayed(rx_en, flight),
+        "clock_tx_en": timeline.changes("clock_tx_en"),
+        "clock_rx_en": delayed(timeline.changes("clock_rx_en"), flight),
+    }
+    return plan
 
 
 def neighbour_line(plan, seed, vcm, swing, name, node):
@@ -296,7 +402,7 @@ def lane_deck(plan, channel, codes, vdd, stream, saved, step=STEP):
         lines += [f"vd{line} d{line}_s 0 {spice.pwl(points)}", f"rd{line} d{line}_s d{line} {SOURCE_OHMS['data']}"]
 
     # wake sequencer outputs
-    for name, levels in controls(plan).items():
+    for name, levels in (plan.enables or controls(plan)).items():
         lines += [f"v{name}_s {name}_s 0 {spice.pwl(step_points(levels, vdd))}",
                   f"r{name} {name}_s {name} {SOURCE_OHMS['control']}"]
     lines += code_ties(codes, list(codes), "vdd_rxd")
@@ -485,7 +591,7 @@ def clock_timing(wave, instants, slicers, enable, stop, early, settled):
 
 
 def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_overlap=None, record=None, word_span=32,
-                  settled_ui=64, words_stop=None, aperture=None):
+                  settled_ui=64, words_stop=None, aperture=None, first_slot_bit=None):
     """Alignment, errors, first good bit, eye and the PRBS7 patterns judged by each slicer in one burst.
 
     A record dict, when given, receives the settled bits' indices in the stream and their slicer-input samples.
@@ -493,10 +599,12 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     and read until words_stop (stop if None), because the last decisions of a burst leave the
     deserialiser a word later.
     The eye is taken on the decisions from settled_ui after enable. The settled sampling phase
-    needs the slicer's aperture (s, positive when it samples ahead of its clock edge).
+    needs the slicer's aperture (s, positive when it samples ahead of its clock edge). The bits are
+    searched in the stream from first_slot_bit, by default 64 bits ahead of the release's UI slot.
     """
     instants, bits, slicers = slicer_bits(wave, vdd, enable, stop)
-    first_slot_bit = max(int(round(release / UI)) - 64, 0)
+    if first_slot_bit is None:
+        first_slot_bit = max(int(round(release / UI)) - 64, 0)
     window = stream.bits[first_slot_bit:]
     # the bits after the first-bit limit fix the lag, then every bit of the burst is judged against it
     half = int(np.searchsorted(instants, enable + JUDGE_FROM * UI))
@@ -565,8 +673,78 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     figures["errors"] = int(np.sum(received[valid][instants[index[valid]] >= enable + JUDGE_FROM * UI] != expected[judged]))
     figures["bits"] = int(len(judged))
     figures["word_phase"] = int((first_slot_bit + lag + word_lag) % 8)
-    seen = {slicer: set(patterns[judged][slicers[judged] == slicer].tolist()) for slicer in (0, 1)}
+    # a bit outside the PRBS (pattern -1) reaches no pattern
+    seen = {slicer: set(patterns[judged][slicers[judged] == slicer].tolist()) - {-1} for slicer in (0, 1)}
     return figures, seen
+
+
+def sent_bits(wave, start, stop):
+    """Bits at the transmit pads, one at each forwarded clock edge there, read half a UI after it."""
+    clock = wave["v(ckpadp)"] - wave["v(ckpadn)"] + PAD_CLOCK_BIAS
+    edges = np.sort(np.concatenate([measure.edge_times(wave["time"], clock, PAD_CLOCK_BIAS, direction, start, stop)
+                                    for direction in ("rising", "falling")]))
+    reads = edges + UI / 2
+    reads = reads[reads < wave["time"][-1]]
+    data = measure.sample(wave["time"], wave["v(padp)"] - wave["v(padn)"], reads)
+    return reads, (data > 0).astype(np.int8)
+
+
+def undecided_bits(wave, vdd, release, close, tail=0.5e-9, skip=16):
+    """Bits sent after a release before the first one that a slicer decides: the lag of the burst's
+    decisions behind the bits at the transmit pads, which both count one a forwarded clock edge.
+
+    The pads are read until tail after the gates close, and the slicers 1.5 ns later still, while
+    the last edges cross the receive clock path.
+    """
+    _, pads = sent_bits(wave, release, close + tail)
+    _, decisions, _ = slicer_bits(wave, vdd, release, min(close + tail + 1.5e-9, float(wave["time"][-1]) - T8))
+    count = min(len(decisions), len(pads)) - skip - 12
+    if count < 32:
+        raise ValueError(f"undecided bits: {len(decisions)} decisions and {len(pads)} sent bits after "
+                         f"{release:.4g} s, too few to align")
+    lag, errors = measure.align(decisions[skip:skip + count], pads[skip:], 12, count - 12)
+    return lag, errors, len(decisions), len(pads)
+
+
+def logic_figures(wave, plan, vdd, folder):
+    """The lane logic's checker on the transistor words: the deserialiser's bytes at each word clock
+    edge go back into the logic's receive path on its own time line (benches/lane_logic.py)."""
+    timeline = plan.timeline
+    end = plan.times["end"]
+    edges = measure.edge_times(wave["time"], wave["v(ck_word)"], vdd / 2, "rising", 0.0, end)
+    reads = edges + WORD_READ_DELAY
+    keep = reads < wave["time"][-1]
+    edges, reads = edges[keep], reads[keep]
+    levels = np.array([measure.digitise(measure.sample(wave["time"], wave[f"v(q{bit})"], reads), vdd)
+                       for bit in range(8)]).T
+    values = (levels.astype(int) << np.arange(8)).sum(axis=1)
+    words = Path(folder).resolve() / "deser_words.txt"
+    lane_logic.word_file(words, edges, values)
+    text = lane_logic.simulate(plan.logic_image, folder, "replay",
+                               [*plan.logic_arguments, f"+replay={words}", f"+zero_ps={timeline.zero_ps}"])
+    again = lane_logic.parse(text, zero_ps=timeline.zero_ps)
+    if not (np.array_equal(again.ck2, timeline.ck2) and np.array_equal(again.core, timeline.core)):
+        raise ValueError("logic replay: the logic's bytes and enables differ from the run that planned the lane")
+    replay = lane_logic.parse_replay(text, timeline.zero_ps)
+    lane, share, _ = lane_logic.matching_slip(replay, timeline.sent_words(), 0)
+    if not replay.locked_at_wake[lane]:
+        raise ValueError("logic replay: the checker had not locked on the first burst when the wake came, "
+                         "so it can't count what the wake does")
+    wake_ps = timeline.marks["wake_request"]
+    counts = replay.counts[lane]
+    if (counts[-1][1] if counts else 0) != replay.errors[lane]:
+        raise ValueError(f"logic replay: the error counter's last change ({counts[-1:]}) is not its final "
+                         f"{replay.errors[lane]}")
+    before = max([count for time, count in counts if time < wake_ps], default=0)
+    return {
+        "wake_flags": replay.errors[lane],
+        "wake_flags_before_wake": before,
+        "wake_flags_after_wake": replay.errors[lane] - before,
+        "logic_slip": lane,
+        "logic_words_matched_pct": 100 * share,
+        "logic_locked_at_end": replay.locked_at_end[lane],
+        "deser_words_replayed": len(edges),
+    }
 
 
 SUPPLIES = (("v(die_tx)", "i(vs_txd)"), ("v(die_tx)", "i(vs_txc)"), ("v(die_rx)", "i(vs_rxd)"), ("v(die_rx)", "i(vs_rxk)"),
@@ -734,6 +912,10 @@ FIRST_BIT_AGREEMENT_UI = 2
 # Bits that the run with the first burst judges after its wake at the least
 MIN_FIRST_SHARE = 40
 
+# Bits the wake judges at the least when the first burst carries the others, so that the wake has
+# 64 UI of settled decisions for its eye and its settled sampling instants
+MIN_WAKE_BITS = 96
+
 
 def run_plans(count, flight, bits, idle, settle, first_bits=None, refresh=0.0, coarse=Plan.coarse,
               refresh_hold=REFRESH_HOLD):
@@ -766,7 +948,8 @@ def one_run(job):
     os.environ["LANE_SIM_PRIORITY"] = str(slots.LANE_RUN)
     vdd = spice.vdd(corner)
     folder = Path(folder) / f"run{index}"
-    stream = Stream(0x7F, int(plan.times["end"] / UI) + 64, plan.shift)
+    logic = plan.timeline is not None
+    stream = LineStream(plan.timeline) if logic else Stream(0x7F, int(plan.times["end"] / UI) + 64, plan.shift)
     body = lane_deck(plan, channel, code_levels(**codes), vdd, stream, SAVED + SAVED_INSIDE, step)
     text = spice.deck(body, corner, wire=wire, title=f"lane {channel} {corner} run {index}")
     segments = plan.segments()
@@ -794,24 +977,52 @@ def one_run(job):
     figures["wall_s"] = time.time() - started
 
     record = {"bits": stream.bits}
+    # with the logic's line the bits are searched from a little ahead of the burst's first byte
+    def start(release):
+        return stream.start(release) - LINE_LEAD if logic else None
+
     wake, seen = burst_figures(wave, stream, vdd, t["release2"], t["wake"], t["end"], record=record,
-                               min_overlap=SHORT_BURST_OVERLAP if plan.first_bits else None, aperture=aperture)
+                               min_overlap=SHORT_BURST_OVERLAP if plan.first_bits else None, aperture=aperture,
+                               first_slot_bit=start(t["release2"]))
     figures.update(wake)
     if plan.first_bits:
         # A first burst too short for the word search is judged on its slicer decisions alone,
         # and then no word boundary is compared across the wake
+        first_record = {} if logic else None
         try:
             first, _ = burst_figures(wave, stream, vdd, t["release1"], t["enable1"], t["gate"],
-                                     min_overlap=SHORT_BURST_OVERLAP, word_span=FIRST_WORD_SPAN, words_stop=t["off"])
+                                     min_overlap=SHORT_BURST_OVERLAP, word_span=FIRST_WORD_SPAN, words_stop=t["off"],
+                                     first_slot_bit=start(t["release1"]), record=first_record)
         except ValueError as error:
             raise ValueError(f"run {index}: the first burst's word boundary can't be compared ({error})") from None
         figures["first_burst_errors"] = first["errors"]
         figures["first_burst_bits"] = first["bits"]
+        if logic:
+            # On the logic's time line the first burst is a wake from REFRESH that carries most of
+            # the judged bits, so both bursts count, and both give the eye and the model agreement.
+            figures["wake_errors"], figures["wake_bits"] = wake["errors"], wake["bits"]
+            figures["errors"] = wake["errors"] + first["errors"]
+            figures["bits"] = wake["bits"] + first["bits"]
+            figures["wake_eye_mv"] = wake["eye_mv"]
+            figures["eye_mv"] = min(wake["eye_mv"], first["eye_mv"])
+            for key in ("decided", "samples", "best_samples", "slicers"):
+                record[key] = np.concatenate([first_record[key], record[key]])
         figures["alignment_kept"] = int(first["word_phase"] == wake["word_phase"])
         figures["first_burst_eye_mv"] = first["eye_mv"]
         figures["first_burst_first_bit_ui"] = first["first_bit_ui"]
         for key, value in driver_figures(wave, (t["release1"] + 24 * UI, t["gate"]), spice.CORNERS[corner]["rscale"]).items():
             figures[f"first_{key}"] = value
+        if logic:
+            figures["undecided_bits_first"], figures["undecided_first_errors"], figures["first_decisions"], \
+                figures["first_sent_bits"] = undecided_bits(wave, vdd, t["release1"], t["gate"])
+    if logic:
+        figures["undecided_bits_wake"], figures["undecided_wake_errors"], _, _ = undecided_bits(
+            wave, vdd, t["release2"], t["end"] - 2.5e-9)
+        if plan.first_bits:
+            try:
+                figures.update(logic_figures(wave, plan, vdd, folder))
+            except BenchError as error:
+                raise ValueError(f"run {index}: {error}") from None
     for key, value in driver_figures(wave, (t["release2"] + 24 * UI, t["end"]), spice.CORNERS[corner]["rscale"]).items():
         figures[f"wake_{key}"] = value
     figures.update(supply_figures(wave, plan, vdd))
@@ -853,6 +1064,11 @@ def combine(results):
         figures[key] = max((run[key] for run in runs), key=abs)
     for slicer, name in ((0, "even"), (1, "odd")):
         figures[f"patterns_{name}"] = len(set().union(*(result[2][slicer] for result in results)))
+    if all("wake_flags" in run for run in runs):
+        figures["wake_flags"] = sum(run["wake_flags"] for run in runs)
+    for key in ("undecided_bits_first", "undecided_bits_wake"):
+        if all(key in run for run in runs):
+            figures[key] = max(run[key] for run in runs)
     return figures, runs
 
 
@@ -951,15 +1167,44 @@ def behavioural(args, folder):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def logic_run_plan(args, folder):
+    """The plan of the lane's one run, on the lane logic's own time line: PRBS7 with its flush words,
+    a first burst from REFRESH (none with --first-bits 0), the parked idle and the wake."""
+    if args.first_bits % 16:
+        raise ValueError(f"--first-bits {args.first_bits} is not a whole number of 16-bit words")
+    work = folder / "logic"
+    try:
+        image = lane_logic.build(work)
+        arguments = lane_logic.plan_arguments(args.first_bits // 16, args.idle, args.refresh, args.refresh_hold,
+                                              (JUDGE_FROM + args.bits + TAIL + 64) * UI + 20e-9)
+        timeline = lane_logic.parse(lane_logic.simulate(image, work, "plan", arguments), settle_s=args.settle)
+    except BenchError as error:
+        raise ValueError(f"lane logic: {error}") from None
+    # the first burst is judged from JUDGE_FROM after its enable to its gates' closing, so the wake
+    # carries only the rest of the bits, but never fewer than its own eye and word search need
+    spans = timeline.gate_spans()
+    first = (spans[0][1] - spans[0][0]) / UI - (JUDGE_FROM - RELEASE_UI) if len(spans) > 1 else 0
+    bits = max(args.bits - int(first), MIN_WAKE_BITS) if first else args.bits
+    plan = logic_plan(timeline, CHANNELS[args.channel]["flight"], bits, args.settle, args.idle, args.coarse,
+                      args.refresh, args.refresh_hold, str(image), arguments)
+    t = plan.times
+    print(f"logic time line: first burst {plan.first_bits} UI through the gates, parked idle "
+          f"{1e6 * plan.idle:.4f} us, wake release {1e12 * (t['release2'] - t['wake']):.0f} ps after enable", flush=True)
+    return plan
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--channel", choices=sorted(CHANNELS), default="long")
     parser.add_argument("--corner", default=spice.corner_name(), choices=sorted(spice.CORNERS))
-    parser.add_argument("--bits", type=int, default=254, help="bits judged after the wakes, over all runs")
-    parser.add_argument("--runs", type=int, default=1, help="lane runs side by side")
+    parser.add_argument("--bits", type=int, default=254,
+                        help="bits judged after the wakes, over all runs (the first burst's and the last wake's)")
+    parser.add_argument("--runs", type=int, default=1,
+                        help="lane runs side by side; one follows the lane logic's own time line, more the bench's own stream")
     parser.add_argument("--idle", type=float, default=1e-6, help="parked idle, seconds")
     parser.add_argument("--settle", type=float, default=Plan(0).settle, help="settling with the phases parked, seconds")
-    parser.add_argument("--first-bits", type=int, default=FIRST_BITS, help="first burst of the first run, UI")
+    parser.add_argument("--first-bits", type=int, default=FIRST_BITS,
+                        help="first burst request, UI of whole words (the logic adds its flush words)")
     parser.add_argument("--refresh", type=float, default=0.0, help="a refresh of this many seconds ends the idle")
     parser.add_argument("--refresh-hold", type=float, default=REFRESH_HOLD,
                         help="open-loop hold from the refresh's end to the wake, seconds; 0 wakes in the refresh's last cycle")
@@ -1003,8 +1248,9 @@ def main():
     aperture = 1e-12 * sweep["aperture_ps"]
     print("codes: " + ", ".join(f"{name} {value}" for name, value in codes.items()), flush=True)
     codes_s = time.time() - started
-    plans = run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits,
-                      args.refresh, args.coarse, args.refresh_hold)
+    plans = [logic_run_plan(args, folder)] if args.runs == 1 else \
+        run_plans(args.runs, CHANNELS[args.channel]["flight"], args.bits, args.idle, args.settle, args.first_bits,
+                  args.refresh, args.coarse, args.refresh_hold)
     jobs = [(index, plan, args.channel, corner, codes, str(folder), STEP, args.wire, args.reuse, aperture)
             for index, plan in enumerate(plans)]
     with ProcessPoolExecutor(len(jobs), mp_context=get_context("spawn")) as pool:

@@ -1,0 +1,168 @@
+"""Known-answer and bad-input tests of the lane bench's logic time line, replay and undecided bits."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lane  # noqa: E402
+import lane_logic  # noqa: E402
+import measure  # noqa: E402
+from logic import BenchError  # noqa: E402
+
+UI = lane.UI
+VDD = 0.7
+
+
+# PRBS7 patterns
+
+def test_prbs7_patterns_mark_the_prbs_and_only_it():
+    bits = measure.prbs7(254)
+    patterns = lane_logic.prbs7_patterns(bits)
+    assert (patterns[:14] == -1).all()
+    assert (patterns[14:] > 0).all()
+    assert len(set(patterns[14:141].tolist())) == 127
+
+    # an idle word in the middle leaves its bits and the seven after it outside the PRBS
+    idle = np.array([1, 1, 1, 1, 0, 0, 0, 0] * 2, np.int8)
+    mixed = np.concatenate([bits[:64], idle, bits[64:128]])
+    marked = lane_logic.prbs7_patterns(mixed)
+    assert (marked[64:64 + 16] == -1).all()
+    assert (marked[30:64] > 0).all()
+
+    # a wrong bit takes its own pattern and those of the bits that tap it
+    flipped = bits.copy()
+    flipped[100] ^= 1
+    assert (lane_logic.prbs7_patterns(flipped)[100:108] == -1).all()
+
+
+# time line files
+
+def timeline_text(gate_open=(40, 60), end=200):
+    """A small time line: ck2 every 500 ps, the gates open over two spans, the wake at 150 ns."""
+    lines = ["settled 1000"]
+    for time in range(2000, end * 1000, 500):
+        gate = any(start * 1000 <= time < stop * 1000 for start, stop in (gate_open, (152, end)))
+        lines.append(f"ck2 {time} {time // 500 % 256} {int(gate)}")
+    for time in range(2000, end * 1000, 1000):
+        tx = int(time < 61000 or time >= 150000)
+        lines.append(f"core {time} {tx} {int(39000 <= time < 62000 or time >= 150000)} {tx} 0 5 0 0 0")
+    lines += ["idle 62000", "wake_request 149000", f"end {end * 1000}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_places_zero_a_settle_before_the_first_opening():
+    timeline = lane_logic.parse(timeline_text(), settle_s=20e-9)
+    assert timeline.zero_ps == 40000 - 20000
+    assert timeline.gate_spans()[0] == pytest.approx((20e-9, 40e-9))
+    assert timeline.gate_spans()[1][1] is None
+    assert timeline.slot(0) == timeline.ck2[timeline.ck2[:, 0] == 0][0, 1]
+    with pytest.raises(ValueError):
+        timeline.slot(10 ** 6)
+
+
+def test_parse_refuses_garbled_and_short_files():
+    text = timeline_text()
+    with pytest.raises(BenchError):
+        lane_logic.parse(text.replace("ck2 2000", "ck2 2000 9"), settle_s=20e-9)
+    with pytest.raises(BenchError):
+        lane_logic.parse(text.replace("wake_request", "wake"), settle_s=20e-9)
+    with pytest.raises(BenchError):
+        lane_logic.parse(text, settle_s=None)
+    # a settle longer than the park in REFRESH
+    with pytest.raises(BenchError):
+        lane_logic.parse(text, settle_s=39.5e-9)
+
+
+def test_word_file_refuses_disorder_and_wide_bytes(tmp_path):
+    lane_logic.word_file(tmp_path / "words.txt", [1e-9, 1.5e-9], [3, 255])
+    assert (tmp_path / "words.txt").read_text() == "1000 3\n1500 255\n"
+    for times, values in (([1e-9, 1e-9], [1, 2]), ([1e-9, 2e-9], [1, 256]), ([], []), ([1e-9], [1, 2])):
+        with pytest.raises(BenchError):
+            lane_logic.word_file(tmp_path / "bad.txt", times, values)
+
+
+def replay_text(sent, slip_lane, lag=3):
+    """A replay where only slip_lane receives the sent words (lag words later); the others get noise."""
+    rng = np.random.default_rng(5)
+    lines = []
+    for lane_index in range(16):
+        for index in range(len(sent) - lag):
+            word = sent[index] if lane_index == slip_lane else int(rng.integers(0, 1 << 16))
+            lines.append(f"word {10000 + 1000 * (index + lag)} {lane_index} {word} 1")
+        lines.append(f"errors {lane_index} {lane_index} 1")
+        lines.append(f"locked_at_wake {lane_index} 1")
+    return "\n".join(lines) + "\n"
+
+
+def test_matching_slip_finds_the_lane_that_follows_the_sent_words():
+    sent = [int(word) for word in np.random.default_rng(2).integers(0, 1 << 16, 40)]
+    for slip in (2, 13):
+        replay = lane_logic.parse_replay(replay_text(sent, slip), zero_ps=0)
+        lane_index, share, _ = lane_logic.matching_slip(replay, sent, 0)
+        assert lane_index == slip and share == 1.0
+        assert replay.errors[slip] == slip
+
+
+def test_replay_refuses_garbled_and_missing_lanes():
+    sent = list(range(40))
+    text = replay_text(sent, 4)
+    with pytest.raises(BenchError):
+        lane_logic.parse_replay(text.replace("errors 7 7 1", "errors 7 x 1"), 0)
+    with pytest.raises(BenchError):
+        lane_logic.parse_replay(text.replace("locked_at_wake 9 1\n", ""), 0)
+    empty = lane_logic.parse_replay("".join(f"errors {n} 0 0\nlocked_at_wake {n} 0\n" for n in range(16)), 0)
+    with pytest.raises(BenchError):
+        lane_logic.matching_slip(empty, sent, 0)
+
+
+# undecided bits
+
+def steps(grid, changes, first):
+    """Levels that step at each (time, level) change with 4 ps edges."""
+    points, level = [(grid[0], first)], first
+    for moment, new in changes:
+        points += [(moment - 2e-12, level), (moment + 2e-12, new)]
+        level = new
+    points.append((grid[-1], level))
+    times, values = zip(*points)
+    return np.interp(grid, times, values)
+
+
+def burst_wave(lag, count=120, release=1e-9, delay=150e-12):
+    """Pads carrying count bits, one a forwarded clock edge, and slicer decisions that take the
+    sent bit lag places later, the last lag decisions reading the parked line (zero)."""
+    bits = measure.prbs7(count)
+    grid = release - 200e-12 + np.arange(int((count * UI + 2e-9) / 1e-12)) * 1e-12
+    edges = release + 30e-12 + np.arange(count) * UI
+    clock = steps(grid, [(edge, 0.1 if index % 2 else -0.1) for index, edge in enumerate(edges)], 0.1)
+    data = steps(grid, [(edge, 0.1 if bit else -0.1) for edge, bit in zip(edges, bits)], -0.1)
+    decided = [bits[index + lag] if index + lag < count else 0 for index in range(count)]
+    instants = edges + delay
+    wave = {"time": grid, "v(ckpadp)": clock / 2, "v(ckpadn)": -clock / 2, "v(padp)": data / 2, "v(padn)": -data / 2}
+    for slicer, (clock_name, out) in enumerate((("v(xrx.ck_e)", "v(xrx.ep)"), ("v(xrx.ck_o)", "v(xrx.op)"))):
+        rises = instants[slicer::2]
+        wave[clock_name] = steps(grid, [change for rise in rises for change in ((rise, VDD), (rise + UI, 0.0))], 0.0)
+        wave[out] = steps(grid, [(rise + 20e-12, VDD * bit) for rise, bit in zip(rises, decided[slicer::2])], 0.0)
+    return wave, release, edges[-1] - 0.3e-9
+
+
+@pytest.mark.parametrize("lag", [2, 5])
+def test_undecided_bits_is_the_lag_of_decisions_behind_the_pads(lag):
+    wave, release, stop = burst_wave(lag)
+    found, errors, decisions, sent = lane.undecided_bits(wave, VDD, release, stop)
+    assert found == lag
+    assert errors == 0
+    assert decisions == sent == 120
+
+
+def test_undecided_bits_refuses_a_burst_too_short():
+    wave, release, stop = burst_wave(3, count=40)
+    with pytest.raises(ValueError):
+        lane.undecided_bits(wave, VDD, release, stop)
+    with pytest.raises(KeyError):
+        lane.undecided_bits({name: values for name, values in burst_wave(3)[0].items() if name != "v(ckpadp)"},
+                            VDD, release, stop)
+
