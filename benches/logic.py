@@ -33,7 +33,7 @@ CASES = [
 
 SOURCES = [
     "sync2.sv", "reset_sync.sv", "prbs_gen.sv", "prbs_check.sv", "tx_gearbox.sv",
-    "rx_gearbox.sv", "async_fifo.sv", "bit_slip.sv", "lane.sv", "mode_sequencer.sv",
+    "rx_gearbox.sv", "async_fifo.sv", "bit_slip.sv", "rx_framer.sv", "lane.sv", "mode_sequencer.sv",
     "cal_engine.sv", "deskew_engine.sv", "lane_group.sv",
 ]
 

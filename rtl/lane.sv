@@ -1,12 +1,14 @@
-// One data lane: transmit word and gearbox, receive gearbox, FIFO, bit slip, checkers, error count
+// One data lane: transmit word and gearbox, receive gearbox, FIFO, bit slip, framer, checkers, error count
 //
-// The transmit word is chosen each core cycle from the idle word, the PRBS, the alignment word and
-// the port's payload, and the PRBS moves on only for words that go out through open clock gates,
-// so the far checker sees one unbroken sequence across bursts. On the receive side the even and
-// odd slicers are checked apart, because the engines judge each slicer's eye on its own.
+// The transmit word is chosen each core cycle from the idle word, the PRBS, the alignment word, the
+// port's payload and the trailer's MARK. The PRBS moves on only for PRBS and training words that go
+// out through open gates, and the framer takes every trailer out of the received words, so in IDLE,
+// ACTIVE and REFRESH the checkers see one unbroken sequence across bursts. The even and odd slicers
+// are checked apart, because the engines judge each slicer's eye on its own.
 module lane #(
   parameter logic [15:0] ALIGN_WORD = 16'h0f35,
-  parameter logic [15:0] IDLE_WORD = 16'h0f0f
+  parameter logic [15:0] IDLE_WORD = 16'h0f0f,
+  parameter logic [15:0] MARK_WORD = 16'hf0f0
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,6 +20,7 @@ module lane #(
   // transmit
   input  logic        send,           // this word goes out through open gates
   input  logic [1:0]  tx_select,      // 0 idle, 1 PRBS, 2 alignment word, 3 payload
+  input  logic        mark,           // the trailer's MARK in place of the selected word
   input  logic [1:0]  prbs_mode,
   input  logic [15:0] payload,
   output logic [15:0] tx_word,
@@ -28,13 +31,15 @@ module lane #(
   input  logic [3:0]  slip,
   input  logic        check_enable,   // register bit, PRBS payload expected
   input  logic        arm_window,     // group ACTIVE
-  input  logic        count_window,   // group IDLE, ACTIVE or REFRESH
+  input  logic        count_window,   // group IDLE, ACTIVE or REFRESH, checkers on framed words
   input  logic        disarm,         // group SETTLE
   input  logic        clear_errors,
   output logic        raw_valid,      // unslipped word, even slicer on even bits
   output logic [15:0] raw_word,
   output logic        rx_valid,
   output logic [15:0] rx_word,
+  output logic        framed_valid,   // slipped word with the trailers taken out
+  output logic [15:0] framed_word,
   output logic        flag_valid,
   output logic [7:0]  even_flags,
   output logic [7:0]  odd_flags,
@@ -48,7 +53,7 @@ module lane #(
 
   prbs_gen u_gen (
     .clk(clk), .rst_n(rst_n), .mode(prbs_mode),
-    .advance(send && tx_select == 2'd1), .word(prbs_word));
+    .advance(send && tx_select == 2'd1 && !mark), .word(prbs_word));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -56,12 +61,15 @@ module lane #(
       word_toggle <= 1'b0;
     end else begin
       word_toggle <= !word_toggle;
-      case (tx_select)
-        2'd1:    tx_word <= prbs_word;
-        2'd2:    tx_word <= ALIGN_WORD;
-        2'd3:    tx_word <= payload;
-        default: tx_word <= IDLE_WORD;
-      endcase
+      if (mark)
+        tx_word <= MARK_WORD;
+      else
+        case (tx_select)
+          2'd1:    tx_word <= prbs_word;
+          2'd2:    tx_word <= ALIGN_WORD;
+          2'd3:    tx_word <= payload;
+          default: tx_word <= IDLE_WORD;
+        endcase
     end
 
   tx_gearbox u_tx_gearbox (
@@ -88,26 +96,39 @@ module lane #(
     .clk(clk), .rst_n(rst_n), .slip(slip), .in_valid(raw_valid), .in_word(raw_word),
     .out_valid(rx_valid), .out_word(rx_word));
 
+  rx_framer #(.MARK_WORD(MARK_WORD)) u_framer (
+    .clk(clk), .rst_n(rst_n), .in_valid(rx_valid), .in_word(rx_word),
+    .out_valid(framed_valid), .out_word(framed_word));
+
   // checkers
-  logic [7:0] even_bits, odd_bits;
+  // Slipped bit k is raw bit k + slip, so on framed words the even slicer's bits sit where
+  // k + slip is even.
+  logic        check_valid;
+  logic [15:0] check_word;
+  logic        odd_start;
+  logic [7:0]  even_bits, odd_bits;
+
+  assign check_valid = count_window ? framed_valid : raw_valid;
+  assign check_word  = count_window ? framed_word : raw_word;
+  assign odd_start   = count_window && slip[0];
 
   always_comb
     for (int i = 0; i < 8; i++) begin
-      even_bits[i] = raw_word[2*i];
-      odd_bits[i]  = raw_word[2*i+1];
+      even_bits[i] = odd_start ? check_word[2*i+1] : check_word[2*i];
+      odd_bits[i]  = odd_start ? check_word[2*i] : check_word[2*i+1];
     end
 
   prbs_check u_check_even (
-    .clk(clk), .rst_n(rst_n), .mode(prbs_mode), .valid(raw_valid), .bits(even_bits),
+    .clk(clk), .rst_n(rst_n), .mode(prbs_mode), .valid(check_valid), .bits(even_bits),
     .flag_valid(flag_valid), .flags(even_flags));
 
   prbs_check u_check_odd (
-    .clk(clk), .rst_n(rst_n), .mode(prbs_mode), .valid(raw_valid), .bits(odd_bits),
+    .clk(clk), .rst_n(rst_n), .mode(prbs_mode), .valid(check_valid), .bits(odd_bits),
     .flag_valid(), .flags(odd_flags));
 
   // saturating error count
   // Counting starts once four words in a row pass the checkers in ACTIVE, because the words that
-  // lead the first burst (idle, training and flushed words) are not one PRBS. Once armed the count
+  // lead the first burst (training words and the switch from raw to framed words) are not one PRBS. Once armed the count
   // stays armed through idles and bursts, so a bit lost at a wake shows as flags in the next burst.
   // A new SETTLE or a change of PRBS order disarms it, and flags are counted only in IDLE, ACTIVE
   // and REFRESH, so the idle, calibration and training words of a restart are never counted. A lane

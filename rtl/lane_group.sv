@@ -43,7 +43,9 @@ module lane_group (
 );
   `include "lane_causes.svh"
 
+  // The MARK is the idle word inverted, so that no few bit errors turn a trailer's idle word into one.
   localparam logic [15:0] ALIGN_WORD = 16'h0f35;
+  localparam logic [15:0] MARK_WORD = 16'hf0f0;
   localparam logic [2:0]  M_SETTLE = 3'd1, M_CAL = 3'd2, M_TRAIN = 3'd3, M_IDLE = 3'd4, M_ACTIVE = 3'd5,
                           M_REFRESH = 3'd6;
 
@@ -104,7 +106,7 @@ module lane_group (
 
   // sequencer
   logic        tx_on, clock_tx_on, rx_on, clock_rx_on, gate_open, loop_closed, settle_bias, sequencer_valid;
-  logic        flushing;
+  logic        trailer, mark;
   logic        settle_start, cal_start, train_start, cal_done, train_done;
   logic [19:0] hold_count;
 
@@ -115,7 +117,8 @@ module lane_group (
     .wake_limit(wake_limit), .cal_done(cal_done), .train_done(train_done),
     .mode(mode), .tx_on(tx_on), .clock_tx_on(clock_tx_on), .rx_on(rx_on),
     .clock_rx_on(clock_rx_on), .gate_open(gate_open),
-    .loop_closed(loop_closed), .fast_settle(settle_bias), .data_valid(sequencer_valid), .flushing(flushing),
+    .loop_closed(loop_closed), .fast_settle(settle_bias), .data_valid(sequencer_valid), .trailer(trailer),
+    .mark(mark),
     .settle_start(settle_start), .cal_start(cal_start), .train_start(train_start), .hold_count(hold_count));
 
   // per-lane state
@@ -140,9 +143,10 @@ module lane_group (
   logic [4:0]  duty_code;
   logic [3:0]  slip_code, train_result_cause, dcc_code;
 
-  logic [15:0] raw_valid, lane_rx_valid, flag_valid, overflow, locked;
+  logic [15:0] raw_valid, lane_rx_valid, framed_valid, flag_valid, overflow, locked;
   logic [15:0] raw_word [16];
   logic [15:0] rx_word [16];
+  logic [15:0] framed_word [16];
   logic [7:0]  even_flags [16];
   logic [7:0]  odd_flags [16];
   logic [15:0] error_count [16];
@@ -216,20 +220,24 @@ module lane_group (
 
   // lanes
   // Training always runs on PRBS7, whose checker trusts a word one word after a code change.
+  // Trailer and park words are idle words (the MARK is put in by the lane), so the word that
+  // straddles a park is idle on both sides of it.
   logic [1:0] tx_select [16];
   logic [1:0] lane_prbs_mode;
+  logic       data_word;
   assign lane_prbs_mode = mode == M_TRAIN ? 2'd0 : prbs_mode;
+  assign data_word      = gate_open && !trailer;
 
   always_comb
     for (int i = 0; i < 16; i++)
-      if (mode == M_TRAIN)
+      if (mode == M_TRAIN && data_word)
         tx_select[i] = (align_request && train_lane == 4'(i)) ? 2'd2 : 2'd1;
-      else if (mode == M_ACTIVE)
-        tx_select[i] = prbs_payload ? 2'd1 : (flushing ? 2'd0 : 2'd3);
+      else if (mode == M_ACTIVE && data_word)
+        tx_select[i] = prbs_payload ? 2'd1 : 2'd3;
       else
         tx_select[i] = 2'd0;
 
-  assign tx_accept = gate_open && mode == M_ACTIVE && !flushing && !prbs_payload;
+  assign tx_accept = data_word && mode == M_ACTIVE && !prbs_payload;
 
   logic count_window;
   assign count_window = mode == M_IDLE || mode == M_ACTIVE || mode == M_REFRESH;
@@ -237,21 +245,22 @@ module lane_group (
   for (genvar i = 0; i < 16; i++) begin : g_lane
     reset_sync u_word_reset (.clk(ck_word[i]), .rst_n_in(rst_n), .rst_n(word_rst_n[i]));
 
-    lane #(.ALIGN_WORD(ALIGN_WORD)) u_lane (
+    lane #(.ALIGN_WORD(ALIGN_WORD), .MARK_WORD(MARK_WORD)) u_lane (
       .clk(clk), .rst_n(core_rst_n), .ck2(ck2), .ck2_rst_n(ck2_rst_n),
       .ck_word(ck_word[i]), .ck_word_rst_n(word_rst_n[i]),
-      .send(gate_open), .tx_select(tx_select[i]), .prbs_mode(lane_prbs_mode),
+      .send(gate_open), .tx_select(tx_select[i]), .mark(mark), .prbs_mode(lane_prbs_mode),
       .payload(tx_payload[16*i +: 16]), .tx_word(tx_word[i]), .tx_byte(tx_byte[8*i +: 8]),
       .rx_byte(rx_byte[8*i +: 8]), .slip(slip[i]), .check_enable(check_enable),
       .arm_window(mode == M_ACTIVE), .count_window(count_window), .disarm(mode == M_SETTLE),
       .clear_errors(clear_errors),
       .raw_valid(raw_valid[i]), .raw_word(raw_word[i]),
       .rx_valid(lane_rx_valid[i]), .rx_word(rx_word[i]),
+      .framed_valid(framed_valid[i]), .framed_word(framed_word[i]),
       .flag_valid(flag_valid[i]), .even_flags(even_flags[i]), .odd_flags(odd_flags[i]),
       .error_count(error_count[i]), .armed(locked[i]), .overflow(overflow[i]));
 
-    assign rx_payload[16*i +: 16] = rx_word[i];
-    assign rx_valid[i]            = lane_rx_valid[i];
+    assign rx_payload[16*i +: 16] = framed_word[i];
+    assign rx_valid[i]            = framed_valid[i];
     assign te[7*i +: 7]           = even_trim[i];
     assign to[7*i +: 7]           = odd_trim[i];
     assign sk[6*i +: 6]           = skew[i];
@@ -286,7 +295,8 @@ module lane_group (
 
   // The gate flop samples the core-domain request on every ck2 edge. The request moves on a core
   // edge, which is also a ck2 edge, so the flop sees it half a core cycle later, on the ck2 edge
-  // between core edges where the low byte of a word is launched.
+  // between core edges where the high byte of the word before is launched. A park therefore begins
+  // after the low byte of the last word sent.
   always_ff @(posedge ck2 or negedge ck2_rst_n)
     if (!ck2_rst_n)
       gate_en <= 1'b0;

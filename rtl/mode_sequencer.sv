@@ -4,8 +4,10 @@
 // refresh and wake together. A wake turns drivers, receivers and the gate request on in one cycle,
 // and the ck2 gate flop in lane_group opens the gates 8 UI later. The hold timer is cleared only
 // once the loop has stayed closed for refresh_limit cycles, so short bursts can't hold REFRESH off.
-// Every way into IDLE runs in reverse: two flush words with the gates open, the gates parked for
-// one cycle, then drivers and receivers off.
+// Every park from open gates starts with a trailer of TRAILER_WORDS words with the gates open (a
+// MARK, then idle words), which the receive framers drop, and keeps the gates closed for at least
+// PARK_MIN cycles. Only then does the group go to IDLE, or reopen the gates at once when a burst
+// request came back during the trailer or the park.
 module mode_sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -29,7 +31,8 @@ module mode_sequencer (
   output logic        loop_closed,    // cm_loop sensing, filter connected
   output logic        fast_settle,    // cm_loop fast-settle bias
   output logic        data_valid,
-  output logic        flushing,       // words after the burst, gates still open
+  output logic        trailer,        // this cycle's word is a trailer word, gates open
+  output logic        mark,           // this cycle's word is the trailer's MARK
   output logic        settle_start,
   output logic        cal_start,
   output logic        train_start,
@@ -38,16 +41,17 @@ module mode_sequencer (
   localparam logic [2:0] OFF = 3'd0, SETTLE = 3'd1, CAL = 3'd2, TRAIN = 3'd3,
                          IDLE = 3'd4, ACTIVE = 3'd5, REFRESH = 3'd6;
 
-  localparam logic [1:0] FLUSH_WORDS = 2'd2;
+  localparam int TRAILER_WORDS = 4, PARK_MIN = 4;
 
   logic [19:0] mode_count;        // cycles in this mode, saturating
   logic [20:0] mode_cycles;       // this cycle included
   logic [19:0] closed_count;      // cycles the loop has stayed closed, saturating
-  logic        stopping;          // on the way to IDLE
-  logic [1:0]  stop_count;
+  logic        closing;           // trailer or park under way
+  logic [2:0]  close_count;       // cycles since the trailer began
   logic        settled;
   logic [2:0]  next_mode;
-  logic        next_stopping;
+  logic        next_closing;
+  logic [2:0]  next_close_count;
   logic        to_idle;
   logic        receiving;
 
@@ -93,13 +97,18 @@ module mode_sequencer (
         default: next_mode = OFF;
       endcase
 
-    // the way into IDLE; a new request in ACTIVE takes the lane back before the drivers go off
-    next_stopping = 1'b0;
-    if (run && (stopping || to_idle) && !(mode == ACTIVE && burst)) begin
-      next_stopping = 1'b1;
-      if (stopping && stop_count == FLUSH_WORDS + 2'd1) begin
-        next_mode     = IDLE;
-        next_stopping = 1'b0;
+    // trailer and park
+    // Once begun they always run to the end, so the receive framers see every trailer followed by
+    // a gap. A request that came back by the last park cycle reopens the gates without IDLE.
+    next_closing     = 1'b0;
+    next_close_count = '0;
+    if (run && (closing || to_idle)) begin
+      next_mode        = mode;
+      next_closing     = 1'b1;
+      next_close_count = closing ? close_count + 1'b1 : '0;
+      if (closing && close_count == 3'(TRAILER_WORDS + PARK_MIN - 1)) begin
+        next_closing = 1'b0;
+        next_mode    = mode == ACTIVE && burst ? ACTIVE : IDLE;
       end
     end
   end
@@ -108,15 +117,15 @@ module mode_sequencer (
     if (!rst_n) begin
       mode        <= OFF;
       mode_count  <= '0;
-      stopping    <= 1'b0;
-      stop_count  <= '0;
+      closing     <= 1'b0;
+      close_count <= '0;
       settle_start <= 1'b0;
       cal_start   <= 1'b0;
       train_start <= 1'b0;
     end else begin
       mode        <= next_mode;
-      stopping    <= next_stopping;
-      stop_count  <= next_stopping && stopping ? stop_count + 1'b1 : '0;
+      closing     <= next_closing;
+      close_count <= next_close_count;
       mode_count  <= (next_mode != mode) ? '0 : (mode_count == 20'hfffff ? mode_count : mode_count + 1'b1);
       settle_start <= next_mode == SETTLE && mode != SETTLE;
       cal_start   <= next_mode == CAL && mode != CAL;
@@ -137,7 +146,8 @@ module mode_sequencer (
       gate_open   <= 1'b0;
       loop_closed <= 1'b0;
       fast_settle <= 1'b0;
-      flushing    <= 1'b0;
+      trailer     <= 1'b0;
+      mark        <= 1'b0;
     end else begin
       tx_on       <= next_mode == SETTLE || next_mode == TRAIN || next_mode == ACTIVE || next_mode == REFRESH;
       clock_tx_on <= next_mode != OFF && next_mode != IDLE;
@@ -145,8 +155,9 @@ module mode_sequencer (
       clock_rx_on <= receiving;
       gate_open   <= (next_mode == SETTLE || next_mode == CAL || next_mode == TRAIN
                       || next_mode == ACTIVE)
-                     && !(next_stopping && stopping && stop_count >= FLUSH_WORDS - 2'd1);
-      flushing    <= next_stopping;
+                     && !(next_closing && next_close_count >= 3'(TRAILER_WORDS));
+      trailer     <= next_closing && next_close_count < 3'(TRAILER_WORDS);
+      mark        <= next_closing && next_close_count == '0;
       loop_closed <= next_mode == SETTLE || next_mode == TRAIN || next_mode == ACTIVE || next_mode == REFRESH;
       fast_settle <= next_mode == SETTLE || next_mode == REFRESH;
     end
@@ -173,5 +184,5 @@ module mode_sequencer (
     if (!rst_n)
       data_valid <= 1'b0;
     else
-      data_valid <= mode == ACTIVE && !next_stopping && mode_cycles >= {1'b0, wake_limit};
+      data_valid <= mode == ACTIVE && !next_closing && mode_cycles >= {1'b0, wake_limit};
 endmodule
