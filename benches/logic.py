@@ -29,6 +29,7 @@ CASES = [
     "case_normal", "case_saturated", "case_unsettled", "case_disabled",
     "case_refresh_wake", "case_short_bursts", "case_shared_dcc",
     "case_long_burst", "case_restart_errors", "case_restart_training",
+    "case_bursts_across_parks",
 ]
 
 SOURCES = [

@@ -1,4 +1,4 @@
-"""Lane plant for the logic bench: slicer offsets, deskew delays and duty errors per lane."""
+"""Lane plant for the logic bench: slicer offsets, deskew delays, duty errors and park figures per lane."""
 
 import math
 
@@ -21,7 +21,6 @@ CORNERS = {
         "group_duty_sigma_ps": 4.2,
         "dcl_step_ps": (18.1 + 17.6) / 31,
         "lane_duty_sigma_ps": 5.0,
-        "max_bit_delay": 15,
     },
     "ss": {
         "trim_range_mv": 123.0,
@@ -35,7 +34,6 @@ CORNERS = {
         "group_duty_sigma_ps": 4.2,
         "dcl_step_ps": (29.6 + 26.2) / 31,
         "lane_duty_sigma_ps": 7.0,
-        "max_bit_delay": 15,
     },
     "ff": {
         "trim_range_mv": 163.0,
@@ -49,13 +47,21 @@ CORNERS = {
         "group_duty_sigma_ps": 4.2,
         "dcl_step_ps": (11.4 + 11.0) / 31,
         "lane_duty_sigma_ps": 4.0,
-        "max_bit_delay": 15,
     },
 }
 
 LANES = 16
 
-# keys of a figures dict for LanePlant.from_figures ("bit_delay" is optional)
+# Park figures of each lane. The receive clock path lags the data by 2.5 to 5.3 UI, and the logic
+# must take any lag from 0 to 8 bits. The tree holds 6 bits through a park, or 4 when the gate flop
+# releases ck8 one period late, and the deserialiser's bytes start 0, 2, 4 or 6 decisions into a
+# ck2 cycle.
+LOOKAHEAD_MAX = 8
+HELD_BITS = (4, 6)
+BYTE_PHASES = (0, 2, 4, 6)
+PARK_KEYS = ("lookahead", "held_bits", "byte_phase", "park_loss")
+
+# keys of a figures dict for LanePlant.from_figures (the PARK_KEYS are optional)
 FIGURE_KEYS = ("corner", "ui_ps", "trim_range_mv", "slicer_noise_mv", "jitter_ps", "eye_half_width_ps",
                "dcc_step_ps", "dcl_step_ps", "lanes")
 LANE_KEYS = ("offset_even_mv", "offset_odd_mv", "skew_codes", "skew_ps", "spacing_ps")
@@ -165,7 +171,10 @@ class LanePlant:
         self.skew_ps = rng.uniform(0.0, p["ui_ps"], LANES)
         self.lane_duty_ps = rng.normal(0.0, p["lane_duty_sigma_ps"], LANES)
         self.group_duty_ps = float(rng.normal(0.0, p["group_duty_sigma_ps"]))
-        self.bit_delay = rng.integers(0, p["max_bit_delay"] + 1, LANES)
+        self.lookahead = rng.integers(0, LOOKAHEAD_MAX + 1, LANES)
+        self.held_bits = np.full(LANES, HELD_BITS[-1])
+        self.byte_phase = rng.choice(BYTE_PHASES, LANES)
+        self.park_loss = rng.random(LANES) < 0.5
         self.random_decisions = np.zeros(LANES, bool)
         self.no_eye = np.zeros(LANES, bool)
 
@@ -200,14 +209,32 @@ class LanePlant:
         plant.skew_tables = [skew_table(n, e) for n, e in enumerate(lanes)]
         plant.threshold_tables = [threshold_table(n, e) for n, e in enumerate(lanes)]
 
-        delays = figures.get("bit_delay", [0] * LANES)
-        if not isinstance(delays, list) or len(delays) != LANES or \
-                any(isinstance(d, bool) or not isinstance(d, int) or not 0 <= d <= 15 for d in delays):
-            raise ValueError(f"bit_delay must be {LANES} integers from 0 to 15")
-        plant.bit_delay = np.array(delays, int)
+        park = {key: figures.get(key, [default] * LANES) for key, default in
+                zip(PARK_KEYS, (0, HELD_BITS[-1], BYTE_PHASES[0], False))}
+        allowed = (range(LOOKAHEAD_MAX + 1), HELD_BITS, BYTE_PHASES, (False, True))
+        for (key, values), choices in zip(park.items(), allowed):
+            kind = bool if key == "park_loss" else int
+            if not isinstance(values, list) or len(values) != LANES or \
+                    any(type(v) is not kind or v not in choices for v in values):
+                raise ValueError(f"{key} must be {LANES} values from {list(choices)}")
+        plant.set_park(**park)
         plant.random_decisions = np.zeros(LANES, bool)
         plant.no_eye = np.zeros(LANES, bool)
         return plant
+
+    def set_park(self, lookahead, held_bits, byte_phase, park_loss):
+        """Park figures of every lane, one value a lane in each list."""
+        self.lookahead = np.array(lookahead, int)
+        self.held_bits = np.array(held_bits, int)
+        self.byte_phase = np.array(byte_phase, int)
+        self.park_loss = np.array(park_loss, bool)
+
+    def park_vectors(self):
+        """The harness's lookahead, held_bits, byte_phase and park_loss vectors."""
+        def pack(values, width):
+            return sum(int(v) << (width * lane) for lane, v in enumerate(values))
+        return {"lookahead": pack(self.lookahead, 4), "held_bits": pack(self.held_bits, 4),
+                "byte_phase": pack(self.byte_phase, 3), "park_loss": pack(self.park_loss, 1)}
 
     # calibration
     def residual_mv(self, lane, even_code, odd_code):

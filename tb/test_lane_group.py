@@ -138,7 +138,8 @@ async def wait_lane_pass(dut, lane, record, name):
 async def run_plant(dut, plant, seed=1):
     """Close the loops: probabilities follow the codes, and bits are drawn every core cycle in
     which the clock receiver is on."""
-    dut.bit_delay.value = sum(int(d) << (5 * lane) for lane, d in enumerate(plant.bit_delay))
+    for name, value in plant.park_vectors().items():
+        getattr(dut, name).value = value
     rng = np.random.default_rng(seed)
     p_one = np.zeros((LANES, 16))
     p_error = np.zeros((LANES, 16))
@@ -166,10 +167,10 @@ async def run_plant(dut, plant, seed=1):
 
 
 class WordMonitor:
-    """Words sent through open gates and words received, per lane, while running.
+    """Data words sent through open gates and words received, per lane, while running.
 
-    The first LEAD words received come out of the pipeline from before the monitor started, so
-    the comparisons begin after them.
+    Trailer and park words are not data and never reach rx_payload. The first LEAD words received
+    may come out of the pipeline from before the monitor started, so the comparisons begin after them.
     """
 
     LEAD = 8
@@ -186,7 +187,7 @@ class WordMonitor:
         while self.running:
             await RisingEdge(dut.clk)
             await ReadOnly()
-            if u(dut.send_now):
+            if u(dut.send_now) and u(dut.send_data):
                 words = u(dut.tx_words)
                 for lane in range(LANES):
                     self.sent[lane].append((words >> (16 * lane)) & 0xFFFF)
@@ -493,13 +494,22 @@ async def case_disabled(dut):
     record.finish()
 
 
+# Park figures (lookahead, held bits, byte phase) whose word boundary lies at slip 0, so that the
+# framers find the trailers without training: the lookahead less the held bits equals the
+# decisions left in the deserialiser's chain, (8 - phase) mod 8.
+SLIP_ZERO_PARKS = ((6, 6, 0), (4, 4, 0), (8, 6, 6), (6, 4, 6), (8, 4, 4))
+
+
 def centred_plant(seed):
-    """A plant whose default codes already sample at the eye centres, for sequencer cases."""
+    """A plant whose default codes already sample at the eye centres and find the word boundary
+    at slip 0, for sequencer cases."""
     plant = LanePlant(CORNER, seed=seed)
     step = plant.p["skew_step_ps"]
     plant.skew_ps[:] = -32 * step
     plant.lane_duty_ps[:] = 0.0
     plant.group_duty_ps = 0.5 * plant.p["dcc_step_ps"]
+    lookahead, held, phase = zip(*(SLIP_ZERO_PARKS[lane % len(SLIP_ZERO_PARKS)] for lane in range(LANES)))
+    plant.set_park(lookahead, held, phase, plant.park_loss)
     return plant
 
 
@@ -787,4 +797,209 @@ async def case_restart_training(dut):
     record.check("no_other_cause", not caused, f"(lane, cause): {caused}")
     check_trained(record, plant, lanes, dcc, skip=(10,))
     check_clock_receiver(record, dut, (OFF, CAL, TRAIN, IDLE))
+    record.finish()
+
+
+# Park figures of case_bursts_across_parks (lookahead, held bits, byte phase, loss), covering every
+# lookahead from 0 to 8, both held counts, every byte phase and the loss on and off. Lane 0 has the
+# earliest junk after a park (lookahead 0, six held bits) and lane 1 the latest (lookahead 8, four
+# held bits), both with the loss and lane 0 with six decisions in the deserialiser's chain.
+PARK_TABLE = (
+    (0, 6, 2, True), (8, 4, 4, True), (1, 6, 0, False), (2, 4, 6, True),
+    (3, 6, 4, False), (4, 4, 2, True), (5, 6, 6, False), (6, 4, 0, True),
+    (7, 6, 2, False), (8, 6, 0, True), (0, 4, 4, False), (3, 4, 2, True),
+    (5, 4, 6, True), (6, 6, 6, True), (2, 6, 0, False), (7, 4, 4, False),
+)
+MARK_WORD, IDLE_WORD, ALIGN_WORD = 0xF0F0, 0x0F0F, 0x0F35
+TRAILER = [MARK_WORD, IDLE_WORD, IDLE_WORD, IDLE_WORD]
+PARK_MIN = 4
+# cycles from the fall of a request to the last park cycle, in which a request reopens the gates
+PARK_END = 8
+
+
+def park_plan(seed, bursts=60):
+    """Bursts of 1 to 40 words, each with what follows it: ("back", k) raises the request again k
+    cycles after it fell (1 to 4 in the trailer, 5 to 8 in the park), ("idle", n) raises it n cycles
+    after the group reaches IDLE."""
+    rng = np.random.default_rng(seed)
+    rests = [("back", k) for k in range(1, PARK_END + 1)] + [("idle", n) for n in (0, 1, 3, 12, 30, 150, 500)]
+    plan = []
+    while len(plan) < bursts:
+        for rest in rng.permutation(len(rests)):
+            plan.append((int(rng.integers(1, 41)), rests[rest]))
+    plan[0] = (1, plan[0][1])
+    plan[1] = (40, plan[1][1])
+    return plan[:bursts]
+
+
+async def run_plan(dut, plan):
+    """Drive the burst request through plan, starting from IDLE and ending in IDLE."""
+    await request(dut, 1)
+    hold = plan[0][0]
+    for index, (_, (kind, cycles)) in enumerate(plan):
+        await ClockCycles(dut.clk, hold)
+        await request(dut, 0)
+        if index + 1 == len(plan):
+            break
+        words = plan[index + 1][0]
+        if kind == "back":
+            # a request seen in the last park cycle gives its first data word one cycle later
+            await ClockCycles(dut.clk, cycles)
+            hold = PARK_END + words - cycles
+        else:
+            await wait_mode(dut, IDLE, 50)
+            await ClockCycles(dut.clk, cycles)
+            hold = words
+        await request(dut, 1)
+    await wait_mode(dut, IDLE, 50)
+    await ClockCycles(dut.clk, 20)
+
+
+class ParkMonitor(WordMonitor):
+    """WordMonitor with lane 0's parks: the words of each trailer, each park's length, whether a
+    park went through IDLE, and whether the first word after each release is a data word."""
+
+    def __init__(self, dut):
+        super().__init__(dut)
+        self.trailers = []
+        self.parks = []
+        self.short_parks = 0
+        self.late_releases = 0
+        self.releases = 0
+        self.burst_ends = []
+
+    async def run(self):
+        dut = self.dut
+        self.running = True
+        sending, closed, left_active, trailer = False, 0, False, []
+        while self.running:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            now = bool(u(dut.send_now))
+            if now and not sending:
+                self.releases += 1
+                self.late_releases += not u(dut.send_data)
+                if self.releases > 1:
+                    self.parks.append(closed)
+                    self.short_parks += not left_active
+            if now and not u(dut.send_data):
+                trailer.append(u(dut.tx_words) & 0xFFFF)
+            if not now and sending:
+                self.burst_ends.append(len(self.sent[0]))
+                self.trailers.append(trailer)
+                trailer, closed, left_active = [], 0, False
+            if not now:
+                closed += 1
+                left_active |= mode_of(dut) != ACTIVE
+            sending = now
+            if now and u(dut.send_data):
+                words = u(dut.tx_words)
+                for lane in range(LANES):
+                    self.sent[lane].append((words >> (16 * lane)) & 0xFFFF)
+            valid = u(dut.rx_valid)
+            if valid:
+                payload = u(dut.rx_payload)
+                for lane in range(LANES):
+                    if valid >> lane & 1:
+                        self.received[lane].append((payload >> (16 * lane)) & 0xFFFF)
+
+
+def check_parks(record, monitor, plan, prefix):
+    """Every trailer a MARK and three idle words, every park PARK_MIN cycles at least, each request
+    back in a trailer or park reopening the gates without IDLE, and data first after every release."""
+    wrong = [(n, [f"{w:04x}" for w in t]) for n, t in enumerate(monitor.trailers) if t != TRAILER]
+    record.check(f"{prefix}trailers", monitor.trailers and not wrong,
+                 f"{len(monitor.trailers)} trailers, wrong ones: {wrong[:4]}")
+    record.check(f"{prefix}park_minimum", monitor.parks and min(monitor.parks) >= PARK_MIN,
+                 f"{len(monitor.parks)} parks of {min(monitor.parks, default=0)} to "
+                 f"{max(monitor.parks, default=0)} cycles")
+    backs = sum(kind == "back" for _, (kind, _) in plan[:-1])
+    record.check(f"{prefix}reopened_without_idle", monitor.short_parks == backs,
+                 f"{monitor.short_parks} parks stayed in ACTIVE against {backs} requests back in a "
+                 "trailer or park")
+    record.check(f"{prefix}data_first_after_release", monitor.releases == len(plan) and not monitor.late_releases,
+                 f"{monitor.late_releases} of {monitor.releases} releases began with a word that is not data "
+                 f"({len(plan)} bursts)")
+
+
+def check_words(record, name, sent, received):
+    """Each lane's received words are exactly its sent words, in order."""
+    wrong = []
+    for lane in range(LANES):
+        if received[lane] != sent[lane]:
+            first = next((n for n, (a, b) in enumerate(zip(sent[lane], received[lane])) if a != b),
+                         min(len(sent[lane]), len(received[lane])))
+            wrong.append((lane, len(sent[lane]), len(received[lane]), first))
+    count = sum(len(words) for words in sent)
+    record.check(name, count and not wrong,
+                 f"{count} words; lanes otherwise (lane, sent, received, first difference): {wrong}")
+
+
+async def offer_payload(dut, words, accepted, running):
+    """Offer each lane's words in turn; a word goes in each cycle where tx_accept is high."""
+    index = 0
+    while running():
+        await FallingEdge(dut.clk)
+        dut.tx_payload.value = sum(int(words[lane, index]) << (16 * lane) for lane in range(LANES))
+        if u(dut.tx_accept):
+            for lane in range(LANES):
+                accepted[lane].append(int(words[lane, index]))
+            index += 1
+
+
+@cocotb.test()
+async def case_bursts_across_parks(dut):
+    """PRBS7 bursts, then payload bursts, of 1 to 40 words across parks of many lengths, with
+    requests back in the trailer and in the park, on lanes whose park figures cover every lookahead,
+    held count, byte phase and the loss."""
+    plant = LanePlant(CORNER, seed=1111)
+    plant.set_park(*zip(*PARK_TABLE))
+    record = await start_case(dut, "case_bursts_across_parks", plant)
+    _, dcc, lanes = await train(dut, record)
+    check_trained(record, plant, lanes, dcc)
+    await reg_write(dut, HOLD_LIMIT, 400)
+    await reg_write(dut, REFRESH_LIMIT, 60)
+
+    # PRBS7 with the error counters armed
+    await reg_write(dut, COMMAND, 1)
+    await reg_write(dut, CONTROL, TRAINING | PRBS_PAYLOAD | CHECK_ENABLE)
+    plan = park_plan(11)
+    monitor = ParkMonitor(dut)
+    cocotb.start_soon(monitor.run())
+    await run_plan(dut, plan)
+    monitor.running = False
+    lanes = await read_lanes(dut)
+    check_checkers(record, lanes, "prbs_")
+    check_words(record, "prbs_words_in_order", monitor.sent, monitor.received)
+    check_parks(record, monitor, plan, "prbs_")
+
+    # payload with MARK, idle and alignment words among it, the flag count off
+    await reg_write(dut, CONTROL, TRAINING)
+    plan = park_plan(12)
+    rng = np.random.default_rng(13)
+    words = rng.integers(0, 1 << 16, (LANES, 4000))
+    kinds = rng.random((LANES, 4000))
+    words[kinds < 0.35] = MARK_WORD
+    words[(kinds >= 0.35) & (kinds < 0.45)] = IDLE_WORD
+    words[(kinds >= 0.45) & (kinds < 0.5)] = ALIGN_WORD
+    accepted = [[] for _ in range(LANES)]
+    monitor = ParkMonitor(dut)
+    cocotb.start_soon(monitor.run())
+    cocotb.start_soon(offer_payload(dut, words, accepted, lambda: monitor.running))
+    await run_plan(dut, plan)
+    monitor.running = False
+    check_words(record, "payload_sent_as_accepted", accepted, monitor.sent)
+    check_words(record, "payload_received_once_in_order", accepted, monitor.received)
+    ending = sum(monitor.sent[lane][end - 1] == MARK_WORD for lane in range(LANES) for end in monitor.burst_ends if end)
+    marks = sum(words.count(MARK_WORD) for words in monitor.sent)
+    record.check("payload_marks_sent", ending > 0, f"{marks} payload words were MARKs, {ending} of them the last "
+                 "word of a burst")
+    check_parks(record, monitor, plan, "payload_")
+
+    record.check("gearbox_byte_order", number(dut.gearbox_bytes) > 0 and number(dut.gearbox_wrong) == 0,
+                 f"{number(dut.gearbox_wrong)} of {number(dut.gearbox_bytes)} bytes through the gates "
+                 "out of [previous high byte, low byte] order")
+    check_no_early_release(record, dut)
+    await check_no_overflow(dut, record, await read_lanes(dut))
+    check_clock_receiver(record, dut, (SETTLE, CAL, TRAIN, IDLE, ACTIVE, REFRESH))
     record.finish()

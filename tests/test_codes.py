@@ -70,13 +70,32 @@ def test_spacing_moves_the_odd_phase_with_dcc_and_dcl():
     assert lanes.phase_errors(1, 32, 16, 8) == pytest.approx((0.0, 0.0), abs=1e-12)
 
 
-def test_figures_plant_has_no_faults_and_zero_bit_delay():
+def test_figures_plant_has_no_faults_and_default_park_figures():
     lanes = plant.LanePlant.from_figures(figures())
-    assert list(lanes.bit_delay) == [0] * 16
+    assert list(lanes.lookahead) == [0] * 16 and list(lanes.held_bits) == [6] * 16
+    assert list(lanes.byte_phase) == [0] * 16 and not lanes.park_loss.any()
     assert not lanes.random_decisions.any() and not lanes.no_eye.any()
     given = figures()
-    given["bit_delay"] = list(range(16))
-    assert list(plant.LanePlant.from_figures(given).bit_delay) == list(range(16))
+    given.update(lookahead=list(range(9)) + [8] * 7, held_bits=[4, 6] * 8, byte_phase=[0, 2, 4, 6] * 4,
+                 park_loss=[True, False] * 8)
+    lanes = plant.LanePlant.from_figures(given)
+    assert list(lanes.lookahead) == list(range(9)) + [8] * 7 and list(lanes.held_bits) == [4, 6] * 8
+    assert list(lanes.byte_phase) == [0, 2, 4, 6] * 4 and list(lanes.park_loss) == [True, False] * 8
+
+
+def test_park_vectors_pack_each_lane():
+    lanes = plant.LanePlant.from_figures(figures())
+    lanes.set_park([8] + [0] * 15, [4] + [6] * 15, [0] * 15 + [6], [False] * 15 + [True])
+    vectors = lanes.park_vectors()
+    assert vectors["lookahead"] == 8
+    assert vectors["held_bits"] == 4 | sum(6 << (4 * lane) for lane in range(1, 16))
+    assert vectors["byte_phase"] == 6 << 45 and vectors["park_loss"] == 1 << 15
+
+
+def test_seeded_plant_draws_park_figures_in_range():
+    lanes = plant.LanePlant("tt", seed=101)
+    assert all(0 <= m <= plant.LOOKAHEAD_MAX for m in lanes.lookahead)
+    assert set(lanes.byte_phase) <= set(plant.BYTE_PHASES) and set(lanes.held_bits) == {6}
 
 
 def test_seeded_plant_is_unchanged():
@@ -142,7 +161,12 @@ def broken(change):
     broken(lambda f: f["lanes"][5].update(skew_codes=[0, 32, 60])),
     broken(lambda f: f["lanes"][5].update(skew_codes=[0, 63], skew_ps=[1.0, 2.0, 3.0])),
     broken(lambda f: f["lanes"][5].update(offset_even_mv="5")),
-    broken(lambda f: f.update(bit_delay=[0] * 15)),
+    broken(lambda f: f.update(lookahead=[0] * 15)),
+    broken(lambda f: f.update(lookahead=[9] * 16)),
+    broken(lambda f: f.update(held_bits=[5] * 16)),
+    broken(lambda f: f.update(byte_phase=[1] * 16)),
+    broken(lambda f: f.update(park_loss=[0] * 16)),
+    broken(lambda f: f.update(lookahead=[True] * 16)),
     broken(lambda f: f.update(trim_range_mv=0.0)),
 ])
 def test_bad_figures_fail(given):
