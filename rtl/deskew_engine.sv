@@ -10,7 +10,8 @@
 // lane with no eye in the group pass is only left out of the mean, and in the lane pass a missing
 // eye or boundary ends it in FAULT. Clearing run stops the engine wherever it is.
 module deskew_engine #(
-  parameter int WAIT_CYCLES = 8,     // code to first trusted word with PRBS7 in the checkers
+  parameter int WAIT_CYCLES = 8,         // code to first trusted word with PRBS7 in the checkers
+  parameter int ALIGN_WAIT_CYCLES = 16,  // alignment request to first alignment word at the bit slip
   parameter int MEASURE_WORDS = 4,
   parameter logic [15:0] ALIGN_WORD = 16'h0f35
 ) (
@@ -71,6 +72,11 @@ module deskew_engine #(
   assign lane_taken    = state == S_SET || state == S_WAIT || state == S_MEASURE
                          || state == S_DECIDE || state == S_END;
   assign align_request = lane_taken && phase == P_ALIGN;
+
+  // The first slip is measured only once the alignment words have come the whole way from the
+  // transmit word to the bit slip, which takes 10 cycles on the bench.
+  logic [4:0] wait_last;
+  assign wait_last = 5'((phase == P_ALIGN && point == '0 ? ALIGN_WAIT_CYCLES : WAIT_CYCLES) - 1);
 
   always_comb
     case (phase)
@@ -220,7 +226,7 @@ module deskew_engine #(
           end
 
           S_WAIT:
-            if (wait_count == 5'(WAIT_CYCLES - 1)) begin
+            if (wait_count == wait_last) begin
               words  <= '0;
               failed <= 1'b0;
               state  <= S_MEASURE;
