@@ -18,6 +18,7 @@ CAUGHT_BY = {
     "late_release_at_refresh_end.patch": "case_refresh_wake",
     "fault_receiver_on.patch": "case_saturated",
     "clock_receiver_from_lane0.patch": "case_disabled",
+    "framer_drops_three_words.patch": "case_bursts_across_parks",
 }
 
 
