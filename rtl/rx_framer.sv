@@ -35,23 +35,23 @@ module rx_framer #(
   assign take = in_valid && drop_count == '0;
   assign gap  = !in_valid && empty_cycles == 2'(GAP_CYCLES - 1);
 
-  always_comb begin
-    for (int i = 0; i < 4; i++) begin
-      queue[i]      = i < held_count ? held[i] : in_word;
-      queue_mark[i] = i < held_count ? held_mark[i] : in_word == MARK_WORD;
+  for (genvar i = 0; i < 4; i++) begin : g_queue
+    if (i < 3) begin : g_held
+      assign queue[i]      = 2'(i) < held_count ? held[i] : in_word;
+      assign queue_mark[i] = 2'(i) < held_count ? held_mark[i] : in_word == MARK_WORD;
+    end else begin : g_new
+      assign queue[i]      = in_word;
+      assign queue_mark[i] = in_word == MARK_WORD;
     end
-    queue_count = {1'b0, held_count} + 3'(take);
-
-    // Only idle words follow a trailer's MARK, so at a gap the last MARK held is the trailer's
-    // and any MARK held before it is payload.
-    found     = 1'b0;
-    last_mark = '0;
-    for (int i = 0; i < 3; i++)
-      if (i < held_count && held_mark[i]) begin
-        found     = 1'b1;
-        last_mark = 2'(i);
-      end
   end
+  assign queue_count = {1'b0, held_count} + 3'(take);
+
+  // Only idle words follow a trailer's MARK, so at a gap the last MARK held is the trailer's
+  // and any MARK held before it is payload.
+  logic [2:0] marks_held;
+  assign marks_held = held_mark & ~(3'b111 << held_count);
+  assign found      = |marks_held;
+  assign last_mark  = marks_held[2] ? 2'd2 : (marks_held[1] ? 2'd1 : 2'd0);
 
   assign kept  = gap && found ? {1'b0, last_mark} : queue_count;
   assign leave = kept != '0 && (gap || !queue_mark[0] || queue_count == 3'd4);
