@@ -48,18 +48,25 @@ module plant_harness;
   // gearbox order: each byte taken through open gates against the word it belongs to, the high
   // byte of the word before on the mid-cycle edge and the low byte of this word on the core edge
   logic [255:0] words_before = '0;
+  logic [127:0] low_bytes, high_bytes;
   integer       gearbox_bytes = 0, gearbox_wrong = 0;
 
   always @(posedge clk)
     words_before <= tx_words;
 
+  for (genvar l = 0; l < 16; l++) begin : g_order
+    assign low_bytes[8*l +: 8]  = words_before[16*l +: 8];
+    assign high_bytes[8*l +: 8] = words_before[16*l + 8 +: 8];
+  end
+
   always @(negedge ck2)
-    if (rst_n && gate_en)
-      for (int l = 0; l < 16; l++) begin
-        gearbox_bytes = gearbox_bytes + 1;
-        if (tx_byte[8*l +: 8] !== (clk ? words_before[16*l +: 8] : words_before[16*l + 8 +: 8]))
-          gearbox_wrong = gearbox_wrong + 1;
-      end
+    if (rst_n && gate_en) begin
+      gearbox_bytes = gearbox_bytes + 16;
+      if (tx_byte !== (clk ? low_bytes : high_bytes))
+        for (int l = 0; l < 16; l++)
+          if (tx_byte[8*l +: 8] !== (clk ? low_bytes[8*l +: 8] : high_bytes[8*l +: 8]))
+            gearbox_wrong = gearbox_wrong + 1;
+    end
 
   // receiver settling against the clock release
   // A release less than 8 UI after the receivers or the clock receiver were enabled swallows two
@@ -97,25 +104,23 @@ module plant_harness;
   // receiver off the slicers have no clock, so they neither decide nor move rx_byte.
   for (genvar l = 0; l < 16; l++) begin : g_path
     logic [7:0]  previous_byte;
-    logic [39:0] line;                 // five ck2 cycles of line bits, oldest first
-    logic [4:0]  line_sent;            // each cycle's bits went out in this burst
+    logic [39:0] line;                 // this burst's last five ck2 cycles of line bits, oldest first
     logic        pending;              // a gated cycle whose decisions are still to be made
     logic        was_gated;
     logic        rx_on, tx_on;
-    logic [7:0]  pending_draws, pending_flips;
+    logic [7:0]  pending_draws;        // decisions with the driver off, else the bits to flip
     logic [15:0] last_decisions;       // decisions of the last two cycles, oldest first
     logic [7:0]  bits;
-    integer      ahead, place, held, in_chain;
+    integer      place, held, in_chain;
 
     assign held = held_bits[4*l +: 4];
-    assign ahead = $signed({1'b0, lookahead[4*l +: 4]}) - $signed({1'b0, swallowed[5*l +: 5]});
+    assign place = 24 + $signed({1'b0, lookahead[4*l +: 4]}) - $signed({1'b0, swallowed[5*l +: 5]});
     assign in_chain = (8 - byte_phase[3*l +: 3]) % 8;
 
     always @(negedge ck2 or negedge rst_n)
       if (!rst_n) begin
         previous_byte  = '0;
         line           = '0;
-        line_sent      = '0;
         pending        = 1'b0;
         was_gated      = 1'b0;
         last_decisions = '0;
@@ -123,7 +128,6 @@ module plant_harness;
         // the tree's bits of this cycle
         if (gate_en) begin
           line = {8'({tx_byte[8*l +: 8], previous_byte} >> (8 - held)), line[39:8]};
-          line_sent = {1'b1, line_sent[4:1]};
           previous_byte = tx_byte[8*l +: 8];
 
           // The deserialiser's dynamic flops lose the bits they held through the park.
@@ -131,23 +135,19 @@ module plant_harness;
             rx_byte[8*l +: 8] <= '1;
             last_decisions[15:8] = '1;
           end
-        end else begin
+        end else if (pending) begin
           line = {8'd0, line[39:8]};
-          line_sent = {1'b0, line_sent[4:1]};
         end
 
         // decisions of the cycle before, now at line bits 24 to 31
         if (pending) begin
-          for (int i = 0; i < 8; i++) begin
-            place = 24 + i + ahead;
-            bits[i] = place >= 0 && place < 40 && line_sent[place / 8] ? line[place] : 1'b0;
-          end
+          bits = place < 0 ? '0 : 8'(line >> place);
           if (!rx_on)
             bits = '0;
           else if (!tx_on)
             bits = pending_draws;
           else
-            bits = bits ^ pending_flips;
+            bits = bits ^ pending_draws;
           last_decisions = {bits, last_decisions[15:8]};
 
           // word register: the byte of phase byte_phase, taken by the receive gearbox a tick later
@@ -155,14 +155,14 @@ module plant_harness;
         end
 
         if (!gate_en)
-          line_sent = '0;
+          line = '0;
         pending = gate_en && clock_rx_en;
         was_gated = gate_en;
         if (pending) begin
           rx_on = rx_en[l];
           tx_on = tx_en[l];
-          pending_draws = clk ? decisions[16*l +: 8] : decisions[16*l + 8 +: 8];
-          pending_flips = clk ? flips[16*l +: 8] : flips[16*l + 8 +: 8];
+          pending_draws = tx_on ? (clk ? flips[16*l +: 8] : flips[16*l + 8 +: 8])
+                                : (clk ? decisions[16*l +: 8] : decisions[16*l + 8 +: 8]);
         end
       end
   end
