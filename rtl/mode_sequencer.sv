@@ -184,5 +184,5 @@ module mode_sequencer (
     if (!rst_n)
       data_valid <= 1'b0;
     else
-      data_valid <= mode == ACTIVE && !next_closing && mode_cycles >= {1'b0, wake_limit};
+      data_valid <= mode == ACTIVE && next_mode == ACTIVE && !next_closing && mode_cycles >= {1'b0, wake_limit};
 endmodule

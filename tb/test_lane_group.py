@@ -867,6 +867,7 @@ class ParkMonitor(WordMonitor):
         self.late_releases = 0
         self.releases = 0
         self.burst_ends = []
+        self.valid_outside = 0
 
     async def run(self):
         dut = self.dut
@@ -892,6 +893,7 @@ class ParkMonitor(WordMonitor):
                 closed += 1
                 left_active |= mode_of(dut) != ACTIVE
             sending = now
+            self.valid_outside += u(dut.data_valid) and mode_of(dut) != ACTIVE
             if now and u(dut.send_data):
                 words = u(dut.tx_words)
                 for lane in range(LANES):
@@ -917,6 +919,8 @@ def check_parks(record, monitor, plan, prefix):
     record.check(f"{prefix}reopened_without_idle", monitor.short_parks == backs,
                  f"{monitor.short_parks} parks stayed in ACTIVE against {backs} requests back in a "
                  "trailer or park")
+    record.check(f"{prefix}data_valid_only_in_active", not monitor.valid_outside,
+                 f"data_valid high in {monitor.valid_outside} cycles outside ACTIVE")
     record.check(f"{prefix}data_first_after_release", monitor.releases == len(plan) and not monitor.late_releases,
                  f"{monitor.late_releases} of {monitor.releases} releases began with a word that is not data "
                  f"({len(plan)} bursts)")
