@@ -12,27 +12,138 @@ Data path
 ---------
 
 On the transmit side each core cycle picks one word per lane from the idle word (``0f0f``), the
-PRBS, the alignment word (``0f35``) or the port's payload. The 16:8 gearbox launches the low byte on
-the first ck2 rising edge after the core edge and the high byte one ck2 cycle later, and the mux
-tree takes each byte on ck2 falling. The PRBS (7, 15 or 31) moves on only for words that go out
-through open clock gates, so the far checker sees one unbroken sequence across bursts.
+PRBS, the alignment word (``0f35``), the port's payload or the trailer's MARK (``f0f0``). The PRBS
+(7, 15 or 31) moves on only for data words, which are the PRBS words of ACTIVE and the training
+words of TRAIN that go out through open clock gates.
+
+The 16:8 gearbox sends the word stream one byte behind the word grid. On the ck2 rising edge
+between core edges it launches the high byte of the previous word and takes in the current one, and
+on the next core edge it launches the current word's low byte. The mux tree takes each byte on ck2
+falling. The gate flop releases and parks the gates on the mid-cycle ck2 edge, so every word sent
+puts exactly two bytes through the gates, the previous word's high byte and then its own low byte,
+and a park always begins after a low byte. The word whose low byte goes out last before a park
+sends its high byte first after the release, and we call it the straddling word.
+
+Every park from open gates follows a trailer of four words, a MARK and then three idle words, all
+sent with the gates open. The last idle word is the straddling one. The MARK is the idle word
+inverted, so that no few bit errors turn an idle word into a MARK. The serialiser tree also holds
+the last bits of the byte it took through the park (6 bits on the bench, 4 when the gate flop
+releases ck8 one period late) and sends them first after the release. Around a park the line
+therefore carries the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Word
+     - Before the park
+     - After the release
+   * - last data word
+     - all 16 bits
+     -
+   * - MARK
+     - all 16 bits
+     -
+   * - first idle word
+     - all 16 bits
+     -
+   * - second idle word
+     - all 16 bits
+     -
+   * - straddling idle word
+     - low byte less the held bits
+     - held bits, then the high byte
+   * - first data word
+     -
+     - all 16 bits
+
+The first data bit of a burst thus leaves ``h + 8`` line bits after the release, where ``h`` is the
+number of held bits. A whole preamble word after the release would instead push the lane's first
+correct data bit past 32 UI from enable. With the gearbox in word order the park would begin after a
+high byte, and on a lane whose receive clock lags the data by more than ``h`` bits the first bits of
+each burst's first data word would be lost.
 
 On the receive side the 8:16 gearbox pairs the deserialiser's bytes (``q0`` earliest) into words on
 the word clock. A gray-pointer FIFO with two-flop synchronisers carries them to the core clock, and
 the bit slip then picks the word boundary out of the current and previous word. The FIFO's overflow
 flag is set on the word clock and reaches the registers through a two-flop synchroniser in each
 lane. The pairing flop keeps its state while the word clock is stopped, as the analog dividers do,
-so word alignment holds across bursts.
+and the receive side makes exactly one decision per forwarded edge, so word alignment holds across
+bursts. The receive framer (``rtl/rx_framer.sv``) follows the bit slip and takes each trailer out of
+the slipped words. The framed words drive ``rx_valid`` and ``rx_payload``, while the calibration
+engine reads the raw words and the deskew engine the slipped words.
 
-Two self-synchronising checkers look at the unslipped word, one at the even bits (even slicer) and
-one at the odd bits (odd slicer). This works because every other bit of a PRBS obeys the same
-recurrence as the whole sequence. Each wrong bit raises three flags (the bit and its two taps), and
-the flags are charged to the slicer that made the error, which is what the engines need. The error
-counter saturates at 65 535 and starts counting once four words in a row have passed the checkers in
-ACTIVE. From then on it stays armed through idles, so a bit lost at a wake shows up as flags in the
-next burst. A new SETTLE or a change of PRBS order disarms it, and flags are counted only in IDLE,
-ACTIVE and REFRESH, so the idle words, slicer decisions and training words of a restart never count.
-A lane whose checker has not armed since then is reported as not locked.
+The framer works on gaps. A gap is ``GAP_CYCLES`` = 3 core cycles in a row without a slipped word.
+Every park stops the word clock for at least four core cycles, so it shows as a gap, while inside a
+burst the mesochronous crossing can leave a bubble of one cycle and never two. The framer's rule is
+as follows.
+
+* A MARK is held, with every word after it, until a gap comes or three more words have arrived.
+* If a gap comes first, the last MARK held and the words after it are dropped, and the framer goes
+  on dropping words after the gap until ``TRAILER_WORDS`` = 4 words have been dropped counting from
+  that MARK. Words held before that MARK were payload and pass on.
+* If three more words arrive with no gap, the MARK was payload. It passes on, and the search for a
+  MARK goes on in the words held after it.
+* A gap with no MARK held drops nothing, so junk then reaches the checkers and shows as flags.
+
+Words leave one a cycle and in order. An ordinary word leaves one core cycle after the bit slip.
+Words behind a payload MARK wait until three more words have come, up to three cycles, and keep that
+extra latency until the next empty cycle.
+
+Why the rule holds
+~~~~~~~~~~~~~~~~~~
+
+Count transmit bits ``t`` from the first byte ever taken, and let ``T`` be the number taken when a
+park begins. The straddling word then holds bits ``T - 8`` to ``T + 7``, the two idle words before
+it ``T - 40`` to ``T - 9`` and the MARK ``T - 56`` to ``T - 41``. The receive clock path (preamp,
+cml2cmos, clk_dist, deskew line and clk_buf) delays each sampling edge by 2.5 to 5.3 UI more than
+the data, and we call that whole number of bits ``m``. The logic is held to any ``m`` from 0 to 8.
+Decision ``g`` carries bit ``g + m - h`` in every burst, and at a park two sets of bits go wrong.
+
+* The last ``m`` decisions before the park sample the parked line, in place of bits ``T - h`` to
+  ``T - h + m - 1``.
+* Through a long park the deserialiser's dynamic flops may lose the last 14 decisions (6 in its
+  chain, 8 in its word register), which carry bits ``T - h + m - 14`` to ``T - h + m - 1``.
+
+For every ``m`` and ``h`` both lie within bits ``T - 20`` to ``T + 3``, inside the second idle word
+and the straddling word. The first data word after the park starts at bit ``T + 8`` and is clean.
+The framer drops exactly the four trailer words because of the following.
+
+#. The MARK is read before the gap. A word reaches the core only once the FIFO has written its raw
+   word, and at a park the receive pipeline holds at most the last 30 decisions (6 in the
+   deserialiser's chain, 8 in its word register, and 8 or 16 in the receive gearbox, which holds a
+   first byte or a paired word that the FIFO writes on the next tick). The MARK's last bit is
+   decision ``T - 41 + h - m``, at least 35 decisions before the park.
+#. At most one word after the MARK is read before the gap. The second idle word ends with decision
+   ``T - 9 + h - m``, within the last 13 decisions, and the pipeline always holds at least the last
+   16 (the word register and one gearbox byte). The straddling word is thus always read after the
+   gap.
+#. The last MARK held at the gap is the trailer's. Three words would have to follow it to release
+   it, only idle words follow it, and at most one of them is read before the gap.
+#. No data word sits in the pipeline through a park. The decisions held carry bits ``T - 36`` to
+   ``T + 3``, all of them trailer bits.
+
+So the framer drops the MARK, and the first idle word if it came before the gap, and then the rest
+of the four after the gap, which are always the idle words left and the straddling word. Every
+junk or lost bit lies in a dropped word, and no data word is dropped.
+
+Checkers
+~~~~~~~~
+
+Two self-synchronising checkers look at one slicer each, the even checker at the even slicer's bits
+and the odd checker at the odd slicer's. This works because every other bit of a PRBS obeys the same
+recurrence as the whole sequence. In IDLE, ACTIVE and REFRESH they take the framed words, and in the
+other modes the raw words, which is what the engines need. Slipped bit ``k`` came from raw bit
+``k + slip``, so on framed words the even slicer's bits sit where ``k + slip`` is even. The trailers
+carry no PRBS and the generator does not move on for them, so once they are taken out the checkers
+see one unbroken PRBS across bursts.
+
+Each wrong bit raises three flags (the bit and its two taps), and the flags are charged to the
+slicer that made the error. The error counter saturates at 65 535 and starts counting once four
+words in a row have passed the checkers in ACTIVE. From then on it stays armed through idles, so a
+bit lost at a wake shows up as flags in the next burst. A new SETTLE or a change of PRBS order
+disarms it, and flags are counted only in IDLE, ACTIVE and REFRESH, so the idle words, slicer
+decisions and training words of a restart never count. A lane whose checker has not armed since
+then is reported as not locked.
 
 Sequencing
 ----------
@@ -127,16 +238,31 @@ Wake from IDLE turns the header and tail on, enables the receiver through the si
 time later, and releases the clock gates at the 2 GHz boundary 8 UI after enable. In the logic the
 enables and the gate request leave through one register stage on the same core edge, and the gate
 flop on ck2 passes the request on the next ck2 edge, 500 ps later. ``data_valid`` follows two cycles
-after the enables and stays up for the whole burst. The cycle count of a mode saturates at 2^20 - 1,
-and its compare with the wake and settle limits is one bit wider, so it can't wrap. A burst request
-in REFRESH enables the receiver at once and still waits the full 8 UI before the clock gates are
-released, because the receiver needs that time to settle. The driver is already on in REFRESH, so
-only the receiver enable and the gates change.
+after the enables and stays up until the burst's trailer. The cycle count of a mode saturates at
+2^20 - 1, and its compare with the wake and settle limits is one bit wider, so it can't wrap. A
+burst request in REFRESH enables the receiver at once and still waits the full 8 UI before the clock
+gates are released, because the receiver needs that time to settle. The driver is already on in
+REFRESH, so only the receiver enable and the gates change.
 
-Every way into IDLE from a mode with open gates runs in reverse. Two flush words go out with the gates still open, so the last
-data reaches the FIFO before the word clock stops (the flush words carry the PRBS in PRBS mode and
-the idle word otherwise). The gates then park for one cycle, and only after that are the drivers and
-receivers turned off. A new request during the flush keeps the group in ACTIVE.
+Every park from open gates starts with the trailer, both on the way into IDLE from SETTLE, CAL,
+TRAIN or ACTIVE and for a short park in ACTIVE. The four trailer words begin in the cycle after the
+sequencer decides to park, which is when it sees the request low in ACTIVE or when SETTLE, CAL or
+TRAIN ends on the way to IDLE. ``tx_accept`` and ``data_valid`` are low from then on. The gates then
+stay closed for ``PARK_MIN`` = 4 core cycles with the drivers, receivers and loop left as they are.
+After those cycles the group goes to IDLE and turns the drivers and receivers off, unless the burst
+request has come back during the trailer or the park. In that case the gates reopen in the next
+cycle, the group stays in ACTIVE, and ``data_valid`` and ``tx_accept`` return with them. A trailer
+and park once begun always run to the end, so a request back after one cycle still waits out all
+eight, and the framers see every trailer followed by a gap.
+
+For example, when the request is seen low in cycle ``n``, the word of cycle ``n`` is the last data
+word, the trailer goes out in cycles ``n + 1`` to ``n + 4``, the gates are closed for the words of
+cycles ``n + 5`` to ``n + 8``, and the group is in IDLE from cycle ``n + 9``. A request seen high
+again by cycle ``n + 8`` gives the next data word in cycle ``n + 9``. A wake from IDLE or REFRESH
+therefore always finds the gates closed for more than ``PARK_MIN`` cycles.
+
+In CAL the drivers are off, so a trailer at the end of CAL never reaches the line and the framers
+drop nothing at that park. Its junk reaches the checkers before they have armed.
 
 The hold timer counts every cycle that the loop is open (IDLE and CAL) and sends the group from
 IDLE to REFRESH when it reaches ``HOLD_LIMIT``. It is cleared only after the loop has been closed
@@ -187,7 +313,9 @@ that lane over once dcc is frozen.
 The lane pass takes each lane in turn. It sweeps the deskew code (sk) over 64 codes and sets it at
 the centre of the even eye, then sweeps the lane's own duty trim (dcl) over 32 codes and sets it at
 the centre of the odd eye, then steps the bit slip until four words in a row show the alignment
-word. An eye is the longest run of codes where 32 bits per slicer raise no checker flag. Per-lane
+word. The alignment words take 10 cycles on the bench to come from the transmit word to the bit
+slip, so the engine measures the first slip 16 cycles after it starts sending them and each later
+one 8 cycles after the slip moves. An eye is the longest run of codes where 32 bits per slicer raise no checker flag. Per-lane
 training, retraining and time-outs change only that lane's deskew code, duty trim and slip.
 Training always runs on PRBS7 whatever the register asks, because its checker trusts a word one word
 after a code change and the engines wait only 8 cycles.
@@ -324,7 +452,7 @@ Ports
      - sixteen bits a lane, taken in each cycle where ``tx_accept`` is high
    * - ``rx_payload[255:0]``, ``rx_valid[15:0]``
      - out
-     - received words after the bit slip
+     - received data words after the bit slip and the framer, in the order they were sent
    * - ``tx_byte[127:0]``
      - out
      - serialiser bytes on ck2
@@ -353,21 +481,62 @@ Ports
 Logic bench
 -----------
 
-``benches/logic.py`` runs the reset test and ten cases and prints ``failures`` (failed checks over
-every case and the reset test) and ``unknown_outputs``. With ``--rtl`` it runs on another copy of
-the sources, such as a patched one. The cases are cocotb tests (``tb/test_lane_group.py``) in
+``benches/logic.py`` runs the reset test and eleven cases and prints ``failures`` (failed checks
+over every case and the reset test) and ``unknown_outputs``. With ``--rtl`` it runs on another copy
+of the sources, such as a patched one. The cases are cocotb tests (``tb/test_lane_group.py``) in
 Icarus, closed around the lane plant of ``tb/plant.py``. The plant keeps its parameters in one dict
 per corner, taken from the block decks and the architecture's offset budget. Each lane gets slicer
-offsets (26 mV sigma at the slicer input), a clock-to-data skew, a lane duty error, a bit delay
+offsets (26 mV sigma at the slicer input), a clock-to-data skew, a lane duty error, park figures
 and, for the group, a cml2cmos duty error, all drawn from fixed seeds. A slicer decides one with
 probability ``Phi((offset - trim) / 1.5 mV)`` while the driver is off, and a data bit is wrong with
 the probability that 1 ps rms jitter takes the sampling instant outside an eye of 16 ps half width.
 The bench draws those bits every cycle from a fixed seed, and the harness (``tb/plant_harness.sv``)
-carries the transmitted bytes to the receive side with each lane's bit delay. The slicers are
-clocked only through the clock receiver. With ``clock_rx_en`` low the harness gives no word clock
-and no bytes and nothing is drawn, so calibration and training can't succeed without it. A clock
-release less than 8 UI after the receivers or the clock receiver were enabled swallows two bits in
-every enabled lane, as the divider would.
+carries the transmitted bytes to the receive side. The slicers are clocked only through the clock
+receiver. With ``clock_rx_en`` low the harness gives no word clock and no bytes and nothing is
+drawn, so calibration and training can't succeed without it. A clock release less than 8 UI after
+the receivers or the clock receiver were enabled swallows two bits in every enabled lane, as the
+divider would, and the loss stays for the bursts that follow.
+
+The harness models a park with four figures a lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 62
+
+   * - Figure
+     - Values
+     - Meaning
+   * - ``lookahead`` (``m``)
+     - 0 to 8
+     - whole bits by which the receive clock path lags the data
+   * - ``held_bits`` (``h``)
+     - 4 or 6
+     - bits of its last byte that the tree holds through a park and sends first after the release
+   * - ``byte_phase`` (``r``)
+     - 0, 2, 4 or 6
+     - the deserialiser's bytes are decisions ``8j + r`` to ``8j + r + 7``
+   * - ``park_loss``
+     - off or on
+     - the decisions in the deserialiser's chain and word register come out as ones after a park
+
+In each gated ck2 cycle the tree sends the bits it held through the last park and then the start of
+the byte it takes, so the line is the bytes taken in order behind ``h`` bits of the tree's first
+content. Decision ``g`` (one per forwarded edge, eight per gated ck2 cycle, counted across bursts)
+samples line bit ``g + m`` when that bit went out in the same burst and the parked line (zero)
+otherwise. The harness can only know that once the next ck2 cycle has come, so it makes each cycle's
+decisions one ck2 cycle later and ticks the word clock with them. The deserialiser's word register
+takes its byte on a word-clock tick and ``rx_byte`` changes just after it, so the receive gearbox
+takes each byte one tick after it was captured. An early release moves every later decision two line
+bits back. The seeded plant draws ``m`` from 0 to 8, ``r`` and the loss, and holds ``h`` at 6, and a
+plant from figures takes the four as optional lists of sixteen (``m`` 0, ``h`` 6, ``r`` 0 and no
+loss when they are left out).
+
+The sequencer cases skip TRAIN and so keep slip 0, and their plant sets park figures whose word
+boundary lies at slip 0, where ``m - h`` equals ``(8 - r) mod 8``. On other figures the framers
+would never find a MARK. The harness also checks the transmit gearbox. At every gated ck2 falling
+edge it compares the byte taken with the word it belongs to, the high byte of the word before on the
+mid-cycle edge and the low byte of the current word on the core edge, and counts the bytes out of
+that order.
 
 Every case also judges ``clock_rx_en`` over its whole run. The harness counts each core cycle under
 the mode of the cycle before (the enable leaves one register stage after the mode), and the case
@@ -430,6 +599,19 @@ cases take it out.
    * - ``case_restart_training``
      - ``run`` cleared 800 cycles into lane 3's lane pass and set again, lane 10 with no eye
      - both engines idle in OFF, lane 10 in FAULT with cause 5, every other lane READY with no cause
+   * - ``case_bursts_across_parks``
+     - sixteen lanes whose park figures cover every ``m`` from 0 to 8, ``h`` of 4 and 6, every
+       ``r`` and the loss on and off are trained, then carry 60 PRBS7 bursts and 60 payload bursts
+       of 1 to 40 words. After each burst the request comes back 1 to 8 cycles after it fell (in the
+       trailer or the park) or 0 to 500 cycles into IDLE, and a 400-cycle hold brings some wakes
+       from REFRESH. About a third of the payload words are MARKs, with idle and alignment words
+       among the rest.
+     - every lane READY, no checker flag and every checker locked after the PRBS bursts, every
+       lane's framed words exactly the data words sent, every payload word accepted coming out of
+       ``rx_payload`` once and in order, every trailer a MARK and three idle words, every park at
+       least 4 cycles, each request back in a trailer or park reopening the gates without IDLE,
+       ``data_valid`` high only in ACTIVE, a data word first after every release, and every byte
+       through the gates in order
 
 A real burst of 2^20 cycles would take Icarus about 16 minutes at 1 100 core cycles a second, so
 ``case_long_burst`` sets the sequencer's mode count from the testbench instead.
@@ -447,11 +629,11 @@ Results
 -------
 
 The figures below are from ``benches/logic.py`` (plant at tt) with three simulator slots
-(``LANE_SIM_SLOTS=3``), which printed ``failures = 0`` and ``unknown_outputs = 0``. It ran in
-1 min 37 s of wall time and 3 min 58 s of CPU on a shared machine. Each case with CAL and TRAIN took
-29 to 36 s of simulation and ``case_restart_training``, which trains twice, took 56 s, because Icarus
-runs the sixteen lanes at about 1 100 core cycles a second while data flows. Each sequencer case
-took under 4 s.
+(``LANE_SIM_SLOTS=3``), which printed ``failures = 0``, ``unknown_outputs = 0`` and
+``bench_cpu_s = 501.2``. It ran in 5 min 31 s of wall time on a shared machine. The sources before
+the trailer took 303.1 s of CPU in a run on the same machine shortly before, so the park model and
+the framers cost the old cases about a quarter more, and ``case_bursts_across_parks`` adds about two
+minutes. Icarus runs the sixteen lanes at about 1 100 core cycles a second while data flows.
 
 .. list-table::
    :header-rows: 1
@@ -501,6 +683,12 @@ took under 4 s.
      - 13
      - 0
      - lane 10 in FAULT with cause 5
+   * - ``case_bursts_across_parks``
+     - 30
+     - 0
+     - 19 680 PRBS words and 22 528 payload words over 120 bursts, 63 of them reopened from a
+       trailer or park, parks of 4 to 505 cycles, 7 937 payload MARKs with 346 of them the last word
+       of a burst, 1 317 568 bytes through the gates in order
    * - reset test
      - 3 031
      - 0
@@ -513,14 +701,24 @@ The same bench on the sources of commit e5dffa5 (``benches/logic.py --rtl`` on a
 20 000 after the restart, ``case_restart_training`` found the deskew engine still busy in OFF and
 lanes 3 to 6 in FAULT, and the reset test read the overflow one core edge after it was set.
 
+The same case on a copy of ``rtl/`` with the transmit gearbox of commit b9d077d, which sends each
+word's low byte first, printed ``failures = 4``. Apart from the byte order check, lanes 1, 7, 8, 9,
+12 and 15 counted 105 to 280 checker flags and received wrong PRBS and payload words. These are
+exactly the lanes whose lookahead exceeds their held bits. A cycle-by-cycle run of the sequencer
+around a burst's end showed that the sources before the trailer raised ``data_valid`` for one cycle
+in IDLE after every burst, because in its last cycle before IDLE the sequencer saw the mode still
+ACTIVE and no flush to come. It now also asks for the next mode to be ACTIVE, and
+``case_bursts_across_parks`` checks that ``data_valid`` is high only in ACTIVE.
+
 Only the tt plant has been run. The ss and ff dicts in ``tb/plant.py`` (``--corner ss`` or ``ff``)
 are there for the model to feed, and their cases have not been run.
 
 Every module synthesises on its own with Yosys 0.69 (``read_slang`` and ``synth``). The
-sixteen-lane top ``lane_group`` comes to 27 560 generic cells, 7 251 of them flip-flops, against
-27 307 and 7 250 for the sources before ``clock_rx_en``, and one lane to 1 393. The sequencer's
-``clock_rx_on`` merges with ``rx_on``, so the new enable costs one flip-flop. The OpenROAD flow
-has not been run on it yet.
+sixteen-lane top ``lane_group`` comes to 32 887 generic cells, 8 838 of them flip-flops, against
+27 560 and 7 251 for the sources before the trailer, and one lane to 1 715 cells and 484 flip-flops
+against 1 393 and 385. The framer alone is 239 cells and 74 flip-flops (three held words, their
+MARK flags and counts, and the output register), and the transmit gearbox's held low byte adds 8
+flip-flops a lane. The OpenROAD flow has not been run on it yet.
 
 Planted bugs
 ------------
@@ -552,6 +750,10 @@ in FAULT with cause 3 as soon as the engine took them up. The same tree without 
      - ``clock_rx_en`` is taken from lane 0's receiver enable
      - 8 of the 15 checks of ``case_disabled``. With lane 0 disabled the clock receiver stayed off,
        CAL lasted 42 093 cycles and every other lane ended in FAULT with cause 3
+   * - ``framer_drops_three_words.patch``
+     - the framer drops three words from each trailer's MARK in place of four
+     - 3 checks of ``case_bursts_across_parks``. Every lane received 60 words more than were sent
+       (one straddling word a park) and its checkers counted 762 to 940 flags
 
 The first two were not caught by the checks of commit e5dffa5. With the late release applied,
 ``benches/logic.py --case case_refresh_wake`` of that commit printed ``failures = 0``, because it
