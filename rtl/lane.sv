@@ -1,4 +1,4 @@
-// One data lane: transmit word and gearbox, receive gearbox, FIFO, bit slip, framer, checkers, error count
+// One data lane: transmit word and gearbox, receive gearbox, FIFO, bit slip, framer, checkers, errors
 //
 // The transmit word is chosen each core cycle from the idle word, the PRBS, the alignment word, the
 // port's payload and the trailer's MARK. The PRBS moves on only for PRBS and training words that go
@@ -128,11 +128,11 @@ module lane #(
 
   // saturating error count
   // Counting starts once four words in a row pass the checkers in ACTIVE, because the words that
-  // lead the first burst (training words and the switch from raw to framed words) are not one PRBS. Once armed the count
-  // stays armed through idles and bursts, so a bit lost at a wake shows as flags in the next burst.
-  // A new SETTLE or a change of PRBS order disarms it, and flags are counted only in IDLE, ACTIVE
-  // and REFRESH, so the idle, calibration and training words of a restart are never counted. A lane
-  // that never arms is reported as not locked.
+  // lead the first burst (training words and the switch from raw to framed words) are not one PRBS.
+  // Once armed the count stays armed through idles and bursts, so a bit lost at a wake shows as
+  // flags in the next burst. A new SETTLE or a change of PRBS order disarms it, and flags are
+  // counted only in IDLE, ACTIVE and REFRESH, so the idle, calibration and training words of a
+  // restart are never counted. A lane that never arms is reported as not locked.
   logic [4:0] flag_count;
   logic [2:0] arm_count;
   logic [1:0] last_order;
