@@ -29,11 +29,12 @@ CASES = [
     "case_normal", "case_saturated", "case_unsettled", "case_disabled",
     "case_refresh_wake", "case_short_bursts", "case_shared_dcc",
     "case_long_burst", "case_restart_errors", "case_restart_training",
+    "case_bursts_across_parks",
 ]
 
 SOURCES = [
     "sync2.sv", "reset_sync.sv", "prbs_gen.sv", "prbs_check.sv", "tx_gearbox.sv",
-    "rx_gearbox.sv", "async_fifo.sv", "bit_slip.sv", "lane.sv", "mode_sequencer.sv",
+    "rx_gearbox.sv", "async_fifo.sv", "bit_slip.sv", "rx_framer.sv", "lane.sv", "mode_sequencer.sv",
     "cal_engine.sv", "deskew_engine.sv", "lane_group.sv",
 ]
 
