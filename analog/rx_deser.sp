@@ -12,8 +12,9 @@ xword_ck div4 ck_div ck_word word_ck_n vdd vss dff_static
 
 * even decisions
 * The even decision is taken on ck_e first because the slicer changes it just after that edge,
-* and every later shift runs on ck_o, away from the word clock edge. The data flip-flops hold
-* nothing through a clock parked high, so the first word after an idle may carry stale bits.
+* and every later shift runs on ck_o, away from the word clock edge. The data flip-flops keep
+* their bits through a clock parked high, so the first word after an idle starts with bits
+* decided before it.
 xe0 e ck_e e0 vdd vss dff_tspc
 xe1 e0 ck_o e1 vdd vss dff_tspc
 xe2 e1 ck_o e2 vdd vss dff_tspc

@@ -101,6 +101,11 @@ FIGURES = {
     "dff_tspc": [
         Figure("Clock to q", ("tcq",), "ps", PS),
     ],
+    "dff_tspc_park": [
+        Figure("Largest move of q through a 1 us park with the clock high", ("park_q_move_mv",), "mV", high=35,
+               corners=("tt", "ss", "ff")),
+        Figure("Flop current at the end of the park, larger of q high and q low", ("park_current_na",), "nA"),
+    ],
     "rx_deser": [
         Figure("Bit errors, 168 bits", ("errors",), high=0),
         Figure("Shift clock to q", ("shift_tcq",), "ps", PS),

@@ -54,6 +54,8 @@ NOT_RUN = [
                    "cml_driver_dip judges the driver's limited row."),
     ("cm_loop", "Its rows (tail gate at the operating point, settling to 2 mV) carry no limit, and "
                 "cm_loop_hold judges the loop's limited row."),
+    ("dff_tspc_park", "It came after the table. It was run by hand at the four crossed cases and at ff_hot with "
+                      "run_block.py: q moved at most 0.037 mV through the park, within the 35 mV limit."),
     ("tx_clock_skew", "Its clock lags are read by benches/tx_skew.py, not by the block runner, and carry no "
                       "limit of their own; the lane's sampling phase at each corner shows them."),
 ]

@@ -45,7 +45,7 @@ TAIL = 16
 # for the word search, which skips the deserialiser's first 12 bits. Its words are read until the
 # receiver turns off, because the last decisions before the gating leave the deserialiser a word
 # later.
-FIRST_BITS = 192
+FIRST_BITS = 160
 
 # Hold between the end of a refresh and the wake in a run that ends its idle with a refresh
 REFRESH_HOLD = 0.5e-6
@@ -255,6 +255,7 @@ class LineStream:
         self.timeline = timeline
         self.bits = np.concatenate([np.zeros(LINE_LEAD, np.int8), bits])
         self.pattern = np.concatenate([np.full(LINE_LEAD, -1), patterns])
+        self.data = np.concatenate([np.zeros(LINE_LEAD, bool), timeline.data_mask()])
 
     def word(self, slot):
         byte = self.timeline.slot(slot)
@@ -616,6 +617,15 @@ def burst_figures(wave, stream, vdd, release, enable, stop, words=True, min_over
     figures = {"slicer_lag": lag + first_slot_bit}
     if enable > 0:
         figures["first_bit_ui"] = measure.first_good_bit(enable, instants, correct, UI)
+        data = getattr(stream, "data", None)
+        if data is not None:
+            # the first PRBS data bit decided after enable, the framing and flush bits before it aside
+            indices = first_slot_bit + lag + np.arange(len(bits))
+            carries = data[indices] & (instants >= enable)
+            if not carries.any():
+                raise ValueError("burst figures: no data bit decided after enable")
+            first_data = instants[np.flatnonzero(carries)[0]]
+            figures["first_data_bit_ui"] = max(figures["first_bit_ui"], float((first_data - enable) / UI))
         # sampling instants of the first bits against the settled ones: each against the forwarded
         # edge that made it, the forwarded edges themselves, and the instants on their own grid
         early = (instants >= enable) & (instants < enable + JUDGE_FROM * UI)
@@ -1066,7 +1076,7 @@ def combine(results):
         figures[f"patterns_{name}"] = len(set().union(*(result[2][slicer] for result in results)))
     if all("wake_flags" in run for run in runs):
         figures["wake_flags"] = sum(run["wake_flags"] for run in runs)
-    for key in ("undecided_bits_first", "undecided_bits_wake"):
+    for key in ("undecided_bits_first", "undecided_bits_wake", "first_data_bit_ui"):
         if all(key in run for run in runs):
             figures[key] = max(run[key] for run in runs)
     return figures, runs

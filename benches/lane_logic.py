@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from logic import RTL, SOURCES, TB, BenchError
+from logic import RTL, BenchError, compile_testbench
 import slots
 
 PS = 1e-12
@@ -90,6 +90,36 @@ class Timeline:
         bits = ((gated[:, 1][:, None] >> np.arange(8)) & 1).astype(np.int8).ravel()
         return bits, prbs7_patterns(bits)
 
+    def data_mask(self):
+        """Which bits of line() belong to PRBS words (not to idle, flush or framing words).
+
+        A word took the PRBS when the generator advanced in the cycle before the word register
+        loaded it. Each burst's bytes are found in the stream of loaded words as they follow one
+        another, which holds for either byte order of the gearbox.
+        """
+        rows = self.core
+        words = rows[:, 7]
+        prbs = np.zeros(len(rows), bool)
+        prbs[1:] = rows[:-1, 8] == 1
+        stream = ((words[:, None] >> np.arange(16)) & 1).astype(np.int8).ravel()
+        taken = np.repeat(prbs, 16)
+        text = stream.tobytes()
+        bits, _ = self.line()
+        mask = np.zeros(len(bits), bool)
+        gated = self.ck2[(self.ck2[:, 0] > 0) & (self.ck2[:, 2] == 1)]
+        bursts = np.split(np.arange(len(gated)), np.flatnonzero(np.diff(gated[:, 0]) > CK2_PS) + 1)
+        start = 0
+        for burst in bursts:
+            count = 8 * len(burst)
+            # the burst's bits lie in the words loaded from a little before its first byte on
+            first = int(np.searchsorted(rows[:, 0], gated[burst[0], 0])) - 4
+            place = text.find(bits[start:start + count].tobytes(), max(first, 0) * 16)
+            if place < 0 or place > (first + 8) * 16:
+                raise ValueError("logic time line: a burst's bytes are not the words the logic loaded")
+            mask[start:start + count] = taken[place:place + count]
+            start += count
+        return mask
+
     def sent_words(self):
         """Lane 0's words that go out through open gates after zero."""
         return [int(row[7]) for row in self.core if row[0] > 0 and row[6]]
@@ -114,17 +144,7 @@ def build(work, rtl=RTL):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / "lane_timeline.vvp"
-    with slots.simulator():
-        made = subprocess.run(
-            ["iverilog", "-g2012", "-I", str(rtl), "-I", str(TB), "-o", str(image), "-s", "lane_timeline",
-             *[str(Path(rtl) / source) for source in SOURCES], str(TB / "lane_timeline.sv")],
-            capture_output=True, text=True)
-    if made.returncode != 0:
-        raise BenchError(f"the time line testbench does not compile:\n{made.stderr}")
-    return image
+    return compile_testbench(rtl, work, "lane_timeline")
 
 
 def simulate(image, work, name, arguments):

@@ -83,16 +83,24 @@ def parse_reset(text):
     return int(unknown[0]), int(failed[0])
 
 
-def run_reset(work, rtl):
+def compile_testbench(rtl, work, top):
+    """A vvp image in work of the plain Icarus testbench tb/TOP.sv on the logic sources in rtl."""
+    rtl, work = Path(rtl), Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    image = work / "reset_tb.vvp"
+    image = work / f"{top}.vvp"
     with slots.simulator():
-        compile_ = subprocess.run(
-            ["iverilog", "-g2012", "-I", str(rtl), "-I", str(TB), "-o", str(image), "-s", "reset_tb",
-             *[str(rtl / s) for s in SOURCES], str(TB / "reset_tb.sv")],
+        made = subprocess.run(
+            ["iverilog", "-g2012", "-I", str(rtl), "-I", str(TB), "-o", str(image), "-s", top,
+             *[str(rtl / s) for s in SOURCES], str(TB / f"{top}.sv")],
             capture_output=True, text=True)
-        if compile_.returncode != 0:
-            raise BenchError(f"reset test does not compile:\n{compile_.stderr}")
+    if made.returncode != 0:
+        raise BenchError(f"{top} does not compile:\n{made.stderr}")
+    return image
+
+
+def run_reset(work, rtl):
+    image = compile_testbench(rtl, work, "reset_tb")
+    with slots.simulator():
         run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
     (work / "reset.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:

@@ -167,15 +167,14 @@ Forwarded clock launched after the data
    distance from their edges, and the split stays in the row ``lane_settled_phase``.
 
 Held bits sent first after a release
-   The tree keeps bits 2 to 7 of the last word it took before the gating and sends them in the
-   six slots after a release, ahead of the word launched at the release edge. That word reaches
+   The tree keeps bits 2 to 7 of the last byte it took before the gating and sends them in the
+   six slots after a release, ahead of the byte launched at the release edge. That byte reaches
    q 533, 547 and 525 ps after the release at tt, ss and ff (``benches/tx_latency.py``, a 0.86 ns
-   cut of the block deck). In the lane bench the held bits happen to equal the stream's, because
-   its plan puts 16 024 UI between the gating and the release and the two words agree in bits 2
-   to 7 (checked with the tree on the lane's own sources and stream, every q bit from the first
-   slot after the release correct). The lane's first bit therefore counts two of the held slots
-   as good, about 4 UI earlier than a stream that differs there. The model counts from the word
-   launched at the release, and the lane prints the two side by side.
+   cut of the block deck). The held bits are the next bits of the logic's stream, the end of the
+   trailer word that straddles the park (see "Bits lost at every wake" under Logic). The lane
+   bench compares them as sent, so the lane's first correct bit falls on the first held bit that
+   a slicer decides, about 4 UI ahead of the first bit of the byte launched at the release, from
+   which the model counts. The lane prints the two side by side.
 
 ck8 gate taking a release one period late
    With every local wire doubled at ss the serialiser deck had 39 of its 80 bits wrong at q and
@@ -336,6 +335,25 @@ Floating output of the light flip-flop
    about 120 ns into the parked idle. A three-device keeper now holds qb while the clock is low,
    and it is clocked off while the stage writes. With it the ss operating point converges and the
    ff run passed 300 ns into the parked idle, so the floating node was the likely cause of both.
+
+Light flip-flop losing its one through a park with the clock high
+   Every lane run on the logic's own time line stopped with "timestep too small" 85 to 89 ns into
+   the parked idle after the first burst (301.7, 304.9 and 306.1 ns at tt, ss and ff), with the
+   receive lane's supply current rising from 68 to 93 uA before it. The first even flip-flop
+   parks with ck_e high and a one at its input. Its precharged y then has no driver, and the
+   precharge stage's leakage took it to mid-rail, so the output stage drew current until qb
+   flipped. One flop alone reproduced it: at ff y fell from 0.735 to 0.38 V in 100 ns with 10 to
+   25 uA through the output stage, and ngspice stopped as qb flipped. The runs before the
+   trailer passed the idle only because their flops parked on other bits.
+
+   A keeper now holds y while x and qb are both low (two minimum rvt devices in series, the x
+   device on y's side). A keeper on qb alone slowed the falling q from 18.4 to 25.0 ps at tt,
+   and with the x device on the supply side yk's charge still slowed it to 21.2 ps; the final
+   order gives 19.4 ps. ``benches/blocks/dff_tspc_park.sp`` parks a one and a zero for 1 us with
+   the clock high: q moves at most 0.04 mV and each flop draws at most 54 nA (ff at 105 C)
+   (``python3 benches/run_block.py benches/blocks/dff_tspc_park.sp --corner CORNER`` and
+   ``--case ff_hot``). Without the keeper q moved 665 mV at ss and the ff run stopped with
+   "timestep too small"; the fault ``tspc_y_keeper_removed`` plants that.
 
 Receive clock path
 ------------------
@@ -699,8 +717,42 @@ Last words held in the receive pipeline
    The forwarded word clock stops when the gates park, so the last words of a burst sat in the
    receive gearbox and the FIFO write stage until the next burst. The receivers were also switched
    off in the same cycle as the gates, so the last byte came in as zeros. Every way into IDLE from
-   a mode with open gates now sends two flush words with the gates open, parks the gates for one
-   cycle, and only then turns drivers and receivers off.
+   a mode with open gates now sends trailer words with the gates open (four since "Bits lost at
+   every wake"), parks the gates, and only then turns drivers and receivers off.
+
+Bits lost at every wake
+   The forwarded clock and the data leave the transmitter together, because the clock replica
+   sits on the data tree's gated ck8, but the receive clock path (preamp, cml2cmos, clk_dist,
+   deskew line and clk_buf) delays each sampling edge 2.5 to 5.3 UI more than the data. The
+   first bits sent after each release therefore passed the slicers before the first sampling
+   edge, and as many decisions before each park read the parked line after the last bit. The
+   lane bench did not show it, because it drove the serialiser with a PRBS of its own, aligned
+   each burst with its own lag search and judged the first burst apart from the wake. Run on the
+   logic's own time line with the codes of the clean-clone CI of commit 0b195ae
+   (``benches/lane.py --codes ... --bits 96``), the lane left 2, 3 and 2 sent bits undecided at
+   each wake at tt, ss and ff, and the logic's checker counted 3 flags across the wake at ss. At
+   tt and ff the parked line's level happened to equal the lost bits. In payload mode the flush
+   words covered the loss only while it stayed within the bits the tree holds through the park,
+   six on the bench and four when the gate flop releases ck8 one period late.
+
+   We now frame every park in the logic (``doc/logic.rst``). A trailer of four words (a MARK and
+   three idle words) goes out before the gates park, the transmit gearbox sends the stream one
+   byte behind the word grid so that the last trailer word straddles the park, and a receive
+   framer drops the four trailer words at the gap that the park leaves in the receive stream.
+   Every lost or junk bit then lies in trailer words for a receive lag of 0 to 8 bits, and the
+   first data bit leaves 8 bits after the held ones. A whole idle word after each release would
+   have covered the lost bits too, but it would have put the first data bit about 36 UI after
+   enable, past the 32 UI row. With the byte-behind gearbox the deskew engine's first slip
+   measurement came one cycle too early on a lane whose word boundary lies at slip 0, so the
+   engine now waits 16 cycles before it.
+
+   The lane runs on the logic's time line with the framing then stopped 85 to 89 ns into the park
+   (see "Light flip-flop losing its one through a park with the clock high"). With the flop's y
+   keeper, ``signoff sim signoff/lane.toml lane --corner CORNER`` gives no flag of the logic's
+   checker across the wake at tt, ss and ff, no error in 302, 304 and 302 bits, 2, 3 and 2 sent
+   bits that no slicer decides at each release, all of them trailer bits, and the first PRBS bit
+   28.5, 28.9 and 28.3 UI after enable. The first correct bit stays at 16.5, 17.9 and 16.3 UI,
+   because it falls on the trailer bits that the tree held through the park.
 
 Error counter armed on leftover words
    The error counter armed after any four words in ACTIVE. At the first burst those were idle

@@ -603,3 +603,8 @@ the design before the doubled-wire report. The doubled-wire runs are in ``doc/wi
        the lane bench. With the measured aperture the lane's settled instant lies 5.0, 6.6 and
        3.8 ps from its eye's best phase at tt, ss and ff against the 3 ps target
        (``lane_settled_phase`` in ``signoff/pending``).
+   * - P9
+     - Sampling edges trail the data 2 to 5 UI, so each wake lost that many bits.
+     - high
+     - Trailer, byte-behind gearbox and receive framer.
+     - ``case_bursts_across_parks``; lane ``wake_flags``.

@@ -101,8 +101,10 @@ Decision ``g`` carries bit ``g + m - h`` in every burst, and at a park two sets 
 
 * The last ``m`` decisions before the park sample the parked line, in place of bits ``T - h`` to
   ``T - h + m - 1``.
-* Through a long park the deserialiser's dynamic flops may lose the last 14 decisions (6 in its
-  chain, 8 in its word register), which carry bits ``T - h + m - 14`` to ``T - h + m - 1``.
+* If the deserialiser's flops lost their bits through a long park, the last 14 decisions (6 in
+  its chain, 8 in its word register) would go wrong, which carry bits ``T - h + m - 14`` to
+  ``T - h + m - 1``. The light flip-flop's keepers hold them, and the rule below is kept without
+  them, so the plant drops them on about half its lanes.
 
 For every ``m`` and ``h`` both lie within bits ``T - 20`` to ``T + 3``, inside the second idle word
 and the straddling word. The first data word after the park starts at bit ``T + 8`` and is clean.
@@ -135,7 +137,9 @@ recurrence as the whole sequence. In IDLE, ACTIVE and REFRESH they take the fram
 other modes the raw words, which is what the engines need. Slipped bit ``k`` came from raw bit
 ``k + slip``, so on framed words the even slicer's bits sit where ``k + slip`` is even. The trailers
 carry no PRBS and the generator does not move on for them, so once they are taken out the checkers
-see one unbroken PRBS across bursts.
+see one unbroken PRBS across bursts. On the transistor lane, with the deserialiser's words fed back
+into this path on the logic's own time line, the counter read no flag across a 1 us park at tt, ss
+and ff (``signoff sim signoff/lane.toml lane --corner CORNER``).
 
 Each wrong bit raises three flags (the bit and its two taps), and the flags are charged to the
 slicer that made the error. The error counter saturates at 65 535 and starts counting once four

@@ -5,8 +5,9 @@
 // and the bits to flip for when it carries data (flips). Bits at even places belong to the even
 // slicer. Python also sets each lane's park figures once: the receive clock path's lag behind the
 // data in bits (lookahead), the bits the serialiser tree holds through a park (held_bits), the
-// deserialiser's byte phase (byte_phase) and whether its dynamic flops lose their bits in a park
-// (park_loss).
+// deserialiser's byte phase (byte_phase) and whether its flops lose their bits in a park
+// (park_loss). The deserialiser's keepers hold those bits, and the plant still drops them on some
+// lanes so that the framer is held to its rule without them.
 `timescale 1ps/1ps
 module plant_harness;
   localparam int FLIGHT_PS = 180;
@@ -130,7 +131,7 @@ module plant_harness;
           line = {8'({tx_byte[8*l +: 8], previous_byte} >> (8 - held)), line[39:8]};
           previous_byte = tx_byte[8*l +: 8];
 
-          // The deserialiser's dynamic flops lose the bits they held through the park.
+          // On a park_loss lane the deserialiser's flops lose the bits they held through the park.
           if (!was_gated && park_loss[l]) begin
             rx_byte[8*l +: 8] <= '1;
             last_decisions[15:8] = '1;

@@ -187,16 +187,21 @@ class WordMonitor:
         while self.running:
             await RisingEdge(dut.clk)
             await ReadOnly()
-            if u(dut.send_now) and u(dut.send_data):
-                words = u(dut.tx_words)
-                for lane in range(LANES):
-                    self.sent[lane].append((words >> (16 * lane)) & 0xFFFF)
-            valid = u(dut.rx_valid)
-            if valid:
-                payload = u(dut.rx_payload)
-                for lane in range(LANES):
-                    if valid >> lane & 1:
-                        self.received[lane].append((payload >> (16 * lane)) & 0xFFFF)
+            self.take_words()
+
+    def take_words(self):
+        """This cycle's data words sent through open gates and words received, lane by lane."""
+        dut = self.dut
+        if u(dut.send_now) and u(dut.send_data):
+            words = u(dut.tx_words)
+            for lane in range(LANES):
+                self.sent[lane].append((words >> (16 * lane)) & 0xFFFF)
+        valid = u(dut.rx_valid)
+        if valid:
+            payload = u(dut.rx_payload)
+            for lane in range(LANES):
+                if valid >> lane & 1:
+                    self.received[lane].append((payload >> (16 * lane)) & 0xFFFF)
 
     def word_offset(self, lane, start=LEAD):
         """Whole-word offset at which the received words (from start) match those sent, or None."""
@@ -894,16 +899,7 @@ class ParkMonitor(WordMonitor):
                 left_active |= mode_of(dut) != ACTIVE
             sending = now
             self.valid_outside += u(dut.data_valid) and mode_of(dut) != ACTIVE
-            if now and u(dut.send_data):
-                words = u(dut.tx_words)
-                for lane in range(LANES):
-                    self.sent[lane].append((words >> (16 * lane)) & 0xFFFF)
-            valid = u(dut.rx_valid)
-            if valid:
-                payload = u(dut.rx_payload)
-                for lane in range(LANES):
-                    if valid >> lane & 1:
-                        self.received[lane].append((payload >> (16 * lane)) & 0xFFFF)
+            self.take_words()
 
 
 def check_parks(record, monitor, plan, prefix):

@@ -107,7 +107,7 @@ def test_lane_deck_drives_only_the_logic_outputs():
     stream = lane.Stream(0x7F, int(plan.times["end"] / lane.UI) + 64)
     deck = lane.lane_deck(plan, "long", lane.code_levels(64, 64, 7, 13, 16), 0.7, stream, lane.SAVED)
     assert not re.search(r"(?m)^v\w*_b_s ", deck)
-    assert spice.device_count(spice.deck(deck, "tt")) == 1397
+    assert spice.device_count(spice.deck(deck, "tt")) == 1431
 
 
 def test_planted_complement_source_is_not_a_logic_output():

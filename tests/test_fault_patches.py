@@ -41,3 +41,6 @@ def test_circuit_faults_change_what_they_say():
     after = re.findall(r"(?m)^\+(Xout_\w+) .*ceil\((\d+)\*size\)", predriver)
     assert before == [("Xout_pp", "56"), ("Xout_pn", "16"), ("Xout_np", "56"), ("Xout_nn", "16")]
     assert after == [("Xout_pp", "16"), ("Xout_pn", "56"), ("Xout_np", "16"), ("Xout_nn", "56")]
+    keeper = (ROOT / "tests" / "faults" / "tspc_y_keeper_removed.patch").read_text()
+    assert re.findall(r"(?m)^-(Xkeep_y\d) ", keeper) == ["Xkeep_y1", "Xkeep_y2"]
+    assert not re.findall(r"(?m)^\+X", keeper)

@@ -166,3 +166,62 @@ def test_undecided_bits_refuses_a_burst_too_short():
         lane.undecided_bits({name: values for name, values in burst_wave(3)[0].items() if name != "v(ckpadp)"},
                             VDD, release, stop)
 
+
+
+# the logic's checker on words made from the logic's own line
+
+def line_words(plan, lag, held=6, latency=0.9e-9, flip=None):
+    """Deserialiser words of an ideal receiver on the plan's line: decision g of a burst takes line
+    bit g + lag of that burst (the tree's held bits first), the last lag decisions read the parked
+    line as zeros, and a word clock edge follows every eighth decision. flip names one decision to
+    make wrong."""
+    rows = plan.timeline.ck2
+    gated = rows[(rows[:, 0] > 0) & (rows[:, 2] == 1)]
+    bursts = np.split(np.arange(len(gated)), np.flatnonzero(np.diff(gated[:, 0]) > lane_logic.CK2_PS) + 1)
+    line = np.concatenate([np.zeros(held, int), ((gated[:, 1][:, None] >> np.arange(8)) & 1).ravel()])
+    decisions, sent = [], 0
+    for burst in bursts:
+        count = 8 * len(burst)
+        start = gated[burst[0], 0] * lane_logic.PS + latency
+        decisions += [(start + k * UI, int(line[sent + k + lag]) if k + lag < count else 0) for k in range(count)]
+        sent += count
+    decisions = [decision for decision in decisions if decision[0] < plan.times["end"]]
+    if flip is not None:
+        decisions[flip] = (decisions[flip][0], 1 - decisions[flip][1])
+    whole = len(decisions) // 8
+    edges = [decisions[8 * word + 7][0] + 10e-12 for word in range(whole)]
+    values = [sum(decisions[8 * word + bit][1] << bit for bit in range(8)) for word in range(whole)]
+    return edges, values
+
+
+def replay_flags(plan, folder, edges, values):
+    words = folder / "words.txt"
+    lane_logic.word_file(words, edges, values)
+    text = lane_logic.simulate(plan.logic_image, folder, "replay",
+                               [*plan.logic_arguments, f"+replay={words}", f"+zero_ps={plan.timeline.zero_ps}"])
+    replay = lane_logic.parse_replay(text, plan.timeline.zero_ps)
+    slip, share, _ = lane_logic.matching_slip(replay, plan.timeline.sent_words(), 0)
+    assert replay.locked_at_wake[slip]
+    return replay.errors[slip]
+
+
+@pytest.fixture(scope="module")
+def logic_plan(tmp_path_factory):
+    import argparse
+    args = argparse.Namespace(first_bits=lane.FIRST_BITS, idle=1e-6, refresh=0.0, refresh_hold=lane.REFRESH_HOLD,
+                              bits=254, settle=200e-9, coarse=1e-9, channel="long")
+    return lane.logic_run_plan(args, tmp_path_factory.mktemp("logic"))
+
+
+@pytest.mark.parametrize("lag,held", [(0, 6), (3, 6), (6, 4), (8, 4)])
+def test_no_flags_across_the_wake_for_an_ideal_receiver(logic_plan, tmp_path, lag, held):
+    edges, values = line_words(logic_plan, lag, held)
+    assert replay_flags(logic_plan, tmp_path, edges, values) == 0
+
+
+def test_one_wrong_bit_after_the_wake_raises_three_flags(logic_plan, tmp_path):
+    edges, values = line_words(logic_plan, 3)
+    wake = logic_plan.times["release2"] + 2e-9
+    flip = int(np.searchsorted(edges, wake)) * 8 + 40
+    edges, values = line_words(logic_plan, 3, flip=flip)
+    assert replay_flags(logic_plan, tmp_path, edges, values) == 3

@@ -48,20 +48,25 @@ on its clocks, and they take the delay from the pads' crossing. The wanted sampl
 the tallest phase of the model's eye at 1e-12 after the clock's crossing at the pads, and the
 plant's eye half-width is the distance from there to the nearer closing phase.
 
-The lane carried PRBS7 over the 7 dB channel with no error at every corner, each time after a
-1 us parked idle and a wake, and over the 2 dB channel at tt, with the codes that the logic found.
-The 16 UI wake stretch goal is not met.
+The lane carried PRBS7 over the 7 dB channel with no error at every corner, through a first burst
+from REFRESH, a 1 us parked idle and a wake, and over the 2 dB channel at tt, with the codes that
+the logic found. The logic's own checker, fed the deserialiser's words, counted no flag across the
+wake. The model's agreement misses its 20% limit at ss (20.3%, `lane:spec:agreement` in
+`signoff/pending`). The 16 UI wake stretch goal is not met.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors, 7 dB channel | 0 | 0 in 263 bits | 0 in 264 bits | 0 in 263 bits | transistors |
+| PRBS7 errors, 7 dB channel | 0 | 0 in 302 bits | 0 in 304 bits | 0 in 302 bits | transistors |
+| PRBS7 flags of the logic's checker across the wake | 0 | 0 | 0 | 0 | transistors and logic |
+| Sent bits no slicer decides at each release (reported) | | 2 | 3 | 2 | transistors |
+| First PRBS bit after 1 us idle, trailer bits aside (reported) | | 28.5 UI | 28.9 UI | 28.3 UI | transistors |
 | PRBS7 errors, 2 dB channel (tt) | 0 | 0 in 261 bits | | | transistors |
 | First correct bit after 1 us idle | 32 UI | 16.5 UI | 17.9 UI | 16.3 UI | transistors |
-| Idle current against active, refresh included | 3% | 1.53% | 1.55% | 1.53% | transistors |
+| Idle current against active, refresh included | 3% | 1.53% | 1.56% | 1.54% | transistors |
 | Supply droop, sixteen lanes waking | 35 mV | 11.0 mV | 8.9 mV | 13.6 mV | transistors |
-| Energy, clock path included (tt) | 1.4 pJ/bit | 0.665 pJ/bit | | | transistors |
-| Model against transistors on eye height, 7 dB | 20% | 6.7% | 18.1% | 1.9% | model and transistors |
-| Model against transistors on eye height, 2 dB (tt) | 20% | 1.3% | | | model and transistors |
+| Energy, clock path included (tt) | 1.4 pJ/bit | 0.664 pJ/bit | | | transistors |
+| Model against transistors on eye height, 7 dB | 20% | 4.4% | 20.3%, not met | 1.3% | model and transistors |
+| Model against transistors on eye height, 2 dB (tt) | 20% | 1.5% | | | model and transistors |
 | Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 349 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
 | Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.83 mV | 2.58 mV | 3.51 mV | transistors |
@@ -70,77 +75,89 @@ The 16 UI wake stretch goal is not met.
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Wake within 16 UI (stretch) | 16 UI | 16.5 UI, not met | 17.9 UI, not met | 16.3 UI, not met | transistors |
 
-Every figure in the table comes from the clean-clone `.ci/run` of commit 0b195ae (`signoff run
-signoff/lane.toml`: the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
-logic benches). That commit differs from this one in the ck8 clock gate's release stack, which
-was widened for doubled wire at ss (design note "ck8 gate taking a release one period late"), and
-in the serialiser latency cut's length, so the lane figures of this commit are those of the CI
-that lands it. Each lane run simulates 1397 BSIM-CMG devices, each transmit level making its own
-en and en_b (`enable_buf`). Its first burst of 72 UI
-comes before the idle and is judged from 8 UI before its clock release, as a wake is. The wake's
-judged bits are consecutive PRBS bits, so every one of the 127 PRBS7 patterns reached both
-slicers at every corner, and the word boundary found in the first burst is the one found after the
-wake at every corner. The 2 dB lane runs without a first burst. Driving the lane's channel at each
+The transistor rows of the table come from `signoff sim signoff/lane.toml lane --corner CORNER`
+at tt, ss and ff and `signoff sim signoff/lane.toml lane_short --corner tt` on the netlists and
+logic of this commit. The eye estimates, the slicer offsets and the logic rows come from the
+clean-clone `.ci/run` of commit 0b195ae (the blocks, slicer and logic benches), whose blocks and
+slicer netlists this commit keeps. Each lane run simulates 1431 BSIM-CMG devices, each transmit
+level making its own en and en_b (`enable_buf`). Its serialiser bytes, enables and gate request
+follow `lane_group` itself in PRBS7 mode (`tb/lane_timeline.sv` under Icarus): REFRESH for the
+settle, a first burst of 10 words and the 4 trailer words (224 UI through the gates), the 1 us
+parked idle and the wake, and after the run the deserialiser's bytes go back into the logic's
+receive path on the same time line, where the error counter gives the flags. Both bursts are
+judged from 32 UI after their enables, 199 and 103 bits at tt and ff and 200 and 104 at ss, and
+both give the eye and the model agreement. The wake's 103 or 104 bits reach 47 or 48 of the 127
+PRBS7 patterns at each slicer (all 127 on the 2 dB channel), and the word boundary found in the
+first burst is the one found after the wake at every corner. The 2 dB lane runs without a first
+burst. Driving the lane's channel at each
 burst's tail gate voltage, the driver deck's tail current and swing match the lane's within
-0.66, 1.19 and 0.91% at tt, ss and
-ff. The idle figure adds the transmit supplies' refresh current (9.9 mA at ss) at
+0.91, 1.52 and 0.92% at tt, ss and ff. The idle figure adds the transmit supplies' refresh current (9.9 mA at ss) at
 the refresh duty of the register defaults (a 2 us refresh every 1 ms hold, 0.20%). It rose from
 about 1% to 1.5% at tt when the clock lane became levels of its own, because each of
 the four levels keeps its own reference and the bench charges the clock lane's to the one lane.
 
-The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 8, 11
-and 32 with duty trim 16, 14 and 15 and dcc 7, 8 and 7 at tt, ss and ff, and deskew code 14 with
-duty trim 16 on the 2 dB channel. The lane prints each slicer's settled sampling instant, its
+The codes the logic set were trim words 64 and 64 (code -0) at every corner, deskew code 9, 11
+and 32 with duty trim 16, 16 and 15 and dcc 6, 7 and 7 at tt, ss and ff, and deskew code 14 with
+duty trim 16 and dcc 7 on the 2 dB channel. The lane prints each slicer's settled sampling instant, its
 clock edge plus the aperture that the strongarm deck measures at the corner (the slicer samples
 4.3, 5.8 and 3.2 ps after its clock edge at tt, ss and ff), against the best phase of its own
-eye. The worse slicer sits +5.0, -6.6 and +3.8 ps from it at tt, ss and ff on the 7 dB channel
+eye. The worse slicer sits +4.2, -3.4 and +3.8 ps from it at tt, ss and ff on the 7 dB channel
 and -5.9 ps on the 2 dB one, against the 3 ps target (`lane_settled_phase` in `signoff/pending`,
 `doc/attempts/lane_settled_phase.rst`). Until the aperture was measured, both the plant and this
 figure took the slicer to sample 5 ps ahead of its edge, so the earlier +2.66, -2.81 and -2.03 ps
-were read about 9 ps off. The even and odd slicers lie 8.6, 3.1 and 7.0 ps apart at tt, ss and ff,
-because the forwarded clock's own duty error is not in the plant. Every lane decided its bits
+were read about 9 ps off. The best phases of the even and odd slicers lie 7.8, 4.7 and 0.0 ps
+apart at tt, ss and ff after the wake, because the forwarded clock's own duty error is not in the
+plant. Every lane decided its bits
 without an error.
 
 The model's first good bit now counts from the transmit enable, as the lane does: the 8 UI to the
 clock release, the serialiser's latency measured on a short cut of its block deck (533, 547 and
 525 ps at tt, ss and ff, `benches/tx_latency.py`), the channel's cursor and the slicer's aperture.
-It reads 20.5, 20.8 and 20.3 UI on the 7 dB channel (18.5 UI on the 2 dB one at tt), 4.0, 2.8
+It reads 20.5, 20.8 and 20.3 UI on the 7 dB channel (18.5 UI on the 2 dB one at tt), 4.0, 2.9
 and 4.0 UI later than the lane, which misses the 2 UI target (`model_first_bit` in
 `signoff/pending`). After a release the serialiser first sends the six bits it held through the
-park, and in the lane's plan they happen to equal the bits expected there, so the lane's count
-may start up to six bits early (design note "Held bits sent first after a release").
+park, the end of the trailer word that straddles the park, and the lane's count starts on the first
+of them that a slicer decides (design note "Held bits sent first after a release"). The first
+PRBS bit after those trailer bits comes 28.5, 28.9 and 28.3 UI after enable (26.4 UI on the 2 dB
+channel). The receive clock path's lag leaves 2, 3 and 2 sent bits at each release that no slicer
+decides (2 on the 2 dB channel), all of them trailer bits.
 
 The model's agreement compares the noiseless model eye at its own best phase with the transistor
 eye at each slicer's best phase, found on the saved slicer-input waveform of the same bits, so
-nothing of the transistor run is fitted into the model. It is 6.7,
-18.1 and 1.9% at tt, ss and ff. Read where the trained codes
+nothing of the transistor run is fitted into the model. It is 4.4,
+20.3 and 1.3% at tt, ss and ff and 1.5% on the 2 dB channel. At ss the transmit pads' crossings
+lie about 57.7 ps apart on one side of the 125 ps clock and 67.3 ps on the other, so the odd
+slicer's bits are short and its samples read 3 to 6% below the model's on average and up to 18% on a
+lone one after a run of zeros; the model's UIs are all equal. The first burst carries the worst
+of those patterns, and the wake's bits alone give 4.8% (`doc/attempts/lane_agreement.rst`, `lane:spec:agreement` in
+`signoff/pending`). Read where the trained codes
 sample (the plant's target in the model's eye plus the plant's sampling error at the codes)
-against the lane's own decisions, the model differs by 6.7, 17.8 and
-1.2% and by 0.6% on the 2 dB channel (`codes_eye_error_pct`; 15.7, 14.6 and 8.7% with the
-fixed 5 ps aperture, 63.3% at ss before the plant's clock runs were mended). The model puts the codes at its tallest phase, where the lane's eye at the same
-instants is 15% lower, because the plant's forwarded clock has no duty error. The statistical eyes are estimates at 1e-12 that assume 1.5 mV rms noise, 1 ps rms
-random jitter and random data on both neighbour lines (the blocks bench of the same CI run).
+against the lane's own decisions, the model differs by 4.3, 23.6 and
+1.1% and by 0.8% on the 2 dB channel (`codes_eye_error_pct`). The statistical eyes are estimates
+at 1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both neighbour
+lines (the blocks bench of the clean-clone CI of commit 0b195ae).
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
-path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.019,
-+0.044 and +0.016 UI at tt, ss and ff and
-+0.002 UI on the 2 dB channel, with the receive clock path straight on
-the die supply, which dips 1.1, 0.9 and 1.6 mV
+path's own part (`sampling_shift_ui`, target 0.1 UI) is +0.018,
++0.042 and +0.016 UI at tt, ss and ff and
++0.003 UI on the 2 dB channel, with the receive clock path straight on
+the die supply, which dips 1.1, 0.8 and 1.5 mV
 at the wake. The forwarded edges themselves (`pad_clock_shift_ui`, target 0.05 UI) come
-+0.031, +0.042 and +0.030 UI from
-the settled pad clock on the 7 dB channel and -0.034 UI on the 2 dB one.
++0.036, +0.045 and +0.032 UI from
+the settled pad clock on the 7 dB channel and -0.032 UI on the 2 dB one.
 The clock pads park at 0.585 of their running swing, held there by a quarter-size park pair that
 steers against the clock driver until the first clock cycle, where a park at full swing left the
 first edges 0.14 to 0.22 UI late on the 7 dB channel (`doc/attempts/lane_sampling_shift.rst`).
 The clock path's settled delay from the pads to the even slicer's clock edge at the trained codes
-is 158, 224 and 160 ps at tt, ss and ff.
+is 161, 221 and 160 ps at tt, ss and ff.
 
 A burst request in the last cycle of a 2 us refresh, after 0.5 us parked, wakes the lane from
 clock pads that the refresh has held parked for 2 us (`make lane-refresh-wake CORNER=tt`, on the
-netlists of commit 7819235). At tt it decided 263 bits without an error, with its first correct
-bit at 19.5 UI against 16.5 UI after a plain 1 us idle, `pad_clock_shift_ui` at -0.037 UI and
-`sampling_shift_ui` at +0.022 UI, both within their targets. The supply hardly moves at this wake
+netlists and logic of this commit). At tt it decided 302 bits without an error and with no flag
+of the logic's checker, with its first correct bit at 16.5 UI, as after a plain 1 us idle,
+`pad_clock_shift_ui` at -0.036 UI and `sampling_shift_ui` at +0.020 UI, both within their
+targets. The supply hardly moves at this wake
 (1.1 mV), because the drivers are already on. The run's idle figure is not an idle figure, because
 its idle window holds the refresh.
 
@@ -206,13 +223,16 @@ The block figures come from the block decks, run as
 | Trim range at the slicer input (at least 104 mV, 4 sigma, at ss) | +-136 mV | +-122 mV | +-154 mV | `trim_dac` |
 | Largest trim step (limit 4 mV at ff) | 2.48 mV | 2.22 mV | 2.84 mV | `trim_dac` |
 | Flip-flop clock to q | 29.2 ps | 40.5 ps | 22.6 ps | `dff_static` |
-| Light flip-flop clock to q | 18.4 ps | 25.8 ps | 14.2 ps | `dff_tspc` |
+| Light flip-flop clock to q | 19.4 ps | 27.2 ps | 14.9 ps | `dff_tspc` |
+| Light flip-flop, largest move of q through a 1 us park with the clock high (limit 35 mV) | 0.009 mV | 0.035 mV | 0.006 mV | `dff_tspc_park` |
 | Deserialiser bit errors, 168 bits | 0 | 0 | 0 | `rx_deser` |
-| Deserialiser shift clock to q | 20.4 ps | 27.9 ps | 16.1 ps | `rx_deser` |
+| Deserialiser shift clock to q | 21.2 ps | 28.9 ps | 16.7 ps | `rx_deser` |
 | Largest duty-trim step of clk_buf (target 2 ps) | 1.27 ps | 1.84 ps | 0.80 ps | `clk_buf` |
 
 Every block deck was run again at tt, ss and ff on the netlists of commit 7819235 by the 1x runs of
-the doubled-wire sweep below, and the table gives those figures. Every block figure above was run with junction capacitance on every device, at each corner with
+the doubled-wire sweep below, and the table gives those figures, except the `dff_tspc`,
+`dff_tspc_park` and `rx_deser` rows, which were run again at each corner after the light flip-flop
+got its y keeper (at 105 C with ff devices the park moves q 0.04 mV, `--case ff_hot`). Every block figure above was run with junction capacitance on every device, at each corner with
 `python3 benches/run_block.py benches/blocks/DECK.sp --corner CORNER`, the `tx_skew` row with
 `python3 benches/tx_skew.py --corner CORNER` (`make tx-skew`, the `tx_clock_skew` deck read by
 its bench, on the netlists of commit 2b48bec), and the `clock_cal` rows
@@ -267,7 +287,7 @@ settled instant at ff, -437% of its 3 ps target, and 40 rows miss or fail at 2x,
 the report (`wire_doubling_lane`, `wire_doubling_clk_buf_ss` in `signoff/pending`). CI runs at
 1x.
 
-Two circuit faults are planted in copies of the project by the sign-off's faults check. With the
+Three circuit faults are planted in copies of the project by the sign-off's faults check. With the
 preamp's load resistors typed at 70 ohm (`tests/faults/preamp_load_decade_low.patch`) the
 preamp's gain falls to 0.36, 0.28 and 0.41 and the 7 dB eye of the blocks bench to 21.0, 9.0 and
 29.8 mV at tt, ss and ff, against 304, 215 and 349 mV on the committed netlists and the 40 mV
@@ -281,6 +301,9 @@ alone judges this fault, with
 `python3 benches/run_block.py benches/blocks/cml_driver_dip.sp --corner ss --judge`, which holds
 the deck's figures to the limits of the block table in `benches/block_figures.py`, prints a verdict
 for each row and exits non-zero on a miss or a missing figure.
+With the light flip-flop's y keeper taken out (`tests/faults/tspc_y_keeper_removed.patch`) q
+moves 665 mV through the 1 us park at ss against the 35 mV limit
+(`python3 benches/run_block.py benches/blocks/dff_tspc_park.sp --corner ss --judge`).
 
 The duty cycle of the receive clock and the spacing of the even and odd clocks were run over the
 slicer bench's eight mismatch seeds, before and after the dcc and duty trims, and the guard
@@ -316,8 +339,21 @@ The lane logic in `rtl/` is synthesisable SystemVerilog for sixteen lanes at a 1
 with saturating error counters, an asynchronous FIFO from each forwarded word clock, one group
 mode sequencer (OFF, SETTLE, CAL, TRAIN, IDLE, ACTIVE, REFRESH), and one offset-calibration
 engine and one deskew engine shared by the lanes with a fixed budget per lane. `doc/logic.rst`
-gives the design, the mode table, every register field and the bench cases. Yosys maps the
-sixteen-lane group to 27 560 generic cells, 7 251 of them flip-flops.
+gives the design, the mode table, every register field and the bench cases. Yosys (`read_slang`,
+`synth -top lane_group`) maps the sixteen-lane group to 32 887 generic cells, 8 838 of them
+flip-flops.
+
+The receive clock path delays every sampling edge 2.5 to 5.3 UI more than the data, so at each
+park a few bits right after the park boundary are never decided, and as many decisions read the
+parked line. The logic frames every park so that those bits are never data. Each park from open
+gates follows a trailer of four words (a MARK, `f0f0`, and three idle words), the transmit
+gearbox sends the stream one byte behind the word grid so that the last trailer word straddles
+the park, and a receive framer in each lane drops the four trailer words at the gap that the park
+leaves in the receive stream. Every PRBS and payload word sent in ACTIVE then reaches
+`rx_payload` once and in order for a receive lag of 0 to 8 bits, and the first data bit of a
+burst leaves 8 bits after the bits that the serialiser held through the park. A burst's end keeps
+the gates open 4 cycles for the trailer and then closed for at least 4, and a request that comes
+back meanwhile reopens them without going through IDLE. `doc/logic.rst` derives the rule.
 
 The register port is synchronous to the core clock. Lane `n` has its four registers at
 `0x40 + 4n` onwards.
@@ -347,20 +383,25 @@ whatever the lanes' enables and faults, and it leaves the logic on the same edge
 The logic bench closes the calibration and training loops around a lane plant in `tb/plant.py`
 whose figures are typed from the block decks at tt. The plant's slicers get no clock and give no
 decisions while `clock_rx_en` is low. The same plant built from measured figures
-(`LanePlant.from_figures`) gives the codes of the lane and slicer benches. Its ten cocotb cases cover normal
+(`LanePlant.from_figures`) gives the codes of the lane and slicer benches. The plant also models
+each park: the receive lag, the bits the serialiser holds, the deserialiser's byte phase and, on
+about half its lanes, the loss of the deserialiser's bits through a park, which the light
+flip-flop's keepers prevent but the framer's rule does not need. Its eleven cocotb cases cover normal
 calibration and training of sixteen lanes, a lane beyond the trim range, a lane that never
 settles, a lane disabled during CAL and during TRAIN, a burst request at the first, middle and
 last cycle of REFRESH, short bursts against the hold timer, the shared dcc trained once for the
 group, a burst past the mode counter's saturation, a restart and a PRBS order change with the
-checkers armed, and run cleared during TRAIN. A plain Icarus reset test fails on any unknown
+checkers armed, run cleared during TRAIN, and PRBS7 and payload bursts of 1 to 40 words across
+parks of 4 to 505 cycles on lanes that cover receive lags of 0 to 8 bits, with requests that come
+back during the trailer or the park. A plain Icarus reset test fails on any unknown
 output, bursts from IDLE, reads a FIFO overflow through its synchroniser and holds `clock_rx_en`
 to the mode table in every cycle. Every case judges `clock_rx_en` by mode in every cycle, and two
 of them take lane 0 out (disabled, or saturated into FAULT) while the clock receiver must stay on.
-The ten cases run side by side. `python3 benches/logic.py` with three simulator slots printed
-`failures = 0` and `unknown_outputs = 0` in 4 CPU minutes. Three planted mutants in
+The eleven cases run side by side. `python3 benches/logic.py` with three simulator slots printed
+`failures = 0` and `unknown_outputs = 0` in 8.4 CPU minutes. Four planted mutants in
 `tests/cases/logic_mutants/` (a late clock release at the end of REFRESH, a FAULT lane's receiver
-left on, the clock receiver taken from lane 0's `rx_en`) are caught by the bench
-(`tests/test_logic_mutants.py`). The logic's fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration
+left on, the clock receiver taken from lane 0's `rx_en`, a framer that drops three trailer words
+in place of four) are caught by the bench (`tests/test_logic_mutants.py`). The logic's fault (`tests/faults/cal_timeout_from_entry.patch`, the calibration
 time-out counted from CAL entry) is caught by the same bench when applied to a copy
 (`failures = 1`, `benches/logic.py` run by hand on a patched copy). The flow has not been run on
 this logic.
