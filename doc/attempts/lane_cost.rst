@@ -238,3 +238,30 @@ blocks reruns of the preamp     (none)      7.8
 The blocks bench now also runs the serialiser latency cut and the aperture sweep (about 30 CPU s
 a corner), and the model-row fault reruns it at three corners. Scaled by the 30% the contention
 cost, the same CI alone would use about 172 CPU minutes, which is an estimate, not a run.
+
+On the logic's time line
+------------------------
+
+The lane bench now follows ``lane_group`` in PRBS7 mode: REFRESH for the settle, a first burst of
+10 words and 4 trailer words (224 UI through the gates), the 1 us parked idle and a wake of about
+100 judged bits. The clean-clone CI of commit d0b93a7 ran alone on the machine, ended
+``SIGNOFF OPEN`` (the flow rows and the model's agreement at ss) with the four faults caught, and
+printed 281.6 CPU minutes in 4 230 s of sign-off:
+
+==============================  ==========  ==========
+bench                           0b195ae     d0b93a7
+==============================  ==========  ==========
+lane, 7 dB, tt                  44.3        54.2
+lane, 7 dB, ss                  32.3        42.8
+lane, 7 dB, ff                  50.3        62.4
+lane, 2 dB, tt                  34.5        45.0
+slicer, three corners           32.4        37.5
+blocks, three corners           7.6         8.5
+logic and its fault rerun       11.2        16.6
+blocks reruns of the preamp     7.8         8.6
+==============================  ==========  ==========
+
+The lane runs cost 5.6, 4.1 and 6.6 CPU s a simulated UI at tt, ss and ff and 6.2 on the 2 dB
+channel. The first burst alone took 1 481 of the tt run's 2 336 CPU s in a run of the same bench
+beside four other lane runs (``signoff sim signoff/lane.toml lane --corner tt``).
+

@@ -69,17 +69,16 @@ wake. The model's agreement misses its 20% limit at ss (20.3%, `lane:spec:agreem
 | Model against transistors on eye height, 2 dB (tt) | 20% | 1.5% | | | model and transistors |
 | Eye height at 1e-12, 7 dB channel (estimate) | 40 mV | 304 mV | 215 mV | 349 mV | model |
 | Eye height at 1e-12, 2 dB channel (estimate) | 40 mV | 563 mV | 431 mV | 612 mV | model |
-| Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.83 mV | 2.58 mV | 3.51 mV | transistors |
+| Slicer residual offset after trim, worst of 16 slicers | 8 mV | 2.04 mV | 1.93 mV | 3.51 mV | transistors |
 | Slicer offset before trim, worst of 16 slicers (reported) | | 83.8 mV | 77.4 mV | 88.3 mV | transistors |
 | Failed checks in the logic bench | 0 | 0 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 | Wake within 16 UI (stretch) | 16 UI | 16.5 UI, not met | 17.9 UI, not met | 16.3 UI, not met | transistors |
 
-The transistor rows of the table come from `signoff sim signoff/lane.toml lane --corner CORNER`
-at tt, ss and ff and `signoff sim signoff/lane.toml lane_short --corner tt` on the netlists and
-logic of this commit. The eye estimates, the slicer offsets and the logic rows come from the
-clean-clone `.ci/run` of commit 0b195ae (the blocks, slicer and logic benches), whose blocks and
-slicer netlists this commit keeps. Each lane run simulates 1431 BSIM-CMG devices, each transmit
+Every figure in the table comes from the clean-clone `.ci/run` of commit d0b93a7 (`signoff run
+signoff/lane.toml`: the lane bench at tt, ss and ff, `lane_short` at tt, and the blocks, slicer and
+logic benches), and `signoff sim signoff/lane.toml lane --corner CORNER` and `lane_short --corner
+tt` gave the same lane figures. Each lane run simulates 1431 BSIM-CMG devices, each transmit
 level making its own en and en_b (`enable_buf`). Its serialiser bytes, enables and gate request
 follow `lane_group` itself in PRBS7 mode (`tb/lane_timeline.sv` under Icarus): REFRESH for the
 settle, a first burst of 10 words and the 4 trailer words (224 UI through the gates), the 1 us
@@ -135,7 +134,7 @@ sample (the plant's target in the model's eye plus the plant's sampling error at
 against the lane's own decisions, the model differs by 4.3, 23.6 and
 1.1% and by 0.8% on the 2 dB channel (`codes_eye_error_pct`). The statistical eyes are estimates
 at 1e-12 that assume 1.5 mV rms noise, 1 ps rms random jitter and random data on both neighbour
-lines (the blocks bench of the clean-clone CI of commit 0b195ae).
+lines (the blocks bench of the same CI run).
 
 The lane also prints how the first 32 UI after a wake are sampled against the settled bits, each
 sampling instant against the forwarded clock edge at the receive pads that made it. The clock
@@ -319,17 +318,16 @@ in the 45-section ladder). The 2 dB channel is 7.96 mm with 50.9 ps of flight.
 CI on a clean clone starts every bench at once, and the simulator slots keep at most four
 simulators running on 8 cores, the lanes' plants and the short benches first. The lane runs solve
 on KLU from the operating point that Sparse 1.3 finds for their guesses. The clean-clone CI of
-commit 0b195ae with an empty HOME ended `SIGNOFF OPEN` with only the flow rows open and the three
-faults caught, in 3 694 s of sign-off, and printed 223.5 CPU minutes, over the 190 allowed with the
-circuit faults. It ran beside the doubled-wire sweep and three other simulating jobs, up to eleven
-simulators on 8 cores, and every bench cost about 30% more CPU than alone (the lanes 44.3, 32.3
-and 50.3 CPU minutes at tt, ss and ff and 34.5 on the 2 dB channel, the slicer bench 32.4, the
-blocks bench 7.6, the logic bench and its fault rerun 11.2, the preamp fault's blocks reruns 7.8). A clean-clone CI on a quiet machine was
-not run for this commit (`lane_cost` in `signoff/pending`). The earlier clean-clone CI of commit
-5efc225, alone on the machine, took about 42 minutes on 8 cores (2 424 s of sign-off) and used
-161.9 CPU minutes. The lane benches used 32.7, 25.5 and 37.9 CPU minutes at tt, ss and ff and 27.2
-on the 2 dB channel (3.7, 2.7 and 4.4 CPU s a simulated UI, and 3.8 on the 2 dB channel), the
-slicer bench 24.1, the blocks bench 4.2, and the logic bench and its fault rerun 8.2. The cost
+commit d0b93a7 with an empty HOME, alone on the machine, ended `SIGNOFF OPEN` with the flow rows
+and the model's agreement at ss open and the four faults caught, in 4 230 s of sign-off, and
+printed 281.6 CPU minutes, over the 190 allowed with the circuit faults (`lane_cost` in
+`signoff/pending`). The lanes used 54.2, 42.8 and 62.4 CPU minutes at tt, ss and ff and 45.0 on
+the 2 dB channel (5.6, 4.1 and 6.6 CPU s a simulated UI, and 6.2 on the 2 dB channel), the slicer
+bench 37.5, the blocks bench 8.5, the logic bench and its fault rerun 16.6, and the preamp fault's
+blocks reruns 8.6. The lane runs on the logic's time line, whose first burst runs 224 UI through
+the gates against 72 before, cost 22 to 33% more than in the clean-clone CI of commit 0b195ae
+(44.3, 32.3, 50.3 and 34.5 CPU minutes), which shared the machine with other jobs. On two cores
+281.6 CPU minutes take at least 141 minutes, past CI's 120-minute stop. The cost
 bench by bench, with the earlier runs, is in `doc/attempts/lane_cost.rst`.
 
 ## Logic
