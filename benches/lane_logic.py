@@ -84,9 +84,14 @@ class Timeline:
             spans.append((start, None))
         return spans
 
+    def gated(self):
+        """The ck2 rows after zero with the gates open, and the indices of each burst's rows in them."""
+        rows = self.ck2[(self.ck2[:, 0] > 0) & (self.ck2[:, 2] == 1)]
+        return rows, np.split(np.arange(len(rows)), np.flatnonzero(np.diff(rows[:, 0]) > CK2_PS) + 1)
+
     def line(self):
         """The bits that go out through the gates after zero, in order, and each one's PRBS7 pattern."""
-        gated = self.ck2[(self.ck2[:, 0] > 0) & (self.ck2[:, 2] == 1)]
+        gated, _ = self.gated()
         bits = ((gated[:, 1][:, None] >> np.arange(8)) & 1).astype(np.int8).ravel()
         return bits, prbs7_patterns(bits)
 
@@ -106,8 +111,7 @@ class Timeline:
         text = stream.tobytes()
         bits, _ = self.line()
         mask = np.zeros(len(bits), bool)
-        gated = self.ck2[(self.ck2[:, 0] > 0) & (self.ck2[:, 2] == 1)]
-        bursts = np.split(np.arange(len(gated)), np.flatnonzero(np.diff(gated[:, 0]) > CK2_PS) + 1)
+        gated, bursts = self.gated()
         start = 0
         for burst in bursts:
             count = 8 * len(burst)

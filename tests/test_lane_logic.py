@@ -175,9 +175,7 @@ def line_words(plan, lag, held=6, latency=0.9e-9, flip=None):
     bit g + lag of that burst (the tree's held bits first), the last lag decisions read the parked
     line as zeros, and a word clock edge follows every eighth decision. flip names one decision to
     make wrong."""
-    rows = plan.timeline.ck2
-    gated = rows[(rows[:, 0] > 0) & (rows[:, 2] == 1)]
-    bursts = np.split(np.arange(len(gated)), np.flatnonzero(np.diff(gated[:, 0]) > lane_logic.CK2_PS) + 1)
+    gated, bursts = plan.timeline.gated()
     line = np.concatenate([np.zeros(held, int), ((gated[:, 1][:, None] >> np.arange(8)) & 1).ravel()])
     decisions, sent = [], 0
     for burst in bursts:
