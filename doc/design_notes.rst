@@ -704,6 +704,15 @@ First bit counted from the driver input
    7 dB channel (``benches/blocks.py``), 3 to 4 UI behind the lane, which reads the serialiser's
    held bits as good (see the serialiser's entry above).
 
+Agreement at ss past 20% with both bursts judged
+   On the logic's time line both bursts give the model agreement, and at ss it read 20.26%
+   against the 20% limit (``signoff sim signoff/lane.toml lane --corner ss``), where the wake
+   alone had given 18.1%. The data crossings at the transmit pads lie about 57.7 and 67.3 ps
+   apart at ss, so one slicer's bits are short, while the model's UIs are equal: the odd
+   slicer's samples read 3 to 6% below the model's, and up to 18% on a lone one after zeros. The
+   first burst holds the worst of those patterns. No fix yet; the row is pending, with the
+   analysis in ``doc/attempts/lane_agreement.rst``.
+
 Logic
 -----
 

@@ -86,3 +86,32 @@ def test_deck_outside_the_table_fails():
     lines, passed = run_block.judged("tx_clock_skew", {"lag": 1.0}, "ss")
     assert not passed
     assert lines == ["failed: tx_clock_skew has no rows in the block table"]
+
+
+# dff_tspc_park at ss, as printed by the committed flop and by a copy with the y keeper taken out
+PARK_KEPT = {"park_q_move_mv": 0.035224, "park_current_na": 26.0528}
+PARK_FLOATING = {"park_q_move_mv": 665.155, "park_current_na": 1045.18}
+
+
+def test_parked_flop_holds_its_bits():
+    lines, passed = run_block.judged("dff_tspc_park", PARK_KEPT, "ss")
+    assert passed
+    assert lines[0] == "pass: dff_tspc_park ss Largest move of q through a 1 us park with the clock high = 0.03522 mV (at most 35 mV)"
+
+
+def test_floating_y_misses_with_the_fault_text():
+    lines, passed = run_block.judged("dff_tspc_park", PARK_FLOATING, "ss")
+    assert not passed
+    assert lines[0].startswith("miss: dff_tspc_park ss Largest move of q through a 1 us park with the clock high = 665")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("move, passed", [(34.9, True), (35.0, True), (35.1, False)])
+def test_park_limit_edge_at_every_corner(corner, move, passed):
+    assert run_block.judged("dff_tspc_park", dict(PARK_KEPT, park_q_move_mv=move), corner)[1] is passed
+
+
+def test_park_without_its_move_fails():
+    lines, passed = run_block.judged("dff_tspc_park", {"park_current_na": 26.0528}, "ss")
+    assert not passed
+    assert lines[0].endswith("park_q_move_mv not printed")

@@ -896,3 +896,35 @@ def test_nodesets_keep_circuit_nodes_only():
 def test_nodesets_fail_without_a_usable_node(solution):
     with pytest.raises(ValueError):
         lane.nodesets(solution)
+
+
+# the first PRBS data bit after enable, framing and flush bits aside
+
+def with_data(stream, first_decision):
+    """The burst's stream with only the bits from decision first_decision on marked as PRBS data."""
+    stream.data = np.zeros(len(stream.bits), bool)
+    stream.data[124 + first_decision:] = True
+    return stream
+
+
+@pytest.mark.parametrize("first_decision, expected", [(30, 30), (10, 18), (18, 18)])
+def test_burst_figures_first_data_bit(first_decision, expected):
+    # data from decision 30 comes after the first good bit (decision 18), data from decision 10
+    # before it, and the later of the two is the figure
+    wave, stream, release, stop = burst()
+    figures, _ = lane.burst_figures(wave, with_data(stream, first_decision), VDD, release, ENABLE, stop)
+    assert figures["first_bit_ui"] == pytest.approx(18 + OFFSET / UI)
+    assert figures["first_data_bit_ui"] == pytest.approx(expected + OFFSET / UI)
+
+
+def test_burst_figures_without_data_bits_fails():
+    wave, stream, release, stop = burst()
+    stream.data = np.zeros(len(stream.bits), bool)
+    with pytest.raises(ValueError, match="no data bit"):
+        lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+
+
+def test_burst_figures_of_a_plain_stream_give_no_data_bit():
+    wave, stream, release, stop = burst()
+    figures, _ = lane.burst_figures(wave, stream, VDD, release, ENABLE, stop)
+    assert "first_data_bit_ui" not in figures

@@ -223,3 +223,55 @@ def test_one_wrong_bit_after_the_wake_raises_three_flags(logic_plan, tmp_path):
     flip = int(np.searchsorted(edges, wake)) * 8 + 40
     edges, values = line_words(logic_plan, 3, flip=flip)
     assert replay_flags(logic_plan, tmp_path, edges, values) == 3
+
+
+# which line bits carry PRBS words
+
+WORDS = [0x1234, 0xA5C3, 0x0F1E, 0x7B29, 0x4D86, 0xE0F7, 0x3C5A, 0x96B1, 0x28E4, 0xD17F, 0x5A0C, 0xBE93]
+PRBS_WORDS = {3, 4, 5, 8}
+
+
+def word_timeline(bursts, behind, garble=False):
+    """Words loaded one a core cycle (1000 ps), the generator advancing in the cycle before each word of
+    PRBS_WORDS, and each burst's words (first, last) out through open gates from two cycles after its
+    first word was loaded, a byte each 500 ps, starting from the high byte of the word before when
+    behind. garble inverts every byte sent."""
+    core = np.zeros((len(WORDS), 9), np.int64)
+    core[:, 0] = 1000 * np.arange(1, len(WORDS) + 1)
+    core[:, 7] = WORDS
+    for word in PRBS_WORDS:
+        core[word - 1, 8] = 1
+    rows = []
+    for first, last in bursts:
+        halves = [(word, half) for word in range(first, last + 1) for half in (0, 1)]
+        if behind:
+            halves = [(first - 1, 1)] + halves[:-1]
+        for k, (word, half) in enumerate(halves):
+            byte = (WORDS[word] >> (8 * half)) & 0xFF
+            rows.append((core[first, 0] + 2000 + 500 * k, byte ^ (0xFF if garble else 0), 1))
+    return lane_logic.Timeline(zero_ps=0, ck2=np.array(rows, np.int64), core=core)
+
+
+def expected_mask(bursts, behind):
+    mask = []
+    for lo, hi in bursts:
+        owners = [w for w in range(lo, hi + 1) for _ in range(16)]
+        if behind:
+            owners = [lo - 1] * 8 + owners[:-8]
+        mask += [owner in PRBS_WORDS for owner in owners]
+    return np.array(mask)
+
+
+@pytest.mark.parametrize("behind", [False, True])
+def test_data_mask_marks_the_bits_of_prbs_words(behind):
+    bursts = [(2, 5), (8, 9)]
+    timeline = word_timeline(bursts, behind)
+    assert len(timeline.gated()[1]) == 2
+    mask = timeline.data_mask()
+    assert len(mask) == len(timeline.line()[0]) == 16 * 6
+    assert np.array_equal(mask, expected_mask(bursts, behind))
+
+
+def test_data_mask_refuses_bytes_the_logic_never_loaded():
+    with pytest.raises(ValueError, match="not the words the logic loaded"):
+        word_timeline([(2, 5), (8, 9)], False, garble=True).data_mask()
