@@ -327,7 +327,9 @@ bench 37.5, the blocks bench 8.5, the logic bench and its fault rerun 16.6, and 
 blocks reruns 8.6. The lane runs on the logic's time line, whose first burst runs 224 UI through
 the gates against 72 before, cost 22 to 33% more than in the clean-clone CI of commit 0b195ae
 (44.3, 32.3, 50.3 and 34.5 CPU minutes), which shared the machine with other jobs. On two cores
-281.6 CPU minutes take at least 141 minutes, past CI's 120-minute stop. The cost
+281.6 CPU minutes take at least 141 minutes, past CI's 120-minute stop. The clean-clone CI of
+commit 254bc2e (the same benches with more tests) ended `SIGNOFF OPEN` the same way, with the
+lock check passing, in 3 872 s of sign-off and 262.2 CPU minutes. The cost
 bench by bench, with the earlier runs, is in `doc/attempts/lane_cost.rst`.
 
 ## Logic
